@@ -145,7 +145,7 @@ Cells
      - A0, A1, S, X
    * - dt_dff_1
      - Q = D at the rising edge of CLK
-     - Master-slave TG flip-flop with DT inverters. It has no reset.
+     - Master-slave TG flip-flop with DT inverters.
      - CLK, D, Q
    * - fa_1
      - ``SUM = A ^ B ^ CIN``, COUT = majority of A, B and CIN

@@ -113,6 +113,7 @@ proc draw_pwell_hole {x1 x2} {
 
 # Fix the abstract outline to the rows' grid and name the site
 proc fix_outline {width} {
+    property generator "[info script], run by make layout"
     property LEFclass CORE
     property LEFsite reed_slice_site
     property LEFsymmetry "X Y"

@@ -1,9 +1,11 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797718487
+timestamp 1797718667
 << checkpaint >>
-rect -1350 -1350 2270 3484
+rect -1044 1261 1964 1788
+rect -1260 -1044 1964 1261
+rect -1260 -1260 1261 -1044
 << dnwell >>
 rect 0 0 920 744
 << nwell >>
@@ -261,6 +263,7 @@ rlabel metal1 0 -48 920 48 0 VGND
 port 4 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 920 2176
+string generator cells/dt_inv_1/dt_inv_1.tcl, run by make layout
 string LEFclass CORE
 string LEFsite reed_slice_site
 string LEFsymmetry X Y
