@@ -1,6 +1,7 @@
 # Corner header for a standalone bench
-# Usage: tclsh scripts/corner_header.tcl CORNER OUTPUT
-# Reads the corner from the locked limits and writes the model, temperature and supply lines.
+# Usage: tclsh scripts/corner_header.tcl CORNER OUTPUT ?LIMITS?
+# Reads the corner from the limits file (default: the locked one) and writes the model,
+# temperature and supply lines.
 
 proc fail {message} {
     puts stderr "corner_header: $message"
@@ -34,13 +35,13 @@ proc read_corners {path} {
     return $corners
 }
 
-if {$argc != 2} { fail "usage: tclsh scripts/corner_header.tcl CORNER OUTPUT" }
-lassign $argv name output
+if {$argc < 2 || $argc > 3} { fail "usage: tclsh scripts/corner_header.tcl CORNER OUTPUT ?LIMITS?" }
+lassign $argv name output limits
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { fail "PDK_ROOT is not set" }
 set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 if {![file readable $models]} { fail "no combined models at $models" }
 
-set limits [file join [file dirname [info script]] .. signoff reed_slice.limits.toml]
+if {$limits eq ""} { set limits [file join [file dirname [info script]] .. signoff reed_slice.limits.toml] }
 set corners [read_corners $limits]
 if {![dict exists $corners $name]} { fail "no corner $name in $limits" }
 set corner [dict get $corners $name]

@@ -3,7 +3,6 @@
 
 proc fail {message} {
     puts stderr "views: $message"
-    quit -noprompt
     exit 1
 }
 
