@@ -19,17 +19,18 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 .PHONY: all views extract layout lef sizing test tcltest signoff pending clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: views extract
 
 views: $(GDS) $(LEF)
 
-build/gds/%.gds build/lef/%.lef: cells/%/%.mag scripts/views.tcl
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.mag scripts/views.tcl
 	CELL=$* MAG=$< GDS=build/gds/$*.gds LEF=build/lef/$*.lef $(MAGIC) scripts/views.tcl
 
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: cells/%/%.mag cells/%/%.cdl
+build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.cdl
 	signoff extract $(CONFIG) $*
 
 layout:

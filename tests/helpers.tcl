@@ -5,7 +5,7 @@ set ::magic [list magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) sk
 
 # Make an empty scratch folder for one test
 proc scratch {name} {
-    set folder [file join [::tcltest::configure -tmpdir] $name]
+    set folder [file join $::root build scratch $name]
     file delete -force $folder
     file mkdir $folder
     return $folder
