@@ -4,6 +4,7 @@
 #   make layout   redraw every .mag from its drawing script
 #   make lef      copy the built LEF over the committed one
 #   make sizing   dt_inv_1 sizing bench at the five corners
+#   make review   the runs behind the second-review table of doc/design_review.rst
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -17,7 +18,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views extract layout lef sizing test tcltest signoff pending clean
+.PHONY: all views extract layout lef sizing review test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -47,13 +48,27 @@ sizing:
 	  grep '^wn = ' build/sizing/$$corner/run.log | sed "s/^/$$corner /"; \
 	done | tee build/sizing/report.txt
 
+review:
+	mkdir -p build/review
+	for deck in ratio_temperature fanout_level; do \
+	  (cd build/review && ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.log 2>&1) || exit 1; \
+	  grep -E '_pct = ' build/review/$$deck.log; \
+	done | tee build/review/report.txt
+
 test:
 	scripts/stage tcltest $(MAKE) tcltest
 	scripts/stage views $(MAKE) -j$(JOBS) all
 	scripts/stage signoff $(MAKE) signoff
 	$(MAKE) pending
 
-tcltest:
+tclreview:
+	mkdir -p build/review
+	for deck in ratio_temperature fanout_level; do \
+	  (cd build/review && ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.log 2>&1) || exit 1; \
+	  grep -E '_pct = ' build/review/$$deck.log; \
+	done | tee build/review/report.txt
+
+test:
 	tclsh tests/all.tcl
 
 signoff:

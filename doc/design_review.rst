@@ -69,7 +69,7 @@ Findings of the first review
 Second review of the plan
 =========================
 
-The cases of the second review of the plan are entered below as they are simulated.
+The second review of the plan read the plan and the specification and simulated nothing. Each case below was checked with the shortest simulation that would show it, on the schematic with the kit's combined models and junction geometry (AS = 0.305 W, as Magic extracts the drawn cells), at 0.45 V and a gate length of 0.17 um. The decks are benches/review/ratio_temperature.sp (case 1) and benches/review/fanout_level.sp (case 4), and ``make review`` runs them and writes build/review/report.txt. The figures below come from that run.
 
 .. list-table::
    :header-rows: 1
@@ -77,13 +77,31 @@ The cases of the second review of the plan are entered below as they are simulat
 
    * - No.
      - Title
-     - Severity
-     - Failing case
+     - Status
+     - Case and result
      - Fix
      - Covered by
-   * -
-     -
-     -
-     -
-     -
-     -
+   * - 1
+     - Skewed corners are sized and tested only hot, but the pseudo-NMOS ratio is worst cold
+     - wrong on this kit
+     - The case argues that the fs skew grows as the temperature falls, so a ratioed gate that passes at 70 °C fails at 0 °C. A DT nfet pull-down (one input on) against a DT-PMOS load of 0.42 um with gate and body on VGND gave an output low of 12.1 % of the supply at fs and 70 °C but 4.0 % at fs and 0 °C for a 10 to 1 width ratio, and 87 % against 77 % at 4 to 1. With a plain pfet load it gave 7.3 % hot against 1.5 % cold at 4 to 1. The load current rises with temperature faster than the skew falls, so the hot skewed corners bind. dt_inv_1 gave at most 0.6 % at fs and sf at 0 °C.
+     - No corner was added. The sizing benches of dt_pnor2_1 and dt_pnor3_1 will also run fs and sf at 0 °C, so that a sizing that changes the balance is caught.
+     - The pending rows of dt_pnor2_1 and dt_pnor3_1 carry this rule until the cells are drawn.
+   * - 2
+     - The worst-path figure comes from a random stream that rarely exercises the full carry ripple
+     - not built yet
+     - The argument holds on its own terms: a full ripple from bit 0 through bit 7 has a chance of about 1/256 a cycle, so a 100-cycle random stream can miss it and time a shorter chain. The array is not drawn yet, so nothing was simulated.
+     - The random-stream bench will first run directed cycles from state FF with inputs 00, 01 and FF, check each resulting state, and then run the random stream, at every period it tries.
+     - The pending row of the stream rows carries this rule until the array is built.
+   * - 3
+     - The lowest-supply rows accept an output at the wrong rail
+     - fixed for dt_inv_1, not built yet for dt_dff_1
+     - A figure taken from "within 10 % of a rail" passes an output that is stuck at the wrong rail. The lowest-supply and level benches now compare each output with the rail that its input vector should give. A stand-in inverter whose output is held at VPWR for both input vectors gives no lowest supply and a level of 100 %.
+     - benches/vddmin.sp and benches/levels.sp judge the expected rail. The dt_dff_1 bench will capture both 0 and 1 from the opposite state and hold each through both clock phases.
+     - tests/benches.test (vddmin-wrong-rail-1, levels-wrong-rail-1), and the pending row vddmin_dt_dff_1.
+   * - 4
+     - No library view limits DC fan-out
+     - holds, not built yet
+     - dt_inv_1 driving its own kind at fs, 70 °C and 0.45 V on the schematic left its output low at 5.8 % of the supply with four loads, 8.8 % with eight and 11.1 % with twelve. Beyond about ten inputs the level limit fails, and nothing in Liberty or the flow stops a placed block from doing that.
+     - Liberty will give each input a fanout_load in units of a dt_inv_1 input's body current and each output a max_fanout from the hot level limit. Repair and clock-tree synthesis will keep it, and the block fails where it is exceeded.
+     - The pending rows of the Liberty view and of the block on the project's cells carry this rule until they are built.
