@@ -61,14 +61,14 @@ test:
 	scripts/stage signoff $(MAKE) signoff
 	$(MAKE) pending
 
-tclreview:
+review:
 	mkdir -p build/review
 	for deck in ratio_temperature fanout_level; do \
 	  (cd build/review && ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.log 2>&1) || exit 1; \
 	  grep -E '_pct = ' build/review/$$deck.log; \
 	done | tee build/review/report.txt
 
-test:
+tcltest:
 	tclsh tests/all.tcl
 
 signoff:
