@@ -61,13 +61,6 @@ test:
 	scripts/stage signoff $(MAKE) signoff
 	$(MAKE) pending
 
-review:
-	mkdir -p build/review
-	for deck in ratio_temperature fanout_level; do \
-	  (cd build/review && ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.log 2>&1) || exit 1; \
-	  grep -E '_pct = ' build/review/$$deck.log; \
-	done | tee build/review/report.txt
-
 tcltest:
 	tclsh tests/all.tcl
 
