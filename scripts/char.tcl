@@ -1,0 +1,281 @@
+# Characterisation procedures
+
+namespace eval char {
+    # Index grid shared by every cell and corner.
+    # Loads are multiples of one dt_inv_1 input, 7.44 fF at tt_025C_0v50 (charge over swing; the DT
+    # bodies' junctions make up most of it), from a quarter of one input to sixteen inputs, which is
+    # four dt_inv_4. Slews are those that the library's own outputs make over those loads: dt_inv_1
+    # gives about 1.3 ns at ff_070C_0v55 with a light load and about 1 us at ss_000C_0v45 with
+    # sixteen inputs, so the index runs from 0.6 ns to 600 ns in steps of four.
+    variable unit_load 7.44e-15
+    variable load_multiples {0.25 1 2 4 8 16}
+    variable slews {0.6e-9 2.4e-9 9.6e-9 38e-9 150e-9 600e-9}
+
+    # Share of the swing that the thresholds mark
+    variable low_mark 0.2
+    variable middle_mark 0.5
+    variable high_mark 0.8
+
+    # An output counts as settled within this share of the swing from its rail
+    variable settled 0.02
+    # Windows grow by this factor for a trial that has not settled, at most this many times
+    variable growth 4
+    variable retries 3
+    # Samples a window is cut into at the least
+    variable samples 400
+}
+
+proc char::loads {} {
+    variable unit_load
+    variable load_multiples
+    lmap multiple $load_multiples { expr {$multiple * $unit_load} }
+}
+
+# Read a cell description: inputs, outputs and one function line per output
+proc char::read_description {path} {
+    if {![file readable $path]} { error "no cell description at $path" }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set description [dict create inputs {} outputs {} functions {}]
+    set row 0
+    foreach line $lines {
+        incr row
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        set words [regexp -inline -all {\S+} $line]
+        switch -- [lindex $words 0] {
+            inputs - outputs {
+                if {[llength $words] < 2} { error "$path line $row names no pin" }
+                dict set description [lindex $words 0] [lrange $words 1 end]
+            }
+            function {
+                if {[llength $words] < 3} { error "$path line $row is not: function OUTPUT EXPRESSION" }
+                dict set description functions [lindex $words 1] [join [lrange $words 2 end] " "]
+            }
+            default { error "$path line $row is not a description line: $line" }
+        }
+    }
+    foreach key {inputs outputs} {
+        if {[llength [dict get $description $key]] == 0} { error "$path names no $key" }
+    }
+    foreach output [dict get $description outputs] {
+        if {![dict exists $description functions $output]} { error "$path gives no function for $output" }
+        function_value [dict get $description functions $output] [lmap pin [dict get $description inputs] { list $pin 0 }]
+    }
+    return $description
+}
+
+# Evaluate a Liberty function on 0 and 1 levels given as a list of {pin level} pairs
+proc char::function_value {expression levels} {
+    set values [dict create {*}[concat {*}$levels]]
+    set tokens [regexp -inline -all {[A-Za-z_][A-Za-z0-9_]*|[!&|^()*+']|\S} $expression]
+    set tcl ""
+    foreach token $tokens {
+        switch -regexp -- $token {
+            {^[A-Za-z_]} {
+                if {![dict exists $values $token]} { error "the function $expression names $token, which is no input" }
+                append tcl [dict get $values $token]
+            }
+            {^!$} { append tcl "!" }
+            {^[&*]$} { append tcl "&&" }
+            {^[|+]$} { append tcl "||" }
+            {^\^$} { append tcl "^" }
+            {^[()]$} { append tcl $token }
+            default { error "the function $expression holds $token, which is not read here" }
+        }
+        append tcl " "
+    }
+    if {[catch {expr $tcl} value]} { error "the function $expression does not parse" }
+    return [expr {$value ? 1 : 0}]
+}
+
+# Every input vector of the inputs, as lists of {pin level} pairs
+proc char::vectors {inputs} {
+    set vectors [list {}]
+    foreach pin $inputs {
+        set grown {}
+        foreach vector $vectors {
+            lappend grown [concat $vector [list [list $pin 0]]] [concat $vector [list [list $pin 1]]]
+        }
+        set vectors $grown
+    }
+    return $vectors
+}
+
+# The timing arcs of a combinational cell: for each output and input, the side states that let
+# the input move the output, each with the output edge that a rising input gives
+proc char::arcs {description} {
+    set arcs {}
+    set inputs [dict get $description inputs]
+    foreach output [dict get $description outputs] {
+        set function [dict get $description functions $output]
+        foreach pin $inputs {
+            set others [lsearch -all -inline -not -exact $inputs $pin]
+            set states {}
+            set senses {}
+            foreach side [vectors $others] {
+                set low [function_value $function [concat $side [list [list $pin 0]]]]
+                set high [function_value $function [concat $side [list [list $pin 1]]]]
+                if {$low == $high} { continue }
+                lappend states [list side $side rising_gives [expr {$high ? "rise" : "fall"}]]
+                lappend senses [expr {$high ? "positive_unate" : "negative_unate"}]
+            }
+            if {[llength $states] == 0} { continue }
+            set senses [lsort -unique $senses]
+            set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+            lappend arcs [dict create pin $output related $pin sense $sense states $states]
+        }
+    }
+    return $arcs
+}
+
+# Port order of a cell's subcircuit in a netlist
+proc char::ports {netlist cell} {
+    if {![file readable $netlist]} { error "no extracted netlist at $netlist (run make extract)" }
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "$netlist holds no subcircuit $cell"
+    }
+    return [regexp -inline -all {\S+} $ports]
+}
+
+# Points of a straight-ramp input edge: the share of the swing from low_mark to high_mark takes
+# the slew, and the middle of the edge falls at the given time
+proc char::ramp {level_from level_to slew middle} {
+    variable low_mark
+    variable high_mark
+    set length [expr {$slew / ($high_mark - $low_mark)}]
+    set begin [expr {$middle - $length / 2.0}]
+    return [list 0 $level_from $begin $level_from [expr {$begin + $length}] $level_to]
+}
+
+# Time of the first crossing of a level in one direction, by linear interpolation; "" if none
+proc char::crossing {times values level direction {after -1e99}} {
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 < $after} { continue }
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$direction eq "rise" ? ($v0 < $level && $v1 >= $level) : ($v0 > $level && $v1 <= $level)} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    return ""
+}
+
+# Charge a source delivered beyond its standing current: the standing current is the first sample's
+# until the given time and the last sample's after it, so each state's own leakage is left out
+proc char::charge {times currents switch_time} {
+    set first [lindex $currents 0]
+    set last [lindex $currents end]
+    set total 0.0
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        set c0 [lindex $currents [expr {$i - 1}]]
+        set c1 [lindex $currents $i]
+        # Split the step that holds the switch, so that each part keeps its own standing current
+        if {$t0 < $switch_time && $switch_time < $t1} {
+            set cs [expr {$c0 + ($c1 - $c0) * ($switch_time - $t0) / ($t1 - $t0)}]
+            set total [expr {$total + (($c0 + $cs) / 2.0 - $first) * ($switch_time - $t0)}]
+            set total [expr {$total + (($cs + $c1) / 2.0 - $last) * ($t1 - $switch_time)}]
+            continue
+        }
+        set base [expr {$t1 <= $switch_time ? $first : $last}]
+        set total [expr {$total + (($c0 + $c1) / 2.0 - $base) * ($t1 - $t0)}]
+    }
+    return $total
+}
+
+# Read a wrdata file written with wr_vecnames and wr_singlescale: {name {values} ...}
+proc char::read_wave {path names} {
+    if {![file readable $path]} { error "ngspice wrote no waveform $path" }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[llength $lines] < 3} { error "the waveform $path is empty or truncated" }
+    set header [regexp -inline -all {\S+} [lindex $lines 0]]
+    set wanted [list time {*}$names]
+    if {[string tolower $header] ne [string tolower $wanted]} {
+        error "the waveform $path has columns $header, not $wanted"
+    }
+    set columns [dict create]
+    foreach name $wanted { dict set columns $name {} }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -inline -all {\S+} $line]
+        if {[llength $fields] != [llength $wanted]} { error "the waveform $path line $row has [llength $fields] fields, not [llength $wanted]" }
+        foreach name $wanted field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+                error "the waveform $path line $row holds $field, which is no number"
+            }
+            dict lappend columns $name $field
+        }
+    }
+    return $columns
+}
+
+# Measure one edge trial: delay and transition of the output, the supply's energy and the input's charge
+proc char::measure_edge {wave trial vdd} {
+    variable low_mark
+    variable middle_mark
+    variable high_mark
+    variable settled
+    set times [dict get $wave time]
+    set output [dict get $wave [dict get $trial output_probe]]
+    set edge [dict get $trial output_edge]
+    set final [lindex $output end]
+    set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+    if {abs($final - $rail) > $settled * $vdd} {
+        return [dict create settled 0 final $final]
+    }
+    set middle [dict get $trial middle]
+    set marks [lmap mark [list $low_mark $middle_mark $high_mark] { expr {$mark * $vdd} }]
+    lassign $marks low half high
+    set crossed [crossing $times $output $half $edge $middle]
+    if {$crossed eq ""} { set crossed [crossing $times $output $half $edge] }
+    if {$crossed eq ""} { error "trial [dict get $trial name]: the output never crosses half the supply" }
+    if {$edge eq "rise"} {
+        set first [crossing $times $output $low rise]
+        set second [crossing $times $output $high rise $first]
+    } else {
+        set first [crossing $times $output $high fall]
+        set second [crossing $times $output $low fall $first]
+    }
+    if {$first eq "" || $second eq ""} { error "trial [dict get $trial name]: the output does not pass both slew thresholds" }
+    set supply [lmap value [dict get $wave [dict get $trial supply_probe]] { expr {-$value} }]
+    set input [lmap value [dict get $wave [dict get $trial input_probe]] { expr {-$value} }]
+    return [dict create settled 1 \
+        delay [expr {$crossed - $middle}] \
+        transition [expr {abs($second - $first)}] \
+        energy [expr {$vdd * [charge $times $supply $middle]}] \
+        input_charge [charge $times $input $middle]]
+}
+
+# The worst of several side states' measurements: the one with the longest delay
+proc char::slowest {measurements} {
+    if {[llength $measurements] == 0} { error "no side state was measured" }
+    set worst [lindex $measurements 0]
+    foreach one [lrange $measurements 1 end] {
+        if {[dict get $one delay] > [dict get $worst delay]} { set worst $one }
+    }
+    return $worst
+}
+
+# Lines of an ngspice error, as signoff and the kit's users meet them
+proc char::errors {log} {
+    set found {}
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\M(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|is not a valid .* line|unable to open|could not find a valid modelname|^undefined parameter} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}

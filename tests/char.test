@@ -1,0 +1,170 @@
+# Tests of the characterisation procedures
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $::root scripts char.tcl]
+
+proc description {text} {
+    set path [file join [scratch description] cell.char]
+    spill $path $text
+    return $path
+}
+
+proc near {value expected {tolerance 1e-9}} {
+    expr {abs($value - $expected) <= $tolerance * max(1.0, abs($expected))}
+}
+
+test function-1 {Liberty operators evaluate as Boolean logic} -body {
+    lmap levels {{{A 0} {B 0}} {{A 0} {B 1}} {{A 1} {B 0}} {{A 1} {B 1}}} {
+        list [char::function_value "!(A&B)" $levels] [char::function_value "A|B" $levels] \
+            [char::function_value "A^B" $levels] [char::function_value "A*!B + !A*B" $levels]
+    }
+} -result {{1 0 0 0} {1 1 1 1} {1 1 1 1} {0 1 0 0}}
+
+test function-2 {a function naming an unknown pin fails} -body {
+    char::function_value "A&C" {{A 1} {B 0}}
+} -returnCodes error -match glob -result "*names C, which is no input*"
+
+test function-3 {a function with a stray character fails} -body {
+    char::function_value "A%B" {{A 1} {B 0}}
+} -returnCodes error -match glob -result "*holds %*"
+
+test arcs-1 {an inverter has one negative arc with no side input} -body {
+    set arcs [char::arcs {inputs A outputs Y functions {Y !A}}]
+    list [llength $arcs] [dict get [lindex $arcs 0] sense] [llength [dict get [lindex $arcs 0] states]]
+} -result {1 negative_unate 1}
+
+test arcs-2 {a NAND's arc from A is sensitised only with B high} -body {
+    set arc [lindex [char::arcs {inputs {A B} outputs Y functions {Y "!(A&B)"}}] 0]
+    list [dict get $arc related] [dict get $arc sense] [dict get $arc states]
+} -result {A negative_unate {{side {{B 1}} rising_gives fall}}}
+
+test arcs-3 {an XOR's arcs are non-unate, each with two side states} -body {
+    set arcs [char::arcs {inputs {A B} outputs X functions {X "A^B"}}]
+    lmap arc $arcs { list [dict get $arc related] [dict get $arc sense] [llength [dict get $arc states]] }
+} -result {{A non_unate 2} {B non_unate 2}}
+
+test arcs-4 {a multiplexer's select arc is non-unate and sensitised only where the data differ} -body {
+    set arcs [char::arcs {inputs {A0 A1 S} outputs X functions {X "(A1&S)|(A0&!S)"}}]
+    set select [lindex $arcs 2]
+    list [dict get $select related] [dict get $select sense] [lmap state [dict get $select states] { dict get $state side }]
+} -result {S non_unate {{{A0 0} {A1 1}} {{A0 1} {A1 0}}}}
+
+test description-1 {a cell description is read} -body {
+    char::read_description [description "# a test input\ninputs A B\noutputs Y\nfunction Y !(A & B)\n"]
+} -result {inputs {A B} outputs Y functions {Y {!(A & B)}}}
+
+test description-2 {a missing description fails} -body {
+    char::read_description [file join [scratch description-missing] none.char]
+} -returnCodes error -match glob -result "no cell description at *"
+
+test description-3 {a garbled line fails and is named} -body {
+    char::read_description [description "inputs A\noutputs Y\nfuncton Y !A\n"]
+} -returnCodes error -match glob -result "*line 3 is not a description line: funct*"
+
+test description-4 {an output with no function fails} -body {
+    char::read_description [description "inputs A\noutputs Y Z\nfunction Y !A\n"]
+} -returnCodes error -match glob -result "*gives no function for Z"
+
+test description-5 {a function over a pin that is no input fails} -body {
+    char::read_description [description "inputs A\noutputs Y\nfunction Y !B\n"]
+} -returnCodes error -match glob -result "*names B, which is no input*"
+
+test ramp-1 {a ramp spends the slew between 20 % and 80 % and is centred on its middle} -body {
+    lassign [char::ramp 0 0.5 6e-9 20e-9] t0 v0 t1 v1 t2 v2
+    set low [expr {$t1 + 0.2 * ($t2 - $t1)}]
+    set high [expr {$t1 + 0.8 * ($t2 - $t1)}]
+    list [near [expr {$high - $low}] 6e-9] [near [expr {($t1 + $t2) / 2}] 20e-9] $v1 $v2
+} -result {1 1 0 0.5}
+
+test crossing-1 {rising and falling crossings interpolate, and a missing one is empty} -body {
+    set times {0 1 2 3}
+    list [char::crossing $times {0 0 1 1} 0.25 rise] [char::crossing $times {1 1 0 0} 0.25 fall] \
+        [char::crossing $times {0 0 0.2 0.2} 0.25 rise] [char::crossing $times {0 1 0 1} 0.5 rise 1.5]
+} -result {1.25 1.75 {} 2.5}
+
+test charge-1 {a current equal to the standing current carries no charge} -body {
+    char::charge {0 1 2 3} {2.0 2.0 2.0 2.0} 1.5
+} -result 0.0
+
+test charge-2 {the standing current switches at the edge, so each state's own leakage is left out} -body {
+    char::charge {0 1 2 3 4} {1.0 1.0 5.0 3.0 3.0} 1.5
+} -result 2.0
+
+test read-wave-1 {a waveform is read by column} -body {
+    set path [file join [scratch wave-good] w.txt]
+    spill $path " time v(y) i(vdd)\n 0.0 0.5 -1e-9\n 1e-9 0.4 -2e-9\n 2e-9 0.1 -1e-9\n"
+    set wave [char::read_wave $path {v(y) i(vdd)}]
+    list [dict get $wave time] [dict get $wave v(y)]
+} -result {{0.0 1e-9 2e-9} {0.5 0.4 0.1}}
+
+test read-wave-2 {a missing waveform fails} -body {
+    char::read_wave [file join [scratch wave-missing] w.txt] {v(y)}
+} -returnCodes error -match glob -result "ngspice wrote no waveform *"
+
+test read-wave-3 {a truncated waveform fails} -body {
+    set path [file join [scratch wave-truncated] w.txt]
+    spill $path " time v(y)\n 0.0 0.5\n"
+    char::read_wave $path {v(y)}
+} -returnCodes error -match glob -result "*empty or truncated"
+
+test read-wave-4 {a row cut short fails and is named} -body {
+    set path [file join [scratch wave-short] w.txt]
+    spill $path " time v(y) i(vdd)\n 0.0 0.5 1\n 1e-9 0.4\n 2e-9 0.1 1\n"
+    char::read_wave $path {v(y) i(vdd)}
+} -returnCodes error -match glob -result "*line 3 has 2 fields, not 3"
+
+test read-wave-5 {a field that is no number fails} -body {
+    set path [file join [scratch wave-nan] w.txt]
+    spill $path " time v(y)\n 0.0 0.5\n 1e-9 nan\n 2e-9 0.1\n"
+    char::read_wave $path {v(y)}
+} -returnCodes error -match glob -result "*line 3 holds nan, which is no number"
+
+test read-wave-6 {columns other than those asked for fail} -body {
+    set path [file join [scratch wave-columns] w.txt]
+    spill $path " time v(a)\n 0.0 0.5\n 1e-9 0.4\n 2e-9 0.1\n"
+    char::read_wave $path {v(y)}
+} -returnCodes error -match glob -result "*has columns time v(a), not time v(y)"
+
+# A falling output edge: 0.5 V until 10 ns, linear to 0 at 20 ns; the supply draws 1 nA over the edge
+proc falling_wave {final} {
+    set times {0 5e-9 10e-9 20e-9 30e-9}
+    dict create time $times output [list 0.5 0.5 0.5 $final $final] \
+        supply {0 0 -1e-9 -1e-9 0} input {0 0 0 0 0}
+}
+set edge {name t1 middle 5e-9 output_edge fall output_probe output supply_probe supply input_probe input}
+
+test measure-1 {delay and transition of a falling edge} -body {
+    set measured [char::measure_edge [falling_wave 0.0] $edge 0.5]
+    list [dict get $measured settled] [near [dict get $measured delay] 10e-9 1e-6] \
+        [near [dict get $measured transition] 6e-9 1e-6] [near [dict get $measured energy] [expr {0.5 * 1e-9 * 15e-9}] 1e-6]
+} -result {1 1 1 1}
+
+test measure-2 {an output 1.9 % short of its rail counts as settled} -body {
+    dict get [char::measure_edge [falling_wave 0.0095] $edge 0.5] settled
+} -result 1
+
+test measure-3 {an output 2.1 % short of its rail has not settled} -body {
+    dict get [char::measure_edge [falling_wave 0.0105] $edge 0.5] settled
+} -result 0
+
+test measure-4 {an output that moves the wrong way has not settled} -body {
+    dict get [char::measure_edge [dict replace [falling_wave 0.0] output {0.0 0.0 0.0 0.5 0.5}] $edge 0.5] settled
+} -result 0
+
+test slowest-1 {the slowest side state wins, in either order} -body {
+    set fast {delay 1e-9 transition 5e-9}
+    set slow {delay 2e-9 transition 3e-9}
+    list [char::slowest [list $fast $slow]] [char::slowest [list $slow $fast]]
+} -result {{delay 2e-9 transition 3e-9} {delay 2e-9 transition 3e-9}}
+
+test slowest-2 {no measurement fails} -body {
+    char::slowest {}
+} -returnCodes error -result "no side state was measured"
+
+test errors-1 {ngspice error lines are found, and a figure named error is not} -body {
+    char::errors "Circuit: x\nError: no such vector v(q)\nerror = 1.5\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\nok"
+} -result {{Error: no such vector v(q)} {doAnalyses: TRAN:  Timestep too small; time = 1e-9}}
+
+cleanupTests
