@@ -1,8 +1,8 @@
 # reed-slice build
-#   make          GDS, LEF and extracted netlist of every cell
-#   make test     tcltest suite, every view, then the whole signoff run
+#   make          GDS, LEF, extracted netlist, Liberty and timed Verilog of every cell
+#   make test     every view, the tcltest suite, then the whole signoff run
 #   make layout   redraw every .mag from its drawing script
-#   make lef      copy the built LEF over the committed one
+#   make commit   copy the built LEF, Liberty and Verilog over the committed ones
 #   make sizing   dt_inv_1 sizing bench at the five corners
 #   make review   the runs behind the second-review table of doc/design_review.rst
 
@@ -17,12 +17,16 @@ CORNERS := tt_025C_0v50 ss_000C_0v45 ff_070C_0v55 sf_070C_0v45 fs_070C_0v45
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract layout lef sizing review test tcltest signoff pending clean
+.PHONY: all views extract char verilog layout commit sizing review test tcltest signoff pending clean
 .DELETE_ON_ERROR:
+.SECONDARY: $(CORNERS:%=build/char/%/done)
 .SECONDEXPANSION:
 
-all: views extract
+all: views extract char verilog
 
 views: $(GDS) $(LEF)
 
@@ -34,11 +38,30 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.cdl
 	signoff extract $(CONFIG) $*
 
+char: $(LIBS)
+
+DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).char cells/$(cell)/$(cell).lef)
+
+build/char/%/done: $(EXTRACTED) $(DESCRIPTIONS) scripts/characterise.tcl scripts/char.tcl scripts/common.tcl
+	tclsh scripts/characterise.tcl $* $(CELLS)
+	touch $@
+
+build/lib/reed_slice__%.lib: build/char/%/done scripts/write_liberty.tcl scripts/liberty.tcl
+	tclsh scripts/write_liberty.tcl $* $@ $(foreach cell,$(CELLS),build/char/$*/$(cell).tcl)
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: $(TYPICAL) scripts/write_verilog.tcl scripts/liberty.tcl
+	mkdir -p build/verilog
+	tclsh scripts/write_verilog.tcl $* $(TYPICAL) $@
+
 layout:
 	for cell in $(CELLS); do $(MAGIC) cells/$$cell/$$cell.tcl || exit 1; done
 
-lef: $(LEF)
-	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+commit: $(LEF) $(LIBS) $(VERILOG)
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	mkdir -p lib
+	cp $(LIBS) lib/
 
 sizing:
 	mkdir -p build/sizing
@@ -56,8 +79,9 @@ review:
 	done | tee build/review/report.txt
 
 test:
+	scripts/stage views $(MAKE) -j$(JOBS) views extract
+	scripts/stage characterisation $(MAKE) -j$(JOBS) char verilog
 	scripts/stage tcltest $(MAKE) tcltest
-	scripts/stage views $(MAKE) -j$(JOBS) all
 	scripts/stage signoff $(MAKE) signoff
 	$(MAKE) pending
 

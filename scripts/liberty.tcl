@@ -1,0 +1,706 @@
+# Liberty writer and reader
+
+namespace eval liberty {
+    variable required {cell corner process vdd temp area slews loads pins arcs leakage}
+    variable delay_tables {cell_rise cell_fall rise_transition fall_transition}
+    variable power_tables {rise_power fall_power}
+    variable senses {positive_unate negative_unate non_unate}
+
+    # Units of the written library
+    variable units {
+        time_unit "1ns" voltage_unit "1V" current_unit "1uA"
+        pulling_resistance_unit "1kohm" leakage_power_unit "1pW"
+    }
+
+    # Multipliers from SI to those units
+    variable scale {time 1e9 capacitance 1e12 energy 1e12 power 1e12}
+
+    # Unit prefixes the reader knows
+    variable prefixes {"" 1 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+}
+
+# Check a finite decimal number
+proc liberty::number {value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { return 0 }
+    set x [expr {double($value)}]
+    return [expr {abs($x) < Inf}]
+}
+
+# Check a value, naming what and where on failure
+proc liberty::need_number {source what value {least ""} {strict 0}} {
+    if {![number $value]} { error "$source: $what is '$value', which is not a finite number" }
+    if {$least ne ""} {
+        if {$strict && $value <= $least} { error "$source: $what is $value, which is not above $least" }
+        if {!$strict && $value < $least} { error "$source: $what is $value, which is negative" }
+    }
+}
+
+# Check one dict value of a result
+proc liberty::need_dict {source what value} {
+    if {[catch {llength $value} count] || $count % 2} { error "$source: $what is not a dict" }
+}
+
+# Check an ascending index
+proc liberty::check_index {source key values least strict} {
+    if {[catch {llength $values} count] || $count == 0} { error "$source: $key is empty or not a list" }
+    set previous ""
+    foreach value $values {
+        need_number $source "an entry of $key" $value $least $strict
+        if {$previous ne "" && $value <= $previous} { error "$source: $key is not in ascending order ($previous then $value)" }
+        set previous $value
+    }
+}
+
+# Check a table against the slews x loads shape
+proc liberty::check_table {source what table rows columns} {
+    if {[catch {llength $table} count]} { error "$source: $what is not a list of rows" }
+    if {$count != $rows} { error "$source: $what has $count rows, not $rows (one per slew)" }
+    set row 0
+    foreach line $table {
+        incr row
+        if {[catch {llength $line} count] || $count != $columns} {
+            error "$source: $what row $row has $count values, not $columns (one per load)"
+        }
+        foreach value $line {
+            if {![number $value]} { error "$source: $what row $row holds '$value', which is not a finite number" }
+        }
+    }
+}
+
+# Check a characteriser result dict
+proc liberty::check {source result} {
+    variable required
+    variable delay_tables
+    variable power_tables
+    variable senses
+
+    # Keys and scalars
+    need_dict $source "the result" $result
+    foreach key $required {
+        if {![dict exists $result $key]} { error "$source: the required key $key is missing" }
+    }
+    need_number $source vdd [dict get $result vdd] 0 1
+    need_number $source temp [dict get $result temp]
+    need_number $source area [dict get $result area] 0 1
+
+    # Indices
+    set slews [dict get $result slews]
+    set loads [dict get $result loads]
+    check_index $source slews $slews 0 1
+    check_index $source loads $loads 0 0
+
+    # Pins
+    set pins [dict get $result pins]
+    need_dict $source pins $pins
+    if {![dict size $pins]} { error "$source: pins is empty" }
+    dict for {name pin} $pins {
+        need_dict $source "pin $name" $pin
+        if {![dict exists $pin direction]} { error "$source: pin $name has no direction" }
+        switch -- [dict get $pin direction] {
+            input {
+                set keys {capacitance rise_capacitance fall_capacitance}
+                set optional fanout_load
+            }
+            output {
+                set keys {max_capacitance}
+                set optional max_fanout
+                if {![dict exists $pin function] || [string trim [dict get $pin function]] eq ""} {
+                    error "$source: output pin $name has no function"
+                }
+            }
+            default { error "$source: pin $name has direction [dict get $pin direction], not input or output" }
+        }
+        foreach key $keys {
+            if {![dict exists $pin $key]} { error "$source: pin $name has no $key" }
+            need_number $source "$key of pin $name" [dict get $pin $key] 0
+        }
+        if {[dict exists $pin $optional]} { need_number $source "$optional of pin $name" [dict get $pin $optional] 0 }
+    }
+
+    # Arcs
+    if {[catch {llength [dict get $result arcs]}]} { error "$source: arcs is not a list" }
+    foreach arc [dict get $result arcs] {
+        need_dict $source "an arc" $arc
+        foreach key {pin related sense} {
+            if {![dict exists $arc $key]} { error "$source: an arc has no $key" }
+        }
+        set pin [dict get $arc pin]
+        set related [dict get $arc related]
+        set label "arc $related to $pin"
+        if {![dict exists $pins $pin] || [dict get $pins $pin direction] ne "output"} { error "$source: $label ends on $pin, which is not an output pin" }
+        if {![dict exists $pins $related] || [dict get $pins $related direction] ne "input"} { error "$source: $label starts on $related, which is not an input pin" }
+        if {[dict get $arc sense] ni $senses} { error "$source: $label has the sense [dict get $arc sense], not one of [join $senses {, }]" }
+        foreach table [concat $delay_tables $power_tables] {
+            if {![dict exists $arc $table]} { error "$source: $label has no $table table" }
+            check_table $source "$table of $label" [dict get $arc $table] [llength $slews] [llength $loads]
+        }
+    }
+
+    # Leakage states
+    set states [dict get $result leakage]
+    if {[catch {llength $states} count] || $count == 0} { error "$source: leakage is empty or not a list" }
+    foreach state $states {
+        need_dict $source "a leakage state" $state
+        foreach key {when watts} {
+            if {![dict exists $state $key]} { error "$source: a leakage state has no $key" }
+        }
+        need_number $source "leakage when [dict get $state when]" [dict get $state watts]
+    }
+}
+
+# Read one result file of the characteriser
+proc liberty::read_result {path args} {
+    set want {-corner "" -cell ""}
+    foreach {option value} $args {
+        if {![dict exists $want $option]} { error "read_result: unknown option $option" }
+        dict set want $option $value
+    }
+    if {![file isfile $path]} { error "no result file at $path" }
+    if {[catch {open $path r} handle]} { error "cannot read $path: $handle" }
+    set text [::read $handle]
+    close $handle
+
+    # Drop leading comment lines
+    set lines [split $text "\n"]
+    while {[llength $lines] && [string index [string trimleft [lindex $lines 0]] 0] eq "#"} {
+        set lines [lrange $lines 1 end]
+    }
+    set text [join $lines "\n"]
+
+    # Parse the dict literal
+    if {[string trim $text] eq ""} { error "$path is empty" }
+    if {![info complete $text]} { error "$path is truncated: its braces or quotes do not balance" }
+    if {[catch {llength $text} count]} { error "$path is not one Tcl dict: $count" }
+    if {$count % 2} { error "$path is not one Tcl dict: it has an odd number of words ($count)" }
+    if {[dict size $text] * 2 != $count} { error "$path is not one Tcl dict: a key appears twice" }
+
+    check $path $text
+    set corner [dict get $want -corner]
+    set cell [dict get $want -cell]
+    if {$corner ne "" && [dict get $text corner] ne $corner} { error "$path is for corner [dict get $text corner], not $corner" }
+    if {$cell ne "" && [dict get $text cell] ne $cell} { error "$path holds cell [dict get $text cell], not $cell" }
+    return [dict create {*}$text]
+}
+
+# Format one value in library units
+proc liberty::value {kind x} {
+    variable scale
+    return [format %.6g [expr {$x * [dict get $scale $kind]}]]
+}
+
+# Format a list of values as one Liberty string
+proc liberty::row {kind values} {
+    set out {}
+    foreach x $values { lappend out [value $kind $x] }
+    return "\"[join $out {, }]\""
+}
+
+# Append the lines of one table group
+proc liberty::table {linesName indent name template kind slews loads rows} {
+    upvar 1 $linesName lines
+    lappend lines "$indent$name ($template) \{"
+    lappend lines "$indent  index_1 ([row time $slews]);"
+    lappend lines "$indent  index_2 ([row capacitance $loads]);"
+    set formatted {}
+    foreach values $rows { lappend formatted [row $kind $values] }
+    set pad "$indent          "
+    lappend lines "$indent  values ([join $formatted ", \\\n$pad"]);"
+    lappend lines "$indent\}"
+}
+
+# Liberty text of one corner's results
+proc liberty::write {name results} {
+    variable units
+    variable delay_tables
+    variable power_tables
+
+    # Check one corner
+    if {![llength $results]} { error "no results to write" }
+    set cells {}
+    foreach result $results {
+        if {[catch {dict get $result cell} cell]} { set cell "a cell" }
+        check "result of $cell" $result
+        lappend cells [dict get $result cell]
+    }
+    set first [lindex $results 0]
+    foreach result [lrange $results 1 end] {
+        foreach {key what} {corner "different corners" vdd "different supplies" temp "different temperatures" process "different processes"} {
+            set here [dict get $result $key]
+            set there [dict get $first $key]
+            if {$key in {vdd temp} ? $here != $there : $here ne $there} {
+                error "results of $what: [dict get $first cell] has $key $there, [dict get $result cell] has $key $here"
+            }
+        }
+    }
+    if {[llength [lsort -unique $cells]] != [llength $cells]} { error "a cell appears twice among the results" }
+    set corner [dict get $first corner]
+    set vdd [format %.6g [dict get $first vdd]]
+    set temp [format %.6g [dict get $first temp]]
+
+    # Collect templates and the largest slew
+    set templates {}
+    set largest 0
+    foreach result $results {
+        set slews [dict get $result slews]
+        set loads [dict get $result loads]
+        set size [llength $slews]x[llength $loads]
+        if {![dict exists $templates $size]} { dict set templates $size [list $slews $loads] }
+        set largest [expr {max($largest, [lindex $slews end])}]
+    }
+
+    # Header
+    set lines {}
+    lappend lines "/* Generated by scripts/write_liberty.tcl from the characteriser's results; do not edit by hand */"
+    lappend lines "library ($name) \{"
+    lappend lines "  technology (cmos);"
+    lappend lines "  delay_model : table_lookup;"
+    dict for {key unit} $units { lappend lines "  $key : \"$unit\";" }
+    lappend lines "  capacitive_load_unit (1, pf);"
+    lappend lines "  nom_process : 1;"
+    lappend lines "  nom_voltage : $vdd;"
+    lappend lines "  nom_temperature : $temp;"
+    lappend lines "  operating_conditions ($corner) \{"
+    lappend lines "    process : 1;"
+    lappend lines "    voltage : $vdd;"
+    lappend lines "    temperature : $temp;"
+    lappend lines "  \}"
+    lappend lines "  default_operating_conditions : $corner;"
+    foreach {key percent} {input_threshold_pct 50 output_threshold_pct 50 slew_lower_threshold_pct 20 slew_upper_threshold_pct 80} {
+        lappend lines "  ${key}_rise : $percent;" "  ${key}_fall : $percent;"
+    }
+    lappend lines "  slew_derate_from_library : 1.0;"
+    lappend lines "  voltage_map (VPWR, $vdd);"
+    lappend lines "  voltage_map (VGND, 0);"
+    lappend lines "  default_max_transition : [value time $largest];"
+
+    # Templates
+    dict for {size indices} $templates {
+        lassign $indices slews loads
+        # Power templates take input_transition_time, because OpenSTA rejects the axes of
+        # a power table on input_net_transition as unsupported when it reports power.
+        foreach {group prefix transition} {
+            lu_table_template delay_template input_net_transition
+            power_lut_template power_template input_transition_time
+        } {
+            lappend lines "  $group (${prefix}_$size) \{"
+            lappend lines "    variable_1 : $transition;"
+            lappend lines "    variable_2 : total_output_net_capacitance;"
+            lappend lines "    index_1 ([row time $slews]);"
+            lappend lines "    index_2 ([row capacitance $loads]);"
+            lappend lines "  \}"
+        }
+    }
+
+    # Cells
+    foreach result $results {
+        set slews [dict get $result slews]
+        set loads [dict get $result loads]
+        set size [llength $slews]x[llength $loads]
+        set states [dict get $result leakage]
+        set total 0.0
+        foreach state $states { set total [expr {$total + [dict get $state watts]}] }
+
+        lappend lines "  cell ([dict get $result cell]) \{"
+        lappend lines "    area : [format %.8g [dict get $result area]];"
+        lappend lines "    cell_leakage_power : [value power [expr {$total / [llength $states]}]];"
+        foreach state $states {
+            lappend lines "    leakage_power () \{"
+            lappend lines "      when : \"[dict get $state when]\";"
+            lappend lines "      value : [value power [dict get $state watts]];"
+            lappend lines "      related_pg_pin : VPWR;"
+            lappend lines "    \}"
+        }
+        foreach {pg type} {VPWR primary_power VGND primary_ground} {
+            lappend lines "    pg_pin ($pg) \{"
+            lappend lines "      voltage_name : $pg;"
+            lappend lines "      pg_type : $type;"
+            lappend lines "    \}"
+        }
+
+        # Pins
+        dict for {pin data} [dict get $result pins] {
+            set direction [dict get $data direction]
+            lappend lines "    pin ($pin) \{"
+            lappend lines "      direction : $direction;"
+            if {$direction eq "input"} {
+                foreach key {capacitance rise_capacitance fall_capacitance} {
+                    lappend lines "      $key : [value capacitance [dict get $data $key]];"
+                }
+                if {[dict exists $data fanout_load]} { lappend lines "      fanout_load : [format %.6g [dict get $data fanout_load]];" }
+            } else {
+                lappend lines "      function : \"[dict get $data function]\";"
+                lappend lines "      max_capacitance : [value capacitance [dict get $data max_capacitance]];"
+                if {[dict exists $data max_fanout]} { lappend lines "      max_fanout : [format %.6g [dict get $data max_fanout]];" }
+            }
+            lappend lines "      related_power_pin : VPWR;"
+            lappend lines "      related_ground_pin : VGND;"
+
+            # Arcs into this pin
+            foreach arc [dict get $result arcs] {
+                if {[dict get $arc pin] ne $pin} { continue }
+                lappend lines "      timing () \{"
+                lappend lines "        related_pin : \"[dict get $arc related]\";"
+                lappend lines "        timing_sense : [dict get $arc sense];"
+                lappend lines "        timing_type : combinational;"
+                foreach key $delay_tables {
+                    table lines "        " $key delay_template_$size time $slews $loads [dict get $arc $key]
+                }
+                lappend lines "      \}"
+            }
+            foreach arc [dict get $result arcs] {
+                if {[dict get $arc pin] ne $pin} { continue }
+                lappend lines "      internal_power () \{"
+                lappend lines "        related_pin : \"[dict get $arc related]\";"
+                foreach key $power_tables {
+                    table lines "        " $key power_template_$size energy $slews $loads [dict get $arc $key]
+                }
+                lappend lines "      \}"
+            }
+            lappend lines "    \}"
+        }
+        lappend lines "  \}"
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# Split Liberty text into tokens of {kind text offset}
+proc liberty::tokens {path text} {
+    set pattern {/\*(?:[^*]|\*+[^*/])*\*+/|"(?:[^"\\]|\\.)*"|\\\r?\n|[^\s(){}:;,"\\/]+|[(){}:;,]|\S}
+    set tokens {}
+    foreach range [regexp -all -inline -indices $pattern $text] {
+        lassign $range from to
+        set lexeme [string range $text $from $to]
+        set first [string index $lexeme 0]
+        if {[string match {/\**} $lexeme]} { continue }
+        if {$lexeme eq "/"} { syntax $path $text $from "a comment that is never closed, or a stray /" }
+        if {$first eq "\\"} {
+            if {[string length $lexeme] == 1} { syntax $path $text $from "a stray backslash" }
+            continue
+        }
+        if {$first eq "\""} {
+            if {[string length $lexeme] == 1} { syntax $path $text $from "a string that is never closed (the file may be truncated)" }
+            lappend tokens [list string [string range $lexeme 1 end-1] $from]
+        } elseif {[string length $lexeme] == 1 && [string first $lexeme "()\{\}:;,"] >= 0} {
+            lappend tokens [list $lexeme $lexeme $from]
+        } else {
+            lappend tokens [list word $lexeme $from]
+        }
+    }
+    return $tokens
+}
+
+# Fail at one place of a Liberty file
+proc liberty::syntax {path text offset message} {
+    set line [expr {[regexp -all "\n" [string range $text 0 $offset-1]] + 1}]
+    error "$path is not valid Liberty (line $line): $message"
+}
+
+# Parse Liberty text into a tree of groups and attributes
+proc liberty::parse {path text} {
+    variable input [list $path $text]
+    variable stream [tokens $path $text]
+    variable at 0
+    set tree [statements "" 0]
+    if {$at < [llength $stream]} {
+        lassign [lindex $stream $at] kind lexeme offset
+        syntax $path $text $offset "'$lexeme' closes no group"
+    }
+    return $tree
+}
+
+# Next token, or fail at the end of the file
+proc liberty::take {expect context} {
+    variable input
+    variable stream
+    variable at
+    lassign $input path text
+    if {$at >= [llength $stream]} {
+        syntax $path $text [string length $text] "the file ends $context; the braces do not balance or the file is truncated"
+    }
+    set token [lindex $stream $at]
+    incr at
+    if {[lindex $token 0] ni $expect} {
+        syntax $path $text [lindex $token 2] "found '[lindex $token 1]' $context"
+    }
+    return $token
+}
+
+# Parse statements up to a closing brace
+proc liberty::statements {context opened} {
+    variable input
+    variable stream
+    variable at
+    lassign $input path text
+    set nodes {}
+    while {1} {
+        if {$at >= [llength $stream]} {
+            if {$context eq ""} { return $nodes }
+            set line [expr {[regexp -all "\n" [string range $text 0 $opened-1]] + 1}]
+            syntax $path $text [string length $text] "group $context from line $line is never closed; the braces do not balance or the file is truncated"
+        }
+        lassign [lindex $stream $at] kind lexeme offset
+        if {$kind eq "\}"} {
+            if {$context eq ""} { return $nodes }
+            incr at
+            return $nodes
+        }
+        set where [expr {$context eq "" ? "at the top level" : "in group $context"}]
+        lassign [take word "where a name is expected $where"] kind name offset
+        lassign [take {: (} "after $name"] kind
+        if {$kind eq ":"} {
+            set value [lindex [take {word string} "as the value of $name"] 1]
+            if {$at < [llength $stream] && [lindex $stream $at 0] eq ";"} { incr at }
+            lappend nodes [list attribute $name $value]
+            continue
+        }
+
+        # Arguments of a group or complex attribute
+        set arguments {}
+        while {1} {
+            lassign [take {word string , )} "in the arguments of $name"] kind lexeme
+            if {$kind eq ")"} { break }
+            if {$kind ne ","} { lappend arguments $lexeme }
+        }
+        if {$at < [llength $stream] && [lindex $stream $at 0] eq "\{"} {
+            incr at
+            set body [statements "$name ([join $arguments {, }])" $offset]
+            lappend nodes [list group $name $arguments $body]
+        } else {
+            if {$at < [llength $stream] && [lindex $stream $at 0] eq ";"} { incr at }
+            lappend nodes [list complex $name $arguments]
+        }
+    }
+}
+
+# Size of a unit string such as 1ns or 1pW
+proc liberty::unit {path text suffix} {
+    variable prefixes
+    if {![regexp "^(\[0-9.]+)(\[a-zA-Z]?)${suffix}\$" $text -> count prefix]} { error "$path has a unit '$text' that is not in $suffix" }
+    set prefix [string map {K k M m U u N n P p F f} $prefix]
+    if {![dict exists $prefixes $prefix]} { error "$path has a unit '$text' with an unknown prefix" }
+    return [expr {$count * [dict get $prefixes $prefix]}]
+}
+
+# Simple attributes of a group body
+proc liberty::simple {body} {
+    set out {}
+    foreach node $body {
+        if {[lindex $node 0] eq "attribute"} { dict set out [lindex $node 1] [lindex $node 2] }
+    }
+    return $out
+}
+
+# Split a Liberty number list into numbers
+proc liberty::numbers {path what text} {
+    set out {}
+    foreach item [split [string map {\\ " "} $text] ", \t\n"] {
+        if {$item eq ""} { continue }
+        if {![number $item]} { error "$path: $what holds '$item', which is not a finite number" }
+        lappend out $item
+    }
+    return $out
+}
+
+# One table group in SI units
+proc liberty::read_table {path what node templates sizes kind} {
+    lassign $node type name arguments body
+    set template [lindex $arguments 0]
+    set data {}
+    if {[dict exists $templates $template]} { set data [dict get $templates $template] }
+    set rows {}
+    foreach item $body {
+        lassign $item type key values
+        if {$type ne "complex"} { continue }
+        switch -- $key {
+            index_1 - index_2 - index_3 { dict set data $key [numbers $path "$key of $what" [lindex $values 0]] }
+            values { foreach value $values { lappend rows [numbers $path "values of $what" $value] } }
+        }
+    }
+
+    # Convert each index by its variable
+    set table [dict create variables {}]
+    foreach n {1 2 3} {
+        if {![dict exists $data index_$n]} { continue }
+        set variable [expr {[dict exists $data variable_$n] ? [dict get $data variable_$n] : [lindex {input_net_transition total_output_net_capacitance} $n-1]}]
+        switch -glob -- $variable {
+            *transition* { set factor [dict get $sizes time] }
+            *capacitance { set factor [dict get $sizes capacitance] }
+            default { error "$path: $what has an index of $variable, which this reader does not convert" }
+        }
+        dict lappend table variables $variable
+        set index {}
+        foreach x [dict get $data index_$n] { lappend index [expr {$x * $factor}] }
+        dict set table index_$n $index
+    }
+    set factor [dict get $sizes $kind]
+    set values {}
+    foreach row $rows {
+        set converted {}
+        foreach x $row { lappend converted [expr {$x * $factor}] }
+        lappend values $converted
+    }
+    dict set table values $values
+    return $table
+}
+
+# Parse a Liberty file back into a dict in SI units
+proc liberty::read {path} {
+    if {![file isfile $path]} { error "no Liberty file at $path" }
+    if {[catch {open $path r} handle]} { error "cannot read $path: $handle" }
+    set text [::read $handle]
+    close $handle
+    if {[string trim $text] eq ""} { error "$path is empty" }
+
+    # One library group
+    set tree [parse $path $text]
+    if {[llength $tree] != 1 || [lindex $tree 0 0] ne "group" || [lindex $tree 0 1] ne "library"} {
+        error "$path is not a Liberty file: it does not hold exactly one library group"
+    }
+    lassign [lindex $tree 0] type group arguments body
+    set attributes [simple $body]
+    set library [dict create name [lindex $arguments 0]]
+
+    # Units
+    foreach key {time_unit voltage_unit leakage_power_unit} {
+        if {![dict exists $attributes $key]} { error "$path has no $key" }
+    }
+    set units {}
+    foreach key {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit} {
+        if {[dict exists $attributes $key]} { dict set units $key [dict get $attributes $key] }
+    }
+    set capacitive ""
+    foreach node $body {
+        if {[lrange $node 0 1] eq {complex capacitive_load_unit}} { set capacitive [lindex $node 2] }
+    }
+    if {[llength $capacitive] != 2} { error "$path has no capacitive_load_unit" }
+    dict set units capacitive_load_unit $capacitive
+    dict set library units $units
+    set sizes [dict create \
+        time [unit $path [dict get $attributes time_unit] s] \
+        voltage [unit $path [dict get $attributes voltage_unit] V] \
+        power [unit $path [dict get $attributes leakage_power_unit] W] \
+        capacitance [expr {[lindex $capacitive 0] * [unit $path 1[lindex $capacitive 1] f]}]]
+    dict set sizes energy [expr {[dict get $sizes voltage] ** 2 * [dict get $sizes capacitance]}]
+    foreach key {nom_process nom_voltage nom_temperature default_operating_conditions default_max_transition} {
+        if {[dict exists $attributes $key]} { dict set library $key [dict get $attributes $key] }
+    }
+    if {[dict exists $library default_max_transition]} {
+        dict set library default_max_transition [expr {[dict get $library default_max_transition] * [dict get $sizes time]}]
+    }
+
+    # Library groups
+    set templates {}
+    set conditions {}
+    set maps {}
+    set cells {}
+    foreach node $body {
+        lassign $node type name arguments inner
+        if {$type eq "complex" && $name eq "voltage_map"} { dict set maps [lindex $arguments 0] [lindex $arguments 1] }
+        if {$type ne "group"} { continue }
+        switch -- $name {
+            operating_conditions { dict set conditions [lindex $arguments 0] [simple $inner] }
+            lu_table_template - power_lut_template {
+                set template [simple $inner]
+                foreach item $inner {
+                    if {[lindex $item 0] eq "complex" && [string match index_? [lindex $item 1]]} {
+                        dict set template [lindex $item 1] [numbers $path "[lindex $item 1] of template [lindex $arguments 0]" [lindex $item 2 0]]
+                    }
+                }
+                dict set templates [lindex $arguments 0] $template
+            }
+            cell { dict set cells [lindex $arguments 0] [read_cell $path [lindex $arguments 0] $inner $templates $sizes] }
+        }
+    }
+    dict set library operating_conditions $conditions
+    dict set library voltage_map $maps
+    dict set library templates $templates
+    dict set library cells $cells
+    return $library
+}
+
+# One cell group in SI units
+proc liberty::read_cell {path name body templates sizes} {
+    variable delay_tables
+    variable power_tables
+    set attributes [simple $body]
+    set cell [dict create area "" leakage_power "" leakage {} pg_pins {} pins {} arcs {} sequential {}]
+    if {[dict exists $attributes area]} { dict set cell area [dict get $attributes area] }
+    if {[dict exists $attributes cell_leakage_power]} {
+        dict set cell leakage_power [expr {[dict get $attributes cell_leakage_power] * [dict get $sizes power]}]
+    }
+    set arcs {}
+    foreach node $body {
+        lassign $node type group arguments inner
+        if {$type ne "group"} { continue }
+        switch -- $group {
+            leakage_power {
+                set state [simple $inner]
+                set when [expr {[dict exists $state when] ? [dict get $state when] : ""}]
+                dict lappend cell leakage [dict create when $when watts [expr {[dict get $state value] * [dict get $sizes power]}]]
+            }
+            pg_pin { dict set cell pg_pins [lindex $arguments 0] [simple $inner] }
+            ff - latch - ff_bank - latch_bank - statetable { dict lappend cell sequential $group }
+            pin {
+                foreach pin $arguments {
+                    dict set cell pins $pin [read_pin $path $name $pin $inner $sizes]
+                    foreach item $inner {
+                        lassign $item kind child - detail
+                        if {$kind ne "group" || $child ni {timing internal_power}} { continue }
+                        set fields [simple $detail]
+                        set relateds [expr {[dict exists $fields related_pin] ? [dict get $fields related_pin] : ""}]
+
+                        # Keep the power of a pin that has no related pin with the pin
+                        if {$relateds eq "" && $child eq "internal_power"} {
+                            set power {}
+                            foreach table $detail {
+                                if {[lindex $table 0] eq "group" && [lindex $table 1] in $power_tables} {
+                                    dict set power [lindex $table 1] [read_table $path "[lindex $table 1] of $name $pin" $table $templates $sizes energy]
+                                }
+                            }
+                            dict set cell pins $pin internal_power $power
+                            continue
+                        }
+                        foreach related [expr {$relateds eq "" ? [list ""] : $relateds}] {
+                            set key [list $pin $related]
+                            if {![dict exists $arcs $key]} { dict set arcs $key [dict create pin $pin related $related] }
+                            set arc [dict get $arcs $key]
+                            if {$child eq "timing"} {
+                                dict set arc sense [expr {[dict exists $fields timing_sense] ? [dict get $fields timing_sense] : "non_unate"}]
+                                dict set arc type [expr {[dict exists $fields timing_type] ? [dict get $fields timing_type] : "combinational"}]
+                                set wanted $delay_tables
+                                set kind time
+                            } else {
+                                set wanted $power_tables
+                                set kind energy
+                            }
+                            foreach table $detail {
+                                if {[lindex $table 0] eq "group" && [lindex $table 1] in $wanted} {
+                                    dict set arc [lindex $table 1] [read_table $path "[lindex $table 1] of $name $related to $pin" $table $templates $sizes $kind]
+                                }
+                            }
+                            dict set arcs $key $arc
+                        }
+                    }
+                }
+            }
+        }
+    }
+    dict set cell arcs [dict values $arcs]
+    return $cell
+}
+
+# One pin group's attributes, capacitances in farads
+proc liberty::read_pin {path cell pin body sizes} {
+    set data [simple $body]
+    foreach key {capacitance rise_capacitance fall_capacitance max_capacitance min_capacitance} {
+        if {![dict exists $data $key]} { continue }
+        set x [dict get $data $key]
+        if {![number $x]} { error "$path: $key of pin $pin of $cell is '$x', which is not a finite number" }
+        dict set data $key [expr {$x * [dict get $sizes capacitance]}]
+    }
+    if {[dict exists $data max_transition]} {
+        dict set data max_transition [expr {[dict get $data max_transition] * [dict get $sizes time]}]
+    }
+    return $data
+}

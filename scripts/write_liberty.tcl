@@ -1,0 +1,29 @@
+# Liberty of one corner from characteriser results
+
+source [file join [file dirname [info script]] liberty.tcl]
+
+proc fail {message} {
+    puts stderr "write_liberty: $message"
+    exit 1
+}
+
+if {$argc < 3} { fail "usage: tclsh scripts/write_liberty.tcl CORNER OUTPUT RESULT..." }
+set corner [lindex $argv 0]
+set output [lindex $argv 1]
+
+# Read and check every result
+set results {}
+foreach path [lrange $argv 2 end] {
+    if {[catch {liberty::read_result $path -corner $corner} result]} { fail $result }
+    lappend results $result
+}
+
+# Write the whole text at once, so that a failure leaves no partial file
+if {[catch {liberty::write reed_slice__$corner $results} text]} { fail $text }
+if {[catch {
+    file mkdir [file dirname $output]
+    set handle [open $output w]
+    puts -nonewline $handle $text
+    close $handle
+} message]} { fail "cannot write $output: $message" }
+puts "write_liberty: wrote $output ([llength $results] cells)"

@@ -1,0 +1,286 @@
+# Timed Verilog model of one cell from Liberty
+
+source [file join [file dirname [info script]] liberty.tcl]
+
+proc fail {message} {
+    puts stderr "write_verilog: $message"
+    exit 1
+}
+
+# Liberty function parser
+namespace eval function {
+    variable tokens {}
+    variable at 0
+    variable text ""
+}
+
+# Parse a Liberty function into a tree
+proc function::parse {expression} {
+    variable tokens
+    variable at
+    variable text $expression
+    set tokens {}
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()]|\S} $expression] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()])$} $token]} { problem "'$token' is not a name or operator" }
+        lappend tokens $token
+    }
+    if {![llength $tokens]} { problem "it is empty" }
+    set at 0
+    set tree [either]
+    if {$at < [llength $tokens]} { problem "'[lindex $tokens $at]' is not expected here" }
+    return $tree
+}
+
+proc function::problem {message} {
+    variable text
+    error "cannot read the function \"$text\": $message"
+}
+
+proc function::peek {} {
+    variable tokens
+    variable at
+    return [lindex $tokens $at]
+}
+
+# OR of AND terms
+proc function::either {} {
+    variable at
+    set tree [conjunction]
+    while {[peek] in {| +}} {
+        incr at
+        set tree [list op | $tree [conjunction]]
+    }
+    return $tree
+}
+
+# AND of XOR terms, written as &, * or a space
+proc function::conjunction {} {
+    variable at
+    set tree [exclusive]
+    while {1} {
+        set next [peek]
+        if {$next in {& *}} {
+            incr at
+        } elseif {$next eq "" || $next in {| + ^ ) '}} {
+            break
+        }
+        set tree [list op & $tree [exclusive]]
+    }
+    return $tree
+}
+
+# XOR of inverted terms
+proc function::exclusive {} {
+    variable at
+    set tree [inversion]
+    while {[peek] eq "^"} {
+        incr at
+        set tree [list op ^ $tree [inversion]]
+    }
+    return $tree
+}
+
+# Prefix ! and postfix '
+proc function::inversion {} {
+    variable at
+    if {[peek] eq "!"} {
+        incr at
+        return [list not [inversion]]
+    }
+    set tree [primary]
+    while {[peek] eq "'"} {
+        incr at
+        set tree [list not $tree]
+    }
+    return $tree
+}
+
+proc function::primary {} {
+    variable at
+    set token [peek]
+    incr at
+    switch -regexp -- $token {
+        {^$} { problem "it ends where a term is expected" }
+        {^\($} {
+            set tree [either]
+            if {[peek] ne ")"} { problem "a parenthesis is not closed" }
+            incr at
+            return [list paren $tree]
+        }
+        {^[01]$} { return [list constant $token] }
+        {^[A-Za-z_]} { return [list name $token] }
+        default { problem "'$token' is not expected here" }
+    }
+}
+
+# Names used by a tree
+proc function::names {tree} {
+    switch -- [lindex $tree 0] {
+        name { return [list [lindex $tree 1]] }
+        constant { return {} }
+        not - paren { return [names [lindex $tree 1]] }
+        op { return [concat [names [lindex $tree 2]] [names [lindex $tree 3]]] }
+    }
+}
+
+# Verilog text of a tree
+# Liberty binds ^ tighter than &, and Verilog binds & tighter than ^, so an operand whose
+# operator ranks lower in Verilog than its parent's is put in parentheses.
+proc function::verilog {tree} {
+    set rank {| 1 ^ 2 & 3}
+    switch -- [lindex $tree 0] {
+        name { return [lindex $tree 1] }
+        constant { return "1'b[lindex $tree 1]" }
+        paren { return "([verilog [lindex $tree 1]])" }
+        not {
+            set inner [lindex $tree 1]
+            if {[lindex $inner 0] eq "op"} { return "~([verilog $inner])" }
+            return "~[verilog $inner]"
+        }
+        op {
+            lassign $tree - operator left right
+            set parts {}
+            foreach side [list $left $right] {
+                set text [verilog $side]
+                if {[lindex $side 0] eq "op" && [dict get $rank [lindex $side 1]] < [dict get $rank $operator]} { set text "($text)" }
+                lappend parts $text
+            }
+            return [join $parts " $operator "]
+        }
+    }
+}
+
+# Describe one table index value
+proc describe {variable value} {
+    switch -glob -- $variable {
+        *transition* { return "slew [format %.4g [expr {$value * 1e9}]] ns" }
+        *capacitance { return "load [format %.4g [expr {$value * 1e15}]] fF" }
+        default { return "$variable $value" }
+    }
+}
+
+# Delay in ns to four significant digits, as a Verilog number
+proc delay {seconds} {
+    return [regsub {\.$} [format %#.4g [expr {$seconds * 1e9}]] ""]
+}
+
+# Middle entry of a table: its value and a description of the entry
+proc middle {table what} {
+    set values [dict get $table values]
+    set row [expr {[llength $values] / 2}]
+    set column [expr {[llength [lindex $values $row]] / 2}]
+    set value [lindex $values $row $column]
+    if {$value eq ""} { fail "$what has no values" }
+    set positions {}
+    set place {}
+    foreach n {1 2} position [list $row $column] {
+        if {[dict exists $table index_$n]} {
+            lappend positions "index_$n $position"
+            lappend place [describe [lindex [dict get $table variables] $n-1] [lindex [dict get $table index_$n] $position]]
+        }
+    }
+    return [list $value "([join $positions {, }], counted from 0): [join $place {, }]"]
+}
+
+if {$argc != 3} { fail "usage: tclsh scripts/write_verilog.tcl CELL LIBERTY OUTPUT" }
+lassign $argv cell liberty output
+
+# Read the cell
+if {[catch {liberty::read $liberty} library]} { fail $library }
+if {![dict exists $library cells $cell]} { fail "no cell $cell in $liberty" }
+set data [dict get $library cells $cell]
+if {[llength [dict get $data sequential]]} {
+    fail "$cell is sequential (it has a [lindex [dict get $data sequential] 0] group), and only combinational cells are written yet"
+}
+
+# Ports
+set outputs {}
+set inputs {}
+dict for {pin attributes} [dict get $data pins] {
+    set direction [expr {[dict exists $attributes direction] ? [dict get $attributes direction] : ""}]
+    switch -- $direction {
+        output { lappend outputs $pin }
+        input { lappend inputs $pin }
+        default { fail "pin $pin of $cell has direction '$direction', not input or output" }
+    }
+}
+set outputs [lsort -dictionary $outputs]
+set inputs [lsort -dictionary $inputs]
+
+# Translate each output's function
+set assigns {}
+foreach pin $outputs {
+    set attributes [dict get $data pins $pin]
+    if {![dict exists $attributes function]} { fail "output $pin of $cell has no function" }
+    if {[catch {function::parse [dict get $attributes function]} tree]} { fail "output $pin of $cell: $tree" }
+    foreach name [function::names $tree] {
+        if {$name ni $inputs} { fail "the function of $pin names $name, which is not an input of $cell" }
+    }
+    lappend assigns "    assign $pin = [function::verilog $tree];"
+}
+
+# Delay of every arc at its middle table entry
+set paths {}
+foreach arc [dict get $data arcs] {
+    if {![dict exists $arc cell_rise] || ![dict exists $arc cell_fall]} { continue }
+    set label "[dict get $arc related] to [dict get $arc pin] of $cell"
+    if {[dict get $arc related] ni $inputs} { fail "the arc $label starts on a pin that is not an input" }
+    lassign [middle [dict get $arc cell_rise] "cell_rise of $label"] rise place
+    lassign [middle [dict get $arc cell_fall] "cell_fall of $label"] fall other
+    if {$place ne $other} { fail "cell_rise and cell_fall of $label have different indices" }
+    set rise [delay $rise]
+    set fall [delay $fall]
+    lappend paths [list $place "        ([dict get $arc related] => [dict get $arc pin]) = ($rise, $fall);"]
+}
+if {![llength $paths]} { fail "$cell has no timing arc in $liberty" }
+
+# Name the Liberty file without a machine path
+set root [file normalize [file join [file dirname [info script]] ..]]
+set source [file normalize $liberty]
+if {[string first $root/ $source] == 0} {
+    set source [string range $source [string length $root/] end]
+} elseif {[file pathtype $liberty] ne "relative"} {
+    set source [file tail $liberty]
+} else {
+    set source $liberty
+}
+
+# Module text
+set lines {}
+lappend lines "// $cell timed model, generated by scripts/write_verilog.tcl from $source; do not edit by hand"
+lappend lines "`timescale 1ns / 1ps"
+lappend lines "`celldefine"
+lappend lines "module $cell ("
+set ports {}
+foreach pin $outputs { lappend ports "    output wire $pin" }
+foreach pin $inputs { lappend ports "    input  wire $pin" }
+lappend lines [join $ports ",\n"]
+lappend lines ");"
+lappend lines {*}$assigns
+lappend lines ""
+
+# Each path names its own entry when the arcs' indices differ
+set places [lsort -unique [lmap path $paths {lindex $path 0}]]
+if {[llength $places] == 1} {
+    lappend lines "    // Delays at the middle table entry [lindex $places 0]"
+    lappend lines "    specify"
+    foreach path $paths { lappend lines [lindex $path 1] }
+} else {
+    lappend lines "    // Delays at the middle table entry of each arc"
+    lappend lines "    specify"
+    foreach path $paths {
+        lappend lines "        // Entry [lindex $path 0]"
+        lappend lines [lindex $path 1]
+    }
+}
+lappend lines "    endspecify"
+lappend lines "endmodule"
+lappend lines "`endcelldefine"
+
+if {[catch {
+    file mkdir [file dirname $output]
+    set handle [open $output w]
+    puts $handle [join $lines "\n"]
+    close $handle
+} message]} { fail "cannot write $output: $message" }
+puts "write_verilog: wrote $output"

@@ -1,0 +1,319 @@
+# Tests of the Liberty writer and reader
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $::root scripts liberty.tcl]
+
+set ::liberty_cases [file join $::root tests cases liberty]
+
+# Path of one committed test result
+proc result_case {cell} {
+    return [file join $::liberty_cases $cell.tcl]
+}
+
+# Write a test result changed by a command on its text
+proc result_variant {folder change} {
+    set text [slurp [result_case dt_inv_1]]
+    set text [apply [list {text} $change] $text]
+    set path [file join $folder dt_inv_1.tcl]
+    spill $path $text
+    return $path
+}
+
+# Message of a failing read_result, or ok
+proc result_error {path args} {
+    if {[catch {liberty::read_result $path {*}$args} message]} { return $message }
+    return ok
+}
+
+# Run scripts/write_liberty.tcl
+proc write_liberty {args} {
+    return [run tclsh [file join $::root scripts write_liberty.tcl] {*}$args]
+}
+
+# Check two numbers within 1e-5 relative
+proc close_to {a b} {
+    set scale [expr {max(abs($a), abs($b))}]
+    return [expr {$scale == 0 || abs($a - $b) <= 1e-5 * $scale}]
+}
+
+# Compare a result with its cell read back from Liberty; return mismatches and a count
+proc compare_cell {result cell} {
+    set bad {}
+    set count 0
+    set name [dict get $result cell]
+
+    # Area and leakage
+    incr count
+    if {![close_to [dict get $result area] [dict get $cell area]]} { lappend bad "$name area" }
+    set total 0.0
+    foreach state [dict get $result leakage] other [dict get $cell leakage] {
+        incr count
+        set total [expr {$total + [dict get $state watts]}]
+        if {[dict get $state when] ne [dict get $other when] || ![close_to [dict get $state watts] [dict get $other watts]]} {
+            lappend bad "$name leakage [dict get $state when]"
+        }
+    }
+    incr count
+    if {![close_to [expr {$total / [llength [dict get $result leakage]]}] [dict get $cell leakage_power]]} { lappend bad "$name cell_leakage_power" }
+
+    # Pins
+    dict for {pin data} [dict get $result pins] {
+        set other [dict get $cell pins $pin]
+        if {[dict get $data direction] ne [dict get $other direction]} { lappend bad "$name $pin direction" }
+        if {[dict exists $data function] && [dict get $data function] ne [dict get $other function]} { lappend bad "$name $pin function" }
+        foreach key {capacitance rise_capacitance fall_capacitance max_capacitance fanout_load max_fanout} {
+            if {![dict exists $data $key]} { continue }
+            incr count
+            if {![dict exists $other $key] || ![close_to [dict get $data $key] [dict get $other $key]]} { lappend bad "$name $pin $key" }
+        }
+    }
+
+    # Tables of every arc
+    foreach arc [dict get $result arcs] {
+        set label "$name [dict get $arc related] to [dict get $arc pin]"
+        set match {}
+        foreach other [dict get $cell arcs] {
+            if {[dict get $other pin] eq [dict get $arc pin] && [dict get $other related] eq [dict get $arc related]} { set match $other }
+        }
+        if {$match eq ""} {
+            lappend bad "$label missing"
+            continue
+        }
+        if {[dict get $match sense] ne [dict get $arc sense]} { lappend bad "$label sense" }
+        foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set table [dict get $match $key]
+            foreach {index expected} [list index_1 [dict get $result slews] index_2 [dict get $result loads]] {
+                foreach a $expected b [dict get $table $index] {
+                    incr count
+                    if {$b eq "" || ![close_to $a $b]} { lappend bad "$label $key $index" }
+                }
+            }
+            foreach row [dict get $arc $key] other [dict get $table values] {
+                foreach a $row b $other {
+                    incr count
+                    if {$a eq "" || $b eq "" || ![close_to $a $b]} { lappend bad "$label $key values" }
+                }
+            }
+        }
+    }
+    return [list $bad $count]
+}
+
+# Liberty of both test cells in a scratch folder
+proc written_library {name} {
+    set results [list [liberty::read_result [result_case dt_inv_1]] [liberty::read_result [result_case tg_xor2_1]]]
+    set path [file join [scratch $name] test.lib]
+    spill $path [liberty::write reed_slice__tt_025C_0v50 $results]
+    return [list $path $results]
+}
+
+test liberty-good-1 {every value survives a write and a read back} -body {
+    lassign [written_library liberty-round] path results
+    set library [liberty::read $path]
+    set bad {}
+    set count 0
+    foreach result $results {
+        lassign [compare_cell $result [dict get $library cells [dict get $result cell]]] wrong compared
+        lappend bad {*}$wrong
+        incr count $compared
+    }
+    list $bad $count [dict get $library name] [dict keys [dict get $library cells]]
+} -result {{} 269 reed_slice__tt_025C_0v50 {dt_inv_1 tg_xor2_1}}
+
+test liberty-good-2 {values are written in the library units} -body {
+    lassign [written_library liberty-units] path
+    set text [slurp $path]
+    list \
+        [regexp {cell_rise \(delay_template_3x4\) \{[^\}]*values \("1, 2\.15, } $text] \
+        [regexp {pin \(A\) \{\s+direction : input;\s+capacitance : 0\.002;} $text] \
+        [regexp {rise_power \(power_template_3x4\) \{[^\}]*values \("0\.003, 0\.00312, } $text] \
+        [regexp {when : "!A";\s+value : 1000;} $text] \
+        [regexp {index_1 \("1, 4, 16"\);\s+index_2 \("0\.0005, 0\.002, 0\.008, 0\.032"\);} $text] \
+        [regexp {time_unit : "1ns";} $text] [regexp {leakage_power_unit : "1pW";} $text] \
+        [regexp {capacitive_load_unit \(1, pf\);} $text]
+} -result {1 1 1 1 1 1 1 1}
+
+test liberty-good-3 {the header names its writer and the corner} -body {
+    lassign [written_library liberty-header] path
+    set text [slurp $path]
+    set first [lindex [split $text "\n"] 0]
+    list [string match "/\\* Generated by scripts/write_liberty.tcl from the characteriser's results; do not edit by hand \\*/" $first] \
+        [regexp {library \(reed_slice__tt_025C_0v50\)} $text] \
+        [regexp {operating_conditions \(tt_025C_0v50\) \{\s+process : 1;\s+voltage : 0\.5;\s+temperature : 25;} $text] \
+        [regexp {default_operating_conditions : tt_025C_0v50;} $text] \
+        [regexp {voltage_map \(VPWR, 0\.5\);} $text] [regexp {default_max_transition : 16;} $text] \
+        [regexp {lu_table_template \(delay_template_2x3\)} $text] [regexp {power_lut_template \(power_template_3x4\)} $text] \
+        [regexp {cell_leakage_power : 1650;} $text]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test liberty-good-4 {optional fanout keys are written and the body current is not} -body {
+    lassign [written_library liberty-optional] path
+    set text [slurp $path]
+    list [regexp -all {fanout_load : 1;} $text] [regexp -all {max_fanout : 8;} $text] \
+        [regexp -all {fanout} $text] [regexp {body_current|4\.2e-11} $text]
+} -result {1 1 2 0}
+
+test liberty-good-5 {a comment line ahead of the dict is skipped and the corner and cell match} -body {
+    set result [liberty::read_result [result_case dt_inv_1] -corner tt_025C_0v50 -cell dt_inv_1]
+    list [dict get $result cell] [llength [dict get $result slews]] [llength [dict get $result loads]]
+} -result {dt_inv_1 3 4}
+
+test liberty-missing-1 {a missing result file fails} -body {
+    result_error [file join [scratch liberty-missing] dt_inv_1.tcl]
+} -match glob -result {no result file at *dt_inv_1.tcl}
+
+test liberty-empty-1 {an empty result file fails} -body {
+    set path [result_variant [scratch liberty-empty] {return ""}]
+    result_error $path
+} -match glob -result {*dt_inv_1.tcl is empty}
+
+test liberty-empty-2 {a result file of comments only fails as empty} -body {
+    set path [result_variant [scratch liberty-comments] {lindex [split $text "\n"] 0}]
+    result_error $path
+} -match glob -result {*dt_inv_1.tcl is empty}
+
+test liberty-truncated-1 {a result file cut short fails} -body {
+    set path [result_variant [scratch liberty-truncated] {string range $text 0 [expr {[string length $text] / 2}]}]
+    result_error $path
+} -match glob -result {*dt_inv_1.tcl is truncated: its braces or quotes do not balance}
+
+test liberty-truncated-2 {a result file cut between keys fails on the missing key} -body {
+    set path [result_variant [scratch liberty-cut] {string range $text 0 [string first "leakage " $text]-1}]
+    result_error $path
+} -match glob -result {*dt_inv_1.tcl: the required key leakage is missing}
+
+test liberty-garbled-1 {a result that is not one dict fails} -body {
+    set path [result_variant [scratch liberty-odd] {string cat $text "stray\n"}]
+    result_error $path
+} -match glob -result {*dt_inv_1.tcl is not one Tcl dict: it has an odd number of words (25)}
+
+test liberty-garbled-2 {a non-numeric table entry fails and is named} -body {
+    set path [result_variant [scratch liberty-word] {string map {6.02e-9 fast} $text}]
+    result_error $path
+} -match glob -result {*dt_inv_1.tcl: cell_rise of arc A to Y row 1 holds 'fast', which is not a finite number}
+
+test liberty-garbled-3 {a non-finite table entry fails} -body {
+    set path [result_variant [scratch liberty-nan] {string map {3.61e-9 NaN} $text}]
+    result_error $path
+} -match glob -result {*cell_rise of arc A to Y row 2 holds 'NaN', which is not a finite number}
+
+test liberty-garbled-4 {a table of the wrong shape fails} -body {
+    set path [result_variant [scratch liberty-shape] {string map {{{1e-9 2.15e-9 6.02e-9 2.131e-8}} {{1e-9 2.15e-9 6.02e-9}}} $text}]
+    result_error $path
+} -match glob -result {*cell_rise of arc A to Y row 1 has 3 values, not 4 (one per load)}
+
+test liberty-garbled-5 {a table with a row missing fails} -body {
+    set path [result_variant [scratch liberty-rows] {string map {{{1.05e-9 2.44e-9 7.62e-9 2.808e-8} } {}} $text}]
+    result_error $path
+} -match glob -result {*fall_transition of arc A to Y has 2 rows, not 3 (one per slew)}
+
+test liberty-garbled-6 {unsorted slews fail} -body {
+    set path [result_variant [scratch liberty-unsorted] {string map {{slews {1e-9 4e-9 1.6e-8}} {slews {4e-9 1e-9 1.6e-8}}} $text}]
+    result_error $path
+} -match glob -result {*slews is not in ascending order (4e-9 then 1e-9)}
+
+test liberty-garbled-7 {a slew of zero fails} -body {
+    set path [result_variant [scratch liberty-zero] {string map {{slews {1e-9 4e-9 1.6e-8}} {slews {0 4e-9 1.6e-8}}} $text}]
+    result_error $path
+} -match glob -result {*an entry of slews is 0, which is not above 0}
+
+test liberty-garbled-8 {a negative load fails} -body {
+    set path [result_variant [scratch liberty-negative] {string map {{loads {5e-16 2e-15 8e-15 3.2e-14}} {loads {-5e-16 2e-15 8e-15 3.2e-14}}} $text}]
+    result_error $path
+} -match glob -result {*an entry of loads is -5e-16, which is negative}
+
+test liberty-garbled-9 {an arc from a pin that is not an input fails} -body {
+    set path [result_variant [scratch liberty-arc] {string map {{related A} {related B}} $text}]
+    result_error $path
+} -match glob -result {*arc B to Y starts on B, which is not an input pin}
+
+test liberty-wrong-corner-1 {a result of another corner fails when a corner is asked} -body {
+    result_error [result_case dt_inv_1] -corner nokit_025C_0v50
+} -match glob -result {*dt_inv_1.tcl is for corner tt_025C_0v50, not nokit_025C_0v50}
+
+test liberty-wrong-cell-1 {a result of another cell fails when a cell is asked} -body {
+    result_error [result_case dt_inv_1] -cell tg_xor2_1
+} -match glob -result {*dt_inv_1.tcl holds cell dt_inv_1, not tg_xor2_1}
+
+test liberty-mixed-1 {results of two corners do not make one library} -body {
+    set first [liberty::read_result [result_case dt_inv_1]]
+    set second [dict replace [liberty::read_result [result_case tg_xor2_1]] corner nokit_025C_0v50]
+    list [catch {liberty::write reed_slice__tt_025C_0v50 [list $first $second]} message] $message
+} -result {1 {results of different corners: dt_inv_1 has corner tt_025C_0v50, tg_xor2_1 has corner nokit_025C_0v50}}
+
+test liberty-mixed-2 {results at two supplies do not make one library} -body {
+    set first [liberty::read_result [result_case dt_inv_1]]
+    set second [dict replace [liberty::read_result [result_case tg_xor2_1]] vdd 0.45]
+    list [catch {liberty::write reed_slice__tt_025C_0v50 [list $first $second]} message] $message
+} -result {1 {results of different supplies: dt_inv_1 has vdd 0.5, tg_xor2_1 has vdd 0.45}}
+
+test liberty-mixed-3 {a cell given twice fails} -body {
+    set first [liberty::read_result [result_case dt_inv_1]]
+    list [catch {liberty::write reed_slice__tt_025C_0v50 [list $first $first]} message] $message
+} -result {1 {a cell appears twice among the results}}
+
+test liberty-read-1 {a Liberty file with a brace missing fails} -body {
+    lassign [written_library liberty-unbalanced] path
+    spill $path [string range [string trimright [slurp $path]] 0 end-1]
+    list [catch {liberty::read $path} message] $message
+} -match glob -result {1 {*test.lib is not valid Liberty (line *): group library (reed_slice__tt_025C_0v50) from line 2 is never closed; the braces do not balance or the file is truncated}}
+
+test liberty-read-2 {a truncated Liberty file fails} -body {
+    lassign [written_library liberty-cut] path
+    set text [slurp $path]
+    set lines [split $text "\n"]
+    spill $path [join [lrange $lines 0 [expr {[llength $lines] / 2}]] "\n"]
+    list [catch {liberty::read $path} message] $message
+} -match glob -result {1 {*test.lib is not valid Liberty (line *): *; the braces do not balance or the file is truncated}}
+
+test liberty-read-3 {a Liberty file cut inside a string fails} -body {
+    lassign [written_library liberty-cut-string] path
+    set text [slurp $path]
+    spill $path [string range $text 0 [string first "values (" $text]+12]
+    list [catch {liberty::read $path} message] $message
+} -match glob -result {1 {*test.lib is not valid Liberty (line 100): a string that is never closed (the file may be truncated)}}
+
+test liberty-read-4 {a closing brace too many fails} -body {
+    lassign [written_library liberty-extra] path
+    spill $path "[slurp $path]\}\n"
+    list [catch {liberty::read $path} message] [string match "*test.lib is not valid Liberty (line 289): '\}' closes no group" $message]
+} -result {1 1}
+
+test liberty-read-5 {a file that is not Liberty fails} -body {
+    set results {}
+    foreach path [list [result_case dt_inv_1] [file join $::root cells dt_inv_1 dt_inv_1.v]] {
+        lappend results [catch {liberty::read $path} message] [string match "*is not valid Liberty*" $message]
+    }
+    set path [file join [scratch liberty-other] other.lib]
+    spill $path "cell (dt_inv_1) \{\n  area : 1;\n\}\n"
+    lappend results [catch {liberty::read $path} message] $message
+} -match glob -result {1 1 1 1 1 {*other.lib is not a Liberty file: it does not hold exactly one library group}}
+
+test liberty-cli-1 {the command writes a library and reports the cell count} -body {
+    set output [file join [scratch liberty-cli] tt_025C_0v50.lib]
+    lassign [write_liberty tt_025C_0v50 $output [result_case dt_inv_1] [result_case tg_xor2_1]] status message
+    list $status [string match "write_liberty: wrote *tt_025C_0v50.lib (2 cells)" $message] \
+        [dict get [liberty::read $output] name]
+} -result {0 1 reed_slice__tt_025C_0v50}
+
+test liberty-cli-2 {the command fails on a result of another corner and writes nothing} -body {
+    set output [file join [scratch liberty-cli-corner] nokit_025C_0v50.lib]
+    lassign [write_liberty nokit_025C_0v50 $output [result_case dt_inv_1]] status message
+    list $status [string match "*write_liberty: *dt_inv_1.tcl is for corner tt_025C_0v50, not nokit_025C_0v50*" $message] [file exists $output]
+} -result {1 1 0}
+
+test liberty-cli-3 {the command fails on a missing result file} -body {
+    set folder [scratch liberty-cli-missing]
+    set output [file join $folder tt_025C_0v50.lib]
+    lassign [write_liberty tt_025C_0v50 $output [result_case dt_inv_1] [file join $folder tg_xor2_1.tcl]] status message
+    list $status [string match "*write_liberty: no result file at *tg_xor2_1.tcl*" $message] [file exists $output]
+} -result {1 1 0}
+
+test liberty-cli-4 {the command without results prints its usage} -body {
+    lassign [write_liberty tt_025C_0v50] status message
+    list $status [string match "*write_liberty: usage: tclsh scripts/write_liberty.tcl CORNER OUTPUT RESULT...*" $message]
+} -result {1 1}
+
+cleanupTests
