@@ -101,7 +101,7 @@ The second review of the plan read the plan and the specification and simulated 
      - tests/benches.test (vddmin-wrong-rail-1, levels-wrong-rail-1), and the pending row vddmin_dt_dff_1.
    * - 4
      - No library view limits DC fan-out
-     - holds, not built yet
+     - holds; fixed in Liberty, not built yet in the flow
      - dt_inv_1 driving its own kind at fs, 70 °C and 0.45 V on the schematic left its output low at 5.8 % of the supply with four loads, 8.8 % with eight and 11.1 % with twelve. Beyond about ten inputs the level limit fails, and nothing in Liberty or the flow stops a placed block from doing that.
-     - Liberty will give each input a fanout_load in units of a dt_inv_1 input's body current and each output a max_fanout from the hot level limit. Repair and clock-tree synthesis will keep it, and the block fails where it is exceeded.
-     - The pending rows of the Liberty view and of the block on the project's cells carry this rule until they are built.
+     - Liberty gives each input a fanout_load, its larger body current over that of a dt_inv_1 input, and each output a max_fanout, the most dt_inv_1 inputs that keep it within 10 % of its expected rail at that corner. dt_inv_1 gets 8 at fs_070C_0v45, 10 at sf_070C_0v45 and 16 at ff_070C_0v55. Repair and clock-tree synthesis will keep it, and the block fails where it is exceeded.
+     - scripts/characterise.tcl writes both figures, and tests/second_opinion.test (fanout-1) holds the fs_070C_0v45 figure against this deck. The pending row of the block on the project's cells carries the flow's part until the block is built.

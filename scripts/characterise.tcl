@@ -53,14 +53,15 @@ foreach cell $cells {
     }
 }
 
-# Header of every session's deck
-proc deck_header {title} {
+# Header of every session's deck, with the edge fixture unless another is given
+proc deck_header {title {lines ""}} {
     global models corner fixture
+    if {$lines eq ""} { set lines $fixture }
     return [list "* $title" \
         ".lib \"$models\" [dict get $corner process]" \
         ".temp [dict get $corner temp]" \
         ".option klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15 vntol=1e-7" \
-        {*}$fixture]
+        {*}$lines]
 }
 
 # PWL of each input of a cell, for a start vector and one moving pin
@@ -261,6 +262,115 @@ proc printed {key} {
     return [dict get $printed $key]
 }
 
+# Fan-out: each output in each input vector drives copies of one dt_inv_1 input, and the most that
+# keep it within 10 % of its expected rail, of the counts tried, is its max_fanout. A DT input
+# loads its driver with its body current, which capacitance does not show.
+set fan_counts {1 2 3 4 5 6 8 10 12 14 16 20 24 32 48 64}
+set unit_netlist [file join $root build extracted dt_inv_1.spice]
+if {![file readable $unit_netlist]} { fail "no extracted netlist of dt_inv_1, the unit load, at $unit_netlist" }
+set fan_lines [list ".include \"$unit_netlist\"" "vfan_vpwr fan_vpwr 0 $vdd"]
+dict for {cell info} $described {
+    if {$cell ne "dt_inv_1"} { lappend fan_lines ".include \"[dict get $info netlist]\"" }
+}
+set fan_nodes {}
+dict for {cell info} $described {
+    set description [dict get $info description]
+    set ports [char::ports [dict get $info netlist] $cell]
+    set index 0
+    foreach vector [char::vectors [dict get $description inputs]] {
+        set levels [dict create {*}[concat {*}$vector]]
+        foreach count $fan_counts {
+            set tag [string tolower "f_${cell}_${index}_$count"]
+            set nodes {}
+            foreach port $ports {
+                if {$port eq "VPWR"} {
+                    lappend nodes fan_vpwr
+                } elseif {$port eq "VGND"} {
+                    lappend nodes 0
+                } elseif {[dict exists $levels $port]} {
+                    lappend nodes [expr {[dict get $levels $port] ? "fan_vpwr" : 0}]
+                } else {
+                    lappend nodes [string tolower "${tag}_$port"]
+                }
+            }
+            lappend fan_lines "x$tag [join $nodes " "] $cell"
+            foreach output [dict get $description outputs] {
+                set node [string tolower "${tag}_$output"]
+                for {set k 0} {$k < $count} {incr k} {
+                    lappend fan_lines "x${node}_$k $node ${node}_$k fan_vpwr 0 dt_inv_1"
+                }
+                dict set fan_nodes $node [list $cell $output $count [char::function_value [dict get $description functions $output] $vector]]
+            }
+        }
+        incr index
+    }
+}
+set lines [deck_header "reed_slice fan-out $corner_name" $fan_lines]
+lappend lines ".control" "op"
+foreach node [dict keys $fan_nodes] { lappend lines "print v($node)" }
+lappend lines "quit" ".endc" ".end"
+set log [session fanout $lines]
+set fan_levels {}
+foreach line [split $log "\n"] {
+    if {[regexp {^\s*v\((\w+)\)\s*=\s*(\S+)\s*$} $line -> node value] && [string is double -strict $value]} {
+        dict set fan_levels [string tolower $node] $value
+    }
+}
+set max_fanout {}
+dict for {node entry} $fan_nodes {
+    lassign $entry cell output count expected
+    if {![dict exists $fan_levels $node]} { fail "ngspice printed no level of $node in the fan-out session" }
+    set volts [dict get $fan_levels $node]
+    set away [expr {$expected ? ($vdd - $volts) / $vdd : $volts / $vdd}]
+    if {$away > 0.1} { dict lappend failing [list $cell $output] $count }
+}
+dict for {cell info} $described {
+    foreach output [dict get $info description outputs] {
+        set key [list $cell $output]
+        set most 0
+        foreach count $fan_counts {
+            if {[info exists failing] && [dict exists $failing $key] && $count in [dict get $failing $key]} { break }
+            set most $count
+        }
+        if {$most == 0} { fail "$cell output $output leaves 10 % of its rail with one dt_inv_1 input" }
+        dict set max_fanout $cell $output $most
+    }
+}
+
+# Leakage counts every source: the supply, and each input's driver, which feeds the DT bodies.
+# A high input forward-biases its DT nfet's body junction, so current flows from the driver
+# through the p-well into VGND; a low input lets current flow from VPWR through the DT pfet's
+# source junction and nwell island out of the pin into the driver, which the supply pays for.
+set leakage_of {}
+set body_of {}
+dict for {cell info} $described {
+    set leakage {}
+    set body {}
+    dict for {index vector} [dict get $leak_names $cell] {
+        set tag [string tolower "${cell}_$index"]
+        set watts [expr {$vdd * [printed ${tag}_supply]}]
+        set terms {}
+        foreach {pin level} [concat {*}$vector] {
+            set amps [printed ${tag}_[string tolower $pin]]
+            set watts [expr {$watts + $level * $vdd * $amps}]
+            dict set body $pin $level $amps
+            lappend terms [expr {$level ? $pin : "!$pin"}]
+        }
+        lappend leakage [dict create when [join $terms " & "] watts $watts]
+    }
+    dict set leakage_of $cell $leakage
+    dict set body_of $cell $body
+}
+
+# Fan-out load of an input: its larger body current over that of a dt_inv_1 input
+if {![dict exists $body_of dt_inv_1]} { fail "dt_inv_1, the unit of fan-out load, must be characterised with the other cells" }
+proc largest_current {states} {
+    set most 0.0
+    dict for {level amps} $states { set most [expr {max($most, abs($amps))}] }
+    return $most
+}
+set unit_current [largest_current [dict get $body_of dt_inv_1 A]]
+
 # Assemble and write each cell's results
 set area_of {}
 dict for {cell info} $described {
@@ -327,35 +437,18 @@ dict for {cell info} $described {
         }
         set rise [expr {[tcl::mathop::+ {*}$rises] / [llength $rises]}]
         set fall [expr {[tcl::mathop::+ {*}$falls] / [llength $falls]}]
+        set fanout_load [format %.3g [expr {[largest_current [dict get $body_of $cell $pin]] / $unit_current}]]
         dict set pins $pin [dict create direction input capacitance [expr {($rise + $fall) / 2.0}] \
-            rise_capacitance $rise fall_capacitance $fall]
+            rise_capacitance $rise fall_capacitance $fall fanout_load $fanout_load]
     }
     foreach pin [dict get $description outputs] {
         dict set pins $pin [dict create direction output function [dict get $description functions $pin] \
-            max_capacitance [lindex $loads end]]
+            max_capacitance [lindex $loads end] max_fanout [dict get $max_fanout $cell $pin]]
     }
     dict set result pins $pins
 
-    # Leakage counts every source: the supply, and each input's driver, which feeds the DT bodies.
-    # A high input forward-biases its DT nfet's body junction, so current flows from the driver
-    # through the p-well into VGND; a low input lets current flow from VPWR through the DT pfet's
-    # source junction and nwell island out of the pin into the driver, which the supply pays for.
-    set leakage {}
-    set body {}
-    dict for {index vector} [dict get $leak_names $cell] {
-        set tag [string tolower "${cell}_$index"]
-        set watts [expr {$vdd * [printed ${tag}_supply]}]
-        set terms {}
-        foreach {pin level} [concat {*}$vector] {
-            set amps [printed ${tag}_[string tolower $pin]]
-            set watts [expr {$watts + $level * $vdd * $amps}]
-            dict set body $pin $level $amps
-            lappend terms [expr {$level ? $pin : "!$pin"}]
-        }
-        lappend leakage [dict create when [join $terms " & "] watts $watts]
-    }
-    dict set result leakage $leakage
-    dict set result body_current $body
+    dict set result leakage [dict get $leakage_of $cell]
+    dict set result body_current [dict get $body_of $cell]
 
     set path [file join $folder $cell.tcl]
     set handle [open $path w]

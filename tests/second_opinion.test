@@ -84,4 +84,20 @@ test energy-1 {at the heaviest load, the switching energy of a cycle is the load
     list [expr {[ratio $cycle $hand] >= 1.0 && [ratio $cycle $hand] < 1.15}] [expr {abs($fall) < 0.1 * $hand}]
 } -result {1 1}
 
+test fanout-1 {dt_inv_1's max_fanout at fs_070C_0v45 sits where the schematic fan-out deck crosses 10 %} -body {
+    # benches/review/fanout_level.sp, a second simulation on the schematic, leaves the output low at
+    # 8.8 % of the supply with eight dt_inv_1 inputs and 11.1 % with twelve, so the characterised
+    # limit is at least eight and under twelve.
+    set folder [scratch fanout]
+    set here [pwd]
+    cd $folder
+    lassign [run ngspice -b [file join $::root benches review fanout_level.sp]] status log
+    cd $here
+    regexp {fanout 8 low_pct = (\S+)} $log -> eight
+    regexp {fanout 12 low_pct = (\S+)} $log -> twelve
+    set most [dict get [result fs_070C_0v45 dt_inv_1] pins Y max_fanout]
+    puts "schematic: 8 loads $eight %, 12 loads $twelve %; characterised max_fanout $most"
+    list [expr {$eight < 10 && $twelve > 10}] [expr {$most >= 8 && $most < 12}]
+} -result {1 1}
+
 cleanupTests
