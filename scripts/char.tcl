@@ -269,6 +269,24 @@ proc char::slowest {measurements} {
     return $worst
 }
 
+# The largest size of current over an input's states, given as a dict of level and amperes
+proc char::largest_current {states} {
+    if {[dict size $states] == 0} { error "no input state was measured" }
+    set most 0.0
+    dict for {level amps} $states { set most [expr {max($most, abs($amps))}] }
+    return $most
+}
+
+# The most loads, of the ascending counts tried, below the first count that failed; 0 if the first did
+proc char::most_loads {counts failed} {
+    set most 0
+    foreach count [lsort -integer $counts] {
+        if {$count in $failed} { break }
+        set most $count
+    }
+    return $most
+}
+
 # Lines of an ngspice error, as signoff and the kit's users meet them
 proc char::errors {log} {
     set found {}

@@ -129,8 +129,8 @@ dict for {cell info} $described {
 }
 puts "characterise: $corner_name, [llength $cells] cells, [llength $trials] edge trials"
 
-# Deck lines of one edge trial with a given window
-proc trial_lines {trial window} {
+# Deck lines of one edge trial with a given window and expected span of its output edge
+proc trial_lines {trial window span} {
     global described loads
     set cell [dict get $trial cell]
     set description [dict get $described $cell description]
@@ -144,7 +144,8 @@ proc trial_lines {trial window} {
         lappend lines "alter c[node $cell $pin] = [format %.9g $load]"
     }
     set stop [expr {$middle + $length / 2.0 + $window}]
-    set step [expr {$stop / $::char::samples}]
+    # Resolve the output edge itself finely, however long the window
+    set step [expr {min($stop / $::char::samples, $span / 100.0)}]
     set probes [list v([node $cell [dict get $trial pin]]) i(v[node $cell VPWR]) i(v[node $cell [dict get $trial related]])]
     lappend lines [format "tran %.6g %.9g 0 %.6g" $step $stop $step]
     lappend lines "wrdata [dict get $trial name].txt [join $probes " "]" "destroy all"
@@ -162,7 +163,7 @@ proc run_trials {trials windows round_stem} {
         set plans {}
         foreach trial $pending {
             set name [dict get $trial name]
-            lassign [trial_lines $trial [dict get $windows $name]] trial_deck middle probes
+            lassign [trial_lines $trial {*}[dict get $windows $name]] trial_deck middle probes
             lappend lines {*}$trial_deck
             dict set plans $name [list $middle $probes]
         }
@@ -184,7 +185,8 @@ proc run_trials {trials windows round_stem} {
             if {[dict get $measured settled]} {
                 dict set results $name $measured
             } else {
-                dict set windows $name [expr {[dict get $windows $name] * $char::growth}]
+                lassign [dict get $windows $name] window span
+                dict set windows $name [list [expr {$window * $char::growth}] $span]
                 lappend again $trial
             }
         }
@@ -202,7 +204,7 @@ set probe_windows {}
 foreach trial $trials {
     if {[dict get $trial slew_index] == [llength $slews] - 1 && [dict get $trial load_index] == [llength $loads] - 1} {
         lappend probes $trial
-        dict set probe_windows [dict get $trial name] 20e-6
+        dict set probe_windows [dict get $trial name] {20e-6 20e-6}
     }
 }
 set probed [run_trials $probes $probe_windows probe]
@@ -219,7 +221,8 @@ foreach trial $trials {
     set key [list [dict get $trial cell] [dict get $trial arc] [dict get $trial output_edge]]
     set share [expr {([dict get $trial load] + $char::unit_load) / ($heaviest + $char::unit_load)}]
     set length [expr {[dict get $trial slew] / ($char::high_mark - $char::low_mark)}]
-    dict set windows [dict get $trial name] [expr {max(5.0 * [dict get $longest $key] * $share, 2.0 * $length, 2e-9)}]
+    set span [expr {max([dict get $longest $key] * $share, 1e-10)}]
+    dict set windows [dict get $trial name] [list [expr {max(5.0 * $span, 2.0 * $length, 2e-9)}] $span]
 }
 set measured [run_trials $trials $windows edges]
 
@@ -317,8 +320,10 @@ foreach line [split $log "\n"] {
     }
 }
 set max_fanout {}
+set failing {}
 dict for {node entry} $fan_nodes {
     lassign $entry cell output count expected
+    if {![dict exists $failing [list $cell $output]]} { dict set failing [list $cell $output] {} }
     if {![dict exists $fan_levels $node]} { fail "ngspice printed no level of $node in the fan-out session" }
     set volts [dict get $fan_levels $node]
     set away [expr {$expected ? ($vdd - $volts) / $vdd : $volts / $vdd}]
@@ -326,12 +331,7 @@ dict for {node entry} $fan_nodes {
 }
 dict for {cell info} $described {
     foreach output [dict get $info description outputs] {
-        set key [list $cell $output]
-        set most 0
-        foreach count $fan_counts {
-            if {[info exists failing] && [dict exists $failing $key] && $count in [dict get $failing $key]} { break }
-            set most $count
-        }
+        set most [char::most_loads $fan_counts [dict get $failing [list $cell $output]]]
         if {$most == 0} { fail "$cell output $output leaves 10 % of its rail with one dt_inv_1 input" }
         dict set max_fanout $cell $output $most
     }
@@ -364,12 +364,7 @@ dict for {cell info} $described {
 
 # Fan-out load of an input: its larger body current over that of a dt_inv_1 input
 if {![dict exists $body_of dt_inv_1]} { fail "dt_inv_1, the unit of fan-out load, must be characterised with the other cells" }
-proc largest_current {states} {
-    set most 0.0
-    dict for {level amps} $states { set most [expr {max($most, abs($amps))}] }
-    return $most
-}
-set unit_current [largest_current [dict get $body_of dt_inv_1 A]]
+set unit_current [char::largest_current [dict get $body_of dt_inv_1 A]]
 
 # Assemble and write each cell's results
 set area_of {}
@@ -437,7 +432,7 @@ dict for {cell info} $described {
         }
         set rise [expr {[tcl::mathop::+ {*}$rises] / [llength $rises]}]
         set fall [expr {[tcl::mathop::+ {*}$falls] / [llength $falls]}]
-        set fanout_load [format %.3g [expr {[largest_current [dict get $body_of $cell $pin]] / $unit_current}]]
+        set fanout_load [format %.3g [expr {[char::largest_current [dict get $body_of $cell $pin]] / $unit_current}]]
         dict set pins $pin [dict create direction input capacitance [expr {($rise + $fall) / 2.0}] \
             rise_capacitance $rise fall_capacitance $fall fanout_load $fanout_load]
     }

@@ -167,4 +167,18 @@ test errors-1 {ngspice error lines are found, and a figure named error is not} -
     char::errors "Circuit: x\nError: no such vector v(q)\nerror = 1.5\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\nok"
 } -result {{Error: no such vector v(q)} {doAnalyses: TRAN:  Timestep too small; time = 1e-9}}
 
+test largest-current-1 {the larger current wins whatever its sign and order} -body {
+    list [char::largest_current {0 -2e-9 1 5e-9}] [char::largest_current {0 5e-9 1 -2e-9}] \
+        [char::largest_current {0 -7e-9 1 5e-9}]
+} -result {5e-9 5e-9 7e-9}
+
+test largest-current-2 {no state fails} -body {
+    char::largest_current {}
+} -returnCodes error -result "no input state was measured"
+
+test most-loads-1 {the most loads stop below the first count that failed, in any order given} -body {
+    list [char::most_loads {1 2 4 8 16} {16 8}] [char::most_loads {16 8 4 2 1} {8 16}] \
+        [char::most_loads {1 2 4} {}] [char::most_loads {1 2 4} {1}] [char::most_loads {1 2 4 8} {4}]
+} -result {4 4 4 0 2}
+
 cleanupTests

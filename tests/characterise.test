@@ -1,0 +1,85 @@
+# Tests of the characteriser's command, on stand-in cells in a scratch copy of the project
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+# A scratch project holding the characteriser, the limits and one stand-in dt_inv_1
+proc project {name netlist {description "inputs A\noutputs Y\nfunction Y !A\n"}} {
+    set folder [scratch $name]
+    file mkdir [file join $folder scripts] [file join $folder signoff] [file join $folder cells dt_inv_1] [file join $folder build extracted]
+    foreach script {common.tcl char.tcl characterise.tcl} {
+        file copy [file join $::root scripts $script] [file join $folder scripts $script]
+    }
+    file copy [file join $::root signoff reed_slice.limits.toml] [file join $folder signoff]
+    file copy [file join $::root cells dt_inv_1 dt_inv_1.lef] [file join $folder cells dt_inv_1]
+    spill [file join $folder cells dt_inv_1 dt_inv_1.char] $description
+    if {$netlist ne ""} {
+        file copy [file join $::root tests cases characterise $netlist] [file join $folder build extracted dt_inv_1.spice]
+    }
+    return $folder
+}
+
+proc characterise {folder args} {
+    run tclsh [file join $folder scripts characterise.tcl] {*}$args
+}
+
+test characterise-rc-1 {delays and transitions of a known RC stage agree with the hand calculation} -body {
+    # The stage switches when the ramp crosses half the supply, so the delay is R C ln 2 and the
+    # 20 % to 80 % transition is R C ln 4, with C the stage's 10 fF plus the load.
+    set folder [project characterise-rc rc_inverter.spice]
+    lassign [characterise $folder tt_025C_0v50 dt_inv_1] status output
+    set found [string trim [slurp [file join $folder build char tt_025C_0v50 dt_inv_1.tcl]]]
+    set arc [lindex [dict get $found arcs] 0]
+    set worst 0.0
+    foreach load [dict get $found loads] rise [lindex [dict get $arc cell_rise] 0] fall [lindex [dict get $arc cell_fall] 0] \
+            rising [lindex [dict get $arc rise_transition] 0] falling [lindex [dict get $arc fall_transition] 0] {
+        set tau [expr {1e6 * (10e-15 + $load)}]
+        foreach {value hand} [list $rise [expr {$tau * log(2)}] $fall [expr {$tau * log(2)}] \
+                                   $rising [expr {$tau * log(4)}] $falling [expr {$tau * log(4)}]] {
+            set worst [expr {max($worst, abs($value / $hand - 1))}]
+        }
+    }
+    puts "largest error against R C ln 2 and R C ln 4 at the fastest slew: [format %.3g [expr {100 * $worst}]] %"
+    list $status [expr {$worst < 0.01}] [expr {abs([dict get $found body_current A 1] / 5e-10 - 1) < 1e-3}] [dict get $found pins A fanout_load]
+} -result {0 1 1 1}
+
+test characterise-settle-1 {a cell that never settles fails after the bounded rounds} -body {
+    set folder [project characterise-slow slow_inverter.spice]
+    lassign [characterise $folder tt_025C_0v50 dt_inv_1] status output
+    list $status [string match "*had not settled after 4 rounds*" $output] [file exists [file join $folder build char tt_025C_0v50 dt_inv_1.tcl]]
+} -result {1 1 0}
+
+test characterise-model-1 {a device model that the kit lacks fails with ngspice's own message} -body {
+    set folder [project characterise-model unknown_model.spice]
+    lassign [characterise $folder tt_025C_0v50 dt_inv_1] status output
+    list $status [string match "*ngspice failed in probe_0*" $output]
+} -result {1 1}
+
+test characterise-netlist-1 {a missing extracted netlist fails} -body {
+    set folder [project characterise-netlist ""]
+    lassign [characterise $folder tt_025C_0v50 dt_inv_1] status output
+    list $status [string match "*no extracted netlist at*run make extract*" $output]
+} -result {1 1}
+
+test characterise-ports-1 {a description that misses a port of the netlist fails} -body {
+    set folder [project characterise-ports rc_inverter.spice "inputs B\noutputs Y\nfunction Y !B\n"]
+    lassign [characterise $folder tt_025C_0v50 dt_inv_1] status output
+    list $status [string match "*has the port A, which its description does not name*" $output]
+} -result {1 1}
+
+test characterise-kit-1 {a kit without the combined models fails} -body {
+    set folder [project characterise-kit rc_inverter.spice]
+    set kit [file join $folder nokit]
+    file mkdir $kit
+    lassign [run env PDK_ROOT=$kit tclsh [file join $folder scripts characterise.tcl] tt_025C_0v50 dt_inv_1] status output
+    list $status [string match "*no combined models at*" $output]
+} -result {1 1}
+
+test characterise-corner-1 {a corner that the limits do not name fails} -body {
+    set folder [project characterise-corner rc_inverter.spice]
+    lassign [characterise $folder nokit_025C_0v50 dt_inv_1] status output
+    list $status [string match "*no corner nokit_025C_0v50*" $output]
+} -result {1 1}
+
+cleanupTests
