@@ -392,7 +392,47 @@ Every width and spacing is drawn above the kit's rule by the margin in the table
 | nwell  | spacing to dnwell (nwell.7)       | 4.50      | 0.05   | 4.55          |
 +--------+-----------------------------------+-----------+--------+---------------+
 
-The checker lists each shape below its relaxed value and each single contact or via where a second one fits. It never replaces the kit's DRC, which signoff runs.
+Magic draws each contact or via as an area of its own type, and writes cut squares of the kit's exact size inside it. The table below gives, for each cut layer, the Magic types that make it, the cut size, the border between the area and its first cut, and the kit's enclosures of a cut in the layer below and the layer above, first all round and then on one pair of opposite sides. The relaxed-rule checker reads it to find the cuts and to judge whether a second cut fits beside a single one.
+
++--------+---------------------------+------+--------+-------------------+-------------------+
+| cut    | Magic types               | size | border | layer below       | layer above       |
++========+===========================+======+========+===================+===================+
+| licon  | ndiffc pdiffc             | 0.17 | 0      | diff 0.04 0.06    | li1 0 0.08        |
++--------+---------------------------+------+--------+-------------------+-------------------+
+| licon  | psubdiffcont nsubdiffcont | 0.17 | 0      | tap 0 0.12        | li1 0 0.08        |
++--------+---------------------------+------+--------+-------------------+-------------------+
+| licon  | polycont                  | 0.17 | 0      | poly 0.05 0.08    | li1 0 0.08        |
++--------+---------------------------+------+--------+-------------------+-------------------+
+| mcon   | viali                     | 0.17 | 0      | li1 0 0           | met1 0.03 0.06    |
++--------+---------------------------+------+--------+-------------------+-------------------+
+| via    | via1                      | 0.15 | 0.055  | met1 0.055 0.085  | met2 0.055 0.085  |
++--------+---------------------------+------+--------+-------------------+-------------------+
+
+The checker builds each drawn layer of the relaxed table from these Magic types:
+
++--------+------------------------------------------------------------------------------------------+
+| layer  | Magic types                                                                              |
++========+==========================================================================================+
+| diff   | ndiff pdiff ndiffc pdiffc nmos pmos nmoslvt pmoslvt pmoshvt                              |
++--------+------------------------------------------------------------------------------------------+
+| tap    | psubdiff nsubdiff psubdiffcont nsubdiffcont                                              |
++--------+------------------------------------------------------------------------------------------+
+| poly   | poly polycont nmos pmos nmoslvt pmoslvt pmoshvt                                          |
++--------+------------------------------------------------------------------------------------------+
+| li1    | locali ndiffc pdiffc psubdiffcont nsubdiffcont polycont viali                            |
++--------+------------------------------------------------------------------------------------------+
+| met1   | metal1 viali via1                                                                        |
++--------+------------------------------------------------------------------------------------------+
+| met2   | metal2 via1                                                                              |
++--------+------------------------------------------------------------------------------------------+
+| nwell  | nwell                                                                                    |
++--------+------------------------------------------------------------------------------------------+
+| dnwell | dnwell                                                                                   |
++--------+------------------------------------------------------------------------------------------+
+| hole   | pwell                                                                                    |
++--------+------------------------------------------------------------------------------------------+
+
+The checker lists each shape below its relaxed value and each single contact or via where a second one fits. For a contact to diffusion, only diffusion outside a gate counts as room. It never replaces the kit's DRC, which signoff runs.
 
 How this is checked
 ===================

@@ -1,0 +1,70 @@
+# Relaxed-rule checker
+# Usage: tclsh scripts/check_relaxed.tcl ?-spec PATH? ?-report PATH? MAG...
+# Lists each shape below its relaxed width or spacing, each enclosure short of its relaxed value
+# and each single contact or via where a second one fits. Exits 1 when anything is listed and 2
+# when a layout or the specification cannot be read.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here relaxed.tcl]
+
+proc stop {message} {
+    puts stderr "check_relaxed: $message"
+    exit 2
+}
+
+set spec_path [file join [file dirname $here] doc spec.rst]
+set report ""
+set layouts {}
+for {set i 0} {$i < $argc} {incr i} {
+    set word [lindex $argv $i]
+    switch -- $word {
+        -spec { set spec_path [lindex $argv [incr i]] }
+        -report { set report [lindex $argv [incr i]] }
+        default { lappend layouts $word }
+    }
+}
+if {[llength $layouts] == 0} { stop "usage: tclsh scripts/check_relaxed.tcl ?-spec PATH? ?-report PATH? MAG..." }
+if {[catch {relaxed::read_spec $spec_path} spec]} { stop $spec }
+
+set kinds {width spacing enclosure single_contact}
+set counts {}
+foreach path $layouts {
+    set cell [file rootname [file tail $path]]
+    if {[catch {relaxed::check $spec [relaxed::read_mag $path]} listings]} { stop $listings }
+    set count [dict create]
+    foreach kind $kinds { dict set count $kind 0 }
+    foreach listing [lsort -index 0 $listings] {
+        puts [relaxed::line $cell $listing]
+        dict incr count [lindex $listing 0]
+    }
+    puts "$cell: [llength $listings] listed ([join [lmap kind $kinds { list $kind [dict get $count $kind] }] ", "])"
+    dict set counts $cell $count
+}
+
+# Table of counts for the library report
+if {$report ne ""} {
+    set rows [list [list cell {*}$kinds]]
+    dict for {cell count} $counts { lappend rows [list $cell {*}[lmap kind $kinds { dict get $count $kind }]] }
+    set widths {}
+    foreach column [lindex $rows 0] { lappend widths [string length $column] }
+    foreach row $rows {
+        set k 0
+        foreach cell $row {
+            lset widths $k [expr {max([lindex $widths $k], [string length $cell])}]
+            incr k
+        }
+    }
+    set rule [join [lmap width $widths { string repeat = $width }] " "]
+    set lines [list $rule]
+    foreach row $rows {
+        lappend lines [join [lmap cell $row width $widths { format %-*s $width $cell }] " "]
+        if {[llength $lines] == 2} { lappend lines $rule }
+    }
+    lappend lines $rule
+    file mkdir [file dirname $report]
+    set handle [open $report w]
+    puts $handle [join $lines "\n"]
+    close $handle
+}
+
+exit [expr {[tcl::mathop::+ {*}[lmap {cell count} $counts { tcl::mathop::+ {*}[dict values $count] }]] > 0}]
