@@ -21,12 +21,12 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract char verilog layout commit sizing review test tcltest signoff pending clean
+.PHONY: all views extract char verilog relaxed layout commit sizing review test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CORNERS:%=build/char/%/done)
 .SECONDEXPANSION:
 
-all: views extract char verilog
+all: views extract char verilog relaxed
 
 views: $(GDS) $(LEF)
 
@@ -55,10 +55,17 @@ build/verilog/%.v: $(TYPICAL) scripts/write_verilog.tcl scripts/liberty.tcl
 	mkdir -p build/verilog
 	tclsh scripts/write_verilog.tcl $* $(TYPICAL) $@
 
+MAGS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
+
+relaxed:
+	mkdir -p build
+	tclsh scripts/check_relaxed.tcl -report build/library_report.rst $(MAGS); status=$$?; cat build/library_report.rst; exit $$status
+
 layout:
 	for cell in $(CELLS); do $(MAGIC) cells/$$cell/$$cell.tcl || exit 1; done
 
-commit: $(LEF) $(LIBS) $(VERILOG)
+commit: $(LEF) $(LIBS) $(VERILOG) relaxed
+	cp build/library_report.rst doc/library_report.rst
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	mkdir -p lib
 	cp $(LIBS) lib/
@@ -81,6 +88,7 @@ review:
 test:
 	scripts/stage views $(MAKE) -j$(JOBS) views extract
 	scripts/stage characterisation $(MAKE) -j$(JOBS) char verilog
+	scripts/stage relaxed $(MAKE) relaxed
 	scripts/stage tcltest $(MAKE) tcltest
 	scripts/stage signoff $(MAKE) signoff
 	$(MAKE) pending

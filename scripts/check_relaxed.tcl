@@ -55,10 +55,13 @@ if {$report ne ""} {
         }
     }
     set rule [join [lmap width $widths { string repeat = $width }] " "]
-    set lines [list $rule]
+    set lines [list "Library report" [string repeat = 14] "" \
+        "This file is written by scripts/check_relaxed.tcl (make relaxed) and copied here by make commit. Do not edit it by hand." "" \
+        "Listings of the relaxed-rule checker, by kind, for every drawn cell. The specification forbids any listing, so every count must be zero." "" \
+        $rule]
     foreach row $rows {
-        lappend lines [join [lmap cell $row width $widths { format %-*s $width $cell }] " "]
-        if {[llength $lines] == 2} { lappend lines $rule }
+        lappend lines [string trimright [join [lmap cell $row width $widths { format %-*s $width $cell }] " "]]
+        if {[llength $lines] == 9} { lappend lines $rule }
     }
     lappend lines $rule
     file mkdir [file dirname $report]

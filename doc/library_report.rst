@@ -1,0 +1,12 @@
+Library report
+==============
+
+This file is written by scripts/check_relaxed.tcl (make relaxed) and copied here by make commit. Do not edit it by hand.
+
+Listings of the relaxed-rule checker, by kind, for every drawn cell. The specification forbids any listing, so every count must be zero.
+
+======== ===== ======= ========= ==============
+cell     width spacing enclosure single_contact
+======== ===== ======= ========= ==============
+dt_inv_1 0     0       0         0
+======== ===== ======= ========= ==============
