@@ -64,7 +64,7 @@ Findings of the first review
      - medium
      - The first band table placed the DT pfet islands, the n+ diffusion inside the p-well islands and the nwell keep-out at the kit's bare rules. The relaxed-rule checker would then have listed every cell.
      - The bands were restated at the relaxed values, and the bit pitch still closes.
-     - The band plan of the specification, drawn at relaxed values in dt_inv_1. The relaxed-rule checker is not yet written.
+     - The band plan of the specification, drawn at relaxed values in dt_inv_1. The relaxed-rule checker, scripts/check_relaxed.tcl, lists nothing on dt_inv_1 (doc/library_report.rst), and its tests hold each rule of the table at its relaxed value and 0.005 um below it.
 
 Second review of the plan
 =========================
