@@ -1,0 +1,20 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< dnwell >>
+rect 0 0 960 960
+rect 2230 0 3190 960
+<< nwell >>
+rect -90 744 1050 1050
+rect 2140 744 3280 1050
+rect -90 216 216 744
+rect 744 216 1050 744
+rect 2140 216 2446 744
+rect 2974 216 3280 744
+rect -90 -90 1050 216
+rect 2140 -90 3280 216
+<< pwell >>
+rect 216 216 744 744
+rect 2446 216 2974 744
+<< end >>

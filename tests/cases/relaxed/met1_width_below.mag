@@ -1,0 +1,7 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< metal1 >>
+rect 0 0 31 200
+<< end >>
