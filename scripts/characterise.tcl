@@ -1,19 +1,26 @@
 # Characterisation of the library at one corner
-# Usage: tclsh scripts/characterise.tcl CORNER CELL...
+# Usage: tclsh scripts/characterise.tcl ?-models LIBRARY? CORNER CELL...
 # Reads build/extracted/CELL.spice and cells/CELL/CELL.char, runs one ngspice session for each
 # round in build/char/CORNER/, and writes build/char/CORNER/CELL.tcl for the Liberty writer.
+# LIBRARY replaces the kit's combined models; it must have a section for each process corner.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 source [file join $here char.tcl]
 set root [file dirname $here]
 
-if {$argc < 2} { fail "usage: tclsh scripts/characterise.tcl CORNER CELL..." }
+set models ""
+if {[lindex $argv 0] eq "-models"} {
+    set models [file normalize [lindex $argv 1]]
+    if {![file readable $models]} { fail "cannot read the model library $models" }
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] < 2} { fail "usage: tclsh scripts/characterise.tcl ?-models LIBRARY? CORNER CELL..." }
 set corner_name [lindex $argv 0]
 set cells [lrange $argv 1 end]
 set corner [corner_of $corner_name]
 set vdd [dict get $corner vdd]
-set models [model_library]
+if {$models eq ""} { set models [model_library] }
 set folder [file join $root build char $corner_name]
 file mkdir $folder
 set slews $char::slews

@@ -20,8 +20,9 @@ proc project {name netlist {description "inputs A\noutputs Y\nfunction Y !A\n"}}
     return $folder
 }
 
+# Run the characteriser on stand-in cells, which need no device models
 proc characterise {folder args} {
-    run tclsh [file join $folder scripts characterise.tcl] {*}$args
+    run tclsh [file join $folder scripts characterise.tcl] -models [file join $::root tests cases characterise no_devices.lib] {*}$args
 }
 
 test characterise-rc-1 {delays and transitions of a known RC stage agree with the hand calculation} -body {
@@ -50,7 +51,7 @@ test characterise-settle-1 {a cell that never settles fails after the bounded ro
     list $status [string match "*had not settled after 4 rounds*" $output] [file exists [file join $folder build char tt_025C_0v50 dt_inv_1.tcl]]
 } -result {1 1 0}
 
-test characterise-model-1 {a device model that the kit lacks fails with ngspice's own message} -body {
+test characterise-model-1 {a device model that the library lacks fails with ngspice's own message} -body {
     set folder [project characterise-model unknown_model.spice]
     lassign [characterise $folder tt_025C_0v50 dt_inv_1] status output
     list $status [string match "*ngspice failed in probe_0*" $output]
@@ -74,6 +75,12 @@ test characterise-kit-1 {a kit without the combined models fails} -body {
     file mkdir $kit
     lassign [run env PDK_ROOT=$kit tclsh [file join $folder scripts characterise.tcl] tt_025C_0v50 dt_inv_1] status output
     list $status [string match "*no combined models at*" $output]
+} -result {1 1}
+
+test characterise-library-1 {a model library that cannot be read fails} -body {
+    set folder [project characterise-library rc_inverter.spice]
+    lassign [run tclsh [file join $folder scripts characterise.tcl] -models [file join $folder nokit.lib] tt_025C_0v50 dt_inv_1] status output
+    list $status [string match "*cannot read the model library*nokit.lib*" $output]
 } -result {1 1}
 
 test characterise-corner-1 {a corner that the limits do not name fails} -body {
