@@ -56,12 +56,15 @@ proc char::read_description {path} {
             default { error "$path line $row is not a description line: $line" }
         }
     }
-    foreach key {inputs outputs} {
-        if {[llength [dict get $description $key]] == 0} { error "$path names no $key" }
-    }
+    if {[llength [dict get $description outputs]] == 0} { error "$path names no outputs" }
     foreach output [dict get $description outputs] {
         if {![dict exists $description functions $output]} { error "$path gives no function for $output" }
-        function_value [dict get $description functions $output] [lmap pin [dict get $description inputs] { list $pin 0 }]
+        set function [dict get $description functions $output]
+        function_value $function [lmap pin [dict get $description inputs] { list $pin 0 }]
+        # Only a tie cell has no inputs, and each of its outputs is a constant
+        if {[llength [dict get $description inputs]] == 0 && $function ni {0 1}} {
+            error "$path names no inputs, so the function of $output must be 0 or 1"
+        }
     }
     return $description
 }
@@ -69,10 +72,11 @@ proc char::read_description {path} {
 # Evaluate a Liberty function on 0 and 1 levels given as a list of {pin level} pairs
 proc char::function_value {expression levels} {
     set values [dict create {*}[concat {*}$levels]]
-    set tokens [regexp -inline -all {[A-Za-z_][A-Za-z0-9_]*|[!&|^()*+']|\S} $expression]
+    set tokens [regexp -inline -all {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()*+']|\S} $expression]
     set tcl ""
     foreach token $tokens {
         switch -regexp -- $token {
+            {^[01]$} { append tcl $token }
             {^[A-Za-z_]} {
                 if {![dict exists $values $token]} { error "the function $expression names $token, which is no input" }
                 append tcl [dict get $values $token]

@@ -163,6 +163,7 @@ proc trial_lines {trial window span} {
 proc run_trials {trials windows round_stem} {
     global folder vdd
     set results {}
+    if {[llength $trials] == 0} { return $results }
     set pending $trials
     for {set round 0} {$round <= $char::retries && [llength $pending]} {incr round} {
         set lines [deck_header "reed_slice characterisation $round_stem round $round"]

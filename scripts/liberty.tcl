@@ -305,7 +305,8 @@ proc liberty::write {name results} {
         lappend lines "    cell_leakage_power : [value power [expr {$total / [llength $states]}]];"
         foreach state $states {
             lappend lines "    leakage_power () \{"
-            lappend lines "      when : \"[dict get $state when]\";"
+            # A cell with no input has one state and no condition
+            if {[dict get $state when] ne ""} { lappend lines "      when : \"[dict get $state when]\";" }
             lappend lines "      value : [value power [dict get $state watts]];"
             lappend lines "      related_pg_pin : VPWR;"
             lappend lines "    \}"

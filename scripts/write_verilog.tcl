@@ -232,7 +232,8 @@ foreach arc [dict get $data arcs] {
     set fall [delay $fall]
     lappend paths [list $place "        ([dict get $arc related] => [dict get $arc pin]) = ($rise, $fall);"]
 }
-if {![llength $paths]} { fail "$cell has no timing arc in $liberty" }
+# A cell with inputs must have arcs; a tie cell has neither
+if {![llength $paths] && [llength $inputs]} { fail "$cell has no timing arc in $liberty" }
 
 # Name the Liberty file without a machine path
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -257,15 +258,17 @@ foreach pin $inputs { lappend ports "    input  wire $pin" }
 lappend lines [join $ports ",\n"]
 lappend lines ");"
 lappend lines {*}$assigns
-lappend lines ""
 
 # Each path names its own entry when the arcs' indices differ
 set places [lsort -unique [lmap path $paths {lindex $path 0}]]
-if {[llength $places] == 1} {
+if {[llength $places] == 0} {
+} elseif {[llength $places] == 1} {
+    lappend lines ""
     lappend lines "    // Delays at the middle table entry [lindex $places 0]"
     lappend lines "    specify"
     foreach path $paths { lappend lines [lindex $path 1] }
 } else {
+    lappend lines ""
     lappend lines "    // Delays at the middle table entry of each arc"
     lappend lines "    specify"
     foreach path $paths {
@@ -273,7 +276,7 @@ if {[llength $places] == 1} {
         lappend lines [lindex $path 1]
     }
 }
-lappend lines "    endspecify"
+if {[llength $places]} { lappend lines "    endspecify" }
 lappend lines "endmodule"
 lappend lines "`endcelldefine"
 

@@ -181,4 +181,20 @@ test most-loads-1 {the most loads stop below the first count that failed, in any
         [char::most_loads {1 2 4} {}] [char::most_loads {1 2 4} {1}] [char::most_loads {1 2 4 8} {4}]
 } -result {4 4 4 0 2}
 
+test description-6 {a tie cell has no inputs and constant outputs} -body {
+    char::read_description [description "outputs HI LO\nfunction HI 1\nfunction LO 0\n"]
+} -result {inputs {} outputs {HI LO} functions {HI 1 LO 0}}
+
+test description-7 {a cell with no inputs and an output that is no constant fails} -body {
+    char::read_description [description "outputs Y\nfunction Y !A\n"]
+} -returnCodes error -match glob -result "*names A, which is no input*"
+
+test function-4 {constants evaluate to themselves} -body {
+    list [char::function_value 1 {}] [char::function_value 0 {}] [char::function_value "A|1" {{A 0}}] [char::function_value "A&0" {{A 1}}]
+} -result {1 0 1 0}
+
+test arcs-5 {a tie cell has no arcs} -body {
+    char::arcs {inputs {} outputs {HI LO} functions {HI 1 LO 0}}
+} -result {}
+
 cleanupTests
