@@ -1,0 +1,433 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797721851
+<< checkpaint >>
+rect -1044 1261 2600 1788
+rect -1260 -1044 2600 1261
+rect -1260 -1260 1261 -1044
+<< dnwell >>
+rect 0 0 1564 744
+<< nwell >>
+rect 238 1660 634 1960
+rect 898 1660 1294 1960
+rect -90 528 1654 834
+rect -90 216 216 528
+rect 680 216 876 528
+rect 1340 216 1654 528
+rect -90 -90 1654 216
+<< pwell >>
+rect 216 216 680 528
+rect 876 216 1340 528
+<< pmos >>
+rect 489 1710 523 1910
+rect 1149 1710 1183 1910
+<< nmoslvt >>
+rect 489 308 523 436
+rect 1149 308 1183 436
+<< ndiff >>
+rect 428 425 489 436
+rect 428 391 440 425
+rect 474 391 489 425
+rect 428 353 489 391
+rect 428 319 440 353
+rect 474 319 489 353
+rect 428 308 489 319
+rect 523 425 584 436
+rect 523 391 538 425
+rect 572 391 584 425
+rect 523 353 584 391
+rect 523 319 538 353
+rect 572 319 584 353
+rect 523 308 584 319
+rect 1088 425 1149 436
+rect 1088 391 1100 425
+rect 1134 391 1149 425
+rect 1088 353 1149 391
+rect 1088 319 1100 353
+rect 1134 319 1149 353
+rect 1088 308 1149 319
+rect 1183 425 1244 436
+rect 1183 391 1198 425
+rect 1232 391 1244 425
+rect 1183 353 1244 391
+rect 1183 319 1198 353
+rect 1232 319 1244 353
+rect 1183 308 1244 319
+<< pdiff >>
+rect 428 1863 489 1910
+rect 428 1829 440 1863
+rect 474 1829 489 1863
+rect 428 1791 489 1829
+rect 428 1757 440 1791
+rect 474 1757 489 1791
+rect 428 1710 489 1757
+rect 523 1863 584 1910
+rect 523 1829 538 1863
+rect 572 1829 584 1863
+rect 523 1791 584 1829
+rect 523 1757 538 1791
+rect 572 1757 584 1791
+rect 523 1710 584 1757
+rect 1088 1863 1149 1910
+rect 1088 1829 1100 1863
+rect 1134 1829 1149 1863
+rect 1088 1791 1149 1829
+rect 1088 1757 1100 1791
+rect 1134 1757 1149 1791
+rect 1088 1710 1149 1757
+rect 1183 1863 1244 1910
+rect 1183 1829 1198 1863
+rect 1232 1829 1244 1863
+rect 1183 1791 1244 1829
+rect 1183 1757 1198 1791
+rect 1232 1757 1244 1791
+rect 1183 1710 1244 1757
+<< ndiffc >>
+rect 440 391 474 425
+rect 440 319 474 353
+rect 538 391 572 425
+rect 538 319 572 353
+rect 1100 391 1134 425
+rect 1100 319 1134 353
+rect 1198 391 1232 425
+rect 1198 319 1232 353
+<< pdiffc >>
+rect 440 1829 474 1863
+rect 440 1757 474 1791
+rect 538 1829 572 1863
+rect 538 1757 572 1791
+rect 1100 1829 1134 1863
+rect 1100 1757 1134 1791
+rect 1198 1829 1232 1863
+rect 1198 1757 1232 1791
+<< psubdiff >>
+rect 70 1130 152 1154
+rect 70 1096 94 1130
+rect 128 1096 152 1130
+rect 70 1058 152 1096
+rect 70 1024 94 1058
+rect 128 1024 152 1058
+rect 70 1000 152 1024
+rect 288 425 370 449
+rect 288 391 312 425
+rect 346 391 370 425
+rect 288 353 370 391
+rect 288 319 312 353
+rect 346 319 370 353
+rect 288 295 370 319
+rect 948 425 1030 449
+rect 948 391 972 425
+rect 1006 391 1030 425
+rect 948 353 1030 391
+rect 948 319 972 353
+rect 1006 319 1030 353
+rect 948 295 1030 319
+<< nsubdiff >>
+rect 288 1863 370 1887
+rect 288 1829 312 1863
+rect 346 1829 370 1863
+rect 288 1791 370 1829
+rect 288 1757 312 1791
+rect 346 1757 370 1791
+rect 288 1733 370 1757
+rect 948 1863 1030 1887
+rect 948 1829 972 1863
+rect 1006 1829 1030 1863
+rect 948 1791 1030 1829
+rect 948 1757 972 1791
+rect 1006 1757 1030 1791
+rect 948 1733 1030 1757
+rect 1319 710 1401 734
+rect 1319 676 1343 710
+rect 1377 676 1401 710
+rect 1319 638 1401 676
+rect 1319 604 1343 638
+rect 1377 604 1401 638
+rect 1319 580 1401 604
+<< psubdiffcont >>
+rect 94 1096 128 1130
+rect 94 1024 128 1058
+rect 312 391 346 425
+rect 312 319 346 353
+rect 972 391 1006 425
+rect 972 319 1006 353
+<< nsubdiffcont >>
+rect 312 1829 346 1863
+rect 312 1757 346 1791
+rect 972 1829 1006 1863
+rect 972 1757 1006 1791
+rect 1343 676 1377 710
+rect 1343 604 1377 638
+<< poly >>
+rect 489 1910 523 1940
+rect 1149 1910 1183 1940
+rect 489 1294 523 1710
+rect 1149 1294 1183 1710
+rect 380 1278 523 1294
+rect 380 1244 393 1278
+rect 427 1244 523 1278
+rect 380 1206 523 1244
+rect 380 1172 393 1206
+rect 427 1172 523 1206
+rect 380 1156 523 1172
+rect 1040 1278 1183 1294
+rect 1040 1244 1053 1278
+rect 1087 1244 1183 1278
+rect 1040 1206 1183 1244
+rect 1040 1172 1053 1206
+rect 1087 1172 1183 1206
+rect 1040 1156 1183 1172
+rect 489 436 523 1156
+rect 1149 436 1183 1156
+rect 489 278 523 308
+rect 1149 278 1183 308
+<< polycont >>
+rect 393 1244 427 1278
+rect 393 1172 427 1206
+rect 1053 1244 1087 1278
+rect 1053 1172 1087 1206
+<< locali >>
+rect 0 2193 1564 2196
+rect 0 2159 29 2193
+rect 63 2159 121 2193
+rect 155 2159 213 2193
+rect 247 2159 305 2193
+rect 339 2159 397 2193
+rect 431 2159 489 2193
+rect 523 2159 581 2193
+rect 615 2159 673 2193
+rect 707 2159 765 2193
+rect 799 2159 857 2193
+rect 891 2159 949 2193
+rect 983 2159 1041 2193
+rect 1075 2159 1133 2193
+rect 1167 2159 1225 2193
+rect 1259 2159 1317 2193
+rect 1351 2159 1409 2193
+rect 1443 2159 1501 2193
+rect 1535 2159 1564 2193
+rect 0 2156 1564 2159
+rect 309 1863 349 1879
+rect 309 1829 312 1863
+rect 346 1829 349 1863
+rect 309 1791 349 1829
+rect 309 1757 312 1791
+rect 346 1757 349 1791
+rect 309 1294 349 1757
+rect 437 1863 477 2156
+rect 437 1829 440 1863
+rect 474 1829 477 1863
+rect 437 1791 477 1829
+rect 437 1757 440 1791
+rect 474 1757 477 1791
+rect 437 1741 477 1757
+rect 535 1863 575 1879
+rect 535 1829 538 1863
+rect 572 1829 575 1863
+rect 535 1791 575 1829
+rect 535 1757 538 1791
+rect 572 1757 575 1791
+rect 535 1294 575 1757
+rect 969 1863 1009 1879
+rect 969 1829 972 1863
+rect 1006 1829 1009 1863
+rect 969 1791 1009 1829
+rect 969 1757 972 1791
+rect 1006 1757 1009 1791
+rect 969 1294 1009 1757
+rect 1097 1863 1137 2156
+rect 1097 1829 1100 1863
+rect 1134 1829 1137 1863
+rect 1097 1791 1137 1829
+rect 1097 1757 1100 1791
+rect 1134 1757 1137 1791
+rect 1097 1741 1137 1757
+rect 1195 1863 1235 1879
+rect 1195 1829 1198 1863
+rect 1232 1829 1235 1863
+rect 1195 1791 1235 1829
+rect 1195 1757 1198 1791
+rect 1232 1757 1235 1791
+rect 309 1278 431 1294
+rect 309 1244 393 1278
+rect 427 1244 431 1278
+rect 309 1206 431 1244
+rect 309 1172 393 1206
+rect 427 1172 431 1206
+rect 91 1130 131 1160
+rect 91 1096 94 1130
+rect 128 1096 131 1130
+rect 91 1058 131 1096
+rect 91 1024 94 1058
+rect 128 1024 131 1058
+rect 91 20 131 1024
+rect 309 1156 431 1172
+rect 535 1278 1091 1294
+rect 535 1244 1053 1278
+rect 1087 1244 1091 1278
+rect 535 1206 1091 1244
+rect 535 1172 1053 1206
+rect 1087 1172 1091 1206
+rect 535 1156 1091 1172
+rect 309 425 349 1156
+rect 309 391 312 425
+rect 346 391 349 425
+rect 309 353 349 391
+rect 309 319 312 353
+rect 346 319 349 353
+rect 309 303 349 319
+rect 437 425 477 441
+rect 437 391 440 425
+rect 474 391 477 425
+rect 437 353 477 391
+rect 437 319 440 353
+rect 474 319 477 353
+rect 437 20 477 319
+rect 535 425 575 1156
+rect 535 391 538 425
+rect 572 391 575 425
+rect 535 353 575 391
+rect 535 319 538 353
+rect 572 319 575 353
+rect 535 303 575 319
+rect 969 425 1009 1156
+rect 969 391 972 425
+rect 1006 391 1009 425
+rect 969 353 1009 391
+rect 969 319 972 353
+rect 1006 319 1009 353
+rect 969 303 1009 319
+rect 1097 425 1137 441
+rect 1097 391 1100 425
+rect 1134 391 1137 425
+rect 1097 353 1137 391
+rect 1097 319 1100 353
+rect 1134 319 1137 353
+rect 1097 20 1137 319
+rect 1195 425 1235 1757
+rect 1340 710 1380 2156
+rect 1340 676 1343 710
+rect 1377 676 1380 710
+rect 1340 638 1380 676
+rect 1340 604 1343 638
+rect 1377 604 1380 638
+rect 1340 574 1380 604
+rect 1195 391 1198 425
+rect 1232 391 1235 425
+rect 1195 353 1235 391
+rect 1195 319 1198 353
+rect 1232 319 1235 353
+rect 1195 303 1235 319
+rect 0 17 1564 20
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1564 17
+rect 0 -20 1564 -17
+<< viali >>
+rect 29 2159 63 2193
+rect 121 2159 155 2193
+rect 213 2159 247 2193
+rect 305 2159 339 2193
+rect 397 2159 431 2193
+rect 489 2159 523 2193
+rect 581 2159 615 2193
+rect 673 2159 707 2193
+rect 765 2159 799 2193
+rect 857 2159 891 2193
+rect 949 2159 983 2193
+rect 1041 2159 1075 2193
+rect 1133 2159 1167 2193
+rect 1225 2159 1259 2193
+rect 1317 2159 1351 2193
+rect 1409 2159 1443 2193
+rect 1501 2159 1535 2193
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 581 -17 615 17
+rect 673 -17 707 17
+rect 765 -17 799 17
+rect 857 -17 891 17
+rect 949 -17 983 17
+rect 1041 -17 1075 17
+rect 1133 -17 1167 17
+rect 1225 -17 1259 17
+rect 1317 -17 1351 17
+rect 1409 -17 1443 17
+rect 1501 -17 1535 17
+<< metal1 >>
+rect 0 2193 1564 2224
+rect 0 2159 29 2193
+rect 63 2159 121 2193
+rect 155 2159 213 2193
+rect 247 2159 305 2193
+rect 339 2159 397 2193
+rect 431 2159 489 2193
+rect 523 2159 581 2193
+rect 615 2159 673 2193
+rect 707 2159 765 2193
+rect 799 2159 857 2193
+rect 891 2159 949 2193
+rect 983 2159 1041 2193
+rect 1075 2159 1133 2193
+rect 1167 2159 1225 2193
+rect 1259 2159 1317 2193
+rect 1351 2159 1409 2193
+rect 1443 2159 1501 2193
+rect 1535 2159 1564 2193
+rect 0 2128 1564 2159
+rect 0 17 1564 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1564 17
+rect 0 -48 1564 -17
+<< labels >>
+rlabel locali 309 800 349 880 0 A
+port 1 nsew signal input
+rlabel locali 1195 800 1235 880 0 X
+port 2 nsew signal output
+rlabel metal1 0 2128 1564 2224 0 VPWR
+port 3 nsew power bidirectional
+rlabel metal1 0 -48 1564 48 0 VGND
+port 4 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 1564 2176
+string generator cells/dt_buf_1/dt_buf_1.tcl, run by make layout
+string LEFclass CORE
+string LEFsite reed_slice_site
+string LEFsymmetry X Y
+<< end >>

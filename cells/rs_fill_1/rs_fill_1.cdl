@@ -1,0 +1,3 @@
+* rs_fill_1: fill cell, rails and the deep nwell band only
+.SUBCKT rs_fill_1 VPWR VGND
+.ENDS
