@@ -8,7 +8,9 @@
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
-CELLS := dt_inv_1
+CELLS := dt_inv_1 dt_buf_1 tie_1 rs_fill_1 rs_fill_2 rs_fill_4
+FILLS := rs_fill_1 rs_fill_2 rs_fill_4
+LOGIC := $(filter-out $(FILLS),$(CELLS))
 CONFIG := signoff/reed_slice.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
@@ -18,7 +20,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(LOGIC:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
 .PHONY: all views extract char verilog relaxed layout commit sizing review test tcltest signoff pending clean
@@ -40,14 +42,14 @@ build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.cdl
 
 char: $(LIBS)
 
-DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).char cells/$(cell)/$(cell).lef)
+DESCRIPTIONS := $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).char build/lef/$(cell).lef)
 
 build/char/%/done: $(EXTRACTED) $(DESCRIPTIONS) scripts/characterise.tcl scripts/char.tcl scripts/common.tcl
-	tclsh scripts/characterise.tcl $* $(CELLS)
+	tclsh scripts/characterise.tcl $* $(LOGIC)
 	touch $@
 
 build/lib/reed_slice__%.lib: build/char/%/done scripts/write_liberty.tcl scripts/liberty.tcl
-	tclsh scripts/write_liberty.tcl $* $@ $(foreach cell,$(CELLS),build/char/$*/$(cell).tcl)
+	tclsh scripts/write_liberty.tcl $* $@ $(foreach cell,$(LOGIC),build/char/$*/$(cell).tcl)
 
 verilog: $(VERILOG)
 
@@ -55,7 +57,7 @@ build/verilog/%.v: $(TYPICAL) scripts/write_verilog.tcl scripts/liberty.tcl
 	mkdir -p build/verilog
 	tclsh scripts/write_verilog.tcl $* $(TYPICAL) $@
 
-MAGS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
+MAGS := $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).mag) -neighbour cells/dt_inv_1/dt_inv_1.mag $(foreach cell,$(FILLS),-fill cells/$(cell)/$(cell).mag)
 
 relaxed:
 	mkdir -p build
@@ -66,7 +68,8 @@ layout:
 
 commit: $(LEF) $(LIBS) $(VERILOG) relaxed
 	cp build/library_report.rst doc/library_report.rst
-	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	for cell in $(LOGIC); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	mkdir -p lib
 	cp $(LIBS) lib/
 

@@ -378,7 +378,7 @@ set unit_current [char::largest_current [dict get $body_of dt_inv_1 A]]
 set area_of {}
 dict for {cell info} $described {
     set description [dict get $info description]
-    set lef [file join $root cells $cell $cell.lef]
+    set lef [file join $root build lef $cell.lef]
     if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [read_text $lef] -> width height]} { fail "$lef gives no SIZE" }
     set result [dict create cell $cell corner $corner_name process [dict get $corner process] vdd $vdd \
         temp [dict get $corner temp] area [format %.4f [expr {$width * $height}]] slews $slews loads $loads]

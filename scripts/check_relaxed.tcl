@@ -1,8 +1,9 @@
 # Relaxed-rule checker
-# Usage: tclsh scripts/check_relaxed.tcl ?-spec PATH? ?-report PATH? MAG...
+# Usage: tclsh scripts/check_relaxed.tcl ?-spec PATH? ?-report PATH? ?-neighbour MAG -fill MAG ...? MAG...
 # Lists each shape below its relaxed width or spacing, each enclosure short of its relaxed value
 # and each single contact or via where a second one fits. Exits 1 when anything is listed and 2
-# when a layout or the specification cannot be read.
+# when a layout or the specification cannot be read. A fill cell is legal only merged with its
+# neighbours, so each -fill layout is checked in a row between two copies of the -neighbour.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here relaxed.tcl]
@@ -14,23 +15,36 @@ proc stop {message} {
 
 set spec_path [file join [file dirname $here] doc spec.rst]
 set report ""
+set neighbour ""
 set layouts {}
+set fills {}
 for {set i 0} {$i < $argc} {incr i} {
     set word [lindex $argv $i]
     switch -- $word {
         -spec { set spec_path [lindex $argv [incr i]] }
         -report { set report [lindex $argv [incr i]] }
+        -neighbour { set neighbour [lindex $argv [incr i]] }
+        -fill { lappend fills [lindex $argv [incr i]] }
         default { lappend layouts $word }
     }
 }
-if {[llength $layouts] == 0} { stop "usage: tclsh scripts/check_relaxed.tcl ?-spec PATH? ?-report PATH? MAG..." }
+if {[llength $layouts] + [llength $fills] == 0} { stop "usage: tclsh scripts/check_relaxed.tcl ?-spec PATH? ?-report PATH? ?-neighbour MAG -fill MAG ...? MAG..." }
+if {[llength $fills] && $neighbour eq ""} { stop "a -fill layout needs a -neighbour to stand between" }
 if {[catch {relaxed::read_spec $spec_path} spec]} { stop $spec }
+
+# Each layout to check, by the name it is reported under
+set checks {}
+foreach path $layouts { lappend checks [file rootname [file tail $path]] [list $path] }
+foreach path $fills {
+    lappend checks "[file rootname [file tail $path]] (between two [file rootname [file tail $neighbour]])" [list $neighbour $path $neighbour]
+}
 
 set kinds {width spacing enclosure single_contact}
 set counts {}
-foreach path $layouts {
-    set cell [file rootname [file tail $path]]
-    if {[catch {relaxed::check $spec [relaxed::read_mag $path]} listings]} { stop $listings }
+foreach {cell paths} $checks {
+    if {[catch {relaxed::check $spec [expr {[llength $paths] == 1 ? [relaxed::read_mag [lindex $paths 0]] : [relaxed::row $paths]}]} listings]} {
+        stop $listings
+    }
     set count [dict create]
     foreach kind $kinds { dict set count $kind 0 }
     foreach listing [lsort -index 0 $listings] {

@@ -88,6 +88,34 @@ proc relaxed::read_mag {path} {
     return $types
 }
 
+# Width of a cell's outline, from the FIXED_BBOX property of its .mag, in nanometres
+proc relaxed::outline_width {path} {
+    set scale 10
+    set width ""
+    foreach line [mag_lines $path] {
+        if {[regexp {^magscale ([0-9]+) ([0-9]+)$} $line -> over under]} { set scale [expr {10 * $over / $under}] }
+        if {[regexp {^string FIXED_BBOX (-?[0-9]+) -?[0-9]+ (-?[0-9]+) -?[0-9]+$} $line -> x1 x2]} { set width [expr {$x2 - $x1}] }
+    }
+    if {$width eq ""} { error "$path gives no FIXED_BBOX outline" }
+    return [expr {$width * $scale}]
+}
+
+# Shapes of cells laid side by side in a row, each by its outline, as one flat layout
+proc relaxed::row {paths} {
+    set types {}
+    set x 0
+    foreach path $paths {
+        dict for {type rects} [read_mag $path] {
+            foreach r $rects {
+                lassign $r x1 y1 x2 y2
+                dict lappend types $type [list [expr {$x1 + $x}] $y1 [expr {$x2 + $x}] $y2]
+            }
+        }
+        incr x [outline_width $path]
+    }
+    return $types
+}
+
 # Rectangles of a layer made of several Magic types
 proc relaxed::layer {types names} {
     set rects {}

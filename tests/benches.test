@@ -13,6 +13,10 @@ proc bench {deck name output_expression {vdd 0.45}} {
     append text ".subckt dt_inv_1 A Y VPWR VGND\n"
     append text "bout Y VGND V = $output_expression\n"
     append text ".ends\n"
+    # A stand-in buffer with ideal levels, so that only dt_inv_1's figures move
+    append text ".subckt dt_buf_1 A X VPWR VGND\n"
+    append text "bout X VGND V = (V(A,VGND) < V(VPWR,VGND)/2) ? 0 : V(VPWR,VGND)\n"
+    append text ".ends\n"
     append text [join [lrange $lines 1 end] "\n"]
     spill [file join $folder run.sp] $text
     lassign [run env ROOT=$::root ngspice -b [file join $folder run.sp]] status output

@@ -12,7 +12,8 @@ proc project {name netlist {description "inputs A\noutputs Y\nfunction Y !A\n"}}
         file copy [file join $::root scripts $script] [file join $folder scripts $script]
     }
     file copy [file join $::root signoff reed_slice.limits.toml] [file join $folder signoff]
-    file copy [file join $::root cells dt_inv_1 dt_inv_1.lef] [file join $folder cells dt_inv_1]
+    file mkdir [file join $folder build lef]
+    file copy [file join $::root cells dt_inv_1 dt_inv_1.lef] [file join $folder build lef]
     spill [file join $folder cells dt_inv_1 dt_inv_1.char] $description
     if {$netlist ne ""} {
         file copy [file join $::root tests cases characterise $netlist] [file join $folder build extracted dt_inv_1.spice]

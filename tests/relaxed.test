@@ -272,4 +272,32 @@ test relaxed-dt_inv_1-1 {the committed dt_inv_1 layout gives nothing listed} -bo
     list $status [summary $output dt_inv_1] [listings $output dt_inv_1]
 } -result [list 0 [list "dt_inv_1: 0 listed $clean_counts"] {}]
 
+# Fill cells, judged between neighbours
+
+test relaxed-fill-1 {a fill alone is listed for its deep nwell width} -body {
+    set fill [file join $::root cells rs_fill_1 rs_fill_1.mag]
+    lassign [check [scratch relaxed-fill-alone] $fill] status output errors
+    list $status [llength [lsearch -all -inline [listings $output rs_fill_1] "*width dnwell dnwell.2 drawn=0.460 relaxed=3.050*"]]
+} -result {1 1}
+
+test relaxed-fill-2 {each fill between two dt_inv_1 gives nothing listed} -body {
+    set arguments [list -neighbour [file join $::root cells dt_inv_1 dt_inv_1.mag]]
+    foreach cell {rs_fill_1 rs_fill_2 rs_fill_4} { lappend arguments -fill [file join $::root cells $cell $cell.mag] }
+    lassign [check [scratch relaxed-fill-row] {*}$arguments] status output errors
+    list $status [llength [regexp -all -inline -line {^rs_fill_\d \(between two dt_inv_1\): 0 listed} $output]]
+} -result {0 3}
+
+test relaxed-fill-3 {a fill with no neighbour to stand between cannot be checked} -body {
+    lassign [check [scratch relaxed-fill-lonely] -fill [file join $::root cells rs_fill_1 rs_fill_1.mag]] status output errors
+    list $status [string match "*needs a -neighbour*" $errors]
+} -result {2 1}
+
+test relaxed-fill-4 {a neighbour with no outline cannot be laid in a row} -body {
+    set folder [scratch relaxed-fill-outline]
+    set neighbour [file join $folder plain_1.mag]
+    spill $neighbour [join [lsearch -all -inline -not -glob [split [slurp [file join $::root cells dt_inv_1 dt_inv_1.mag]] "\n"] "string FIXED_BBOX*"] "\n"]
+    lassign [check $folder -neighbour $neighbour -fill [file join $::root cells rs_fill_1 rs_fill_1.mag]] status output errors
+    list $status [string match "*gives no FIXED_BBOX outline*" $errors]
+} -result {2 1}
+
 cleanupTests

@@ -1,73 +1,88 @@
 # tie_1 drawing script
 # Writes cells/tie_1/tie_1.mag; run with make layout.
+# The devices are those of dt_inv_1, split: the DT nfet's gate and body are on VPWR and its drain
+# is LO, the DT pfet's gate and body are on VGND and its drain is HI. A plain pfet on VPWR could
+# not hold HI within 10 % of the rail under one DT input at sf_070C_0v45.
 
 source [file join [file dirname [info script]] .. .. layout bands.tcl]
 
 set cell  tie_1
-set width 3.22
+set width 4.60
 
-# Strip columns: VGND on the left, VPWR on the right, the outputs between
-set ground_x 1.15
-set power_x  2.13
-set output_x 1.64
-set strip 0.10
-set w 0.64
-
-# Plain nfet in the substrate gap, source on VGND, gate on VPWR
-set n_gate_x1 [expr {$ground_x + 0.075 + $band::cut / 2.0}]
-set n_gate_x2 [expr {$n_gate_x1 + $band::gate_length}]
-set n_y1 4.70
-set n_y2 [expr {$n_y1 + $w}]
-
-# Plain pfet in the upper ring part, source on VPWR, gate on VGND
-set p_gate_x2 [expr {$power_x - 0.075 - $band::cut / 2.0}]
-set p_gate_x1 [expr {$p_gate_x2 - $band::gate_length}]
-set p_y1 2.84
-set p_y2 [expr {$p_y1 + $w}]
+# Devices
+set wn 0.64
+set wp 1.00
+set gate_x1 2.445
+set gate_x2 [expr {$gate_x1 + $band::gate_length}]
+set diff_x1 [grid [expr {$gate_x1 - 0.305}]]
+set diff_x2 [grid [expr {$gate_x2 + 0.305}]]
+set source_x [grid [expr {$gate_x1 - 0.075 - $band::cut / 2.0}]]
+set drain_x  [grid [expr {$gate_x2 + 0.075 + $band::cut / 2.0}]]
+set n_y1 1.54
+set n_y2 [expr {$n_y1 + $wn}]
+set p_y1 8.55
+set p_y2 [expr {$p_y1 + $wp}]
 
 drc off
 load $cell -silent
 select top cell
 erase *
 
-# Rails and the deep nwell band, whose ring nwell covers the whole band
 draw_rails $width
 draw_dnwell_band $width
+draw_pwell_hole $band::hole_inset [expr {$width - $band::hole_inset}]
 
-# Pfet, with its gate contact below it on the VGND strip
-rect pdiff [grid [expr {$p_gate_x1 - 0.305}]] $p_y1 [grid [expr {$p_gate_x2 + 0.305}]] $p_y2
-rect pmos $p_gate_x1 $p_y1 $p_gate_x2 $p_y2
-rect poly $p_gate_x1 1.60 $p_gate_x2 [expr {$p_y2 + 0.15}]
-cut_column pdc $power_x $p_y1 $p_y2 2
-cut_column pdc $output_x $p_y1 $p_y2 2
-rect poly 0.985 1.60 $p_gate_x2 2.29
-cut_column pc $ground_x 1.60 2.29 2
+# DT nfet in the p-well hole, gate and body tie on VPWR
+rect ndiff $diff_x1 $n_y1 $diff_x2 $n_y2
+rect poly $gate_x1 [expr {$n_y1 - 0.15}] $gate_x2 6.47
+rect nmoslvt $gate_x1 $n_y1 $gate_x2 $n_y2
+cut_column ndc $source_x $n_y1 $n_y2 2
+cut_column ndc $drain_x $n_y1 $n_y2 2
+rect psd 1.44 1.475 1.85 2.245
+cut_column psc 1.645 1.475 2.245 2
+rect poly 1.90 5.78 $gate_x2 6.47
+cut_column pc 2.05 5.78 6.47 2
 
-# Nfet, with its gate contact above it on the VPWR strip
-rect ndiff [grid [expr {$n_gate_x1 - 0.305}]] $n_y1 [grid [expr {$n_gate_x2 + 0.305}]] $n_y2
-rect nmoslvt $n_gate_x1 $n_y1 $n_gate_x2 $n_y2
-rect poly $n_gate_x1 [expr {$n_y1 - 0.15}] $n_gate_x2 6.39
-cut_column ndc $ground_x $n_y1 $n_y2 2
-cut_column ndc $output_x $n_y1 $n_y2 2
-rect poly $n_gate_x1 5.70 [expr {$power_x + 0.165}] 6.39
-cut_column pc $power_x 5.70 6.39 2
+# DT pfet in its own nwell island, gate and body tie on VGND
+rect nwell 1.19 8.30 3.17 9.80
+rect pdiff $diff_x1 $p_y1 $diff_x2 $p_y2
+rect poly $gate_x1 7.55 $gate_x2 [expr {$p_y2 + 0.15}]
+rect pmos $gate_x1 $p_y1 $gate_x2 $p_y2
+cut_column pdc $source_x $p_y1 $p_y2 2
+cut_column pdc $drain_x $p_y1 $p_y2 2
+rect nsd 1.44 8.665 1.85 9.435
+cut_column nsc 1.645 8.665 9.435 2
+rect poly 1.90 7.55 $gate_x2 8.24
+cut_column pc 2.05 7.55 8.24 2
 
-# Ring tie to VPWR below the pfet and substrate tie to VGND beside the nfet gate contact
-rect nsd [expr {$power_x - 0.205}] 0.40 [expr {$power_x + 0.205}] 1.17
-cut_column nsc $power_x 0.40 1.17 2
-rect psd 0.35 5.90 0.76 6.67
-cut_column psc 0.555 5.90 6.67 2
+# Ring tie to VPWR and substrate tie to VGND
+rect nsd 3.75 2.90 4.16 3.67
+cut_column nsc 3.955 2.90 3.67 2
+rect psd 0.35 5.00 0.76 5.77
+cut_column psc 0.555 5.00 5.77 2
 
-# Local interconnect
-rect locali [expr {$ground_x - $strip}] 0 [expr {$ground_x + $strip}] [expr {$n_y2 + 0.025}]
-rect locali [expr {$power_x - $strip}] 0.37 [expr {$power_x + $strip}] $band::pitch
-rect locali [expr {$output_x - $strip}] 2.00 [expr {$output_x + $strip}] 3.90
-rect locali [expr {$output_x - $strip}] 4.30 [expr {$output_x + $strip}] 6.60
-rect locali [expr {0.555 - $strip}] 0 [expr {0.555 + $strip}] 6.70
+# Local interconnect: VPWR for the nfet's gate and body
+set strip 0.10
+rect locali [expr {1.645 - $strip}] 1.515 [expr {1.645 + $strip}] 7.10
+rect locali [expr {1.645 - $strip}] 5.78 2.155 6.47
+rect locali [expr {1.645 - $strip}] 6.90 [expr {3.955 + $strip}] 7.10
+
+# Local interconnect: VGND for the pfet's gate and body
+rect locali [expr {1.645 - $strip}] 7.53 [expr {1.645 + $strip}] 9.395
+rect locali [expr {1.645 - $strip}] 7.53 2.155 8.26
+rect locali [expr {0.555 - $strip}] 7.53 [expr {1.645 + $strip}] 7.73
+
+# Local interconnect: sources, outputs and ties
+rect locali [expr {$source_x - $strip}] 0 [expr {$source_x + $strip}] [expr {$n_y2 + 0.025}]
+rect locali [expr {$drain_x - $strip}] 1.515 [expr {$drain_x + $strip}] 4.40
+rect locali [expr {$drain_x - $strip}] 7.40 [expr {$drain_x + $strip}] 9.395
+rect locali [expr {$source_x - $strip}] [expr {$p_y1 + 0.155}] [expr {$source_x + $strip}] $band::pitch
+rect locali [expr {3.955 - $strip}] 2.87 [expr {3.955 + $strip}] $band::pitch
+rect locali [expr {0.555 - $strip}] 0 [expr {0.555 + $strip}] 7.73
 
 # Ports
-port_label HI locali [expr {$output_x - $strip}] 3.20 [expr {$output_x + $strip}] 3.60 1 signal output
-port_label LO locali [expr {$output_x - $strip}] 5.80 [expr {$output_x + $strip}] 6.20 2 signal output
+port_label HI locali [expr {$drain_x - $strip}] 7.60 [expr {$drain_x + $strip}] 8.00 1 signal output
+port_label LO locali [expr {$drain_x - $strip}] 4.00 [expr {$drain_x + $strip}] 4.40 2 signal output
 rail_ports $width 3
 
 fix_outline $width
