@@ -3,6 +3,7 @@
 #   make test     every view, the tcltest suite, then the whole signoff run
 #   make layout   redraw every .mag from its drawing script
 #   make commit   copy the built LEF, Liberty and Verilog over the committed ones
+#   make block    place and route the demonstration block on the library's cells
 #   make sizing   dt_inv_1 sizing bench at the five corners
 #   make review   the runs behind the second-review table of doc/design_review.rst
 
@@ -23,7 +24,7 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(LOGIC:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract char verilog relaxed layout commit sizing review test tcltest signoff pending clean
+.PHONY: all views extract char verilog relaxed block layout commit sizing review test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CORNERS:%=build/char/%/done)
 .SECONDEXPANSION:
@@ -63,6 +64,23 @@ relaxed:
 	mkdir -p build
 	tclsh scripts/check_relaxed.tcl -report build/library_report.rst $(MAGS); status=$$?; cat build/library_report.rst; exit $$status
 
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/results/reed_slice/demo/base
+CORNER_LIBS := $(foreach corner,$(CORNERS),$(corner) $(CURDIR)/build/lib/reed_slice__$(corner).lib)
+
+# The demonstration block is placed and routed afresh each time, then held to Liberty's limits
+block: views $(LIBS)
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	(cat flow/designs/demo/constraint.sdc; \
+	  echo "# The smallest max_fanout of the corner libraries, from scripts/fanout_limit.tcl"; \
+	  echo "set_max_fanout $$(tclsh scripts/fanout_limit.tcl $(LIBS)) [current_design]") > $(BLOCK)/demo.sdc
+	cd $(BLOCK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/designs/demo/config.mk \
+	  SDC_FILE=$(CURDIR)/$(BLOCK)/demo.sdc NUM_CORES=$(JOBS) > flow.log 2>&1 || (tail -n 40 flow.log; exit 1)
+	ODB=$(BLOCK_RESULTS)/6_final.odb SDC=$(BLOCK_RESULTS)/6_final.sdc CORNER_LIBS="$(CORNER_LIBS)" \
+	  openroad -no_splash -exit scripts/check_block.tcl > $(BLOCK)/check.log 2>&1 || (cat $(BLOCK)/check.log; exit 1)
+	grep '^check_block:' $(BLOCK)/check.log
+
 layout:
 	for cell in $(CELLS); do $(MAGIC) cells/$$cell/$$cell.tcl || exit 1; done
 
@@ -92,6 +110,7 @@ test:
 	scripts/stage views $(MAKE) -j$(JOBS) views extract
 	scripts/stage characterisation $(MAKE) -j$(JOBS) char verilog
 	scripts/stage relaxed $(MAKE) relaxed
+	scripts/stage block $(MAKE) block
 	scripts/stage tcltest $(MAKE) tcltest
 	scripts/stage signoff $(MAKE) signoff
 	$(MAKE) pending

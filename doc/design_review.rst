@@ -34,13 +34,13 @@ Findings of the first review
      - high as reported, partly refuted
      - rs_fill_1, rs_fill_2 and rs_fill_4 are too narrow to hold a deep nwell of minimum width (dnwell.2), and widening it past the outline pushes the ring nwell over the p-well island of the neighbour. Because signoff judges a fill between two gate cells and a placed row abuts it, the rule fails only for a fill judged alone.
      - Every cell carries the deep nwell band to its bottom and side edges with the ring beyond them, keeps its p-well holes inside the side edges, and is at least 7 sites wide if it has a deep nwell (see the band plan of the specification). The fills carry the band and ring to both edges and are legal only when merged.
-     - The signoff drc and abutment items of the fill cells, not yet written because the fills are not drawn.
+     - The signoff drc and abutment items of rs_fill_1, rs_fill_2 and rs_fill_4, which pass between gate cells, the relaxed-rule checker, which judges each fill between two dt_inv_1, and the DRC of the routed block, which passes.
    * - 4
      - No buffer or tie cell for OpenROAD
      - high
      - OpenROAD needs a buffer for port buffering, design repair and the clock tree (it stops with "RSZ-0022 no buffers found"), and synthesis needs tie cells for the constant carry into bit 0. The library had neither, so no routed block could be built.
      - dt_buf_1 and tie_1 joined the library and come with the first placed block.
-     - The routed check on the block that OpenROAD places and routes on the project's cells, not yet written.
+     - The routed check on the demonstration block (flow/designs/demo), which OpenROAD places and routes with dt_buf_1 for buffering and tie_1 for constants, and which passes DRC and LVS.
    * - 5
      - Register without reset starts at its metastable point
      - medium
@@ -101,7 +101,7 @@ The second review of the plan read the plan and the specification and simulated 
      - tests/benches.test (vddmin-wrong-rail-1, levels-wrong-rail-1), and the pending row vddmin_dt_dff_1.
    * - 4
      - No library view limits DC fan-out
-     - holds; fixed in Liberty, not built yet in the flow
+     - fixed
      - dt_inv_1 driving its own kind at fs, 70 °C and 0.45 V on the schematic left its output low at 5.8 % of the supply with four loads, 8.8 % with eight and 11.1 % with twelve. Beyond about ten inputs the level limit fails, and nothing in Liberty or the flow stops a placed block from doing that.
-     - Liberty gives each input a fanout_load, its larger body current over that of a dt_inv_1 input, and each output a max_fanout, the most dt_inv_1 inputs that keep it within 10 % of its expected rail at that corner. dt_inv_1 gets 8 at fs_070C_0v45, 10 at sf_070C_0v45 and 16 at ff_070C_0v55. Repair and clock-tree synthesis will keep it, and the block fails where it is exceeded.
-     - scripts/characterise.tcl writes both figures, and tests/second_opinion.test (fanout-1) holds the fs_070C_0v45 figure against this deck. The pending row of the block on the project's cells carries the flow's part until the block is built.
+     - Liberty gives each input a fanout_load, its larger body current over that of a dt_inv_1 input, and each output a max_fanout, the most dt_inv_1 inputs that keep it within 10 % of its expected rail at that corner. dt_inv_1 gets 8 at fs_070C_0v45, 10 at sf_070C_0v45 and 16 at ff_070C_0v55. ``make block`` adds the smallest max_fanout of the corner libraries to the block's SDC, so repair buffers any net beyond it, and scripts/check_block.tcl fails the block if a net still breaks it at any corner.
+     - scripts/characterise.tcl writes both figures, and tests/second_opinion.test (fanout-1) holds the fs_070C_0v45 figure against this deck. The demonstration block has one input that fans out to twelve inverters, which repair splits, and tests/block.test holds the check to a limit of one.

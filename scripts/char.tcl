@@ -5,11 +5,11 @@ namespace eval char {
     # Loads are multiples of one dt_inv_1 input, 7.44 fF at tt_025C_0v50 (charge over swing; the DT
     # bodies' junctions make up most of it), from a quarter of one input to sixteen inputs, which is
     # four dt_inv_4. Slews are those that the library's own outputs make over those loads: dt_inv_1
-    # gives about 1.3 ns at ff_070C_0v55 with a light load and about 1 us at ss_000C_0v45 with
-    # sixteen inputs, so the index runs from 0.6 ns to 600 ns in steps of four.
+    # gives about 1.3 ns at ff_070C_0v55 with a light load and over 1 us at ss_000C_0v45 with
+    # four inputs or more, so the index runs from 0.6 ns to 2.4 us in steps of four.
     variable unit_load 7.44e-15
     variable load_multiples {0.25 1 2 4 8 16}
-    variable slews {0.6e-9 2.4e-9 9.6e-9 38e-9 150e-9 600e-9}
+    variable slews {0.6e-9 2.4e-9 9.6e-9 38e-9 150e-9 600e-9 2400e-9}
 
     # Share of the swing that the thresholds mark
     variable low_mark 0.2

@@ -9,10 +9,11 @@ export PLATFORM_DIR = $(abspath $(DEMO_DIR)/../../platform/reed_slice)
 export REED_CELLS = dt_inv_1 dt_buf_1 tie_1 rs_fill_1 rs_fill_2 rs_fill_4
 
 export VERILOG_FILES = $(DEMO_DIR)/demo.v
-export SDC_FILE = $(DEMO_DIR)/constraint.sdc
+# make block gives a copy with the library's fan-out limit added
+export SDC_FILE ?= $(DEMO_DIR)/constraint.sdc
 
 # Size, utilisation and seed
-export DIE_AREA = 0 0 60 70
-export CORE_AREA = 5.52 10.88 54.28 54.40
+export DIE_AREA = 0 0 120 100
+export CORE_AREA = 5.52 10.88 114.54 87.04
 export PLACE_DENSITY = 0.50
 export OR_SEED = 7

@@ -1,20 +1,30 @@
 // Demonstration block on the reed-slice cells
 // Each input goes through an inverter and a buffer; the constant outputs bring in the tie cell.
+// One input fans out to twelve inverters.
 module reed_slice_demo (
     input  wire [3:0] a,
     output wire [3:0] y,
     output wire [3:0] y_n,
     output wire       high,
-    output wire       low
+    output wire       low,
+    input  wire       spread,
+    output wire [11:0] spread_n
 );
     wire [3:0] inverted;
 
     genvar i;
     generate
-        for (i = 0; i < 4; i = i + 1) begin : bit
+        for (i = 0; i < 4; i = i + 1) begin : lane
             dt_inv_1 invert (.A(a[i]), .Y(inverted[i]));
             dt_buf_1 drive (.A(inverted[i]), .X(y_n[i]));
             dt_inv_1 restore (.A(inverted[i]), .Y(y[i]));
+        end
+    endgenerate
+
+    // One net into twelve DT inputs, more than the hot corners allow, so repair must buffer it
+    generate
+        for (i = 0; i < 12; i = i + 1) begin : fan
+            dt_inv_1 load (.A(spread), .Y(spread_n[i]));
         end
     endgenerate
 

@@ -12,6 +12,15 @@ export TECH_LEF = $(KIT_PLATFORM)/lef/sky130_fd_sc_hd.tlef
 export SC_LEF = $(REED_ROOT)/tech/reed_slice_site.lef
 export ADDITIONAL_LEFS = $(foreach cell,$(REED_CELLS),$(REED_ROOT)/build/lef/$(cell).lef)
 export LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__tt_025C_0v50.lib
+
+# Every corner is read for timing and electrical limits, so that repair keeps the smallest
+# max_fanout of the five, which the hot skewed corners set.
+export CORNERS = tt_025C_0v50 ss_000C_0v45 ff_070C_0v55 sf_070C_0v45 fs_070C_0v45
+export TT_025C_0V50_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__tt_025C_0v50.lib
+export SS_000C_0V45_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__ss_000C_0v45.lib
+export FF_070C_0V55_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__ff_070C_0v55.lib
+export SF_070C_0V45_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__sf_070C_0v45.lib
+export FS_070C_0V45_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__fs_070C_0v45.lib
 export GDS_FILES = $(foreach cell,$(REED_CELLS),$(REED_ROOT)/build/gds/$(cell).gds)
 export DONT_USE_CELLS =
 
@@ -42,10 +51,10 @@ export MIN_ROUTING_LAYER = met1
 export MIN_CLK_ROUTING_LAYER = met2
 export MAX_ROUTING_LAYER = met4
 export FASTROUTE_TCL = $(KIT_PLATFORM)/fastroute.tcl
-export SET_RC_TCL = $(KIT_PLATFORM)/setRC.tcl
 export RCX_RULES = $(KIT_PLATFORM)/rcx_patterns.rules
 export KLAYOUT_TECH_FILE = $(KIT_PLATFORM)/sky130hd.lyt
 
 # Supplies for the flow's power reports
 export PWR_NETS_VOLTAGES = VPWR 0.5
 export GND_NETS_VOLTAGES = VGND 0.0
+export IR_DROP_LAYER = met1
