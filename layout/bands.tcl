@@ -120,3 +120,97 @@ proc fix_outline {width} {
     # Give the outline in lambda (0.01 um), because Magic scales this property to the file's units on save.
     property FIXED_BBOX [list 0 0 [expr {int(round($width / 0.01))}] [expr {int(round($band::pitch / 0.01))}]]
 }
+
+# Open an empty cell to draw in
+proc start_cell {cell} {
+    drc off
+    load $cell -silent
+    select top cell
+    erase *
+}
+
+# Fix the outline and save the cell beside the drawing script that is running, then leave Magic
+proc finish_cell {cell width} {
+    fix_outline $width
+    select top cell
+    save [file join [file dirname [info script]] $cell.mag]
+    puts "wrote $cell.mag"
+    quit -noprompt
+}
+
+# One DT inverter stage, as in dt_inv_1, moved right by x0: the nfet in its own p-well hole and the
+# pfet in its own nwell island, each with a body tie to the gate on its left, the gate contact in
+# the substrate gap, and the li1 strips of input, output and both sources. The hole's right edge is
+# given, because a stage at a side edge keeps the hole 1.08 um inside it. Returns the x of the
+# input strip and of the output strip.
+proc draw_dt_stage {x0 hole_right} {
+    set wn 0.64
+    set wp 1.00
+    set n_y1 1.54
+    set n_y2 [expr {$n_y1 + $wn}]
+    set p_y1 8.55
+    set p_y2 [expr {$p_y1 + $wp}]
+    set gate_x1 [expr {$x0 + 2.445}]
+    set gate_x2 [expr {$gate_x1 + $band::gate_length}]
+    set diff_x1 [grid [expr {$gate_x1 - 0.305}]]
+    set diff_x2 [grid [expr {$gate_x2 + 0.305}]]
+    set source_x [grid [expr {$gate_x1 - 0.075 - $band::cut / 2.0}]]
+    set drain_x  [grid [expr {$gate_x2 + 0.075 + $band::cut / 2.0}]]
+    set tie_x [expr {$x0 + 1.645}]
+    set strip 0.10
+
+    # DT nfet in the p-well hole
+    draw_pwell_hole [expr {$x0 + $band::hole_inset}] $hole_right
+    rect ndiff $diff_x1 $n_y1 $diff_x2 $n_y2
+    rect poly $gate_x1 [expr {$n_y1 - 0.15}] $gate_x2 [expr {$p_y2 + 0.15}]
+    rect nmoslvt $gate_x1 $n_y1 $gate_x2 $n_y2
+    cut_column ndc $source_x $n_y1 $n_y2 2
+    cut_column ndc $drain_x $n_y1 $n_y2 2
+    rect psd [expr {$tie_x - 0.205}] 1.475 [expr {$tie_x + 0.205}] 2.245
+    cut_column psc $tie_x 1.475 2.245 2
+
+    # DT pfet in its own nwell island
+    rect nwell [expr {$x0 + 1.19}] 8.30 [expr {$x0 + 3.17}] 9.80
+    rect pdiff $diff_x1 $p_y1 $diff_x2 $p_y2
+    rect pmos $gate_x1 $p_y1 $gate_x2 $p_y2
+    cut_column pdc $source_x $p_y1 $p_y2 2
+    cut_column pdc $drain_x $p_y1 $p_y2 2
+    rect nsd [expr {$tie_x - 0.205}] 8.665 [expr {$tie_x + 0.205}] 9.435
+    cut_column nsc $tie_x 8.665 9.435 2
+
+    # Gate contact in the substrate gap
+    rect poly [expr {$x0 + 1.90}] 5.78 $gate_x2 6.47
+    cut_column pc [expr {$x0 + 2.05}] 5.78 6.47 2
+
+    # Input, output and source strips
+    rect locali [expr {$tie_x - $strip}] 1.515 [expr {$tie_x + $strip}] 9.395
+    rect locali [expr {$tie_x - $strip}] 5.78 [expr {$x0 + 2.155}] 6.47
+    rect locali [expr {$drain_x - $strip}] 1.515 [expr {$drain_x + $strip}] 9.395
+    rect locali [expr {$source_x - $strip}] 0 [expr {$source_x + $strip}] [expr {$n_y2 + 0.025}]
+    rect locali [expr {$source_x - $strip}] [expr {$p_y1 + 0.155}] [expr {$source_x + $strip}] $band::pitch
+    return [list $tie_x $drain_x]
+}
+
+# Ring tie to VPWR in the upper ring part at x, on its own li1 strip up to the VPWR rail
+proc draw_ring_tie {x} {
+    rect nsd [expr {$x - 0.205}] 2.90 [expr {$x + 0.205}] 3.67
+    cut_column nsc $x 2.90 3.67 2
+    rect locali [expr {$x - 0.10}] 2.87 [expr {$x + 0.10}] $band::pitch
+}
+
+# Substrate tie to VGND in the substrate gap near the left edge, on an li1 strip down to VGND
+proc draw_substrate_tie {{strip_top 5.80}} {
+    rect psd 0.35 5.00 0.76 5.77
+    cut_column psc 0.555 5.00 5.77 2
+    rect locali 0.455 0 0.655 $strip_top
+}
+
+# A fill cell of some sites: rails and the deep nwell band carried to both side edges
+proc draw_fill {cell sites} {
+    set width [expr {$sites * $band::site}]
+    start_cell $cell
+    draw_rails $width
+    draw_dnwell_band $width
+    rail_ports $width 1
+    finish_cell $cell $width
+}

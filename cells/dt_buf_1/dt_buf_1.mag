@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797721851
+timestamp 1797723250
 << checkpaint >>
 rect -1044 1261 2600 1788
 rect -1260 -1044 2600 1261

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797718667
+timestamp 1797723249
 << checkpaint >>
 rect -1044 1261 1964 1788
 rect -1260 -1044 1964 1261

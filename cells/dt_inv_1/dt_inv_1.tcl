@@ -6,74 +6,21 @@ source [file join [file dirname [info script]] .. .. layout bands.tcl]
 set cell  dt_inv_1
 set width 4.60
 
-# Devices
-set wn 0.64
-set wp 1.00
-set gate_x1 2.445
-set gate_x2 [expr {$gate_x1 + $band::gate_length}]
-set diff_x1 [grid [expr {$gate_x1 - 0.305}]]
-set diff_x2 [grid [expr {$gate_x2 + 0.305}]]
-set source_x [grid [expr {$gate_x1 - 0.075 - $band::cut / 2.0}]]
-set drain_x  [grid [expr {$gate_x2 + 0.075 + $band::cut / 2.0}]]
-set n_y1 1.54
-set n_y2 [expr {$n_y1 + $wn}]
-set p_y1 8.55
-set p_y2 [expr {$p_y1 + $wp}]
-
-drc off
-load $cell -silent
-select top cell
-erase *
-
+start_cell $cell
 draw_rails $width
 draw_dnwell_band $width
-draw_pwell_hole $band::hole_inset [expr {$width - $band::hole_inset}]
 
-# DT nfet in the p-well hole, body tie to A on its left
-rect ndiff $diff_x1 $n_y1 $diff_x2 $n_y2
-rect poly $gate_x1 [expr {$n_y1 - 0.15}] $gate_x2 [expr {$p_y2 + 0.15}]
-rect nmoslvt $gate_x1 $n_y1 $gate_x2 $n_y2
-cut_column ndc $source_x $n_y1 $n_y2 2
-cut_column ndc $drain_x $n_y1 $n_y2 2
-rect psd 1.44 1.475 1.85 2.245
-cut_column psc 1.645 1.475 2.245 2
-
-# DT pfet in its own nwell island, body tie to A on its left
-rect nwell 1.19 8.30 3.17 9.80
-rect pdiff $diff_x1 $p_y1 $diff_x2 $p_y2
-rect pmos $gate_x1 $p_y1 $gate_x2 $p_y2
-cut_column pdc $source_x $p_y1 $p_y2 2
-cut_column pdc $drain_x $p_y1 $p_y2 2
-rect nsd 1.44 8.665 1.85 9.435
-cut_column nsc 1.645 8.665 9.435 2
-
-# Gate contact in the substrate gap
-rect poly 1.90 5.78 $gate_x2 6.47
-cut_column pc 2.05 5.78 6.47 2
+# One DT stage: nfet 0.64 um and pfet 1.00 um, both 0.17 um long
+lassign [draw_dt_stage 0 [expr {$width - $band::hole_inset}]] input_x output_x
 
 # Ring tie to VPWR and substrate tie to VGND
-rect nsd 3.75 2.90 4.16 3.67
-cut_column nsc 3.955 2.90 3.67 2
-rect psd 0.35 5.00 0.76 5.77
-cut_column psc 0.555 5.00 5.77 2
-
-# Local interconnect
-set strip 0.10
-rect locali [expr {1.645 - $strip}] 1.515 [expr {1.645 + $strip}] 9.395
-rect locali [expr {1.645 - $strip}] 5.78 2.155 6.47
-rect locali [expr {$source_x - $strip}] 0 [expr {$source_x + $strip}] [expr {$n_y2 + 0.025}]
-rect locali [expr {$drain_x - $strip}] 1.515 [expr {$drain_x + $strip}] 9.395
-rect locali [expr {$source_x - $strip}] [expr {$p_y1 + 0.155}] [expr {$source_x + $strip}] $band::pitch
-rect locali [expr {3.955 - $strip}] 2.87 [expr {3.955 + $strip}] $band::pitch
-rect locali [expr {0.555 - $strip}] 0 [expr {0.555 + $strip}] 5.80
+draw_ring_tie 3.955
+draw_substrate_tie
 
 # Ports
-port_label A locali [expr {1.645 - $strip}] 4.00 [expr {1.645 + $strip}] 4.40 1 signal input
-port_label Y locali [expr {$drain_x - $strip}] 4.00 [expr {$drain_x + $strip}] 4.40 2 signal output
+set strip 0.10
+port_label A locali [expr {$input_x - $strip}] 4.00 [expr {$input_x + $strip}] 4.40 1 signal input
+port_label Y locali [expr {$output_x - $strip}] 4.00 [expr {$output_x + $strip}] 4.40 2 signal output
 rail_ports $width 3
 
-fix_outline $width
-select top cell
-save [file join [file dirname [info script]] $cell.mag]
-puts "wrote $cell.mag"
-quit -noprompt
+finish_cell $cell $width

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797722053
+timestamp 1797723251
 << checkpaint >>
 rect -1044 1261 1964 1788
 rect -1260 -1044 1964 1261

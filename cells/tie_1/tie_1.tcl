@@ -23,11 +23,7 @@ set n_y2 [expr {$n_y1 + $wn}]
 set p_y1 8.55
 set p_y2 [expr {$p_y1 + $wp}]
 
-drc off
-load $cell -silent
-select top cell
-erase *
-
+start_cell $cell
 draw_rails $width
 draw_dnwell_band $width
 draw_pwell_hole $band::hole_inset [expr {$width - $band::hole_inset}]
@@ -55,11 +51,9 @@ cut_column nsc 1.645 8.665 9.435 2
 rect poly 1.90 7.55 $gate_x2 8.24
 cut_column pc 2.05 7.55 8.24 2
 
-# Ring tie to VPWR and substrate tie to VGND
-rect nsd 3.75 2.90 4.16 3.67
-cut_column nsc 3.955 2.90 3.67 2
-rect psd 0.35 5.00 0.76 5.77
-cut_column psc 0.555 5.00 5.77 2
+# Ring tie to VPWR and substrate tie to VGND, whose strip also reaches the pfet's gate and body
+draw_ring_tie 3.955
+draw_substrate_tie 7.73
 
 # Local interconnect: VPWR for the nfet's gate and body
 set strip 0.10
@@ -77,16 +71,10 @@ rect locali [expr {$source_x - $strip}] 0 [expr {$source_x + $strip}] [expr {$n_
 rect locali [expr {$drain_x - $strip}] 1.515 [expr {$drain_x + $strip}] 4.40
 rect locali [expr {$drain_x - $strip}] 7.40 [expr {$drain_x + $strip}] 9.395
 rect locali [expr {$source_x - $strip}] [expr {$p_y1 + 0.155}] [expr {$source_x + $strip}] $band::pitch
-rect locali [expr {3.955 - $strip}] 2.87 [expr {3.955 + $strip}] $band::pitch
-rect locali [expr {0.555 - $strip}] 0 [expr {0.555 + $strip}] 7.73
 
 # Ports
 port_label HI locali [expr {$drain_x - $strip}] 7.60 [expr {$drain_x + $strip}] 8.00 1 signal output
 port_label LO locali [expr {$drain_x - $strip}] 4.00 [expr {$drain_x + $strip}] 4.40 2 signal output
 rail_ports $width 3
 
-fix_outline $width
-select top cell
-save [file join [file dirname [info script]] $cell.mag]
-puts "wrote $cell.mag"
-quit -noprompt
+finish_cell $cell $width
