@@ -161,7 +161,7 @@ Cells
      - A, X
    * - tie_1
      - HI = 1, LO = 0
-     - Tie cell for constants, such as the integrator's carry into bit 0.
+     - Tie cell for constants, such as the integrator's carry into bit 0. A DT pfet with gate and body on VGND drives HI, and a DT nfet with gate and body on VPWR drives LO, because a plain pfet of like size cannot hold HI under one DT input at sf_070C_0v45.
      - HI, LO
    * - rs_fill_1, rs_fill_2, rs_fill_4
      - none
