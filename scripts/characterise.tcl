@@ -48,7 +48,7 @@ foreach cell $cells {
     foreach pin $known {
         if {$pin ni $ports} { fail "$cell has no port $pin in $netlist" }
     }
-    dict set described $cell [dict create description $description arcs [char::arcs $description] netlist $netlist]
+    dict set described $cell [dict create description $description arcs [char::arcs $description] netlist $netlist ports $ports]
     lappend fixture "* $cell" ".include \"$netlist\""
     lappend fixture "v[node $cell VPWR] [node $cell VPWR] 0 $vdd"
     foreach pin [dict get $description inputs] {
@@ -286,7 +286,7 @@ dict for {cell info} $described {
 set fan_nodes {}
 dict for {cell info} $described {
     set description [dict get $info description]
-    set ports [char::ports [dict get $info netlist] $cell]
+    set ports [dict get $info ports]
     set index 0
     foreach vector [char::vectors [dict get $description inputs]] {
         set levels [dict create {*}[concat {*}$vector]]
@@ -374,8 +374,15 @@ dict for {cell info} $described {
 if {![dict exists $body_of dt_inv_1]} { fail "dt_inv_1, the unit of fan-out load, must be characterised with the other cells" }
 set unit_current [char::largest_current [dict get $body_of dt_inv_1 A]]
 
+# Measurements of every side state, by cell, arc, output edge and grid point
+set by_point {}
+foreach trial $trials {
+    set key [list [dict get $trial cell] [dict get $trial pin] [dict get $trial related] [dict get $trial output_edge] \
+        [dict get $trial slew_index] [dict get $trial load_index]]
+    dict lappend by_point $key $trial
+}
+
 # Assemble and write each cell's results
-set area_of {}
 dict for {cell info} $described {
     set description [dict get $info description]
     set lef [file join $root build lef $cell.lef]
@@ -398,14 +405,10 @@ dict for {cell info} $described {
                 set energy_row {}
                 for {set l 0} {$l < [llength $loads]} {incr l} {
                     set found {}
-                    foreach trial $trials {
-                        if {[dict get $trial cell] eq $cell && [dict get $trial pin] eq [dict get $arc pin]
-                            && [dict get $trial related] eq [dict get $arc related] && [dict get $trial output_edge] eq $output_edge
-                            && [dict get $trial slew_index] == $s && [dict get $trial load_index] == $l} {
-                            lappend found [dict get $measured [dict get $trial name]]
-                            if {$s == 0 && $l == 0} {
-                                dict lappend charges [dict get $arc related] [list [dict get $trial input_edge] [dict get $measured [dict get $trial name] input_charge]]
-                            }
+                    foreach trial [dict get $by_point [list $cell [dict get $arc pin] [dict get $arc related] $output_edge $s $l]] {
+                        lappend found [dict get $measured [dict get $trial name]]
+                        if {$s == 0 && $l == 0} {
+                            dict lappend charges [dict get $arc related] [list [dict get $trial input_edge] [dict get $measured [dict get $trial name] input_charge]]
                         }
                     }
                     set worst [char::slowest $found]
