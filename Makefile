@@ -1,40 +1,36 @@
 # reed-slice build
-#   make          GDS, LEF, extracted netlist, Liberty and timed Verilog of every cell
-#   make test     every view, the tcltest suite, then the whole signoff run
-#   make layout   redraw every .mag from its drawing script
-#   make commit   copy the built LEF, Liberty and Verilog over the committed ones
-#   make block    place and route the demonstration block on the library's cells
-#   make sizing   dt_inv_1 sizing bench at the five corners
-#   make review   the runs behind the second-review table of doc/design_review.rst
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
-CELLS := dt_inv_1 dt_buf_1 tie_1 rs_fill_1 rs_fill_2 rs_fill_4
-FILLS := rs_fill_1 rs_fill_2 rs_fill_4
-LOGIC := $(filter-out $(FILLS),$(CELLS))
+CELLS := $(shell tclsh scripts/lists.tcl cells)
+LOGIC := $(shell tclsh scripts/lists.tcl logic)
+FILLS := $(shell tclsh scripts/lists.tcl fills)
+CORNERS := $(shell tclsh scripts/lists.tcl corners)
+ifeq ($(and $(CELLS),$(LOGIC),$(CORNERS)),)
+$(error scripts/lists.tcl could not list the cells and corners)
+endif
 CONFIG := signoff/reed_slice.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
-CORNERS := tt_025C_0v50 ss_000C_0v45 ff_070C_0v55 sf_070C_0v45 fs_070C_0v45
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
-VERILOG := $(LOGIC:%=build/verilog/%.v)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract char verilog relaxed block layout commit sizing review test tcltest signoff pending clean
+.PHONY: all views extract char verilog benches relaxed block layout commit sizing review test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CORNERS:%=build/char/%/done)
 .SECONDEXPANSION:
 
-all: views extract char verilog relaxed
+all: views extract char verilog benches relaxed
 
 views: $(GDS) $(LEF)
 
-build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.mag scripts/views.tcl
-	CELL=$* MAG=$< GDS=build/gds/$*.gds LEF=build/lef/$*.lef $(MAGIC) scripts/views.tcl
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.mag scripts/views/views.tcl scripts/magfile.tcl
+	CELL=$* MAG=$< GDS=build/gds/$*.gds LEF=build/lef/$*.lef $(MAGIC) scripts/views/views.tcl
 
 extract: $(EXTRACTED)
 
@@ -45,24 +41,31 @@ char: $(LIBS)
 
 DESCRIPTIONS := $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).char build/lef/$(cell).lef)
 
-build/char/%/done: $(EXTRACTED) $(DESCRIPTIONS) scripts/characterise.tcl scripts/char.tcl scripts/common.tcl
-	tclsh scripts/characterise.tcl $* $(LOGIC)
+build/char/%/done: $(EXTRACTED) $(DESCRIPTIONS) scripts/characterise/characterise.tcl scripts/characterise/engine.tcl scripts/common.tcl
+	tclsh scripts/characterise/characterise.tcl $* $(LOGIC)
 	touch $@
 
-build/lib/reed_slice__%.lib: build/char/%/done scripts/write_liberty.tcl scripts/liberty.tcl
-	tclsh scripts/write_liberty.tcl $* $@ $(foreach cell,$(LOGIC),build/char/$*/$(cell).tcl)
+build/lib/reed_slice__%.lib: build/char/%/done scripts/liberty/write_liberty.tcl scripts/liberty/library.tcl
+	tclsh scripts/liberty/write_liberty.tcl $* $@ $(foreach cell,$(LOGIC),build/char/$*/$(cell).tcl)
 
 verilog: $(VERILOG)
 
-build/verilog/%.v: $(TYPICAL) scripts/write_verilog.tcl scripts/liberty.tcl
-	mkdir -p build/verilog
-	tclsh scripts/write_verilog.tcl $* $(TYPICAL) $@
+$(LOGIC:%=build/verilog/%.v): build/verilog/%.v: $(TYPICAL) scripts/liberty/write_verilog.tcl scripts/liberty/library.tcl
+	tclsh scripts/liberty/write_verilog.tcl $* $(TYPICAL) $@
+
+$(FILLS:%=build/verilog/%.v): build/verilog/%.v: scripts/liberty/write_verilog.tcl
+	tclsh scripts/liberty/write_verilog.tcl -fill $* $@
+
+benches: build/benches/levels.sp build/benches/vddmin.sp
+
+build/benches/levels.sp build/benches/vddmin.sp &: $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).char cells/$(cell)/$(cell).cdl) scripts/benches/write_benches.tcl scripts/benches/margins.tcl
+	tclsh scripts/benches/write_benches.tcl build/benches $(LOGIC)
 
 MAGS := $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).mag) -neighbour cells/dt_inv_1/dt_inv_1.mag $(foreach cell,$(FILLS),-fill cells/$(cell)/$(cell).mag)
 
 relaxed:
 	mkdir -p build
-	tclsh scripts/check_relaxed.tcl -report build/library_report.rst $(MAGS); status=$$?; cat build/library_report.rst; exit $$status
+	tclsh scripts/relaxed/check_relaxed.tcl -report build/library_report.rst $(MAGS); status=$$?; cat build/library_report.rst; exit $$status
 
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/reed_slice/demo/base
@@ -73,21 +76,23 @@ block: views $(LIBS)
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	(cat flow/designs/demo/constraint.sdc; \
-	  echo "# The smallest max_fanout of the corner libraries, from scripts/fanout_limit.tcl"; \
-	  echo "set_max_fanout $$(tclsh scripts/fanout_limit.tcl $(LIBS)) [current_design]") > $(BLOCK)/demo.sdc
+	  echo "# The smallest max_fanout of the corner libraries, from scripts/liberty/fanout_limit.tcl"; \
+	  echo "set_max_fanout $$(tclsh scripts/liberty/fanout_limit.tcl $(LIBS)) [current_design]") > $(BLOCK)/demo.sdc
 	cd $(BLOCK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/designs/demo/config.mk \
-	  SDC_FILE=$(CURDIR)/$(BLOCK)/demo.sdc NUM_CORES=$(JOBS) > flow.log 2>&1 || (tail -n 40 flow.log; exit 1)
+	  SDC_FILE=$(CURDIR)/$(BLOCK)/demo.sdc NUM_CORES=$(JOBS) \
+	  REED_CELLS="$(CELLS)" REED_CORNERS="$(CORNERS)" > flow.log 2>&1 || (tail -n 40 flow.log; exit 1)
 	ODB=$(BLOCK_RESULTS)/6_final.odb SDC=$(BLOCK_RESULTS)/6_final.sdc CORNER_LIBS="$(CORNER_LIBS)" \
-	  openroad -no_splash -exit scripts/check_block.tcl > $(BLOCK)/check.log 2>&1 || (cat $(BLOCK)/check.log; exit 1)
+	  openroad -no_splash -exit scripts/block/check_block.tcl > $(BLOCK)/check.log 2>&1 || (cat $(BLOCK)/check.log; exit 1)
 	grep '^check_block:' $(BLOCK)/check.log
 
 layout:
 	for cell in $(CELLS); do $(MAGIC) cells/$$cell/$$cell.tcl || exit 1; done
 
-commit: $(LEF) $(LIBS) $(VERILOG) relaxed
+commit: $(LEF) $(LIBS) $(VERILOG) benches relaxed
 	cp build/library_report.rst doc/library_report.rst
+	cp build/benches/levels.sp build/benches/vddmin.sp benches/
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
-	for cell in $(LOGIC); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	mkdir -p lib
 	cp $(LIBS) lib/
 
@@ -108,7 +113,7 @@ review:
 
 test:
 	scripts/stage views $(MAKE) -j$(JOBS) views extract
-	scripts/stage characterisation $(MAKE) -j$(JOBS) char verilog
+	scripts/stage characterisation $(MAKE) -j$(JOBS) char verilog benches
 	scripts/stage relaxed $(MAKE) relaxed
 	scripts/stage block $(MAKE) block
 	scripts/stage tcltest $(MAKE) tcltest

@@ -1,7 +1,7 @@
 Library report
 ==============
 
-This file is written by scripts/check_relaxed.tcl (make relaxed) and copied here by make commit. Do not edit it by hand.
+This file is written by scripts/relaxed/check_relaxed.tcl (make relaxed) and copied here by make commit. Do not edit it by hand.
 
 Listings of the relaxed-rule checker, by kind, for every drawn cell. The specification forbids any listing, so every count must be zero.
 

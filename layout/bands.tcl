@@ -49,7 +49,7 @@ proc port_label {name layer x1 y1 x2 y2 index {use signal} {class input}} {
     port class $class
 }
 
-# Cut centres along one axis: count cuts of the exact size, spaced at the relaxed value, centred in a span
+# Lower edges of cuts along one axis: count cuts of the exact size, spaced at the relaxed value, centred in a span
 proc cut_starts {low high count} {
     set size $band::cut
     set used [expr {$count * $size + ($count - 1) * $band::cut_space}]
@@ -138,57 +138,81 @@ proc finish_cell {cell width} {
     quit -noprompt
 }
 
+# Geometry of one DT inverter stage moved right by x0, shared by every cell that draws its devices
+proc dt_stage_geometry {x0} {
+    set g [dict create x0 $x0 wn 0.64 wp 1.00 n_y1 1.54 p_y1 8.55 strip 0.10]
+    dict set g n_y2 [expr {[dict get $g n_y1] + [dict get $g wn]}]
+    dict set g p_y2 [expr {[dict get $g p_y1] + [dict get $g wp]}]
+    set gate_x1 [expr {$x0 + 2.445}]
+    set gate_x2 [expr {$gate_x1 + $band::gate_length}]
+    dict set g gate_x1 $gate_x1
+    dict set g gate_x2 $gate_x2
+    dict set g diff_x1 [grid [expr {$gate_x1 - 0.305}]]
+    dict set g diff_x2 [grid [expr {$gate_x2 + 0.305}]]
+    dict set g source_x [grid [expr {$gate_x1 - 0.075 - $band::cut / 2.0}]]
+    dict set g drain_x [grid [expr {$gate_x2 + 0.075 + $band::cut / 2.0}]]
+    dict set g tie_x [expr {$x0 + 1.645}]
+    dict set g contact_x [expr {$x0 + 2.05}]
+    dict set g contact_strip_x [expr {$x0 + 2.155}]
+    dict set g island [list [expr {$x0 + 1.19}] 8.30 [expr {$x0 + 3.17}] 9.80]
+    return $g
+}
+
+# DT nfet of a stage in its own p-well hole, with its body tie on the tie strip's x
+proc draw_dt_nfet {g hole_right} {
+    dict with g {
+        draw_pwell_hole [expr {$x0 + $band::hole_inset}] $hole_right
+        rect ndiff $diff_x1 $n_y1 $diff_x2 $n_y2
+        rect nmoslvt $gate_x1 $n_y1 $gate_x2 $n_y2
+        cut_column ndc $source_x $n_y1 $n_y2 2
+        cut_column ndc $drain_x $n_y1 $n_y2 2
+        rect psd [expr {$tie_x - 0.205}] 1.475 [expr {$tie_x + 0.205}] 2.245
+        cut_column psc $tie_x 1.475 2.245 2
+    }
+}
+
+# DT pfet of a stage in its own nwell island, with its body tie on the tie strip's x
+proc draw_dt_pfet {g} {
+    dict with g {
+        rect nwell {*}$island
+        rect pdiff $diff_x1 $p_y1 $diff_x2 $p_y2
+        rect pmos $gate_x1 $p_y1 $gate_x2 $p_y2
+        cut_column pdc $source_x $p_y1 $p_y2 2
+        cut_column pdc $drain_x $p_y1 $p_y2 2
+        rect nsd [expr {$tie_x - 0.205}] 8.665 [expr {$tie_x + 0.205}] 9.435
+        cut_column nsc $tie_x 8.665 9.435 2
+    }
+}
+
+# Poly contact of a stage's gate over a y span, reached from the left
+proc draw_gate_contact {g y1 y2} {
+    rect poly [expr {[dict get $g x0] + 1.90}] $y1 [dict get $g gate_x2] $y2
+    cut_column pc [dict get $g contact_x] $y1 $y2 2
+}
+
 # One DT inverter stage, as in dt_inv_1, moved right by x0: the nfet in its own p-well hole and the
 # pfet in its own nwell island, each with a body tie to the gate on its left, the gate contact in
 # the substrate gap, and the li1 strips of input, output and both sources. The hole's right edge is
 # given, because a stage at a side edge keeps the hole 1.08 um inside it. Returns the x of the
 # input strip and of the output strip.
 proc draw_dt_stage {x0 hole_right} {
-    set wn 0.64
-    set wp 1.00
-    set n_y1 1.54
-    set n_y2 [expr {$n_y1 + $wn}]
-    set p_y1 8.55
-    set p_y2 [expr {$p_y1 + $wp}]
-    set gate_x1 [expr {$x0 + 2.445}]
-    set gate_x2 [expr {$gate_x1 + $band::gate_length}]
-    set diff_x1 [grid [expr {$gate_x1 - 0.305}]]
-    set diff_x2 [grid [expr {$gate_x2 + 0.305}]]
-    set source_x [grid [expr {$gate_x1 - 0.075 - $band::cut / 2.0}]]
-    set drain_x  [grid [expr {$gate_x2 + 0.075 + $band::cut / 2.0}]]
-    set tie_x [expr {$x0 + 1.645}]
-    set strip 0.10
-
-    # DT nfet in the p-well hole
-    draw_pwell_hole [expr {$x0 + $band::hole_inset}] $hole_right
-    rect ndiff $diff_x1 $n_y1 $diff_x2 $n_y2
-    rect poly $gate_x1 [expr {$n_y1 - 0.15}] $gate_x2 [expr {$p_y2 + 0.15}]
-    rect nmoslvt $gate_x1 $n_y1 $gate_x2 $n_y2
-    cut_column ndc $source_x $n_y1 $n_y2 2
-    cut_column ndc $drain_x $n_y1 $n_y2 2
-    rect psd [expr {$tie_x - 0.205}] 1.475 [expr {$tie_x + 0.205}] 2.245
-    cut_column psc $tie_x 1.475 2.245 2
-
-    # DT pfet in its own nwell island
-    rect nwell [expr {$x0 + 1.19}] 8.30 [expr {$x0 + 3.17}] 9.80
-    rect pdiff $diff_x1 $p_y1 $diff_x2 $p_y2
-    rect pmos $gate_x1 $p_y1 $gate_x2 $p_y2
-    cut_column pdc $source_x $p_y1 $p_y2 2
-    cut_column pdc $drain_x $p_y1 $p_y2 2
-    rect nsd [expr {$tie_x - 0.205}] 8.665 [expr {$tie_x + 0.205}] 9.435
-    cut_column nsc $tie_x 8.665 9.435 2
-
-    # Gate contact in the substrate gap
-    rect poly [expr {$x0 + 1.90}] 5.78 $gate_x2 6.47
-    cut_column pc [expr {$x0 + 2.05}] 5.78 6.47 2
+    set g [dt_stage_geometry $x0]
+    draw_dt_nfet $g $hole_right
+    draw_dt_pfet $g
+    dict with g {
+        rect poly $gate_x1 [expr {$n_y1 - 0.15}] $gate_x2 [expr {$p_y2 + 0.15}]
+    }
+    draw_gate_contact $g 5.78 6.47
 
     # Input, output and source strips
-    rect locali [expr {$tie_x - $strip}] 1.515 [expr {$tie_x + $strip}] 9.395
-    rect locali [expr {$tie_x - $strip}] 5.78 [expr {$x0 + 2.155}] 6.47
-    rect locali [expr {$drain_x - $strip}] 1.515 [expr {$drain_x + $strip}] 9.395
-    rect locali [expr {$source_x - $strip}] 0 [expr {$source_x + $strip}] [expr {$n_y2 + 0.025}]
-    rect locali [expr {$source_x - $strip}] [expr {$p_y1 + 0.155}] [expr {$source_x + $strip}] $band::pitch
-    return [list $tie_x $drain_x]
+    dict with g {
+        rect locali [expr {$tie_x - $strip}] 1.515 [expr {$tie_x + $strip}] 9.395
+        rect locali [expr {$tie_x - $strip}] 5.78 $contact_strip_x 6.47
+        rect locali [expr {$drain_x - $strip}] 1.515 [expr {$drain_x + $strip}] 9.395
+        rect locali [expr {$source_x - $strip}] 0 [expr {$source_x + $strip}] [expr {$n_y2 + 0.025}]
+        rect locali [expr {$source_x - $strip}] [expr {$p_y1 + 0.155}] [expr {$source_x + $strip}] $band::pitch
+    }
+    return [list [dict get $g tie_x] [dict get $g drain_x]]
 }
 
 # Ring tie to VPWR in the upper ring part at x, on its own li1 strip up to the VPWR rail

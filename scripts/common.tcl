@@ -1,5 +1,8 @@
 # Shared helpers of the project's scripts
 
+# Root of the project, from where this file lies
+set ::project_root [file dirname [file dirname [file normalize [info script]]]]
+
 # Stop with a message that names the script
 proc fail {message} {
     puts stderr "[file rootname [file tail $::argv0]]: $message"
@@ -41,7 +44,7 @@ proc read_corners {path} {
 
 # One corner of the locked limits, checked
 proc corner_of {name {limits ""}} {
-    if {$limits eq ""} { set limits [file join [file dirname [info script]] .. signoff reed_slice.limits.toml] }
+    if {$limits eq ""} { set limits [file join $::project_root signoff reed_slice.limits.toml] }
     set corners [read_corners $limits]
     if {![dict exists $corners $name]} { fail "no corner $name in $limits" }
     set corner [dict get $corners $name]
@@ -61,4 +64,27 @@ proc model_library {} {
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {![file readable $models]} { fail "no combined models at $models" }
     return $models
+}
+
+# The [library] cells of the project's signoff configuration, in their order
+proc library_cells {{config ""}} {
+    if {$config eq ""} { set config [file join $::project_root signoff reed_slice.toml] }
+    set inside 0
+    set found ""
+    foreach line [split [read_text $config] "\n"] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq {[library]}}]
+            continue
+        }
+        if {$inside && [regexp {^cells\s*=\s*\[(.*)\]\s*$} $line -> found]} { break }
+    }
+    if {$found eq ""} { fail "$config has no one-line cells = \[...\] in its \[library\] table" }
+    set cells {}
+    foreach item [split $found ","] {
+        set item [string trim $item]
+        if {![regexp {^"([A-Za-z0-9_]+)"$} $item -> name]} { fail "$config lists the cell '$item', which is no quoted cell name" }
+        lappend cells $name
+    }
+    return $cells
 }

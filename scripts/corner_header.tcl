@@ -1,6 +1,4 @@
 # Corner header for a standalone bench
-# Usage: tclsh scripts/corner_header.tcl CORNER OUTPUT ?LIMITS?
-# Writes the model, temperature and supply lines of a corner of the limits (default: the locked file).
 
 source [file join [file dirname [info script]] common.tcl]
 

@@ -4,7 +4,8 @@
 package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
-source [file join $::root scripts liberty.tcl]
+source [file join $::root scripts liberty library.tcl]
+source [file join $::root scripts common.tcl]
 
 # A Liberty file of the test inverter, its output limited to a given fan-out
 proc limited_library {folder name limit} {
@@ -16,7 +17,7 @@ proc limited_library {folder name limit} {
 }
 
 proc fanout_limit {args} {
-    run tclsh [file join $::root scripts fanout_limit.tcl] {*}$args
+    run tclsh [file join $::root scripts liberty fanout_limit.tcl] {*}$args
 }
 
 test fanout-limit-1 {the smaller max_fanout wins, in either order} -body {
@@ -48,10 +49,10 @@ test fanout-limit-3 {a missing or garbled library fails} -body {
 proc check_block {sdc} {
     set results [file join $::root build block results reed_slice demo base]
     set pairs {}
-    foreach corner {tt_025C_0v50 ss_000C_0v45 ff_070C_0v55 sf_070C_0v45 fs_070C_0v45} {
+    foreach corner [dict keys [read_corners [file join $::root signoff reed_slice.limits.toml]]] {
         lappend pairs $corner [file join $::root build lib reed_slice__$corner.lib]
     }
-    run env ODB=[file join $results 6_final.odb] SDC=$sdc CORNER_LIBS=$pairs openroad -no_splash -exit [file join $::root scripts check_block.tcl]
+    run env ODB=[file join $results 6_final.odb] SDC=$sdc CORNER_LIBS=$pairs openroad -no_splash -exit [file join $::root scripts block check_block.tcl]
 }
 
 test check-block-1 {the routed block keeps every limit at every corner} -body {
@@ -68,8 +69,8 @@ test check-block-2 {the same block under a fan-out limit of one fails} -body {
 } -result {1 1 1}
 
 test check-block-3 {a missing setting or database fails} -body {
-    lassign [run env ODB= SDC=x CORNER_LIBS=x openroad -no_splash -exit [file join $::root scripts check_block.tcl]] unset_status unset
-    lassign [run env ODB=[file join [scratch check-block-missing] none.odb] SDC=x CORNER_LIBS=x openroad -no_splash -exit [file join $::root scripts check_block.tcl]] missing_status missing
+    lassign [run env ODB= SDC=x CORNER_LIBS=x openroad -no_splash -exit [file join $::root scripts block check_block.tcl]] unset_status unset
+    lassign [run env ODB=[file join [scratch check-block-missing] none.odb] SDC=x CORNER_LIBS=x openroad -no_splash -exit [file join $::root scripts block check_block.tcl]] missing_status missing
     list $unset_status [string match "*ODB is not set*" $unset] $missing_status [string match "*cannot read*none.odb*" $missing]
 } -result {1 1 1 1}
 

@@ -3,7 +3,7 @@
 package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
-source [file join $::root scripts char.tcl]
+source [file join $::root scripts characterise engine.tcl]
 
 proc description {text} {
     set path [file join [scratch description] cell.char]

@@ -7,8 +7,8 @@ source [file join [file dirname [info script]] helpers.tcl]
 # A scratch project holding the characteriser, the limits and one stand-in dt_inv_1
 proc project {name netlist {description "inputs A\noutputs Y\nfunction Y !A\n"}} {
     set folder [scratch $name]
-    file mkdir [file join $folder scripts] [file join $folder signoff] [file join $folder cells dt_inv_1] [file join $folder build extracted]
-    foreach script {common.tcl char.tcl characterise.tcl} {
+    file mkdir [file join $folder scripts characterise] [file join $folder signoff] [file join $folder cells dt_inv_1] [file join $folder build extracted]
+    foreach script {common.tcl characterise/engine.tcl characterise/characterise.tcl} {
         file copy [file join $::root scripts $script] [file join $folder scripts $script]
     }
     file copy [file join $::root signoff reed_slice.limits.toml] [file join $folder signoff]
@@ -23,7 +23,7 @@ proc project {name netlist {description "inputs A\noutputs Y\nfunction Y !A\n"}}
 
 # Run the characteriser on stand-in cells, which need no device models
 proc characterise {folder args} {
-    run tclsh [file join $folder scripts characterise.tcl] -models [file join $::root tests cases characterise no_devices.lib] {*}$args
+    run tclsh [file join $folder scripts characterise characterise.tcl] -models [file join $::root tests cases characterise no_devices.lib] {*}$args
 }
 
 test characterise-rc-1 {delays and transitions of a known RC stage agree with the hand calculation} -body {
@@ -74,13 +74,13 @@ test characterise-kit-1 {a kit without the combined models fails} -body {
     set folder [project characterise-kit rc_inverter.spice]
     set kit [file join $folder nokit]
     file mkdir $kit
-    lassign [run env PDK_ROOT=$kit tclsh [file join $folder scripts characterise.tcl] tt_025C_0v50 dt_inv_1] status output
+    lassign [run env PDK_ROOT=$kit tclsh [file join $folder scripts characterise characterise.tcl] tt_025C_0v50 dt_inv_1] status output
     list $status [string match "*no combined models at*" $output]
 } -result {1 1}
 
 test characterise-library-1 {a model library that cannot be read fails} -body {
     set folder [project characterise-library rc_inverter.spice]
-    lassign [run tclsh [file join $folder scripts characterise.tcl] -models [file join $folder nokit.lib] tt_025C_0v50 dt_inv_1] status output
+    lassign [run tclsh [file join $folder scripts characterise characterise.tcl] -models [file join $folder nokit.lib] tt_025C_0v50 dt_inv_1] status output
     list $status [string match "*cannot read the model library*nokit.lib*" $output]
 } -result {1 1}
 

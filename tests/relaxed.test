@@ -4,7 +4,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 
-set checker [file join $::root scripts check_relaxed.tcl]
+set checker [file join $::root scripts relaxed check_relaxed.tcl]
 set spec [file join $::root doc spec.rst]
 set cases [file join $::root tests cases relaxed]
 set clean_counts "(width 0, spacing 0, enclosure 0, single_contact 0)"

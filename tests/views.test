@@ -4,11 +4,11 @@ package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 
-# Run scripts/views.tcl on one layout into a scratch folder
+# Run scripts/views/views.tcl on one layout into a scratch folder
 proc views {cell mag folder} {
     set gds [file join $folder $cell.gds]
     set lef [file join $folder $cell.lef]
-    set result [run env CELL=$cell MAG=$mag GDS=$gds LEF=$lef {*}$::magic [file join $::root scripts views.tcl]]
+    set result [run env CELL=$cell MAG=$mag GDS=$gds LEF=$lef {*}$::magic [file join $::root scripts views views.tcl]]
     return [list {*}$result $gds $lef]
 }
 
@@ -78,7 +78,7 @@ test views-wrong-cell-1 {a layout named for another cell fails} -body {
 } -result {1 1}
 
 test views-unset-1 {a missing setting fails} -body {
-    lassign [run env CELL= {*}$::magic [file join $::root scripts views.tcl]] status output
+    lassign [run env CELL= {*}$::magic [file join $::root scripts views views.tcl]] status output
     list [expr {$status != 0}] [string match "*CELL is not set*" $output]
 } -result {1 1}
 

@@ -6,7 +6,6 @@ export DESIGN_NICKNAME = demo
 export PLATFORM = reed_slice
 DEMO_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 export PLATFORM_DIR = $(abspath $(DEMO_DIR)/../../platform/reed_slice)
-export REED_CELLS = dt_inv_1 dt_buf_1 tie_1 rs_fill_1 rs_fill_2 rs_fill_4
 
 export VERILOG_FILES = $(DEMO_DIR)/demo.v
 # make block gives a copy with the library's fan-out limit added

@@ -14,13 +14,13 @@ export ADDITIONAL_LEFS = $(foreach cell,$(REED_CELLS),$(REED_ROOT)/build/lef/$(c
 export LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__tt_025C_0v50.lib
 
 # Every corner is read for timing and electrical limits, so that repair keeps the smallest
-# max_fanout of the five, which the hot skewed corners set.
-export CORNERS = tt_025C_0v50 ss_000C_0v45 ff_070C_0v55 sf_070C_0v45 fs_070C_0v45
-export TT_025C_0V50_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__tt_025C_0v50.lib
-export SS_000C_0V45_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__ss_000C_0v45.lib
-export FF_070C_0V55_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__ff_070C_0v55.lib
-export SF_070C_0V45_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__sf_070C_0v45.lib
-export FS_070C_0V45_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__fs_070C_0v45.lib
+# max_fanout of the five, which the hot skewed corners set. make block gives REED_CELLS and
+# REED_CORNERS from the project's cell list and locked corners.
+ifeq ($(and $(REED_CELLS),$(REED_CORNERS)),)
+$(error REED_CELLS and REED_CORNERS must be given, as make block does)
+endif
+export CORNERS = $(REED_CORNERS)
+$(foreach corner,$(REED_CORNERS),$(eval export $(shell echo $(corner) | tr a-z A-Z)_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__$(corner).lib))
 export GDS_FILES = $(foreach cell,$(REED_CELLS),$(REED_ROOT)/build/gds/$(cell).gds)
 export DONT_USE_CELLS =
 

@@ -1,19 +1,16 @@
 # Relaxed-rule checker
-# Usage: tclsh scripts/check_relaxed.tcl ?-spec PATH? ?-report PATH? ?-neighbour MAG -fill MAG ...? MAG...
-# Lists each shape below its relaxed width or spacing, each enclosure short of its relaxed value
-# and each single contact or via where a second one fits. Exits 1 when anything is listed and 2
-# when a layout or the specification cannot be read. A fill cell is legal only merged with its
-# neighbours, so each -fill layout is checked in a row between two copies of the -neighbour.
+# A fill cell is legal only merged with its neighbours, so each -fill layout is checked in a row
+# between two copies of the -neighbour. Exit 1 means a listing, exit 2 an input that cannot be read.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here relaxed.tcl]
+source [file join $here rules.tcl]
 
 proc stop {message} {
     puts stderr "check_relaxed: $message"
     exit 2
 }
 
-set spec_path [file join [file dirname $here] doc spec.rst]
+set spec_path [file join [file dirname [file dirname $here]] doc spec.rst]
 set report ""
 set neighbour ""
 set layouts {}
@@ -28,7 +25,7 @@ for {set i 0} {$i < $argc} {incr i} {
         default { lappend layouts $word }
     }
 }
-if {[llength $layouts] + [llength $fills] == 0} { stop "usage: tclsh scripts/check_relaxed.tcl ?-spec PATH? ?-report PATH? ?-neighbour MAG -fill MAG ...? MAG..." }
+if {[llength $layouts] + [llength $fills] == 0} { stop "usage: tclsh scripts/relaxed/check_relaxed.tcl ?-spec PATH? ?-report PATH? ?-neighbour MAG -fill MAG ...? MAG..." }
 if {[llength $fills] && $neighbour eq ""} { stop "a -fill layout needs a -neighbour to stand between" }
 if {[catch {relaxed::read_spec $spec_path} spec]} { stop $spec }
 
@@ -70,7 +67,7 @@ if {$report ne ""} {
     }
     set rule [join [lmap width $widths { string repeat = $width }] " "]
     set lines [list "Library report" [string repeat = 14] "" \
-        "This file is written by scripts/check_relaxed.tcl (make relaxed) and copied here by make commit. Do not edit it by hand." "" \
+        "This file is written by scripts/relaxed/check_relaxed.tcl (make relaxed) and copied here by make commit. Do not edit it by hand." "" \
         "Listings of the relaxed-rule checker, by kind, for every drawn cell. The specification forbids any listing, so every count must be zero." "" \
         $rule]
     foreach row $rows {

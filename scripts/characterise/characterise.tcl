@@ -1,13 +1,10 @@
 # Characterisation of the library at one corner
-# Usage: tclsh scripts/characterise.tcl ?-models LIBRARY? CORNER CELL...
-# Reads build/extracted/CELL.spice and cells/CELL/CELL.char, runs one ngspice session for each
-# round in build/char/CORNER/, and writes build/char/CORNER/CELL.tcl for the Liberty writer.
-# LIBRARY replaces the kit's combined models; it must have a section for each process corner.
+# A -models library replaces the kit's combined models and must have a section for each process.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here common.tcl]
-source [file join $here char.tcl]
-set root [file dirname $here]
+source [file join [file dirname $here] common.tcl]
+source [file join $here engine.tcl]
+set root [file dirname [file dirname $here]]
 
 set models ""
 if {[lindex $argv 0] eq "-models"} {
@@ -15,7 +12,7 @@ if {[lindex $argv 0] eq "-models"} {
     if {![file readable $models]} { fail "cannot read the model library $models" }
     set argv [lrange $argv 2 end]
 }
-if {[llength $argv] < 2} { fail "usage: tclsh scripts/characterise.tcl ?-models LIBRARY? CORNER CELL..." }
+if {[llength $argv] < 2} { fail "usage: tclsh scripts/characterise/characterise.tcl ?-models LIBRARY? CORNER CELL..." }
 set corner_name [lindex $argv 0]
 set cells [lrange $argv 1 end]
 set corner [corner_of $corner_name]

@@ -1,13 +1,13 @@
 # Liberty of one corner from characteriser results
 
-source [file join [file dirname [info script]] liberty.tcl]
+source [file join [file dirname [info script]] library.tcl]
 
 proc fail {message} {
     puts stderr "write_liberty: $message"
     exit 1
 }
 
-if {$argc < 3} { fail "usage: tclsh scripts/write_liberty.tcl CORNER OUTPUT RESULT..." }
+if {$argc < 3} { fail "usage: tclsh scripts/liberty/write_liberty.tcl CORNER OUTPUT RESULT..." }
 set corner [lindex $argv 0]
 set output [lindex $argv 1]
 

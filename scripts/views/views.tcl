@@ -6,7 +6,7 @@ proc fail {message} {
     exit 1
 }
 
-source [file join [file dirname [info script]] magfile.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] magfile.tcl]
 
 foreach name {CELL MAG GDS LEF} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }

@@ -1,12 +1,10 @@
 # Smallest max_fanout of a set of Liberty files
-# Usage: tclsh scripts/fanout_limit.tcl LIBERTY...
-# Prints the smallest max_fanout that any output pin of any cell carries, for the block's SDC.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here liberty.tcl]
+source [file join $here library.tcl]
 
 if {$argc == 0} {
-    puts stderr "fanout_limit: usage: tclsh scripts/fanout_limit.tcl LIBERTY..."
+    puts stderr "fanout_limit: usage: tclsh scripts/liberty/fanout_limit.tcl LIBERTY..."
     exit 1
 }
 set least ""

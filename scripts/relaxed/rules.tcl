@@ -1,7 +1,7 @@
 # Relaxed-rule checking procedures
 # Geometry is Manhattan and held in whole nanometres: a rectangle is {x1 y1 x2 y2}.
 
-source [file join [file dirname [info script]] magfile.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] magfile.tcl]
 
 namespace eval relaxed {}
 
