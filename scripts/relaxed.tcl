@@ -241,7 +241,8 @@ proc relaxed::between {edges sides from to low high} {
 }
 
 # Pairs of facing edges closer than a distance: for a width, each shape's inner sides; for a
-# spacing, the outer sides of neighbours and notches, with corners measured straight across
+# spacing, the outer sides of neighbours and notches, with corners measured straight across,
+# including corners that line up and corners that touch
 proc relaxed::closer {edges kind distance} {
     set found {}
     foreach axis {x y} {
@@ -252,9 +253,14 @@ proc relaxed::closer {edges kind distance} {
             if {$s1 ne $first} { continue }
             foreach e2 $edges {
                 lassign $e2 s2 b s t
-                if {$s2 ne $second || $b <= $a} { continue }
+                if {$s2 ne $second || $b < $a} { continue }
                 set gap [expr {max($s, $p) - min($t, $q)}]
                 set across [expr {$b - $a}]
+
+                # Leave edges on one line to the other axis unless their corners touch. Measured
+                # here, they could be the two ends of one shape's bar.
+                if {$across == 0 && $gap != 0} { continue }
+
                 if {$gap < 0} {
                     if {$across >= $distance} { continue }
                     set low [expr {max($p, $s)}]
@@ -262,7 +268,7 @@ proc relaxed::closer {edges kind distance} {
                     if {[between $edges [list $lower $upper] $a $b $low $high]} { continue }
                     set measured $across
                 } else {
-                    if {$kind eq "width" || $gap == 0} { continue }
+                    if {$kind eq "width"} { continue }
                     set measured [expr {sqrt(double($across) * $across + double($gap) * $gap)}]
                     if {$measured >= $distance} { continue }
                     set low [expr {min($q, $t)}]

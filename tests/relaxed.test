@@ -181,6 +181,100 @@ foreach row [relaxed_rows $spec] {
         -result {1 1 {} 1}
 }
 
+# Corners
+
+# Relaxed value of one rule, in um
+proc relaxed_value {layer rule} {
+    foreach row [relaxed_rows $::spec] {
+        lassign $row row_layer kind row_rule value
+        if {$row_layer eq $layer && $row_rule eq $rule} { return $value }
+    }
+    error "the relaxed table has no row for $layer $rule"
+}
+
+# Legs in 0.005 um steps of the diagonal nearest to 45 degrees that is exactly a length in um
+proc diagonal_legs {length} {
+    set steps [expr {round($length * 200)}]
+    set found {}
+    for {set x $steps} {$x > 0} {incr x -1} {
+        for {set y 1} {$y <= $x} {incr y} {
+            if {$x * $x + $y * $y == $steps * $steps} { set found [list $x $y] }
+        }
+    }
+    if {$found eq ""} { error "no diagonal on the 0.005 um grid is exactly $length um long" }
+    return $found
+}
+
+test relaxed-corner-table-1 {every spacing row of the relaxed table has corner cases at and below} -body {
+    set missing {}
+    set spacings 0
+    foreach row [relaxed_rows $spec] {
+        lassign $row layer kind rule value
+        if {$kind ne "spacing"} continue
+        incr spacings
+        if {![dict exists $stems "$layer $rule"]} {
+            lappend missing "$layer $rule"
+            continue
+        }
+        foreach case {at below} {
+            set name [dict get $stems "$layer $rule"]_corner_$case
+            if {![file exists [file join $cases $name.mag]]} { lappend missing $name }
+        }
+    }
+    puts "relaxed table: $spacings spacing rows, [llength $missing] without corner cases"
+    list $spacings $missing
+} -result {12 {}}
+
+foreach row [relaxed_rows $spec] {
+    lassign $row layer kind rule value
+    if {$kind ne "spacing" || ![dict exists $stems "$layer $rule"]} continue
+    set stem [dict get $stems "$layer $rule"]_corner
+    set relaxed [format %.3f $value]
+    set drawn [format %.3f [expr {$value - 0.005}]]
+
+    test relaxed-${stem}_at "$layer ($rule) corners lined up $relaxed apart are not listed" \
+        -body [list clean_case ${stem}_at] \
+        -result [list 0 [list "${stem}_at: 0 listed $clean_counts"] {}]
+
+    test relaxed-${stem}_below "$layer ($rule) corners lined up $drawn apart are listed" \
+        -body [list listed_case ${stem}_below spacing $layer $rule $drawn $relaxed] \
+        -result {1 1 {} 1}
+}
+
+set value [relaxed_value met1 m1.2]
+set relaxed [format %.3f $value]
+set drawn [format %.3f [expr {$value - 0.005}]]
+
+test relaxed-met1_spacing_corner_y_at "met1 corners lined up across y, $relaxed apart, are not listed" \
+    -body {clean_case met1_spacing_corner_y_at} \
+    -result [list 0 [list "met1_spacing_corner_y_at: 0 listed $clean_counts"] {}]
+
+test relaxed-met1_spacing_corner_y_below "met1 corners lined up across y, $drawn apart, are listed" \
+    -body [list listed_case met1_spacing_corner_y_below spacing met1 m1.2 $drawn $relaxed] \
+    -result {1 1 {} 1}
+
+test relaxed-met1_spacing_corner_touch "met1 corners that touch at one point are listed as no spacing" \
+    -body [list listed_case met1_spacing_corner_touch spacing met1 m1.2 0.000 $relaxed] \
+    -result {1 1 {} 1}
+
+test relaxed-diff_spacing_corner_bar {corners of one diff shape on one line across its own bar are not listed} \
+    -body {clean_case diff_spacing_corner_bar} \
+    -result [list 0 [list "diff_spacing_corner_bar: 0 listed $clean_counts"] {}]
+
+set value [relaxed_value diff difftap.3]
+lassign [diagonal_legs $value] across_x across_y
+set relaxed [format %.3f $value]
+set drawn [format %.3f [expr {hypot(($across_x - 1) * 0.005, $across_y * 0.005)}]]
+set legs "[format %.3f [expr {$across_x * 0.005}]] by [format %.3f [expr {$across_y * 0.005}]]"
+
+test relaxed-diff_spacing_diagonal_at "diff corners $legs apart diagonally ($relaxed) are not listed" \
+    -body {clean_case diff_spacing_diagonal_at} \
+    -result [list 0 [list "diff_spacing_diagonal_at: 0 listed $clean_counts"] {}]
+
+test relaxed-diff_spacing_diagonal_below "diff corners one step closer in x ($drawn) are listed" \
+    -body [list listed_case diff_spacing_diagonal_below spacing diff difftap.3 $drawn $relaxed] \
+    -result {1 1 {} 1}
+
 # Single contacts
 
 foreach layer {licon mcon via} {

@@ -291,3 +291,99 @@ foreach {layer type} {licon ndiffc mcon viali via via1} {
     landing $type {{0 0}}
     save ${layer}_contacts_noroom
 }
+
+# Corners
+
+# Legs in grid units of the diagonal nearest to 45 degrees whose length is exactly a whole number of units
+proc legs {length} {
+    set found {}
+    for {set short 1} {2 * $short * $short <= $length * $length} {incr short} {
+        set long [expr {isqrt($length * $length - $short * $short)}]
+        if {$long * $long + $short * $short == $length * $length} { set found [list $long $short] }
+    }
+    if {$found eq ""} { error "no diagonal on the 0.005 um grid is exactly $length units long" }
+    return $found
+}
+
+# Corners that line up, the second shape up and to the right with its bottom edge on the line of the first's top edge
+foreach layer {diff tap poly li1 met1 met2 nwell} {
+    set type [dict get $drawn_type $layer]
+    set width [relaxed $layer width]
+    set space [relaxed $layer spacing]
+    set length [expr {max(1.0, 2 * $width)}]
+    foreach case {at below} value [list $space [expr {$space - 0.005}]] {
+        start
+        paint $type 0 0 [expr {2 * $width}] $length
+        paint $type [expr {2 * $width + $value}] $length [expr {4 * $width + $value}] [expr {2 * $length}]
+        save ${layer}_spacing_corner_$case
+    }
+}
+
+# Corners that line up across y, the second shape up and to the left with its right edge on the line of the first's left edge
+set width [relaxed met1 width]
+set space [relaxed met1 spacing]
+set length [expr {max(1.0, 2 * $width)}]
+foreach case {at below} value [list $space [expr {$space - 0.005}]] {
+    start
+    paint metal1 0 0 [expr {2 * $width}] $length
+    paint metal1 [expr {-2 * $width}] [expr {$length + $value}] 0 [expr {2 * $length + $value}]
+    save met1_spacing_corner_y_$case
+}
+
+# Corners that touch at one point
+start
+paint metal1 0 0 [expr {2 * $width}] $length
+paint metal1 [expr {2 * $width}] $length [expr {4 * $width}] [expr {2 * $length}]
+save met1_spacing_corner_touch
+
+# One shape whose bar, as high as the relaxed width, joins two corners on one vertical line
+set width [relaxed diff width]
+set length [expr {max(1.0, 2 * $width)}]
+start
+paint ndiff 0 0 [expr {2 * $width}] $length
+paint ndiff 0 $length [expr {4 * $width}] [expr {$length + $width}]
+paint ndiff [expr {2 * $width}] [expr {$length + $width}] [expr {4 * $width}] [expr {2 * $length + $width}]
+save diff_spacing_corner_bar
+
+# Diagonal corners exactly at the relaxed spacing, and one grid step closer in x
+lassign [legs [u [relaxed diff spacing]]] across_x across_y
+set side_x [u [expr {2 * $width}]]
+set side_y [u $length]
+foreach case {at below} step {0 1} {
+    start
+    place ndiff 0 0 $side_x $side_y
+    set x [expr {$side_x + $across_x - $step}]
+    set y [expr {$side_y + $across_y}]
+    place ndiff $x $y [expr {$x + $side_x}] [expr {$y + $side_y}]
+    save diff_spacing_diagonal_$case
+}
+
+# Cuts on one landing whose corners line up
+foreach {layer type} {licon ndiffc mcon viali via via1} {
+    set size [dict get $contacts $type size]
+    set space [relaxed $layer spacing]
+    foreach case {at below} value [list $space [expr {$space - 0.005}]] {
+        start
+        landing $type [list {0 0} [list [expr {$size + $value}] $size]]
+        save ${layer}_spacing_corner_$case
+    }
+}
+
+# Deep nwell tubs whose corners line up
+set space [relaxed dnwell spacing]
+foreach case {at below} value [list $space [expr {$space - 0.005}]] {
+    start
+    tub 0 0 $tub_size $tub_size $ring $hole
+    tub [expr {$tub_size + $value}] $tub_size $tub_size $tub_size $ring $hole
+    save dnwell_spacing_corner_$case
+}
+
+# Nwell island whose corner lines up with the corner of a tub's deep nwell
+set space [relaxed nwell nwell.7]
+foreach case {at below} value [list $space [expr {$space - 0.005}]] {
+    start
+    tub 0 0 $tub_size $tub_size $ring $hole
+    set x [expr {$tub_size + $value}]
+    paint nwell $x $tub_size [expr {$x + $island}] [expr {$tub_size + $island}]
+    save nwell_dnwell_spacing_corner_$case
+}

@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< locali >>
+rect 113 200 189 400
+rect 0 0 76 200
+<< end >>

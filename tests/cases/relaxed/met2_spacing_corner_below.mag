@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< metal2 >>
+rect 95 200 159 400
+rect 0 0 64 200
+<< end >>

@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect 620 356 976 712
+rect 0 0 356 356
+<< end >>
