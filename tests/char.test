@@ -153,15 +153,23 @@ test measure-4 {an output that moves the wrong way has not settled} -body {
     dict get [char::measure_edge [dict replace [falling_wave 0.0] output {0.0 0.0 0.0 0.5 0.5}] $edge 0.5] settled
 } -result 0
 
-test slowest-1 {the slowest side state wins, in either order} -body {
-    set fast {delay 1e-9 transition 5e-9}
-    set slow {delay 2e-9 transition 3e-9}
-    list [char::slowest [list $fast $slow]] [char::slowest [list $slow $fast]]
-} -result {{delay 2e-9 transition 3e-9} {delay 2e-9 transition 3e-9}}
+test worst-1 {each table takes its own worst side state, in either order} -body {
+    # The state with the longer delay has the shorter transition, so one state cannot serve both
+    set fast {delay 1e-9 transition 5e-9 energy 2e-15}
+    set slow {delay 2e-9 transition 3e-9 energy 1e-15}
+    foreach order [list [list $fast $slow] [list $slow $fast]] {
+        lappend found [lmap key {delay transition energy} { char::worst $order $key }]
+    }
+    set found
+} -result {{2e-9 5e-9 2e-15} {2e-9 5e-9 2e-15}}
 
-test slowest-2 {no measurement fails} -body {
-    char::slowest {}
+test worst-2 {no measurement fails} -body {
+    char::worst {} delay
 } -returnCodes error -result "no side state was measured"
+
+test worst-3 {a measurement without the key fails} -body {
+    char::worst {{delay 1e-9} {transition 2e-9}} delay
+} -returnCodes error -result "a side state's measurement has no delay"
 
 test errors-1 {ngspice error lines are found, and a figure named error is not} -body {
     char::errors "Circuit: x\nError: no such vector v(q)\nerror = 1.5\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\nok"

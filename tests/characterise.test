@@ -90,4 +90,17 @@ test characterise-corner-1 {a corner that the limits do not name fails} -body {
     list $status [string match "*no corner nokit_025C_0v50*" $output]
 } -result {1 1}
 
+test characterise-fanout-1 {max_fanout stops at the last count inside 10 %, on either side of ten loads} -body {
+    # The stand-ins leave the high output N / (N + R) of the supply from VPWR with N loads, with R
+    # the body path over the output resistance: 99 puts the 10 % line between 10 and 12 loads, and
+    # 85 between 8 and 10. The second lists its ports in another order.
+    set found {}
+    foreach {name netlist} {ten rc_inverter_fanout10.spice eight rc_inverter_fanout8.spice} {
+        set folder [project characterise-fanout-$name $netlist]
+        lassign [characterise $folder tt_025C_0v50 dt_inv_1] status output
+        lappend found $status [dict get [string trim [slurp [file join $folder build char tt_025C_0v50 dt_inv_1.tcl]]] pins Y max_fanout]
+    }
+    set found
+} -result {0 10 0 8}
+
 cleanupTests

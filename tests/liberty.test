@@ -316,4 +316,25 @@ test liberty-cli-4 {the command without results prints its usage} -body {
     list $status [string match "*write_liberty: usage: tclsh scripts/liberty/write_liberty.tcl CORNER OUTPUT RESULT...*" $message]
 } -result {1 1}
 
+test liberty-shape-1 {every delay or transition that falls as the load grows is listed, and nothing is written} -body {
+    set result [liberty::read_result [result_case dt_inv_1]]
+    set arc [lindex [dict get $result arcs] 0]
+    dict set arc cell_rise {{1e-9 2.15e-9 2e-9 2.131e-8} {2.4e-9 3.61e-9 8.853e-9 2.4287e-8} {6.7e-9 8.12e-9 1.4076e-8 3.0518e-8}}
+    dict set arc fall_transition {{1.05e-9 2.44e-9 7.62e-9 2.808e-8} {2.67e-9 3.81e-9 8.873e-9 2.86e-8} {9.49e-9 1.001e-8 1.3967e-8 1.2e-8}}
+    dict set result arcs [list $arc]
+    catch {liberty::write reed_slice__tt_025C_0v50 [list $result]} message
+    list [string match "*2 table entries fall as the load grows*" $message] \
+        [string match "*cell_rise of A to Y at slew 1 falls from load 2 to 3 (2.15e-9 then 2e-9)*" $message] \
+        [string match "*fall_transition of A to Y at slew 3 falls from load 3 to 4*" $message]
+} -result {1 1 1}
+
+test liberty-shape-2 {a table with equal entries along the load passes, and an empty table fails} -body {
+    set result [liberty::read_result [result_case dt_inv_1]]
+    set arc [lindex [dict get $result arcs] 0]
+    dict set arc cell_rise {{1e-9 1e-9 1e-9 1e-9} {2.4e-9 3.61e-9 8.853e-9 2.4287e-8} {6.7e-9 8.12e-9 1.4076e-8 3.0518e-8}}
+    liberty::check_shape test [dict replace $result arcs [list $arc]]
+    dict set arc cell_fall {}
+    list [catch {liberty::check_shape test [dict replace $result arcs [list $arc]]} message] $message
+} -result {1 {test: cell_fall of arc A to Y is empty}}
+
 cleanupTests

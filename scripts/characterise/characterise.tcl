@@ -274,8 +274,9 @@ proc printed {key} {
 # keep it within 10 % of its expected rail, of the counts tried, is its max_fanout. A DT input
 # loads its driver with its body current, which capacitance does not show.
 set fan_counts {1 2 3 4 5 6 8 10 12 14 16 20 24 32 48 64}
-set unit_netlist [file join $root build extracted dt_inv_1.spice]
-if {![file readable $unit_netlist]} { fail "no extracted netlist of dt_inv_1, the unit load, at $unit_netlist" }
+if {![dict exists $described dt_inv_1]} { fail "dt_inv_1, the unit of fan-out load, must be characterised with the other cells" }
+set unit_netlist [dict get $described dt_inv_1 netlist]
+set unit_ports [dict get $described dt_inv_1 ports]
 set fan_lines [list ".include \"$unit_netlist\"" "vfan_vpwr fan_vpwr 0 $vdd"]
 dict for {cell info} $described {
     if {$cell ne "dt_inv_1"} { lappend fan_lines ".include \"[dict get $info netlist]\"" }
@@ -305,7 +306,16 @@ dict for {cell info} $described {
             foreach output [dict get $description outputs] {
                 set node [string tolower "${tag}_$output"]
                 for {set k 0} {$k < $count} {incr k} {
-                    lappend fan_lines "x${node}_$k $node ${node}_$k fan_vpwr 0 dt_inv_1"
+                    set load_nodes [lmap port $unit_ports {
+                        switch -- $port {
+                            A { set node }
+                            Y { string cat $node _ $k }
+                            VPWR { string cat fan_vpwr }
+                            VGND { string cat 0 }
+                            default { fail "dt_inv_1 has the port $port, which a fan-out load cannot wire" }
+                        }
+                    }]
+                    lappend fan_lines "x${node}_$k [join $load_nodes " "] dt_inv_1"
                 }
                 dict set fan_nodes $node [list $cell $output $count [char::function_value [dict get $description functions $output] $vector]]
             }
@@ -368,7 +378,6 @@ dict for {cell info} $described {
 }
 
 # Fan-out load of an input: its larger body current over that of a dt_inv_1 input
-if {![dict exists $body_of dt_inv_1]} { fail "dt_inv_1, the unit of fan-out load, must be characterised with the other cells" }
 set unit_current [char::largest_current [dict get $body_of dt_inv_1 A]]
 
 # Measurements of every side state, by cell, arc, output edge and grid point
@@ -387,7 +396,7 @@ dict for {cell info} $described {
     set result [dict create cell $cell corner $corner_name process [dict get $corner process] vdd $vdd \
         temp [dict get $corner temp] area [format %.4f [expr {$width * $height}]] slews $slews loads $loads]
 
-    # Arcs: the slowest side state at each point
+    # Arcs: each table takes its own worst side state at each point
     set arcs {}
     set charges {}
     foreach arc [dict get $info arcs] {
@@ -408,11 +417,10 @@ dict for {cell info} $described {
                             dict lappend charges [dict get $arc related] [list [dict get $trial input_edge] [dict get $measured [dict get $trial name] input_charge]]
                         }
                     }
-                    set worst [char::slowest $found]
-                    lappend delay_row [dict get $worst delay]
-                    lappend transition_row [dict get $worst transition]
+                    lappend delay_row [char::worst $found delay]
+                    lappend transition_row [char::worst $found transition]
                     # The rising output carries the load's whole CV^2, so that rise plus fall is the internal energy
-                    set energy [dict get $worst energy]
+                    set energy [char::worst $found energy]
                     if {$output_edge eq "rise"} { set energy [expr {$energy - [lindex $loads $l] * $vdd * $vdd}] }
                     lappend energy_row $energy
                 }

@@ -263,14 +263,16 @@ proc char::measure_edge {wave trial vdd} {
         input_charge [charge $times $input $middle]]
 }
 
-# The worst of several side states' measurements: the one with the longest delay
-proc char::slowest {measurements} {
+# The worst of several side states' measurements for one table: the greatest value of its key
+proc char::worst {measurements key} {
     if {[llength $measurements] == 0} { error "no side state was measured" }
-    set worst [lindex $measurements 0]
-    foreach one [lrange $measurements 1 end] {
-        if {[dict get $one delay] > [dict get $worst delay]} { set worst $one }
+    set most ""
+    foreach one $measurements {
+        if {![dict exists $one $key]} { error "a side state's measurement has no $key" }
+        set value [dict get $one $key]
+        if {$most eq "" || $value > $most} { set most $value }
     }
-    return $worst
+    return $most
 }
 
 # The largest size of current over an input's states, given as a dict of level and amperes

@@ -148,6 +148,30 @@ proc liberty::check {source result} {
     }
 }
 
+# Check every delay and transition table's shape: none empty, none falling as the load grows
+proc liberty::check_shape {source result} {
+    variable delay_tables
+    set falling {}
+    foreach arc [dict get $result arcs] {
+        foreach table $delay_tables {
+            set rows [dict get $arc $table]
+            if {[llength $rows] == 0 || [llength [lindex $rows 0]] == 0} {
+                error "$source: $table of arc [dict get $arc related] to [dict get $arc pin] is empty"
+            }
+            set s 0
+            foreach row $rows {
+                incr s
+                for {set l 1} {$l < [llength $row]} {incr l} {
+                    if {[lindex $row $l] < [lindex $row $l-1]} {
+                        lappend falling "$table of [dict get $arc related] to [dict get $arc pin] at slew $s falls from load $l to [expr {$l + 1}] ([lindex $row $l-1] then [lindex $row $l])"
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $falling]} { error "$source: [llength $falling] table entries fall as the load grows: [join $falling {; }]" }
+}
+
 # Read one result file of the characteriser
 proc liberty::read_result {path args} {
     set want {-corner "" -cell ""}
@@ -220,6 +244,7 @@ proc liberty::write {name results} {
     foreach result $results {
         if {[catch {dict get $result cell} cell]} { set cell "a cell" }
         check "result of $cell" $result
+        check_shape "result of $cell" $result
         lappend cells [dict get $result cell]
     }
     set first [lindex $results 0]
