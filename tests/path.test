@@ -1,0 +1,267 @@
+# Tests of the path bench
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $::root scripts path path.tcl]
+
+set ::cases [file join $::root tests cases path]
+set ::limits [dict create path 10 stage 10]
+
+# Run the bench on stand-in cells, which need no device models
+proc bench {name chain cells libs args} {
+    set out [scratch $name]
+    set result [run tclsh [file join $::root scripts path path_bench.tcl] -chain $chain -cells $cells -libs $libs \
+        -models [file join $::cases no_devices.lib] -out $out {*}$args tt_025C_0v50]
+    return [list {*}$result $out]
+}
+
+# Figures of one launch from a bench report: {stage {sta spice error} ...} and the slew
+proc report_rows {text launch} {
+    set rows {}
+    foreach line [split $text "\n"] {
+        set fields [regexp -inline -all {\S+} $line]
+        if {[lindex $fields 0] ne "tt_025C_0v50" || [lindex $fields 1] ne $launch} { continue }
+        if {[lindex $fields 2] eq "slew"} {
+            dict set rows slew [lindex $fields 6]
+        } else {
+            dict set rows [lindex $fields 2] [lrange $fields 5 7]
+        }
+    }
+    return $rows
+}
+
+# Straight edges on n0, n1 and n2 that rise, fall and rise, 1 ns apart at their middles
+proc ramps {path} {
+    set lines [list "time v(n0) v(n1) v(n2)"]
+    foreach t {0 1e-9 2e-9 3e-9 4e-9 5e-9} {
+        set n0 [expr {min(0.5, max(0.0, 0.5 * ($t - 1e-9) / 1e-9))}]
+        set n1 [expr {0.5 - min(0.5, max(0.0, 0.5 * ($t - 2e-9) / 1e-9))}]
+        set n2 [expr {min(0.5, max(0.0, 0.5 * ($t - 3e-9) / 1e-9))}]
+        lappend lines "$t $n0 $n1 $n2"
+    }
+    spill $path [join $lines "\n"]\n
+}
+
+# One STA report of the stand-in chain, from the bench's own procedures
+proc stand_in_report {name chain_file} {
+    set folder [scratch $name]
+    set chain [pathbench::read_chain $chain_file]
+    set verilog [file join $folder chain.v]
+    spill $verilog [pathbench::verilog $chain test]\n
+    set liberty [file join $::cases exact reed_slice__tt_025C_0v50.lib]
+    return [list $chain [pathbench::run_sta $folder [pathbench::sta_script $liberty $verilog 20 30]]]
+}
+
+# A comparison of a two-stage path whose STA figures are given and whose ngspice figures are 100 ns each way
+proc compared {sta_delays} {
+    set chain [list [dict create cell dt_inv_1 input A output Y fanout 0 ties {}] [dict create cell dt_buf_1 input A output X fanout 0 ties {}]]
+    set sta [dict create delays $sta_delays edges {fall fall} path [expr [join $sta_delays +]]]
+    set spice [dict create edges {rise fall fall} delays {50e-9 50e-9} path 100e-9 slew 1e-9]
+    return [pathbench::compare tt_025C_0v50 rise $chain $sta $spice $::limits]
+}
+
+test path-chain-1 {the committed chain has at least six stages of both cells, some with extra fan-out} -body {
+    set chain [pathbench::read_chain [file join $::root benches path chain.txt]]
+    set cells [lsort -unique [lmap stage $chain { dict get $stage cell }]]
+    set fanouts [lsort -unique [lmap stage $chain { dict get $stage fanout }]]
+    list [expr {[llength $chain] >= 6}] $cells [expr {[llength $fanouts] > 1}]
+} -result {1 {dt_buf_1 dt_inv_1} 1}
+
+test path-chain-2 {a missing chain file fails} -body {
+    list [catch { pathbench::read_chain [file join [scratch path-chain-missing] none.txt] } message] [string match "cannot read the chain*" $message]
+} -result {1 1}
+
+test path-chain-3 {a fan-out that is no count fails and its line is named} -body {
+    set path [file join [scratch path-chain-garbled] chain.txt]
+    spill $path "# cell input output fan-out\ndt_inv_1 A Y 0\ndt_buf_1 A X two\n"
+    list [catch { pathbench::read_chain $path } message] [string match "*line 3 has the fan-out two, which is no count" $message]
+} -result {1 1}
+
+test path-chain-4 {a side pin that the chain does not tie fails, and ties reach both netlists} -body {
+    set chain [list [dict create cell nokit_nor2 input A output Y fanout 0 ties {B 0}]]
+    set ports [dict create nokit_nor2 {A B Y VPWR VGND} dt_inv_1 {A Y VPWR VGND}]
+    set lines [pathbench::circuit $chain $ports]
+    set verilog [pathbench::verilog $chain test]
+    set untied [catch { pathbench::circuit [list [dict create cell nokit_nor2 input A output Y fanout 0 ties {}]] $ports } message]
+    list [lindex $lines 1] [string match "*nokit_nor2 stage1 (.A(n0), .Y(n1), .B(1'b0));*" $verilog] $untied \
+        [string match "port B of nokit_nor2 is not named*" $message]
+} -result {{xstage1 n0 0 n1 vpwr 0 nokit_nor2} 1 1 1}
+
+test path-verdict-1 {a whole path 10.01 % slow in STA is beyond the limit} -body {
+    set comparison [compared {55.005 55.005}]
+    list [format %.2f [dict get $comparison path_error]] [dict get $comparison within]
+} -result {10.01 0}
+
+test path-verdict-2 {a whole path 9.99 % slow in STA is within the limit} -body {
+    set comparison [compared {54.995 54.995}]
+    list [format %.2f [dict get $comparison path_error]] [dict get $comparison within]
+} -result {9.99 1}
+
+test path-verdict-3 {a whole path 10.01 % fast in STA is beyond the limit} -body {
+    set comparison [compared {44.995 44.995}]
+    list [format %.2f [dict get $comparison path_error]] [dict get $comparison within]
+} -result {-10.01 0}
+
+test path-miss-1 {a stage just past its limit is a miss while the whole path stays within} -body {
+    set comparison [compared {55.005 46.0}]
+    list [dict get $comparison within] [lmap row [dict get $comparison misses] { dict get $row stage }] \
+        [string match "*miss tt_025C_0v50 rise: stage 1 (dt_inv_1) at +10.01 %*" [pathbench::report [list $comparison] $::limits]]
+} -result {1 1 1}
+
+test path-miss-2 {a stage just inside its limit is no miss} -body {
+    llength [dict get [compared {54.995 45.005}] misses]
+} -result 0
+
+test path-worst-1 {the worst stage is the largest error by size, in either order} -body {
+    list [pathbench::worst {5.0 -12.0}] [pathbench::worst {-12.0 5.0}] [pathbench::worst {11.0 -12.0 3.0}] [pathbench::worst {3.0 -12.0 11.0}]
+} -result {1 0 1 1}
+
+test path-worst-2 {the comparison names the worst stage in either order} -body {
+    list [dict get [compared {60.0 47.0}] worst stage] [dict get [compared {53.0 40.0}] worst stage]
+} -result {1 2}
+
+test path-edge-1 {an STA edge that ngspice does not see fails} -body {
+    set chain [list [dict create cell dt_inv_1 input A output Y fanout 0 ties {}]]
+    set sta [dict create delays {50.0} edges {rise} path 50.0]
+    set spice [dict create edges {rise fall} delays {50e-9} path 50e-9 slew 1e-9]
+    list [catch { pathbench::compare tt_025C_0v50 rise $chain $sta $spice $::limits } message] [string match "*STA has a rise edge at stage 1 output, ngspice a fall edge" $message]
+} -result {1 1}
+
+test path-measure-1 {delays, edges and slew of straight edges} -body {
+    set path [file join [scratch path-measure] wave.txt]
+    ramps $path
+    set measured [pathbench::measure [pathbench::read_wave $path {v(n0) v(n1) v(n2)}] 2 0.5]
+    list [dict get $measured edges] [lmap d [dict get $measured delays] { format %.4g $d }] [format %.4g [dict get $measured path]] [format %.4g [dict get $measured slew]]
+} -result {{rise fall rise} {1e-09 1e-09} 2e-09 6e-10}
+
+test path-measure-2 {a node that never crosses half the supply fails} -body {
+    set path [file join [scratch path-crossing] wave.txt]
+    spill $path "time v(n0) v(n1)\n0 0 0.5\n1e-9 0.5 0.5\n2e-9 0.5 0.3\n"
+    list [catch { pathbench::measure [pathbench::read_wave $path {v(n0) v(n1)}] 1 0.5 } message] $message
+} -result {1 {v(n1) has no falling crossing of half the supply}}
+
+test path-measure-3 {a node that starts near neither rail fails} -body {
+    set path [file join [scratch path-rail] wave.txt]
+    spill $path "time v(n0) v(n1)\n0 0 0.25\n1e-9 0.5 0.0\n2e-9 0.5 0.0\n"
+    list [catch { pathbench::measure [pathbench::read_wave $path {v(n0) v(n1)}] 1 0.5 } message] $message
+} -result {1 {v(n1) starts at 0.25 V, which is near neither rail}}
+
+test path-wave-1 {a missing ngspice waveform fails} -body {
+    list [catch { pathbench::read_wave [file join [scratch path-wave-missing] none.txt] {v(n0)} } message] [string match "cannot read the ngspice waveform*" $message]
+} -result {1 1}
+
+test path-wave-2 {a garbled figure in the ngspice waveform fails and its line is named} -body {
+    set path [file join [scratch path-wave-garbled] wave.txt]
+    ramps $path
+    spill $path [regsub {\n(3e-9 \S+) \S+} [slurp $path] "\n\\1 nan"]
+    list [catch { pathbench::read_wave $path {v(n0) v(n1) v(n2)} } message] $message
+} -result {1 {the waveform */wave.txt line 5 holds nan, which is no number}} -match glob
+
+test path-wave-3 {a waveform without the probed node fails} -body {
+    set path [file join [scratch path-wave-column] wave.txt]
+    ramps $path
+    list [catch { pathbench::read_wave $path {v(n0) v(n1) v(n3)} } message] [string match "*has columns time v(n0) v(n1) v(n2), not time v(n0) v(n1) v(n3)" $message]
+} -result {1 1}
+
+test path-sta-1 {each STA stage delay equals the stand-in Liberty table read at its load} -body {
+    # The stand-in tables run from 6.93147 ns at no load to 76.2462 ns at 0.1 pF at every slew. Stage 1
+    # drives its next input and two extra fan-outs (0.015 pF), and stage 2 drives one input (0.005 pF).
+    lassign [stand_in_report path-sta-table [file join $::cases chain.txt]] chain text
+    set sta [pathbench::sta_stages [dict get [pathbench::parse_sta $text] rise] $chain]
+    set hand [list [expr {6.93147 + (76.2462 - 6.93147) * 0.015 / 0.1}] [expr {6.93147 + (76.2462 - 6.93147) * 0.005 / 0.1}]]
+    set delays [dict get $sta delays]
+    list [expr {abs([lindex $delays 0] / [lindex $hand 0] - 1) < 1e-4}] [expr {abs([lindex $delays 1] / [lindex $hand 1] - 1) < 1e-4}] \
+        [dict get $sta edges]
+} -result {1 1 {fall fall rise}}
+
+test path-sta-2 {a garbled STA report line fails and is named} -body {
+    lassign [stand_in_report path-sta-garbled [file join $::cases chain.txt]] chain text
+    set garbled [regsub {\n\s+\S+\s+(\S+\s+\S+\s+\S+ v stage1/Y)} $text "\n   0.0x25 \\1"]
+    list [expr {$garbled ne $text}] [catch { pathbench::parse_sta $garbled } message] [string match "unparsed STA line *stage1/Y*" $message]
+} -result {1 1 1}
+
+test path-sta-3 {a warning among the STA report lines fails} -body {
+    lassign [stand_in_report path-sta-warning [file join $::cases chain.txt]] chain text
+    list [catch { pathbench::parse_sta "Warning: nokit.lib line 1, library not found.\n$text" } message] [string match "unparsed STA line 1: Warning*" $message]
+} -result {1 1}
+
+test path-sta-4 {an STA report without the falling launch fails} -body {
+    lassign [stand_in_report path-sta-half [file join $::cases chain.txt]] chain text
+    set half [string range $text 0 [string first "Startpoint" $text 10]-1]
+    list [catch { pathbench::parse_sta $half } message] $message
+} -result {1 {STA reports no path launched by a fall edge}}
+
+test path-sta-5 {an STA path without a stage's pin fails} -body {
+    lassign [stand_in_report path-sta-pin [file join $::cases one_stage.txt]] chain text
+    set chain [pathbench::read_chain [file join $::cases chain.txt]]
+    list [catch { pathbench::sta_stages [dict get [pathbench::parse_sta $text] rise] $chain } message] $message
+} -result {1 {the STA path has no pin stage2/A}}
+
+test path-sta-6 {a missing Liberty fails in sta} -body {
+    set folder [scratch path-sta-liberty]
+    spill [file join $folder chain.v] [pathbench::verilog [pathbench::read_chain [file join $::cases one_stage.txt]] test]\n
+    list [catch { pathbench::run_sta $folder [pathbench::sta_script [file join $folder none.lib] [file join $folder chain.v] 20 30] } message] \
+        [string match "sta failed*" $message]
+} -result {1 1}
+
+test path-spec-1 {the specification gives both limits and the corners} -body {
+    set limits [pathbench::spec_limits [file join $::root doc spec.rst]]
+    list [dict get $limits path] [dict get $limits stage] [dict get $limits path_corners]
+} -result {10 10 {tt_025C_0v50 ss_000C_0v45}}
+
+test path-spec-2 {a specification without the Path bench section fails} -body {
+    set path [file join [scratch path-spec-section] spec.rst]
+    spill $path "Corners\n=======\n\nNone.\n"
+    list [catch { pathbench::spec_limits $path } message] [string match "*has no Path bench section" $message]
+} -result {1 1}
+
+test path-spec-3 {a whole-path limit that is not at most N % fails} -body {
+    set path [file join [scratch path-spec-row] spec.rst]
+    spill $path "Path bench\n==========\n\n   * - Whole path\n     - ten percent\n     - tt_025C_0v50\n   * - Each stage\n     - at most 10 %\n     - tt_025C_0v50\n"
+    list [catch { pathbench::spec_limits $path } message] [string match "the Whole path row * gives ten percent, not at most N %" $message]
+} -result {1 1}
+
+test path-bench-1 {stand-in stages agree with R C ln 2 in ngspice and with their Liberty in STA} -body {
+    # Each stand-in stage is 1 Mohm into its own 10 fF and 5 fF for each input it drives, and the
+    # edge into stage 1 comes from the driver into stage 1's input alone.
+    lassign [bench path-bench-exact [file join $::cases chain.txt] $::cases [file join $::cases exact]] status output out
+    set rows [report_rows [slurp [file join $out report.txt]] rise]
+    set worst 0.0
+    foreach stage {1 2 3} femtofarads {25 15 20} {
+        set hand [expr {$femtofarads * log(2)}]
+        set worst [expr {max($worst, abs([lindex [dict get $rows $stage] 1] / $hand - 1))}]
+    }
+    set slew [expr {[dict get $rows slew] / (15 * log(4)) - 1}]
+    puts "largest ngspice stage error against R C ln 2: [format %.3g [expr {100 * $worst}]] %, slew against R C ln 4: [format %.3g [expr {100 * $slew}]] %"
+    list $status [expr {$worst < 0.005}] [expr {abs($slew) < 0.005}] [expr {abs([lindex [dict get $rows path] 2]) < 0.5}] \
+        [string match "*every whole path within 10 %*" $output]
+} -result {0 1 1 1 1}
+
+test path-bench-2 {a Liberty 25 % slow fails the whole path and lists every stage as a miss} -body {
+    lassign [bench path-bench-slow [file join $::cases chain.txt] $::cases [file join $::cases slow]] status output out
+    list $status [regexp -all {miss tt_025C_0v50 (rise|fall): stage \d \(\S+\) at \+24\.9\d %} $output] \
+        [string match "*whole path beyond 10 % at tt_025C_0v50 rise, tt_025C_0v50 fall*" $output] [file exists [file join $out report.txt]]
+} -result {1 6 1 1}
+
+test path-bench-3 {a missing Liberty fails the bench} -body {
+    lassign [bench path-bench-liberty [file join $::cases chain.txt] $::cases [file join $::cases nokit]] status output out
+    list $status [string match "*cannot read the Liberty*reed_slice__tt_025C_0v50.lib (run make char)*" $output] [file exists [file join $out report.txt]]
+} -result {1 1 0}
+
+test path-bench-4 {a missing extracted netlist fails the bench} -body {
+    lassign [bench path-bench-netlist [file join $::cases chain.txt] [file join $::cases stuck] [file join $::cases exact]] status output out
+    list $status [string match "*cannot read the extracted netlist*dt_buf_1.spice (run make extract)*" $output]
+} -result {1 1}
+
+test path-bench-5 {a stage that never switches fails after the bounded windows} -body {
+    lassign [bench path-bench-stuck [file join $::cases one_stage.txt] [file join $::cases stuck] [file join $::cases exact]] status output out
+    list $status [regexp -all {ngspice window} $output] [string match "*rise launch: v(n0) has no rising crossing of half the supply*" $output]
+} -result {1 3 1}
+
+test path-bench-6 {an ngspice error fails the bench with ngspice's own message} -body {
+    lassign [bench path-bench-model [file join $::cases one_stage.txt] [file join $::cases unknown_model] [file join $::cases exact]] status output out
+    list $status [string match "*ngspice failed in rise_0: Error: unknown subckt*" $output]
+} -result {1 1}
+
+cleanupTests
