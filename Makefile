@@ -24,7 +24,7 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(LOGIC:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract char verilog relaxed block layout commit sizing review test tcltest signoff pending clean
+.PHONY: all views extract char verilog relaxed block layout commit sizing review bipolar test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CORNERS:%=build/char/%/done)
 .SECONDEXPANSION:
@@ -105,6 +105,13 @@ review:
 	  (cd build/review && ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.log 2>&1) || exit 1; \
 	  grep -E '_pct = ' build/review/$$deck.log; \
 	done | tee build/review/report.txt
+
+# Vertical bipolar current of every DT device, one ngspice session a corner
+bipolar: $(EXTRACTED) $(CORNERS:%=build/char/%/done)
+	mkdir -p build/bipolar
+	tclsh scripts/bipolar/bipolar.tcl -corners | xargs -n 1 -P $(JOBS) tclsh scripts/bipolar/bipolar.tcl
+	tclsh scripts/bipolar/report.tcl build/bipolar/report.rst
+	cat build/bipolar/report.rst
 
 test:
 	scripts/stage views $(MAKE) -j$(JOBS) views extract

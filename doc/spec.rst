@@ -438,3 +438,8 @@ How this is checked
 ===================
 
 The ``signoff`` command runs DRC, LVS, extraction, LEF, Liberty and arc checks on every cell, and the margin benches for the rows above. A run ends in SIGNOFF PASS or SIGNOFF OPEN, and only a run whose last line is SIGNOFF PASS is signed off. Every item that is not met yet is listed with its reason in signoff/pending.
+
+Leakage in Liberty
+==================
+
+Liberty leakage is the static power of the extracted netlist in each input state, and it leaves out the collector current of the vertical bipolar transistor that every DT device forms with its well and the deep nwell or substrate below it. Neither the kit's MOS models nor the extraction contain that transistor, and Liberty stays that of the extracted netlist because signoff simulates that netlist again. ``make bipolar`` estimates the current for every cell, input vector and corner, and the Library report gives it as a share of leakage in its section Vertical bipolar estimate.

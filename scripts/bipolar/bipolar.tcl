@@ -1,0 +1,183 @@
+# Vertical bipolar estimate at one corner
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. common.tcl]
+source [file join $here estimate.tcl]
+set root [file dirname [file dirname $here]]
+set limits [file join $root signoff reed_slice.limits.toml]
+
+# List the corners of the limits, one a line, for make to share out
+if {$argv eq "-corners"} {
+    puts [join [dict keys [read_corners $limits]] "\n"]
+    exit 0
+}
+if {[llength $argv] != 1} { fail "usage: tclsh scripts/bipolar/bipolar.tcl CORNER | -corners" }
+set corner_name [lindex $argv 0]
+set corner [corner_of $corner_name $limits]
+set vdd [dict get $corner vdd]
+set models [model_library]
+set kit [file join $::env(PDK_ROOT) sky130A]
+set folder [file join $root build bipolar $corner_name]
+file mkdir $folder
+
+# Emitter sizes of the kit's references
+set references {}
+if {[catch {
+    dict for {kind names} $bipolar::references {
+        dict set references $kind [lmap name $names { bipolar::emitter $kit $name $kind }]
+    }
+} message]} { fail $message }
+
+# Read every cell, its DT junctions and its leakage
+set cells {}
+if {[catch {
+    foreach cell [bipolar::cells $root] {
+        set pins [bipolar::read_pins [file join $root cells $cell $cell.char]]
+        set netlist [bipolar::read_netlist [file join $root build extracted $cell.spice] $cell]
+        set leakage [bipolar::read_leakage [file join $root build char $corner_name $cell.tcl]]
+        set named [concat [dict get $pins inputs] [dict get $pins outputs] VPWR VGND]
+        foreach port [dict get $netlist ports] {
+            if {$port ni $named} { error "$cell has the port $port, which its description does not name" }
+        }
+        foreach pin $named {
+            if {$pin ni [dict get $netlist ports]} { error "$cell has no port $pin in its extracted netlist" }
+        }
+        dict set cells $cell [dict create pins $pins netlist $netlist leakage $leakage \
+            junctions [bipolar::junctions $netlist]]
+    }
+} message]} { fail $message }
+puts "bipolar: $corner_name, [dict size $cells] cells"
+
+# Wrap each cell with the probes of its junctions
+set circuit {}
+dict for {cell info} $cells {
+    set netlist [dict get $info netlist]
+    lappend circuit ".subckt bipolar_$cell [join [dict get $netlist ports] " "]" {*}[dict get $netlist body]
+    set index 0
+    foreach junction [dict get $info junctions] {
+        lappend circuit {*}[bipolar::probe_lines $junction $index [dict get $references [dict get $junction kind]]]
+        incr index
+    }
+    lappend circuit ".ends bipolar_$cell"
+}
+
+# Place every cell in every input vector, with its outputs unloaded as in leakage characterisation
+set prints {}
+set names {}
+set plan {}
+dict for {cell info} $cells {
+    set pins [dict get $info pins]
+    set vector_index 0
+    foreach vector [bipolar::vectors [dict get $pins inputs]] {
+        set instance [string tolower "x${cell}_$vector_index"]
+        set levels [dict create {*}[concat {*}$vector]]
+        set nodes {}
+        foreach port [dict get $info netlist ports] {
+            if {$port eq "VPWR"} {
+                lappend nodes supply
+            } elseif {$port eq "VGND"} {
+                lappend nodes 0
+            } elseif {[dict exists $levels $port]} {
+                lappend nodes [expr {[dict get $levels $port] ? "supply" : 0}]
+            } else {
+                lappend nodes [string tolower "${cell}_${vector_index}_$port"]
+            }
+        }
+        lappend circuit "$instance [join $nodes " "] bipolar_$cell"
+
+        # Print each probe's currents and the bias it copied
+        set junction_index 0
+        foreach junction [dict get $info junctions] {
+            set stem p[llength $plan]
+            set inner "$instance.bipolar_$junction_index"
+            lappend prints "let ${stem}_i1 = i(v.$instance.vbipolar_${junction_index}_1)" \
+                "let ${stem}_i2 = i(v.$instance.vbipolar_${junction_index}_2)"
+            foreach role {emitter base collector} {
+                lappend prints "let ${stem}_$role = v(${inner}_$role)"
+            }
+            foreach name [list ${stem}_i1 ${stem}_i2 ${stem}_emitter ${stem}_base ${stem}_collector] {
+                lappend prints "print $name"
+                lappend names $name
+            }
+            lappend plan [list $cell $vector_index $junction_index $stem]
+            incr junction_index
+        }
+        incr vector_index
+    }
+}
+
+# Fill in the deck and run it
+set template [read_text [file join $root benches bipolar bipolar.sp]]
+set deck [string map [list @CORNER@ $corner_name @MODELS@ $models @PROCESS@ [dict get $corner process] \
+    @TEMP@ [dict get $corner temp] @VDD@ $vdd @CIRCUIT@ [join $circuit "\n"] @PRINTS@ [join $prints "\n"]] $template]
+set handle [open [file join $folder bipolar.sp] w]
+puts -nonewline $handle $deck
+close $handle
+set handle [open [file join $folder .spiceinit] w]
+puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+close $handle
+set ::env(SPICE_USERINIT_DIR) $folder
+cd $folder
+set status [catch {exec ngspice -b bipolar.sp 2>@1} log]
+cd $root
+set handle [open [file join $folder bipolar.log] w]
+puts $handle $log
+close $handle
+if {[catch {bipolar::read_printed $log $names} printed]} { fail "$printed (see [file join $folder bipolar.log])" }
+if {$status} { fail "ngspice exited with an error (see [file join $folder bipolar.log])" }
+
+# Scale each junction's collector current and sum it over each cell and vector
+set amps_of {}
+set detail_of {}
+foreach entry $plan {
+    lassign $entry cell vector_index junction_index stem
+    set junction [lindex [dict get $cells $cell junctions] $junction_index]
+    set kind [dict get $junction kind]
+    set measured {}
+    foreach reference [dict get $references $kind] number {1 2} {
+        lappend measured [dict merge $reference [dict create current [dict get $printed ${stem}_i$number]]]
+    }
+    lassign [bipolar::densities {*}$measured] area_density perimeter_density
+    set amps [expr {$area_density * [dict get $junction area] + $perimeter_density * [dict get $junction perimeter]}]
+    set emitter [dict get $printed ${stem}_emitter]
+    set base [dict get $printed ${stem}_base]
+    set collector [dict get $printed ${stem}_collector]
+    set sign [expr {$kind eq "npn" ? 1 : -1}]
+    dict lappend detail_of [list $cell $vector_index] [dict merge $junction [dict create \
+        forward_base_emitter [expr {$sign * ($base - $emitter)}] forward_base_collector [expr {$sign * ($base - $collector)}] \
+        references [lmap one $measured { list [dict get $one name] [dict get $one current] }] \
+        area_density $area_density perimeter_density $perimeter_density amps $amps]]
+    set key [list $cell $vector_index]
+    if {![dict exists $amps_of $key]} { dict set amps_of $key 0.0 }
+    dict set amps_of $key [expr {[dict get $amps_of $key] + $amps}]
+}
+
+# Compare each cell and vector with its leakage
+set result [dict create corner $corner_name process [dict get $corner process] vdd $vdd temp [dict get $corner temp] \
+    load unloaded references $references cells {}]
+dict for {cell info} $cells {
+    set vectors {}
+    set vector_index 0
+    foreach vector [bipolar::vectors [dict get $info pins inputs]] {
+        set when [bipolar::when $vector]
+        if {![dict exists $info leakage $when]} { fail "the characterisation of $cell at $corner_name has no leakage in state '$when'" }
+        set key [list $cell $vector_index]
+        set amps [expr {[dict exists $amps_of $key] ? [dict get $amps_of $key] : 0.0}]
+        set junctions [expr {[dict exists $detail_of $key] ? [dict get $detail_of $key] : {}}]
+        set leakage [dict get $info leakage $when]
+        set power [expr {$vdd * $amps}]
+        lappend vectors [dict create when $when leakage $leakage amps $amps power $power share [expr {$power / $leakage}] junctions $junctions]
+        puts [format "bipolar: %s %s %-6s collector %.3g A, %.3g W, %.3g %% of leakage" $corner_name $cell \
+            [expr {$when eq "" ? "-" : $when}] $amps $power [expr {100.0 * $power / $leakage}]]
+        incr vector_index
+    }
+    dict set result cells $cell [dict create devices [llength [lsort -unique [lmap junction [dict get $info junctions] { dict get $junction device }]]] \
+        vectors $vectors worst [dict get [bipolar::worst $vectors] when] worst_share [dict get [bipolar::worst $vectors] share] \
+        mean_share [bipolar::mean $vectors]]
+}
+
+set path [file join $root build bipolar $corner_name.tcl]
+set handle [open $path w]
+puts $handle $result
+close $handle
+puts "bipolar: wrote $path"

@@ -1,0 +1,260 @@
+# Tests of the vertical bipolar estimate
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $::root scripts bipolar estimate.tcl]
+
+set cases [file join $::root tests cases bipolar]
+
+# A scratch project holding the bench, the limits and the stand-in cell probe_tie
+proc project {name {netlist probe_tie.spice} {description probe_tie.char} {leakage probe_tie_leakage.tcl}} {
+    set folder [scratch $name]
+    foreach path {scripts/bipolar benches/bipolar signoff cells/probe_tie build/extracted build/char/tt_025C_0v50} {
+        file mkdir [file join $folder $path]
+    }
+    file copy [file join $::root scripts common.tcl] [file join $folder scripts]
+    foreach script {bipolar.tcl estimate.tcl report.tcl} {
+        file copy [file join $::root scripts bipolar $script] [file join $folder scripts bipolar]
+    }
+    file copy [file join $::root benches bipolar bipolar.sp] [file join $folder benches bipolar]
+    file copy [file join $::root signoff reed_slice.limits.toml] [file join $folder signoff]
+    file copy [file join $::cases $netlist] [file join $folder build extracted probe_tie.spice]
+    file copy [file join $::cases $description] [file join $folder cells probe_tie probe_tie.char]
+    if {$leakage ne ""} {
+        file copy [file join $::cases $leakage] [file join $folder build char tt_025C_0v50 probe_tie.tcl]
+    }
+    return $folder
+}
+
+# Run the bench on the stand-in cell at tt_025C_0v50 once, for every test that reads its figures
+proc estimate {} {
+    global estimated
+    if {![info exists estimated]} {
+        set folder [project bipolar-estimate]
+        puts "running the bench on probe_tie at tt_025C_0v50"
+        lassign [run tclsh [file join $folder scripts bipolar bipolar.tcl] tt_025C_0v50] status output
+        set path [file join $folder build bipolar tt_025C_0v50.tcl]
+        set result [expr {[file exists $path] ? [slurp $path] : ""}]
+        set estimated [list $status $output $result]
+    }
+    return $estimated
+}
+
+# The one junction of a device and terminal in an estimate
+proc junction {result device terminal} {
+    foreach junction [dict get [lindex [dict get $result cells probe_tie vectors] 0] junctions] {
+        if {[dict get $junction device] eq $device && [dict get $junction terminal] eq $terminal} { return $junction }
+    }
+    error "the estimate has no $device $terminal junction"
+}
+
+# The model cards of the kit's references, read by hand from the combined models, with the text
+# of each card that the figures come from. The saturation currents hold var_is and sw_func_rdp,
+# which are 1 at the nominal sheet resistances that every corner uses.
+set cards {
+    sky130_fd_pr__npn_05v5_W1p00L1p00 {
+        is {4.5584e-18 * 8.7913e-01} nf 1.0394 xti 1.0713 eg 1.188 var 0 area 1.0 perimeter 4.0
+        text {{is = '4.5584e-018*dkisnpn1x1*var_is'} {dkisnpn1x1 = 8.7913e-01} {nf = 1.0394 } {xti = 1.0713 eg = 1.188}}
+    }
+    sky130_fd_pr__npn_05v5_W1p00L2p00 {
+        is {7.98e-18 * 9.0950e-01} nf 1.0405 xti 1.0713 eg 1.188 var 0 area 2.0 perimeter 6.0
+        text {{is = '7.98e-018*dkisnpn1x2*var_is'} {dkisnpn1x2 = 9.0950e-01} {nf = 1.0405 }}
+    }
+    sky130_fd_pr__pnp_05v5_W0p68L0p68 {
+        is {1.5075e-18 * 9.2840e-01} nf 1.028 xti 1.1 eg 1.2 var 4.3 area {0.68 * 0.68} perimeter {4 * 0.68}
+        text {{is = '1.5075e-018*dkispp / sw_func_rdp*(1+mm_is)'} {dkispp = 9.2840e-01} {nf = '1.028'} {xti = {1.1*(1+mm_is)}} {eg = 1.2 } {var = 4.3 }}
+    }
+    sky130_fd_pr__pnp_05v5_W3p40L3p40 {
+        is {7.1190e-18 * 1.0046} nf {1.000 * 1.0009} xti 5.0 eg 1.125 var 4.3 area {3.4 * 3.4} perimeter {4 * 3.4}
+        text {{is = '7.1190e-018*dkispp5x / sw_func_rdp*(1+mm_is)'} {dkispp5x = 1.0046e+00} {nf = '1.000*dknfpp5x'} {dknfpp5x = 1.0009e+00} {xti = '5.0*( 1+mm_is)'} {eg = 1.125 }}
+    }
+}
+
+# Check that the kit's cards still say what the hand calculation assumes
+proc check_cards {} {
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set card [slurp [file join $models models_bjt.spice]]
+    set globals [slurp [file join $models models_global.spice]]
+    set resistors [slurp [file join $models parameters_res_nom.spice]]
+    set missing {}
+    dict for {name entry} $::cards {
+        foreach text [concat [dict get $entry text] {{tref = 30}}] {
+            if {[string first $text $card] < 0} { lappend missing "$name: $text" }
+        }
+    }
+    foreach {text source} {{sw_func_rdn = {sw_rdn/120}} globals {sw_func_rdp = {sw_rdp/197}} globals
+                           {sw_rdn = {120.0+corner_factor*0.0}} resistors {sw_rdp = {197.0+corner_factor*0.0}} resistors} {
+        if {[string first $text [set $source]] < 0} { lappend missing $text }
+    }
+    return $missing
+}
+
+# Collector current of one kit bipolar by hand, at a forward base-emitter bias with the
+# base-collector junction at zero bias: the saturation current taken to the temperature as the
+# level-1 model takes it from tref (30 C), the forward exponential, and the reverse Early factor
+# where the card gives var
+proc hand_collector {name volts celsius} {
+    set card [dict get $::cards $name]
+    set kelvin [expr {$celsius + 273.15}]
+    set nominal [expr {30 + 273.15}]
+    set thermal [expr {8.617333e-5 * $kelvin}]
+    set saturation [expr "[dict get $card is] * exp(($kelvin / $nominal - 1) * [dict get $card eg] / $thermal) * pow($kelvin / $nominal, [dict get $card xti])"]
+    set early [expr {[dict get $card var] > 0 ? 1 - $volts / [dict get $card var] : 1.0}]
+    return [expr "$saturation * (exp($volts / ([dict get $card nf] * $thermal)) - 1) * $early"]
+}
+
+# A junction's collector current by hand: the two references' currents split into area and
+# perimeter densities, scaled to the junction
+proc hand_junction {first second area perimeter volts celsius} {
+    set shapes {}
+    foreach name [list $first $second] {
+        set card [dict get $::cards $name]
+        lappend shapes [dict create name $name area [expr [dict get $card area]] perimeter [expr [dict get $card perimeter]] \
+            current [hand_collector $name $volts $celsius]]
+    }
+    lassign [bipolar::densities {*}$shapes] area_density perimeter_density
+    return [expr {$area_density * $area + $perimeter_density * $perimeter}]
+}
+
+test bipolar-cards-1 {the kit's bipolar cards hold the figures of the hand calculation} -body {
+    check_cards
+} -result {}
+
+test bipolar-hand-1 {the DT nfet's source junction carries the collector current of the hand calculation} -body {
+    lassign [estimate] status output result
+    set junction [junction $result X1 source]
+    set volts [dict get $junction forward_base_emitter]
+    set hand [hand_junction sky130_fd_pr__npn_05v5_W1p00L1p00 sky130_fd_pr__npn_05v5_W1p00L2p00 0.1952 1.89 $volts 25]
+    set bench [dict get $junction amps]
+    puts [format "DT nfet source as NPN emitter (0.1952 um2, 1.89 um) at Vbe %.4f V, Vbc %.4f V, 25 C: bench %.4g A, hand %.4g A, ratio %.4f" \
+        $volts [dict get $junction forward_base_collector] $bench $hand [expr {$bench / $hand}]]
+    list $status [expr {abs($volts - 0.5) < 1e-6}] [expr {abs([dict get $junction forward_base_collector]) < 1e-6}] [expr {abs($bench / $hand - 1) < 0.05}]
+} -result {0 1 1 1}
+
+test bipolar-hand-2 {the DT pfet's source junction carries the collector current of the hand calculation} -body {
+    lassign [estimate] status output result
+    set junction [junction $result X0 source]
+    set volts [dict get $junction forward_base_emitter]
+    set hand [hand_junction sky130_fd_pr__pnp_05v5_W0p68L0p68 sky130_fd_pr__pnp_05v5_W3p40L3p40 0.305 2.61 $volts 25]
+    set bench [dict get $junction amps]
+    puts [format "DT pfet source as PNP emitter (0.305 um2, 2.61 um) at Veb %.4f V, Vcb %.4f V, 25 C: bench %.4g A, hand %.4g A, ratio %.4f" \
+        $volts [dict get $junction forward_base_collector] $bench $hand [expr {$bench / $hand}]]
+    list $status [expr {abs($volts - 0.5) < 1e-6}] [expr {abs([dict get $junction forward_base_collector]) < 1e-6}] [expr {abs($bench / $hand - 1) < 0.05}]
+} -result {0 1 1 1}
+
+test bipolar-share-1 {the share of leakage is the supply times the summed collector current over the leakage} -body {
+    lassign [estimate] status output result
+    set vector [lindex [dict get $result cells probe_tie vectors] 0]
+    set summed [tcl::mathop::+ 0.0 {*}[lmap junction [dict get $vector junctions] { dict get $junction amps }]]
+    puts [format "probe_tie collector current %.4g A, share of 1 nW leakage %.4g" $summed [dict get $vector share]]
+    list $status [expr {abs([dict get $vector share] / (0.5 * $summed / 1e-9) - 1) < 1e-9}] \
+        [expr {[dict get $result cells probe_tie worst_share] == [dict get $vector share]}]
+} -result {0 1 1}
+
+test bipolar-devices-1 {only MOS devices with the body on the gate count, each with its source and drain} -body {
+    lassign [estimate] status output result
+    set vector [lindex [dict get $result cells probe_tie vectors] 0]
+    list $status [dict get $result cells probe_tie devices] \
+        [lsort [lmap junction [dict get $vector junctions] { list [dict get $junction device] [dict get $junction terminal] [dict get $junction kind] }]]
+} -result {0 2 {{X0 drain pnp} {X0 source pnp} {X1 drain npn} {X1 source npn}}}
+
+test bipolar-corner-1 {a corner that the limits do not name fails} -body {
+    set folder [project bipolar-corner]
+    lassign [run tclsh [file join $folder scripts bipolar bipolar.tcl] nokit_025C_0v50] status output
+    list $status [string match "*no corner nokit_025C_0v50*" $output] [file exists [file join $folder build bipolar nokit_025C_0v50.tcl]]
+} -result {1 1 0}
+
+test bipolar-corner-2 {the report fails when a corner of the limits has no estimate} -body {
+    set folder [project bipolar-report-missing]
+    file mkdir [file join $folder build bipolar]
+    file copy [file join $::cases estimate.tcl] [file join $folder build bipolar tt_025C_0v50.tcl]
+    lassign [run tclsh [file join $folder scripts bipolar report.tcl] [file join $folder build bipolar report.rst]] status output
+    list $status [string match "*no bipolar estimate at*ss_000C_0v45.tcl*" $output] [file exists [file join $folder build bipolar report.rst]]
+} -result {1 1 0}
+
+test bipolar-report-1 {the report gives each cell's worst and mean share at every corner} -body {
+    set folder [project bipolar-report]
+    file mkdir [file join $folder build bipolar]
+    foreach corner {tt_025C_0v50 ss_000C_0v45 ff_070C_0v55 sf_070C_0v45 fs_070C_0v45} {
+        file copy [file join $::cases estimate.tcl] [file join $folder build bipolar $corner.tcl]
+    }
+    set path [file join $folder build bipolar report.rst]
+    lassign [run tclsh [file join $folder scripts bipolar report.tcl] $path] status output
+    set lines [split [slurp $path] "\n"]
+    set text [slurp $path]
+    list $status [lindex $lines 0] [lindex $lines 1] [string match "*factor of 2*" $text] \
+        [string match "*(nokit_npn with emitters of 1.00 x 1.00 um and 1.00 x 2.00 um)*" $text] \
+        [string match "*\n   * - probe_tie\n     - 12 / 4.6\n*" $text] [string match "*\n   * - plain_inv\n     - no DT device\n*" $text]
+} -result {0 {Vertical bipolar estimate} ------------------------- 1 1 1 1}
+
+test bipolar-leakage-1 {a characterisation result without the cell's state fails} -body {
+    set folder [project bipolar-state probe_tie.spice probe_tie.char wrong_state_leakage.tcl]
+    lassign [run tclsh [file join $folder scripts bipolar bipolar.tcl] tt_025C_0v50] status output
+    list $status [string match "*has no leakage in state ''*" $output]
+} -result {1 1}
+
+test bipolar-leakage-2 {a missing characterisation result fails} -body {
+    set folder [project bipolar-no-char probe_tie.spice probe_tie.char ""]
+    lassign [run tclsh [file join $folder scripts bipolar bipolar.tcl] tt_025C_0v50] status output
+    list $status [string match "*no characterisation result at*run make char*" $output]
+} -result {1 1}
+
+test bipolar-netlist-1 {a netlist with a subcell instance fails} -body {
+    set folder [project bipolar-hierarchy hierarchical.spice]
+    lassign [run tclsh [file join $folder scripts bipolar bipolar.tcl] tt_025C_0v50] status output
+    list $status [string match "*instance of half_tie, which is no kit MOS*" $output]
+} -result {1 1}
+
+test bipolar-netlist-2 {a DT device without its source geometry fails} -body {
+    set folder [project bipolar-geometry no_geometry.spice]
+    lassign [run tclsh [file join $folder scripts bipolar bipolar.tcl] tt_025C_0v50] status output
+    list $status [string match "*DT device X1 gives no as*" $output]
+} -result {1 1}
+
+test bipolar-description-1 {a garbled line of a cell description fails} -body {
+    set folder [project bipolar-description probe_tie.spice garbled.char]
+    lassign [run tclsh [file join $folder scripts bipolar bipolar.tcl] tt_025C_0v50] status output
+    list $status [string match "*line 5 is not a description line: output HI*" $output]
+} -result {1 1}
+
+test bipolar-output-1 {the printed figures of a sound ngspice log are read} -body {
+    bipolar::read_printed [slurp [file join $cases good_output.txt]] {p0_i1 p0_i2 p0_emitter}
+} -result {p0_i1 9.367299e-11 p0_i2 7.859159e-10 p0_emitter 5.000000e-01}
+
+test bipolar-output-2 {a garbled figure in the ngspice log fails} -body {
+    bipolar::read_printed [slurp [file join $cases garbled_output.txt]] {p0_i1 p0_i2 p0_emitter}
+} -returnCodes error -match glob -result "*gives p0_i2 as '7.859159e-1O', which is no number"
+
+test bipolar-output-3 {a figure of nan in the ngspice log fails} -body {
+    bipolar::read_printed [slurp [file join $cases nan_output.txt]] {p0_i1 p0_i2 p0_emitter}
+} -returnCodes error -match glob -result "*gives p0_i2 as 'nan', which is no number"
+
+test bipolar-output-4 {a figure missing from the ngspice log fails} -body {
+    bipolar::read_printed [slurp [file join $cases short_output.txt]] {p0_i1 p0_i2 p0_emitter}
+} -returnCodes error -result "ngspice printed no p0_emitter"
+
+test bipolar-output-5 {an ngspice error in the log fails} -body {
+    bipolar::read_printed [slurp [file join $cases error_output.txt]] {p0_i1 p0_i2 p0_emitter}
+} -returnCodes error -match glob -result "ngspice reported: Error: unknown subckt*"
+
+test bipolar-worst-1 {the worst vector is the one with the larger share, in either order} -body {
+    set low [dict create when A share 0.02]
+    set high [dict create when !A share 0.07]
+    list [dict get [bipolar::worst [list $low $high]] when] [dict get [bipolar::worst [list $high $low]] when] \
+        [format %.3f [bipolar::mean [list $low $high]]]
+} -result {!A !A 0.045}
+
+test bipolar-worst-2 {no vector to pick from fails} -body {
+    bipolar::worst {}
+} -returnCodes error -result "no vector to pick the worst of"
+
+test bipolar-densities-1 {area and perimeter densities rebuild both references' currents} -body {
+    set first [dict create name one area 1.0 perimeter 4.0 current 3e-10]
+    set second [dict create name two area 2.0 perimeter 6.0 current 5e-10]
+    lassign [bipolar::densities $first $second] area_density perimeter_density
+    list [format %.4g $area_density] [format %.4g $perimeter_density] \
+        [format %.4g [expr {$area_density * 2.0 + $perimeter_density * 6.0}]]
+} -result {1e-10 5e-11 5e-10}
+
+cleanupTests

@@ -1,0 +1,1 @@
+corner any process tt vdd 0.5 temp 25 load unloaded references {npn {{name nokit_npn_W1p00L1p00 width 1.0 length 1.0 area 1.0 perimeter 4.0} {name nokit_npn_W1p00L2p00 width 1.0 length 2.0 area 2.0 perimeter 6.0}}} cells {probe_tie {devices 2 vectors {} worst {} worst_share 0.123 mean_share 0.0456} plain_inv {devices 0 vectors {} worst !A worst_share 0.0 mean_share 0.0}}
