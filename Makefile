@@ -115,6 +115,13 @@ review:
 path: $(EXTRACTED) $(LIBS)
 	tclsh scripts/path/path_bench.tcl
 
+# Vertical bipolar current of every DT device, one ngspice session a corner
+bipolar: $(EXTRACTED) $(CORNERS:%=build/char/%/done)
+	mkdir -p build/bipolar
+	tclsh scripts/bipolar/bipolar.tcl -corners | xargs -n 1 -P $(JOBS) tclsh scripts/bipolar/bipolar.tcl
+	tclsh scripts/bipolar/report.tcl build/bipolar/report.rst
+	cat build/bipolar/report.rst
+
 test:
 	scripts/stage views $(MAKE) -j$(JOBS) views extract
 	scripts/stage characterisation $(MAKE) -j$(JOBS) char verilog benches
