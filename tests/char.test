@@ -133,7 +133,8 @@ proc falling_wave {final} {
     dict create time $times output [list 0.5 0.5 0.5 $final $final] \
         supply {0 0 -1e-9 -1e-9 0} input {0 0 0 0 0}
 }
-set edge {name t1 middle 5e-9 output_edge fall output_probe output supply_probe supply input_probe input}
+set edge {name t1 middle 5e-9 output_edge fall output_probe output supply_probe supply input_probe input
+    input_volts input baseline {{0 0.5} {0 0}}}
 
 test measure-1 {delay and transition of a falling edge} -body {
     set measured [char::measure_edge [falling_wave 0.0] $edge 0.5]
@@ -204,5 +205,83 @@ test function-4 {constants evaluate to themselves} -body {
 test arcs-5 {a tie cell has no arcs} -body {
     char::arcs {inputs {} outputs {HI LO} functions {HI 1 LO 0}}
 } -result {}
+
+test interpolate-1 {values between points interpolate and beyond the ends hold flat} -body {
+    list [char::interpolate {0 1 3} {0 10 30} 2] [char::interpolate {0 1 3} {0 10 30} -1] [char::interpolate {0 1 3} {0 10 30} 5]
+} -result {20.0 0.0 30.0}
+
+test interpolate-2 {unequal point and value counts fail} -body {
+    char::interpolate {0 1} {0} 0.5
+} -returnCodes error -match glob -result "interpolate needs *"
+
+test stretched-1 {shares are stretched to run from 0 to 1, and falling shares fail} -body {
+    list [char::stretched {0.1 0.5 0.9}] [catch {char::stretched {0.9 0.1}}]
+} -result {{0.0 0.5 1.0} 1}
+
+# A rising edge from 0 to 1 V: a small bump at 1 ns that falls back, then a straight rise from 10 ns to 20 ns
+proc bumped_edge {} {
+    list {0 1e-9 2e-9 10e-9 20e-9 30e-9} {0 0.03 0 0 1 1}
+}
+
+test edge-shape-1 {a bump ahead of the edge does not stretch its shape} -body {
+    lassign [bumped_edge] times values
+    lmap time [char::edge_shape $times $values {0.02 0.5 0.98}] { format %.4g $time }
+} -result {1.02e-08 1.5e-08 1.98e-08}
+
+test edge-shape-2 {a falling edge is shaped by the share of its own swing that it has fallen} -body {
+    lassign [bumped_edge] times values
+    lmap time [char::edge_shape $times [lmap value $values { expr {1.0 - $value} }] {0.2 0.5 0.8}] { format %.4g $time }
+} -result {1.2e-08 1.5e-08 1.8e-08}
+
+test edge-shape-3 {an edge that does not move, or never reaches a share, fails} -body {
+    list [catch {char::edge_shape {0 1 2} {0.5 0.5 0.5} {0.5}} one] $one \
+        [catch {char::edge_shape {0 1 2} {0 0.5 1} {0.5 1.5}} two] $two
+} -result {1 {the edge does not move} 1 {the edge never passes 150.0 % of its swing}}
+
+test shaped-1 {a shaped edge spends the slew between 20 % and 80 % and is centred on its middle} -body {
+    # A straight shape from share 0 at 0 s to share 1 at 1 s has a 20 % to 80 % time of 0.6 s, so
+    # a 6 ns slew stretches it by 10 ns a second: it runs from 15 ns to 25 ns about its middle at 20 ns.
+    lassign [char::shaped 0 0.5 6e-9 20e-9 {0 0.5 1} {0 0.5 1}] points lead tail
+    lassign $points t0 v0 t1 v1 t2 v2 t3 v3
+    list [format %.4g $t1] [format %.4g $t2] [format %.4g $t3] $v1 $v3 [format %.4g $lead] [format %.4g $tail]
+} -result {1.5e-08 2e-08 2.5e-08 0.0 0.5 5e-09 5e-09}
+
+test shaped-2 {a falling edge runs from the first level to the second} -body {
+    lassign [char::shaped 0.5 0 6e-9 20e-9 {0 0.5 1} {0 0.5 1}] points
+    lmap {time volts} $points { set volts }
+} -result {0.5 0.5 0.25 0.0}
+
+test waveform-rows-1 {each slew takes the measured edge of nearest slew by ratio, in either order} -body {
+    set fast [list 1e-9 {0 1e-9 2e-9}]
+    set slow [list 100e-9 {0 100e-9 200e-9}]
+    set found {}
+    foreach edges [list [list $fast $slow] [list $slow $fast]] {
+        lappend found [lindex [char::waveform_rows {0.5e-9 9e-9 12e-9 1e-6} $edges {0 0.5 1}] 1]
+    }
+    set found
+} -result {{1e-9 1e-9 100e-9 100e-9} {1e-9 1e-9 100e-9 100e-9}}
+
+test waveform-rows-2 {rows are centred on the 50 % point, and no measured edge fails} -body {
+    list [lindex [char::waveform_rows {1e-9} [list [list 1e-9 {1e-9 2e-9 4e-9}]] {0 0.5 1}] 0] \
+        [catch {char::waveform_rows {1e-9} {} {0 0.5 1}} message] $message
+} -result {{{-1e-9 0.0 2e-9}} 1 {no measured edge to shape the driver waveform}}
+
+test charge-beyond-1 {a current that follows the standing current carries no charge} -body {
+    # The standing current is 1 nA at 0 V and 3 nA at 0.5 V, and the input ramps across it
+    expr {abs([char::charge_beyond {0 1e-9 2e-9} {1e-9 2e-9 3e-9} {0 0.25 0.5} {0 0.5} {1e-9 3e-9}]) < 1e-30}
+} -result 1
+
+test charge-beyond-2 {1 nA above the standing current for 10 ns is 10 aC} -body {
+    expr {abs([char::charge_beyond {0 10e-9} {2e-9 2e-9} {0.5 0.5} {0 0.5} {1e-9 1e-9}] - 1e-17) < 1e-30}
+} -result 1
+
+test equivalent-load-1 {a delay between two grid loads gives the load between them} -body {
+    char::equivalent_load {1e-15 4e-15 16e-15} {10e-9 20e-9 60e-9} 30e-9
+} -result 7e-15
+
+test equivalent-load-2 {a delay outside the row, or a row that does not rise, fails} -body {
+    list [catch {char::equivalent_load {1e-15 4e-15} {10e-9 20e-9} 5e-9} outside] [string match "*lies outside the row*" $outside] \
+        [catch {char::equivalent_load {1e-15 4e-15} {20e-9 10e-9} 15e-9} falling] $falling
+} -result {1 1 1 {the delay row does not rise with the load}}
 
 cleanupTests

@@ -316,25 +316,28 @@ test liberty-cli-4 {the command without results prints its usage} -body {
     list $status [string match "*write_liberty: usage: tclsh scripts/liberty/write_liberty.tcl CORNER OUTPUT RESULT...*" $message]
 } -result {1 1}
 
-test liberty-shape-1 {every delay or transition that falls as the load grows is listed, and nothing is written} -body {
+test liberty-shape-1 {every delay or transition that falls as the load grows is listed} -body {
     set result [liberty::read_result [result_case dt_inv_1]]
     set arc [lindex [dict get $result arcs] 0]
     dict set arc cell_rise {{1e-9 2.15e-9 2e-9 2.131e-8} {2.4e-9 3.61e-9 8.853e-9 2.4287e-8} {6.7e-9 8.12e-9 1.4076e-8 3.0518e-8}}
     dict set arc fall_transition {{1.05e-9 2.44e-9 7.62e-9 2.808e-8} {2.67e-9 3.81e-9 8.873e-9 2.86e-8} {9.49e-9 1.001e-8 1.3967e-8 1.2e-8}}
-    dict set result arcs [list $arc]
-    catch {liberty::write reed_slice__tt_025C_0v50 [list $result]} message
-    list [string match "*2 table entries fall as the load grows*" $message] \
-        [string match "*cell_rise of A to Y at slew 1 falls from load 2 to 3 (2.15e-9 then 2e-9)*" $message] \
-        [string match "*fall_transition of A to Y at slew 3 falls from load 3 to 4*" $message]
-} -result {1 1 1}
+    liberty::table_shape test [dict replace $result arcs [list $arc]]
+} -result {{cell_rise of A to Y at slew 1 falls from load 2 to 3 (2.15e-9 then 2e-9)} {fall_transition of A to Y at slew 3 falls from load 3 to 4 (1.3967e-8 then 1.2e-8)}}
 
-test liberty-shape-2 {a table with equal entries along the load passes, and an empty table fails} -body {
+test liberty-shape-2 {a table with equal entries along the load lists nothing, and an empty table fails the writer} -body {
     set result [liberty::read_result [result_case dt_inv_1]]
     set arc [lindex [dict get $result arcs] 0]
     dict set arc cell_rise {{1e-9 1e-9 1e-9 1e-9} {2.4e-9 3.61e-9 8.853e-9 2.4287e-8} {6.7e-9 8.12e-9 1.4076e-8 3.0518e-8}}
-    liberty::check_shape test [dict replace $result arcs [list $arc]]
+    set listed [liberty::table_shape test [dict replace $result arcs [list $arc]]]
     dict set arc cell_fall {}
-    list [catch {liberty::check_shape test [dict replace $result arcs [list $arc]]} message] $message
-} -result {1 {test: cell_fall of arc A to Y is empty}}
+    list $listed [catch {liberty::table_shape test [dict replace $result arcs [list $arc]]} message] $message
+} -result {{} 1 {test: cell_fall of arc A to Y is empty}}
+
+test liberty-shape-3 {the command prints each falling entry as a note and still writes the library} -body {
+    set folder [scratch liberty-shape-cli]
+    set path [result_variant $folder {string map {{2.131e-8} {1e-9}} $text}]
+    lassign [write_liberty tt_025C_0v50 [file join $folder out.lib] $path] status output
+    list $status [string match "*write_liberty: note: dt_inv_1 cell_rise of A to Y at slew 1 falls from load 3 to 4*" $output] [file exists [file join $folder out.lib]]
+} -result {0 1 1}
 
 cleanupTests

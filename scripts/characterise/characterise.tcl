@@ -68,14 +68,21 @@ proc deck_header {title {lines ""}} {
         {*}$lines]
 }
 
+# Points of an input edge at one slew of the grid, and the time it starts before its middle and goes on after
+proc edge_points {level_from level_to slew_index middle} {
+    global waveform slews
+    set edge [expr {$level_to > $level_from ? "rise" : "fall"}]
+    char::shaped $level_from $level_to [lindex $slews $slew_index] $middle [dict get $waveform shares] [lindex [dict get $waveform $edge] $slew_index]
+}
+
 # PWL of each input of a cell, for a start vector and one moving pin
-proc sources {cell description start moving slew middle} {
+proc sources {cell description start moving slew_index middle} {
     global vdd
     set lines {}
     foreach {pin level} [concat {*}$start] {
         set volts [expr {$level * $vdd}]
         if {$pin eq $moving} {
-            set points [char::ramp $volts [expr {$vdd - $volts}] $slew $middle]
+            set points [lindex [edge_points $volts [expr {$vdd - $volts}] $slew_index $middle] 0]
         } else {
             set points [list 0 $volts 1 $volts]
         }
@@ -108,6 +115,118 @@ proc session {name lines} {
     return $log
 }
 
+# Instance line of one dt_inv_1, wired by its own port order
+if {![dict exists $described dt_inv_1]} { fail "dt_inv_1, the unit of load and the driver of the library's edges, must be characterised with the other cells" }
+set unit_netlist [dict get $described dt_inv_1 netlist]
+set unit_ports [dict get $described dt_inv_1 ports]
+proc unit_line {name input output supply} {
+    set nodes [lmap port $::unit_ports {
+        switch -- $port {
+            A { set input }
+            Y { set output }
+            VPWR { set supply }
+            VGND { string cat 0 }
+            default { fail "dt_inv_1 has the port $port, which a load or driver cannot wire" }
+        }
+    }]
+    return "x$name [join $nodes " "] dt_inv_1"
+}
+
+# Driver waveforms: dt_inv_1, itself fed by a dt_inv_1, drives each of the grid's loads as real
+# dt_inv_1 inputs (a capacitor below one input). A DT input's body current draws out the tail of
+# the edge, so the shape changes with the load, and each slew of the grid takes the shape of the
+# edge whose own slew is nearest.
+set shape_lines [list ".include \"$unit_netlist\"" "vshape_vpwr shape_vpwr 0 $vdd"]
+set chains {}
+foreach multiple $char::load_multiples {
+    set k [llength $chains]
+    lappend shape_lines "vshape_in_$k shape_in_$k 0 pwl(0 0 1 0)" \
+        [unit_line shape_first_$k shape_in_$k shape_middle_$k shape_vpwr] \
+        [unit_line shape_second_$k shape_middle_$k shape_out_$k shape_vpwr]
+    if {$multiple >= 1 && $multiple == int($multiple)} {
+        for {set j 1} {$j <= int($multiple)} {incr j} { lappend shape_lines [unit_line shape_load_${k}_$j shape_out_$k shape_out_${k}_$j shape_vpwr] }
+    } else {
+        lappend shape_lines "cshape_$k shape_out_$k 0 [expr {$multiple * $char::unit_load}]"
+    }
+    lappend chains $multiple
+}
+set pending {}
+for {set k 0} {$k < [llength $chains]} {incr k} { lappend pending $k }
+set half 1e-6
+set edges {rise {} fall {}}
+set first_edge [char::ramp 0 $vdd [lindex $slews 0] 2e-9]
+for {set round 0} {$round <= $char::retries && [llength $pending]} {incr round} {
+    set lines [deck_header "reed_slice driver waveforms $corner_name round $round" $shape_lines]
+    lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12"
+    set rise_at 2e-9
+    set fall_at [expr {$rise_at + $half}]
+    set ramp [expr {[lindex $first_edge 4] - [lindex $first_edge 2]}]
+    for {set k 0} {$k < [llength $chains]} {incr k} {
+        lappend lines [format "alter @vshape_in_$k\[pwl\] = \[ 0 0 %.9g 0 %.9g %.9g %.9g %.9g %.9g 0 \]" \
+            [expr {$rise_at - $ramp / 2}] [expr {$rise_at + $ramp / 2}] $vdd [expr {$fall_at - $ramp / 2}] $vdd [expr {$fall_at + $ramp / 2}]]
+    }
+    set stop [expr {$fall_at + $half}]
+    set step [expr {$half / 2000.0}]
+    lappend lines [format "tran %.6g %.9g 0 %.6g" $step $stop $step]
+    lappend lines "wrdata shapes.txt [join [lmap k $pending { string cat v(shape_out_$k) }] " "]" "quit" ".endc" ".end"
+    session shapes_$round $lines
+    if {[catch {char::read_wave [file join $folder shapes.txt] [lmap k $pending { string cat v(shape_out_$k) }]} wave]} { fail $wave }
+    set times [dict get $wave time]
+    set again {}
+    foreach k $pending {
+        set values [dict get $wave v(shape_out_$k)]
+        set settled 1
+        set parts {}
+        # Cut each edge off where the input's next ramp begins
+        set rise_from [expr {$rise_at - $ramp / 2}]
+        set fall_from [expr {$fall_at - $ramp / 2}]
+        foreach {edge from to} [list rise $rise_from $fall_from fall $fall_from $stop] {
+            set part_times {}
+            set part_values {}
+            foreach t $times v $values {
+                if {$t >= $from && $t <= $to} {
+                    lappend part_times $t
+                    lappend part_values $v
+                }
+            }
+            set swing [expr {abs([lindex $part_values end] - [lindex $part_values 0])}]
+            set late [char::interpolate $part_times $part_values [expr {$from + 0.8 * ($to - $from)}]]
+            if {abs([lindex $part_values end] - $late) > 0.002 * $swing} { set settled 0 }
+            lappend parts $edge $part_times $part_values
+        }
+        if {!$settled} {
+            lappend again $k
+            continue
+        }
+        # Leave out a load that holds an output beyond 10 % of its rail, which no block may wire
+        set low [lindex $parts 2 0]
+        set high [lindex $parts 2 end]
+        if {$low > 0.1 * $vdd || $high < 0.9 * $vdd} {
+            puts "characterise: the driver waveforms leave out [lindex $chains $k] loads, under which dt_inv_1's output spans only [format %.3g $low] V to [format %.3g $high] V"
+            continue
+        }
+        foreach {edge part_times part_values} $parts {
+            if {[catch {char::edge_shape $part_times $part_values $char::shape_shares} shape]} {
+                fail "the driver waveform edge with [lindex $chains $k] loads: $shape"
+            }
+            lassign [char::shape_marks $char::shape_shares $shape] low - high
+            dict lappend edges $edge [list [expr {$high - $low}] $shape]
+        }
+    }
+    file delete [file join $folder shapes.txt]
+    set pending $again
+    set half [expr {$half * $char::growth}]
+}
+if {[llength $pending]} { fail "the driver waveform edges with [join [lmap k $pending { lindex $chains $k }] {, }] loads had not settled after [expr {$char::retries + 1}] rounds" }
+if {[llength [dict get $edges rise]] < 2} { fail "fewer than two of the grid's loads leave dt_inv_1's output within 10 % of its rails, so no driver waveform can be shaped" }
+set waveform [dict create shares $char::shape_shares slews $slews]
+foreach edge {rise fall} {
+    lassign [char::waveform_rows $slews [dict get $edges $edge] $char::shape_shares] rows chosen
+    dict set waveform $edge $rows
+    dict set waveform ${edge}_sources $chosen
+}
+puts "characterise: driver waveforms from [llength [dict get $edges rise]] of the grid's [llength $chains] loads"
+
 # Edge trials of every arc, state, edge, slew and load
 set trials {}
 set count 0
@@ -133,24 +252,31 @@ dict for {cell info} $described {
 }
 puts "characterise: $corner_name, [llength $cells] cells, [llength $trials] edge trials"
 
+# Time an input edge of the grid starts before its middle and goes on after it
+proc edge_extent {input_edge slew_index} {
+    global vdd
+    lassign [expr {$input_edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
+    lrange [edge_points $from $to $slew_index 0] 1 2
+}
+
 # Deck lines of one edge trial with a given window and expected span of its output edge
 proc trial_lines {trial window span} {
     global described loads
     set cell [dict get $trial cell]
     set description [dict get $described $cell description]
-    set slew [dict get $trial slew]
-    set length [expr {$slew / ($char::high_mark - $char::low_mark)}]
-    set middle [expr {max($length, 1e-10) / 2.0 + 0.05 * $length + 1e-10}]
+    lassign [edge_extent [dict get $trial input_edge] [dict get $trial slew_index]] lead tail
+    set middle [expr {$lead + 0.05 * ($lead + $tail) + 1e-10}]
     set lines [list "* [dict get $trial name]"]
-    lappend lines {*}[sources $cell $description [dict get $trial start] [dict get $trial related] $slew $middle]
+    lappend lines {*}[sources $cell $description [dict get $trial start] [dict get $trial related] [dict get $trial slew_index] $middle]
     foreach pin [dict get $description outputs] {
         set load [expr {$pin eq [dict get $trial pin] ? [dict get $trial load] : [lindex $loads 0]}]
         lappend lines "alter c[node $cell $pin] = [format %.9g $load]"
     }
-    set stop [expr {$middle + $length / 2.0 + $window}]
+    set stop [expr {$middle + $tail + $window}]
     # Resolve the output edge itself finely, however long the window
     set step [expr {min($stop / $::char::samples, $span / 100.0)}]
-    set probes [list v([node $cell [dict get $trial pin]]) i(v[node $cell VPWR]) i(v[node $cell [dict get $trial related]])]
+    set related [dict get $trial related]
+    set probes [list v([node $cell [dict get $trial pin]]) i(v[node $cell VPWR]) i(v[node $cell $related]) v([node $cell $related])]
     lappend lines [format "tran %.6g %.9g 0 %.6g" $step $stop $step]
     lappend lines "wrdata [dict get $trial name].txt [join $probes " "]" "destroy all"
     return [list $lines $middle $probes]
@@ -178,13 +304,14 @@ proc run_trials {trials windows round_stem} {
         foreach trial $pending {
             set name [dict get $trial name]
             lassign [dict get $plans $name] middle probes
-            set names [list output_probe supply_probe input_probe]
+            set names [list output_probe supply_probe input_probe input_volts]
             if {[catch {
                 set wave [char::read_wave [file join $folder $name.txt] $probes]
                 set labelled [dict create time [dict get $wave time]]
                 foreach label $names probe $probes { dict set labelled $label [dict get $wave $probe] }
-                set measured [char::measure_edge $labelled [dict merge $trial [dict create middle $middle \
-                    output_probe output_probe supply_probe supply_probe input_probe input_probe]] $vdd]
+                set baseline [dict get $::standing [list [dict get $trial cell] [dict get $trial related] [dict get $trial side]]]
+                set measured [char::measure_edge $labelled [dict merge $trial [dict create middle $middle baseline $baseline \
+                    output_probe output_probe supply_probe supply_probe input_probe input_probe input_volts input_volts]] $vdd]
             } message]} { fail $message }
             file delete [file join $folder $name.txt]
             if {[dict get $measured settled]} {
@@ -201,6 +328,43 @@ proc run_trials {trials windows round_stem} {
         fail "[llength $pending] trials had not settled after [expr {$char::retries + 1}] rounds, first [dict get [lindex $pending 0] name] of [dict get [lindex $pending 0] cell]"
     }
     return $results
+}
+
+# Standing current: the supply's DC current at each level of the moving input, for every arc and side
+# state. An edge's energy leaves this out as the input passes through it, so a slow edge does not
+# count the leakage of the levels between the rails as switching energy.
+set lines [deck_header "reed_slice standing current $corner_name"]
+lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12"
+set sweeps {}
+dict for {cell info} $described {
+    foreach arc [dict get $info arcs] {
+        foreach state [dict get $arc states] {
+            set key [list $cell [dict get $arc related] [dict get $state side]]
+            if {[dict exists $sweeps $key]} { continue }
+            set name sweep[dict size $sweeps]
+            dict set sweeps $key $name
+            foreach {pin level} [concat {*}[dict get $state side]] {
+                lappend lines "alter @v[node $cell $pin]\[pwl\] = \[ 0 [expr {$level * $vdd}] 1 [expr {$level * $vdd}] \]"
+            }
+            lappend lines "dc v[node $cell [dict get $arc related]] 0 $vdd [expr {$vdd / 100.0}]" \
+                "wrdata $name.txt i(v[node $cell VPWR])" "destroy all"
+        }
+    }
+}
+lappend lines "quit" ".endc" ".end"
+set standing {}
+if {[dict size $sweeps]} {
+    session standing $lines
+    dict for {key name} $sweeps {
+        if {[catch {char::read_wave [file join $folder $name.txt] [list i(v[node [lindex $key 0] VPWR])] v-sweep} wave]} { fail $wave }
+        set volts [dict get $wave v-sweep]
+        set amps [lmap value [dict get $wave i(v[node [lindex $key 0] VPWR])] { expr {-$value} }]
+        if {[llength $volts] < 50 || abs([lindex $volts 0]) > 0.01 * $vdd || abs([lindex $volts end] - $vdd) > 0.01 * $vdd} {
+            fail "the standing-current sweep of [join $key { }] does not run from 0 to $vdd V in 5 mV steps"
+        }
+        dict set standing $key [list $volts $amps]
+        file delete [file join $folder $name.txt]
+    }
 }
 
 # Probe round: the heaviest point of each arc and edge, in a long window, sizes every window
@@ -225,7 +389,7 @@ set heaviest [lindex $loads end]
 foreach trial $trials {
     set key [list [dict get $trial cell] [dict get $trial arc] [dict get $trial output_edge]]
     set share [expr {([dict get $trial load] + $char::unit_load) / ($heaviest + $char::unit_load)}]
-    set length [expr {[dict get $trial slew] / ($char::high_mark - $char::low_mark)}]
+    set length [tcl::mathop::+ {*}[edge_extent [dict get $trial input_edge] [dict get $trial slew_index]]]
     set span [expr {max([dict get $longest $key] * $share, 1e-10)}]
     dict set windows [dict get $trial name] [list [expr {max(5.0 * $span, 2.0 * $length, 2e-9)}] $span]
 }
@@ -388,6 +552,108 @@ foreach trial $trials {
     dict lappend by_point $key $trial
 }
 
+# One row of a table over the loads: the worst side state at each load
+proc table_row {cell pin related output_edge key slew_index} {
+    global by_point measured loads
+    set row {}
+    for {set l 0} {$l < [llength $loads]} {incr l} {
+        set found [lmap trial [dict get $by_point [list $cell $pin $related $output_edge $slew_index $l]] { dict get $measured [dict get $trial name] }]
+        lappend row [char::worst $found $key]
+    }
+    return $row
+}
+
+# Delay-equivalent capacitance: dt_inv_1 drives each input of each cell, and the load at which its
+# own delay table gives the same delay is the input's capacitance as a driver sees it. A DT input's
+# charge is not all drawn through the edge, so this differs from the charge over the swing.
+set unit_arc [lindex [dict get $described dt_inv_1 arcs] 0]
+set unit_pin [dict get $unit_arc pin]
+set unit_related [dict get $unit_arc related]
+set reference [lindex [table_row dt_inv_1 $unit_pin $unit_related fall transition 2] 1]
+set equivalent_slew 0
+for {set s 1} {$s < [llength $slews]} {incr s} {
+    if {abs(log([lindex $slews $s] / $reference)) < abs(log([lindex $slews $equivalent_slew] / $reference))} { set equivalent_slew $s }
+}
+set span 0.0
+foreach output_edge {rise fall} {
+    set span [expr {$span + [lindex [table_row dt_inv_1 $unit_pin $unit_related $output_edge delay $equivalent_slew] end] \
+        + [lindex [table_row dt_inv_1 $unit_pin $unit_related $output_edge transition $equivalent_slew] end]}]
+}
+set half [expr {5.0 * $span}]
+lassign [edge_extent rise $equivalent_slew] lead tail
+set rise_at [expr {$lead + 1e-9}]
+set fall_at [expr {$rise_at + $tail + $half}]
+set stop [expr {$fall_at + $tail + $half}]
+set equivalent_lines [list ".include \"$unit_netlist\"" "veq_vpwr eq_vpwr 0 $vdd"]
+dict for {cell info} $described {
+    if {$cell ne "dt_inv_1"} { lappend equivalent_lines ".include \"[dict get $info netlist]\"" }
+}
+lassign [edge_points 0 $vdd $equivalent_slew $rise_at] rising
+lassign [edge_points $vdd 0 $equivalent_slew $fall_at] falling
+set pulse [list {*}[lrange $rising 0 end-2] {*}[lrange $falling 2 end]]
+set probes {}
+dict for {cell info} $described {
+    set description [dict get $info description]
+    foreach pin [dict get $description inputs] {
+        set tag [string tolower "eq_${cell}_$pin"]
+        # Hold the other inputs in the first side state that lets this one move an output
+        set side {}
+        foreach arc [dict get $info arcs] {
+            if {[dict get $arc related] eq $pin} {
+                set side [dict get [lindex [dict get $arc states] 0] side]
+                break
+            }
+        }
+        set levels [dict create {*}[concat {*}$side]]
+        lappend equivalent_lines "v${tag}_in ${tag}_in 0 pwl([join [lmap value $pulse { format %.12g $value }] " "])" \
+            [unit_line ${tag}_driver ${tag}_in ${tag}_pin eq_vpwr]
+        set nodes {}
+        foreach port [dict get $info ports] {
+            if {$port eq "VPWR"} {
+                lappend nodes eq_vpwr
+            } elseif {$port eq "VGND"} {
+                lappend nodes 0
+            } elseif {$port eq $pin} {
+                lappend nodes ${tag}_pin
+            } elseif {[dict exists $levels $port]} {
+                lappend nodes [expr {[dict get $levels $port] ? "eq_vpwr" : 0}]
+            } elseif {$port in [dict get $description inputs]} {
+                lappend nodes 0
+            } else {
+                lappend nodes [string tolower ${tag}_$port]
+                lappend equivalent_lines "c[string tolower ${tag}_$port] [string tolower ${tag}_$port] 0 $char::unit_load"
+            }
+        }
+        lappend equivalent_lines "x$tag [join $nodes " "] $cell"
+        dict set probes [list $cell $pin] [list v(${tag}_in) v(${tag}_pin)]
+    }
+}
+set lines [deck_header "reed_slice delay-equivalent capacitance $corner_name" $equivalent_lines]
+set step [expr {min($stop / 20000.0, [lindex $slews $equivalent_slew] / 20.0)}]
+lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" [format "tran %.6g %.9g 0 %.6g" $step $stop $step] \
+    "wrdata equivalent.txt [join [concat {*}[dict values $probes]] " "]" "quit" ".endc" ".end"
+session equivalent $lines
+if {[catch {char::read_wave [file join $folder equivalent.txt] [concat {*}[dict values $probes]]} wave]} { fail $wave }
+file delete [file join $folder equivalent.txt]
+set times [dict get $wave time]
+set equivalents {}
+dict for {key pair} $probes {
+    lassign $pair input_probe pin_probe
+    set input [dict get $wave $input_probe]
+    set output [dict get $wave $pin_probe]
+    set half_supply [expr {$vdd / 2.0}]
+    set found [dict create]
+    foreach {input_edge pin_edge from} [list rise fall $rise_at fall rise $fall_at] {
+        set start [char::crossing $times $input $half_supply $input_edge [expr {$from - $lead - 1e-12}]]
+        set end [char::crossing $times $output $half_supply $pin_edge $from]
+        if {$start eq "" || $end eq ""} { fail "dt_inv_1 driving [join $key { input }] does not switch its $pin_edge edge" }
+        set row [table_row dt_inv_1 $unit_pin $unit_related $pin_edge delay $equivalent_slew]
+        if {[catch {char::equivalent_load $loads $row [expr {$end - $start}]} load]} { fail "[join $key { input }], $pin_edge: $load" }
+        dict set found $pin_edge $load
+    }
+    dict set equivalents {*}$key $found
+}
+
 # Assemble and write each cell's results
 dict for {cell info} $described {
     set description [dict get $info description]
@@ -450,7 +716,9 @@ dict for {cell info} $described {
         set fall [expr {[tcl::mathop::+ {*}$falls] / [llength $falls]}]
         set fanout_load [format %.3g [expr {[char::largest_current [dict get $body_of $cell $pin]] / $unit_current}]]
         dict set pins $pin [dict create direction input capacitance [expr {($rise + $fall) / 2.0}] \
-            rise_capacitance $rise fall_capacitance $fall fanout_load $fanout_load]
+            rise_capacitance $rise fall_capacitance $fall fanout_load $fanout_load \
+            equivalent_rise [dict get $equivalents $cell $pin rise] equivalent_fall [dict get $equivalents $cell $pin fall] \
+            equivalent_slew [lindex $slews $equivalent_slew]]
     }
     foreach pin [dict get $description outputs] {
         dict set pins $pin [dict create direction output function [dict get $description functions $pin] \
@@ -460,6 +728,7 @@ dict for {cell info} $described {
 
     dict set result leakage [dict get $leakage_of $cell]
     dict set result body_current [dict get $body_of $cell]
+    dict set result waveform $waveform
 
     set path [file join $folder $cell.tcl]
     set handle [open $path w]

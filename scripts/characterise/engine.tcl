@@ -23,6 +23,11 @@ namespace eval char {
     variable retries 3
     # Samples a window is cut into at the least
     variable samples 400
+
+    # Shares of its own swing at which a driver waveform gives the time of an edge. The ends stop
+    # short of 0 and 1 because a sub-threshold edge nears its rail without end; a reader stretches
+    # the shares to run from 0 to 1, as signoff does.
+    variable shape_shares {0.005 0.02 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.85 0.9 0.95 0.98 0.995}
 }
 
 proc char::loads {} {
@@ -198,14 +203,14 @@ proc char::charge {times currents switch_time} {
 }
 
 # Read a wrdata file written with wr_vecnames and wr_singlescale: {name {values} ...}
-proc char::read_wave {path names} {
+proc char::read_wave {path names {scale time}} {
     if {![file readable $path]} { error "ngspice wrote no waveform $path" }
     set handle [open $path r]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
     if {[llength $lines] < 3} { error "the waveform $path is empty or truncated" }
     set header [regexp -inline -all {\S+} [lindex $lines 0]]
-    set wanted [list time {*}$names]
+    set wanted [list $scale {*}$names]
     if {[string tolower $header] ne [string tolower $wanted]} {
         error "the waveform $path has columns $header, not $wanted"
     }
@@ -224,6 +229,157 @@ proc char::read_wave {path names} {
         }
     }
     return $columns
+}
+
+# Value at x of a piecewise-linear function given by ascending xs, held flat beyond its ends
+proc char::interpolate {xs ys x} {
+    set count [llength $xs]
+    if {$count == 0 || $count != [llength $ys]} { error "interpolate needs as many values as points, and at least one" }
+    if {$x <= [lindex $xs 0]} { return [expr {double([lindex $ys 0])}] }
+    if {$x >= [lindex $xs end]} { return [expr {double([lindex $ys end])}] }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} { set low $middle } else { set high $middle }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    return [expr {double($y0) + ([lindex $ys $high] - $y0) * double($x - $x0) / ($x1 - $x0)}]
+}
+
+# Shares stretched to run from 0 to 1
+proc char::stretched {shares} {
+    set first [lindex $shares 0]
+    set span [expr {[lindex $shares end] - $first}]
+    if {$span <= 0} { error "the shares of a waveform must rise from first to last" }
+    lmap share $shares { expr {($share - $first) / $span} }
+}
+
+# Last crossing of a level in one direction before a time, by linear interpolation; "" if none
+proc char::crossing_before {times values level direction before} {
+    set found ""
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        if {$t0 > $before} { break }
+        set t1 [lindex $times $i]
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$direction eq "rise" ? ($v0 < $level && $v1 >= $level) : ($v0 > $level && $v1 <= $level)} {
+            set crossed [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+            if {$crossed <= $before} { set found $crossed }
+        }
+    }
+    return $found
+}
+
+# Times at which an edge passes each share of its own swing, from its first to its last sample.
+# Below half the swing each share takes its last crossing before the middle, and above it its first
+# crossing after, so that a coupling bump ahead of the edge or behind it does not stretch the shape.
+proc char::edge_shape {times values shares} {
+    set from [lindex $values 0]
+    set to [lindex $values end]
+    if {$from == $to} { error "the edge does not move" }
+    set direction [expr {$to > $from ? "rise" : "fall"}]
+    set middle [crossing $times $values [expr {($from + $to) / 2.0}] $direction]
+    if {$middle eq ""} { error "the edge never passes 50 % of its swing" }
+    set found {}
+    foreach share $shares {
+        set level [expr {$from + $share * ($to - $from)}]
+        if {$share < 0.5} {
+            set crossed [crossing_before $times $values $level $direction $middle]
+        } elseif {$share == 0.5} {
+            set crossed $middle
+        } else {
+            set crossed [crossing $times $values $level $direction $middle]
+        }
+        if {$crossed eq ""} { error "the edge never passes [expr {100 * $share}] % of its swing" }
+        lappend found $crossed
+    }
+    return $found
+}
+
+# Times of the 20 %, 50 % and 80 % marks of a shape
+proc char::shape_marks {shares times} {
+    variable low_mark
+    variable middle_mark
+    variable high_mark
+    set stretched [stretched $shares]
+    lmap mark [list $low_mark $middle_mark $high_mark] { interpolate $stretched $times $mark }
+}
+
+# Points of an input edge of a given shape, stretched so that its 20 % to 80 % time is the slew and
+# its 50 % point falls at middle; returns {points lead tail}, the time it starts before middle and
+# the time it goes on after it
+proc char::shaped {level_from level_to slew middle shares times} {
+    lassign [shape_marks $shares $times] low half high
+    if {$high <= $low} { error "a waveform's times must rise with its shares" }
+    set scale [expr {$slew / ($high - $low)}]
+    set points {}
+    foreach share [stretched $shares] time $times {
+        lappend points [expr {$middle + ($time - $half) * $scale}] [expr {$level_from + $share * ($level_to - $level_from)}]
+    }
+    set lead [expr {($half - [lindex $times 0]) * $scale}]
+    set tail [expr {([lindex $times end] - $half) * $scale}]
+    if {[lindex $points 0] > 0} { set points [list 0 $level_from {*}$points] }
+    return [list $points $lead $tail]
+}
+
+# Waveform rows for a slew index: for each slew, the times of the measured edge whose own
+# 20 % to 80 % time is nearest by ratio; edges are {slew times} pairs
+proc char::waveform_rows {slews edges shares} {
+    if {[llength $edges] == 0} { error "no measured edge to shape the driver waveform" }
+    set rows {}
+    set chosen {}
+    foreach slew $slews {
+        set best ""
+        foreach edge $edges {
+            lassign $edge measured times
+            set distance [expr {abs(log($measured / $slew))}]
+            if {$best eq "" || $distance < $best} {
+                set best $distance
+                set pick $edge
+            }
+        }
+        lassign $pick measured times
+        set half [lindex [shape_marks $shares $times] 1]
+        lappend rows [lmap time $times { expr {$time - $half} }]
+        lappend chosen $measured
+    }
+    return [list $rows $chosen]
+}
+
+# Charge a source delivered beyond a standing current that follows the input voltage, from a
+# table of the DC current at each input voltage
+proc char::charge_beyond {times currents inputs volts amps} {
+    set total 0.0
+    set previous ""
+    foreach t $times current $currents input $inputs {
+        set excess [expr {$current - [interpolate $volts $amps $input]}]
+        if {$previous ne ""} {
+            lassign $previous t0 e0
+            set total [expr {$total + ($e0 + $excess) / 2.0 * ($t - $t0)}]
+        }
+        set previous [list $t $excess]
+    }
+    return $total
+}
+
+# Load at which a row of delays over the loads reaches a delay, by linear interpolation
+proc char::equivalent_load {loads row delay} {
+    if {[llength $loads] != [llength $row] || [llength $loads] < 2} { error "a delay row needs one delay for each of two or more loads" }
+    for {set i 1} {$i < [llength $loads]} {incr i} {
+        set d0 [lindex $row $i-1]
+        set d1 [lindex $row $i]
+        if {$d1 <= $d0} { error "the delay row does not rise with the load" }
+        if {$delay >= $d0 && $delay <= $d1} {
+            set l0 [lindex $loads $i-1]
+            return [expr {$l0 + ([lindex $loads $i] - $l0) * ($delay - $d0) / ($d1 - $d0)}]
+        }
+    }
+    error "the delay [format %.4g $delay] s lies outside the row, from [format %.4g [lindex $row 0]] s to [format %.4g [lindex $row end]] s"
 }
 
 # Measure one edge trial: delay and transition of the output, the supply's energy and the input's charge
@@ -256,10 +412,12 @@ proc char::measure_edge {wave trial vdd} {
     if {$first eq "" || $second eq ""} { error "trial [dict get $trial name]: the output does not pass both slew thresholds" }
     set supply [lmap value [dict get $wave [dict get $trial supply_probe]] { expr {-$value} }]
     set input [lmap value [dict get $wave [dict get $trial input_probe]] { expr {-$value} }]
+    lassign [dict get $trial baseline] volts amps
+    set beyond [charge_beyond $times $supply [dict get $wave [dict get $trial input_volts]] $volts $amps]
     return [dict create settled 1 \
         delay [expr {$crossed - $middle}] \
         transition [expr {abs($second - $first)}] \
-        energy [expr {$vdd * [charge $times $supply $middle]}] \
+        energy [expr {$vdd * $beyond}] \
         input_charge [charge $times $input $middle]]
 }
 

@@ -136,6 +136,9 @@ proc liberty::check {source result} {
         }
     }
 
+    # Check the driver waveform
+    if {[dict exists $result waveform]} { check_waveform $source [dict get $result waveform] $slews }
+
     # Check the leakage states
     set states [dict get $result leakage]
     if {[catch {llength $states} count] || $count == 0} { error "$source: leakage is empty or not a list" }
@@ -148,8 +151,34 @@ proc liberty::check {source result} {
     }
 }
 
-# Check every delay and transition table's shape: none empty, none falling as the load grows
-proc liberty::check_shape {source result} {
+# Check a driver waveform: for each slew, times that rise with the shares of the swing
+proc liberty::check_waveform {source waveform slews} {
+    need_dict $source "the waveform" $waveform
+    foreach key {shares slews rise fall} {
+        if {![dict exists $waveform $key]} { error "$source: the waveform has no $key" }
+    }
+    check_index $source "the waveform's shares" [dict get $waveform shares] 0 0
+    if {[dict get $waveform slews] ne $slews} { error "$source: the waveform's slews are not the tables' slews" }
+    set count [llength [dict get $waveform shares]]
+    foreach edge {rise fall} {
+        set rows [dict get $waveform $edge]
+        if {[llength $rows] != [llength $slews]} { error "$source: the $edge waveform has [llength $rows] rows, not one for each of [llength $slews] slews" }
+        foreach row $rows {
+            if {[llength $row] != $count} { error "$source: a row of the $edge waveform has [llength $row] times, not $count" }
+            set previous ""
+            foreach time $row {
+                need_number $source "a time of the $edge waveform" $time
+                if {$previous ne "" && $time <= $previous} { error "$source: the $edge waveform's times do not rise ($previous then $time)" }
+                set previous $time
+            }
+        }
+    }
+}
+
+# Shape of every delay and transition table: fail on an empty one, and list each entry that falls
+# as the load grows at a fixed slew. A slow input edge with a long tail can give a shorter output
+# transition into a heavier load, so such entries are listed for the library report, not refused.
+proc liberty::table_shape {source result} {
     variable delay_tables
     set falling {}
     foreach arc [dict get $result arcs] {
@@ -169,7 +198,7 @@ proc liberty::check_shape {source result} {
             }
         }
     }
-    if {[llength $falling]} { error "$source: [llength $falling] table entries fall as the load grows: [join $falling {; }]" }
+    return $falling
 }
 
 # Read one result file of the characteriser
@@ -204,6 +233,11 @@ proc liberty::read_result {path args} {
     if {$corner ne "" && [dict get $text corner] ne $corner} { error "$path is for corner [dict get $text corner], not $corner" }
     if {$cell ne "" && [dict get $text cell] ne $cell} { error "$path holds cell [dict get $text cell], not $cell" }
     return [dict create {*}$text]
+}
+
+# Name of the library's driver waveform of one edge
+proc liberty::waveform_name {edge} {
+    return "reed_slice_dt_inv_1_$edge"
 }
 
 # Format one value in library units
@@ -244,7 +278,7 @@ proc liberty::write {name results} {
     foreach result $results {
         if {[catch {dict get $result cell} cell]} { set cell "a cell" }
         check "result of $cell" $result
-        check_shape "result of $cell" $result
+        table_shape "result of $cell" $result
         lappend cells [dict get $result cell]
     }
     set first [lindex $results 0]
@@ -316,6 +350,43 @@ proc liberty::write {name results} {
         }
     }
 
+    # Write the driver waveforms, which every cell's results must share
+    set waveform ""
+    foreach result $results {
+        if {![dict exists $result waveform]} { continue }
+        if {$waveform eq ""} {
+            set waveform [dict get $result waveform]
+        } elseif {[dict get $result waveform] ne $waveform} {
+            error "results of different driver waveforms: [dict get $result cell] has its own"
+        }
+    }
+    if {$waveform ne "" && [llength $results] != [llength [lmap result $results { expr {[dict exists $result waveform] ? 1 : [continue]} }]]} {
+        error "some results have a driver waveform and some have none"
+    }
+    if {$waveform ne ""} {
+        set size [llength [dict get $waveform slews]]x[llength [dict get $waveform shares]]
+        lappend lines "  lu_table_template (driver_waveform_$size) \{"
+        lappend lines "    variable_1 : input_net_transition;"
+        lappend lines "    variable_2 : normalized_voltage;"
+        lappend lines "    index_1 ([row time [dict get $waveform slews]]);"
+        lappend lines "    index_2 (\"[join [dict get $waveform shares] {, }]\");"
+        lappend lines "  \}"
+        foreach edge {rise fall} {
+            lappend lines "  normalized_driver_waveform (driver_waveform_$size) \{"
+            lappend lines "    driver_waveform_name : \"[waveform_name $edge]\";"
+            lappend lines "    index_1 ([row time [dict get $waveform slews]]);"
+            lappend lines "    index_2 (\"[join [dict get $waveform shares] {, }]\");"
+            # Times start at 0 on each row; the 50 % point is where a reader centres the edge
+            set formatted {}
+            foreach times [dict get $waveform $edge] {
+                set first [lindex $times 0]
+                lappend formatted [row time [lmap time $times { expr {$time - $first} }]]
+            }
+            lappend lines "    values ([join $formatted ", \\\n            "]);"
+            lappend lines "  \}"
+        }
+    }
+
     # Write each cell
     foreach result $results {
         set slews [dict get $result slews]
@@ -353,6 +424,9 @@ proc liberty::write {name results} {
                     lappend lines "      $key : [value capacitance [dict get $data $key]];"
                 }
                 if {[dict exists $data fanout_load]} { lappend lines "      fanout_load : [format %.6g [dict get $data fanout_load]];" }
+                if {$waveform ne ""} {
+                    lappend lines "      driver_waveform_rise : \"[waveform_name rise]\";" "      driver_waveform_fall : \"[waveform_name fall]\";"
+                }
             } else {
                 lappend lines "      function : \"[dict get $data function]\";"
                 lappend lines "      max_capacitance : [value capacitance [dict get $data max_capacitance]];"

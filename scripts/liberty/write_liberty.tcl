@@ -16,6 +16,8 @@ set results {}
 foreach path [lrange $argv 2 end] {
     if {[catch {liberty::read_result $path -corner $corner} result]} { fail $result }
     lappend results $result
+    if {[catch {liberty::table_shape [dict get $result cell] $result} falling]} { fail $falling }
+    foreach entry $falling { puts "write_liberty: note: [dict get $result cell] $entry" }
 }
 
 # Write the whole text at once, so that a failure leaves no partial file
