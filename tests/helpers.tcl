@@ -1,6 +1,11 @@
 # Shared test helpers
 
 set ::root [file normalize [file join [file dirname [info script]] ..]]
+
+# Stop the test file at once when the kit is not set, rather than in every test
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    error "PDK_ROOT is not set: the tests need the sky130A kit under it"
+}
 set ::magic [list magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
 
 # Make an empty scratch folder for one test
