@@ -68,13 +68,19 @@ BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/reed_slice/demo/base
 CORNER_LIBS := $(foreach corner,$(CORNERS),$(corner) $(CURDIR)/build/lib/reed_slice__$(corner).lib)
 
+# Take the smallest max_fanout of the corner libraries in a rule of its own, so that a failure stops make
+build/fanout_limit.txt: $(LIBS) scripts/fanout_limit.tcl scripts/liberty.tcl
+	mkdir -p build
+	tclsh scripts/fanout_limit.tcl $(LIBS) > $@
+
 # The demonstration block is placed and routed afresh each time, then held to Liberty's limits
-block: views $(LIBS)
+block: views $(LIBS) build/fanout_limit.txt
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
-	(cat flow/designs/demo/constraint.sdc; \
+	limit=$$(cat build/fanout_limit.txt) && \
+	  (cat flow/designs/demo/constraint.sdc; \
 	  echo "# The smallest max_fanout of the corner libraries, from scripts/fanout_limit.tcl"; \
-	  echo "set_max_fanout $$(tclsh scripts/fanout_limit.tcl $(LIBS)) [current_design]") > $(BLOCK)/demo.sdc
+	  echo "set_max_fanout $$limit [current_design]") > $(BLOCK)/demo.sdc
 	cd $(BLOCK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/designs/demo/config.mk \
 	  SDC_FILE=$(CURDIR)/$(BLOCK)/demo.sdc NUM_CORES=$(JOBS) > flow.log 2>&1 || (tail -n 40 flow.log; exit 1)
 	ODB=$(BLOCK_RESULTS)/6_final.odb SDC=$(BLOCK_RESULTS)/6_final.sdc CORNER_LIBS="$(CORNER_LIBS)" \

@@ -19,12 +19,29 @@ proc fanout_limit {args} {
     run tclsh [file join $::root scripts fanout_limit.tcl] {*}$args
 }
 
+# The same library with its max_fanout line replaced by a given text
+proc garbled_library {folder name text} {
+    set path [limited_library $folder $name 64]
+    set lines [split [slurp $path] "\n"]
+    set index [lsearch -regexp $lines {^\s*max_fanout : 64;$}]
+    if {$index < 0} { error "no max_fanout line in $path" }
+    spill $path [join [lreplace $lines $index $index "      max_fanout : $text;"] "\n"]
+    return $path
+}
+
 test fanout-limit-1 {the smaller max_fanout wins, in either order} -body {
     set folder [scratch fanout-limit]
     set eight [limited_library $folder eight 8]
     set many [limited_library $folder many 64]
     list [fanout_limit $eight $many] [fanout_limit $many $eight]
 } -result {{0 8} {0 8}}
+
+test fanout-limit-4 {limits one apart give the smaller, in either order} -body {
+    set folder [scratch fanout-adjacent]
+    set eight [limited_library $folder eight 8]
+    set seven [limited_library $folder seven 7]
+    list [fanout_limit $eight $seven] [fanout_limit $seven $eight]
+} -result {{0 7} {0 7}}
 
 test fanout-limit-2 {a library with no max_fanout fails} -body {
     set folder [scratch fanout-none]
@@ -43,6 +60,68 @@ test fanout-limit-3 {a missing or garbled library fails} -body {
     lassign [fanout_limit [file join $folder garbled.lib]] garbled_status garbled
     list $missing_status $garbled_status [string match "fanout_limit: *" $garbled]
 } -result {1 1 1}
+
+test fanout-limit-5 {a garbled max_fanout fails alone and beside a good library, in either order} -body {
+    set folder [scratch fanout-word]
+    set good [limited_library $folder good 8]
+    set word [garbled_library $folder word many]
+    lassign [fanout_limit $word] alone_status alone
+    lassign [fanout_limit $good $word] after_status
+    lassign [fanout_limit $word $good] before_status
+    list $alone_status [string match "*word.lib: max_fanout of pin Y of dt_inv_1 is 'many', which is not a positive number*" $alone] \
+        $after_status $before_status
+} -result {1 1 1 1}
+
+test fanout-limit-6 {a max_fanout of zero, below zero or empty fails} -body {
+    set folder [scratch fanout-zero]
+    set statuses {}
+    foreach {name text} {zero 0 negative -4 empty {""}} {
+        lassign [fanout_limit [garbled_library $folder $name $text]] status output
+        lappend statuses $status [string match "*not a positive number*" $output]
+    }
+    set statuses
+} -result {1 1 1 1 1 1}
+
+test fanout-limit-7 {a missing library or one with no max_fanout fails beside a good library, in either order} -body {
+    set folder [scratch fanout-beside]
+    set good [limited_library $folder good 8]
+    set result [liberty::read_result [file join $::root tests cases liberty dt_inv_1.tcl]]
+    dict unset result pins Y max_fanout
+    set none [file join $folder none.lib]
+    spill $none [liberty::write reed_slice__tt_025C_0v50 [list $result]]
+    set missing [file join $folder missing.lib]
+    set statuses {}
+    foreach other [list $none $missing] {
+        lassign [fanout_limit $good $other] after_status after
+        lassign [fanout_limit $other $good] before_status before
+        lappend statuses $after_status $before_status [string match "fanout_limit: *" $after] [string match "fanout_limit: *" $before]
+    }
+    set statuses
+} -result {1 1 1 1 1 1 1 1}
+
+# Run make in a copy of the Makefile with no cells and the given libraries, up to the block's SDC
+proc block_front {folder args} {
+    file mkdir [file join $folder flow designs demo] [file join $folder flow-home]
+    file copy -force [file join $::root Makefile] [file join $::root scripts] $folder
+    file copy -force [file join $::root flow designs demo constraint.sdc] [file join $folder flow designs demo]
+    run make -C $folder block CELLS= FLOW_HOME=[file join $folder flow-home] LIBS=$args
+}
+
+test fanout-make-1 {make block writes the smallest max_fanout into the block's SDC} -body {
+    set folder [scratch fanout-make-good]
+    set libraries [list [limited_library $folder eight 8] [limited_library $folder many 64]]
+    lassign [block_front $folder {*}$libraries] status output
+    set sdc [slurp [file join $folder build block demo.sdc]]
+    list [slurp [file join $folder build fanout_limit.txt]] [regexp {\nset_max_fanout 8 \[current_design\]\n} $sdc]
+} -result [list "8\n" 1]
+
+test fanout-make-2 {make block stops before the SDC when a library is garbled} -body {
+    set folder [scratch fanout-make-garbled]
+    set libraries [list [limited_library $folder eight 8] [garbled_library $folder word many]]
+    lassign [block_front $folder {*}$libraries] status output
+    list [expr {$status != 0}] [string match "*not a positive number*" $output] \
+        [file exists [file join $folder build fanout_limit.txt]] [file exists [file join $folder build block]]
+} -result {1 1 0 0}
 
 # Run the block check on the routed demonstration block with a given SDC
 proc check_block {sdc} {
