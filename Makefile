@@ -97,20 +97,28 @@ commit: $(LEF) $(LIBS) $(VERILOG) relaxed
 	mkdir -p lib
 	cp $(LIBS) lib/
 
+# Each corner's run prints 20 lines, one for each of the 5 nfet and 4 pfet widths
 sizing:
 	mkdir -p build/sizing
+	rm -f build/sizing/report.txt
 	for corner in $(CORNERS); do \
 	  tclsh scripts/corner_header.tcl $$corner build/sizing/$$corner/corner.sp >&2 || exit 1; \
 	  (cd build/sizing/$$corner && ngspice -b $(CURDIR)/benches/dt_inv_1_sizing.sp > run.log 2>&1) || exit 1; \
-	  grep '^wn = ' build/sizing/$$corner/run.log | sed "s/^/$$corner /"; \
-	done | tee build/sizing/report.txt
+	done
+	tclsh scripts/bench_report.tcl build/sizing/report.txt '^wn = ' $(foreach corner,$(CORNERS),$(corner) build/sizing/$(corner)/run.log 20)
+
+# Each review deck with the lines it prints: 2 temperatures by 3 ratios, and 3 fan-outs
+REVIEW := ratio_temperature:6 fanout_level:3
+REVIEW_DECKS := $(foreach item,$(REVIEW),$(firstword $(subst :, ,$(item))))
+REVIEW_LOGS := $(foreach item,$(REVIEW),$(subst :, build/review/$(firstword $(subst :, ,$(item))).log ,$(item)))
 
 review:
 	mkdir -p build/review
-	for deck in ratio_temperature fanout_level; do \
+	rm -f build/review/report.txt
+	for deck in $(REVIEW_DECKS); do \
 	  (cd build/review && ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.log 2>&1) || exit 1; \
-	  grep -E '_pct = ' build/review/$$deck.log; \
-	done | tee build/review/report.txt
+	done
+	tclsh scripts/bench_report.tcl build/review/report.txt '_pct = ' $(REVIEW_LOGS)
 
 test:
 	scripts/stage views $(MAKE) -j$(JOBS) views extract
