@@ -9,17 +9,46 @@ proc mag_lines {path} {
     lsearch -all -inline -not -regexp [split [slurp $path] "\n"] {^timestamp }
 }
 
-test layout-generator-1 {the committed dt_inv_1.mag is what its drawing script writes} -body {
-    set folder [scratch layout-generator]
-    file mkdir [file join $folder cells dt_inv_1] [file join $folder layout]
-    file copy [file join $::root layout bands.tcl] [file join $folder layout bands.tcl]
-    file copy [file join $::root cells dt_inv_1 dt_inv_1.tcl] [file join $folder cells dt_inv_1 dt_inv_1.tcl]
-    set here [pwd]
-    cd $folder
-    lassign [run {*}$::magic cells/dt_inv_1/dt_inv_1.tcl] status output
-    cd $here
-    list $status [expr {[mag_lines [file join $folder cells dt_inv_1 dt_inv_1.mag]] eq [mag_lines [file join $::root cells dt_inv_1 dt_inv_1.mag]]}]
-} -result {0 1}
+# Cells of the [library] table of the signoff configuration
+proc library_cells {} {
+    set section ""
+    set cells {}
+    set found 0
+    foreach line [split [slurp [file join $::root signoff reed_slice.toml]] "\n"] {
+        if {[regexp {^\s*\[([^\]]+)\]\s*$} $line -> section]} { continue }
+        if {$section eq "library" && [regexp {^\s*cells\s*=\s*\[(.*)\]\s*$} $line -> items]} {
+            set found 1
+            foreach {- cell} [regexp -all -inline {"([^"]+)"} $items] { lappend cells $cell }
+        }
+    }
+    if {!$found || ![llength $cells]} { error "no cells = \[...\] line with cells under \[library\] in signoff/reed_slice.toml" }
+    return $cells
+}
+
+test layout-generator-1 {every committed .mag is what its drawing script writes} -body {
+    set differ {}
+    foreach cell [library_cells] {
+        set folder [scratch layout-generator-$cell]
+        file mkdir [file join $folder cells $cell]
+        file copy [file join $::root layout] [file join $folder layout]
+        file copy [file join $::root cells $cell $cell.tcl] [file join $folder cells $cell $cell.tcl]
+        set here [pwd]
+        cd $folder
+        lassign [run {*}$::magic cells/$cell/$cell.tcl] status output
+        cd $here
+        set drawn [file join $folder cells $cell $cell.mag]
+        if {$status || ![file exists $drawn]} {
+            set verdict "the drawing script failed"
+        } elseif {[mag_lines $drawn] ne [mag_lines [file join $::root cells $cell $cell.mag]]} {
+            set verdict "the committed .mag differs"
+        } else {
+            set verdict "the committed .mag matches"
+        }
+        puts "layout-generator-1: $cell: $verdict"
+        if {$verdict ne "the committed .mag matches"} { lappend differ "$cell: $verdict" }
+    }
+    set differ
+} -result {}
 
 test layout-levels-1 {the schematic sizing bench and the extracted level bench agree on dt_inv_1 at fs_070C_0v45} -body {
     # The sizing bench is a second simulation of the level figure: a hand-written netlist with
