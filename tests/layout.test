@@ -50,24 +50,55 @@ test layout-generator-1 {every committed .mag is what its drawing script writes}
     set differ
 } -result {}
 
+# One figure of the spec/values.csv that signoff sim leaves, or an error naming what is missing
+proc sim_value {path row where} {
+    if {![file isfile $path]} { error "signoff sim left no $path" }
+    set lines [split [string trim [slurp $path]] "\n"]
+    set header [split [lindex $lines 0] ,]
+    foreach column {row where value unit netlist} {
+        if {[set index($column) [lsearch -exact $header $column]] < 0} { error "$path has no $column column" }
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[lindex $fields $index(row)] ne $row || [lindex $fields $index(where)] ne $where} { continue }
+        set value [lindex $fields $index(value)]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { error "$path gives $row at $where as '$value', which is not a number" }
+        if {[lindex $fields $index(unit)] ne "%" || [lindex $fields $index(netlist)] ne "layout"} {
+            error "$path gives $row at $where in [lindex $fields $index(unit)] on the [lindex $fields $index(netlist)] netlist, not in % on the layout"
+        }
+        return $value
+    }
+    error "$path has no $row at $where"
+}
+
 test layout-levels-1 {the schematic sizing bench and the extracted level bench agree on dt_inv_1 at fs_070C_0v45} -body {
     # The sizing bench is a second simulation of the level figure: a hand-written netlist with
-    # junction geometry, against Magic's extraction run by the signoff bench.
+    # junction geometry, against Magic's extraction run by the signoff bench. signoff's figure is
+    # the worse of the two levels, so it is held to the worse schematic level.
     set folder [scratch layout-levels]
     lassign [run tclsh [file join $::root scripts corner_header.tcl] fs_070C_0v45 [file join $folder corner.sp]] status
     set here [pwd]
     cd $folder
     lassign [run ngspice -b [file join $::root benches dt_inv_1_sizing.sp]] status sizing
     cd $::root
-    lassign [run signoff sim signoff/reed_slice.toml levels --corner fs_070C_0v45] status extracted
+
+    # Remove the old table, so that a run that writes none cannot pass on it
+    set values [file join $::root build signoff reed_slice.sim.levels spec values.csv]
+    file delete $values
+    run signoff sim signoff/reed_slice.toml levels --corner fs_070C_0v45
     cd $here
+    set layout [sim_value $values levels_dt_inv_1 fs_070C_0v45]
+
     set schematic [slurp [file join $::root cells dt_inv_1 dt_inv_1.cdl]]
-    regexp -line {^MN0 .* w=(\S+)} $schematic -> wn
-    regexp -line {^MP0 .* w=(\S+)} $schematic -> wp
-    regexp "wn = $wn wp = $wp high_pct = (\\S+) low_pct = (\\S+)" $sizing -> schematic_high schematic_low
-    regexp {dt_inv_1_high_pct=([^,\s]+), dt_inv_1_low_pct=([^,\s]+)} $extracted -> layout_high layout_low
-    puts "schematic high $schematic_high low $schematic_low; extracted high $layout_high low $layout_low"
-    list [expr {abs($layout_low / $schematic_low - 1) < 0.02}] [expr {abs($layout_high / $schematic_high - 1) < 0.02}]
-} -result {1 1}
+    if {![regexp -line {^MN0 .* w=(\S+)} $schematic -> wn] || ![regexp -line {^MP0 .* w=(\S+)} $schematic -> wp]} {
+        error "no MN0 or MP0 width in cells/dt_inv_1/dt_inv_1.cdl"
+    }
+    if {![regexp "wn = $wn wp = $wp high_pct = (\\S+) low_pct = (\\S+)" $sizing -> high low]} {
+        error "the sizing bench printed no line for wn = $wn wp = $wp"
+    }
+    set worse [expr {max($high, $low)}]
+    puts "schematic high $high % low $low % (worse $worse %); extracted $layout %"
+    expr {abs($layout / $worse - 1) < 0.02}
+} -result 1
 
 cleanupTests
