@@ -56,6 +56,20 @@ test suite-exit-1 {a test file that calls exit fails the suite, and the other fi
     list $status $closing [string match "*FAILED: corner_header.test stopped with an error: the test file called exit 0*" $output]
 } -result {1 {33 passed, 1 failed} 1}
 
+test suite-miss-1 {a failing test listed in misses.txt is reported and passes; unlisted, it fails} -body {
+    lassign [suite_run [suite_copy suite-miss corner_header_known_miss.patch]] listed_status listed listed_closing
+    set folder [suite_copy suite-miss-unlisted corner_header_known_miss.patch]
+    file delete [file join $folder tests misses.txt]
+    lassign [suite_run $folder] unlisted_status unlisted unlisted_closing
+    list $listed_status $listed_closing [string match "*known miss: corner-good-1*" $listed] \
+        $unlisted_status $unlisted_closing [string match "*FAILED: corner-good-1*" $unlisted]
+} -result {0 {39 passed, 1 failed} 1 1 {39 passed, 1 failed} 1}
+
+test suite-globals-1 {a test file's global variables do not upset the count} -body {
+    lassign [suite_run [suite_copy suite-globals corner_header_globals.patch]] status output closing
+    list $status $closing [string match "*2 of 2 test files ran to their end*" $output]
+} -result {0 {40 passed, 0 failed} 1}
+
 test suite-empty-1 {a folder with no test file fails} -body {
     set folder [scratch suite-empty]
     file mkdir [file join $folder tests]
