@@ -1,8 +1,5 @@
 # Checked report of bench run logs
 # Usage: tclsh scripts/bench_report.tcl REPORT PATTERN LABEL LOG COUNT ?LABEL LOG COUNT...?
-# Takes the lines of each LOG that match the regular expression PATTERN, prefixed with LABEL,
-# and writes them to REPORT. Every log must hold exactly COUNT such lines, each made of
-# NAME = VALUE pairs with finite numbers, and the same names on every line of one log.
 
 proc fail {message} {
     puts stderr "bench_report: $message"

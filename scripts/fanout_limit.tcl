@@ -1,7 +1,6 @@
 # Smallest max_fanout of a set of Liberty files
 # Usage: tclsh scripts/fanout_limit.tcl LIBERTY...
 # Prints the smallest max_fanout that any output pin of any cell carries, for the block's SDC.
-# Every library must carry at least one max_fanout, and every max_fanout must be a positive number.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]

@@ -1,9 +1,7 @@
 # reed-slice test suite
 # Usage: tclsh tests/all.tcl ?TESTDIR?
-# Runs every *.test file of TESTDIR (default: this folder) in this interpreter and prints a
-# closing count. A test named in TESTDIR/misses.txt is a known miss: it runs and is
-# reported, but does not fail the suite. A test file that stops with an error, or that does not
-# run to its end, fails the suite.
+# A test named in TESTDIR/misses.txt (default: this folder) is a known miss: it runs and is
+# reported, but does not fail the suite.
 
 package require tcltest 2
 namespace import ::tcltest::*
