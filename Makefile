@@ -71,13 +71,19 @@ BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/reed_slice/demo/base
 CORNER_LIBS := $(foreach corner,$(CORNERS),$(corner) $(CURDIR)/build/lib/reed_slice__$(corner).lib)
 
+# Take the smallest max_fanout of the corner libraries in a rule of its own, so that a failure stops make
+build/fanout_limit.txt: $(LIBS) scripts/liberty/fanout_limit.tcl scripts/liberty/library.tcl
+	mkdir -p build
+	tclsh scripts/liberty/fanout_limit.tcl $(LIBS) > $@
+
 # The demonstration block is placed and routed afresh each time, then held to Liberty's limits
-block: views $(LIBS)
+block: views $(LIBS) build/fanout_limit.txt
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
-	(cat flow/designs/demo/constraint.sdc; \
+	limit=$$(cat build/fanout_limit.txt) && \
+	  (cat flow/designs/demo/constraint.sdc; \
 	  echo "# The smallest max_fanout of the corner libraries, from scripts/liberty/fanout_limit.tcl"; \
-	  echo "set_max_fanout $$(tclsh scripts/liberty/fanout_limit.tcl $(LIBS)) [current_design]") > $(BLOCK)/demo.sdc
+	  echo "set_max_fanout $$limit [current_design]") > $(BLOCK)/demo.sdc
 	cd $(BLOCK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/designs/demo/config.mk \
 	  SDC_FILE=$(CURDIR)/$(BLOCK)/demo.sdc NUM_CORES=$(JOBS) \
 	  REED_CELLS="$(CELLS)" REED_CORNERS="$(CORNERS)" > flow.log 2>&1 || (tail -n 40 flow.log; exit 1)
@@ -96,20 +102,28 @@ commit: $(LEF) $(LIBS) $(VERILOG) benches relaxed
 	mkdir -p lib
 	cp $(LIBS) lib/
 
+# Each corner's run prints 20 lines, one for each of the 5 nfet and 4 pfet widths
 sizing:
 	mkdir -p build/sizing
+	rm -f build/sizing/report.txt
 	for corner in $(CORNERS); do \
 	  tclsh scripts/corner_header.tcl $$corner build/sizing/$$corner/corner.sp >&2 || exit 1; \
 	  (cd build/sizing/$$corner && ngspice -b $(CURDIR)/benches/dt_inv_1_sizing.sp > run.log 2>&1) || exit 1; \
-	  grep '^wn = ' build/sizing/$$corner/run.log | sed "s/^/$$corner /"; \
-	done | tee build/sizing/report.txt
+	done
+	tclsh scripts/benches/bench_report.tcl build/sizing/report.txt '^wn = ' $(foreach corner,$(CORNERS),$(corner) build/sizing/$(corner)/run.log 20)
+
+# Each review deck with the lines it prints: 2 temperatures by 3 ratios, and 3 fan-outs
+REVIEW := ratio_temperature:6 fanout_level:3
+REVIEW_DECKS := $(foreach item,$(REVIEW),$(firstword $(subst :, ,$(item))))
+REVIEW_LOGS := $(foreach item,$(REVIEW),$(subst :, build/review/$(firstword $(subst :, ,$(item))).log ,$(item)))
 
 review:
 	mkdir -p build/review
-	for deck in ratio_temperature fanout_level; do \
+	rm -f build/review/report.txt
+	for deck in $(REVIEW_DECKS); do \
 	  (cd build/review && ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.log 2>&1) || exit 1; \
-	  grep -E '_pct = ' build/review/$$deck.log; \
-	done | tee build/review/report.txt
+	done
+	tclsh scripts/benches/bench_report.tcl build/review/report.txt '_pct = ' $(REVIEW_LOGS)
 
 # Path bench at the corners of its specification section
 path: $(EXTRACTED) $(LIBS)
