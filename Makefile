@@ -20,12 +20,12 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract char verilog benches relaxed block layout commit sizing review path bipolar test tcltest signoff pending clean
+.PHONY: all views extract char verilog benches relaxed report block layout commit sizing review path bipolar test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CORNERS:%=build/char/%/done)
 .SECONDEXPANSION:
 
-all: views extract char verilog benches relaxed
+all: views extract char verilog benches report
 
 views: $(GDS) $(LEF)
 
@@ -65,7 +65,11 @@ MAGS := $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).mag) -neighbour cells/dt_i
 
 relaxed:
 	mkdir -p build
-	tclsh scripts/relaxed/check_relaxed.tcl -report build/library_report.rst $(MAGS); status=$$?; cat build/library_report.rst; exit $$status
+	tclsh scripts/relaxed/check_relaxed.tcl -report build/report/relaxed.rst $(MAGS); status=$$?; cat build/report/relaxed.rst; exit $$status
+
+# Library report from the relaxed-rule checker, the characteriser's results and the bipolar estimate
+report: relaxed bipolar
+	tclsh scripts/report/library_report.tcl build/library_report.rst build/report/relaxed.rst build/bipolar/report.rst
 
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/reed_slice/demo/base
@@ -94,7 +98,7 @@ block: views $(LIBS) build/fanout_limit.txt
 layout:
 	for cell in $(CELLS); do $(MAGIC) cells/$$cell/$$cell.tcl || exit 1; done
 
-commit: $(LEF) $(LIBS) $(VERILOG) benches relaxed
+commit: $(LEF) $(LIBS) $(VERILOG) benches report
 	cp build/library_report.rst doc/library_report.rst
 	cp build/benches/levels.sp build/benches/vddmin.sp benches/
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
@@ -139,7 +143,8 @@ bipolar: $(EXTRACTED) $(CORNERS:%=build/char/%/done)
 test:
 	scripts/stage views $(MAKE) -j$(JOBS) views extract
 	scripts/stage characterisation $(MAKE) -j$(JOBS) char verilog benches
-	scripts/stage relaxed $(MAKE) relaxed
+	scripts/stage report $(MAKE) JOBS=$(JOBS) report
+	scripts/stage path $(MAKE) path
 	scripts/stage block $(MAKE) block
 	scripts/stage tcltest $(MAKE) tcltest
 	scripts/stage signoff $(MAKE) signoff

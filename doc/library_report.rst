@@ -1,9 +1,12 @@
 Library report
 ==============
 
-This file is written by scripts/relaxed/check_relaxed.tcl (make relaxed) and copied here by make commit. Do not edit it by hand.
+This file is written by scripts/report/library_report.tcl (make report) from the relaxed-rule checker, the characteriser's results and the bipolar estimate, and make commit copies it here. Do not edit it by hand.
 
-Listings of the relaxed-rule checker, by kind, for every drawn cell. The specification forbids any listing, so every count must be zero.
+Relaxed drawing rules
+---------------------
+
+The relaxed-rule checker (scripts/relaxed/check_relaxed.tcl, make relaxed) lists, by kind, every shape of a drawn cell below its relaxed width, spacing or enclosure and every single contact or via where a second one fits. The specification forbids any listing, so every count must be zero.
 
 ================================ ===== ======= ========= ==============
 cell                             width spacing enclosure single_contact
@@ -15,3 +18,337 @@ rs_fill_1 (between two dt_inv_1) 0     0       0         0
 rs_fill_2 (between two dt_inv_1) 0     0       0         0
 rs_fill_4 (between two dt_inv_1) 0     0       0         0
 ================================ ===== ======= ========= ==============
+
+Input capacitance
+-----------------
+
+Liberty gives each input's capacitance as the charge that the input draws over a fast edge, divided
+by the swing, because that is what signoff measures again. A driver sees less than that, because part
+of a DT input's charge flows into the body junctions after the edge. The delay-equivalent capacitance
+is the load at which dt_inv_1's own delay table gives the delay that dt_inv_1 has when it drives the
+real input, at the slew of the grid nearest dt_inv_1's falling output edge with one input of load.
+The ratio is Liberty's capacitance over the mean of the two equivalent ones, so a ratio above 1 makes
+a path timed from Liberty slower than the real one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - corner
+     - Liberty (fF)
+     - equivalent rise (fF)
+     - equivalent fall (fF)
+     - at slew (ns)
+     - ratio
+   * - dt_inv_1
+     - A
+     - tt_025C_0v50
+     - 7.46
+     - 5.53
+     - 5.01
+     - 9.6
+     - 1.42
+   * - dt_buf_1
+     - A
+     - tt_025C_0v50
+     - 7.48
+     - 5.52
+     - 4.97
+     - 9.6
+     - 1.43
+   * - dt_inv_1
+     - A
+     - ss_000C_0v45
+     - 7.38
+     - 5.41
+     - 5.27
+     - 150
+     - 1.38
+   * - dt_buf_1
+     - A
+     - ss_000C_0v45
+     - 7.41
+     - 5.36
+     - 5.21
+     - 150
+     - 1.40
+   * - dt_inv_1
+     - A
+     - ff_070C_0v55
+     - 7.53
+     - 5.2
+     - 3.95
+     - 2.4
+     - 1.65
+   * - dt_buf_1
+     - A
+     - ff_070C_0v55
+     - 7.39
+     - 5.37
+     - 4.03
+     - 2.4
+     - 1.57
+   * - dt_inv_1
+     - A
+     - sf_070C_0v45
+     - 7.32
+     - 4.94
+     - 5.02
+     - 2.4
+     - 1.47
+   * - dt_buf_1
+     - A
+     - sf_070C_0v45
+     - 7.19
+     - 5.11
+     - 4.97
+     - 2.4
+     - 1.43
+   * - dt_inv_1
+     - A
+     - fs_070C_0v45
+     - 7.48
+     - 5.38
+     - 4.02
+     - 38
+     - 1.59
+   * - dt_buf_1
+     - A
+     - fs_070C_0v45
+     - 7.23
+     - 5.44
+     - 4.26
+     - 38
+     - 1.49
+
+Internal energy
+---------------
+
+Internal energy is what the supply gives over an edge beyond its standing current, where the standing
+current is the supply's DC current at the level that the moving input has reached, so that the
+leakage of the levels between the rails is not counted as switching energy. The rising output's
+energy leaves out the load's whole CV², so the rise plus the fall is a cycle's internal energy.
+A single edge can still be negative. A rising input pushes charge back into VPWR through the
+gate-to-drain and body coupling of the DT devices, and it returns only on the falling input, so the
+sign is judged on the rise-plus-fall sum, as signoff does. The table counts, over every arc and grid
+point, the edges below zero and the sums below zero, with the least sum.
+
+At the hot corners the sum falls below zero at slow edges into heavy loads. There the output lags
+the input, so the DC current of the middle levels, which flows through both devices only while the
+output is between the rails, is taken out for longer than it flows. This is a known miss of the
+definition (tests/energy.test lists it), and signoff's energy check, which is made at fast edges,
+is not affected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - points
+     - rise below 0
+     - fall below 0
+     - sum below 0
+     - least sum (fJ)
+   * - dt_inv_1
+     - tt_025C_0v50
+     - 42
+     - 0
+     - 42
+     - 0
+     - 0.0796
+   * - dt_buf_1
+     - tt_025C_0v50
+     - 42
+     - 2
+     - 0
+     - 0
+     - 1.37
+   * - dt_inv_1
+     - ss_000C_0v45
+     - 42
+     - 0
+     - 42
+     - 0
+     - 0.527
+   * - dt_buf_1
+     - ss_000C_0v45
+     - 42
+     - 0
+     - 0
+     - 0
+     - 2.46
+   * - dt_inv_1
+     - ff_070C_0v55
+     - 42
+     - 6
+     - 42
+     - 19
+     - -8.05
+   * - dt_buf_1
+     - ff_070C_0v55
+     - 42
+     - 28
+     - 0
+     - 8
+     - -1.44
+   * - dt_inv_1
+     - sf_070C_0v45
+     - 42
+     - 8
+     - 42
+     - 17
+     - -1.91
+   * - dt_buf_1
+     - sf_070C_0v45
+     - 42
+     - 23
+     - 0
+     - 3
+     - -0.748
+   * - dt_inv_1
+     - fs_070C_0v45
+     - 42
+     - 0
+     - 42
+     - 7
+     - -1.35
+   * - dt_buf_1
+     - fs_070C_0v45
+     - 42
+     - 21
+     - 9
+     - 11
+     - -2.16
+
+Table shape
+-----------
+
+Every delay and transition table is checked for shape when Liberty is written. An empty table fails,
+and each entry that falls as the load grows at a fixed slew is listed here. Such entries come from
+transition tables at slow input edges. An input edge of the library's own shape has a long tail, and a
+lightly loaded output follows that tail, so its 20 % to 80 % time can be longer than that of a heavier
+output, which switches later on a steeper part of the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - entries that fall
+     - tables
+   * - dt_inv_1
+     - tt_025C_0v50
+     - 1
+     - fall_transition
+   * - dt_buf_1
+     - tt_025C_0v50
+     - 0
+     - none
+   * - tie_1
+     - tt_025C_0v50
+     - 0
+     - none
+   * - dt_inv_1
+     - ss_000C_0v45
+     - 1
+     - fall_transition
+   * - dt_buf_1
+     - ss_000C_0v45
+     - 0
+     - none
+   * - tie_1
+     - ss_000C_0v45
+     - 0
+     - none
+   * - dt_inv_1
+     - ff_070C_0v55
+     - 0
+     - none
+   * - dt_buf_1
+     - ff_070C_0v55
+     - 0
+     - none
+   * - tie_1
+     - ff_070C_0v55
+     - 0
+     - none
+   * - dt_inv_1
+     - sf_070C_0v45
+     - 1
+     - fall_transition
+   * - dt_buf_1
+     - sf_070C_0v45
+     - 0
+     - none
+   * - tie_1
+     - sf_070C_0v45
+     - 0
+     - none
+   * - dt_inv_1
+     - fs_070C_0v45
+     - 0
+     - none
+   * - dt_buf_1
+     - fs_070C_0v45
+     - 7
+     - rise_transition
+   * - tie_1
+     - fs_070C_0v45
+     - 0
+     - none
+
+Vertical bipolar estimate
+-------------------------
+
+Each DT device forms a vertical bipolar transistor in its well. In a DT nfet, the n+ source
+and drain, the isolated p-well and the deep nwell on VPWR make an NPN. In a DT pfet, the p+ source
+and drain, the nwell island and the substrate on VGND make a PNP. Whenever the gate and body of a DT
+device are forward-biased against its source or drain, that transistor carries a collector current
+from VPWR to VGND. The kit's MOS models and Magic's extraction both leave the transistor out, so
+Liberty leakage leaves its current out too. Liberty stays that of the extracted netlist, because the
+extracted netlist is what signoff simulates again.
+
+``make bipolar`` estimates the current in one ngspice session for each corner. Each cell is held at its
+DC operating point in every input vector, with its inputs at 0 V or the supply and its outputs
+unloaded, which is the state in which its leakage is characterised. Each source and drain of a DT
+device is taken as an emitter. The kit's two sizes of each transistor (sky130_fd_pr__npn_05v5 with emitters of 1.00 x 1.00 um and 1.00 x 2.00 um, sky130_fd_pr__pnp_05v5 with emitters of 0.68 x 0.68 um and 3.40 x 3.40 um) are
+simulated at that junction's bias and the corner's temperature. Their
+collector currents are split into an area part and a perimeter part, which are scaled to the
+junction's area and perimeter in the extracted netlist. The collector power is the supply times the
+cell's summed collector current, and it is given below as a share of the cell's Liberty leakage in
+the same input state.
+
+The figure is an estimate within about a factor of 2. The kit's models describe drawn bipolars with
+their own base and collector contacts, not a MOS source or drain inside a DT well, and the scaling
+reaches junctions with more perimeter for their area than either model has. Each entry of the table
+gives the share of the worst input vector and then the mean share over all input vectors, both in
+percent. The figures of every vector and junction are in build/bipolar/CORNER.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_025C_0v50
+     - ss_000C_0v45
+     - ff_070C_0v55
+     - sf_070C_0v45
+     - fs_070C_0v45
+   * - dt_buf_1
+     - 4.6 / 4.6
+     - 1.8 / 1.8
+     - 13 / 13
+     - 6.7 / 6.7
+     - 6.8 / 6.5
+   * - dt_inv_1
+     - 7.7 / 5.5
+     - 2.9 / 2.1
+     - 22 / 16
+     - 10 / 7.5
+     - 10 / 7.5
+   * - tie_1
+     - 4.6 / 4.6
+     - 1.8 / 1.8
+     - 14 / 14
+     - 6.8 / 6.8
+     - 6.9 / 6.9

@@ -440,8 +440,7 @@ How this is checked
 The ``signoff`` command runs DRC, LVS, extraction, LEF, Liberty and arc checks on every cell, and the margin benches for the rows above. A run ends in SIGNOFF PASS or SIGNOFF OPEN, and only a run whose last line is SIGNOFF PASS is signed off. Every item that is not met yet is listed with its reason in signoff/pending.
 
 Path bench
-
-==
+==========
 
 The path bench checks that stage delays taken from Liberty add up to the delay of a real path. It times one chain of cells in two ways. OpenSTA times a structural netlist of the chain from the corner's Liberty, and ngspice simulates the same chain on the extracted cells with the corner's models, temperature and supply. The chain is described in the bench's chain file, one stage a line, and today holds six stages (dt_inv_1, dt_buf_1, dt_inv_1, dt_inv_1, dt_buf_1 and dt_inv_1). Some stages drive extra dt_inv_1 inputs, and the last stage drives one dt_inv_1, so that every net carries its real fan-out in both tools. The cells of later issues are added to the chain as they are built.
 
@@ -462,7 +461,7 @@ In the simulation a dt_inv_1 fed by a ramp drives stage 1, so that stage 1 sees 
      - tt_025C_0v50 and ss_000C_0v45
 
 You run the bench with ``make path``, which writes a table of every delay and error to build/path/report.txt. The whole-path limit is binding at each corner and for each launch edge. Every stage's error is reported, and a stage beyond its limit is listed as a miss with its figure without failing the bench. A figure that cannot be measured fails the bench.
-=======
+
 Leakage in Liberty
 ==================
 

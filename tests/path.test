@@ -11,6 +11,7 @@ set ::limits [dict create path 10 stage 10]
 # Run the bench on stand-in cells, which need no device models
 proc bench {name chain cells libs args} {
     set out [scratch $name]
+    if {"-misses" ni $args} { lappend args -misses [file join $::cases no_misses.txt] }
     set result [run tclsh [file join $::root scripts path path_bench.tcl] -chain $chain -cells $cells -libs $libs \
         -models [file join $::cases no_devices.lib] -out $out {*}$args tt_025C_0v50]
     return [list {*}$result $out]
@@ -263,5 +264,26 @@ test path-bench-6 {an ngspice error fails the bench with ngspice's own message} 
     lassign [bench path-bench-model [file join $::cases one_stage.txt] [file join $::cases unknown_model] [file join $::cases exact]] status output out
     list $status [string match "*ngspice failed in rise_0: Error: unknown subckt*" $output]
 } -result {1 1}
+
+test path-misses-1 {a whole path beyond the limit that the known misses list passes and is printed} -body {
+    lassign [bench path-misses-listed [file join $::cases chain.txt] $::cases [file join $::cases slow] -misses [file join $::cases slow_misses.txt]] status output
+    list $status [regexp -all {known miss at tt_025C_0v50 (rise|fall): the stand-in Liberty is 25 % slow} $output]
+} -result {0 2}
+
+test path-misses-2 {a listed miss whose whole path is now within the limit fails, so the list cannot go stale} -body {
+    lassign [bench path-misses-stale [file join $::cases chain.txt] $::cases [file join $::cases exact] -misses [file join $::cases slow_misses.txt]] status output
+    list $status [string match "*whole path within 10 % at tt_025C_0v50 rise, tt_025C_0v50 fall, which the known misses still list*" $output]
+} -result {1 1}
+
+test path-misses-3 {a garbled or missing list of known misses fails} -body {
+    lassign [bench path-misses-garbled [file join $::cases chain.txt] $::cases [file join $::cases exact] -misses [file join $::cases garbled_misses.txt]] garbled_status garbled
+    lassign [bench path-misses-missing [file join $::cases chain.txt] $::cases [file join $::cases exact] -misses [file join $::cases nokit.txt]] missing_status missing
+    list $garbled_status [string match "*which is not: CORNER rise|fall REASON*" $garbled] $missing_status
+} -result {1 1 1}
+
+test path-misses-4 {one path listed and one not: the unlisted one fails the bench} -body {
+    set comparisons [list {corner tt launch rise within 0} {corner tt launch fall within 0}]
+    pathbench::verdict $comparisons [dict create "tt rise" reason]
+} -result {failed {{tt fall}} known {{tt rise}} stale {}}
 
 cleanupTests

@@ -13,6 +13,32 @@ proc result {corner cell} {
 
 proc ratio {a b} { expr {double($a) / double($b)} }
 
+source [file join $::root scripts characterise engine.tcl]
+
+# Run a deck in a scratch folder with the corner's header; return the log
+proc simulate {name corner lines} {
+    set folder [scratch $name]
+    lassign [run tclsh [file join $::root scripts corner_header.tcl] $corner [file join $folder corner.sp]] status output
+    if {$status} { error $output }
+    spill [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    spill [file join $folder run.sp] [join $lines "\n"]
+    set here [pwd]
+    cd $folder
+    lassign [run env SPICE_USERINIT_DIR=$folder ngspice -b run.sp] status log
+    cd $here
+    if {$status || [llength [char::errors $log]]} { error "ngspice failed in $name: [lindex [char::errors $log] 0]" }
+    return [list $folder $log]
+}
+
+# PWL points of a pulse of the library's own edges at one slew index: rise at one time, fall at another
+proc pulse {result slew_index vdd rise_at fall_at} {
+    set waveform [dict get $result waveform]
+    set slew [lindex [dict get $waveform slews] $slew_index]
+    lassign [char::shaped 0 $vdd $slew $rise_at [dict get $waveform shares] [lindex [dict get $waveform rise] $slew_index]] rising
+    lassign [char::shaped $vdd 0 $slew $fall_at [dict get $waveform shares] [lindex [dict get $waveform fall] $slew_index]] falling
+    concat [lrange $rising 0 end] [lrange $falling 2 end]
+}
+
 test body-current-1 {dt_inv_1's input current in each state agrees with a hand-written netlist of its two devices} -body {
     # The second simulation takes the devices of the schematic with the junction geometry that the
     # drawn cell has (source and drain reach 0.305 um past the gate), without the cell's wiring.
@@ -98,6 +124,100 @@ test fanout-1 {dt_inv_1's max_fanout at fs_070C_0v45 sits where the schematic fa
     set most [dict get [result fs_070C_0v45 dt_inv_1] pins Y max_fanout]
     puts "schematic: 8 loads $eight %, 12 loads $twelve %; characterised max_fanout $most"
     list [expr {$eight < 10 && $twelve > 10}] [expr {$most >= 8 && $most < 12}]
+} -result {1 1}
+
+test energy-pair-1 {a whole rise and fall, less the leakage integral and C V^2, is Liberty's rise plus fall energy} -body {
+    # One pulse at 38 ns slew into 7.44 fF on the extracted dt_inv_1. The deck sweeps the supply's DC
+    # current against the input itself, integrates it along the input as the leakage, and takes
+    # both edges in one run, where the characteriser took them in two.
+    set found [result tt_025C_0v50 dt_inv_1]
+    set vdd [dict get $found vdd]
+    set load [lindex [dict get $found loads] 1]
+    set arc [lindex [dict get $found arcs] 0]
+    set liberty [expr {[lindex [dict get $arc rise_power] 3 1] + [lindex [dict get $arc fall_power] 3 1]}]
+    set points [pulse $found 3 $vdd 2e-6 8e-6]
+    set lines [list "* dt_inv_1 energy of one pulse" ".include corner.sp" ".include \"[file join $::root build extracted dt_inv_1.spice]\"" \
+        "vsupply vpwr 0 $vdd" "vin a 0 pwl([join [lmap value $points { format %.12g $value }] " "])" \
+        "xcell a y vpwr 0 dt_inv_1" "cload y 0 $load" ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" \
+        "dc vin 0 $vdd [expr {$vdd / 100.0}]" "wrdata sweep.txt i(vsupply)" "destroy all" \
+        "tran 2e-10 14e-6 0 2e-10" "wrdata pulse.txt v(a) i(vsupply)" "quit" ".endc" ".end"]
+    lassign [simulate energy-pair tt_025C_0v50 $lines] folder
+    set sweep [char::read_wave [file join $folder sweep.txt] {i(vsupply)} v-sweep]
+    set wave [char::read_wave [file join $folder pulse.txt] {v(a) i(vsupply)}]
+    set volts [dict get $sweep v-sweep]
+    set standing [lmap amps [dict get $sweep i(vsupply)] { expr {-$amps} }]
+    set total 0.0
+    set leakage 0.0
+    set previous {}
+    foreach t [dict get $wave time] input [dict get $wave v(a)] amps [dict get $wave i(vsupply)] {
+        set drawn [expr {-$amps}]
+        set still [char::interpolate $volts $standing $input]
+        if {[llength $previous]} {
+            lassign $previous t0 d0 s0
+            set total [expr {$total + ($d0 + $drawn) / 2.0 * ($t - $t0)}]
+            set leakage [expr {$leakage + ($s0 + $still) / 2.0 * ($t - $t0)}]
+        }
+        set previous [list $t $drawn $still]
+    }
+    set second [expr {$vdd * ($total - $leakage) - $load * $vdd * $vdd}]
+    puts "rise plus fall: Liberty [format %.4g $liberty] J, one pulse [format %.4g $second] J (supply [format %.4g [expr {$vdd * $total}]] J, leakage [format %.4g [expr {$vdd * $leakage}]] J)"
+    expr {$liberty > 0 && abs([ratio $second $liberty] - 1) < 0.2}
+} -result 1
+
+test energy-sum-1 {rise plus fall energy is not negative at any grid point of any corner} -body {
+    # A known miss: at the hot corners the DC current of the middle levels is taken out for longer
+    # than it flows when a heavy load makes the output lag a slow input.
+    set negative {}
+    foreach corner [dict keys [read_corners [file join $::root signoff reed_slice.limits.toml]]] {
+        foreach cell {dt_inv_1 dt_buf_1} {
+            set found [result $corner $cell]
+            foreach arc [dict get $found arcs] {
+                set count 0
+                set least 0.0
+                foreach rise_row [dict get $arc rise_power] fall_row [dict get $arc fall_power] {
+                    foreach rise $rise_row fall $fall_row {
+                        if {$rise + $fall < 0} {
+                            incr count
+                            set least [expr {min($least, $rise + $fall)}]
+                        }
+                    }
+                }
+                if {$count} { lappend negative "$cell $corner: $count points, least [format %.3g [expr {$least * 1e15}]] fJ" }
+            }
+        }
+    }
+    foreach line $negative { puts "negative sum: $line" }
+    llength $negative
+} -result 0
+
+test equivalent-1 {dt_inv_1 driving the delay-equivalent capacitance is as fast as driving a real input, and Liberty's is slower} -body {
+    # A second simulation of the delay-equivalent capacitance: the same driver and input edge drive a
+    # real dt_inv_1 input, a lumped capacitor of the equivalent value and one of Liberty's value. The
+    # equivalent value was read off the delay table, which is straight between its grid loads, so the
+    # lumped capacitor is allowed 5 %; a factor of 2 in the value moves the delay by far more.
+    set found [result tt_025C_0v50 dt_inv_1]
+    set vdd [dict get $found vdd]
+    set pin [dict get $found pins A]
+    set slews [dict get $found waveform slews]
+    set index [lsearch -real $slews [dict get $pin equivalent_slew]]
+    set points [pulse $found $index $vdd 1e-6 3e-6]
+    set lines [list "* dt_inv_1 driving three loads" ".include corner.sp" ".include \"[file join $::root build extracted dt_inv_1.spice]\"" \
+        "vsupply vpwr 0 $vdd" "vin a 0 pwl([join [lmap value $points { format %.12g $value }] " "])"]
+    foreach {tag load} [list real "" equivalent [dict get $pin equivalent_rise] liberty [dict get $pin capacitance]] {
+        lappend lines "xdriver_$tag a y_$tag vpwr 0 dt_inv_1"
+        lappend lines [expr {$tag eq "real" ? "xload y_$tag out_$tag vpwr 0 dt_inv_1" : "c_$tag y_$tag 0 $load"}]
+    }
+    lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" "tran 1e-10 5e-6 0 1e-10" \
+        "wrdata edges.txt v(a) v(y_real) v(y_equivalent) v(y_liberty)" "quit" ".endc" ".end"
+    lassign [simulate equivalent tt_025C_0v50 $lines] folder
+    set wave [char::read_wave [file join $folder edges.txt] {v(a) v(y_real) v(y_equivalent) v(y_liberty)}]
+    set times [dict get $wave time]
+    set start [char::crossing $times [dict get $wave v(a)] [expr {$vdd / 2}] fall 2e-6]
+    foreach tag {real equivalent liberty} {
+        dict set delay $tag [expr {[char::crossing $times [dict get $wave v(y_$tag)] [expr {$vdd / 2}] rise 2e-6] - $start}]
+    }
+    puts "rising delay into a real input [format %.4g [dict get $delay real]] s, into [format %.3g [expr {[dict get $pin equivalent_rise] * 1e15}]] fF [format %.4g [dict get $delay equivalent]] s, into Liberty's [format %.3g [expr {[dict get $pin capacitance] * 1e15}]] fF [format %.4g [dict get $delay liberty]] s"
+    list [expr {abs([ratio [dict get $delay equivalent] [dict get $delay real]] - 1) < 0.05}] [expr {[ratio [dict get $delay liberty] [dict get $delay real]] > 1.05}]
 } -result {1 1}
 
 cleanupTests

@@ -9,7 +9,7 @@ module dt_buf_1 (
 
     // Delays at the middle table entry (index_1 3, index_2 3, counted from 0): slew 38 ns, load 29.76 fF
     specify
-        (A => X) = (86.61, 81.26);
+        (A => X) = (79.88, 80.40);
     endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module dt_inv_1 (
 
     // Delays at the middle table entry (index_1 3, index_2 3, counted from 0): slew 38 ns, load 29.76 fF
     specify
-        (A => Y) = (81.83, 60.43);
+        (A => Y) = (85.32, 58.21);
     endspecify
 endmodule
 `endcelldefine

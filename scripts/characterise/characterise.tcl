@@ -144,80 +144,137 @@ foreach multiple $char::load_multiples {
         [unit_line shape_first_$k shape_in_$k shape_middle_$k shape_vpwr] \
         [unit_line shape_second_$k shape_middle_$k shape_out_$k shape_vpwr]
     if {$multiple >= 1 && $multiple == int($multiple)} {
-        for {set j 1} {$j <= int($multiple)} {incr j} { lappend shape_lines [unit_line shape_load_${k}_$j shape_out_$k shape_out_${k}_$j shape_vpwr] }
+        # Load each load's own output with one input's capacitance, because an unloaded output
+        # swings so fast that its coupling back bends the tail of the edge under study
+        for {set j 1} {$j <= int($multiple)} {incr j} {
+            lappend shape_lines [unit_line shape_load_${k}_$j shape_out_$k shape_out_${k}_$j shape_vpwr] "cshape_${k}_$j shape_out_${k}_$j 0 $char::unit_load"
+        }
     } else {
         lappend shape_lines "cshape_$k shape_out_$k 0 [expr {$multiple * $char::unit_load}]"
     }
     lappend chains $multiple
 }
+set first_edge [char::ramp 0 $vdd [lindex $slews 0] 2e-9]
+set ramp [expr {[lindex $first_edge 4] - [lindex $first_edge 2]}]
+set rise_at 2e-9
+
+# Alter lines that pulse one chain's input, high for half a window, and hold the others low
+proc shape_pulse {chains pulsed half} {
+    global ramp rise_at vdd
+    set fall_at [expr {$rise_at + $half}]
+    set lines {}
+    for {set k 0} {$k < [llength $chains]} {incr k} {
+        if {$k in $pulsed} {
+            lappend lines [format "alter @vshape_in_$k\[pwl\] = \[ 0 0 %.9g 0 %.9g %.9g %.9g %.9g %.9g 0 \]" \
+                [expr {$rise_at - $ramp / 2}] [expr {$rise_at + $ramp / 2}] $vdd [expr {$fall_at - $ramp / 2}] $vdd [expr {$fall_at + $ramp / 2}]]
+        } else {
+            lappend lines "alter @vshape_in_$k\[pwl\] = \[ 0 0 1 0 \]"
+        }
+    }
+    return $lines
+}
+
+# The rising and falling output edges of one chain's pulse, each cut off where the input's next
+# ramp begins, and whether both had settled by then: {settled rise {times values} fall {times values}}
+proc shape_parts {times values half} {
+    global ramp rise_at
+    set rise_from [expr {$rise_at - $ramp / 2}]
+    set fall_from [expr {$rise_at + $half - $ramp / 2}]
+    set stop [expr {$rise_at + 2 * $half}]
+    set found [dict create settled 1]
+    foreach {edge from to} [list rise $rise_from $fall_from fall $fall_from $stop] {
+        set part_times {}
+        set part_values {}
+        foreach t $times v $values {
+            if {$t >= $from && $t <= $to} {
+                lappend part_times $t
+                lappend part_values $v
+            }
+        }
+        set swing [expr {abs([lindex $part_values end] - [lindex $part_values 0])}]
+        set late [char::interpolate $part_times $part_values [expr {$from + 0.8 * ($to - $from)}]]
+        if {abs([lindex $part_values end] - $late) > 0.002 * $swing} { dict set found settled 0 }
+        dict set found $edge [list $part_times $part_values]
+    }
+    return $found
+}
+
+# Find each chain's window in coarse rounds: every pending chain pulses in one run
 set pending {}
 for {set k 0} {$k < [llength $chains]} {incr k} { lappend pending $k }
 set half 1e-6
-set edges {rise {} fall {}}
-set first_edge [char::ramp 0 $vdd [lindex $slews 0] 2e-9]
+set windows {}
 for {set round 0} {$round <= $char::retries && [llength $pending]} {incr round} {
-    set lines [deck_header "reed_slice driver waveforms $corner_name round $round" $shape_lines]
-    lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12"
-    set rise_at 2e-9
-    set fall_at [expr {$rise_at + $half}]
-    set ramp [expr {[lindex $first_edge 4] - [lindex $first_edge 2]}]
-    for {set k 0} {$k < [llength $chains]} {incr k} {
-        lappend lines [format "alter @vshape_in_$k\[pwl\] = \[ 0 0 %.9g 0 %.9g %.9g %.9g %.9g %.9g 0 \]" \
-            [expr {$rise_at - $ramp / 2}] [expr {$rise_at + $ramp / 2}] $vdd [expr {$fall_at - $ramp / 2}] $vdd [expr {$fall_at + $ramp / 2}]]
-    }
-    set stop [expr {$fall_at + $half}]
+    set lines [deck_header "reed_slice driver waveform windows $corner_name round $round" $shape_lines]
+    lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" {*}[shape_pulse $chains $pending $half]
     set step [expr {$half / 2000.0}]
-    lappend lines [format "tran %.6g %.9g 0 %.6g" $step $stop $step]
+    lappend lines [format "tran %.6g %.9g 0 %.6g" $step [expr {$rise_at + 2 * $half}] $step]
     lappend lines "wrdata shapes.txt [join [lmap k $pending { string cat v(shape_out_$k) }] " "]" "quit" ".endc" ".end"
     session shapes_$round $lines
     if {[catch {char::read_wave [file join $folder shapes.txt] [lmap k $pending { string cat v(shape_out_$k) }]} wave]} { fail $wave }
-    set times [dict get $wave time]
+    file delete [file join $folder shapes.txt]
     set again {}
     foreach k $pending {
-        set values [dict get $wave v(shape_out_$k)]
-        set settled 1
-        set parts {}
-        # Cut each edge off where the input's next ramp begins
-        set rise_from [expr {$rise_at - $ramp / 2}]
-        set fall_from [expr {$fall_at - $ramp / 2}]
-        foreach {edge from to} [list rise $rise_from $fall_from fall $fall_from $stop] {
-            set part_times {}
-            set part_values {}
-            foreach t $times v $values {
-                if {$t >= $from && $t <= $to} {
-                    lappend part_times $t
-                    lappend part_values $v
-                }
-            }
-            set swing [expr {abs([lindex $part_values end] - [lindex $part_values 0])}]
-            set late [char::interpolate $part_times $part_values [expr {$from + 0.8 * ($to - $from)}]]
-            if {abs([lindex $part_values end] - $late) > 0.002 * $swing} { set settled 0 }
-            lappend parts $edge $part_times $part_values
-        }
-        if {!$settled} {
+        set parts [shape_parts [dict get $wave time] [dict get $wave v(shape_out_$k)] $half]
+        if {![dict get $parts settled]} {
             lappend again $k
             continue
         }
         # Leave out a load that holds an output beyond 10 % of its rail, which no block may wire
-        set low [lindex $parts 2 0]
-        set high [lindex $parts 2 end]
+        lassign [dict get $parts rise] part_times part_values
+        set low [lindex $part_values 0]
+        set high [lindex $part_values end]
         if {$low > 0.1 * $vdd || $high < 0.9 * $vdd} {
             puts "characterise: the driver waveforms leave out [lindex $chains $k] loads, under which dt_inv_1's output spans only [format %.3g $low] V to [format %.3g $high] V"
             continue
         }
-        foreach {edge part_times part_values} $parts {
+        set fastest Inf
+        set slowest 0.0
+        foreach edge {rise fall} {
+            lassign [dict get $parts $edge] part_times part_values
             if {[catch {char::edge_shape $part_times $part_values $char::shape_shares} shape]} {
                 fail "the driver waveform edge with [lindex $chains $k] loads: $shape"
             }
             lassign [char::shape_marks $char::shape_shares $shape] low - high
-            dict lappend edges $edge [list [expr {$high - $low}] $shape]
+            set fastest [expr {min($fastest, $high - $low)}]
+            set slowest [expr {max($slowest, $high - $low)}]
         }
+        # A sub-threshold edge settles well within a hundred of its slews, so the fine run needs no
+        # more of the coarse window, which a fast corner's light loads overshoot by far
+        dict set windows $k [list [expr {min($half, 100.0 * $slowest)}] $fastest]
     }
-    file delete [file join $folder shapes.txt]
     set pending $again
     set half [expr {$half * $char::growth}]
 }
 if {[llength $pending]} { fail "the driver waveform edges with [join [lmap k $pending { lindex $chains $k }] {, }] loads had not settled after [expr {$char::retries + 1}] rounds" }
+
+# Shape each chain's edges in a run of its own, stepped finely for its own slew, because a coarse
+# step over a long window bends the tail of a fast edge
+set lines [deck_header "reed_slice driver waveforms $corner_name" $shape_lines]
+lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12"
+dict for {k window} $windows {
+    lassign $window half fastest
+    set step [expr {max($fastest / 50.0, $half / 100000.0)}]
+    lappend lines {*}[shape_pulse $chains [list $k] $half] [format "tran %.6g %.9g 0 %.6g" $step [expr {$rise_at + 2 * $half}] $step] \
+        "wrdata shape_$k.txt v(shape_out_$k)" "destroy all"
+}
+lappend lines "quit" ".endc" ".end"
+session shapes $lines
+set edges {rise {} fall {}}
+dict for {k window} $windows {
+    if {[catch {char::read_wave [file join $folder shape_$k.txt] [list v(shape_out_$k)]} wave]} { fail $wave }
+    file delete [file join $folder shape_$k.txt]
+    set parts [shape_parts [dict get $wave time] [dict get $wave v(shape_out_$k)] [lindex $window 0]]
+    if {![dict get $parts settled]} { fail "the driver waveform edge with [lindex $chains $k] loads did not settle when stepped finely" }
+    foreach edge {rise fall} {
+        lassign [dict get $parts $edge] part_times part_values
+        if {[catch {char::edge_shape $part_times $part_values $char::shape_shares} shape]} {
+            fail "the driver waveform edge with [lindex $chains $k] loads: $shape"
+        }
+        lassign [char::shape_marks $char::shape_shares $shape] low - high
+        dict lappend edges $edge [list [expr {$high - $low}] $shape]
+    }
+}
 if {[llength [dict get $edges rise]] < 2} { fail "fewer than two of the grid's loads leave dt_inv_1's output within 10 % of its rails, so no driver waveform can be shaped" }
 set waveform [dict create shares $char::shape_shares slews $slews]
 foreach edge {rise fall} {

@@ -429,6 +429,38 @@ proc pathbench::compare {corner launch chain sta spice limits} {
 }
 
 # Report table and verdict lines of every comparison
+# Known misses of the whole path: {"CORNER LAUNCH" reason ...} from a file of one line each
+proc pathbench::read_misses {path} {
+    set misses {}
+    foreach line [split [read_file $path "known misses"] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {![regexp {^(\S+)\s+(rise|fall)\s+(\S.*)$} $line -> corner launch reason]} {
+            error "$path holds '$line', which is not: CORNER rise|fall REASON"
+        }
+        dict set misses "$corner $launch" $reason
+    }
+    return $misses
+}
+
+# Verdict on the whole paths against the known misses: {failed {...} known {...} stale {...}}
+proc pathbench::verdict {comparisons misses} {
+    set found [dict create failed {} known {} stale {}]
+    set judged {}
+    foreach comparison $comparisons {
+        set key "[dict get $comparison corner] [dict get $comparison launch]"
+        lappend judged $key
+        if {[dict get $comparison within]} {
+            if {[dict exists $misses $key]} { dict lappend found stale $key }
+        } elseif {[dict exists $misses $key]} {
+            dict lappend found known $key
+        } else {
+            dict lappend found failed $key
+        }
+    }
+    return $found
+}
+
 proc pathbench::report {comparisons limits} {
     set lines [list [format "%-14s %-6s %-6s %-10s %-5s %10s %12s %9s" corner launch stage cell edge "sta (ns)" "ngspice (ns)" "error (%)"]]
     foreach comparison $comparisons {

@@ -52,7 +52,7 @@ foreach {cell paths} $checks {
     dict set counts $cell $count
 }
 
-# Table of counts for the library report
+# Section of the library report: a table of counts
 if {$report ne ""} {
     set rows [list [list cell {*}$kinds]]
     dict for {cell count} $counts { lappend rows [list $cell {*}[lmap kind $kinds { dict get $count $kind }]] }
@@ -66,13 +66,15 @@ if {$report ne ""} {
         }
     }
     set rule [join [lmap width $widths { string repeat = $width }] " "]
-    set lines [list "Library report" [string repeat = 14] "" \
-        "This file is written by scripts/relaxed/check_relaxed.tcl (make relaxed) and copied here by make commit. Do not edit it by hand." "" \
-        "Listings of the relaxed-rule checker, by kind, for every drawn cell. The specification forbids any listing, so every count must be zero." "" \
+    set title "Relaxed drawing rules"
+    set lines [list $title [string repeat - [string length $title]] "" \
+        "The relaxed-rule checker (scripts/relaxed/check_relaxed.tcl, make relaxed) lists, by kind, every shape of a drawn cell below its relaxed width, spacing or enclosure and every single contact or via where a second one fits. The specification forbids any listing, so every count must be zero." "" \
         $rule]
+    set header 1
     foreach row $rows {
         lappend lines [string trimright [join [lmap cell $row width $widths { format %-*s $width $cell }] " "]]
-        if {[llength $lines] == 9} { lappend lines $rule }
+        if {$header} { lappend lines $rule }
+        set header 0
     }
     lappend lines $rule
     file mkdir [file dirname $report]

@@ -1,0 +1,162 @@
+# Library report
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] common.tcl]
+source [file join [file dirname $here] liberty library.tcl]
+set root [file dirname [file dirname $here]]
+
+# Lines of an reStructuredText list table
+proc list_table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [list $header {*}$rows] {
+        set first 1
+        foreach cell $row {
+            lappend lines "   [expr {$first ? "*" : " "}] - $cell"
+            set first 0
+        }
+    }
+    return $lines
+}
+
+# Section title lines
+proc section {title} {
+    list $title [string repeat - [string length $title]] ""
+}
+
+# Format a figure in a unit with three significant figures
+proc figure {value scale} {
+    format %.3g [expr {$value * $scale}]
+}
+
+# Read every characterised result: {corner {cell result ...} ...}
+proc read_results {root corners cells} {
+    set results {}
+    foreach corner $corners {
+        foreach cell $cells {
+            set path [file join $root build char $corner $cell.tcl]
+            if {[catch {liberty::read_result $path -corner $corner -cell $cell} result]} { fail $result }
+            dict set results $corner $cell $result
+        }
+    }
+    return $results
+}
+
+# Section: Liberty's charge-over-swing capacitance beside the delay-equivalent one
+proc capacitance_section {results} {
+    set lines [section "Input capacitance"]
+    lappend lines {*}[split [string trim {
+Liberty gives each input's capacitance as the charge that the input draws over a fast edge, divided
+by the swing, because that is what signoff measures again. A driver sees less than that, because part
+of a DT input's charge flows into the body junctions after the edge. The delay-equivalent capacitance
+is the load at which dt_inv_1's own delay table gives the delay that dt_inv_1 has when it drives the
+real input, at the slew of the grid nearest dt_inv_1's falling output edge with one input of load.
+The ratio is Liberty's capacitance over the mean of the two equivalent ones, so a ratio above 1 makes
+a path timed from Liberty slower than the real one.
+}] "\n"] ""
+    set rows {}
+    dict for {corner cells} $results {
+        dict for {cell result} $cells {
+            dict for {pin data} [dict get $result pins] {
+                if {[dict get $data direction] ne "input"} { continue }
+                foreach key {equivalent_rise equivalent_fall equivalent_slew} {
+                    if {![dict exists $data $key]} { fail "$cell pin $pin at $corner has no $key" }
+                }
+                set mean [expr {([dict get $data equivalent_rise] + [dict get $data equivalent_fall]) / 2.0}]
+                lappend rows [list $cell $pin $corner [figure [dict get $data capacitance] 1e15] \
+                    [figure [dict get $data equivalent_rise] 1e15] [figure [dict get $data equivalent_fall] 1e15] \
+                    [figure [dict get $data equivalent_slew] 1e9] [format %.2f [expr {[dict get $data capacitance] / $mean}]]]
+            }
+        }
+    }
+    lappend lines {*}[list_table {cell pin corner "Liberty (fF)" "equivalent rise (fF)" "equivalent fall (fF)" "at slew (ns)" ratio} $rows] ""
+    return $lines
+}
+
+# Section: single edges of negative internal energy and rise-plus-fall sums below zero
+proc energy_section {results} {
+    set lines [section "Internal energy"]
+    lappend lines {*}[split [string trim {
+Internal energy is what the supply gives over an edge beyond its standing current, where the standing
+current is the supply's DC current at the level that the moving input has reached, so that the
+leakage of the levels between the rails is not counted as switching energy. The rising output's
+energy leaves out the load's whole CV², so the rise plus the fall is a cycle's internal energy.
+A single edge can still be negative. A rising input pushes charge back into VPWR through the
+gate-to-drain and body coupling of the DT devices, and it returns only on the falling input, so the
+sign is judged on the rise-plus-fall sum, as signoff does. The table counts, over every arc and grid
+point, the edges below zero and the sums below zero, with the least sum.
+
+At the hot corners the sum falls below zero at slow edges into heavy loads. There the output lags
+the input, so the DC current of the middle levels, which flows through both devices only while the
+output is between the rails, is taken out for longer than it flows. This is a known miss of the
+definition (tests/energy.test lists it), and signoff's energy check, which is made at fast edges,
+is not affected.
+}] "\n"] ""
+    set rows {}
+    dict for {corner cells} $results {
+        dict for {cell result} $cells {
+            set rises 0
+            set falls 0
+            set sums 0
+            set least ""
+            set count 0
+            foreach arc [dict get $result arcs] {
+                foreach rise_row [dict get $arc rise_power] fall_row [dict get $arc fall_power] {
+                    foreach rise $rise_row fall $fall_row {
+                        incr count
+                        if {$rise < 0} { incr rises }
+                        if {$fall < 0} { incr falls }
+                        set sum [expr {$rise + $fall}]
+                        if {$sum < 0} { incr sums }
+                        if {$least eq "" || $sum < $least} { set least $sum }
+                    }
+                }
+            }
+            if {$count == 0} { continue }
+            lappend rows [list $cell $corner $count $rises $falls $sums [figure $least 1e15]]
+        }
+    }
+    lappend lines {*}[list_table {cell corner points "rise below 0" "fall below 0" "sum below 0" "least sum (fJ)"} $rows] ""
+    return $lines
+}
+
+# Section: delay and transition entries that fall as the load grows
+proc shape_section {results} {
+    set lines [section "Table shape"]
+    lappend lines {*}[split [string trim {
+Every delay and transition table is checked for shape when Liberty is written. An empty table fails,
+and each entry that falls as the load grows at a fixed slew is listed here. Such entries come from
+transition tables at slow input edges. An input edge of the library's own shape has a long tail, and a
+lightly loaded output follows that tail, so its 20 % to 80 % time can be longer than that of a heavier
+output, which switches later on a steeper part of the input.
+}] "\n"] ""
+    set rows {}
+    dict for {corner cells} $results {
+        dict for {cell result} $cells {
+            if {[catch {liberty::table_shape $cell $result} falling]} { fail $falling }
+            set tables [lsort -unique [lmap entry $falling { lindex $entry 0 }]]
+            lappend rows [list $cell $corner [llength $falling] [expr {[llength $tables] ? [join $tables ", "] : "none"}]]
+        }
+    }
+    lappend lines {*}[list_table {cell corner "entries that fall" tables} $rows] ""
+    return $lines
+}
+
+if {$argc != 3} { fail "usage: tclsh scripts/report/library_report.tcl OUTPUT RELAXED_SECTION BIPOLAR_SECTION" }
+lassign $argv output relaxed bipolar
+set corners [dict keys [read_corners [file join $root signoff reed_slice.limits.toml]]]
+set cells [lmap cell [library_cells] { expr {[file exists [file join $root cells $cell $cell.char]] ? $cell : [continue]} }]
+set results [read_results $root $corners $cells]
+
+set lines [list "Library report" [string repeat = 14] "" \
+    "This file is written by scripts/report/library_report.tcl (make report) from the relaxed-rule checker, the characteriser's results and the bipolar estimate, and make commit copies it here. Do not edit it by hand." ""]
+lappend lines {*}[split [string trimright [read_text $relaxed]] "\n"] ""
+lappend lines {*}[capacitance_section $results]
+lappend lines {*}[energy_section $results]
+lappend lines {*}[shape_section $results]
+lappend lines {*}[split [string trimright [read_text $bipolar]] "\n"]
+
+file mkdir [file dirname $output]
+set handle [open $output w]
+puts $handle [join $lines "\n"]
+close $handle
+puts "library_report: wrote $output"
