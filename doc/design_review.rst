@@ -64,7 +64,7 @@ Findings of the first review
      - medium
      - The first band table placed the DT pfet islands, the n+ diffusion inside the p-well islands and the nwell keep-out at the kit's bare rules. The relaxed-rule checker would then have listed every cell.
      - The bands were restated at the relaxed values, and the bit pitch still closes.
-     - The band plan of the specification, drawn at relaxed values in dt_inv_1. The relaxed-rule checker, scripts/check_relaxed.tcl, lists nothing on dt_inv_1 (doc/library_report.rst), and its tests hold each rule of the table at its relaxed value and 0.005 um below it.
+     - The band plan of the specification, drawn at relaxed values in dt_inv_1. The relaxed-rule checker, scripts/relaxed/check_relaxed.tcl, lists nothing on dt_inv_1 (doc/library_report.rst), and its tests hold each rule of the table at its relaxed value and 0.005 um below it.
 
 Second review of the plan
 =========================
@@ -103,5 +103,111 @@ The second review of the plan read the plan and the specification and simulated 
      - No library view limits DC fan-out
      - fixed
      - dt_inv_1 driving its own kind at fs, 70 °C and 0.45 V on the schematic left its output low at 5.8 % of the supply with four loads, 8.8 % with eight and 11.1 % with twelve. Beyond about ten inputs the level limit fails, and nothing in Liberty or the flow stops a placed block from doing that.
-     - Liberty gives each input a fanout_load, its larger body current over that of a dt_inv_1 input, and each output a max_fanout, the most dt_inv_1 inputs that keep it within 10 % of its expected rail at that corner. dt_inv_1 gets 8 at fs_070C_0v45, 10 at sf_070C_0v45 and 16 at ff_070C_0v55. ``make block`` adds the smallest max_fanout of the corner libraries to the block's SDC, so repair buffers any net beyond it, and scripts/check_block.tcl fails the block if a net still breaks it at any corner.
-     - scripts/characterise.tcl writes both figures, and tests/second_opinion.test (fanout-1) holds the fs_070C_0v45 figure against this deck. The demonstration block has one input that fans out to twelve inverters, which repair splits, and tests/block.test holds the check to a limit of one.
+     - Liberty gives each input a fanout_load, its larger body current over that of a dt_inv_1 input, and each output a max_fanout, the most dt_inv_1 inputs that keep it within 10 % of its expected rail at that corner. dt_inv_1 gets 8 at fs_070C_0v45, 10 at sf_070C_0v45 and 16 at ff_070C_0v55. ``make block`` adds the smallest max_fanout of the corner libraries to the block's SDC, so repair buffers any net beyond it, and scripts/block/check_block.tcl fails the block if a net still breaks it at any corner.
+     - scripts/characterise/characterise.tcl writes both figures, and tests/second_opinion.test (fanout-1) holds the fs_070C_0v45 figure against this deck. The demonstration block has one input that fans out to twelve inverters, which repair splits, and tests/block.test holds the check to a limit of one.
+
+Review of the first cells
+=========================
+
+The third review read the code of the first cells (dt_inv_1, dt_buf_1, tie_1 and the fills) and made short probe runs. A second simulation of dt_inv_1, written apart from the characteriser, had agreed with Liberty within 0.5 % at one table point. The findings below were each fixed at their cause, and three findings of the review of the plan's second-turn changes (design review of the architecture, sections 9, 10 and 12) were answered in the same work. Figures in the last column come from the runs named there on the current cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 8 26 28 22
+
+   * - No.
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - A crashing test file passes the suite
+     - high
+     - The runner looked only for lines naming a failed test. A test file that stopped with an error, or helpers that crashed with PDK_ROOT unset, left the suite at "N passed, 0 failed" with exit 0.
+     - tests/all.tcl counts the files that run to their end, fails on any that stops with an error, calls exit or is missing from the run, and keeps the list of known misses in tests/misses.txt.
+     - tests/suite.test, which runs the suite on small copies of the project broken by the patches in tests/cases/suite/.
+   * - 2
+     - A garbled max_fanout reaches the block's SDC
+     - medium
+     - ``max_fanout : many;`` was printed as the limit, a garbled corner beside a good one was dropped, and a failure inside the shell substitution left ``set_max_fanout [current_design]`` in the SDC.
+     - scripts/liberty/fanout_limit.tcl checks every value as a positive number and fails on a missing library or one without a limit. The limit is written to build/fanout_limit.txt by a rule of its own before the SDC is made, so a failure stops make.
+     - tests/block.test (fanout-limit tests with a garbled value, a missing file, limits in both orders, and make block on a garbled library).
+   * - 3
+     - The sizing and review targets drop a corner silently
+     - medium
+     - A grep that found nothing inside the loop did not stop the loop, so a corner or deck could be missing from the report.
+     - scripts/benches/bench_report.tcl reads every run log and fails on a missing log, a wrong line count or a value that is no number, and only then writes the report.
+     - tests/bench_report.test.
+   * - 4
+     - Only dt_inv_1's layout is compared with its drawing script
+     - medium
+     - tests/layout.test redrew and compared dt_inv_1 alone.
+     - The test redraws every cell of the cell list and compares each .mag.
+     - tests/layout.test (layout-generator-1).
+   * - 5
+     - A test parses the output of signoff sim
+     - low
+     - tests/layout.test read the level figure from the text that ``signoff sim`` prints.
+     - The test reads the row from the spec/values.csv that ``signoff sim`` leaves and fails when the file or the row is missing. That file holds only the worse of the two levels, so the test compares that figure with the worse level of the schematic sizing bench.
+     - tests/layout.test (layout-levels-1).
+   * - 6
+     - max_fanout has no test just past its limit
+     - medium
+     - The RC stand-in stayed within 10 % up to about 111 loads, so every run gave 64, and the fan-out loads were wired as A, Y, VPWR, VGND whatever dt_inv_1's port order.
+     - The loads are wired by dt_inv_1's own port names. Two stand-ins put the 10 % line between 10 and 12 loads and between 8 and 10, the second with its ports in another order.
+     - tests/characterise.test (characterise-fanout-1 gives 10 and 8).
+   * - 7
+     - Transition and energy come from the side state with the slowest delay
+     - medium
+     - Each table took the whole measurement of the state with the longest delay, so a state with a shorter delay but a longer transition was lost. Every arc had one side state so far, but the TG cells will have two.
+     - Each table takes its own worst side state at each grid point.
+     - tests/char.test (worst-1, with the delay and transition order disagreeing, in both orders).
+   * - 8
+     - Corner-to-corner spacing is skipped where the corners line up
+     - medium
+     - Two met1 squares 0.15 um apart in x whose edges met one y line were not listed, although the relaxed spacing is 0.16 um.
+     - The relaxed-rule checker measures corners that line up, and lists corners that touch at one point as a spacing of zero, as the kit's Magic rules do.
+     - tests/relaxed.test with an at and a below case of aligned corners for every spacing row, and aligned and diagonal corner cases.
+   * - 9
+     - The ideal input ramp makes single-stage delays wrong on real edges (with the plan review's section 9, one edge shape cannot hold every stage)
+     - high
+     - A straight ramp has no sub-threshold tail. A receiver fed a real edge was 13 % to 33 % slower than its table, while a uniform chain hid the error.
+     - Each corner's characterisation first shapes the edges of dt_inv_1 driving each of the grid's loads as real dt_inv_1 inputs, each of which drives one input's capacitance. Each slew of the grid takes the shape of the measured edge of nearest slew, and Liberty gives the shapes as a normalized_driver_waveform for each edge, named by every input pin, so that the tables and signoff's arcs check use the same edges. signoff's arcs check passes on them at every corner.
+     - The path bench (make path, build/path/report.txt). In OpenSTA the stages that drive one input are 6 % to 16 % slow, the stages whose dt_inv_1 drives two or three inputs 31 % to 51 % slow, and the whole path 17 % to 22 % slow at tt_025C_0v50 and ss_000C_0v45. Those four paths are listed misses in benches/path/misses.txt, because of finding 10.
+   * - 10
+     - Charge-over-swing pin capacitance slows the stages (the plan review's section 10)
+     - high
+     - dt_inv_1 driving a lumped capacitor of Liberty's value is slower than driving a real input.
+     - The library report gives each input's delay-equivalent rise and fall capacitance beside Liberty's. For dt_inv_1 at tt_025C_0v50 they are 5.71 fF and 5.39 fF against 7.46 fF. signoff holds Liberty's figure within a factor of 1.35 of the charge over the swing, so the equivalent figure cannot be written there, and no check was eased. With the equivalent figures put into a copy of Liberty by hand, the path bench gave -6.6 % to +0.4 % for the whole path.
+     - tests/second_opinion.test (equivalent-1, a second simulation of the equivalent load) and the path bench's listed misses.
+   * - 11
+     - Energy goes negative on slow edges (with the plan review's section 12, a baseline taken from the input voltage still leaves single edges negative)
+     - medium
+     - The standing current was removed as a step at the input's midpoint, so the change of leakage along a 2.4 us ramp landed in internal energy.
+     - The standing current removed is the supply's DC current at the level the moving input has reached, from a DC sweep for every arc and side state. The sign is judged on the rise-plus-fall sum, and the library report says where single edges stay negative and why. At the hot corners the sum itself falls below zero at slow edges into heavy loads (down to -6.5 fJ for dt_inv_1 at ff_070C_0v55), because the output lags the input there and the DC current of the middle levels is taken out for longer than it flows.
+     - tests/second_opinion.test (energy-pair-1: one pulse, less the leakage integral and C V², agrees with Liberty's rise plus fall within 2 % at tt_025C_0v50) and energy-sum-1, a listed known miss for the hot corners.
+   * - 12
+     - The vertical bipolars are in no figure
+     - medium
+     - The NPN of each DT nfet and the PNP of each DT pfet carry a collector current from VPWR to VGND that neither the kit's MOS models nor the extraction contain.
+     - ``make bipolar`` estimates it for every DT device, input vector and corner from the kit's npn_05v5 and pnp_05v5, split into area and perimeter parts and scaled to the extracted junctions. The library report gives it as a share of leakage, and the specification says that Liberty leakage leaves it out.
+     - tests/bipolar.test, with a hand calculation from the model cards that agrees within 1 %, a missing corner and garbled lines.
+   * - 13
+     - No table is checked for shape
+     - medium
+     - An empty table or a delay that falls with the load would pass to Liberty unseen.
+     - The Liberty writer fails on an empty table and lists every delay or transition that falls as the load grows, and the library report counts them. With the library's own input edges, some transition tables of slow input edges fall with the load, and they are listed, not refused.
+     - tests/liberty.test (liberty-shape-1 to liberty-shape-3).
+   * - 14
+     - A cell is registered in five places and a corner in four, and the scripts lie in one folder
+     - low
+     - Adding a cell meant editing the Makefile, the signoff configuration twice, the loads and two bench decks. tie_1 repeated the DT stage's geometry with its own numbers.
+     - The cells come from the cell list of signoff/reed_slice.toml and the corners from the locked limits, read by scripts/lists.tcl. The level and lowest-supply decks are written from the cell list, and tie_1 draws with the stage procedures of layout/bands.tcl. The scripts lie in a folder for each stage.
+     - tests/lists.test, tests/benches.test and the README's section on adding a cell.
+   * - 15
+     - Style of the scripts
+     - low
+     - Several files opened with a usage summary, and step labels were nouns.
+     - Usage moved into the message that a wrong call prints, and the labels begin with a verb.
+     - No test covers style.

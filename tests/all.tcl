@@ -1,7 +1,6 @@
 # reed-slice test suite
-# Usage: tclsh tests/all.tcl ?TESTDIR?
-# A test named in TESTDIR/misses.txt (default: this folder) is a known miss: it runs and is
-# reported, but does not fail the suite.
+# A test named in the test folder's misses.txt is a known miss: it runs and is reported, but does
+# not fail the suite.
 
 package require tcltest 2
 namespace import ::tcltest::*

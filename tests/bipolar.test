@@ -10,10 +10,11 @@ set cases [file join $::root tests cases bipolar]
 # A scratch project holding the bench, the limits and the stand-in cell probe_tie
 proc project {name {netlist probe_tie.spice} {description probe_tie.char} {leakage probe_tie_leakage.tcl}} {
     set folder [scratch $name]
-    foreach path {scripts/bipolar benches/bipolar signoff cells/probe_tie build/extracted build/char/tt_025C_0v50} {
+    foreach path {scripts/bipolar scripts/characterise benches/bipolar signoff cells/probe_tie build/extracted build/char/tt_025C_0v50} {
         file mkdir [file join $folder $path]
     }
     file copy [file join $::root scripts common.tcl] [file join $folder scripts]
+    file copy [file join $::root scripts characterise engine.tcl] [file join $folder scripts characterise]
     foreach script {bipolar.tcl estimate.tcl report.tcl} {
         file copy [file join $::root scripts bipolar $script] [file join $folder scripts bipolar]
     }

@@ -43,8 +43,13 @@ test characterise-rc-1 {delays and transitions of a known RC stage agree with th
         }
     }
     puts "largest error against R C ln 2 and R C ln 4 at the fastest slew: [format %.3g [expr {100 * $worst}]] %"
-    list $status [expr {$worst < 0.01}] [expr {abs([dict get $found body_current A 1] / 5e-10 - 1) < 1e-3}] [dict get $found pins A fanout_load]
-} -result {0 1 1 1}
+    # The stand-in drives a load through its own resistor alone, so the delay-equivalent capacitance
+    # of its 5 fF input is 5 fF
+    set pin [dict get $found pins A]
+    puts "delay-equivalent capacitance of the 5 fF input: rise [format %.4g [dict get $pin equivalent_rise]] F, fall [format %.4g [dict get $pin equivalent_fall]] F"
+    list $status [expr {$worst < 0.01}] [expr {abs([dict get $found body_current A 1] / 5e-10 - 1) < 1e-3}] [dict get $found pins A fanout_load] \
+        [expr {abs([dict get $pin equivalent_rise] / 5e-15 - 1) < 0.02}] [expr {abs([dict get $pin equivalent_fall] / 5e-15 - 1) < 0.02}]
+} -result {0 1 1 1 1 1}
 
 test characterise-settle-1 {a cell that never settles fails after the bounded rounds} -body {
     set folder [project characterise-slow slow_inverter.spice]
@@ -55,7 +60,7 @@ test characterise-settle-1 {a cell that never settles fails after the bounded ro
 test characterise-model-1 {a device model that the library lacks fails with ngspice's own message} -body {
     set folder [project characterise-model unknown_model.spice]
     lassign [characterise $folder tt_025C_0v50 dt_inv_1] status output
-    list $status [string match "*ngspice failed in probe_0*" $output]
+    list $status [string match "*ngspice failed in shapes_0: Error: unknown subckt*" $output]
 } -result {1 1}
 
 test characterise-netlist-1 {a missing extracted netlist fails} -body {

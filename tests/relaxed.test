@@ -261,6 +261,10 @@ test relaxed-diff_spacing_corner_bar {corners of one diff shape on one line acro
     -body {clean_case diff_spacing_corner_bar} \
     -result [list 0 [list "diff_spacing_corner_bar: 0 listed $clean_counts"] {}]
 
+test relaxed-diff_spacing_corner_z {inner corners of one diff shape across its own bar, out of line, are not listed} \
+    -body {clean_case diff_spacing_corner_z} \
+    -result [list 0 [list "diff_spacing_corner_z: 0 listed $clean_counts"] {}]
+
 set value [relaxed_value diff difftap.3]
 lassign [diagonal_legs $value] across_x across_y
 set relaxed [format %.3f $value]

@@ -27,37 +27,18 @@ proc margins::node {args} {
 # Instance lines of one cell in one input vector, each output under four dt_inv_1 inputs
 proc margins::instances {cell ports description vector index unit_ports} {
     variable load_count
-    set levels [dict create {*}[concat {*}$vector]]
-    set nodes {}
     foreach port $ports {
-        if {$port eq "VPWR"} {
-            lappend nodes vpwr
-        } elseif {$port eq "VGND"} {
-            lappend nodes 0
-        } elseif {[dict exists $levels $port]} {
-            lappend nodes [expr {[dict get $levels $port] ? "vpwr" : 0}]
-        } elseif {$port in [dict get $description outputs]} {
-            lappend nodes [node $cell $index $port]
-        } else {
+        if {$port ni [concat [dict get $description inputs] [dict get $description outputs] VPWR VGND]} {
             error "$cell has the port $port, which its description does not name"
         }
     }
+    set nodes [char::vector_nodes $ports $vector vpwr [node $cell $index]]
     set text [expr {[llength $vector] ? [join [lmap pair $vector { join $pair = }] " "] : "no inputs"}]
     set lines [list "* $cell, $text" "x[node $cell $index] [join $nodes " "] $cell"]
     foreach output [dict get $description outputs] {
         set driven [node $cell $index $output]
         for {set k 1} {$k <= $load_count} {incr k} {
-            set unit_nodes {}
-            foreach port $unit_ports {
-                switch -- $port {
-                    A { lappend unit_nodes $driven }
-                    Y { lappend unit_nodes ${driven}_l$k }
-                    VPWR { lappend unit_nodes vpwr }
-                    VGND { lappend unit_nodes 0 }
-                    default { error "dt_inv_1 has the port $port, which a load cannot wire" }
-                }
-            }
-            lappend lines "x${driven}_l$k [join $unit_nodes " "] dt_inv_1"
+            lappend lines "x${driven}_l$k [join [char::unit_nodes $unit_ports $driven ${driven}_l$k vpwr] " "] dt_inv_1"
         }
     }
     return $lines

@@ -68,21 +68,9 @@ set plan {}
 dict for {cell info} $cells {
     set pins [dict get $info pins]
     set vector_index 0
-    foreach vector [bipolar::vectors [dict get $pins inputs]] {
+    foreach vector [char::vectors [dict get $pins inputs]] {
         set instance [string tolower "x${cell}_$vector_index"]
-        set levels [dict create {*}[concat {*}$vector]]
-        set nodes {}
-        foreach port [dict get $info netlist ports] {
-            if {$port eq "VPWR"} {
-                lappend nodes supply
-            } elseif {$port eq "VGND"} {
-                lappend nodes 0
-            } elseif {[dict exists $levels $port]} {
-                lappend nodes [expr {[dict get $levels $port] ? "supply" : 0}]
-            } else {
-                lappend nodes [string tolower "${cell}_${vector_index}_$port"]
-            }
-        }
+        set nodes [char::vector_nodes [dict get $info netlist ports] $vector supply ${cell}_$vector_index]
         lappend circuit "$instance [join $nodes " "] bipolar_$cell"
 
         # Print each probe's currents and the bias it copied
@@ -158,7 +146,7 @@ set result [dict create corner $corner_name process [dict get $corner process] v
 dict for {cell info} $cells {
     set vectors {}
     set vector_index 0
-    foreach vector [bipolar::vectors [dict get $info pins inputs]] {
+    foreach vector [char::vectors [dict get $info pins inputs]] {
         set when [bipolar::when $vector]
         if {![dict exists $info leakage $when]} { fail "the characterisation of $cell at $corner_name has no leakage in state '$when'" }
         set key [list $cell $vector_index]

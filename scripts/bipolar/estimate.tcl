@@ -1,5 +1,7 @@
 # Vertical bipolar estimate procedures
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] characterise engine.tcl]
+
 namespace eval bipolar {
     # The kit's two emitter sizes of each vertical bipolar. Their saturation currents are split
     # into an area part and a perimeter part, which scale to a DT device's own junctions.
@@ -44,19 +46,6 @@ proc bipolar::read_pins {path} {
     }
     if {[llength [dict get $pins outputs]] == 0} { error "$path names no outputs" }
     return $pins
-}
-
-# Every input vector, each a list of {pin level} pairs, in the characteriser's order
-proc bipolar::vectors {inputs} {
-    set vectors [list {}]
-    foreach pin $inputs {
-        set grown {}
-        foreach vector $vectors {
-            lappend grown [concat $vector [list [list $pin 0]]] [concat $vector [list [list $pin 1]]]
-        }
-        set vectors $grown
-    }
-    return $vectors
 }
 
 # The state of a vector as the characteriser writes it in a leakage entry

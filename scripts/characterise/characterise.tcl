@@ -120,15 +120,7 @@ if {![dict exists $described dt_inv_1]} { fail "dt_inv_1, the unit of load and t
 set unit_netlist [dict get $described dt_inv_1 netlist]
 set unit_ports [dict get $described dt_inv_1 ports]
 proc unit_line {name input output supply} {
-    set nodes [lmap port $::unit_ports {
-        switch -- $port {
-            A { set input }
-            Y { set output }
-            VPWR { set supply }
-            VGND { string cat 0 }
-            default { fail "dt_inv_1 has the port $port, which a load or driver cannot wire" }
-        }
-    }]
+    if {[catch {char::unit_nodes $::unit_ports $input $output $supply} nodes]} { fail $nodes }
     return "x$name [join $nodes " "] dt_inv_1"
 }
 
@@ -191,9 +183,10 @@ proc shape_parts {times values half} {
                 lappend part_values $v
             }
         }
+        # An output that has not yet crossed half the supply has not switched, let alone settled
         set swing [expr {abs([lindex $part_values end] - [lindex $part_values 0])}]
         set late [char::interpolate $part_times $part_values [expr {$from + 0.8 * ($to - $from)}]]
-        if {abs([lindex $part_values end] - $late) > 0.002 * $swing} { dict set found settled 0 }
+        if {$swing < 0.5 * $::vdd || abs([lindex $part_values end] - $late) > 0.002 * $swing} { dict set found settled 0 }
         dict set found $edge [list $part_times $part_values]
     }
     return $found
@@ -495,9 +488,6 @@ proc printed {key} {
 # keep it within 10 % of its expected rail, of the counts tried, is its max_fanout. A DT input
 # loads its driver with its body current, which capacitance does not show.
 set fan_counts {1 2 3 4 5 6 8 10 12 14 16 20 24 32 48 64}
-if {![dict exists $described dt_inv_1]} { fail "dt_inv_1, the unit of fan-out load, must be characterised with the other cells" }
-set unit_netlist [dict get $described dt_inv_1 netlist]
-set unit_ports [dict get $described dt_inv_1 ports]
 set fan_lines [list ".include \"$unit_netlist\"" "vfan_vpwr fan_vpwr 0 $vdd"]
 dict for {cell info} $described {
     if {$cell ne "dt_inv_1"} { lappend fan_lines ".include \"[dict get $info netlist]\"" }
@@ -508,35 +498,14 @@ dict for {cell info} $described {
     set ports [dict get $info ports]
     set index 0
     foreach vector [char::vectors [dict get $description inputs]] {
-        set levels [dict create {*}[concat {*}$vector]]
         foreach count $fan_counts {
             set tag [string tolower "f_${cell}_${index}_$count"]
-            set nodes {}
-            foreach port $ports {
-                if {$port eq "VPWR"} {
-                    lappend nodes fan_vpwr
-                } elseif {$port eq "VGND"} {
-                    lappend nodes 0
-                } elseif {[dict exists $levels $port]} {
-                    lappend nodes [expr {[dict get $levels $port] ? "fan_vpwr" : 0}]
-                } else {
-                    lappend nodes [string tolower "${tag}_$port"]
-                }
-            }
+            set nodes [char::vector_nodes $ports $vector fan_vpwr $tag]
             lappend fan_lines "x$tag [join $nodes " "] $cell"
             foreach output [dict get $description outputs] {
                 set node [string tolower "${tag}_$output"]
                 for {set k 0} {$k < $count} {incr k} {
-                    set load_nodes [lmap port $unit_ports {
-                        switch -- $port {
-                            A { set node }
-                            Y { string cat $node _ $k }
-                            VPWR { string cat fan_vpwr }
-                            VGND { string cat 0 }
-                            default { fail "dt_inv_1 has the port $port, which a fan-out load cannot wire" }
-                        }
-                    }]
-                    lappend fan_lines "x${node}_$k [join $load_nodes " "] dt_inv_1"
+                    lappend fan_lines [unit_line ${node}_$k $node ${node}_$k fan_vpwr]
                 }
                 dict set fan_nodes $node [list $cell $output $count [char::function_value [dict get $description functions $output] $vector]]
             }

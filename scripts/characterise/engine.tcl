@@ -112,6 +112,36 @@ proc char::vectors {inputs} {
     return $vectors
 }
 
+# Nodes of a cell's ports in one input vector: the rails, each input tied to the supply or ground
+# by its level, and every other port on a node of the prefix and its own name
+proc char::vector_nodes {ports vector supply prefix} {
+    set levels [dict create {*}[concat {*}$vector]]
+    lmap port $ports {
+        if {$port eq "VPWR"} {
+            set supply
+        } elseif {$port eq "VGND"} {
+            string cat 0
+        } elseif {[dict exists $levels $port]} {
+            expr {[dict get $levels $port] ? $supply : 0}
+        } else {
+            string tolower ${prefix}_$port
+        }
+    }
+}
+
+# Nodes of a dt_inv_1 used as a load or a driver, wired by its own port order
+proc char::unit_nodes {ports input output supply} {
+    lmap port $ports {
+        switch -- $port {
+            A { set input }
+            Y { set output }
+            VPWR { set supply }
+            VGND { string cat 0 }
+            default { error "dt_inv_1 has the port $port, which a load or driver cannot wire" }
+        }
+    }
+}
+
 # The timing arcs of a combinational cell: for each output and input, the side states that let
 # the input move the output, each with the output edge that a rising input gives
 proc char::arcs {description} {

@@ -1,5 +1,7 @@
 # Path bench procedures
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] characterise engine.tcl]
+
 namespace eval pathbench {
     # Cell that drives stage 1, takes each extra fan-out and ends the chain as its last load
     variable load_cell dt_inv_1
@@ -138,17 +140,6 @@ proc pathbench::upto {n} {
     return $values
 }
 
-# Lines of an ngspice log that report an error
-proc pathbench::spice_errors {log} {
-    set found {}
-    foreach line [split $log "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\M(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|is not a valid .* line|unable to open|could not find a valid modelname|^undefined parameter} $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
-}
-
 # Run one ngspice deck in a folder on one thread; return its log
 proc pathbench::simulate {folder name lines} {
     file mkdir $folder
@@ -165,7 +156,7 @@ proc pathbench::simulate {folder name lines} {
     set handle [open [file join $folder $name.log] w]
     puts $handle $log
     close $handle
-    set found [spice_errors $log]
+    set found [char::errors $log]
     if {[llength $found]} { error "ngspice failed in $name: [lindex $found 0] (see [file join $folder $name.log])" }
     if {$status} { error "ngspice exited with an error in $name (see [file join $folder $name.log])" }
     return $log

@@ -1,6 +1,5 @@
 # Path bench
-# Usage: tclsh scripts/path/path_bench.tcl ?-chain FILE? ?-misses FILE? ?-cells FOLDER? ?-libs FOLDER? ?-models LIBRARY? ?-spec FILE? ?-out FOLDER? ?CORNER...?
-# Without corners it takes those of the specification's Path bench section. LIBRARY replaces the kit's models.
+# Without corners it takes those of the specification's Path bench section.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. common.tcl]
@@ -12,7 +11,9 @@ set options [dict create -chain [file join $root benches path chain.txt] -misses
     -libs [file join $root build lib] -models "" -spec [file join $root doc spec.rst] -out [file join $root build path]]
 while {[string match -* [lindex $argv 0]]} {
     set option [lindex $argv 0]
-    if {![dict exists $options $option] || [llength $argv] < 2} { fail "unknown option or missing value: $option" }
+    if {![dict exists $options $option] || [llength $argv] < 2} {
+        fail "unknown option or missing value: $option; usage: tclsh scripts/path/path_bench.tcl ?-chain FILE? ?-misses FILE? ?-cells FOLDER? ?-libs FOLDER? ?-models LIBRARY? ?-spec FILE? ?-out FOLDER? ?CORNER...?"
+    }
     dict set options $option [file normalize [lindex $argv 1]]
     set argv [lrange $argv 2 end]
 }

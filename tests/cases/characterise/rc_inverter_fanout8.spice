@@ -7,4 +7,5 @@ bstage inner VGND V = V(VPWR,VGND) * 0.5 * (1 - tanh((V(A,VGND) - V(VPWR,VGND) /
 rout inner Y 1e6
 cout Y VGND 10e-15
 rbody A VGND 85e6
+cin A VGND 5e-15
 .ends dt_inv_1

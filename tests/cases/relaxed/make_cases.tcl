@@ -345,6 +345,14 @@ paint ndiff 0 $length [expr {4 * $width}] [expr {$length + $width}]
 paint ndiff [expr {2 * $width}] [expr {$length + $width}] [expr {4 * $width}] [expr {2 * $length + $width}]
 save diff_spacing_corner_bar
 
+# One shape in a Z: the inner corners of a 0.20 um bar lie 0.10 um apart in x, so the line between
+# them runs through the shape and no spacing lies between them
+start
+paint ndiff 0 0 [expr {2 * $width}] $length
+paint ndiff 0 $length [expr {4 * $width + 0.1}] [expr {$length + 0.2}]
+paint ndiff [expr {2 * $width + 0.1}] [expr {$length + 0.2}] [expr {4 * $width + 0.1}] [expr {2 * $length + 0.2}]
+save diff_spacing_corner_z
+
 # Diagonal corners exactly at the relaxed spacing, and one grid step closer in x
 lassign [legs [u [relaxed diff spacing]]] across_x across_y
 set side_x [u [expr {2 * $width}]]
