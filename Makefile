@@ -2,13 +2,17 @@
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
-CELLS := $(shell tclsh scripts/lists.tcl cells)
-LOGIC := $(shell tclsh scripts/lists.tcl logic)
-FILLS := $(shell tclsh scripts/lists.tcl fills)
-CORNERS := $(shell tclsh scripts/lists.tcl corners)
-ifeq ($(and $(CELLS),$(LOGIC),$(CORNERS)),)
+LISTED_CELLS := $(shell tclsh scripts/lists.tcl cells)
+LISTED_LOGIC := $(shell tclsh scripts/lists.tcl logic)
+LISTED_FILLS := $(shell tclsh scripts/lists.tcl fills)
+LISTED_CORNERS := $(shell tclsh scripts/lists.tcl corners)
+ifeq ($(and $(LISTED_CELLS),$(LISTED_LOGIC),$(LISTED_CORNERS)),)
 $(error scripts/lists.tcl could not list the cells and corners)
 endif
+CELLS := $(LISTED_CELLS)
+LOGIC := $(LISTED_LOGIC)
+FILLS := $(LISTED_FILLS)
+CORNERS := $(LISTED_CORNERS)
 CONFIG := signoff/reed_slice.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))

@@ -103,7 +103,8 @@ test fanout-limit-7 {a missing library or one with no max_fanout fails beside a 
 # Run make in a copy of the Makefile with no cells and the given libraries, up to the block's SDC
 proc block_front {folder args} {
     file mkdir [file join $folder flow designs demo] [file join $folder flow-home]
-    file copy -force [file join $::root Makefile] [file join $::root scripts] $folder
+    # The Makefile lists the cells and corners from the configuration, the limits and the descriptions
+    file copy -force [file join $::root Makefile] [file join $::root scripts] [file join $::root signoff] [file join $::root cells] $folder
     file copy -force [file join $::root flow designs demo constraint.sdc] [file join $folder flow designs demo]
     run make -C $folder block CELLS= FLOW_HOME=[file join $folder flow-home] LIBS=$args
 }
