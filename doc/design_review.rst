@@ -179,13 +179,13 @@ The third review read the code of the first cells (dt_inv_1, dt_buf_1, tie_1 and
      - Charge-over-swing pin capacitance slows the stages (the plan review's section 10)
      - high
      - dt_inv_1 driving a lumped capacitor of Liberty's value is slower than driving a real input.
-     - The library report gives each input's delay-equivalent rise and fall capacitance beside Liberty's. For dt_inv_1 at tt_025C_0v50 they are 5.71 fF and 5.39 fF against 7.46 fF. signoff holds Liberty's figure within a factor of 1.35 of the charge over the swing, so the equivalent figure cannot be written there, and no check was eased. With the equivalent figures put into a copy of Liberty by hand, the path bench gave -6.6 % to +0.4 % for the whole path.
+     - The library report gives each input's delay-equivalent rise and fall capacitance beside Liberty's. For dt_inv_1 at tt_025C_0v50 they are 5.53 fF and 5.01 fF against 7.46 fF (make report). signoff holds Liberty's figure within a factor of 1.35 of the charge over the swing, so the equivalent figure cannot be written there, and no check was eased. With the equivalent figures written into a copy of the tt_025C_0v50 and ss_000C_0v45 Liberty outside the repository, the path bench gave -6.5 % to +0.4 % for the whole path and at most 17.5 % for a stage.
      - tests/second_opinion.test (equivalent-1, a second simulation of the equivalent load) and the path bench's listed misses.
    * - 11
      - Energy goes negative on slow edges (with the plan review's section 12, a baseline taken from the input voltage still leaves single edges negative)
      - medium
      - The standing current was removed as a step at the input's midpoint, so the change of leakage along a 2.4 us ramp landed in internal energy.
-     - The standing current removed is the supply's DC current at the level the moving input has reached, from a DC sweep for every arc and side state. The sign is judged on the rise-plus-fall sum, and the library report says where single edges stay negative and why. At the hot corners the sum itself falls below zero at slow edges into heavy loads (down to -6.5 fJ for dt_inv_1 at ff_070C_0v55), because the output lags the input there and the DC current of the middle levels is taken out for longer than it flows.
+     - The standing current removed is the supply's DC current at the level the moving input has reached, from a DC sweep for every arc and side state. The sign is judged on the rise-plus-fall sum, and the library report says where single edges stay negative and why. At the hot corners the sum itself falls below zero at slow edges into heavy loads (down to -8.05 fJ for dt_inv_1 at ff_070C_0v55), because the output lags the input there and the DC current of the middle levels is taken out for longer than it flows.
      - tests/second_opinion.test (energy-pair-1: one pulse, less the leakage integral and C V², agrees with Liberty's rise plus fall within 2 % at tt_025C_0v50) and energy-sum-1, a listed known miss for the hot corners.
    * - 12
      - The vertical bipolars are in no figure

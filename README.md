@@ -101,4 +101,4 @@ flow/platform/reed_slice is an OpenROAD-flow-scripts platform for the library. I
 
 doc/library_report.rst is written by `make report` and copied by `make commit`. It gives the relaxed-rule counts, each input's Liberty capacitance beside its delay-equivalent one, where single edges of internal energy are negative, the table entries that fall with the load, and the vertical bipolar estimate as a share of leakage.
 
-`make path` times the chain of benches/path/chain.txt with OpenSTA from Liberty and with ngspice on the extracted cells at tt_025C_0v50 and ss_000C_0v45, and reports every stage's error. The whole path must agree within the limit of the specification's Path bench section, unless benches/path/misses.txt lists it with its reason. Today all four paths are listed: Liberty's charge-over-swing pin capacitance is about 1.35 times the capacitance that a driver's delay sees, which makes the paths 17 % to 22 % slow in OpenSTA.
+`make path` times the chain of benches/path/chain.txt with OpenSTA from Liberty and with ngspice on the extracted cells at tt_025C_0v50 and ss_000C_0v45, and reports every stage's error. The whole path must agree within the limit of the specification's Path bench section, unless benches/path/misses.txt lists it with its reason. Today all four paths are listed: Liberty's charge-over-swing pin capacitance is about 1.4 times the capacitance that a driver's delay sees, which makes the paths 17 % to 22 % slow in OpenSTA.
