@@ -26,7 +26,7 @@ TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
 .PHONY: all views extract char verilog benches relaxed report block layout commit sizing review path bipolar test tcltest signoff pending clean
 .DELETE_ON_ERROR:
-.SECONDARY: $(CORNERS:%=build/char/%/done)
+.SECONDARY: $(RESULTS) $(CORNERS:%=build/char/%/waveform.tcl)
 .SECONDEXPANSION:
 
 all: views extract char verilog benches report
@@ -43,13 +43,22 @@ build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.cdl
 
 char: $(LIBS)
 
-DESCRIPTIONS := $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).char build/lef/$(cell).lef)
+# One job shapes each corner's driver waveforms, then one job a cell and corner characterises it;
+# dt_inv_1 goes first at each corner, because the others' fan-out load and equivalent capacitance
+# are measured against it
+CHARACTERISER := scripts/characterise/characterise.tcl scripts/characterise/engine.tcl scripts/common.tcl
+RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LOGIC),build/char/$(corner)/$(cell).tcl))
 
-build/char/%/done: $(EXTRACTED) $(DESCRIPTIONS) scripts/characterise/characterise.tcl scripts/characterise/engine.tcl scripts/common.tcl
-	tclsh scripts/characterise/characterise.tcl $* $(LOGIC)
-	touch $@
+build/char/%/waveform.tcl: build/extracted/dt_inv_1.spice $(CHARACTERISER)
+	tclsh scripts/characterise/characterise.tcl $* -waveform
 
-build/lib/reed_slice__%.lib: build/char/%/done scripts/liberty/write_liberty.tcl scripts/liberty/library.tcl
+define characterise_cell
+build/char/$(1)/$(2).tcl: build/char/$(1)/waveform.tcl build/extracted/$(2).spice build/extracted/dt_inv_1.spice cells/$(2)/$(2).char build/lef/$(2).lef $(if $(filter-out dt_inv_1,$(2)),build/char/$(1)/dt_inv_1.tcl) $(CHARACTERISER)
+	tclsh scripts/characterise/characterise.tcl $(1) $(2)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(LOGIC),$(eval $(call characterise_cell,$(corner),$(cell)))))
+
+build/lib/reed_slice__%.lib: $(foreach cell,$(LOGIC),build/char/%/$(cell).tcl) scripts/liberty/write_liberty.tcl scripts/liberty/library.tcl
 	tclsh scripts/liberty/write_liberty.tcl $* $@ $(foreach cell,$(LOGIC),build/char/$*/$(cell).tcl)
 
 verilog: $(VERILOG)
@@ -138,7 +147,7 @@ path: $(EXTRACTED) $(LIBS)
 	tclsh scripts/path/path_bench.tcl
 
 # Vertical bipolar current of every DT device, one ngspice session a corner
-bipolar: $(EXTRACTED) $(CORNERS:%=build/char/%/done)
+bipolar: $(EXTRACTED) $(RESULTS)
 	mkdir -p build/bipolar
 	tclsh scripts/bipolar/bipolar.tcl -corners | xargs -n 1 -P $(JOBS) tclsh scripts/bipolar/bipolar.tcl
 	tclsh scripts/bipolar/report.tcl build/bipolar/report.rst

@@ -163,7 +163,7 @@ is not affected.
      - 2
      - 0
      - 0
-     - 1.37
+     - 1.38
    * - dt_inv_1
      - ss_000C_0v45
      - 42
@@ -205,7 +205,7 @@ is not affected.
      - 23
      - 0
      - 3
-     - -0.748
+     - -0.747
    * - dt_inv_1
      - fs_070C_0v45
      - 42
@@ -218,7 +218,7 @@ is not affected.
      - 42
      - 21
      - 9
-     - 11
+     - 12
      - -2.16
 
 Table shape

@@ -21,9 +21,13 @@ proc project {name netlist {description "inputs A\noutputs Y\nfunction Y !A\n"}}
     return $folder
 }
 
-# Run the characteriser on stand-in cells, which need no device models
-proc characterise {folder args} {
-    run tclsh [file join $folder scripts characterise characterise.tcl] -models [file join $::root tests cases characterise no_devices.lib] {*}$args
+# Run the characteriser on stand-in cells, which need no device models: the corner's waveform job,
+# and when it passes, the job of the cells
+proc characterise {folder corner args} {
+    set command [list tclsh [file join $folder scripts characterise characterise.tcl] -models [file join $::root tests cases characterise no_devices.lib] $corner]
+    lassign [run {*}$command -waveform] status output
+    if {$status} { return [list $status $output] }
+    run {*}$command {*}$args
 }
 
 test characterise-rc-1 {delays and transitions of a known RC stage agree with the hand calculation} -body {
@@ -87,6 +91,22 @@ test characterise-library-1 {a model library that cannot be read fails} -body {
     set folder [project characterise-library rc_inverter.spice]
     lassign [run tclsh [file join $folder scripts characterise characterise.tcl] -models [file join $folder nokit.lib] tt_025C_0v50 dt_inv_1] status output
     list $status [string match "*cannot read the model library*nokit.lib*" $output]
+} -result {1 1}
+
+test characterise-waveform-1 {a cell's job without its corner's waveform fails} -body {
+    set folder [project characterise-waveform rc_inverter.spice]
+    lassign [run tclsh [file join $folder scripts characterise characterise.tcl] -models [file join $::root tests cases characterise no_devices.lib] tt_025C_0v50 dt_inv_1] status output
+    list $status [string match "*no driver waveforms at*run the corner's -waveform job first*" $output]
+} -result {1 1}
+
+test characterise-unit-1 {another cell's job without dt_inv_1's results at its corner fails} -body {
+    set folder [project characterise-unit rc_inverter.spice]
+    file copy [file join $folder cells dt_inv_1] [file join $folder cells dt_buf_1]
+    file rename [file join $folder cells dt_buf_1 dt_inv_1.char] [file join $folder cells dt_buf_1 dt_buf_1.char]
+    spill [file join $folder build extracted dt_buf_1.spice] [string map {dt_inv_1 dt_buf_1} [slurp [file join $folder build extracted dt_inv_1.spice]]]
+    file copy [file join $folder build lef dt_inv_1.lef] [file join $folder build lef dt_buf_1.lef]
+    lassign [characterise $folder tt_025C_0v50 dt_buf_1] status output
+    list $status [string match "*no results of dt_inv_1 at*characterise dt_inv_1 at this corner first*" $output]
 } -result {1 1}
 
 test characterise-corner-1 {a corner that the limits do not name fails} -body {

@@ -12,13 +12,18 @@ if {[lindex $argv 0] eq "-models"} {
     if {![file readable $models]} { fail "cannot read the model library $models" }
     set argv [lrange $argv 2 end]
 }
-if {[llength $argv] < 2} { fail "usage: tclsh scripts/characterise/characterise.tcl ?-models LIBRARY? CORNER CELL..." }
+if {[llength $argv] < 2} { fail "usage: tclsh scripts/characterise/characterise.tcl ?-models LIBRARY? CORNER -waveform|CELL..." }
 set corner_name [lindex $argv 0]
 set cells [lrange $argv 1 end]
+set shaping [expr {$cells eq "-waveform"}]
+if {$shaping} { set cells {} }
 set corner [corner_of $corner_name]
 set vdd [dict get $corner vdd]
 if {$models eq ""} { set models [model_library] }
-set folder [file join $root build char $corner_name]
+
+# Each job works in a folder of its own, so that jobs of one corner run side by side
+set results [file join $root build char $corner_name]
+set folder [file join $results [expr {$shaping ? "waveform" : [join $cells _]}]]
 file mkdir $folder
 set slews $char::slews
 set loads [char::loads]
@@ -115,167 +120,183 @@ proc session {name lines} {
     return $log
 }
 
-# Instance line of one dt_inv_1, wired by its own port order
-if {![dict exists $described dt_inv_1]} { fail "dt_inv_1, the unit of load and the driver of the library's edges, must be characterised with the other cells" }
-set unit_netlist [dict get $described dt_inv_1 netlist]
-set unit_ports [dict get $described dt_inv_1 ports]
+# Instance line of one dt_inv_1, the unit of load and the driver of the library's edges, wired by its own port order
+set unit_netlist [file join $root build extracted dt_inv_1.spice]
+if {[catch {char::ports $unit_netlist dt_inv_1} unit_ports]} { fail $unit_ports }
 proc unit_line {name input output supply} {
     if {[catch {char::unit_nodes $::unit_ports $input $output $supply} nodes]} { fail $nodes }
     return "x$name [join $nodes " "] dt_inv_1"
 }
 
-# Driver waveforms: dt_inv_1, itself fed by a dt_inv_1, drives each of the grid's loads as real
-# dt_inv_1 inputs (a capacitor below one input). A DT input's body current draws out the tail of
-# the edge, so the shape changes with the load, and each slew of the grid takes the shape of the
-# edge whose own slew is nearest.
-set shape_lines [list ".include \"$unit_netlist\"" "vshape_vpwr shape_vpwr 0 $vdd"]
-set chains {}
-foreach multiple $char::load_multiples {
-    set k [llength $chains]
-    lappend shape_lines "vshape_in_$k shape_in_$k 0 pwl(0 0 1 0)" \
-        [unit_line shape_first_$k shape_in_$k shape_middle_$k shape_vpwr] \
-        [unit_line shape_second_$k shape_middle_$k shape_out_$k shape_vpwr]
-    if {$multiple >= 1 && $multiple == int($multiple)} {
-        # Load each load's own output with one input's capacitance, because an unloaded output
-        # swings so fast that its coupling back bends the tail of the edge under study
-        for {set j 1} {$j <= int($multiple)} {incr j} {
-            lappend shape_lines [unit_line shape_load_${k}_$j shape_out_$k shape_out_${k}_$j shape_vpwr] "cshape_${k}_$j shape_out_${k}_$j 0 $char::unit_load"
-        }
-    } else {
-        lappend shape_lines "cshape_$k shape_out_$k 0 [expr {$multiple * $char::unit_load}]"
-    }
-    lappend chains $multiple
-}
-set first_edge [char::ramp 0 $vdd [lindex $slews 0] 2e-9]
-set ramp [expr {[lindex $first_edge 4] - [lindex $first_edge 2]}]
-set rise_at 2e-9
-
-# Alter lines that pulse one chain's input, high for half a window, and hold the others low
-proc shape_pulse {chains pulsed half} {
-    global ramp rise_at vdd
-    set fall_at [expr {$rise_at + $half}]
-    set lines {}
-    for {set k 0} {$k < [llength $chains]} {incr k} {
-        if {$k in $pulsed} {
-            lappend lines [format "alter @vshape_in_$k\[pwl\] = \[ 0 0 %.9g 0 %.9g %.9g %.9g %.9g %.9g 0 \]" \
-                [expr {$rise_at - $ramp / 2}] [expr {$rise_at + $ramp / 2}] $vdd [expr {$fall_at - $ramp / 2}] $vdd [expr {$fall_at + $ramp / 2}]]
+if {$shaping} {
+    # Driver waveforms: dt_inv_1, itself fed by a dt_inv_1, drives each of the grid's loads as real
+    # dt_inv_1 inputs (a capacitor below one input). A DT input's body current draws out the tail of
+    # the edge, so the shape changes with the load, and each slew of the grid takes the shape of the
+    # edge whose own slew is nearest.
+    set shape_lines [list ".include \"$unit_netlist\"" "vshape_vpwr shape_vpwr 0 $vdd"]
+    set chains {}
+    foreach multiple $char::load_multiples {
+        set k [llength $chains]
+        lappend shape_lines "vshape_in_$k shape_in_$k 0 pwl(0 0 1 0)" \
+            [unit_line shape_first_$k shape_in_$k shape_middle_$k shape_vpwr] \
+            [unit_line shape_second_$k shape_middle_$k shape_out_$k shape_vpwr]
+        if {$multiple >= 1 && $multiple == int($multiple)} {
+            # Load each load's own output with one input's capacitance, because an unloaded output
+            # swings so fast that its coupling back bends the tail of the edge under study
+            for {set j 1} {$j <= int($multiple)} {incr j} {
+                lappend shape_lines [unit_line shape_load_${k}_$j shape_out_$k shape_out_${k}_$j shape_vpwr] "cshape_${k}_$j shape_out_${k}_$j 0 $char::unit_load"
+            }
         } else {
-            lappend lines "alter @vshape_in_$k\[pwl\] = \[ 0 0 1 0 \]"
+            lappend shape_lines "cshape_$k shape_out_$k 0 [expr {$multiple * $char::unit_load}]"
         }
+        lappend chains $multiple
     }
-    return $lines
-}
+    set first_edge [char::ramp 0 $vdd [lindex $slews 0] 2e-9]
+    set ramp [expr {[lindex $first_edge 4] - [lindex $first_edge 2]}]
+    set rise_at 2e-9
 
-# The rising and falling output edges of one chain's pulse, each cut off where the input's next
-# ramp begins, and whether both had settled by then: {settled rise {times values} fall {times values}}
-proc shape_parts {times values half} {
-    global ramp rise_at
-    set rise_from [expr {$rise_at - $ramp / 2}]
-    set fall_from [expr {$rise_at + $half - $ramp / 2}]
-    set stop [expr {$rise_at + 2 * $half}]
-    set found [dict create settled 1]
-    foreach {edge from to} [list rise $rise_from $fall_from fall $fall_from $stop] {
-        set part_times {}
-        set part_values {}
-        foreach t $times v $values {
-            if {$t >= $from && $t <= $to} {
-                lappend part_times $t
-                lappend part_values $v
+    # Alter lines that pulse one chain's input, high for half a window, and hold the others low
+    proc shape_pulse {chains pulsed half} {
+        global ramp rise_at vdd
+        set fall_at [expr {$rise_at + $half}]
+        set lines {}
+        for {set k 0} {$k < [llength $chains]} {incr k} {
+            if {$k in $pulsed} {
+                lappend lines [format "alter @vshape_in_$k\[pwl\] = \[ 0 0 %.9g 0 %.9g %.9g %.9g %.9g %.9g 0 \]" \
+                    [expr {$rise_at - $ramp / 2}] [expr {$rise_at + $ramp / 2}] $vdd [expr {$fall_at - $ramp / 2}] $vdd [expr {$fall_at + $ramp / 2}]]
+            } else {
+                lappend lines "alter @vshape_in_$k\[pwl\] = \[ 0 0 1 0 \]"
             }
         }
-        # An output that has not yet crossed half the supply has not switched, let alone settled
-        set swing [expr {abs([lindex $part_values end] - [lindex $part_values 0])}]
-        set late [char::interpolate $part_times $part_values [expr {$from + 0.8 * ($to - $from)}]]
-        if {$swing < 0.5 * $::vdd || abs([lindex $part_values end] - $late) > 0.002 * $swing} { dict set found settled 0 }
-        dict set found $edge [list $part_times $part_values]
+        return $lines
     }
-    return $found
-}
 
-# Find each chain's window in coarse rounds: every pending chain pulses in one run
-set pending {}
-for {set k 0} {$k < [llength $chains]} {incr k} { lappend pending $k }
-set half 1e-6
-set windows {}
-for {set round 0} {$round <= $char::retries && [llength $pending]} {incr round} {
-    set lines [deck_header "reed_slice driver waveform windows $corner_name round $round" $shape_lines]
-    lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" {*}[shape_pulse $chains $pending $half]
-    set step [expr {$half / 2000.0}]
-    lappend lines [format "tran %.6g %.9g 0 %.6g" $step [expr {$rise_at + 2 * $half}] $step]
-    lappend lines "wrdata shapes.txt [join [lmap k $pending { string cat v(shape_out_$k) }] " "]" "quit" ".endc" ".end"
-    session shapes_$round $lines
-    if {[catch {char::read_wave [file join $folder shapes.txt] [lmap k $pending { string cat v(shape_out_$k) }]} wave]} { fail $wave }
-    file delete [file join $folder shapes.txt]
-    set again {}
-    foreach k $pending {
-        set parts [shape_parts [dict get $wave time] [dict get $wave v(shape_out_$k)] $half]
-        if {![dict get $parts settled]} {
-            lappend again $k
-            continue
+    # The rising and falling output edges of one chain's pulse, each cut off where the input's next
+    # ramp begins, and whether both had settled by then: {settled rise {times values} fall {times values}}
+    proc shape_parts {times values half} {
+        global ramp rise_at
+        set rise_from [expr {$rise_at - $ramp / 2}]
+        set fall_from [expr {$rise_at + $half - $ramp / 2}]
+        set stop [expr {$rise_at + 2 * $half}]
+        set found [dict create settled 1]
+        foreach {edge from to} [list rise $rise_from $fall_from fall $fall_from $stop] {
+            set part_times {}
+            set part_values {}
+            foreach t $times v $values {
+                if {$t >= $from && $t <= $to} {
+                    lappend part_times $t
+                    lappend part_values $v
+                }
+            }
+            # An output that has not yet crossed half the supply has not switched, let alone settled
+            set swing [expr {abs([lindex $part_values end] - [lindex $part_values 0])}]
+            set late [char::interpolate $part_times $part_values [expr {$from + 0.8 * ($to - $from)}]]
+            if {$swing < 0.5 * $::vdd || abs([lindex $part_values end] - $late) > 0.002 * $swing} { dict set found settled 0 }
+            dict set found $edge [list $part_times $part_values]
         }
-        # Leave out a load that holds an output beyond 10 % of its rail, which no block may wire
-        lassign [dict get $parts rise] part_times part_values
-        set low [lindex $part_values 0]
-        set high [lindex $part_values end]
-        if {$low > 0.1 * $vdd || $high < 0.9 * $vdd} {
-            puts "characterise: the driver waveforms leave out [lindex $chains $k] loads, under which dt_inv_1's output spans only [format %.3g $low] V to [format %.3g $high] V"
-            continue
+        return $found
+    }
+
+    # Find each chain's window in coarse rounds: every pending chain pulses in one run
+    set pending {}
+    for {set k 0} {$k < [llength $chains]} {incr k} { lappend pending $k }
+    set half 1e-6
+    set windows {}
+    for {set round 0} {$round <= $char::retries && [llength $pending]} {incr round} {
+        set lines [deck_header "reed_slice driver waveform windows $corner_name round $round" $shape_lines]
+        lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" {*}[shape_pulse $chains $pending $half]
+        set step [expr {$half / 2000.0}]
+        lappend lines [format "tran %.6g %.9g 0 %.6g" $step [expr {$rise_at + 2 * $half}] $step]
+        lappend lines "wrdata shapes.txt [join [lmap k $pending { string cat v(shape_out_$k) }] " "]" "quit" ".endc" ".end"
+        session shapes_$round $lines
+        if {[catch {char::read_wave [file join $folder shapes.txt] [lmap k $pending { string cat v(shape_out_$k) }]} wave]} { fail $wave }
+        file delete [file join $folder shapes.txt]
+        set again {}
+        foreach k $pending {
+            set parts [shape_parts [dict get $wave time] [dict get $wave v(shape_out_$k)] $half]
+            if {![dict get $parts settled]} {
+                lappend again $k
+                continue
+            }
+            # Leave out a load that holds an output beyond 10 % of its rail, which no block may wire
+            lassign [dict get $parts rise] part_times part_values
+            set low [lindex $part_values 0]
+            set high [lindex $part_values end]
+            if {$low > 0.1 * $vdd || $high < 0.9 * $vdd} {
+                puts "characterise: the driver waveforms leave out [lindex $chains $k] loads, under which dt_inv_1's output spans only [format %.3g $low] V to [format %.3g $high] V"
+                continue
+            }
+            set fastest Inf
+            set slowest 0.0
+            foreach edge {rise fall} {
+                lassign [dict get $parts $edge] part_times part_values
+                if {[catch {char::edge_shape $part_times $part_values $char::shape_shares} shape]} {
+                    fail "the driver waveform edge with [lindex $chains $k] loads: $shape"
+                }
+                lassign [char::shape_marks $char::shape_shares $shape] low - high
+                set fastest [expr {min($fastest, $high - $low)}]
+                set slowest [expr {max($slowest, $high - $low)}]
+            }
+            # A sub-threshold edge settles well within a hundred of its slews, so the fine run needs no
+            # more of the coarse window, which a fast corner's light loads overshoot by far
+            dict set windows $k [list [expr {min($half, 100.0 * $slowest)}] $fastest]
         }
-        set fastest Inf
-        set slowest 0.0
+        set pending $again
+        set half [expr {$half * $char::growth}]
+    }
+    if {[llength $pending]} { fail "the driver waveform edges with [join [lmap k $pending { lindex $chains $k }] {, }] loads had not settled after [expr {$char::retries + 1}] rounds" }
+
+    # Shape each chain's edges in a run of its own, stepped finely for its own slew, because a coarse
+    # step over a long window bends the tail of a fast edge
+    set lines [deck_header "reed_slice driver waveforms $corner_name" $shape_lines]
+    lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12"
+    dict for {k window} $windows {
+        lassign $window half fastest
+        set step [expr {max($fastest / 50.0, $half / 100000.0)}]
+        lappend lines {*}[shape_pulse $chains [list $k] $half] [format "tran %.6g %.9g 0 %.6g" $step [expr {$rise_at + 2 * $half}] $step] \
+            "wrdata shape_$k.txt v(shape_out_$k)" "destroy all"
+    }
+    lappend lines "quit" ".endc" ".end"
+    session shapes $lines
+    set edges {rise {} fall {}}
+    dict for {k window} $windows {
+        if {[catch {char::read_wave [file join $folder shape_$k.txt] [list v(shape_out_$k)]} wave]} { fail $wave }
+        file delete [file join $folder shape_$k.txt]
+        set parts [shape_parts [dict get $wave time] [dict get $wave v(shape_out_$k)] [lindex $window 0]]
+        if {![dict get $parts settled]} { fail "the driver waveform edge with [lindex $chains $k] loads did not settle when stepped finely" }
         foreach edge {rise fall} {
             lassign [dict get $parts $edge] part_times part_values
             if {[catch {char::edge_shape $part_times $part_values $char::shape_shares} shape]} {
                 fail "the driver waveform edge with [lindex $chains $k] loads: $shape"
             }
             lassign [char::shape_marks $char::shape_shares $shape] low - high
-            set fastest [expr {min($fastest, $high - $low)}]
-            set slowest [expr {max($slowest, $high - $low)}]
+            dict lappend edges $edge [list [expr {$high - $low}] $shape]
         }
-        # A sub-threshold edge settles well within a hundred of its slews, so the fine run needs no
-        # more of the coarse window, which a fast corner's light loads overshoot by far
-        dict set windows $k [list [expr {min($half, 100.0 * $slowest)}] $fastest]
     }
-    set pending $again
-    set half [expr {$half * $char::growth}]
-}
-if {[llength $pending]} { fail "the driver waveform edges with [join [lmap k $pending { lindex $chains $k }] {, }] loads had not settled after [expr {$char::retries + 1}] rounds" }
-
-# Shape each chain's edges in a run of its own, stepped finely for its own slew, because a coarse
-# step over a long window bends the tail of a fast edge
-set lines [deck_header "reed_slice driver waveforms $corner_name" $shape_lines]
-lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12"
-dict for {k window} $windows {
-    lassign $window half fastest
-    set step [expr {max($fastest / 50.0, $half / 100000.0)}]
-    lappend lines {*}[shape_pulse $chains [list $k] $half] [format "tran %.6g %.9g 0 %.6g" $step [expr {$rise_at + 2 * $half}] $step] \
-        "wrdata shape_$k.txt v(shape_out_$k)" "destroy all"
-}
-lappend lines "quit" ".endc" ".end"
-session shapes $lines
-set edges {rise {} fall {}}
-dict for {k window} $windows {
-    if {[catch {char::read_wave [file join $folder shape_$k.txt] [list v(shape_out_$k)]} wave]} { fail $wave }
-    file delete [file join $folder shape_$k.txt]
-    set parts [shape_parts [dict get $wave time] [dict get $wave v(shape_out_$k)] [lindex $window 0]]
-    if {![dict get $parts settled]} { fail "the driver waveform edge with [lindex $chains $k] loads did not settle when stepped finely" }
+    if {[llength [dict get $edges rise]] < 2} { fail "fewer than two of the grid's loads leave dt_inv_1's output within 10 % of its rails, so no driver waveform can be shaped" }
+    set waveform [dict create shares $char::shape_shares slews $slews]
     foreach edge {rise fall} {
-        lassign [dict get $parts $edge] part_times part_values
-        if {[catch {char::edge_shape $part_times $part_values $char::shape_shares} shape]} {
-            fail "the driver waveform edge with [lindex $chains $k] loads: $shape"
-        }
-        lassign [char::shape_marks $char::shape_shares $shape] low - high
-        dict lappend edges $edge [list [expr {$high - $low}] $shape]
+        lassign [char::waveform_rows $slews [dict get $edges $edge] $char::shape_shares] rows chosen
+        dict set waveform $edge $rows
+        dict set waveform ${edge}_sources $chosen
     }
+    puts "characterise: driver waveforms from [llength [dict get $edges rise]] of the grid's [llength $chains] loads"
+    set path [file join $results waveform.tcl]
+    set handle [open $path w]
+    puts $handle $waveform
+    close $handle
+    puts "characterise: wrote $path"
+    exit 0
 }
-if {[llength [dict get $edges rise]] < 2} { fail "fewer than two of the grid's loads leave dt_inv_1's output within 10 % of its rails, so no driver waveform can be shaped" }
-set waveform [dict create shares $char::shape_shares slews $slews]
-foreach edge {rise fall} {
-    lassign [char::waveform_rows $slews [dict get $edges $edge] $char::shape_shares] rows chosen
-    dict set waveform $edge $rows
-    dict set waveform ${edge}_sources $chosen
+
+# The corner's driver waveforms, shaped by its own job first
+set path [file join $results waveform.tcl]
+if {![file readable $path]} { fail "no driver waveforms at $path (run the corner's -waveform job first)" }
+set waveform [read_text $path]
+foreach key {shares slews rise fall} {
+    if {[catch {dict get $waveform $key}]} { fail "the driver waveforms at $path have no $key" }
 }
-puts "characterise: driver waveforms from [llength [dict get $edges rise]] of the grid's [llength $chains] loads"
+if {[dict get $waveform slews] ne $slews} { fail "the driver waveforms at $path are for other slews" }
 
 # Edge trials of every arc, state, edge, slew and load
 set trials {}
@@ -567,8 +588,21 @@ dict for {cell info} $described {
     dict set body_of $cell $body
 }
 
+# dt_inv_1's own results, from this job or from the corner's dt_inv_1 job, which runs first
+if {[dict exists $described dt_inv_1]} {
+    set unit_result {}
+} else {
+    set path [file join $results dt_inv_1.tcl]
+    if {![file readable $path]} { fail "no results of dt_inv_1 at $path (characterise dt_inv_1 at this corner first)" }
+    set unit_result [read_text $path]
+}
+
 # Fan-out load of an input: its larger body current over that of a dt_inv_1 input
-set unit_current [char::largest_current [dict get $body_of dt_inv_1 A]]
+if {[dict exists $described dt_inv_1]} {
+    set unit_current [char::largest_current [dict get $body_of dt_inv_1 A]]
+} else {
+    set unit_current [char::largest_current [dict get $unit_result body_current A]]
+}
 
 # Measurements of every side state, by cell, arc, output edge and grid point
 set by_point {}
@@ -589,21 +623,28 @@ proc table_row {cell pin related output_edge key slew_index} {
     return $row
 }
 
+# One row of dt_inv_1's own table: delay or transition of an output edge at one slew
+proc unit_row {output_edge key slew_index} {
+    global described unit_result
+    if {[dict exists $described dt_inv_1]} {
+        set arc [lindex [dict get $described dt_inv_1 arcs] 0]
+        return [table_row dt_inv_1 [dict get $arc pin] [dict get $arc related] $output_edge $key $slew_index]
+    }
+    set table [expr {$key eq "delay" ? "cell_$output_edge" : "${output_edge}_transition"}]
+    return [lindex [dict get [lindex [dict get $unit_result arcs] 0] $table] $slew_index]
+}
+
 # Delay-equivalent capacitance: dt_inv_1 drives each input of each cell, and the load at which its
 # own delay table gives the same delay is the input's capacitance as a driver sees it. A DT input's
 # charge is not all drawn through the edge, so this differs from the charge over the swing.
-set unit_arc [lindex [dict get $described dt_inv_1 arcs] 0]
-set unit_pin [dict get $unit_arc pin]
-set unit_related [dict get $unit_arc related]
-set reference [lindex [table_row dt_inv_1 $unit_pin $unit_related fall transition 2] 1]
+set reference [lindex [unit_row fall transition 2] 1]
 set equivalent_slew 0
 for {set s 1} {$s < [llength $slews]} {incr s} {
     if {abs(log([lindex $slews $s] / $reference)) < abs(log([lindex $slews $equivalent_slew] / $reference))} { set equivalent_slew $s }
 }
 set span 0.0
 foreach output_edge {rise fall} {
-    set span [expr {$span + [lindex [table_row dt_inv_1 $unit_pin $unit_related $output_edge delay $equivalent_slew] end] \
-        + [lindex [table_row dt_inv_1 $unit_pin $unit_related $output_edge transition $equivalent_slew] end]}]
+    set span [expr {$span + [lindex [unit_row $output_edge delay $equivalent_slew] end] + [lindex [unit_row $output_edge transition $equivalent_slew] end]}]
 }
 set half [expr {5.0 * $span}]
 lassign [edge_extent rise $equivalent_slew] lead tail
@@ -654,15 +695,17 @@ dict for {cell info} $described {
         dict set probes [list $cell $pin] [list v(${tag}_in) v(${tag}_pin)]
     }
 }
-set lines [deck_header "reed_slice delay-equivalent capacitance $corner_name" $equivalent_lines]
-set step [expr {min($stop / 20000.0, [lindex $slews $equivalent_slew] / 20.0)}]
-lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" [format "tran %.6g %.9g 0 %.6g" $step $stop $step] \
-    "wrdata equivalent.txt [join [concat {*}[dict values $probes]] " "]" "quit" ".endc" ".end"
-session equivalent $lines
-if {[catch {char::read_wave [file join $folder equivalent.txt] [concat {*}[dict values $probes]]} wave]} { fail $wave }
-file delete [file join $folder equivalent.txt]
-set times [dict get $wave time]
 set equivalents {}
+if {[dict size $probes]} {
+    set lines [deck_header "reed_slice delay-equivalent capacitance $corner_name" $equivalent_lines]
+    set step [expr {min($stop / 20000.0, [lindex $slews $equivalent_slew] / 20.0)}]
+    lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" [format "tran %.6g %.9g 0 %.6g" $step $stop $step] \
+        "wrdata equivalent.txt [join [concat {*}[dict values $probes]] " "]" "quit" ".endc" ".end"
+    session equivalent $lines
+    if {[catch {char::read_wave [file join $folder equivalent.txt] [concat {*}[dict values $probes]]} wave]} { fail $wave }
+    file delete [file join $folder equivalent.txt]
+    set times [dict get $wave time]
+}
 dict for {key pair} $probes {
     lassign $pair input_probe pin_probe
     set input [dict get $wave $input_probe]
@@ -673,7 +716,7 @@ dict for {key pair} $probes {
         set start [char::crossing $times $input $half_supply $input_edge [expr {$from - $lead - 1e-12}]]
         set end [char::crossing $times $output $half_supply $pin_edge $from]
         if {$start eq "" || $end eq ""} { fail "dt_inv_1 driving [join $key { input }] does not switch its $pin_edge edge" }
-        set row [table_row dt_inv_1 $unit_pin $unit_related $pin_edge delay $equivalent_slew]
+        set row [unit_row $pin_edge delay $equivalent_slew]
         if {[catch {char::equivalent_load $loads $row [expr {$end - $start}]} load]} { fail "[join $key { input }], $pin_edge: $load" }
         dict set found $pin_edge $load
     }
@@ -756,7 +799,7 @@ dict for {cell info} $described {
     dict set result body_current [dict get $body_of $cell]
     dict set result waveform $waveform
 
-    set path [file join $folder $cell.tcl]
+    set path [file join $results $cell.tcl]
     set handle [open $path w]
     puts $handle $result
     close $handle
