@@ -238,3 +238,69 @@ proc draw_fill {cell sites} {
     rail_ports $width 1
     finish_cell $cell $width
 }
+
+# Fingers of a stage's devices after the first, each one contact pitch right of the one before, so
+# that each shares its left contact column with the finger before it. The p-well hole must already
+# reach past the last finger, and the nwell island is widened here to hold it.
+proc draw_dt_fingers {g count} {
+    set pitch [expr {[dict get $g drain_x] - [dict get $g source_x]}]
+    for {set k 1} {$k < $count} {incr k} {
+        set f [dt_stage_geometry [expr {[dict get $g x0] + $k * $pitch}]]
+        dict with f {
+            rect ndiff $diff_x1 $n_y1 $diff_x2 $n_y2
+            rect nmoslvt $gate_x1 $n_y1 $gate_x2 $n_y2
+            cut_column ndc $drain_x $n_y1 $n_y2 2
+            rect pdiff $diff_x1 $p_y1 $diff_x2 $p_y2
+            rect pmos $gate_x1 $p_y1 $gate_x2 $p_y2
+            cut_column pdc $drain_x $p_y1 $p_y2 2
+        }
+        lassign [dict get $g island] x1 y1
+        lassign [dict get $f island] - - x2 y2
+        rect nwell $x1 $y1 $x2 $y2
+    }
+}
+
+# One DT inverter stage of several fingers, moved right by x0: the nfet fingers share one p-well
+# hole and the pfet fingers one nwell island, each with its body tie to the gate on the left. The
+# contact columns alternate between source and drain from a source on the left, so sources run
+# to the rails and the drains are joined in the substrate gap. Returns the x of the input strip and
+# of the first output strip.
+proc draw_dt_fingered_stage {x0 count hole_right} {
+    set g [dt_stage_geometry $x0]
+    set pitch [expr {[dict get $g drain_x] - [dict get $g source_x]}]
+    draw_dt_nfet $g $hole_right
+    draw_dt_pfet $g
+    draw_dt_fingers $g $count
+
+    # Gates, joined by the poly of the gate contact
+    for {set k 0} {$k < $count} {incr k} {
+        set f [dt_stage_geometry [expr {$x0 + $k * $pitch}]]
+        rect poly [dict get $f gate_x1] [expr {[dict get $f n_y1] - 0.15}] [dict get $f gate_x2] [expr {[dict get $f p_y2] + 0.15}]
+    }
+    draw_gate_contact $g 5.78 6.47
+    rect poly [dict get $g gate_x1] 5.78 [dict get $f gate_x2] 6.47
+
+    # Input strip and its join to the gate contact
+    dict with g {
+        rect locali [expr {$tie_x - $strip}] 1.515 [expr {$tie_x + $strip}] 9.395
+        rect locali [expr {$tie_x - $strip}] 5.78 $contact_strip_x 6.47
+    }
+
+    # Source strips to the rails and drain strips, column by column
+    set strip [dict get $g strip]
+    for {set k 0} {$k <= $count} {incr k} {
+        set x [expr {[dict get $g source_x] + $k * $pitch}]
+        if {$k % 2 == 0} {
+            rect locali [expr {$x - $strip}] 0 [expr {$x + $strip}] [expr {[dict get $g n_y2] + 0.025}]
+            rect locali [expr {$x - $strip}] [expr {[dict get $g p_y1] + 0.155}] [expr {$x + $strip}] $band::pitch
+        } else {
+            rect locali [expr {$x - $strip}] 1.515 [expr {$x + $strip}] 9.395
+            set last_drain $x
+        }
+    }
+
+    # Join the drain strips
+    set first_drain [dict get $g drain_x]
+    rect locali [expr {$first_drain - $strip}] 4.90 [expr {$last_drain + $strip}] 5.10
+    return [list [dict get $g tie_x] $first_drain]
+}
