@@ -12,6 +12,7 @@ The relaxed-rule checker (scripts/relaxed/check_relaxed.tcl, make relaxed) lists
 cell                             width spacing enclosure single_contact
 ================================ ===== ======= ========= ==============
 dt_inv_1                         0     0       0         0
+dt_inv_4                         0     0       0         0
 dt_buf_1                         0     0       0         0
 tie_1                            0     0       0         0
 rs_fill_1 (between two dt_inv_1) 0     0       0         0
@@ -49,6 +50,14 @@ a path timed from Liberty slower than the real one.
      - 5.01
      - 9.6
      - 1.42
+   * - dt_inv_4
+     - A
+     - tt_025C_0v50
+     - 19.8
+     - 14.6
+     - 13.1
+     - 9.6
+     - 1.43
    * - dt_buf_1
      - A
      - tt_025C_0v50
@@ -65,6 +74,14 @@ a path timed from Liberty slower than the real one.
      - 5.27
      - 150
      - 1.38
+   * - dt_inv_4
+     - A
+     - ss_000C_0v45
+     - 19.2
+     - 13.7
+     - 13.2
+     - 150
+     - 1.43
    * - dt_buf_1
      - A
      - ss_000C_0v45
@@ -81,6 +98,14 @@ a path timed from Liberty slower than the real one.
      - 3.95
      - 2.4
      - 1.65
+   * - dt_inv_4
+     - A
+     - ff_070C_0v55
+     - 21.1
+     - 15
+     - 11
+     - 2.4
+     - 1.62
    * - dt_buf_1
      - A
      - ff_070C_0v55
@@ -97,6 +122,14 @@ a path timed from Liberty slower than the real one.
      - 5.02
      - 2.4
      - 1.47
+   * - dt_inv_4
+     - A
+     - sf_070C_0v45
+     - 19.8
+     - 13.9
+     - 13.8
+     - 2.4
+     - 1.43
    * - dt_buf_1
      - A
      - sf_070C_0v45
@@ -113,6 +146,14 @@ a path timed from Liberty slower than the real one.
      - 4.02
      - 38
      - 1.59
+   * - dt_inv_4
+     - A
+     - fs_070C_0v45
+     - 20.8
+     - 14.6
+     - 13.1
+     - 38
+     - 1.51
    * - dt_buf_1
      - A
      - fs_070C_0v45
@@ -157,6 +198,13 @@ is not affected.
      - 42
      - 0
      - 0.0796
+   * - dt_inv_4
+     - tt_025C_0v50
+     - 42
+     - 0
+     - 42
+     - 1
+     - -0.112
    * - dt_buf_1
      - tt_025C_0v50
      - 42
@@ -171,6 +219,13 @@ is not affected.
      - 42
      - 0
      - 0.527
+   * - dt_inv_4
+     - ss_000C_0v45
+     - 42
+     - 0
+     - 42
+     - 0
+     - 1.22
    * - dt_buf_1
      - ss_000C_0v45
      - 42
@@ -185,6 +240,13 @@ is not affected.
      - 42
      - 19
      - -8.05
+   * - dt_inv_4
+     - ff_070C_0v55
+     - 42
+     - 2
+     - 42
+     - 16
+     - -15.7
    * - dt_buf_1
      - ff_070C_0v55
      - 42
@@ -199,6 +261,13 @@ is not affected.
      - 42
      - 17
      - -1.91
+   * - dt_inv_4
+     - sf_070C_0v45
+     - 42
+     - 0
+     - 42
+     - 7
+     - -2.68
    * - dt_buf_1
      - sf_070C_0v45
      - 42
@@ -213,6 +282,13 @@ is not affected.
      - 42
      - 7
      - -1.35
+   * - dt_inv_4
+     - fs_070C_0v45
+     - 42
+     - 0
+     - 42
+     - 7
+     - -2.85
    * - dt_buf_1
      - fs_070C_0v45
      - 42
@@ -241,6 +317,10 @@ output, which switches later on a steeper part of the input.
      - tt_025C_0v50
      - 1
      - fall_transition
+   * - dt_inv_4
+     - tt_025C_0v50
+     - 0
+     - none
    * - dt_buf_1
      - tt_025C_0v50
      - 0
@@ -253,6 +333,10 @@ output, which switches later on a steeper part of the input.
      - ss_000C_0v45
      - 1
      - fall_transition
+   * - dt_inv_4
+     - ss_000C_0v45
+     - 0
+     - none
    * - dt_buf_1
      - ss_000C_0v45
      - 0
@@ -262,6 +346,10 @@ output, which switches later on a steeper part of the input.
      - 0
      - none
    * - dt_inv_1
+     - ff_070C_0v55
+     - 0
+     - none
+   * - dt_inv_4
      - ff_070C_0v55
      - 0
      - none
@@ -277,6 +365,10 @@ output, which switches later on a steeper part of the input.
      - sf_070C_0v45
      - 1
      - fall_transition
+   * - dt_inv_4
+     - sf_070C_0v45
+     - 0
+     - none
    * - dt_buf_1
      - sf_070C_0v45
      - 0
@@ -286,6 +378,10 @@ output, which switches later on a steeper part of the input.
      - 0
      - none
    * - dt_inv_1
+     - fs_070C_0v45
+     - 0
+     - none
+   * - dt_inv_4
      - fs_070C_0v45
      - 0
      - none
@@ -346,6 +442,12 @@ percent. The figures of every vector and junction are in build/bipolar/CORNER.tc
      - 22 / 16
      - 10 / 7.5
      - 10 / 7.5
+   * - dt_inv_4
+     - 12 / 8
+     - 4.4 / 2.9
+     - 34 / 23
+     - 16 / 11
+     - 16 / 11
    * - tie_1
      - 4.6 / 4.6
      - 1.8 / 1.8
