@@ -1,6 +1,6 @@
 // Demonstration block on the reed-slice cells
 // Each input goes through an inverter and a buffer; the constant outputs bring in the tie cell.
-// One input fans out to twelve inverters.
+// One input is inverted by dt_inv_4, which fans out to twelve inverters.
 module reed_slice_demo (
     input  wire [3:0] a,
     output wire [3:0] y,
@@ -8,9 +8,10 @@ module reed_slice_demo (
     output wire       high,
     output wire       low,
     input  wire       spread,
-    output wire [11:0] spread_n
+    output wire [11:0] spread_copy
 );
     wire [3:0] inverted;
+    wire       spread_n;
 
     genvar i;
     generate
@@ -21,10 +22,12 @@ module reed_slice_demo (
         end
     endgenerate
 
-    // One net into twelve DT inputs, more than the hot corners allow, so repair must buffer it
+    // Drive twelve DT inputs from one dt_inv_4. The block's fan-out limit is the smallest
+    // max_fanout of the library, so repair still buffers this net.
+    dt_inv_4 spread_drive (.A(spread), .Y(spread_n));
     generate
         for (i = 0; i < 12; i = i + 1) begin : fan
-            dt_inv_1 load (.A(spread), .Y(spread_n[i]));
+            dt_inv_1 load (.A(spread_n), .Y(spread_copy[i]));
         end
     endgenerate
 
