@@ -9,6 +9,7 @@ The specification is doc/spec.rst. It gives the supply, the corners, the bit pit
 | cell | function | state |
 |---|---|---|
 | dt_inv_1 | Y = !A | drawn, LVS and DRC clean, characterised at five corners, levels and lowest supply met |
+| dt_inv_4 | Y = !A | drawn at 13 sites, LVS and DRC clean, characterised at five corners, levels and lowest supply met (2.08 % at fs_070C_0v45 and 0.175 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c) |
 | dt_buf_1 | X = A | as dt_inv_1 |
 | tie_1 | HI = 1, LO = 0 | drawn, LVS and DRC clean, characterised at five corners |
 | rs_fill_1, rs_fill_2, rs_fill_4 | none | drawn, clean between gate cells |
