@@ -20,7 +20,7 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract char verilog benches relaxed report block layout commit sizing review path bipolar test tcltest signoff pending clean
+.PHONY: all views extract char verilog benches relaxed report block layout commit sizing sizing-pnor review path bipolar test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CORNERS:%=build/char/%/done)
 .SECONDEXPANSION:
@@ -115,6 +115,33 @@ sizing:
 	  (cd build/sizing/$$corner && ngspice -b $(CURDIR)/benches/dt_inv_1_sizing.sp > run.log 2>&1) || exit 1; \
 	done
 	tclsh scripts/benches/bench_report.tcl build/sizing/report.txt '^wn = ' $(foreach corner,$(CORNERS),$(corner) build/sizing/$(corner)/run.log 20)
+
+# The ratioed cells are sized at the five corners and also at fs and sf cold, where the ratio must
+# hold as well. Each deck prints one line a size: 4 by 2 loads and 4 by 2 pull-downs for dt_pnor2_1,
+# 4 loads and 4 by 2 pull-downs for dt_pnor3_1. The cold points are not signoff corners, so they are
+# written as corners of a limits file of their own, from which corner_header.tcl writes their headers.
+PNOR_COLD := fs_000C_0v45 sf_000C_0v45
+PNOR_POINTS := $(CORNERS) $(PNOR_COLD)
+PNOR_DECKS := dt_pnor2_1:64 dt_pnor3_1:32
+PNOR_NAMES := $(foreach item,$(PNOR_DECKS),$(firstword $(subst :, ,$(item))))
+PNOR_LOGS := $(foreach item,$(PNOR_DECKS),$(foreach point,$(PNOR_POINTS),\
+  $(firstword $(subst :, ,$(item)))/$(point) build/sizing_pnor/$(point)/$(firstword $(subst :, ,$(item))).log $(lastword $(subst :, ,$(item)))))
+
+sizing-pnor:
+	rm -rf build/sizing_pnor
+	mkdir -p build/sizing_pnor
+	printf '[[corner]]\nname = "%s_000C_0v45"\nprocess = "%s"\nvdd = 0.45\ntemp = 0\n\n' fs fs sf sf > build/sizing_pnor/cold.toml
+	for point in $(CORNERS); do \
+	  tclsh scripts/corner_header.tcl $$point build/sizing_pnor/$$point/corner.sp >&2 || exit 1; \
+	done
+	for point in $(PNOR_COLD); do \
+	  tclsh scripts/corner_header.tcl $$point build/sizing_pnor/$$point/corner.sp build/sizing_pnor/cold.toml >&2 || exit 1; \
+	done
+	for point in $(PNOR_POINTS); do \
+	  printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/sizing_pnor/$$point/.spiceinit; \
+	  for deck in $(PNOR_NAMES); do echo $$point $$deck; done; \
+	done | xargs -n 2 -P $(JOBS) sh -c 'cd build/sizing_pnor/$$0 && ngspice -b $(CURDIR)/benches/$${1}_sizing.sp > $$1.log 2>&1'
+	tclsh scripts/benches/bench_report.tcl build/sizing_pnor/report.txt '^load_fingers = ' $(PNOR_LOGS)
 
 # Each review deck with the lines it prints: 2 temperatures by 3 ratios, and 3 fan-outs
 REVIEW := ratio_temperature:6 fanout_level:3
