@@ -24,7 +24,7 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract char verilog benches relaxed report block layout commit sizing sizing-pnor review path bipolar test tcltest signoff pending clean
+.PHONY: all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor review path bipolar test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(RESULTS) $(CORNERS:%=build/char/%/waveform.tcl)
 .SECONDEXPANSION:
@@ -173,6 +173,10 @@ review:
 path: $(EXTRACTED) $(LIBS)
 	tclsh scripts/path/path_bench.tcl
 
+# dt_inv_1 driving one input of every cell, at every corner
+drive: $(EXTRACTED) $(LIBS)
+	tclsh scripts/benches/drive_check.tcl build/drive/report.txt
+
 # Vertical bipolar current of every DT device, one ngspice session a corner
 bipolar: $(EXTRACTED) $(RESULTS)
 	mkdir -p build/bipolar
@@ -185,6 +189,7 @@ test:
 	scripts/stage characterisation $(MAKE) -j$(JOBS) char verilog benches
 	scripts/stage report $(MAKE) JOBS=$(JOBS) report
 	scripts/stage path $(MAKE) path
+	scripts/stage drive $(MAKE) drive
 	scripts/stage block $(MAKE) block
 	scripts/stage tcltest $(MAKE) tcltest
 	scripts/stage signoff $(MAKE) signoff

@@ -267,7 +267,7 @@ is not affected.
      - 0
      - 42
      - 7
-     - -2.68
+     - -2.69
    * - dt_buf_1
      - sf_070C_0v45
      - 42
@@ -296,6 +296,268 @@ is not affected.
      - 9
      - 12
      - -2.16
+
+Standing current and energy per cycle
+-------------------------------------
+
+The standing current of a state is its Liberty leakage over the supply, so it includes the power that
+each input's driver gives to the DT bodies. A pseudo-NMOS cell draws a large standing current through
+its load whenever its output is low.
+
+The energy per cycle is that of one period of the 64 kHz reference clock (15.62 us) in which the cell's
+first input rises and falls once while its other inputs are low, with the output driving four
+dt_inv_1 inputs (four times dt_inv_1's Liberty capacitance at the corner) and the input edges at the
+grid's slew of 9.6 ns. The static part is the mean leakage of the two states that the input visits,
+times the period. The switching part is the arc's rise plus fall internal energy at that point plus
+the load's C V².
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - state
+     - standing current (nA)
+   * - dt_inv_1
+     - tt_025C_0v50
+     - !A
+     - 2.2
+   * - dt_inv_1
+     - tt_025C_0v50
+     - A
+     - 4.88
+   * - dt_inv_4
+     - tt_025C_0v50
+     - !A
+     - 3.54
+   * - dt_inv_4
+     - tt_025C_0v50
+     - A
+     - 10.5
+   * - dt_buf_1
+     - tt_025C_0v50
+     - !A
+     - 6.9
+   * - dt_buf_1
+     - tt_025C_0v50
+     - A
+     - 7.05
+   * - tie_1
+     - tt_025C_0v50
+     - all
+     - 7.08
+   * - dt_inv_1
+     - ss_000C_0v45
+     - !A
+     - 0.0557
+   * - dt_inv_1
+     - ss_000C_0v45
+     - A
+     - 0.124
+   * - dt_inv_4
+     - ss_000C_0v45
+     - !A
+     - 0.0925
+   * - dt_inv_4
+     - ss_000C_0v45
+     - A
+     - 0.269
+   * - dt_buf_1
+     - ss_000C_0v45
+     - !A
+     - 0.178
+   * - dt_buf_1
+     - ss_000C_0v45
+     - A
+     - 0.179
+   * - tie_1
+     - ss_000C_0v45
+     - all
+     - 0.179
+   * - dt_inv_1
+     - ff_070C_0v55
+     - !A
+     - 173
+   * - dt_inv_1
+     - ff_070C_0v55
+     - A
+     - 343
+   * - dt_inv_4
+     - ff_070C_0v55
+     - !A
+     - 285
+   * - dt_inv_4
+     - ff_070C_0v55
+     - A
+     - 756
+   * - dt_buf_1
+     - ff_070C_0v55
+     - !A
+     - 423
+   * - dt_buf_1
+     - ff_070C_0v55
+     - A
+     - 484
+   * - tie_1
+     - ff_070C_0v55
+     - all
+     - 515
+   * - dt_inv_1
+     - sf_070C_0v45
+     - !A
+     - 14.5
+   * - dt_inv_1
+     - sf_070C_0v45
+     - A
+     - 25.8
+   * - dt_inv_4
+     - sf_070C_0v45
+     - !A
+     - 23.9
+   * - dt_inv_4
+     - sf_070C_0v45
+     - A
+     - 55.7
+   * - dt_buf_1
+     - sf_070C_0v45
+     - !A
+     - 33.5
+   * - dt_buf_1
+     - sf_070C_0v45
+     - A
+     - 39.6
+   * - tie_1
+     - sf_070C_0v45
+     - all
+     - 40.3
+   * - dt_inv_1
+     - fs_070C_0v45
+     - !A
+     - 14.8
+   * - dt_inv_1
+     - fs_070C_0v45
+     - A
+     - 24.2
+   * - dt_inv_4
+     - fs_070C_0v45
+     - !A
+     - 23.9
+   * - dt_inv_4
+     - fs_070C_0v45
+     - A
+     - 55.6
+   * - dt_buf_1
+     - fs_070C_0v45
+     - !A
+     - 37.7
+   * - dt_buf_1
+     - fs_070C_0v45
+     - A
+     - 33.5
+   * - tie_1
+     - fs_070C_0v45
+     - all
+     - 38.9
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - toggling input
+     - static (fJ)
+     - switching (fJ)
+     - total (fJ)
+   * - dt_inv_1
+     - tt_025C_0v50
+     - A
+     - 27.7
+     - 8.36
+     - 36
+   * - dt_inv_4
+     - tt_025C_0v50
+     - A
+     - 54.9
+     - 9.8
+     - 64.7
+   * - dt_buf_1
+     - tt_025C_0v50
+     - A
+     - 54.5
+     - 11
+     - 65.5
+   * - dt_inv_1
+     - ss_000C_0v45
+     - A
+     - 0.631
+     - 6.75
+     - 7.38
+   * - dt_inv_4
+     - ss_000C_0v45
+     - A
+     - 1.27
+     - 8.05
+     - 9.32
+   * - dt_buf_1
+     - ss_000C_0v45
+     - A
+     - 1.25
+     - 9.03
+     - 10.3
+   * - dt_inv_1
+     - ff_070C_0v55
+     - A
+     - 2.22e+03
+     - 9.84
+     - 2.23e+03
+   * - dt_inv_4
+     - ff_070C_0v55
+     - A
+     - 4.47e+03
+     - 10.9
+     - 4.48e+03
+   * - dt_buf_1
+     - ff_070C_0v55
+     - A
+     - 3.9e+03
+     - 11.5
+     - 3.91e+03
+   * - dt_inv_1
+     - sf_070C_0v45
+     - A
+     - 142
+     - 6.26
+     - 148
+   * - dt_inv_4
+     - sf_070C_0v45
+     - A
+     - 280
+     - 7.63
+     - 288
+   * - dt_buf_1
+     - sf_070C_0v45
+     - A
+     - 257
+     - 7.87
+     - 265
+   * - dt_inv_1
+     - fs_070C_0v45
+     - A
+     - 137
+     - 6.62
+     - 144
+   * - dt_inv_4
+     - fs_070C_0v45
+     - A
+     - 279
+     - 7.77
+     - 287
+   * - dt_buf_1
+     - fs_070C_0v45
+     - A
+     - 250
+     - 7.73
+     - 258
 
 Table shape
 -----------

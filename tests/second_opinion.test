@@ -220,4 +220,49 @@ test equivalent-1 {dt_inv_1 driving the delay-equivalent capacitance is as fast 
     list [expr {abs([ratio [dict get $delay equivalent] [dict get $delay real]] - 1) < 0.05}] [expr {[ratio [dict get $delay liberty] [dict get $delay real]] > 1.05}]
 } -result {1 1}
 
+# A figure of the library report's table of energy per cycle: {static switching total} in fJ
+proc cycle_row {cell corner} {
+    set path [file join $::root build library_report.rst]
+    if {![file readable $path]} { error "no library report at $path (run make report)" }
+    set text [slurp $path]
+    set start [string first "Standing current and energy per cycle\n" $text]
+    if {$start < 0} { error "$path has no section of energy per cycle" }
+    set pattern "\\* - $cell\n +- $corner\n +- \\S+\n +- (\\S+)\n +- (\\S+)\n +- (\\S+)\n"
+    if {![regexp $pattern [string range $text $start end] -> static switching total]} { error "$path has no energy row of $cell at $corner" }
+    list $static $switching $total
+}
+
+test energy-cycle-1 {one period of the reference clock on dt_inv_1 agrees with the library report's energy per cycle} -body {
+    # A second simulation: dt_inv_1 into four dt_inv_1 inputs' worth of capacitance, its input
+    # rising and falling once in 15.625 us on the library's 9.6 ns edges. The supply's energy plus
+    # what the input's driver gives, less the input's own C V^2 (the driver's switching, which
+    # Liberty books to the driver), is the cell's energy per cycle.
+    set found [result tt_025C_0v50 dt_inv_1]
+    set vdd [dict get $found vdd]
+    set input [dict get $found pins A capacitance]
+    set load [expr {4.0 * $input}]
+    set period [expr {1.0 / 64e3}]
+    set points [pulse $found 2 $vdd 1e-6 [expr {1e-6 + $period / 2}]]
+    set lines [list "* dt_inv_1 energy of one reference period" ".include corner.sp" ".include \"[file join $::root build extracted dt_inv_1.spice]\"" \
+        "vsupply vpwr 0 $vdd" "vin a 0 pwl([join [lmap value $points { format %.12g $value }] " "])" \
+        "xcell a y vpwr 0 dt_inv_1" "cload y 0 $load" ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" \
+        [format "tran 2e-10 %.9g 0 5e-9" [expr {1e-6 + $period}]] "wrdata cycle.txt v(a) i(vsupply) i(vin)" "quit" ".endc" ".end"]
+    lassign [simulate energy-cycle tt_025C_0v50 $lines] folder
+    set wave [char::read_wave [file join $folder cycle.txt] {v(a) i(vsupply) i(vin)}]
+    set energy 0.0
+    set previous {}
+    foreach t [dict get $wave time] volts [dict get $wave v(a)] supply [dict get $wave i(vsupply)] driver [dict get $wave i(vin)] {
+        set power [expr {-$vdd * $supply - $volts * $driver}]
+        if {$t >= 1e-6 - 1e-7 && [llength $previous]} {
+            lassign $previous t0 p0
+            set energy [expr {$energy + ($p0 + $power) / 2.0 * ($t - $t0)}]
+        }
+        set previous [list $t $power]
+    }
+    set second [expr {$energy - $input * $vdd * $vdd}]
+    lassign [cycle_row dt_inv_1 tt_025C_0v50] static switching total
+    puts "energy per cycle: library report [set total] fJ ($static static, $switching switching), one simulated period [format %.3g [expr {$second * 1e15}]] fJ"
+    expr {abs($second * 1e15 / $total - 1) < 0.2}
+} -result 1
+
 cleanupTests

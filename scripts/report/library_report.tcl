@@ -72,6 +72,78 @@ a path timed from Liberty slower than the real one.
     return $lines
 }
 
+# Value of a row over the loads at one load, by linear interpolation
+proc at_load {loads row load} {
+    if {$load <= [lindex $loads 0]} { return [lindex $row 0] }
+    for {set i 1} {$i < [llength $loads]} {incr i} {
+        set l0 [lindex $loads $i-1]
+        set l1 [lindex $loads $i]
+        if {$load <= $l1} {
+            set v0 [lindex $row $i-1]
+            return [expr {$v0 + ([lindex $row $i] - $v0) * ($load - $l0) / ($l1 - $l0)}]
+        }
+    }
+    error "the load [format %.4g $load] F lies beyond the table's largest load"
+}
+
+# The leakage of the state whose levels are given, from a result's list of states
+proc state_watts {result levels} {
+    set wanted [lsort [lmap {pin level} $levels { expr {$level ? $pin : "!$pin"} }]]
+    foreach state [dict get $result leakage] {
+        set terms [lsort [lmap term [split [dict get $state when] "&"] { string trim $term }]]
+        if {$terms eq $wanted} { return [dict get $state watts] }
+    }
+    error "[dict get $result cell] has no leakage state [join $wanted { & }]"
+}
+
+# Section: standing current in every state, and energy per cycle at the reference clock
+proc energy_cycle_section {results period slew_index} {
+    set lines [section "Standing current and energy per cycle"]
+    lappend lines {*}[split [string trim [string map [list @PERIOD@ [format %.4g [expr {$period * 1e6}]]] {
+The standing current of a state is its Liberty leakage over the supply, so it includes the power that
+each input's driver gives to the DT bodies. A pseudo-NMOS cell draws a large standing current through
+its load whenever its output is low.
+
+The energy per cycle is that of one period of the 64 kHz reference clock (@PERIOD@ us) in which the cell's
+first input rises and falls once while its other inputs are low, with the output driving four
+dt_inv_1 inputs (four times dt_inv_1's Liberty capacitance at the corner) and the input edges at the
+grid's slew of 9.6 ns. The static part is the mean leakage of the two states that the input visits,
+times the period. The switching part is the arc's rise plus fall internal energy at that point plus
+the load's C V².
+}]] "\n"] ""
+    set state_rows {}
+    set energy_rows {}
+    dict for {corner cells} $results {
+        set unit_load [expr {4.0 * [dict get [dict get $cells dt_inv_1] pins A capacitance]}]
+        dict for {cell result} $cells {
+            set vdd [dict get $result vdd]
+            foreach state [dict get $result leakage] {
+                set when [expr {[dict get $state when] eq "" ? "all" : [dict get $state when]}]
+                lappend state_rows [list $cell $corner $when [figure [expr {[dict get $state watts] / $vdd}] 1e9]]
+            }
+            set inputs [lsort [lmap {pin data} [dict get $result pins] { expr {[dict get $data direction] eq "input" ? $pin : [continue]} }]]
+            if {[llength $inputs] == 0} { continue }
+            set moving [lindex $inputs 0]
+            set others [lrange $inputs 1 end]
+            set arc ""
+            foreach candidate [dict get $result arcs] {
+                if {[dict get $candidate related] eq $moving} { set arc $candidate; break }
+            }
+            if {$arc eq ""} { fail "$cell has no arc from $moving" }
+            set low [list $moving 0 {*}[concat {*}[lmap pin $others { list $pin 0 }]]]
+            set high [list $moving 1 {*}[concat {*}[lmap pin $others { list $pin 0 }]]]
+            if {[catch {expr {([state_watts $result $low] + [state_watts $result $high]) / 2.0 * $period}} static]} { fail $static }
+            set loads [dict get $result loads]
+            if {[catch {expr {[at_load $loads [lindex [dict get $arc rise_power] $slew_index] $unit_load] \
+                + [at_load $loads [lindex [dict get $arc fall_power] $slew_index] $unit_load] + $unit_load * $vdd * $vdd}} switching]} { fail $switching }
+            lappend energy_rows [list $cell $corner $moving [figure $static 1e15] [figure $switching 1e15] [figure [expr {$static + $switching}] 1e15]]
+        }
+    }
+    lappend lines {*}[list_table {cell corner state "standing current (nA)"} $state_rows] ""
+    lappend lines {*}[list_table {cell corner "toggling input" "static (fJ)" "switching (fJ)" "total (fJ)"} $energy_rows] ""
+    return $lines
+}
+
 # Section: single edges of negative internal energy and rise-plus-fall sums below zero
 proc energy_section {results} {
     set lines [section "Internal energy"]
@@ -152,6 +224,7 @@ set lines [list "Library report" [string repeat = 14] "" \
 lappend lines {*}[split [string trimright [read_text $relaxed]] "\n"] ""
 lappend lines {*}[capacitance_section $results]
 lappend lines {*}[energy_section $results]
+lappend lines {*}[energy_cycle_section $results [expr {1.0 / 64e3}] 2]
 lappend lines {*}[shape_section $results]
 lappend lines {*}[split [string trimright [read_text $bipolar]] "\n"]
 
