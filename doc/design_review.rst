@@ -211,3 +211,25 @@ The third review read the code of the first cells (dt_inv_1, dt_buf_1, tie_1 and
      - Several files opened with a usage summary, and step labels were nouns.
      - Usage moved into the message that a wrong call prints, and the labels begin with a verb.
      - No test covers style.
+
+Review of the plan's second-turn changes
+========================================
+
+One reviewer read the plan with its second-turn changes and checked each case with short ngspice runs on the kit's models and the extracted dt_inv_1 (design review of the architecture, sections 9 to 13). Sections 9, 10 and 12 are answered in the table of the third review above, as findings 9, 10 and 11. The datasheet finding (section 13) is not built yet and stays in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 8 26 28 22
+
+   * - No.
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - A pseudo-NMOS pull-down sized for the levels overloads its driver
+     - high
+     - At sf_070C_0v45 four dt_inv_1 inputs held high draw 31.9 nA, so the load of a pseudo-NMOS gate is large, and one pull-down must then beat it at fs_070C_0v45. A sizing of 24 fingers of 0.8 um on each input left a dt_inv_1 driving one such input 17.0 % below VPWR at sf_070C_0v45. The sizing bench repeats both figures (31.86 nA and 16.95 %). A pfet's current a micrometre falls with its finger width, so a sizing made with wide single devices does not carry over to fingered layout.
+     - The pseudo-NMOS cells are sized on the schematic with the finger width that the layout draws, at the five corners and at fs and sf at 0 °C. Wider load fingers (0.84 um) narrow the fs-to-sf spread of the plain pfet, so dt_pnor2_1 needs 13 pull-down fingers of 0.84 um on each input against a load of 5, and dt_pnor3_1 14 against a DT load of one 0.5 um finger. Every input carries a fanout_load from its body current, and the drive check holds a lone dt_inv_1 driving any input within 10 % of its rail, or requires that input's fanout_load to exceed dt_inv_1's max_fanout at that corner so that no block wires it from a dt_inv_1.
+     - ``make sizing-pnor`` (build/sizing_pnor/report.txt, tests/sizing_pnor.test), ``make drive`` (build/drive/report.txt, tests/drive.test) and the levels rows of the two cells once they are drawn.

@@ -27,10 +27,11 @@ proc stand_in {folder} {
 }
 
 # Run make sizing-pnor in a copy of the Makefile, scripts and limits with the stand-in first on the
-# path; return {exit-code output folder}. The target reads no cell, so the logic list is given.
+# path; return {exit-code output folder}. The Makefile lists the cells from the configuration and
+# the descriptions, so those come along.
 proc sizing_pnor {name args} {
     set folder [scratch sizing-pnor-$name]
-    file copy [file join $::root Makefile] [file join $::root scripts] [file join $::root signoff] $folder
+    file copy [file join $::root Makefile] [file join $::root scripts] [file join $::root signoff] [file join $::root cells] $folder
     set bin [stand_in $folder]
     set settings [list PNOR_EMPTY= PNOR_FAIL= PNOR_SWAP= PNOR_SWAP_CASE= {*}$args]
     puts "sizing_pnor: make sizing-pnor in $folder with $args"
