@@ -340,4 +340,22 @@ test liberty-shape-3 {the command prints each falling entry as a note and still 
     list $status [string match "*write_liberty: note: dt_inv_1 cell_rise of A to Y at slew 1 falls from load 3 to 4*" $output] [file exists [file join $folder out.lib]]
 } -result {0 1 1}
 
+test liberty-states-1 {unequal leakage states are each written under their condition, with their mean as the cell's, in either order} -body {
+    # A pseudo-NMOS gate draws its load current whenever its output is low, so its states differ by
+    # orders of magnitude
+    set states {{when "!A & !B" watts 1e-12} {when "!A & B" watts 2e-10} {when "A & !B" watts 3e-10} {when "A & B" watts 5e-10}}
+    set found {}
+    foreach order [list $states [lreverse $states]] {
+        set result [liberty::read_result [result_case dt_inv_1]]
+        dict set result leakage $order
+        set path [file join [scratch liberty-states] states.lib]
+        spill $path [liberty::write reed_slice__tt_025C_0v50 [list $result]]
+        set cell [dict get [liberty::read $path] cells dt_inv_1]
+        set read {}
+        foreach state [dict get $cell leakage] { dict set read [dict get $state when] [format %.4g [dict get $state watts]] }
+        lappend found [lsort -stride 2 $read] [format %.4g [dict get $cell leakage_power]]
+    }
+    set found
+} -result {{{!A & !B} 1e-12 {!A & B} 2e-10 {A & !B} 3e-10 {A & B} 5e-10} 2.502e-10 {{!A & !B} 1e-12 {!A & B} 2e-10 {A & !B} 3e-10 {A & B} 5e-10} 2.502e-10}
+
 cleanupTests

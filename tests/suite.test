@@ -29,15 +29,20 @@ proc suite_run {folder args} {
     return [list $status $output $closing]
 }
 
+# Tests in each of the two files, so that the expected counts follow the files
+proc test_count {name} { regexp -all -line {^test } [slurp [file join $::root tests $name]] }
+set ::liberty_tests [test_count liberty.test]
+set ::all_tests [expr {$::liberty_tests + [test_count corner_header.test]}]
+
 test suite-good-1 {the copy without a fault passes with both files run} -body {
     lassign [suite_run [suite_copy suite-good]] status output closing
     list $status $closing [string match "*2 of 2 test files ran to their end*" $output]
-} -result {0 {43 passed, 0 failed} 1}
+} -result [list 0 "$::all_tests passed, 0 failed" 1]
 
 test suite-crash-1 {a test file that stops with an error fails the suite} -body {
     lassign [suite_run [suite_copy suite-crash liberty_proc_unclosed.patch]] status output closing
     list $status $closing [string match "*FAILED: liberty.test stopped with an error: *" $output]
-} -result {1 {7 passed, 1 failed} 1}
+} -result [list 1 "[expr {$::all_tests - $::liberty_tests}] passed, 1 failed" 1]
 
 test suite-kit-1 {the suite fails when PDK_ROOT is not set} -body {
     lassign [suite_run [suite_copy suite-kit] env -u PDK_ROOT] status output closing
@@ -49,12 +54,12 @@ test suite-missing-1 {a test file that does not run to its end fails the suite} 
     lassign [suite_run [suite_copy suite-missing corner_header_returns_early.patch]] status output closing
     list $status $closing [string match "*FAILED: corner_header.test did not run to its end*" $output] \
         [string match "*1 of 2 test files ran to their end*" $output]
-} -result {1 {36 passed, 1 failed} 1 1}
+} -result [list 1 "$::liberty_tests passed, 1 failed" 1 1]
 
 test suite-exit-1 {a test file that calls exit fails the suite, and the other file still runs} -body {
     lassign [suite_run [suite_copy suite-exit corner_header_exits.patch]] status output closing
     list $status $closing [string match "*FAILED: corner_header.test stopped with an error: the test file called exit 0*" $output]
-} -result {1 {36 passed, 1 failed} 1}
+} -result [list 1 "$::liberty_tests passed, 1 failed" 1]
 
 test suite-miss-1 {a failing test listed in misses.txt is reported and passes; unlisted, it fails} -body {
     lassign [suite_run [suite_copy suite-miss corner_header_known_miss.patch]] listed_status listed listed_closing
@@ -63,12 +68,12 @@ test suite-miss-1 {a failing test listed in misses.txt is reported and passes; u
     lassign [suite_run $folder] unlisted_status unlisted unlisted_closing
     list $listed_status $listed_closing [string match "*known miss: corner-good-1*" $listed] \
         $unlisted_status $unlisted_closing [string match "*FAILED: corner-good-1*" $unlisted]
-} -result {0 {42 passed, 1 failed} 1 1 {42 passed, 1 failed} 1}
+} -result [list 0 "[expr {$::all_tests - 1}] passed, 1 failed" 1 1 "[expr {$::all_tests - 1}] passed, 1 failed" 1]
 
 test suite-globals-1 {a test file's global variables do not upset the count} -body {
     lassign [suite_run [suite_copy suite-globals corner_header_globals.patch]] status output closing
     list $status $closing [string match "*2 of 2 test files ran to their end*" $output]
-} -result {0 {43 passed, 0 failed} 1}
+} -result [list 0 "$::all_tests passed, 0 failed" 1]
 
 test suite-empty-1 {a folder with no test file fails} -body {
     set folder [scratch suite-empty]
