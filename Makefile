@@ -86,23 +86,19 @@ report: relaxed bipolar
 
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/reed_slice/demo/base
-CORNER_LIBS := $(foreach corner,$(CORNERS),$(corner) $(CURDIR)/build/lib/reed_slice__$(corner).lib)
+FLOW_LIBS := $(CORNERS:%=build/flow_lib/reed_slice__%.lib)
+CORNER_LIBS := $(foreach corner,$(CORNERS),$(corner) $(CURDIR)/build/flow_lib/reed_slice__$(corner).lib)
 
-# Take the smallest max_fanout of the corner libraries in a rule of its own, so that a failure stops make
-build/fanout_limit.txt: $(LIBS) scripts/liberty/fanout_limit.tcl scripts/liberty/library.tcl
-	mkdir -p build
-	tclsh scripts/liberty/fanout_limit.tcl $(LIBS) > $@
+# Flow copies of the corner libraries, each pin carrying its smallest max_fanout over the corners,
+# in a rule of its own, so that a failure stops make
+$(FLOW_LIBS) &: $(LIBS) scripts/liberty/flow_libraries.tcl scripts/liberty/library.tcl
+	tclsh scripts/liberty/flow_libraries.tcl build/flow_lib $(LIBS)
 
 # The demonstration block is placed and routed afresh each time, then held to Liberty's limits
-block: views $(LIBS) build/fanout_limit.txt
+block: views $(FLOW_LIBS)
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
-	limit=$$(cat build/fanout_limit.txt) && \
-	  (cat flow/designs/demo/constraint.sdc; \
-	  echo "# The smallest max_fanout of the corner libraries, from scripts/liberty/fanout_limit.tcl"; \
-	  echo "set_max_fanout $$limit [current_design]") > $(BLOCK)/demo.sdc
-	cd $(BLOCK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/designs/demo/config.mk \
-	  SDC_FILE=$(CURDIR)/$(BLOCK)/demo.sdc NUM_CORES=$(JOBS) \
+	cd $(BLOCK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/designs/demo/config.mk NUM_CORES=$(JOBS) \
 	  REED_CELLS="$(CELLS)" REED_CORNERS="$(CORNERS)" > flow.log 2>&1 || (tail -n 40 flow.log; exit 1)
 	ODB=$(BLOCK_RESULTS)/6_final.odb SDC=$(BLOCK_RESULTS)/6_final.sdc CORNER_LIBS="$(CORNER_LIBS)" \
 	  openroad -no_splash -exit scripts/block/check_block.tcl > $(BLOCK)/check.log 2>&1 || (cat $(BLOCK)/check.log; exit 1)

@@ -103,7 +103,7 @@ The second review of the plan read the plan and the specification and simulated 
      - No library view limits DC fan-out
      - fixed
      - dt_inv_1 driving its own kind at fs, 70 °C and 0.45 V on the schematic left its output low at 5.8 % of the supply with four loads, 8.8 % with eight and 11.1 % with twelve. Beyond about ten inputs the level limit fails, and nothing in Liberty or the flow stops a placed block from doing that.
-     - Liberty gives each input a fanout_load, its larger body current over that of a dt_inv_1 input, and each output a max_fanout, the most dt_inv_1 inputs that keep it within 10 % of its expected rail at that corner. dt_inv_1 gets 8 at fs_070C_0v45, 10 at sf_070C_0v45 and 16 at ff_070C_0v55. ``make block`` adds the smallest max_fanout of the corner libraries to the block's SDC, so repair buffers any net beyond it, and scripts/block/check_block.tcl fails the block if a net still breaks it at any corner.
+     - Liberty gives each input a fanout_load, its larger body current over that of a dt_inv_1 input, and each output a max_fanout, the most dt_inv_1 inputs that keep it within 10 % of its expected rail at that corner. dt_inv_1 gets 8 at fs_070C_0v45, 10 at sf_070C_0v45 and 16 at ff_070C_0v55. ``make block`` first added the smallest max_fanout of the corner libraries to the block's SDC. Since the pseudo-NMOS cells, whose outputs allow only 4 loads at sf_070C_0v45, it gives the flow copies of the corner libraries in which each pin carries its own smallest max_fanout over the corners, so repair buffers any net beyond its driver's limit, and scripts/block/check_block.tcl fails the block if a net still breaks it.
      - scripts/characterise/characterise.tcl writes both figures, and tests/second_opinion.test (fanout-1) holds the fs_070C_0v45 figure against this deck. The demonstration block has one input that fans out to twelve inverters, which repair splits, and tests/block.test holds the check to a limit of one.
 
 Review of the first cells
@@ -131,8 +131,8 @@ The third review read the code of the first cells (dt_inv_1, dt_buf_1, tie_1 and
      - A garbled max_fanout reaches the block's SDC
      - medium
      - ``max_fanout : many;`` was printed as the limit, a garbled corner beside a good one was dropped, and a failure inside the shell substitution left ``set_max_fanout [current_design]`` in the SDC.
-     - scripts/liberty/fanout_limit.tcl checks every value as a positive number and fails on a missing library or one without a limit. The limit is written to build/fanout_limit.txt by a rule of its own before the SDC is made, so a failure stops make.
-     - tests/block.test (fanout-limit tests with a garbled value, a missing file, limits in both orders, and make block on a garbled library).
+     - Every max_fanout is checked as a positive number, and a missing library or one without a limit fails. The limit is now written by scripts/liberty/flow_libraries.tcl, in a rule of its own before the flow starts, into flow copies of the corner libraries in which each pin carries its smallest limit over the corners, so a failure stops make.
+     - tests/block.test (flow-limit tests with a garbled value, a missing file, limits in both orders, and flow-make tests of make block on a garbled library).
    * - 3
      - The sizing and review targets drop a corner silently
      - medium

@@ -154,6 +154,14 @@ test measure-4 {an output that moves the wrong way has not settled} -body {
     dict get [char::measure_edge [dict replace [falling_wave 0.0] output {0.0 0.0 0.0 0.5 0.5}] $edge 0.5] settled
 } -result 0
 
+test measure-5 {a ratioed output settles at its own DC level, not at the rail} -body {
+    # A falling edge that ends at 8 % of the supply, where its end state holds it
+    set near_level [dict get [char::measure_edge [falling_wave 0.04] [dict replace $edge final_level 0.0395] 0.5] settled]
+    set far_level [dict get [char::measure_edge [falling_wave 0.04] [dict replace $edge final_level 0.0290] 0.5] settled]
+    set no_level [dict get [char::measure_edge [falling_wave 0.04] $edge 0.5] settled]
+    list $near_level $far_level $no_level
+} -result {1 0 0}
+
 test worst-1 {each table takes its own worst side state, in either order} -body {
     # The state with the longer delay has the shorter transition, so one state cannot serve both
     set fast {delay 1e-9 transition 5e-9 energy 2e-15}

@@ -381,7 +381,9 @@ proc run_trials {trials windows round_stem} {
                 set labelled [dict create time [dict get $wave time]]
                 foreach label $names probe $probes { dict set labelled $label [dict get $wave $probe] }
                 set baseline [dict get $::standing [list [dict get $trial cell] [dict get $trial related] [dict get $trial side]]]
-                set measured [char::measure_edge $labelled [dict merge $trial [dict create middle $middle baseline $baseline \
+                set after [concat [dict get $trial side] [list [list [dict get $trial related] [expr {[dict get $trial input_edge] eq "rise"}]]]]
+                set final_level [dict get $::dc_levels [list [dict get $trial cell] [dict get $trial pin] [lsort -index 0 $after]]]
+                set measured [char::measure_edge $labelled [dict merge $trial [dict create middle $middle baseline $baseline final_level $final_level \
                     output_probe output_probe supply_probe supply_probe input_probe input_probe input_volts input_volts]] $vdd]
             } message]} { fail $message }
             file delete [file join $folder $name.txt]
@@ -438,34 +440,6 @@ if {[dict size $sweeps]} {
     }
 }
 
-# Probe round: the heaviest point of each arc and edge, in a long window, sizes every window
-set probes {}
-set probe_windows {}
-foreach trial $trials {
-    if {[dict get $trial slew_index] == [llength $slews] - 1 && [dict get $trial load_index] == [llength $loads] - 1} {
-        lappend probes $trial
-        dict set probe_windows [dict get $trial name] {20e-6 20e-6}
-    }
-}
-set probed [run_trials $probes $probe_windows probe]
-set longest {}
-foreach trial $probes {
-    set key [list [dict get $trial cell] [dict get $trial arc] [dict get $trial output_edge]]
-    set measured [dict get $probed [dict get $trial name]]
-    set span [expr {[dict get $measured delay] + [dict get $measured transition]}]
-    if {![dict exists $longest $key] || $span > [dict get $longest $key]} { dict set longest $key $span }
-}
-set windows {}
-set heaviest [lindex $loads end]
-foreach trial $trials {
-    set key [list [dict get $trial cell] [dict get $trial arc] [dict get $trial output_edge]]
-    set share [expr {([dict get $trial load] + $char::unit_load) / ($heaviest + $char::unit_load)}]
-    set length [tcl::mathop::+ {*}[edge_extent [dict get $trial input_edge] [dict get $trial slew_index]]]
-    set span [expr {max([dict get $longest $key] * $share, 1e-10)}]
-    dict set windows [dict get $trial name] [list [expr {max(5.0 * $span, 2.0 * $length, 2e-9)}] $span]
-}
-set measured [run_trials $trials $windows edges]
-
 # Leakage and input body current in every input vector
 set lines [deck_header "reed_slice leakage $corner_name"]
 lappend lines ".control"
@@ -483,6 +457,9 @@ dict for {cell info} $described {
         lappend lines "let ${tag}_supply = -i(v[node $cell VPWR])" "print ${tag}_supply"
         foreach pin [dict get $description inputs] {
             lappend lines "let ${tag}_[string tolower $pin] = -i(v[node $cell $pin])" "print ${tag}_[string tolower $pin]"
+        }
+        foreach pin [dict get $description outputs] {
+            lappend lines "let ${tag}_out_[string tolower $pin] = v([node $cell $pin])" "print ${tag}_out_[string tolower $pin]"
         }
         lappend lines "destroy all"
         dict set leak_names $cell $index $vector
@@ -504,6 +481,46 @@ proc printed {key} {
     if {![dict exists $printed $key]} { fail "ngspice printed no $key in the leakage session" }
     return [dict get $printed $key]
 }
+
+# DC level of each output in each input vector, which an edge must settle at: a ratioed output
+# stands some way from its rail by design
+set dc_levels {}
+dict for {cell vectors} $leak_names {
+    dict for {index vector} $vectors {
+        foreach pin [dict get $described $cell description outputs] {
+            dict set dc_levels [list $cell $pin [lsort -index 0 $vector]] [printed [string tolower "${cell}_${index}_out_$pin"]]
+        }
+    }
+}
+
+# Probe round: the heaviest point of each arc and edge, in a long window, sizes every window
+set probes {}
+set probe_windows {}
+foreach trial $trials {
+    if {[dict get $trial slew_index] == [llength $slews] - 1 && [dict get $trial load_index] == [llength $loads] - 1} {
+        lappend probes $trial
+        dict set probe_windows [dict get $trial name] {20e-6 20e-6}
+    }
+}
+set probed [run_trials $probes $probe_windows probe]
+set longest {}
+foreach trial $probes {
+    set key [list [dict get $trial cell] [dict get $trial arc] [dict get $trial output_edge]]
+    set measured [dict get $probed [dict get $trial name]]
+    # A ratioed output can cross half the supply before a slow input does, so the delay's size counts
+    set span [expr {abs([dict get $measured delay]) + [dict get $measured transition]}]
+    if {![dict exists $longest $key] || $span > [dict get $longest $key]} { dict set longest $key $span }
+}
+set windows {}
+set heaviest [lindex $loads end]
+foreach trial $trials {
+    set key [list [dict get $trial cell] [dict get $trial arc] [dict get $trial output_edge]]
+    set share [expr {([dict get $trial load] + $char::unit_load) / ($heaviest + $char::unit_load)}]
+    set length [tcl::mathop::+ {*}[edge_extent [dict get $trial input_edge] [dict get $trial slew_index]]]
+    set span [expr {max([dict get $longest $key] * $share, 1e-10)}]
+    dict set windows [dict get $trial name] [list [expr {max(5.0 * $span, 2.0 * $length, 2e-9)}] $span]
+}
+set measured [run_trials $trials $windows edges]
 
 # Fan-out: each output in each input vector drives copies of one dt_inv_1 input, and the most that
 # keep it within 10 % of its expected rail, of the counts tried, is its max_fanout. A DT input

@@ -412,7 +412,9 @@ proc char::equivalent_load {loads row delay} {
     error "the delay [format %.4g $delay] s lies outside the row, from [format %.4g [lindex $row 0]] s to [format %.4g [lindex $row end]] s"
 }
 
-# Measure one edge trial: delay and transition of the output, the supply's energy and the input's charge
+# Measure one edge trial: delay and transition of the output, the supply's energy and the input's charge.
+# The output has settled within a share of the supply of the trial's final_level, its DC level in the
+# end state, or of its rail where no level is given.
 proc char::measure_edge {wave trial vdd} {
     variable low_mark
     variable middle_mark
@@ -422,8 +424,8 @@ proc char::measure_edge {wave trial vdd} {
     set output [dict get $wave [dict get $trial output_probe]]
     set edge [dict get $trial output_edge]
     set final [lindex $output end]
-    set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
-    if {abs($final - $rail) > $settled * $vdd} {
+    set target [expr {[dict exists $trial final_level] ? [dict get $trial final_level] : ($edge eq "rise" ? $vdd : 0.0)}]
+    if {abs($final - $target) > $settled * $vdd} {
         return [dict create settled 0 final $final]
     }
     set middle [dict get $trial middle]

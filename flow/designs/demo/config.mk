@@ -8,7 +8,6 @@ DEMO_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 export PLATFORM_DIR = $(abspath $(DEMO_DIR)/../../platform/reed_slice)
 
 export VERILOG_FILES = $(DEMO_DIR)/demo.v
-# make block gives a copy with the library's fan-out limit added
 export SDC_FILE ?= $(DEMO_DIR)/constraint.sdc
 
 # Size, utilisation and seed

@@ -11,16 +11,16 @@ KIT_PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 export TECH_LEF = $(KIT_PLATFORM)/lef/sky130_fd_sc_hd.tlef
 export SC_LEF = $(REED_ROOT)/tech/reed_slice_site.lef
 export ADDITIONAL_LEFS = $(foreach cell,$(REED_CELLS),$(REED_ROOT)/build/lef/$(cell).lef)
-export LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__tt_025C_0v50.lib
+export LIB_FILES = $(REED_ROOT)/build/flow_lib/reed_slice__tt_025C_0v50.lib
 
-# Every corner is read for timing and electrical limits, so that repair keeps the smallest
-# max_fanout of the five, which the hot skewed corners set. make block gives REED_CELLS and
-# REED_CORNERS from the project's cell list and locked corners.
+# Every corner is read for timing and electrical limits. The flow sees max_fanout at one corner only,
+# so it reads the flow copies that make block writes, where each pin carries its smallest limit over
+# the corners. make block gives REED_CELLS and REED_CORNERS from the cell list and locked corners.
 ifeq ($(and $(REED_CELLS),$(REED_CORNERS)),)
 $(error REED_CELLS and REED_CORNERS must be given, as make block does)
 endif
 export CORNERS = $(REED_CORNERS)
-$(foreach corner,$(REED_CORNERS),$(eval export $(shell echo $(corner) | tr a-z A-Z)_LIB_FILES = $(REED_ROOT)/build/lib/reed_slice__$(corner).lib))
+$(foreach corner,$(REED_CORNERS),$(eval export $(shell echo $(corner) | tr a-z A-Z)_LIB_FILES = $(REED_ROOT)/build/flow_lib/reed_slice__$(corner).lib))
 export GDS_FILES = $(foreach cell,$(REED_CELLS),$(REED_ROOT)/build/gds/$(cell).gds)
 export DONT_USE_CELLS =
 

@@ -92,7 +92,7 @@ Every width and spacing is drawn above the kit's rule by the margin that doc/spe
 
 ## Placed block
 
-flow/platform/reed_slice is an OpenROAD-flow-scripts platform for the library. It reads the sky130hd technology LEF, router settings, RC settings and KLayout technology where they lie under `$FLOW_HOME`, and the cells' LEF, Liberty and GDS from build/. It buffers with dt_buf_1, ties constants with tie_1 and fills rows with rs_fill_1, rs_fill_2 and rs_fill_4. The cells tie their wells inside, so the flow inserts no tap cell. The power grid runs met1 rails joined by met4 straps. Every corner library is read, and `make block` adds the smallest max_fanout of the five to the block's SDC, so that repair never leaves a net beyond the level limit of the hot skewed corners.
+flow/platform/reed_slice is an OpenROAD-flow-scripts platform for the library. It reads the sky130hd technology LEF, router settings, RC settings and KLayout technology where they lie under `$FLOW_HOME`, and the cells' LEF, Liberty and GDS from build/. It buffers with dt_buf_1, ties constants with tie_1 and fills rows with rs_fill_1, rs_fill_2 and rs_fill_4. The cells tie their wells inside, so the flow inserts no tap cell. The power grid runs met1 rails joined by met4 straps. Every corner library is read. The flow and the block check see max_fanout at one corner only, so they read flow copies of the corner libraries (build/flow_lib, written by scripts/liberty/flow_libraries.tcl) in which each output pin carries its smallest max_fanout over the five corners. Repair then never leaves a net beyond the level limit of the hot skewed corners, and a pseudo-NMOS output keeps its own lower limit without narrowing every other net.
 
 `make block` places and routes flow/designs/demo, a block that uses every row cell, in build/block, and then `scripts/block/check_block.tcl` fails it if any net breaks Liberty's max_fanout, max_capacitance or max_transition at any corner. signoff's routed check takes its final database and GDS.
 
