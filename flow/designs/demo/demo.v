@@ -1,6 +1,7 @@
 // Demonstration block on the reed-slice cells
 // Each input goes through an inverter and a buffer; the constant outputs bring in the tie cell.
 // One input is inverted by dt_inv_4, which fans out to twelve inverters.
+// The pseudo-NMOS NOR gates take inputs inverted by a dt_inv_4 each.
 module reed_slice_demo (
     input  wire [3:0] a,
     output wire [3:0] y,
@@ -8,7 +9,9 @@ module reed_slice_demo (
     output wire       high,
     output wire       low,
     input  wire       spread,
-    output wire [11:0] spread_copy
+    output wire [11:0] spread_copy,
+    output wire       nor2,
+    output wire       nor3
 );
     wire [3:0] inverted;
     wire       spread_n;
@@ -30,6 +33,21 @@ module reed_slice_demo (
             dt_inv_1 load (.A(spread_n), .Y(spread_copy[i]));
         end
     endgenerate
+
+    // Each pseudo-NMOS input loads its driver with the body current of several dt_inv_1 inputs,
+    // so a dt_inv_4 drives each input alone.
+    wire [1:0] nor2_in;
+    wire [2:0] nor3_in;
+    generate
+        for (i = 0; i < 2; i = i + 1) begin : nor2_lane
+            dt_inv_4 drive (.A(a[i]), .Y(nor2_in[i]));
+        end
+        for (i = 0; i < 3; i = i + 1) begin : nor3_lane
+            dt_inv_4 drive (.A(a[i + 1]), .Y(nor3_in[i]));
+        end
+    endgenerate
+    dt_pnor2_1 nor2_gate (.A(nor2_in[0]), .B(nor2_in[1]), .Y(nor2));
+    dt_pnor3_1 nor3_gate (.A(nor3_in[0]), .B(nor3_in[1]), .C(nor3_in[2]), .Y(nor3));
 
     assign high = 1'b1;
     assign low = 1'b0;

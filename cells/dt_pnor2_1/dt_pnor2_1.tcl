@@ -1,0 +1,73 @@
+# dt_pnor2_1 drawing script
+# Writes cells/dt_pnor2_1/dt_pnor2_1.mag; run with make layout.
+
+source [file join [file dirname [info script]] .. .. layout bands.tcl]
+source [file join [file dirname [info script]] .. .. layout pseudo_nmos.tcl]
+
+set cell    dt_pnor2_1
+set width   19.32
+set fingers 13
+set loads   5
+set strip   0.10
+
+start_cell $cell
+draw_rails $width
+draw_dnwell_band $width
+
+# Pull-downs: 13 fingers of 0.84 um for each input, with A's tie at the left edge and B's at the right
+set a [draw_dt_pulldown $band::hole_inset $fingers left]
+set b [draw_dt_pulldown [expr {$width - $band::hole_inset}] $fingers right]
+set a_drains [pulldown_drains $a]
+set b_drains [pulldown_drains $b]
+draw_drain_bus [lindex $a_drains 0] [lindex $b_drains 0]
+
+# Plain pfet load over A's fingers in the upper ring part: 5 fingers of 0.84 um, body on the ring.
+# It starts at A's third column, so that its p+ implant keeps clear of the implant of A's tie.
+set load_low  2.84
+set load_high 3.68
+set columns [lrange [dict get $a columns] 2 [expr {2 + $loads}]]
+set reach [expr {$pulldown::reach - $band::cut / 2.0 - 0.075}]
+rect pdiff [expr {[lindex $columns 0] - $reach}] $load_low [expr {[lindex $columns end] + $reach}] $load_high
+for {set k 0} {$k < $loads} {incr k} {
+    set gate_x1 [expr {[lindex $columns $k] + $band::cut / 2.0 + 0.075}]
+    set gate_x2 [expr {$gate_x1 + $band::gate_length}]
+    rect pmos $gate_x1 $load_low $gate_x2 $load_high
+    rect poly $gate_x1 [expr {$load_low - 0.15}] $gate_x2 [expr {$load_high + 0.15}]
+}
+set k 0
+foreach x $columns {
+    cut_column pdc $x $load_low $load_high 2
+    if {$k % 2 == 0} {
+        rect locali [expr {$x - $strip}] [expr {$load_low + 0.075}] [expr {$x + $strip}] $band::pitch
+    } else {
+        rect locali [expr {$x - $strip}] $pulldown::drain_low [expr {$x + $strip}] [expr {$load_high - 0.075}]
+    }
+    incr k
+}
+
+# Substrate tie to VGND, whose strip also takes the load's gates through a poly run to the left
+draw_substrate_tie
+set gate_top [expr {$load_high + 0.15}]
+rect poly 0.39 $gate_top $gate_x2 [expr {$gate_top + 0.27}]
+rect poly 0.39 [expr {$gate_top + 0.27 - 0.63}] 0.72 [expr {$gate_top + 0.27}]
+cut_column pc 0.555 [expr {$gate_top + 0.27 - 0.58}] [expr {$gate_top + 0.22}] 2
+
+# Ring tie to VPWR over B's hole
+draw_ring_tie [lindex [dict get $b columns] 6]
+
+# Input strips up to their pins, and the output strip from B's inner drain
+set a_x [dict get $a tie_x]
+set b_x [dict get $b tie_x]
+set y_x [lindex $b_drains end]
+foreach x [list $a_x $b_x] {
+    rect locali [expr {$x - $strip}] 2.0 [expr {$x + $strip}] 4.40
+}
+rect locali [expr {$y_x - $strip}] $pulldown::drain_low [expr {$y_x + $strip}] 4.40
+
+# Ports
+port_label A locali [expr {$a_x - $strip}] 4.00 [expr {$a_x + $strip}] 4.40 1 signal input
+port_label B locali [expr {$b_x - $strip}] 4.00 [expr {$b_x + $strip}] 4.40 2 signal input
+port_label Y locali [expr {$y_x - $strip}] 4.00 [expr {$y_x + $strip}] 4.40 3 signal output
+rail_ports $width 4
+
+finish_cell $cell $width

@@ -1,0 +1,78 @@
+# dt_pnor3_1 drawing script
+# Writes cells/dt_pnor3_1/dt_pnor3_1.mag; run with make layout.
+
+source [file join [file dirname [info script]] .. .. layout bands.tcl]
+source [file join [file dirname [info script]] .. .. layout pseudo_nmos.tcl]
+
+set cell    dt_pnor3_1
+set width   29.90
+set fingers 14
+set strip   0.10
+
+start_cell $cell
+draw_rails $width
+draw_dnwell_band $width
+
+# Pull-downs: 14 fingers of 0.84 um for each input, with A's and B's ties on the left and C's at
+# the right edge. The spare width is shared between the two gaps.
+set hole [pulldown_hole_width $fingers]
+set gap [expr {($width - 2 * $band::hole_inset - 3 * $hole) / 2.0}]
+set a [draw_dt_pulldown $band::hole_inset $fingers left]
+set b [draw_dt_pulldown [grid [expr {[dict get $a far] + $gap}]] $fingers left]
+set c [draw_dt_pulldown [expr {$width - $band::hole_inset}] $fingers right]
+set a_drains [pulldown_drains $a]
+set c_drains [pulldown_drains $c]
+draw_drain_bus [lindex $a_drains 0] [lindex $c_drains 0]
+
+# DT pfet load of 0.5 um in its own nwell island over A's first columns, gate and body on VGND
+set load_low  8.55
+set load_high 9.05
+set source_x [lindex [dict get $a columns] 0]
+set drain_x  [lindex [dict get $a columns] 1]
+set tie_x    [dict get $a tie_x]
+set gate_x1  [expr {$source_x + $band::cut / 2.0 + 0.075}]
+set gate_x2  [expr {$gate_x1 + $band::gate_length}]
+set reach    [expr {$pulldown::reach - $band::cut / 2.0 - 0.075}]
+rect nwell [expr {$tie_x - 0.455}] 8.30 [expr {$drain_x + 0.395}] 9.80
+rect pdiff [expr {$source_x - $reach}] $load_low [expr {$drain_x + $reach}] $load_high
+rect pmos $gate_x1 $load_low $gate_x2 $load_high
+cut_column pdc $source_x $load_low $load_high 1
+cut_column pdc $drain_x $load_low $load_high 1
+rect nsd [expr {$tie_x - 0.205}] 8.665 [expr {$tie_x + 0.205}] 9.435
+cut_column nsc $tie_x 8.665 9.435 2
+
+# Load gate contact in the substrate gap, reached from the left
+rect poly $gate_x1 7.55 $gate_x2 [expr {$load_high + 0.15}]
+rect poly [expr {$tie_x + 0.255}] 7.55 $gate_x2 8.24
+cut_column pc [expr {$tie_x + 0.405}] 7.55 8.24 2
+
+# Substrate tie to VGND, whose strip also reaches the load's gate and body
+draw_substrate_tie 7.73
+rect locali [expr {$tie_x - $strip}] 7.53 [expr {$tie_x + $strip}] 9.395
+rect locali [expr {$tie_x - $strip}] 7.53 [expr {$tie_x + 0.51}] 8.26
+rect locali 0.455 7.53 [expr {$tie_x + $strip}] 7.73
+
+# Load source to VPWR, and the output strip from A's first drain up to the load's drain
+set contact [lindex [cut_starts $load_low $load_high 1] 0]
+rect locali [expr {$source_x - $strip}] [expr {$contact - 0.08}] [expr {$source_x + $strip}] $band::pitch
+rect locali [expr {$drain_x - $strip}] $pulldown::drain_low [expr {$drain_x + $strip}] [expr {$contact + $band::cut + 0.08}]
+
+# Ring tie to VPWR over B's hole
+draw_ring_tie [lindex [dict get $b columns] 8]
+
+# Input strips of A and C up to their pins; B's pin stays on its strip under the drain bus
+set a_x [dict get $a tie_x]
+set b_x [dict get $b tie_x]
+set c_x [dict get $c tie_x]
+foreach x [list $a_x $c_x] {
+    rect locali [expr {$x - $strip}] 2.0 [expr {$x + $strip}] 4.40
+}
+
+# Ports
+port_label A locali [expr {$a_x - $strip}] 4.00 [expr {$a_x + $strip}] 4.40 1 signal input
+port_label B locali [expr {$b_x - $strip}] 0.60 [expr {$b_x + $strip}] 1.00 2 signal input
+port_label C locali [expr {$c_x - $strip}] 4.00 [expr {$c_x + $strip}] 4.40 3 signal input
+port_label Y locali [expr {$drain_x - $strip}] 4.00 [expr {$drain_x + $strip}] 4.40 4 signal output
+rail_ports $width 5
+
+finish_cell $cell $width
