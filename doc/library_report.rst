@@ -13,6 +13,8 @@ cell                             width spacing enclosure single_contact
 ================================ ===== ======= ========= ==============
 dt_inv_1                         0     0       0         0
 dt_inv_4                         0     0       0         0
+dt_pnor2_1                       0     0       0         0
+dt_pnor3_1                       0     0       0         0
 dt_buf_1                         0     0       0         0
 tie_1                            0     0       0         0
 rs_fill_1 (between two dt_inv_1) 0     0       0         0
@@ -58,6 +60,46 @@ a path timed from Liberty slower than the real one.
      - 13.1
      - 9.6
      - 1.43
+   * - dt_pnor2_1
+     - A
+     - tt_025C_0v50
+     - 30.4
+     - 17.5
+     - 24.4
+     - 9.6
+     - 1.45
+   * - dt_pnor2_1
+     - B
+     - tt_025C_0v50
+     - 30.3
+     - 17.5
+     - 24.3
+     - 9.6
+     - 1.45
+   * - dt_pnor3_1
+     - A
+     - tt_025C_0v50
+     - 32.3
+     - 19.2
+     - 27
+     - 9.6
+     - 1.40
+   * - dt_pnor3_1
+     - B
+     - tt_025C_0v50
+     - 32.2
+     - 19
+     - 26.8
+     - 9.6
+     - 1.41
+   * - dt_pnor3_1
+     - C
+     - tt_025C_0v50
+     - 32.3
+     - 19.2
+     - 27
+     - 9.6
+     - 1.40
    * - dt_buf_1
      - A
      - tt_025C_0v50
@@ -82,6 +124,46 @@ a path timed from Liberty slower than the real one.
      - 13.2
      - 150
      - 1.43
+   * - dt_pnor2_1
+     - A
+     - ss_000C_0v45
+     - 30.1
+     - 17.8
+     - 25
+     - 150
+     - 1.41
+   * - dt_pnor2_1
+     - B
+     - ss_000C_0v45
+     - 30
+     - 17.7
+     - 24.8
+     - 150
+     - 1.41
+   * - dt_pnor3_1
+     - A
+     - ss_000C_0v45
+     - 32.1
+     - 19.5
+     - 27.8
+     - 150
+     - 1.36
+   * - dt_pnor3_1
+     - B
+     - ss_000C_0v45
+     - 32
+     - 19.4
+     - 27.6
+     - 150
+     - 1.36
+   * - dt_pnor3_1
+     - C
+     - ss_000C_0v45
+     - 32
+     - 19.5
+     - 27.8
+     - 150
+     - 1.36
    * - dt_buf_1
      - A
      - ss_000C_0v45
@@ -106,6 +188,46 @@ a path timed from Liberty slower than the real one.
      - 11
      - 2.4
      - 1.62
+   * - dt_pnor2_1
+     - A
+     - ff_070C_0v55
+     - 29.9
+     - 18.1
+     - 20.9
+     - 2.4
+     - 1.53
+   * - dt_pnor2_1
+     - B
+     - ff_070C_0v55
+     - 29.8
+     - 18
+     - 20.8
+     - 2.4
+     - 1.53
+   * - dt_pnor3_1
+     - A
+     - ff_070C_0v55
+     - 31.9
+     - 19.2
+     - 21.9
+     - 2.4
+     - 1.55
+   * - dt_pnor3_1
+     - B
+     - ff_070C_0v55
+     - 31.7
+     - 19.1
+     - 21.7
+     - 2.4
+     - 1.55
+   * - dt_pnor3_1
+     - C
+     - ff_070C_0v55
+     - 31.8
+     - 19.2
+     - 21.9
+     - 2.4
+     - 1.55
    * - dt_buf_1
      - A
      - ff_070C_0v55
@@ -130,6 +252,46 @@ a path timed from Liberty slower than the real one.
      - 13.8
      - 2.4
      - 1.43
+   * - dt_pnor2_1
+     - A
+     - sf_070C_0v45
+     - 28.7
+     - 17.7
+     - 21.6
+     - 2.4
+     - 1.46
+   * - dt_pnor2_1
+     - B
+     - sf_070C_0v45
+     - 28.6
+     - 17.6
+     - 21.5
+     - 2.4
+     - 1.46
+   * - dt_pnor3_1
+     - A
+     - sf_070C_0v45
+     - 30.6
+     - 18.9
+     - 23.2
+     - 2.4
+     - 1.45
+   * - dt_pnor3_1
+     - B
+     - sf_070C_0v45
+     - 30.5
+     - 18.7
+     - 23.1
+     - 2.4
+     - 1.46
+   * - dt_pnor3_1
+     - C
+     - sf_070C_0v45
+     - 30.5
+     - 18.9
+     - 23.2
+     - 2.4
+     - 1.45
    * - dt_buf_1
      - A
      - sf_070C_0v45
@@ -154,6 +316,46 @@ a path timed from Liberty slower than the real one.
      - 13.1
      - 38
      - 1.51
+   * - dt_pnor2_1
+     - A
+     - fs_070C_0v45
+     - 31
+     - 20.7
+     - 30.2
+     - 38
+     - 1.22
+   * - dt_pnor2_1
+     - B
+     - fs_070C_0v45
+     - 30.9
+     - 20.6
+     - 30.1
+     - 38
+     - 1.22
+   * - dt_pnor3_1
+     - A
+     - fs_070C_0v45
+     - 32.9
+     - 22
+     - 30.8
+     - 38
+     - 1.25
+   * - dt_pnor3_1
+     - B
+     - fs_070C_0v45
+     - 32.7
+     - 21.9
+     - 30.6
+     - 38
+     - 1.25
+   * - dt_pnor3_1
+     - C
+     - fs_070C_0v45
+     - 32.8
+     - 22
+     - 30.7
+     - 38
+     - 1.24
    * - dt_buf_1
      - A
      - fs_070C_0v45
@@ -205,6 +407,20 @@ is not affected.
      - 42
      - 1
      - -0.112
+   * - dt_pnor2_1
+     - tt_025C_0v50
+     - 84
+     - 2
+     - 83
+     - 14
+     - -9.26
+   * - dt_pnor3_1
+     - tt_025C_0v50
+     - 126
+     - 3
+     - 126
+     - 21
+     - -12.5
    * - dt_buf_1
      - tt_025C_0v50
      - 42
@@ -226,6 +442,20 @@ is not affected.
      - 42
      - 0
      - 1.22
+   * - dt_pnor2_1
+     - ss_000C_0v45
+     - 84
+     - 0
+     - 54
+     - 0
+     - 2.03
+   * - dt_pnor3_1
+     - ss_000C_0v45
+     - 126
+     - 0
+     - 126
+     - 0
+     - 2.34
    * - dt_buf_1
      - ss_000C_0v45
      - 42
@@ -247,6 +477,20 @@ is not affected.
      - 42
      - 16
      - -15.7
+   * - dt_pnor2_1
+     - ff_070C_0v55
+     - 84
+     - 10
+     - 84
+     - 44
+     - -33.9
+   * - dt_pnor3_1
+     - ff_070C_0v55
+     - 126
+     - 15
+     - 126
+     - 60
+     - -33
    * - dt_buf_1
      - ff_070C_0v55
      - 42
@@ -268,6 +512,20 @@ is not affected.
      - 42
      - 7
      - -2.69
+   * - dt_pnor2_1
+     - sf_070C_0v45
+     - 84
+     - 4
+     - 70
+     - 14
+     - -7.36
+   * - dt_pnor3_1
+     - sf_070C_0v45
+     - 126
+     - 3
+     - 126
+     - 18
+     - -7.53
    * - dt_buf_1
      - sf_070C_0v45
      - 42
@@ -289,6 +547,20 @@ is not affected.
      - 42
      - 7
      - -2.85
+   * - dt_pnor2_1
+     - fs_070C_0v45
+     - 84
+     - 6
+     - 84
+     - 42
+     - -18.9
+   * - dt_pnor3_1
+     - fs_070C_0v45
+     - 126
+     - 3
+     - 126
+     - 51
+     - -18.1
    * - dt_buf_1
      - fs_070C_0v45
      - 42
@@ -334,6 +606,54 @@ the load's C V².
      - tt_025C_0v50
      - A
      - 10.5
+   * - dt_pnor2_1
+     - tt_025C_0v50
+     - !A & !B
+     - 0.0215
+   * - dt_pnor2_1
+     - tt_025C_0v50
+     - !A & B
+     - 114
+   * - dt_pnor2_1
+     - tt_025C_0v50
+     - A & !B
+     - 114
+   * - dt_pnor2_1
+     - tt_025C_0v50
+     - A & B
+     - 146
+   * - dt_pnor3_1
+     - tt_025C_0v50
+     - !A & !B & !C
+     - 1.55
+   * - dt_pnor3_1
+     - tt_025C_0v50
+     - !A & !B & C
+     - 205
+   * - dt_pnor3_1
+     - tt_025C_0v50
+     - !A & B & !C
+     - 205
+   * - dt_pnor3_1
+     - tt_025C_0v50
+     - !A & B & C
+     - 239
+   * - dt_pnor3_1
+     - tt_025C_0v50
+     - A & !B & !C
+     - 205
+   * - dt_pnor3_1
+     - tt_025C_0v50
+     - A & !B & C
+     - 239
+   * - dt_pnor3_1
+     - tt_025C_0v50
+     - A & B & !C
+     - 239
+   * - dt_pnor3_1
+     - tt_025C_0v50
+     - A & B & C
+     - 274
    * - dt_buf_1
      - tt_025C_0v50
      - !A
@@ -362,6 +682,54 @@ the load's C V².
      - ss_000C_0v45
      - A
      - 0.269
+   * - dt_pnor2_1
+     - ss_000C_0v45
+     - !A & !B
+     - 0.0119
+   * - dt_pnor2_1
+     - ss_000C_0v45
+     - !A & B
+     - 5.14
+   * - dt_pnor2_1
+     - ss_000C_0v45
+     - A & !B
+     - 5.14
+   * - dt_pnor2_1
+     - ss_000C_0v45
+     - A & B
+     - 5.96
+   * - dt_pnor3_1
+     - ss_000C_0v45
+     - !A & !B & !C
+     - 0.0575
+   * - dt_pnor3_1
+     - ss_000C_0v45
+     - !A & !B & C
+     - 9.12
+   * - dt_pnor3_1
+     - ss_000C_0v45
+     - !A & B & !C
+     - 9.12
+   * - dt_pnor3_1
+     - ss_000C_0v45
+     - !A & B & C
+     - 10
+   * - dt_pnor3_1
+     - ss_000C_0v45
+     - A & !B & !C
+     - 9.12
+   * - dt_pnor3_1
+     - ss_000C_0v45
+     - A & !B & C
+     - 10
+   * - dt_pnor3_1
+     - ss_000C_0v45
+     - A & B & !C
+     - 10
+   * - dt_pnor3_1
+     - ss_000C_0v45
+     - A & B & C
+     - 10.9
    * - dt_buf_1
      - ss_000C_0v45
      - !A
@@ -390,6 +758,54 @@ the load's C V².
      - ff_070C_0v55
      - A
      - 756
+   * - dt_pnor2_1
+     - ff_070C_0v55
+     - !A & !B
+     - 0.499
+   * - dt_pnor2_1
+     - ff_070C_0v55
+     - !A & B
+     - 4.66e+03
+   * - dt_pnor2_1
+     - ff_070C_0v55
+     - A & !B
+     - 4.66e+03
+   * - dt_pnor2_1
+     - ff_070C_0v55
+     - A & B
+     - 6.98e+03
+   * - dt_pnor3_1
+     - ff_070C_0v55
+     - !A & !B & !C
+     - 119
+   * - dt_pnor3_1
+     - ff_070C_0v55
+     - !A & !B & C
+     - 4.82e+03
+   * - dt_pnor3_1
+     - ff_070C_0v55
+     - !A & B & !C
+     - 4.82e+03
+   * - dt_pnor3_1
+     - ff_070C_0v55
+     - !A & B & C
+     - 7.3e+03
+   * - dt_pnor3_1
+     - ff_070C_0v55
+     - A & !B & !C
+     - 4.82e+03
+   * - dt_pnor3_1
+     - ff_070C_0v55
+     - A & !B & C
+     - 7.3e+03
+   * - dt_pnor3_1
+     - ff_070C_0v55
+     - A & B & !C
+     - 7.3e+03
+   * - dt_pnor3_1
+     - ff_070C_0v55
+     - A & B & C
+     - 9.78e+03
    * - dt_buf_1
      - ff_070C_0v55
      - !A
@@ -418,6 +834,54 @@ the load's C V².
      - sf_070C_0v45
      - A
      - 55.7
+   * - dt_pnor2_1
+     - sf_070C_0v45
+     - !A & !B
+     - 0.603
+   * - dt_pnor2_1
+     - sf_070C_0v45
+     - !A & B
+     - 236
+   * - dt_pnor2_1
+     - sf_070C_0v45
+     - A & !B
+     - 236
+   * - dt_pnor2_1
+     - sf_070C_0v45
+     - A & B
+     - 407
+   * - dt_pnor3_1
+     - sf_070C_0v45
+     - !A & !B & !C
+     - 10.7
+   * - dt_pnor3_1
+     - sf_070C_0v45
+     - !A & !B & C
+     - 250
+   * - dt_pnor3_1
+     - sf_070C_0v45
+     - !A & B & !C
+     - 250
+   * - dt_pnor3_1
+     - sf_070C_0v45
+     - !A & B & C
+     - 433
+   * - dt_pnor3_1
+     - sf_070C_0v45
+     - A & !B & !C
+     - 250
+   * - dt_pnor3_1
+     - sf_070C_0v45
+     - A & !B & C
+     - 433
+   * - dt_pnor3_1
+     - sf_070C_0v45
+     - A & B & !C
+     - 433
+   * - dt_pnor3_1
+     - sf_070C_0v45
+     - A & B & C
+     - 616
    * - dt_buf_1
      - sf_070C_0v45
      - !A
@@ -446,6 +910,54 @@ the load's C V².
      - fs_070C_0v45
      - A
      - 55.6
+   * - dt_pnor2_1
+     - fs_070C_0v45
+     - !A & !B
+     - 0.0365
+   * - dt_pnor2_1
+     - fs_070C_0v45
+     - !A & B
+     - 1.01e+03
+   * - dt_pnor2_1
+     - fs_070C_0v45
+     - A & !B
+     - 1.01e+03
+   * - dt_pnor2_1
+     - fs_070C_0v45
+     - A & B
+     - 1.19e+03
+   * - dt_pnor3_1
+     - fs_070C_0v45
+     - !A & !B & !C
+     - 10.3
+   * - dt_pnor3_1
+     - fs_070C_0v45
+     - !A & !B & C
+     - 1.11e+03
+   * - dt_pnor3_1
+     - fs_070C_0v45
+     - !A & B & !C
+     - 1.11e+03
+   * - dt_pnor3_1
+     - fs_070C_0v45
+     - !A & B & C
+     - 1.29e+03
+   * - dt_pnor3_1
+     - fs_070C_0v45
+     - A & !B & !C
+     - 1.11e+03
+   * - dt_pnor3_1
+     - fs_070C_0v45
+     - A & !B & C
+     - 1.29e+03
+   * - dt_pnor3_1
+     - fs_070C_0v45
+     - A & B & !C
+     - 1.29e+03
+   * - dt_pnor3_1
+     - fs_070C_0v45
+     - A & B & C
+     - 1.48e+03
    * - dt_buf_1
      - fs_070C_0v45
      - !A
@@ -480,6 +992,18 @@ the load's C V².
      - 54.9
      - 9.8
      - 64.7
+   * - dt_pnor2_1
+     - tt_025C_0v50
+     - A
+     - 444
+     - 13.3
+     - 457
+   * - dt_pnor3_1
+     - tt_025C_0v50
+     - A
+     - 805
+     - 14.8
+     - 820
    * - dt_buf_1
      - tt_025C_0v50
      - A
@@ -498,6 +1022,18 @@ the load's C V².
      - 1.27
      - 8.05
      - 9.32
+   * - dt_pnor2_1
+     - ss_000C_0v45
+     - A
+     - 18.1
+     - 11.7
+     - 29.8
+   * - dt_pnor3_1
+     - ss_000C_0v45
+     - A
+     - 32.3
+     - 13.4
+     - 45.7
    * - dt_buf_1
      - ss_000C_0v45
      - A
@@ -516,6 +1052,18 @@ the load's C V².
      - 4.47e+03
      - 10.9
      - 4.48e+03
+   * - dt_pnor2_1
+     - ff_070C_0v55
+     - A
+     - 2e+04
+     - 11
+     - 2.01e+04
+   * - dt_pnor3_1
+     - ff_070C_0v55
+     - A
+     - 2.12e+04
+     - 12.8
+     - 2.12e+04
    * - dt_buf_1
      - ff_070C_0v55
      - A
@@ -534,6 +1082,18 @@ the load's C V².
      - 280
      - 7.63
      - 288
+   * - dt_pnor2_1
+     - sf_070C_0v45
+     - A
+     - 832
+     - 10.1
+     - 842
+   * - dt_pnor3_1
+     - sf_070C_0v45
+     - A
+     - 917
+     - 10.5
+     - 927
    * - dt_buf_1
      - sf_070C_0v45
      - A
@@ -552,6 +1112,18 @@ the load's C V².
      - 279
      - 7.77
      - 287
+   * - dt_pnor2_1
+     - fs_070C_0v45
+     - A
+     - 3.54e+03
+     - 7.31
+     - 3.54e+03
+   * - dt_pnor3_1
+     - fs_070C_0v45
+     - A
+     - 3.92e+03
+     - 8.82
+     - 3.93e+03
    * - dt_buf_1
      - fs_070C_0v45
      - A
@@ -583,6 +1155,14 @@ output, which switches later on a steeper part of the input.
      - tt_025C_0v50
      - 0
      - none
+   * - dt_pnor2_1
+     - tt_025C_0v50
+     - 0
+     - none
+   * - dt_pnor3_1
+     - tt_025C_0v50
+     - 0
+     - none
    * - dt_buf_1
      - tt_025C_0v50
      - 0
@@ -599,6 +1179,14 @@ output, which switches later on a steeper part of the input.
      - ss_000C_0v45
      - 0
      - none
+   * - dt_pnor2_1
+     - ss_000C_0v45
+     - 0
+     - none
+   * - dt_pnor3_1
+     - ss_000C_0v45
+     - 0
+     - none
    * - dt_buf_1
      - ss_000C_0v45
      - 0
@@ -615,6 +1203,14 @@ output, which switches later on a steeper part of the input.
      - ff_070C_0v55
      - 0
      - none
+   * - dt_pnor2_1
+     - ff_070C_0v55
+     - 14
+     - fall_transition
+   * - dt_pnor3_1
+     - ff_070C_0v55
+     - 12
+     - rise_transition
    * - dt_buf_1
      - ff_070C_0v55
      - 0
@@ -628,6 +1224,14 @@ output, which switches later on a steeper part of the input.
      - 1
      - fall_transition
    * - dt_inv_4
+     - sf_070C_0v45
+     - 0
+     - none
+   * - dt_pnor2_1
+     - sf_070C_0v45
+     - 0
+     - none
+   * - dt_pnor3_1
      - sf_070C_0v45
      - 0
      - none
@@ -644,6 +1248,14 @@ output, which switches later on a steeper part of the input.
      - 0
      - none
    * - dt_inv_4
+     - fs_070C_0v45
+     - 0
+     - none
+   * - dt_pnor2_1
+     - fs_070C_0v45
+     - 6
+     - fall_transition
+   * - dt_pnor3_1
      - fs_070C_0v45
      - 0
      - none
@@ -710,6 +1322,18 @@ percent. The figures of every vector and junction are in build/bipolar/CORNER.tc
      - 34 / 23
      - 16 / 11
      - 16 / 11
+   * - dt_pnor2_1
+     - 1.9 / 1.1
+     - 0.46 / 0.25
+     - 8.3 / 5.1
+     - 5.7 / 3.9
+     - 1.5 / 0.77
+   * - dt_pnor3_1
+     - 6.6 / 1.8
+     - 1.7 / 0.44
+     - 19 / 9.3
+     - 7.9 / 5.9
+     - 8.7 / 2.3
    * - tie_1
      - 4.6 / 4.6
      - 1.8 / 1.8

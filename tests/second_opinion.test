@@ -265,4 +265,100 @@ test energy-cycle-1 {one period of the reference clock on dt_inv_1 agrees with t
     expr {abs($second * 1e15 / $total - 1) < 0.2}
 } -result 1
 
+# The extracted load devices of a pseudo-NMOS cell: pfets whose gate is on VGND, as {drain source body line}
+proc load_devices {cell} {
+    set found {}
+    foreach line [split [slurp [file join $::root build extracted $cell.spice]] "\n"] {
+        if {[regexp {^X\S+\s+(\S+)\s+VGND\s+(\S+)\s+(\S+)\s+sky130_fd_pr__pfet_01v8\s+(.*)$} $line -> drain source body parameters]} {
+            lappend found [list $drain $source $body $parameters]
+        }
+    }
+    return $found
+}
+
+test standing-1 {with one input high, a pseudo-NMOS cell's supply current is its load's drain current at the output level} -body {
+    # A second simulation at tt_025C_0v50 and fs_070C_0v45: the extracted cell gives the output level
+    # with A high and the other inputs low, and the load devices alone, with their extracted junction
+    # geometry and their drains held at that level, give the current that VPWR sends through them.
+    # Liberty's leakage of that state, less the power that A's driver gives, over the supply, must agree.
+    set compared {}
+    foreach cell {dt_pnor2_1 dt_pnor3_1} {
+        set description [char::read_description [file join $::root cells $cell $cell.char]]
+        set inputs [dict get $description inputs]
+        set ports [char::ports [file join $::root build extracted $cell.spice] $cell]
+        foreach corner {tt_025C_0v50 fs_070C_0v45} {
+            set found [result $corner $cell]
+            set vdd [dict get $found vdd]
+            set state [lmap pin $inputs { expr {$pin eq "A" ? "A" : "!$pin"} }]
+            set watts ""
+            foreach entry [dict get $found leakage] {
+                if {[lsort [lmap term [split [dict get $entry when] "&"] { string trim $term }]] eq [lsort $state]} { set watts [dict get $entry watts] }
+            }
+            set supply [expr {($watts - $vdd * [dict get $found body_current A 1]) / $vdd}]
+            set vector [lmap pin $inputs { list $pin [expr {$pin eq "A"}] }]
+            set nodes [char::vector_nodes $ports $vector vpwr cell]
+            set lines [list "* $cell with A high" ".include corner.sp" ".include \"[file join $::root build extracted $cell.spice]\"" \
+                "vsupply vpwr 0 $vdd" "xcell [join $nodes " "] $cell" ".control" "op" "print v(cell_y)" "quit" ".endc" ".end"]
+            lassign [simulate standing-$cell-$corner $corner $lines] folder log
+            if {![regexp {v\(cell_y\)\s*=\s*(\S+)} $log -> level]} { error "no output level of $cell at $corner" }
+            set lines [list "* the load of $cell alone" ".include corner.sp" "vsupply vpwr 0 $vdd" "vout out 0 $level"]
+            set k 0
+            foreach device [load_devices $cell] {
+                lassign $device drain source body parameters
+                set map [dict create VPWR vpwr VGND 0 Y out]
+                foreach net [list $drain $source $body] {
+                    if {![dict exists $map $net]} { error "the load of $cell has a terminal on $net" }
+                }
+                lappend lines "xload[incr k] [dict get $map $drain] 0 [dict get $map $source] [dict get $map $body] sky130_fd_pr__pfet_01v8 $parameters"
+            }
+            if {$k == 0} { error "no load device found in $cell" }
+            lappend lines ".control" "op" "print -i(vsupply)" "quit" ".endc" ".end"
+            lassign [simulate standing-load-$cell-$corner $corner $lines] folder log
+            if {![regexp {\-i\(vsupply\)\s*=\s*(\S+)} $log -> load]} { error "no load current of $cell at $corner" }
+            puts [format "%s at %s, A high: output %.4g V, supply current from Liberty %.4g A, load alone %.4g A" $cell $corner $level $supply $load]
+            lappend compared [expr {abs($supply / $load - 1) < 0.2}]
+        }
+    }
+    set compared
+} -result {1 1 1 1}
+
+test capacitance-dc-1 {a pseudo-NMOS input's charge over swing at sf_070C_0v45, with the DC current before and after the edge as baselines, is Liberty's} -body {
+    # The own check that stands in for signoff's at this corner (signoff/pending): each input of each
+    # pseudo-NMOS cell rises on a fast edge of the library's shape with the other inputs low, in a
+    # transient of its own, and its charge beyond the DC current of each state (the characteriser's
+    # operating points), over the swing, must lie within a factor of 1.35 of Liberty's capacitance,
+    # signoff's own bound.
+    set compared {}
+    foreach cell {dt_pnor2_1 dt_pnor3_1} {
+        set found [result sf_070C_0v45 $cell]
+        set vdd [dict get $found vdd]
+        set description [char::read_description [file join $::root cells $cell $cell.char]]
+        set inputs [dict get $description inputs]
+        set ports [char::ports [file join $::root build extracted $cell.spice] $cell]
+        foreach pin $inputs {
+            set points [pulse $found 0 $vdd 0.2e-6 10e-6]
+            set vector [lmap other $inputs { expr {$other eq $pin ? [continue] : [list $other 0]} }]
+            set nodes [lmap port $ports node [char::vector_nodes $ports $vector vpwr cell] { expr {$port eq $pin ? "a" : $node} }]
+            set lines [list "* $cell input $pin rising" ".include corner.sp" ".include \"[file join $::root build extracted $cell.spice]\"" \
+                "vsupply vpwr 0 $vdd" "vin a 0 pwl([join [lmap value $points { format %.12g $value }] " "])" \
+                "xcell [join $nodes " "] $cell" "cload cell_y 0 [lindex [dict get $found loads] 0]" \
+                ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" "tran 1e-10 2e-6 0 1e-9" "wrdata input.txt v(a) i(vin)" "quit" ".endc" ".end"]
+            lassign [simulate capacitance-$cell-$pin sf_070C_0v45 $lines] folder
+            set wave [char::read_wave [file join $folder input.txt] {v(a) i(vin)}]
+            set times [dict get $wave time]
+            set amps [lmap value [dict get $wave i(vin)] { expr {-$value} }]
+            set middle [char::crossing $times [dict get $wave v(a)] [expr {$vdd / 2}] rise]
+            # The DC currents before and after the edge, from the characteriser's operating points
+            set before [dict get $found body_current $pin 0]
+            set after [dict get $found body_current $pin 1]
+            set charge [char::charge $times $amps $middle $before $after]
+            set second [expr {abs($charge) / $vdd}]
+            set liberty [dict get $found pins $pin capacitance]
+            puts [format "%s %s at sf_070C_0v45: DC before %.4g A, after %.4g A; charge over swing %.4g F, Liberty %.4g F" $cell $pin $before $after $second $liberty]
+            lappend compared [expr {$liberty / $second < 1.35 && $second / $liberty < 1.35}]
+        }
+    }
+    set compared
+} -result {1 1 1 1 1}
+
 cleanupTests

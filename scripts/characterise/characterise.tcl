@@ -383,7 +383,11 @@ proc run_trials {trials windows round_stem} {
                 set baseline [dict get $::standing [list [dict get $trial cell] [dict get $trial related] [dict get $trial side]]]
                 set after [concat [dict get $trial side] [list [list [dict get $trial related] [expr {[dict get $trial input_edge] eq "rise"}]]]]
                 set final_level [dict get $::dc_levels [list [dict get $trial cell] [dict get $trial pin] [lsort -index 0 $after]]]
-                set measured [char::measure_edge $labelled [dict merge $trial [dict create middle $middle baseline $baseline final_level $final_level \
+                # The moving input's DC current before and after the edge, from the leakage session, because
+                # a DT input's large body current makes the last sample of a long window a poor baseline
+                set input_dc [list [dict get $::dc_inputs [list [dict get $trial cell] [dict get $trial related] [lsort -index 0 [dict get $trial start]]]] \
+                    [dict get $::dc_inputs [list [dict get $trial cell] [dict get $trial related] [lsort -index 0 $after]]]]
+                set measured [char::measure_edge $labelled [dict merge $trial [dict create middle $middle baseline $baseline final_level $final_level input_dc $input_dc \
                     output_probe output_probe supply_probe supply_probe input_probe input_probe input_volts input_volts]] $vdd]
             } message]} { fail $message }
             file delete [file join $folder $name.txt]
@@ -485,10 +489,14 @@ proc printed {key} {
 # DC level of each output in each input vector, which an edge must settle at: a ratioed output
 # stands some way from its rail by design
 set dc_levels {}
+set dc_inputs {}
 dict for {cell vectors} $leak_names {
     dict for {index vector} $vectors {
         foreach pin [dict get $described $cell description outputs] {
             dict set dc_levels [list $cell $pin [lsort -index 0 $vector]] [printed [string tolower "${cell}_${index}_out_$pin"]]
+        }
+        foreach pin [dict get $described $cell description inputs] {
+            dict set dc_inputs [list $cell $pin [lsort -index 0 $vector]] [printed [string tolower "${cell}_${index}_$pin"]]
         }
     }
 }

@@ -208,10 +208,11 @@ proc char::crossing {times values level direction {after -1e99}} {
 }
 
 # Charge a source delivered beyond its standing current: the standing current is the first sample's
-# until the given time and the last sample's after it, so each state's own leakage is left out
-proc char::charge {times currents switch_time} {
-    set first [lindex $currents 0]
-    set last [lindex $currents end]
+# until the given time and the last sample's after it, or the DC currents given, so that each state's
+# own leakage is left out
+proc char::charge {times currents switch_time {first ""} {last ""}} {
+    if {$first eq ""} { set first [lindex $currents 0] }
+    if {$last eq ""} { set last [lindex $currents end] }
     set total 0.0
     set count [llength $times]
     for {set i 1} {$i < $count} {incr i} {
@@ -450,7 +451,7 @@ proc char::measure_edge {wave trial vdd} {
         delay [expr {$crossed - $middle}] \
         transition [expr {abs($second - $first)}] \
         energy [expr {$vdd * $beyond}] \
-        input_charge [charge $times $input $middle]]
+        input_charge [charge $times $input $middle {*}[expr {[dict exists $trial input_dc] ? [dict get $trial input_dc] : ""}]]]
 }
 
 # The worst of several side states' measurements for one table: the greatest value of its key

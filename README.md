@@ -10,6 +10,8 @@ The specification is doc/spec.rst. It gives the supply, the corners, the bit pit
 |---|---|---|
 | dt_inv_1 | Y = !A | drawn, LVS and DRC clean, characterised at five corners, levels and lowest supply met |
 | dt_inv_4 | Y = !A | drawn at 13 sites, LVS and DRC clean, characterised at five corners, levels and lowest supply met (2.08 % at fs_070C_0v45 and 0.175 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c) |
+| dt_pnor2_1 | Y = !(A \| B) | drawn at 42 sites (210.2 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (9.62 % at sf_070C_0v45 and 0.205 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c); the arcs capacitance items at sf_070C_0v45 are pending as a signoff fault (signoff/pending) |
+| dt_pnor3_1 | Y = !(A \| B \| C) | drawn at 65 sites (325.3 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (9.59 % at sf_070C_0v45 and 0.215 V at ss_000C_0v45, same run); the arcs capacitance items at sf_070C_0v45 are pending as dt_pnor2_1's |
 | dt_buf_1 | X = A | as dt_inv_1 |
 | tie_1 | HI = 1, LO = 0 | drawn, LVS and DRC clean, characterised at five corners |
 | rs_fill_1, rs_fill_2, rs_fill_4 | none | drawn, clean between gate cells |
