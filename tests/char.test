@@ -166,6 +166,7 @@ test worst-1 {each table takes its own worst side state, in either order} -body 
     # The state with the longer delay has the shorter transition, so one state cannot serve both
     set fast {delay 1e-9 transition 5e-9 energy 2e-15}
     set slow {delay 2e-9 transition 3e-9 energy 1e-15}
+    set found {}
     foreach order [list [list $fast $slow] [list $slow $fast]] {
         lappend found [lmap key {delay transition energy} { char::worst $order $key }]
     }
