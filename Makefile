@@ -24,7 +24,7 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor review path bipolar test tcltest signoff pending clean
+.PHONY: all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor sizing-tg review path bipolar test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(RESULTS) $(CORNERS:%=build/char/%/waveform.tcl)
 .SECONDEXPANSION:
@@ -151,6 +151,17 @@ sizing-pnor:
 	  for deck in $(PNOR_NAMES); do echo $$point $$deck; done; \
 	done | xargs -n 2 -P $(JOBS) sh -c 'cd build/sizing_pnor/$$0 && ngspice -b $(CURDIR)/benches/$${1}_sizing.sp > $$1.log 2>&1'
 	tclsh scripts/benches/bench_report.tcl build/sizing_pnor/report.txt '^load_fingers = ' $(PNOR_LOGS)
+
+# The TG cells are sized at the five corners: ss_000C_0v45 for delay, sf_070C_0v45 and fs_070C_0v45
+# for the levels of the pass-gate nodes. The deck prints one line a size: 6 pass gates by 2 first stages.
+sizing-tg:
+	rm -rf build/sizing_tg
+	for corner in $(CORNERS); do \
+	  tclsh scripts/corner_header.tcl $$corner build/sizing_tg/$$corner/corner.sp >&2 || exit 1; \
+	  printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/sizing_tg/$$corner/.spiceinit; \
+	  echo $$corner; \
+	done | xargs -n 1 -P $(JOBS) sh -c 'cd build/sizing_tg/$$0 && ngspice -b $(CURDIR)/benches/tg_sizing.sp > run.log 2>&1'
+	tclsh scripts/benches/bench_report.tcl build/sizing_tg/report.txt '^pass_nf = ' $(foreach corner,$(CORNERS),$(corner) build/sizing_tg/$(corner)/run.log 12)
 
 # Each review deck with the lines it prints: 2 temperatures by 3 ratios, and 3 fan-outs
 REVIEW := ratio_temperature:6 fanout_level:3

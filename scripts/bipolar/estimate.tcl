@@ -15,15 +15,11 @@ namespace eval bipolar {
     variable magic_unit 0.01
 }
 
-# Every cell that has a characterisation description, cells/CELL/CELL.char
-proc bipolar::cells {root} {
-    set found {}
-    foreach path [glob -nocomplain -directory [file join $root cells] -types f */*.char] {
-        set cell [file rootname [file tail $path]]
-        if {[file tail [file dirname $path]] eq $cell} { lappend found $cell }
-    }
-    if {[llength $found] == 0} { error "no cell has a description under [file join $root cells]" }
-    return [lsort $found]
+# Cells of the list that have a characterisation description, cells/CELL/CELL.char
+proc bipolar::cells {root names} {
+    set found [lmap cell $names { expr {[file exists [file join $root cells $cell $cell.char]] ? $cell : [continue]} }]
+    if {[llength $found] == 0} { error "no cell of the list has a description under [file join $root cells]" }
+    return $found
 }
 
 # Inputs and outputs of a cell description
