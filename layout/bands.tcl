@@ -138,11 +138,27 @@ proc finish_cell {cell width} {
     quit -noprompt
 }
 
-# Geometry of one DT inverter stage moved right by x0, shared by every cell that draws its devices
-proc dt_stage_geometry {x0} {
-    set g [dict create x0 $x0 wn 0.64 wp 1.00 n_y1 1.54 p_y1 8.55 strip 0.10]
+# Diffusion contacts that fit across a device of width w, at most two: the cuts keep the relaxed
+# spacing and the kit's enclosure of 0.04 um by diffusion. Compare in nm, clear of rounding.
+proc device_cuts {w} {
+    set needed [expr {2 * $band::cut + $band::cut_space + 2 * 0.04}]
+    expr {round($w * 1000) >= round($needed * 1000) ? 2 : 1}
+}
+
+# Geometry of one DT inverter stage moved right by x0, shared by every cell that draws its devices.
+# The nfet and pfet widths default to those of dt_inv_1.
+proc dt_stage_geometry {x0 {wn 0.64} {wp 1.00}} {
+    set g [dict create x0 $x0 wn $wn wp $wp n_y1 1.54 p_y1 8.55 strip 0.10]
     dict set g n_y2 [expr {[dict get $g n_y1] + [dict get $g wn]}]
     dict set g p_y2 [expr {[dict get $g p_y1] + [dict get $g wp]}]
+    dict set g n_cuts [device_cuts $wn]
+    dict set g p_cuts [device_cuts $wp]
+
+    # Outer edges of the device contacts, which the source strips cover by 0.08 um
+    set starts [cut_starts [dict get $g n_y1] [dict get $g n_y2] [dict get $g n_cuts]]
+    dict set g n_cut_top [expr {[lindex $starts end] + $band::cut}]
+    dict set g p_cut_bottom [lindex [cut_starts [dict get $g p_y1] [dict get $g p_y2] [dict get $g p_cuts]] 0]
+
     set gate_x1 [expr {$x0 + 2.445}]
     set gate_x2 [expr {$gate_x1 + $band::gate_length}]
     dict set g gate_x1 $gate_x1
@@ -164,8 +180,8 @@ proc draw_dt_nfet {g hole_right} {
         draw_pwell_hole [expr {$x0 + $band::hole_inset}] $hole_right
         rect ndiff $diff_x1 $n_y1 $diff_x2 $n_y2
         rect nmoslvt $gate_x1 $n_y1 $gate_x2 $n_y2
-        cut_column ndc $source_x $n_y1 $n_y2 2
-        cut_column ndc $drain_x $n_y1 $n_y2 2
+        cut_column ndc $source_x $n_y1 $n_y2 $n_cuts
+        cut_column ndc $drain_x $n_y1 $n_y2 $n_cuts
         rect psd [expr {$tie_x - 0.205}] 1.475 [expr {$tie_x + 0.205}] 2.245
         cut_column psc $tie_x 1.475 2.245 2
     }
@@ -177,8 +193,8 @@ proc draw_dt_pfet {g} {
         rect nwell {*}$island
         rect pdiff $diff_x1 $p_y1 $diff_x2 $p_y2
         rect pmos $gate_x1 $p_y1 $gate_x2 $p_y2
-        cut_column pdc $source_x $p_y1 $p_y2 2
-        cut_column pdc $drain_x $p_y1 $p_y2 2
+        cut_column pdc $source_x $p_y1 $p_y2 $p_cuts
+        cut_column pdc $drain_x $p_y1 $p_y2 $p_cuts
         rect nsd [expr {$tie_x - 0.205}] 8.665 [expr {$tie_x + 0.205}] 9.435
         cut_column nsc $tie_x 8.665 9.435 2
     }
@@ -190,28 +206,41 @@ proc draw_gate_contact {g y1 y2} {
     cut_column pc [dict get $g contact_x] $y1 $y2 2
 }
 
-# One DT inverter stage, as in dt_inv_1, moved right by x0: the nfet in its own p-well hole and the
-# pfet in its own nwell island, each with a body tie to the gate on its left, the gate contact in
-# the substrate gap, and the li1 strips of input, output and both sources. The hole's right edge is
-# given, because a stage at a side edge keeps the hole 1.08 um inside it. Returns the x of the
-# input strip and of the output strip.
-proc draw_dt_stage {x0 hole_right} {
-    set g [dt_stage_geometry $x0]
+# Devices of one DT stage: the nfet and the pfet with their body ties, the gate from one to the
+# other and the gate contact in the substrate gap
+proc draw_dt_devices {g hole_right} {
     draw_dt_nfet $g $hole_right
     draw_dt_pfet $g
     dict with g {
         rect poly $gate_x1 [expr {$n_y1 - 0.15}] $gate_x2 [expr {$p_y2 + 0.15}]
     }
     draw_gate_contact $g 5.78 6.47
+}
+
+# Source strips of a stage down to VGND and up to VPWR, each covering its contacts by 0.08 um
+proc draw_source_strips {g} {
+    dict with g {
+        rect locali [expr {$source_x - $strip}] 0 [expr {$source_x + $strip}] [expr {$n_cut_top + 0.08}]
+        rect locali [expr {$source_x - $strip}] [expr {$p_cut_bottom - 0.08}] [expr {$source_x + $strip}] $band::pitch
+    }
+}
+
+# One DT inverter stage, as in dt_inv_1, moved right by x0: the nfet in its own p-well hole and the
+# pfet in its own nwell island, each with a body tie to the gate on its left, the gate contact in
+# the substrate gap, and the li1 strips of input, output and both sources. The hole's right edge is
+# given, because a stage at a side edge keeps the hole 1.08 um inside it. The device widths
+# default to those of dt_inv_1. Returns the x of the input strip and of the output strip.
+proc draw_dt_stage {x0 hole_right {wn 0.64} {wp 1.00}} {
+    set g [dt_stage_geometry $x0 $wn $wp]
+    draw_dt_devices $g $hole_right
 
     # Input, output and source strips
     dict with g {
         rect locali [expr {$tie_x - $strip}] 1.515 [expr {$tie_x + $strip}] 9.395
         rect locali [expr {$tie_x - $strip}] 5.78 $contact_strip_x 6.47
         rect locali [expr {$drain_x - $strip}] 1.515 [expr {$drain_x + $strip}] 9.395
-        rect locali [expr {$source_x - $strip}] 0 [expr {$source_x + $strip}] [expr {$n_y2 + 0.025}]
-        rect locali [expr {$source_x - $strip}] [expr {$p_y1 + 0.155}] [expr {$source_x + $strip}] $band::pitch
     }
+    draw_source_strips $g
     return [list [dict get $g tie_x] [dict get $g drain_x]]
 }
 
