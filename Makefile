@@ -24,7 +24,7 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor sizing-tg review path bipolar test tcltest signoff pending clean
+.PHONY: all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor sizing-tg review path nodes bipolar test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(RESULTS) $(CORNERS:%=build/char/%/waveform.tcl)
 .SECONDEXPANSION:
@@ -184,6 +184,10 @@ path: $(EXTRACTED) $(LIBS)
 drive: $(EXTRACTED) $(LIBS)
 	tclsh scripts/benches/drive_check.tcl build/drive/report.txt
 
+# Internal node levels of the cells whose descriptions name nodes, at every corner
+nodes: $(EXTRACTED)
+	tclsh scripts/benches/node_levels.tcl build/nodes/report.txt
+
 # Vertical bipolar current of every DT device, one ngspice session a corner
 bipolar: $(EXTRACTED) $(RESULTS)
 	mkdir -p build/bipolar
@@ -197,6 +201,7 @@ test:
 	scripts/stage report $(MAKE) JOBS=$(JOBS) report
 	scripts/stage path $(MAKE) path
 	scripts/stage drive $(MAKE) drive
+	scripts/stage nodes $(MAKE) nodes
 	scripts/stage block $(MAKE) block
 	scripts/stage tcltest $(MAKE) tcltest
 	scripts/stage signoff $(MAKE) signoff

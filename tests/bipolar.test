@@ -20,6 +20,7 @@ proc project {name {netlist probe_tie.spice} {description probe_tie.char} {leaka
     }
     file copy [file join $::root benches bipolar bipolar.sp] [file join $folder benches bipolar]
     file copy [file join $::root signoff reed_slice.limits.toml] [file join $folder signoff]
+    spill [file join $folder signoff reed_slice.toml] "\[library\]\ncells = \[\"probe_tie\"\]\n"
     file copy [file join $::cases $netlist] [file join $folder build extracted probe_tie.spice]
     file copy [file join $::cases $description] [file join $folder cells probe_tie probe_tie.char]
     if {$leakage ne ""} {

@@ -53,7 +53,20 @@ test arcs-4 {a multiplexer's select arc is non-unate and sensitised only where t
 
 test description-1 {a cell description is read} -body {
     char::read_description [description "# a test input\ninputs A B\noutputs Y\nfunction Y !(A & B)\n"]
-} -result {inputs {A B} outputs Y functions {Y {!(A & B)}}}
+} -result {inputs {A B} outputs Y functions {Y {!(A & B)}} nodes {}}
+
+test description-8 {node lines give the level each inner net should hold} -body {
+    dict get [char::read_description [description "inputs A S\noutputs X\nfunction X A&S\nnode m A\nnode sb !S\n"]] nodes
+} -result {m A sb !S}
+
+test description-9 {a node line without an expression, one that names a pin, or one over no input fails} -body {
+    list [catch {char::read_description [description "inputs A\noutputs Y\nfunction Y !A\nnode m\n"]} short] \
+        [string match "*line 4 is not: node NAME EXPRESSION" $short] \
+        [catch {char::read_description [description "inputs A\noutputs Y\nfunction Y !A\nnode Y !A\n"]} pin] \
+        [string match "*names the pin Y as a node*" $pin] \
+        [catch {char::read_description [description "inputs A\noutputs Y\nfunction Y !A\nnode m B\n"]} other] \
+        [string match "*names B, which is no input*" $other]
+} -result {1 1 1 1 1 1}
 
 test description-2 {a missing description fails} -body {
     char::read_description [file join [scratch description-missing] none.char]
@@ -201,7 +214,7 @@ test most-loads-1 {the most loads stop below the first count that failed, in any
 
 test description-6 {a tie cell has no inputs and constant outputs} -body {
     char::read_description [description "outputs HI LO\nfunction HI 1\nfunction LO 0\n"]
-} -result {inputs {} outputs {HI LO} functions {HI 1 LO 0}}
+} -result {inputs {} outputs {HI LO} functions {HI 1 LO 0} nodes {}}
 
 test description-7 {a cell with no inputs and an output that is no constant fails} -body {
     char::read_description [description "outputs Y\nfunction Y !A\n"]

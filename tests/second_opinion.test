@@ -20,14 +20,7 @@ proc simulate {name corner lines} {
     set folder [scratch $name]
     lassign [run tclsh [file join $::root scripts corner_header.tcl] $corner [file join $folder corner.sp]] status output
     if {$status} { error $output }
-    spill [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-    spill [file join $folder run.sp] [join $lines "\n"]
-    set here [pwd]
-    cd $folder
-    lassign [run env SPICE_USERINIT_DIR=$folder ngspice -b run.sp] status log
-    cd $here
-    if {$status || [llength [char::errors $log]]} { error "ngspice failed in $name: [lindex [char::errors $log] 0]" }
-    return [list $folder $log]
+    return [list $folder [char::simulate $folder run $lines]]
 }
 
 # PWL points of a pulse of the library's own edges at one slew index: rise at one time, fall at another
@@ -125,6 +118,22 @@ test fanout-1 {dt_inv_1's max_fanout at fs_070C_0v45 sits where the schematic fa
     puts "schematic: 8 loads $eight %, 12 loads $twelve %; characterised max_fanout $most"
     list [expr {$eight < 10 && $twelve > 10}] [expr {$most >= 8 && $most < 12}]
 } -result {1 1}
+
+test fanout-copies-1 {the fan-out session's one input and current source give the level of real copies of the input} -body {
+    # dt_inv_1 with its input high drives ten real copies of its own extracted input at fs_070C_0v45;
+    # the characteriser's fan-out log gives the level for ten copies from one input and a source.
+    set netlist [file join $::root build extracted dt_inv_1.spice]
+    set lines [list "* dt_inv_1 driving ten real inputs" ".include corner.sp" ".include \"$netlist\"" \
+        "vsupply vpwr 0 {supply}" "xdriver vpwr y vpwr 0 dt_inv_1"]
+    for {set k 0} {$k < 10} {incr k} { lappend lines "xload$k y out$k vpwr 0 dt_inv_1" }
+    lappend lines ".control" "op" "print v(y)" ".endc" ".end"
+    lassign [simulate fanout-copies fs_070C_0v45 $lines] folder log
+    if {![regexp {v\(y\)\s*=\s*(\S+)} $log -> copies]} { error "no level of y in the copies deck" }
+    set fanout_log [file join $::root build char fs_070C_0v45 dt_inv_1 fanout.log]
+    if {![regexp {f_dt_inv_1_1_y_10\s*=\s*(\S+)} [slurp $fanout_log] -> session]} { error "no level for ten loads in $fanout_log" }
+    puts "ten real copies: [format %.6g $copies] V; fan-out session: [format %.6g $session] V"
+    expr {abs([ratio $session $copies] - 1) < 1e-3}
+} -result 1
 
 test energy-pair-1 {a whole rise and fall, less the leakage integral and C V^2, is Liberty's rise plus fall energy} -body {
     # One pulse at 38 ns slew into 7.44 fF on the extracted dt_inv_1. The deck sweeps the supply's DC

@@ -91,20 +91,7 @@ if {[info script] eq $::argv0} {
         set unit_ports [lindex [lsearch -index 0 -inline $cells dt_inv_1] 2]
         if {$unit_ports eq ""} { fail "dt_inv_1 is not in the cell list" }
         lassign [drive::deck $corner $models $cells $unit_ports] lines probes
-        set folder [file join $root build drive $corner_name]
-        file mkdir $folder
-        set handle [open [file join $folder drive.sp] w]
-        puts $handle [join $lines "\n"]
-        close $handle
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set num_threads=1"
-        close $handle
-        set start [pwd]
-        cd $folder
-        set status [catch {exec env SPICE_USERINIT_DIR=$folder ngspice -b drive.sp 2>@1} log]
-        cd $start
-        set errors [char::errors $log]
-        if {$status || [llength $errors]} { fail "ngspice failed at $corner_name: [lindex $errors 0]" }
+        if {[catch {char::simulate [file join $root build drive $corner_name] drive $lines} log]} { fail "$corner_name: $log" }
         if {[catch {drive::levels $log $probes} levels]} { fail "$corner_name: $levels" }
         dict for {tag probe} $probes {
             lassign $probe cell pin expected

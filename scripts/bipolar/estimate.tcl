@@ -24,24 +24,8 @@ proc bipolar::cells {root names} {
 
 # Inputs and outputs of a cell description
 proc bipolar::read_pins {path} {
-    if {![file readable $path]} { error "no cell description at $path" }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    set pins [dict create inputs {} outputs {}]
-    set row 0
-    foreach line $lines {
-        incr row
-        set words [regexp -inline -all {\S+} $line]
-        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "#"} { continue }
-        switch -- [lindex $words 0] {
-            inputs - outputs { dict set pins [lindex $words 0] [lrange $words 1 end] }
-            function {}
-            default { error "$path line $row is not a description line: [string trim $line]" }
-        }
-    }
-    if {[llength [dict get $pins outputs]] == 0} { error "$path names no outputs" }
-    return $pins
+    set description [char::read_description $path]
+    dict create inputs [dict get $description inputs] outputs [dict get $description outputs]
 }
 
 # The state of a vector as the characteriser writes it in a leakage entry

@@ -99,24 +99,7 @@ proc sources {cell description start moving slew_index middle} {
 # Run one ngspice session on a deck in the corner's folder; return its log
 proc session {name lines} {
     global folder
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle [join $lines "\n"]
-    close $handle
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $init
-    set ::env(SPICE_USERINIT_DIR) $folder
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp 2>@1} log]
-    cd $here
-    set handle [open [file join $folder $name.log] w]
-    puts $handle $log
-    close $handle
-    set found [char::errors $log]
-    if {[llength $found]} { fail "ngspice failed in $name: [lindex $found 0] (see [file join $folder $name.log])" }
-    if {$status} { fail "ngspice exited with an error in $name (see [file join $folder $name.log])" }
+    if {[catch {char::simulate $folder $name $lines} log]} { fail $log }
     return $log
 }
 
@@ -344,8 +327,8 @@ proc trial_lines {trial window span} {
         lappend lines "alter c[node $cell $pin] = [format %.9g $load]"
     }
     set stop [expr {$middle + $tail + $window}]
-    # Resolve the output edge itself finely, however long the window
-    set step [expr {min($stop / $::char::samples, $span / 100.0)}]
+    # Resolve the output edge itself finely, however long the window, within a most number of samples
+    set step [expr {max(min($stop / $::char::samples, $span / 100.0), $stop / $::char::most_samples)}]
     set related [dict get $trial related]
     set probes [list v([node $cell [dict get $trial pin]]) i(v[node $cell VPWR]) i(v[node $cell $related]) v([node $cell $related])]
     lappend lines [format "tran %.6g %.9g 0 %.6g" $step $stop $step]
@@ -532,41 +515,48 @@ set measured [run_trials $trials $windows edges]
 
 # Fan-out: each output in each input vector drives copies of one dt_inv_1 input, and the most that
 # keep it within 10 % of its expected rail, of the counts tried, is its max_fanout. A DT input
-# loads its driver with its body current, which capacitance does not show.
+# loads its driver with its body current, which capacitance does not show. One real input stands
+# for the copies: a current-controlled source draws its DC current again for each further copy,
+# which in DC is exactly what the copies draw, at a small part of the cost of drawing them all.
 set fan_counts {1 2 3 4 5 6 8 10 12 14 16 20 24 32 48 64}
 set fan_lines [list ".include \"$unit_netlist\"" "vfan_vpwr fan_vpwr 0 $vdd"]
 dict for {cell info} $described {
     if {$cell ne "dt_inv_1"} { lappend fan_lines ".include \"[dict get $info netlist]\"" }
 }
+set fan_outputs {}
 set fan_nodes {}
 dict for {cell info} $described {
     set description [dict get $info description]
     set ports [dict get $info ports]
     set index 0
     foreach vector [char::vectors [dict get $description inputs]] {
-        foreach count $fan_counts {
-            set tag [string tolower "f_${cell}_${index}_$count"]
-            set nodes [char::vector_nodes $ports $vector fan_vpwr $tag]
-            lappend fan_lines "x$tag [join $nodes " "] $cell"
-            foreach output [dict get $description outputs] {
-                set node [string tolower "${tag}_$output"]
-                for {set k 0} {$k < $count} {incr k} {
-                    lappend fan_lines [unit_line ${node}_$k $node ${node}_$k fan_vpwr]
-                }
-                dict set fan_nodes $node [list $cell $output $count [char::function_value [dict get $description functions $output] $vector]]
+        set tag [string tolower "f_${cell}_$index"]
+        set nodes [char::vector_nodes $ports $vector fan_vpwr $tag]
+        lappend fan_lines "x$tag [join $nodes " "] $cell"
+        foreach output [dict get $description outputs] {
+            set node [string tolower "${tag}_$output"]
+            lappend fan_lines "v${node}_sense $node ${node}_in 0" [unit_line ${node}_load ${node}_in ${node}_out fan_vpwr] \
+                "f${node}_more $node 0 v${node}_sense 0"
+            lappend fan_outputs $node
+            foreach count $fan_counts {
+                dict set fan_nodes ${node}_$count [list $cell $output $count [char::function_value [dict get $description functions $output] $vector]]
             }
         }
         incr index
     }
 }
 set lines [deck_header "reed_slice fan-out $corner_name" $fan_lines]
-lappend lines ".control" "op"
-foreach node [dict keys $fan_nodes] { lappend lines "print v($node)" }
+lappend lines ".control"
+foreach count $fan_counts {
+    foreach node $fan_outputs { lappend lines "alter f${node}_more gain = [expr {$count - 1}]" }
+    lappend lines "op"
+    foreach node $fan_outputs { lappend lines "let ${node}_$count = v($node)" "print ${node}_$count" }
+}
 lappend lines "quit" ".endc" ".end"
 set log [session fanout $lines]
 set fan_levels {}
 foreach line [split $log "\n"] {
-    if {[regexp {^\s*v\((\w+)\)\s*=\s*(\S+)\s*$} $line -> node value] && [string is double -strict $value]} {
+    if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> node value] && [string is double -strict $value]} {
         dict set fan_levels [string tolower $node] $value
     }
 }

@@ -21,8 +21,11 @@ namespace eval char {
     # Windows grow by this factor for a trial that has not settled, at most this many times
     variable growth 4
     variable retries 3
-    # Samples a window is cut into at the least
+    # Samples a window is cut into at the least, and at the most. The most bounds a slow input's
+    # trial with a light load, where the output edge is short beside the window; at 2000 the
+    # tables of dt_pnor3_1 at tt_025C_0v50 moved by under 0.25 % against no bound.
     variable samples 400
+    variable most_samples 2000
 
     # Shares of its own swing at which a driver waveform gives the time of an edge. The ends stop
     # short of 0 and 1 because a sub-threshold edge nears its rail without end; a reader stretches
@@ -36,13 +39,14 @@ proc char::loads {} {
     lmap multiple $load_multiples { expr {$multiple * $unit_load} }
 }
 
-# Read a cell description: inputs, outputs and one function line per output
+# Read a cell description: inputs, outputs, one function line per output, and a node line for each
+# net inside the cell whose level is checked, with the expression of the level it should hold
 proc char::read_description {path} {
     if {![file readable $path]} { error "no cell description at $path" }
     set handle [open $path r]
     set lines [split [read $handle] "\n"]
     close $handle
-    set description [dict create inputs {} outputs {} functions {}]
+    set description [dict create inputs {} outputs {} functions {} nodes {}]
     set row 0
     foreach line $lines {
         incr row
@@ -58,6 +62,10 @@ proc char::read_description {path} {
                 if {[llength $words] < 3} { error "$path line $row is not: function OUTPUT EXPRESSION" }
                 dict set description functions [lindex $words 1] [join [lrange $words 2 end] " "]
             }
+            node {
+                if {[llength $words] < 3} { error "$path line $row is not: node NAME EXPRESSION" }
+                dict set description nodes [lindex $words 1] [join [lrange $words 2 end] " "]
+            }
             default { error "$path line $row is not a description line: $line" }
         }
     }
@@ -70,6 +78,12 @@ proc char::read_description {path} {
         if {[llength [dict get $description inputs]] == 0 && $function ni {0 1}} {
             error "$path names no inputs, so the function of $output must be 0 or 1"
         }
+    }
+    dict for {node expression} [dict get $description nodes] {
+        if {$node in [concat [dict get $description inputs] [dict get $description outputs]]} {
+            error "$path names the pin $node as a node; a node line is for a net inside the cell"
+        }
+        function_value $expression [lmap pin [dict get $description inputs] { list $pin 0 }]
     }
     return $description
 }
@@ -493,4 +507,27 @@ proc char::errors {log} {
         }
     }
     return $found
+}
+
+# Run one ngspice deck in a folder on one thread, keeping the deck and its log there; return the log.
+# A run that prints an error or exits with one fails.
+proc char::simulate {folder name lines} {
+    file mkdir $folder
+    set handle [open [file join $folder $name.sp] w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $handle
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env SPICE_USERINIT_DIR=[file normalize .] ngspice -b $name.sp 2>@1} log]
+    cd $here
+    set handle [open [file join $folder $name.log] w]
+    puts $handle $log
+    close $handle
+    set found [errors $log]
+    if {[llength $found]} { error "ngspice failed in $name: [lindex $found 0] (see [file join $folder $name.log])" }
+    if {$status} { error "ngspice exited with an error in $name (see [file join $folder $name.log])" }
+    return $log
 }

@@ -140,28 +140,6 @@ proc pathbench::upto {n} {
     return $values
 }
 
-# Run one ngspice deck in a folder on one thread; return its log
-proc pathbench::simulate {folder name lines} {
-    file mkdir $folder
-    set handle [open [file join $folder $name.sp] w]
-    puts $handle [join $lines "\n"]
-    close $handle
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env SPICE_USERINIT_DIR=[file normalize .] ngspice -b $name.sp 2>@1} log]
-    cd $here
-    set handle [open [file join $folder $name.log] w]
-    puts $handle $log
-    close $handle
-    set found [char::errors $log]
-    if {[llength $found]} { error "ngspice failed in $name: [lindex $found 0] (see [file join $folder $name.log])" }
-    if {$status} { error "ngspice exited with an error in $name (see [file join $folder $name.log])" }
-    return $log
-}
-
 # Read a wrdata file written with wr_vecnames and wr_singlescale: {name {values} ...}
 proc pathbench::read_wave {path names} {
     set lines [split [string trim [read_file $path "ngspice waveform"]] "\n"]

@@ -74,7 +74,7 @@ foreach corner_name $corners {
             puts "path_bench: $corner_name $launch launch, ngspice window [format %.3g [expr {$stop * 1e6}]] us"
             if {[catch {
                 set lines [pathbench::deck "reed_slice path bench $corner_name $launch launch" $header $netlists $chain $ports $launch $stop $name.txt]
-                pathbench::simulate $folder $name $lines
+                char::simulate $folder $name $lines
                 set wave [pathbench::read_wave [file join $folder $name.txt] $probes]
                 set arrived [pathbench::arrived $wave $count $vdd]
             } message]} { fail $message }
