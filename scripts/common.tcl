@@ -88,3 +88,22 @@ proc library_cells {{config ""}} {
     }
     return $cells
 }
+
+# Cells of the list that have a characterisation description, cells/CELL/CELL.char
+proc described_cells {} {
+    lmap cell [library_cells] { expr {[file exists [file join $::project_root cells $cell $cell.char]] ? $cell : [continue]} }
+}
+
+# The corners named, or every corner of the locked limits when none is
+proc chosen_corners {names} {
+    if {[llength $names]} { return $names }
+    dict keys [read_corners [file join $::project_root signoff reed_slice.limits.toml]]
+}
+
+# Write a whole file, making its folder
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}

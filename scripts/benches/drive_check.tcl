@@ -68,10 +68,9 @@ proc drive::verdict {volts expected vdd fanout_load max_fanout} {
 if {[info script] eq $::argv0} {
     if {$argc < 1} { fail "usage: tclsh scripts/benches/drive_check.tcl OUTPUT ?CORNER...?" }
     set output [lindex $argv 0]
-    set corners [lrange $argv 1 end]
-    if {[llength $corners] == 0} { set corners [dict keys [read_corners [file join $root signoff reed_slice.limits.toml]]] }
+    set corners [chosen_corners [lrange $argv 1 end]]
     set models [model_library]
-    set names [lmap cell [library_cells] { expr {[file exists [file join $root cells $cell $cell.char]] ? $cell : [continue]} }]
+    set names [described_cells]
     set rows {}
     set failed {}
     foreach corner_name $corners {

@@ -120,16 +120,13 @@ proc nodes::vector_text {vector} {
 if {[info script] eq $::argv0} {
     if {$argc < 1} { fail "usage: tclsh scripts/benches/node_levels.tcl OUTPUT ?CORNER...?" }
     set output [lindex $argv 0]
-    set corners [lrange $argv 1 end]
-    if {[llength $corners] == 0} { set corners [dict keys [read_corners [file join $root signoff reed_slice.limits.toml]]] }
+    set corners [chosen_corners [lrange $argv 1 end]]
     set models [model_library]
 
     # Cells of the list whose descriptions name internal nodes
     set cells {}
-    foreach cell [library_cells] {
-        set path [file join $root cells $cell $cell.char]
-        if {![file exists $path]} { continue }
-        if {[catch {char::read_description $path} description]} { fail $description }
+    foreach cell [described_cells] {
+        if {[catch {char::read_description [file join $root cells $cell $cell.char]} description]} { fail $description }
         if {[dict size [dict get $description nodes]] == 0} { continue }
         set netlist [file join $root build extracted $cell.spice]
         if {[catch {char::ports $netlist $cell} ports]} { fail $ports }
@@ -166,10 +163,7 @@ if {[info script] eq $::argv0} {
         lassign $row cell node corner_name vector share
         lappend failed "$cell $node at $corner_name, [nodes::vector_text $vector] ([format %.2f [expr {100 * $share}]] %)"
     }
-    file mkdir [file dirname $output]
-    set handle [open $output w]
-    puts $handle [join $lines "\n"]
-    close $handle
+    write_text $output "[join $lines "\n"]\n"
     puts [join $lines "\n"]
     if {[llength $failed]} { fail "internal nodes stand more than 10 % from their rails: [join $failed {, }]" }
     puts "node_levels: every internal node is within 10 % of its rail, wrote $output"

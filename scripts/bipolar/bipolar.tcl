@@ -31,7 +31,9 @@ if {[catch {
 # Read every cell, its DT junctions and its leakage
 set cells {}
 if {[catch {
-    foreach cell [bipolar::cells $root [library_cells]] {
+    set described [described_cells]
+    if {[llength $described] == 0} { error "no cell of the list has a description under [file join $root cells]" }
+    foreach cell $described {
         set pins [bipolar::read_pins [file join $root cells $cell $cell.char]]
         set netlist [bipolar::read_netlist [file join $root build extracted $cell.spice] $cell]
         set leakage [bipolar::read_leakage [file join $root build char $corner_name $cell.tcl]]

@@ -15,13 +15,6 @@ namespace eval bipolar {
     variable magic_unit 0.01
 }
 
-# Cells of the list that have a characterisation description, cells/CELL/CELL.char
-proc bipolar::cells {root names} {
-    set found [lmap cell $names { expr {[file exists [file join $root cells $cell $cell.char]] ? $cell : [continue]} }]
-    if {[llength $found] == 0} { error "no cell of the list has a description under [file join $root cells]" }
-    return $found
-}
-
 # Inputs and outputs of a cell description
 proc bipolar::read_pins {path} {
     set description [char::read_description $path]

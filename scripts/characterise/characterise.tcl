@@ -393,8 +393,7 @@ proc run_trials {trials windows round_stem} {
 # Standing current: the supply's DC current at each level of the moving input, for every arc and side
 # state. An edge's energy leaves this out as the input passes through it, so a slow edge does not
 # count the leakage of the levels between the rails as switching energy.
-set lines [deck_header "reed_slice standing current $corner_name"]
-lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12"
+set standing_lines {}
 set sweeps {}
 dict for {cell info} $described {
     foreach arc [dict get $info arcs] {
@@ -404,17 +403,87 @@ dict for {cell info} $described {
             set name sweep[dict size $sweeps]
             dict set sweeps $key $name
             foreach {pin level} [concat {*}[dict get $state side]] {
-                lappend lines "alter @v[node $cell $pin]\[pwl\] = \[ 0 [expr {$level * $vdd}] 1 [expr {$level * $vdd}] \]"
+                lappend standing_lines "alter @v[node $cell $pin]\[pwl\] = \[ 0 [expr {$level * $vdd}] 1 [expr {$level * $vdd}] \]"
             }
-            lappend lines "dc v[node $cell [dict get $arc related]] 0 $vdd [expr {$vdd / 100.0}]" \
+            lappend standing_lines "dc v[node $cell [dict get $arc related]] 0 $vdd [expr {$vdd / 100.0}]" \
                 "wrdata $name.txt i(v[node $cell VPWR])" "destroy all"
         }
     }
 }
-lappend lines "quit" ".endc" ".end"
+
+# Leakage and input body current in every input vector
+set leakage_lines {}
+set leak_names {}
+dict for {cell info} $described {
+    set description [dict get $info description]
+    set index 0
+    foreach vector [char::vectors [dict get $description inputs]] {
+        foreach {pin level} [concat {*}$vector] {
+            set volts [expr {$level * $vdd}]
+            lappend leakage_lines "alter @v[node $cell $pin]\[pwl\] = \[ 0 $volts 1 $volts \]"
+        }
+        lappend leakage_lines "op"
+        set tag [string tolower "${cell}_$index"]
+        lappend leakage_lines "let ${tag}_supply = -i(v[node $cell VPWR])" "print ${tag}_supply"
+        foreach pin [dict get $description inputs] {
+            lappend leakage_lines "let ${tag}_[string tolower $pin] = -i(v[node $cell $pin])" "print ${tag}_[string tolower $pin]"
+        }
+        foreach pin [dict get $description outputs] {
+            lappend leakage_lines "let ${tag}_out_[string tolower $pin] = v([node $cell $pin])" "print ${tag}_out_[string tolower $pin]"
+        }
+        lappend leakage_lines "destroy all"
+        dict set leak_names $cell $index $vector
+        incr index
+    }
+}
+
+# Fan-out: each output in each input vector drives copies of one dt_inv_1 input, and the most that
+# keep it within 10 % of its expected rail, of the counts tried, is its max_fanout. A DT input
+# loads its driver with its body current, which capacitance does not show. One real input stands
+# for the copies: a current-controlled source draws its DC current again for each further copy,
+# which in DC is exactly what the copies draw, at a small part of the cost of drawing them all.
+set fan_counts {1 2 3 4 5 6 8 10 12 14 16 20 24 32 48 64}
+set fan_lines [list "vfan_vpwr fan_vpwr 0 $vdd"]
+if {![dict exists $described dt_inv_1]} { lappend fan_lines ".include \"$unit_netlist\"" }
+set fan_outputs {}
+set fan_nodes {}
+dict for {cell info} $described {
+    set description [dict get $info description]
+    set ports [dict get $info ports]
+    set index 0
+    foreach vector [char::vectors [dict get $description inputs]] {
+        set tag [string tolower "f_${cell}_$index"]
+        set nodes [char::vector_nodes $ports $vector fan_vpwr $tag]
+        lappend fan_lines "x$tag [join $nodes " "] $cell"
+        foreach output [dict get $description outputs] {
+            set node [string tolower "${tag}_$output"]
+            lappend fan_lines "v${node}_sense $node ${node}_in 0" [unit_line ${node}_load ${node}_in ${node}_out fan_vpwr] \
+                "f${node}_more $node 0 v${node}_sense 0"
+            lappend fan_outputs $node
+            foreach count $fan_counts {
+                dict set fan_nodes ${node}_$count [list $cell $output $count [char::function_value [dict get $description functions $output] $vector]]
+            }
+        }
+        incr index
+    }
+}
+set fan_control {}
+foreach count $fan_counts {
+    foreach node $fan_outputs { lappend fan_control "alter f${node}_more gain = [expr {$count - 1}]" }
+    lappend fan_control "op"
+    foreach node $fan_outputs { lappend fan_control "let ${node}_$count = v($node)" "print ${node}_$count" }
+}
+
+# One DC session for the standing current, the leakage and the fan-out, since loading the kit's
+# models costs each session several seconds
+set lines [deck_header "reed_slice DC $corner_name" [concat $fixture $fan_lines]]
+lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" \
+    {*}$standing_lines {*}$leakage_lines {*}$fan_control "quit" ".endc" ".end"
+set dc_log [session dc $lines]
+
+# Standing current of each sweep, from its own file
 set standing {}
 if {[dict size $sweeps]} {
-    session standing $lines
     dict for {key name} $sweeps {
         if {[catch {char::read_wave [file join $folder $name.txt] [list i(v[node [lindex $key 0] VPWR])] v-sweep} wave]} { fail $wave }
         set volts [dict get $wave v-sweep]
@@ -427,45 +496,18 @@ if {[dict size $sweeps]} {
     }
 }
 
-# Leakage and input body current in every input vector
-set lines [deck_header "reed_slice leakage $corner_name"]
-lappend lines ".control"
-set leak_names {}
-dict for {cell info} $described {
-    set description [dict get $info description]
-    set index 0
-    foreach vector [char::vectors [dict get $description inputs]] {
-        foreach {pin level} [concat {*}$vector] {
-            set volts [expr {$level * $vdd}]
-            lappend lines "alter @v[node $cell $pin]\[pwl\] = \[ 0 $volts 1 $volts \]"
-        }
-        lappend lines "op"
-        set tag [string tolower "${cell}_$index"]
-        lappend lines "let ${tag}_supply = -i(v[node $cell VPWR])" "print ${tag}_supply"
-        foreach pin [dict get $description inputs] {
-            lappend lines "let ${tag}_[string tolower $pin] = -i(v[node $cell $pin])" "print ${tag}_[string tolower $pin]"
-        }
-        foreach pin [dict get $description outputs] {
-            lappend lines "let ${tag}_out_[string tolower $pin] = v([node $cell $pin])" "print ${tag}_out_[string tolower $pin]"
-        }
-        lappend lines "destroy all"
-        dict set leak_names $cell $index $vector
-        incr index
-    }
-}
-lappend lines "quit" ".endc" ".end"
-set log [session leakage $lines]
+# Figures that the DC session printed, by name
 set printed {}
-foreach line [split $log "\n"] {
+foreach line [split $dc_log "\n"] {
     if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value] && [string is double -strict $value]} {
         dict set printed [string tolower $key] $value
     }
 }
 
-# Look up one printed leakage figure
+# Look up one printed figure
 proc printed {key} {
     global printed
-    if {![dict exists $printed $key]} { fail "ngspice printed no $key in the leakage session" }
+    if {![dict exists $printed $key]} { fail "ngspice printed no $key in the DC session" }
     return [dict get $printed $key]
 }
 
@@ -513,60 +555,14 @@ foreach trial $trials {
 }
 set measured [run_trials $trials $windows edges]
 
-# Fan-out: each output in each input vector drives copies of one dt_inv_1 input, and the most that
-# keep it within 10 % of its expected rail, of the counts tried, is its max_fanout. A DT input
-# loads its driver with its body current, which capacitance does not show. One real input stands
-# for the copies: a current-controlled source draws its DC current again for each further copy,
-# which in DC is exactly what the copies draw, at a small part of the cost of drawing them all.
-set fan_counts {1 2 3 4 5 6 8 10 12 14 16 20 24 32 48 64}
-set fan_lines [list ".include \"$unit_netlist\"" "vfan_vpwr fan_vpwr 0 $vdd"]
-dict for {cell info} $described {
-    if {$cell ne "dt_inv_1"} { lappend fan_lines ".include \"[dict get $info netlist]\"" }
-}
-set fan_outputs {}
-set fan_nodes {}
-dict for {cell info} $described {
-    set description [dict get $info description]
-    set ports [dict get $info ports]
-    set index 0
-    foreach vector [char::vectors [dict get $description inputs]] {
-        set tag [string tolower "f_${cell}_$index"]
-        set nodes [char::vector_nodes $ports $vector fan_vpwr $tag]
-        lappend fan_lines "x$tag [join $nodes " "] $cell"
-        foreach output [dict get $description outputs] {
-            set node [string tolower "${tag}_$output"]
-            lappend fan_lines "v${node}_sense $node ${node}_in 0" [unit_line ${node}_load ${node}_in ${node}_out fan_vpwr] \
-                "f${node}_more $node 0 v${node}_sense 0"
-            lappend fan_outputs $node
-            foreach count $fan_counts {
-                dict set fan_nodes ${node}_$count [list $cell $output $count [char::function_value [dict get $description functions $output] $vector]]
-            }
-        }
-        incr index
-    }
-}
-set lines [deck_header "reed_slice fan-out $corner_name" $fan_lines]
-lappend lines ".control"
-foreach count $fan_counts {
-    foreach node $fan_outputs { lappend lines "alter f${node}_more gain = [expr {$count - 1}]" }
-    lappend lines "op"
-    foreach node $fan_outputs { lappend lines "let ${node}_$count = v($node)" "print ${node}_$count" }
-}
-lappend lines "quit" ".endc" ".end"
-set log [session fanout $lines]
-set fan_levels {}
-foreach line [split $log "\n"] {
-    if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> node value] && [string is double -strict $value]} {
-        dict set fan_levels [string tolower $node] $value
-    }
-}
+# Most copies of a dt_inv_1 input that keep each output within 10 % of its rail
 set max_fanout {}
 set failing {}
 dict for {node entry} $fan_nodes {
     lassign $entry cell output count expected
     if {![dict exists $failing [list $cell $output]]} { dict set failing [list $cell $output] {} }
-    if {![dict exists $fan_levels $node]} { fail "ngspice printed no level of $node in the fan-out session" }
-    set volts [dict get $fan_levels $node]
+    if {![dict exists $printed $node]} { fail "ngspice printed no level of $node in the DC session" }
+    set volts [dict get $printed $node]
     set away [expr {$expected ? ($vdd - $volts) / $vdd : $volts / $vdd}]
     if {$away > 0.1} { dict lappend failing [list $cell $output] $count }
 }

@@ -216,7 +216,7 @@ output, which switches later on a steeper part of the input.
 if {$argc != 3} { fail "usage: tclsh scripts/report/library_report.tcl OUTPUT RELAXED_SECTION BIPOLAR_SECTION" }
 lassign $argv output relaxed bipolar
 set corners [dict keys [read_corners [file join $root signoff reed_slice.limits.toml]]]
-set cells [lmap cell [library_cells] { expr {[file exists [file join $root cells $cell $cell.char]] ? $cell : [continue]} }]
+set cells [described_cells]
 set results [read_results $root $corners $cells]
 
 set lines [list "Library report" [string repeat = 14] "" \

@@ -2,6 +2,7 @@
 // Each input goes through an inverter and a buffer; the constant outputs bring in the tie cell.
 // One input is inverted by dt_inv_4, which fans out to twelve inverters.
 // The pseudo-NMOS NOR gates take inputs inverted by a dt_inv_4 each.
+// The multiplexer and the XOR take their data inputs from the lanes' inverters.
 module reed_slice_demo (
     input  wire [3:0] a,
     output wire [3:0] y,
@@ -11,7 +12,9 @@ module reed_slice_demo (
     input  wire       spread,
     output wire [11:0] spread_copy,
     output wire       nor2,
-    output wire       nor3
+    output wire       nor3,
+    output wire       mux,
+    output wire       parity
 );
     wire [3:0] inverted;
     wire       spread_n;
@@ -48,6 +51,10 @@ module reed_slice_demo (
     endgenerate
     dt_pnor2_1 nor2_gate (.A(nor2_in[0]), .B(nor2_in[1]), .Y(nor2));
     dt_pnor3_1 nor3_gate (.A(nor3_in[0]), .B(nor3_in[1]), .C(nor3_in[2]), .Y(nor3));
+
+    // Each pass-gate data input is driven by a DT output
+    tg_mux2_1 mux_gate (.A0(inverted[0]), .A1(inverted[1]), .S(a[2]), .X(mux));
+    tg_xor2_1 xor_gate (.A(inverted[2]), .B(inverted[3]), .X(parity));
 
     assign high = 1'b1;
     assign low = 1'b0;
