@@ -137,11 +137,11 @@ Cells
      - A, B, C, Y
    * - tg_xor2_1
      - ``X = A ^ B``
-     - TG XOR with an inverter-buffered output.
+     - TG XOR with an inverter-buffered output. DT inverters make !A and !B, two pass gates put B ? A : !A on the inner node, and a DT inverter drives X. Each pass gate is an nfet_01v8_lvt on the substrate and a pfet_01v8 of three fingers on the ring nwell.
      - A, B, X
    * - tg_mux2_1
      - ``X = S ? A1 : A0``
-     - TG multiplexer with a buffered output.
+     - TG multiplexer with a buffered output. A DT inverter makes !S, two pass gates put the selected input on the inner node, and two DT inverters drive X. The pass gates are as in tg_xor2_1.
      - A0, A1, S, X
    * - dt_dff_1
      - Q = D at the rising edge of CLK

@@ -55,6 +55,13 @@ test description-1 {a cell description is read} -body {
     char::read_description [description "# a test input\ninputs A B\noutputs Y\nfunction Y !(A & B)\n"]
 } -result {inputs {A B} outputs Y functions {Y {!(A & B)}} nodes {}}
 
+test keep-larger-1 {a pin's current at a level is the larger in size of those seen, in either order} -body {
+    set first [char::keep_larger [char::keep_larger {} A0 1 1e-12] A0 1 -3e-9]
+    set second [char::keep_larger [char::keep_larger {} A0 1 -3e-9] A0 1 1e-12]
+    set other [char::keep_larger $first A0 0 2e-10]
+    list $first $second $other
+} -result {{A0 {1 -3e-9}} {A0 {1 -3e-9}} {A0 {1 -3e-9 0 2e-10}}}
+
 test description-8 {node lines give the level each inner net should hold} -body {
     dict get [char::read_description [description "inputs A S\noutputs X\nfunction X A&S\nnode m A\nnode sb !S\n"]] nodes
 } -result {m A sb !S}

@@ -578,6 +578,8 @@ dict for {cell info} $described {
 # A high input forward-biases its DT nfet's body junction, so current flows from the driver
 # through the p-well into VGND; a low input lets current flow from VPWR through the DT pfet's
 # source junction and nwell island out of the pin into the driver, which the supply pays for.
+# A pass-gate input draws the body current of the gates behind it only while its pass gate is on,
+# so each pin's current at a level is the largest over the other inputs' states.
 set leakage_of {}
 set body_of {}
 dict for {cell info} $described {
@@ -590,7 +592,7 @@ dict for {cell info} $described {
         foreach {pin level} [concat {*}$vector] {
             set amps [printed ${tag}_[string tolower $pin]]
             set watts [expr {$watts + $level * $vdd * $amps}]
-            dict set body $pin $level $amps
+            set body [char::keep_larger $body $pin $level $amps]
             lappend terms [expr {$level ? $pin : "!$pin"}]
         }
         lappend leakage [dict create when [join $terms " & "] watts $watts]

@@ -488,6 +488,14 @@ proc char::largest_current {states} {
     return $most
 }
 
+# A dict of input currents by pin and level, keeping at each the current of larger size
+proc char::keep_larger {currents pin level amps} {
+    if {![dict exists $currents $pin $level] || abs($amps) > abs([dict get $currents $pin $level])} {
+        dict set currents $pin $level $amps
+    }
+    return $currents
+}
+
 # The most loads, of the ascending counts tried, below the first count that failed; 0 if the first did
 proc char::most_loads {counts failed} {
     set most 0
