@@ -15,6 +15,8 @@ dt_inv_1                         0     0       0         0
 dt_inv_4                         0     0       0         0
 dt_pnor2_1                       0     0       0         0
 dt_pnor3_1                       0     0       0         0
+tg_mux2_1                        0     0       0         0
+tg_xor2_1                        0     0       0         0
 dt_buf_1                         0     0       0         0
 tie_1                            0     0       0         0
 rs_fill_1 (between two dt_inv_1) 0     0       0         0
@@ -100,6 +102,46 @@ a path timed from Liberty slower than the real one.
      - 27
      - 9.6
      - 1.40
+   * - tg_mux2_1
+     - A0
+     - tt_025C_0v50
+     - 12.5
+     - 4.45
+     - 2.7
+     - 9.6
+     - 3.50
+   * - tg_mux2_1
+     - A1
+     - tt_025C_0v50
+     - 12.5
+     - 4.29
+     - 2.72
+     - 9.6
+     - 3.56
+   * - tg_mux2_1
+     - S
+     - tt_025C_0v50
+     - 10.2
+     - 8.32
+     - 7.84
+     - 9.6
+     - 1.27
+   * - tg_xor2_1
+     - A
+     - tt_025C_0v50
+     - 16
+     - 8.92
+     - 8.53
+     - 9.6
+     - 1.83
+   * - tg_xor2_1
+     - B
+     - tt_025C_0v50
+     - 10.2
+     - 8.61
+     - 8.29
+     - 9.6
+     - 1.21
    * - dt_buf_1
      - A
      - tt_025C_0v50
@@ -164,6 +206,46 @@ a path timed from Liberty slower than the real one.
      - 27.8
      - 150
      - 1.36
+   * - tg_mux2_1
+     - A0
+     - ss_000C_0v45
+     - 12.8
+     - 4.17
+     - 2.89
+     - 150
+     - 3.62
+   * - tg_mux2_1
+     - A1
+     - ss_000C_0v45
+     - 12.8
+     - 4.06
+     - 2.9
+     - 150
+     - 3.67
+   * - tg_mux2_1
+     - S
+     - ss_000C_0v45
+     - 10.1
+     - 8.21
+     - 7.96
+     - 150
+     - 1.25
+   * - tg_xor2_1
+     - A
+     - ss_000C_0v45
+     - 16
+     - 8.99
+     - 8.86
+     - 150
+     - 1.80
+   * - tg_xor2_1
+     - B
+     - ss_000C_0v45
+     - 10
+     - 8.36
+     - 8.27
+     - 150
+     - 1.21
    * - dt_buf_1
      - A
      - ss_000C_0v45
@@ -228,6 +310,46 @@ a path timed from Liberty slower than the real one.
      - 21.9
      - 2.4
      - 1.55
+   * - tg_mux2_1
+     - A0
+     - ff_070C_0v55
+     - 11.9
+     - 4.67
+     - 3.33
+     - 2.4
+     - 2.97
+   * - tg_mux2_1
+     - A1
+     - ff_070C_0v55
+     - 11.8
+     - 4.54
+     - 3.33
+     - 2.4
+     - 3.01
+   * - tg_mux2_1
+     - S
+     - ff_070C_0v55
+     - 10.4
+     - 7.8
+     - 6.72
+     - 2.4
+     - 1.43
+   * - tg_xor2_1
+     - A
+     - ff_070C_0v55
+     - 15.2
+     - 8.28
+     - 7.05
+     - 2.4
+     - 1.98
+   * - tg_xor2_1
+     - B
+     - ff_070C_0v55
+     - 10.4
+     - 8.51
+     - 7.2
+     - 2.4
+     - 1.32
    * - dt_buf_1
      - A
      - ff_070C_0v55
@@ -292,6 +414,46 @@ a path timed from Liberty slower than the real one.
      - 23.2
      - 2.4
      - 1.45
+   * - tg_mux2_1
+     - A0
+     - sf_070C_0v45
+     - 10.9
+     - 6.41
+     - 2.5
+     - 2.4
+     - 2.44
+   * - tg_mux2_1
+     - A1
+     - sf_070C_0v45
+     - 10.9
+     - 6.26
+     - 2.56
+     - 2.4
+     - 2.47
+   * - tg_mux2_1
+     - S
+     - sf_070C_0v45
+     - 10
+     - 7.86
+     - 8.37
+     - 2.4
+     - 1.24
+   * - tg_xor2_1
+     - A
+     - sf_070C_0v45
+     - 14.6
+     - 8.48
+     - 9.06
+     - 2.4
+     - 1.67
+   * - tg_xor2_1
+     - B
+     - sf_070C_0v45
+     - 10
+     - 8.12
+     - 8.92
+     - 2.4
+     - 1.18
    * - dt_buf_1
      - A
      - sf_070C_0v45
@@ -354,6 +516,46 @@ a path timed from Liberty slower than the real one.
      - 32.8
      - 22
      - 30.7
+     - 38
+     - 1.24
+   * - tg_mux2_1
+     - A0
+     - fs_070C_0v45
+     - 11.8
+     - 3.36
+     - 7.9
+     - 38
+     - 2.09
+   * - tg_mux2_1
+     - A1
+     - fs_070C_0v45
+     - 11.6
+     - 3.27
+     - 7.69
+     - 38
+     - 2.12
+   * - tg_mux2_1
+     - S
+     - fs_070C_0v45
+     - 9.91
+     - 7.69
+     - 7.01
+     - 38
+     - 1.35
+   * - tg_xor2_1
+     - A
+     - fs_070C_0v45
+     - 14.7
+     - 8.37
+     - 7.71
+     - 38
+     - 1.83
+   * - tg_xor2_1
+     - B
+     - fs_070C_0v45
+     - 9.92
+     - 8.53
+     - 7.45
      - 38
      - 1.24
    * - dt_buf_1
@@ -421,6 +623,20 @@ is not affected.
      - 126
      - 21
      - -12.5
+   * - tg_mux2_1
+     - tt_025C_0v50
+     - 126
+     - 59
+     - 0
+     - 0
+     - 1.15
+   * - tg_xor2_1
+     - tt_025C_0v50
+     - 84
+     - 0
+     - 0
+     - 0
+     - 4.77
    * - dt_buf_1
      - tt_025C_0v50
      - 42
@@ -434,7 +650,7 @@ is not affected.
      - 0
      - 42
      - 0
-     - 0.527
+     - 0.526
    * - dt_inv_4
      - ss_000C_0v45
      - 42
@@ -456,6 +672,20 @@ is not affected.
      - 126
      - 0
      - 2.34
+   * - tg_mux2_1
+     - ss_000C_0v45
+     - 126
+     - 42
+     - 0
+     - 0
+     - 2.32
+   * - tg_xor2_1
+     - ss_000C_0v45
+     - 84
+     - 0
+     - 0
+     - 0
+     - 5.77
    * - dt_buf_1
      - ss_000C_0v45
      - 42
@@ -491,13 +721,27 @@ is not affected.
      - 126
      - 60
      - -33
+   * - tg_mux2_1
+     - ff_070C_0v55
+     - 126
+     - 84
+     - 20
+     - 47
+     - -3.88
+   * - tg_xor2_1
+     - ff_070C_0v55
+     - 84
+     - 13
+     - 0
+     - 2
+     - -0.563
    * - dt_buf_1
      - ff_070C_0v55
      - 42
      - 28
      - 0
      - 8
-     - -1.44
+     - -1.37
    * - dt_inv_1
      - sf_070C_0v45
      - 42
@@ -511,7 +755,7 @@ is not affected.
      - 0
      - 42
      - 7
-     - -2.69
+     - -2.68
    * - dt_pnor2_1
      - sf_070C_0v45
      - 84
@@ -526,13 +770,27 @@ is not affected.
      - 126
      - 18
      - -7.53
+   * - tg_mux2_1
+     - sf_070C_0v45
+     - 126
+     - 89
+     - 6
+     - 36
+     - -1.54
+   * - tg_xor2_1
+     - sf_070C_0v45
+     - 84
+     - 7
+     - 0
+     - 1
+     - -0.123
    * - dt_buf_1
      - sf_070C_0v45
      - 42
      - 23
      - 0
      - 3
-     - -0.747
+     - -0.749
    * - dt_inv_1
      - fs_070C_0v45
      - 42
@@ -561,6 +819,20 @@ is not affected.
      - 126
      - 51
      - -18.1
+   * - tg_mux2_1
+     - fs_070C_0v45
+     - 126
+     - 79
+     - 36
+     - 39
+     - -2.36
+   * - tg_xor2_1
+     - fs_070C_0v45
+     - 84
+     - 0
+     - 8
+     - 0
+     - 0.507
    * - dt_buf_1
      - fs_070C_0v45
      - 42
@@ -654,6 +926,54 @@ the load's C V².
      - tt_025C_0v50
      - A & B & C
      - 274
+   * - tg_mux2_1
+     - tt_025C_0v50
+     - !A0 & !A1 & !S
+     - 8.04
+   * - tg_mux2_1
+     - tt_025C_0v50
+     - !A0 & !A1 & S
+     - 10
+   * - tg_mux2_1
+     - tt_025C_0v50
+     - !A0 & A1 & !S
+     - 8.04
+   * - tg_mux2_1
+     - tt_025C_0v50
+     - !A0 & A1 & S
+     - 9.21
+   * - tg_mux2_1
+     - tt_025C_0v50
+     - A0 & !A1 & !S
+     - 7.21
+   * - tg_mux2_1
+     - tt_025C_0v50
+     - A0 & !A1 & S
+     - 10
+   * - tg_mux2_1
+     - tt_025C_0v50
+     - A0 & A1 & !S
+     - 7.21
+   * - tg_mux2_1
+     - tt_025C_0v50
+     - A0 & A1 & S
+     - 9.21
+   * - tg_xor2_1
+     - tt_025C_0v50
+     - !A & !B
+     - 7.5
+   * - tg_xor2_1
+     - tt_025C_0v50
+     - !A & B
+     - 7.58
+   * - tg_xor2_1
+     - tt_025C_0v50
+     - A & !B
+     - 7.54
+   * - tg_xor2_1
+     - tt_025C_0v50
+     - A & B
+     - 11.7
    * - dt_buf_1
      - tt_025C_0v50
      - !A
@@ -730,6 +1050,54 @@ the load's C V².
      - ss_000C_0v45
      - A & B & C
      - 10.9
+   * - tg_mux2_1
+     - ss_000C_0v45
+     - !A0 & !A1 & !S
+     - 0.214
+   * - tg_mux2_1
+     - ss_000C_0v45
+     - !A0 & !A1 & S
+     - 0.265
+   * - tg_mux2_1
+     - ss_000C_0v45
+     - !A0 & A1 & !S
+     - 0.213
+   * - tg_mux2_1
+     - ss_000C_0v45
+     - !A0 & A1 & S
+     - 0.242
+   * - tg_mux2_1
+     - ss_000C_0v45
+     - A0 & !A1 & !S
+     - 0.191
+   * - tg_mux2_1
+     - ss_000C_0v45
+     - A0 & !A1 & S
+     - 0.264
+   * - tg_mux2_1
+     - ss_000C_0v45
+     - A0 & A1 & !S
+     - 0.19
+   * - tg_mux2_1
+     - ss_000C_0v45
+     - A0 & A1 & S
+     - 0.241
+   * - tg_xor2_1
+     - ss_000C_0v45
+     - !A & !B
+     - 0.204
+   * - tg_xor2_1
+     - ss_000C_0v45
+     - !A & B
+     - 0.197
+   * - tg_xor2_1
+     - ss_000C_0v45
+     - A & !B
+     - 0.196
+   * - tg_xor2_1
+     - ss_000C_0v45
+     - A & B
+     - 0.308
    * - dt_buf_1
      - ss_000C_0v45
      - !A
@@ -806,6 +1174,54 @@ the load's C V².
      - ff_070C_0v55
      - A & B & C
      - 9.78e+03
+   * - tg_mux2_1
+     - ff_070C_0v55
+     - !A0 & !A1 & !S
+     - 485
+   * - tg_mux2_1
+     - ff_070C_0v55
+     - !A0 & !A1 & S
+     - 612
+   * - tg_mux2_1
+     - ff_070C_0v55
+     - !A0 & A1 & !S
+     - 485
+   * - tg_mux2_1
+     - ff_070C_0v55
+     - !A0 & A1 & S
+     - 591
+   * - tg_mux2_1
+     - ff_070C_0v55
+     - A0 & !A1 & !S
+     - 466
+   * - tg_mux2_1
+     - ff_070C_0v55
+     - A0 & !A1 & S
+     - 612
+   * - tg_mux2_1
+     - ff_070C_0v55
+     - A0 & A1 & !S
+     - 465
+   * - tg_mux2_1
+     - ff_070C_0v55
+     - A0 & A1 & S
+     - 591
+   * - tg_xor2_1
+     - ff_070C_0v55
+     - !A & !B
+     - 437
+   * - tg_xor2_1
+     - ff_070C_0v55
+     - !A & B
+     - 549
+   * - tg_xor2_1
+     - ff_070C_0v55
+     - A & !B
+     - 519
+   * - tg_xor2_1
+     - ff_070C_0v55
+     - A & B
+     - 748
    * - dt_buf_1
      - ff_070C_0v55
      - !A
@@ -882,6 +1298,54 @@ the load's C V².
      - sf_070C_0v45
      - A & B & C
      - 616
+   * - tg_mux2_1
+     - sf_070C_0v45
+     - !A0 & !A1 & !S
+     - 39.1
+   * - tg_mux2_1
+     - sf_070C_0v45
+     - !A0 & !A1 & S
+     - 47.5
+   * - tg_mux2_1
+     - sf_070C_0v45
+     - !A0 & A1 & !S
+     - 39.1
+   * - tg_mux2_1
+     - sf_070C_0v45
+     - !A0 & A1 & S
+     - 45.5
+   * - tg_mux2_1
+     - sf_070C_0v45
+     - A0 & !A1 & !S
+     - 37.1
+   * - tg_mux2_1
+     - sf_070C_0v45
+     - A0 & !A1 & S
+     - 47.6
+   * - tg_mux2_1
+     - sf_070C_0v45
+     - A0 & A1 & !S
+     - 37.1
+   * - tg_mux2_1
+     - sf_070C_0v45
+     - A0 & A1 & S
+     - 45.5
+   * - tg_xor2_1
+     - sf_070C_0v45
+     - !A & !B
+     - 33.1
+   * - tg_xor2_1
+     - sf_070C_0v45
+     - !A & B
+     - 44.8
+   * - tg_xor2_1
+     - sf_070C_0v45
+     - A & !B
+     - 44.2
+   * - tg_xor2_1
+     - sf_070C_0v45
+     - A & B
+     - 53.2
    * - dt_buf_1
      - sf_070C_0v45
      - !A
@@ -958,6 +1422,54 @@ the load's C V².
      - fs_070C_0v45
      - A & B & C
      - 1.48e+03
+   * - tg_mux2_1
+     - fs_070C_0v45
+     - !A0 & !A1 & !S
+     - 42.1
+   * - tg_mux2_1
+     - fs_070C_0v45
+     - !A0 & !A1 & S
+     - 48.5
+   * - tg_mux2_1
+     - fs_070C_0v45
+     - !A0 & A1 & !S
+     - 42.7
+   * - tg_mux2_1
+     - fs_070C_0v45
+     - !A0 & A1 & S
+     - 42.7
+   * - tg_mux2_1
+     - fs_070C_0v45
+     - A0 & !A1 & !S
+     - 36.5
+   * - tg_mux2_1
+     - fs_070C_0v45
+     - A0 & !A1 & S
+     - 49.1
+   * - tg_mux2_1
+     - fs_070C_0v45
+     - A0 & A1 & !S
+     - 35.6
+   * - tg_mux2_1
+     - fs_070C_0v45
+     - A0 & A1 & S
+     - 41.9
+   * - tg_xor2_1
+     - fs_070C_0v45
+     - !A & !B
+     - 45
+   * - tg_xor2_1
+     - fs_070C_0v45
+     - !A & B
+     - 39.5
+   * - tg_xor2_1
+     - fs_070C_0v45
+     - A & !B
+     - 34.7
+   * - tg_xor2_1
+     - fs_070C_0v45
+     - A & B
+     - 58.9
    * - dt_buf_1
      - fs_070C_0v45
      - !A
@@ -1004,6 +1516,18 @@ the load's C V².
      - 805
      - 14.8
      - 820
+   * - tg_mux2_1
+     - tt_025C_0v50
+     - A0
+     - 59.6
+     - 10.5
+     - 70
+   * - tg_xor2_1
+     - tt_025C_0v50
+     - A
+     - 58.7
+     - 14.7
+     - 73.4
    * - dt_buf_1
      - tt_025C_0v50
      - A
@@ -1034,6 +1558,18 @@ the load's C V².
      - 32.3
      - 13.4
      - 45.7
+   * - tg_mux2_1
+     - ss_000C_0v45
+     - A0
+     - 1.42
+     - 8.54
+     - 9.96
+   * - tg_xor2_1
+     - ss_000C_0v45
+     - A
+     - 1.41
+     - 12.2
+     - 13.6
    * - dt_buf_1
      - ss_000C_0v45
      - A
@@ -1064,6 +1600,18 @@ the load's C V².
      - 2.12e+04
      - 12.8
      - 2.12e+04
+   * - tg_mux2_1
+     - ff_070C_0v55
+     - A0
+     - 4.08e+03
+     - 10.7
+     - 4.09e+03
+   * - tg_xor2_1
+     - ff_070C_0v55
+     - A
+     - 4.11e+03
+     - 15.9
+     - 4.13e+03
    * - dt_buf_1
      - ff_070C_0v55
      - A
@@ -1094,6 +1642,18 @@ the load's C V².
      - 917
      - 10.5
      - 927
+   * - tg_mux2_1
+     - sf_070C_0v45
+     - A0
+     - 268
+     - 7.02
+     - 275
+   * - tg_xor2_1
+     - sf_070C_0v45
+     - A
+     - 272
+     - 10.2
+     - 282
    * - dt_buf_1
      - sf_070C_0v45
      - A
@@ -1124,6 +1684,18 @@ the load's C V².
      - 3.92e+03
      - 8.82
      - 3.93e+03
+   * - tg_mux2_1
+     - fs_070C_0v45
+     - A0
+     - 276
+     - 6.41
+     - 283
+   * - tg_xor2_1
+     - fs_070C_0v45
+     - A
+     - 280
+     - 10.8
+     - 291
    * - dt_buf_1
      - fs_070C_0v45
      - A
@@ -1163,6 +1735,14 @@ output, which switches later on a steeper part of the input.
      - tt_025C_0v50
      - 0
      - none
+   * - tg_mux2_1
+     - tt_025C_0v50
+     - 0
+     - none
+   * - tg_xor2_1
+     - tt_025C_0v50
+     - 3
+     - rise_transition
    * - dt_buf_1
      - tt_025C_0v50
      - 0
@@ -1184,6 +1764,14 @@ output, which switches later on a steeper part of the input.
      - 0
      - none
    * - dt_pnor3_1
+     - ss_000C_0v45
+     - 0
+     - none
+   * - tg_mux2_1
+     - ss_000C_0v45
+     - 0
+     - none
+   * - tg_xor2_1
      - ss_000C_0v45
      - 0
      - none
@@ -1211,6 +1799,14 @@ output, which switches later on a steeper part of the input.
      - ff_070C_0v55
      - 12
      - rise_transition
+   * - tg_mux2_1
+     - ff_070C_0v55
+     - 0
+     - none
+   * - tg_xor2_1
+     - ff_070C_0v55
+     - 2
+     - rise_transition
    * - dt_buf_1
      - ff_070C_0v55
      - 0
@@ -1235,10 +1831,18 @@ output, which switches later on a steeper part of the input.
      - sf_070C_0v45
      - 0
      - none
-   * - dt_buf_1
+   * - tg_mux2_1
      - sf_070C_0v45
      - 0
      - none
+   * - tg_xor2_1
+     - sf_070C_0v45
+     - 4
+     - fall_transition
+   * - dt_buf_1
+     - sf_070C_0v45
+     - 1
+     - fall_transition
    * - tie_1
      - sf_070C_0v45
      - 0
@@ -1259,6 +1863,14 @@ output, which switches later on a steeper part of the input.
      - fs_070C_0v45
      - 0
      - none
+   * - tg_mux2_1
+     - fs_070C_0v45
+     - 14
+     - rise_transition
+   * - tg_xor2_1
+     - fs_070C_0v45
+     - 4
+     - rise_transition
    * - dt_buf_1
      - fs_070C_0v45
      - 7
@@ -1334,6 +1946,18 @@ percent. The figures of every vector and junction are in build/bipolar/CORNER.tc
      - 19 / 9.3
      - 7.9 / 5.9
      - 8.7 / 2.3
+   * - tg_mux2_1
+     - 5.4 / 4.5
+     - 2 / 1.7
+     - 16 / 13
+     - 7.8 / 6.6
+     - 7 / 6
+   * - tg_xor2_1
+     - 5.3 / 4.7
+     - 2 / 1.7
+     - 15 / 13
+     - 7.4 / 6.7
+     - 6.9 / 6.2
    * - tie_1
      - 4.6 / 4.6
      - 1.8 / 1.8

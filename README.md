@@ -12,9 +12,13 @@ The specification is doc/spec.rst. It gives the supply, the corners, the bit pit
 | dt_inv_4 | Y = !A | drawn at 13 sites, LVS and DRC clean, characterised at five corners, levels and lowest supply met (2.08 % at fs_070C_0v45 and 0.175 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c) |
 | dt_pnor2_1 | Y = !(A \| B) | drawn at 42 sites (210.2 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (9.62 % at sf_070C_0v45 and 0.205 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c); the arcs capacitance items at sf_070C_0v45 are pending as a signoff fault (signoff/pending) |
 | dt_pnor3_1 | Y = !(A \| B \| C) | drawn at 65 sites (325.3 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (9.59 % at sf_070C_0v45 and 0.215 V at ss_000C_0v45, same run); the arcs capacitance items at sf_070C_0v45 are pending as dt_pnor2_1's |
+| tg_mux2_1 | X = S ? A1 : A0 | drawn at 25 sites (125.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.03 % at fs_070C_0v45 and 0.205 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c); its pass-gate node stays within 5.91 % of its rail at every corner (`make nodes`) |
+| tg_xor2_1 | X = A ^ B | drawn at 26 sites (130.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.19 % at fs_070C_0v45 and 0.230 V at ss_000C_0v45, same run); its pass-gate node stays within 8.07 % of its rail at every corner (`make nodes`) |
 | dt_buf_1 | X = A | as dt_inv_1 |
 | tie_1 | HI = 1, LO = 0 | drawn, LVS and DRC clean, characterised at five corners |
 | rs_fill_1, rs_fill_2, rs_fill_4 | none | drawn, clean between gate cells |
+
+The six central cells (dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_xor2_1 and tg_mux2_1) pass every check of `signoff run signoff/reed_slice.toml` (signoff 1.6c), apart from the two arcs capacitance rows of the pseudo-NMOS cells that signoff/pending holds as signoff faults. The planted fault mux_inputs_swapped is caught by the logic check. On the path bench (`make path`) every stage of tg_mux2_1 and tg_xor2_1 is timed, but no whole path is within 10 %: all four are listed misses in benches/path/misses.txt, because Liberty's charge-over-swing pin capacitance is larger than the capacitance a driver's delay sees (see below).
 
 Every other cell of the specification is listed as not built yet in signoff/pending.
 
@@ -40,7 +44,7 @@ On a fresh machine, two commands do everything:
 
 ```
 make        # GDS, LEF, extracted netlist, Liberty and timed Verilog of every cell
-make test   # every view, the library report, the path bench, the block, the tcltest suite and the whole signoff run
+make test   # every view, the library report, the path bench, the drive and node-level checks, the block, the tcltest suite and the whole signoff run
 ```
 
 `bash .ci/run` installs the Debian packages that the build uses, checks the tools, and runs `make test`.
@@ -111,4 +115,4 @@ doc/library_report.rst is written by `make report` and copied by `make commit`. 
 
 `make drive` simulates, at every corner, a dt_inv_1 driving one input of every cell on the extracted netlists. Each input must either leave the dt_inv_1 within 10 % of its expected rail, or carry a fanout_load above dt_inv_1's max_fanout at that corner, so that no block wires it from a dt_inv_1. It writes build/drive/report.txt and fails otherwise.
 
-`make path` times the chain of benches/path/chain.txt with OpenSTA from Liberty and with ngspice on the extracted cells at tt_025C_0v50 and ss_000C_0v45, and reports every stage's error. The whole path must agree within the limit of the specification's Path bench section, unless benches/path/misses.txt lists it with its reason. Today all four paths are listed: Liberty's charge-over-swing pin capacitance is about 1.4 times the capacitance that a driver's delay sees, which makes the paths 17 % to 22 % slow in OpenSTA.
+`make path` times the chain of benches/path/chain.txt with OpenSTA from Liberty and with ngspice on the extracted cells at tt_025C_0v50 and ss_000C_0v45, and reports every stage's error. The whole path must agree within the limit of the specification's Path bench section, unless benches/path/misses.txt lists it with its reason. The chain runs through tg_mux2_1 (A0, with S low) and tg_xor2_1 (A, with B high), each pass-gate input driven by a dt_inv_1. Today all four paths are listed: Liberty's charge-over-swing pin capacitance is about 1.4 times the capacitance that a driver's delay sees for a DT input and about 3.5 times for a pass-gate data input, which makes the paths 16.5 % to 22.4 % slow in OpenSTA. The stages of the two TG cells themselves are within 1.6 % to 6.5 % for the multiplexer and 24 % to 40 % for the XOR, and the stages that drive their inputs are 33 % to 58 % slow.
