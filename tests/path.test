@@ -62,12 +62,13 @@ proc compared {sta_delays} {
     return [pathbench::compare tt_025C_0v50 rise $chain $sta $spice $::limits]
 }
 
-test path-chain-1 {the committed chain has at least six stages of both cells, some with extra fan-out} -body {
+test path-chain-1 {the committed chain has at least six stages, runs through both TG cells with side pins tied, and has extra fan-out} -body {
     set chain [pathbench::read_chain [file join $::root benches path chain.txt]]
     set cells [lsort -unique [lmap stage $chain { dict get $stage cell }]]
     set fanouts [lsort -unique [lmap stage $chain { dict get $stage fanout }]]
-    list [expr {[llength $chain] >= 6}] $cells [expr {[llength $fanouts] > 1}]
-} -result {1 {dt_buf_1 dt_inv_1} 1}
+    set tied [lmap stage $chain { expr {[dict size [dict get $stage ties]] ? [dict get $stage cell] : [continue]} }]
+    list [expr {[llength $chain] >= 6}] $cells [expr {[llength $fanouts] > 1}] $tied
+} -result {1 {dt_buf_1 dt_inv_1 tg_mux2_1 tg_xor2_1} 1 {tg_mux2_1 tg_xor2_1}}
 
 test path-chain-2 {a missing chain file fails} -body {
     list [catch { pathbench::read_chain [file join [scratch path-chain-missing] none.txt] } message] [string match "cannot read the chain*" $message]

@@ -121,7 +121,7 @@ test fanout-1 {dt_inv_1's max_fanout at fs_070C_0v45 sits where the schematic fa
 
 test fanout-copies-1 {the fan-out session's one input and current source give the level of real copies of the input} -body {
     # dt_inv_1 with its input high drives ten real copies of its own extracted input at fs_070C_0v45;
-    # the characteriser's fan-out log gives the level for ten copies from one input and a source.
+    # the characteriser's DC session log gives the level for ten copies from one input and a source.
     set netlist [file join $::root build extracted dt_inv_1.spice]
     set lines [list "* dt_inv_1 driving ten real inputs" ".include corner.sp" ".include \"$netlist\"" \
         "vsupply vpwr 0 {supply}" "xdriver vpwr y vpwr 0 dt_inv_1"]
@@ -129,7 +129,7 @@ test fanout-copies-1 {the fan-out session's one input and current source give th
     lappend lines ".control" "op" "print v(y)" ".endc" ".end"
     lassign [simulate fanout-copies fs_070C_0v45 $lines] folder log
     if {![regexp {v\(y\)\s*=\s*(\S+)} $log -> copies]} { error "no level of y in the copies deck" }
-    set fanout_log [file join $::root build char fs_070C_0v45 dt_inv_1 fanout.log]
+    set fanout_log [file join $::root build char fs_070C_0v45 dt_inv_1 dc.log]
     if {![regexp {f_dt_inv_1_1_y_10\s*=\s*(\S+)} [slurp $fanout_log] -> session]} { error "no level for ten loads in $fanout_log" }
     puts "ten real copies: [format %.6g $copies] V; fan-out session: [format %.6g $session] V"
     expr {abs([ratio $session $copies] - 1) < 1e-3}
