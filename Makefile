@@ -24,7 +24,7 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor sizing-tg review path nodes bipolar test tcltest signoff pending clean
+.PHONY: all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor sizing-tg review path nodes datasheets bipolar test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(RESULTS) $(CORNERS:%=build/char/%/waveform.tcl)
 .SECONDEXPANSION:
@@ -107,8 +107,11 @@ block: views $(FLOW_LIBS)
 layout:
 	for cell in $(CELLS); do $(MAGIC) cells/$$cell/$$cell.tcl || exit 1; done
 
-commit: $(LEF) $(LIBS) $(VERILOG) benches report
+commit: $(LEF) $(LIBS) $(VERILOG) benches report datasheets
 	cp build/library_report.rst doc/library_report.rst
+	rm -rf doc/datasheets
+	mkdir -p doc/datasheets
+	cp build/datasheets/* doc/datasheets/
 	cp build/benches/levels.sp build/benches/vddmin.sp benches/
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
@@ -188,6 +191,19 @@ drive: $(EXTRACTED) $(LIBS)
 nodes: $(EXTRACTED)
 	tclsh scripts/benches/node_levels.tcl build/nodes/report.txt
 
+# Datasheets of every cell with outputs, and the index. The bench figures come from signoff sim runs
+# made here, never from the report of signoff run, which empties its folder first and checks these
+# pages. signoff sim exits non-zero while rows of cells not drawn yet give no value, so its status
+# is not taken; the generator fails on any row of a listed cell that has no figure.
+SIM_LEVELS := build/signoff/reed_slice.sim.levels/spec/values.csv
+SIM_VDDMIN := build/signoff/reed_slice.sim.vddmin/spec/values.csv
+datasheets: $(LIBS) $(LEF)
+	rm -rf build/signoff/reed_slice.sim.levels build/signoff/reed_slice.sim.vddmin
+	mkdir -p build/sim
+	signoff sim $(CONFIG) levels > build/sim/levels.log 2>&1; tail -n 1 build/sim/levels.log
+	signoff sim $(CONFIG) vddmin > build/sim/vddmin.log 2>&1; tail -n 1 build/sim/vddmin.log
+	tclsh scripts/datasheet/datasheet.tcl build/datasheets $(SIM_LEVELS) $(SIM_VDDMIN)
+
 # Vertical bipolar current of every DT device, one ngspice session a corner
 bipolar: $(EXTRACTED) $(RESULTS)
 	mkdir -p build/bipolar
@@ -202,6 +218,7 @@ test:
 	scripts/stage path $(MAKE) path
 	scripts/stage drive $(MAKE) drive
 	scripts/stage nodes $(MAKE) nodes
+	scripts/stage datasheets $(MAKE) datasheets
 	scripts/stage block $(MAKE) block
 	scripts/stage tcltest $(MAKE) tcltest
 	scripts/stage signoff $(MAKE) signoff

@@ -215,7 +215,7 @@ The third review read the code of the first cells (dt_inv_1, dt_buf_1, tie_1 and
 Review of the plan's second-turn changes
 ========================================
 
-One reviewer read the plan with its second-turn changes and checked each case with short ngspice runs on the kit's models and the extracted dt_inv_1 (design review of the architecture, sections 9 to 13). Sections 9, 10 and 12 are answered in the table of the third review above, as findings 9, 10 and 11. The datasheet finding (section 13) is not built yet and stays in signoff/pending.
+One reviewer read the plan with its second-turn changes and checked each case with short ngspice runs on the kit's models and the extracted dt_inv_1 (design review of the architecture, sections 9 to 13). Sections 9, 10 and 12 are answered in the table of the third review above, as findings 9, 10 and 11. Sections 11 and 13 are answered below.
 
 .. list-table::
    :header-rows: 1
@@ -233,3 +233,9 @@ One reviewer read the plan with its second-turn changes and checked each case wi
      - At sf_070C_0v45 four dt_inv_1 inputs held high draw 31.9 nA, so the load of a pseudo-NMOS gate is large, and one pull-down must then beat it at fs_070C_0v45. A sizing of 24 fingers of 0.8 um on each input left a dt_inv_1 driving one such input 17.0 % below VPWR at sf_070C_0v45. The sizing bench repeats both figures (31.86 nA and 16.95 %). A pfet's current a micrometre falls with its finger width, so a sizing made with wide single devices does not carry over to fingered layout.
      - The pseudo-NMOS cells are sized on the schematic with the finger width that the layout draws, at the five corners and at fs and sf at 0 °C. Wider load fingers (0.84 um) narrow the fs-to-sf spread of the plain pfet, so dt_pnor2_1 needs 13 pull-down fingers of 0.84 um on each input against a load of 5, and dt_pnor3_1 14 against a DT load of one 0.5 um finger. Every input carries a fanout_load from its body current, and the drive check holds a lone dt_inv_1 driving any input within 10 % of its rail, or requires that input's fanout_load to exceed dt_inv_1's max_fanout at that corner so that no block wires it from a dt_inv_1.
      - ``make sizing-pnor`` (build/sizing_pnor/report.txt, tests/sizing_pnor.test), ``make drive`` (build/drive/report.txt, tests/drive.test) and the rows levels_dt_pnor2_1 (9.62 % at sf_070C_0v45) and levels_dt_pnor3_1 (9.59 %) on the drawn cells. The drawn pull-downs share their diffusions, so their extracted inputs carry a fanout_load of 6.6 to 7.2, not the bench's 16, and a lone dt_inv_1 driving one of them stays within 7.7 % of VPWR at sf_070C_0v45 (make drive).
+   * - 13
+     - Datasheets read a report that signoff run empties first
+     - high for CI
+     - signoff run empties build/signoff/reed_slice/ before its checks and writes report.json at the end, while its rebuilt check compares the committed datasheets with those of the build before that. A generator that read report.json would fail on a clean clone, where no report exists yet, or would write pages one run behind the figures that the same run then checks.
+     - ``make datasheets`` runs ``signoff sim`` of the levels and vddmin benches in the build, which writes spec/values.csv into folders of its own (build/signoff/reed_slice.sim.levels and reed_slice.sim.vddmin), and scripts/datasheet/datasheet.tcl reads only those, the build's Liberty, LEF, characterisation results and build/library_report.rst, never report.json. The generator fails on any row of the specification for a listed cell that has no figure at every corner, so a failed or missing simulation cannot leave a stale page.
+     - tests/datasheet.test (datasheet-values-1 and datasheet-values-2: a missing file, a foreign header, a garbled line and a row without a figure at a corner all fail), and the rebuilt check of every page and picture in the whole signoff run of a clean clone, where the make test stage datasheets runs before the signoff stage.

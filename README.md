@@ -22,6 +22,8 @@ The six central cells (dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_xor2_1 and
 
 Every other cell of the specification is listed as not built yet in signoff/pending.
 
+Each cell has a one-page datasheet with its function, pins, layout, timing, power and margins. Start at [the datasheet index](doc/datasheets/index.rst).
+
 ## Tools
 
 You need these on the PATH, with the SKY130 kit under `$PDK_ROOT` (sky130A):
@@ -62,6 +64,7 @@ While you design, these targets help:
 | `make report` | writes the library report build/library_report.rst from the checker, the characteriser's results and the bipolar estimate |
 | `make sizing-pnor` | runs the pseudo-NMOS sizing benches of dt_pnor2_1 and dt_pnor3_1 at the five corners and at fs and sf at 0 °C into build/sizing_pnor/report.txt |
 | `make sizing-tg` | runs the sizing bench of tg_xor2_1 and tg_mux2_1 (pass gates, inverters, first buffer stage) at the five corners into build/sizing_tg/report.txt |
+| `make datasheets` | runs `signoff sim` of the levels and vddmin benches and writes the datasheets and their index into build/datasheets, which `make commit` copies to doc/datasheets |
 | `make nodes` | checks that every internal node named in a cell's description stays within 10 % of its expected rail in every input vector at every corner, into build/nodes/report.txt |
 | `make drive` | checks that a lone dt_inv_1 driving any one input of any cell stays within 10 % of its rail at every corner, or that Liberty bars the wiring |
 | `make path` | times the path bench's chain with OpenSTA and ngspice at tt_025C_0v50 and ss_000C_0v45 into build/path/report.txt |
@@ -90,10 +93,10 @@ benches/levels.sp and benches/vddmin.sp are written by scripts/benches/write_ben
 | layout/pseudo_nmos.tcl, layout/transmission.tcl | drawing procedures of the pseudo-NMOS pull-downs and of the pass-gate pairs |
 | tech/reed_slice_site.lef | the row site |
 | benches/ | ngspice benches that signoff runs, and the sizing bench |
-| scripts/ | build scripts in a folder for each stage (views, characterise, liberty, benches, relaxed, block), with common.tcl and lists.tcl shared by all |
+| scripts/ | build scripts in a folder for each stage (views, characterise, liberty, benches, relaxed, bipolar, path, report, datasheet, block), with common.tcl and lists.tcl shared by all |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | tcltest suite (tests/all.tcl) and planted faults in tests/cases/ |
-| doc/ | specification and design review |
+| doc/ | specification, design review, library report and the datasheets (doc/datasheets) |
 
 ## Relaxed drawing rules
 
@@ -108,6 +111,10 @@ flow/platform/reed_slice is an OpenROAD-flow-scripts platform for the library. I
 ## Characterisation
 
 `scripts/characterise/characterise.tcl` measures every cell at one corner on the netlist that `signoff extract` writes, in one ngspice session for each round under build/char/CORNER/. Make runs one corner a worker. Each input is driven by an edge of the library's own shape. At each corner the characteriser first records the edges of a dt_inv_1 driving each of the grid's loads as real dt_inv_1 inputs, and each slew of the grid takes the shape of the recorded edge of nearest 20 % to 80 % time. Liberty gives these shapes as a normalized_driver_waveform for the rising and for the falling edge, and every input pin names them, so that signoff simulates the tables again on the same edges. Delays are taken at 50 % and transitions from 20 % to 80 %. Each table holds its own worst side state. Energy is split into a static part (leakage, which includes the power that each input's driver gives to the DT bodies) and a switching part (the internal energy tables, where the rising output carries the load's whole CV², and the supply's DC current at the level that the input has reached is left out). The characteriser also finds each input's delay-equivalent capacitance, the load at which dt_inv_1's own delay table matches its delay into the real input. `scripts/liberty/write_liberty.tcl` writes lib/reed_slice__CORNER.lib, fails on an empty table and lists each delay or transition that falls as the load grows, and `scripts/liberty/write_verilog.tcl` writes the timed Verilog from the typical Liberty.
+
+## Datasheets
+
+`scripts/datasheet/datasheet.tcl` writes doc/datasheets/CELL.rst for every cell with outputs, with a layout picture CELL.svg drawn from the .mag rectangles and a plot CELL_delay.svg of delay against load at the five corners, and doc/datasheets/index.rst. It reads the build's Liberty, LEF, characterisation results and library report, the cell table of doc/spec.rst, and the figures that `signoff sim` leaves for the levels and vddmin benches in folders of its own. It never reads the report of `signoff run`, which empties its folder before it checks the committed pages against the built ones. `make datasheets` runs it, and `make test` runs it before signoff.
 
 ## Library report and path bench
 
