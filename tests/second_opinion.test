@@ -222,6 +222,7 @@ test equivalent-1 {dt_inv_1 driving the delay-equivalent capacitance is as fast 
     set wave [char::read_wave [file join $folder edges.txt] {v(a) v(y_real) v(y_equivalent) v(y_liberty)}]
     set times [dict get $wave time]
     set start [char::crossing $times [dict get $wave v(a)] [expr {$vdd / 2}] fall 2e-6]
+    set delay {}
     foreach tag {real equivalent liberty} {
         dict set delay $tag [expr {[char::crossing $times [dict get $wave v(y_$tag)] [expr {$vdd / 2}] rise 2e-6] - $start}]
     }
