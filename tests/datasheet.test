@@ -143,7 +143,7 @@ test datasheet-plot-2 {an axis tick sits where its labelled value falls on the a
 
 test datasheet-layout-1 {the layout picture of dt_inv_1 has each drawn layer's rectangles of the .mag and its outline} -body {
     set mag [file join $::root cells dt_inv_1 dt_inv_1.mag]
-    set svg [sheet::layout_svg dt_inv_1 [sheet::mag_rects $mag] [sheet::mag_labels $mag] test]
+    set svg [sheet::layout_svg dt_inv_1 [sheet::mag_rects $mag] test]
 
     # Count the .mag's rectangles by layer here, apart from the generator's reader
     set counts {}

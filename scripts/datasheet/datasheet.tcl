@@ -54,9 +54,8 @@ if {[catch {
         }
 
         # Size from the LEF, and the kit's cell of the same function
-        set lef [read_text [file join $root build lef $cell.lef]]
-        if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $lef -> width height]} { error "build/lef/$cell.lef gives no SIZE" }
-        set sites [expr {int(round($width / 0.46))}]
+        lassign [sheet::lef_size [file join $root build lef $cell.lef]] width height
+        set sites [expr {int(round($width / $sheet::site))}]
         set kit {}
         if {[dict exists $sheet::kit_cells $cell]} {
             set name [dict get $sheet::kit_cells $cell]
@@ -84,7 +83,7 @@ if {[catch {
             points $points energy $energy bipolar $bipolar levels $cell_levels vddmin $cell_vddmin generator $generator]
         write_text [file join $folder $cell.rst] [sheet::page $data]
         set mag [file join $root cells $cell $cell.mag]
-        write_text [file join $folder $cell.svg] [sheet::layout_svg $cell [sheet::mag_rects $mag] [sheet::mag_labels $mag] $generator]
+        write_text [file join $folder $cell.svg] [sheet::layout_svg $cell [sheet::mag_rects $mag] $generator]
 
         # Delay plot and the index row
         set arcs {}
@@ -116,9 +115,8 @@ if {[catch {
     # Fill cells by their LEF width
     set fill_rows {}
     foreach cell $fills {
-        set lef [read_text [file join $root build lef $cell.lef]]
-        if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $lef -> width height]} { error "build/lef/$cell.lef gives no SIZE" }
-        lappend fill_rows [list $cell [format %.2f $width] [expr {int(round($width / 0.46))}]]
+        set width [lindex [sheet::lef_size [file join $root build lef $cell.lef]] 0]
+        lappend fill_rows [list $cell [format %.2f $width] [expr {int(round($width / $sheet::site))}]]
     }
     write_text [file join $folder index.rst] [sheet::index $rows $fill_rows $corners $generator]
     sheet::check_pages $folder $cells $plotted

@@ -42,6 +42,9 @@ namespace eval sheet {
     # Length of one unit of a .mag file with magscale 1 2, in um
     variable mag_unit 0.005
 
+    # Width of one site of reed_slice_site, in um
+    variable site 0.46
+
     # Index of the load of four dt_inv_1 inputs in the grid
     variable fo4_load 3
 
@@ -71,6 +74,16 @@ proc sheet::libraries {paths corners cells} {
         dict set libraries $corner $library
     }
     return $libraries
+}
+
+# Width and height of a cell's LEF, in um
+proc sheet::lef_size {path} {
+    if {![file readable $path]} { error "no LEF at $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} { error "$path gives no SIZE" }
+    return [list $width $height]
 }
 
 # Figures of a values.csv that signoff sim leaves: {row {corner value}}; the unit is kept apart
@@ -126,7 +139,8 @@ proc sheet::rst_tables {text title {source "the report"}} {
     return $tables
 }
 
-# Rectangles of every drawn layer of a .mag file, in its units, and its fixed outline
+# Rectangles of every drawn layer of a .mag file, in its units, its fixed outline, and its pin labels
+# as {name x y} at the middle of each label
 proc sheet::mag_rects {path} {
     variable layers
     set lines [mag_lines $path]
@@ -134,8 +148,13 @@ proc sheet::mag_rects {path} {
     set rects {}
     set layer ""
     set outline ""
+    set labels {}
     foreach line $lines {
         if {[regexp {^<< (\S+) >>$} $line -> layer]} { continue }
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) -?\d+ (\S+)$} $line -> x1 y1 x2 y2 name]} {
+            lappend labels [list $name [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+            continue
+        }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
             if {![dict exists $layers $layer]} {
                 if {$layer ni {checkpaint}} { error "$path draws on $layer, which the picture has no colour for" }
@@ -146,22 +165,11 @@ proc sheet::mag_rects {path} {
         if {[regexp {^string FIXED_BBOX (.*)$} $line -> outline]} { set outline [regexp -inline -all {\S+} $outline] }
     }
     if {[llength $outline] != 4} { error "$path has no FIXED_BBOX outline" }
-    return [dict create rects $rects outline $outline]
-}
-
-# Pin labels of a .mag file: {name x y} at the middle of each label
-proc sheet::mag_labels {path} {
-    set found {}
-    foreach line [mag_lines $path] {
-        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) -?\d+ (\S+)$} $line -> x1 y1 x2 y2 name]} {
-            lappend found [list $name [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-        }
-    }
-    return $found
+    return [dict create rects $rects outline $outline labels $labels]
 }
 
 # SVG of a layout: one rect a .mag rectangle, grouped by layer, y up, and the outline
-proc sheet::layout_svg {cell shapes labels generator} {
+proc sheet::layout_svg {cell shapes generator} {
     variable layers
     lassign [dict get $shapes outline] ox1 oy1 ox2 oy2
     set margin 60
@@ -190,7 +198,7 @@ proc sheet::layout_svg {cell shapes labels generator} {
     lappend lines [format {<rect class="outline" x="%d" y="%d" width="%d" height="%d" fill="none" stroke="#000000" stroke-width="4" stroke-dasharray="20 12"/>} \
         [expr {$ox1 - $x0}] [expr {$top - $oy2}] [expr {$ox2 - $ox1}] [expr {$oy2 - $oy1}]]
     lappend lines {<g class="label" font-family="sans-serif" font-size="72" text-anchor="middle" fill="#000000">}
-    foreach label $labels {
+    foreach label [dict get $shapes labels] {
         lassign $label name x y
         lappend lines [format {<text x="%.0f" y="%.0f">%s</text>} [expr {$x - $x0}] [expr {$top - $y + 24}] $name]
     }

@@ -215,7 +215,7 @@ output, which switches later on a steeper part of the input.
 
 if {$argc != 3} { fail "usage: tclsh scripts/report/library_report.tcl OUTPUT RELAXED_SECTION BIPOLAR_SECTION" }
 lassign $argv output relaxed bipolar
-set corners [dict keys [read_corners [file join $root signoff reed_slice.limits.toml]]]
+set corners [chosen_corners {}]
 set cells [described_cells]
 set results [read_results $root $corners $cells]
 
