@@ -174,6 +174,7 @@ REVIEW_LOGS := $(foreach item,$(REVIEW),$(subst :, build/review/$(firstword $(su
 review:
 	mkdir -p build/review
 	rm -f build/review/report.txt
+	printf '.include "%s"\n' "$$(tclsh scripts/model_header.tcl fs_070C_0v45)" > build/review/models.spice
 	for deck in $(REVIEW_DECKS); do \
 	  (cd build/review && ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.log 2>&1) || exit 1; \
 	done

@@ -66,6 +66,72 @@ proc model_library {} {
     return $models
 }
 
+# Lines of one section of a SPICE model library, with each .include given its full path and each
+# nested .lib call written out the same way. A .lib call makes ngspice read the whole library, which
+# costs about 7 s a session on the kit's file, while the same files as .include lines load in 0.4 s.
+proc model_section {library section} {
+    if {![file readable $library]} { error "cannot read the model library $library" }
+    set handle [open $library r]
+    set text [read $handle]
+    close $handle
+    set folder [file dirname [file normalize $library]]
+    set lines {}
+    set state before
+    set row 0
+    foreach line [split $text "\n"] {
+        incr row
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$state eq "before"} {
+            if {$keyword eq ".lib" && [llength $words] == 2 && [string equal -nocase [lindex $words 1] $section]} { set state inside }
+            continue
+        }
+        if {$keyword eq ".endl"} {
+            set state closed
+            break
+        }
+        if {$keyword in {.include .inc}} {
+            if {[llength $words] != 2} { error "$library line $row: cannot read the .include line: $line" }
+            lappend lines ".include \"[file join $folder [string trim [lindex $words 1] {"'}]]\""
+        } elseif {$keyword eq ".lib"} {
+            if {[llength $words] != 3} { error "$library line $row: cannot read the nested .lib line: $line" }
+            lassign $words -> nested name
+            lappend lines "* section $name of $nested, written out"
+            lappend lines {*}[model_section [file join $folder [string trim $nested {"'}]] $name]
+        } else {
+            lappend lines $line
+        }
+    }
+    switch -- $state {
+        before { error "$library has no section $section" }
+        inside { error "section $section of $library has no .endl" }
+    }
+    return $lines
+}
+
+# Write the model header of one corner, build/models/CORNER.spice, from the section of its process,
+# and return its path. Jobs of one corner may write it at once, so each writes a file of its own and
+# renames it into place. A library other than the kit's gets a header named after it.
+proc model_header {corner_name {limits ""} {library ""}} {
+    set corner [corner_of $corner_name $limits]
+    if {$library eq ""} {
+        set library [model_library]
+        set name $corner_name
+    } else {
+        set name [file rootname [file tail $library]]_$corner_name
+    }
+    if {[catch {model_section $library [dict get $corner process]} lines]} { fail $lines }
+    set path [file join $::project_root build models $name.spice]
+    file mkdir [file dirname $path]
+    set partial $path.[pid]
+    set handle [open $partial w]
+    puts $handle "* Models of $corner_name: section [dict get $corner process] of $library, written out by model_header in scripts/common.tcl"
+    puts $handle [join $lines "\n"]
+    close $handle
+    file rename -force $partial $path
+    return $path
+}
+
 # The [library] cells of the project's signoff configuration, in their order
 proc library_cells {{config ""}} {
     if {$config eq ""} { set config [file join $::project_root signoff reed_slice.toml] }

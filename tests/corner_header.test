@@ -12,7 +12,7 @@ test corner-good-1 {a locked corner gives the model, temperature and supply line
     set out [file join [scratch corner-good] corner.sp]
     lassign [header fs_070C_0v45 $out] status output
     set text [slurp $out]
-    list $status [regexp {\.lib "[^"]+/sky130A/libs\.tech/combined/sky130\.lib\.spice" fs\n} $text] \
+    list $status [regexp {\.include "[^"]+/build/models/fs_070C_0v45\.spice"\n} $text] \
         [regexp {\.temp 70\n} $text] [regexp {\.param supply=0\.45\n} $text]
 } -result {0 1 1 1}
 

@@ -37,6 +37,6 @@ test nodes-deck-1 {each input is driven from the other rail by a dt_inv_1, each 
     set corner {name tt process tt temp 25 vdd 0.5}
     lassign [nodes::deck $corner models.lib [list [list cell cell.spice {A Y VPWR VGND} $description]] unit.spice {A Y VPWR VGND}] lines probes
     list [lsearch -inline -all $lines {.include*}] [lsearch -inline -all $lines {xcell_1*}] [lsearch -inline -all $lines {let *}] $probes
-} -result {{{.include "unit.spice"} {.include "cell.spice"}} {{xcell_1_a_driver 0 cell_1_a vpwr 0 dt_inv_1} {xcell_1 cell_1_a cell_1_y vpwr 0 cell} {xcell_1_y_l1 cell_1_y cell_1_y_l1 vpwr 0 dt_inv_1} {xcell_1_y_l2 cell_1_y cell_1_y_l2 vpwr 0 dt_inv_1} {xcell_1_y_l3 cell_1_y cell_1_y_l3 vpwr 0 dt_inv_1} {xcell_1_y_l4 cell_1_y cell_1_y_l4 vpwr 0 dt_inv_1}} {{let p_cell_0_m = v(xcell_0.m)} {let p_cell_1_m = v(xcell_1.m)}} {p_cell_0_m {cell m {{A 0}} 0 xcell_0} p_cell_1_m {cell m {{A 1}} 1 xcell_1}}}
+} -result {{{.include "models.lib"} {.include "unit.spice"} {.include "cell.spice"}} {{xcell_1_a_driver 0 cell_1_a vpwr 0 dt_inv_1} {xcell_1 cell_1_a cell_1_y vpwr 0 cell} {xcell_1_y_l1 cell_1_y cell_1_y_l1 vpwr 0 dt_inv_1} {xcell_1_y_l2 cell_1_y cell_1_y_l2 vpwr 0 dt_inv_1} {xcell_1_y_l3 cell_1_y cell_1_y_l3 vpwr 0 dt_inv_1} {xcell_1_y_l4 cell_1_y cell_1_y_l4 vpwr 0 dt_inv_1}} {{let p_cell_0_m = v(xcell_0.m)} {let p_cell_1_m = v(xcell_1.m)}} {p_cell_0_m {cell m {{A 0}} 0 xcell_0} p_cell_1_m {cell m {{A 1}} 1 xcell_1}}}
 
 cleanupTests

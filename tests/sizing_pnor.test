@@ -59,14 +59,16 @@ test sizing-pnor-2 {the cold points get the kit's skewed models at 0 C and 0.45 
     set results [list $status]
     foreach {point process} {fs_000C_0v45 fs sf_000C_0v45 sf} {
         set header [slurp [file join $folder build sizing_pnor $point corner.sp]]
-        lappend results [regexp "\\.lib \"\[^\"\]+/sky130A/libs\\.tech/combined/sky130\\.lib\\.spice\" $process\n" $header] \
+        set models [slurp [file join $folder build models $point.spice]]
+        lappend results [regexp "\\.include \"\[^\"\]+/build/models/$point\\.spice\"\n" $header] \
+            [string match "*/continuous/parameters_fet_$process.spice*" $models] \
             [regexp {\.temp 0\n} $header] [regexp {\.param supply=0\.45\n} $header]
     }
     foreach point $::pnor_points {
         lappend results [regexp {set num_threads=1\n} [slurp [file join $folder build sizing_pnor $point .spiceinit]]]
     }
     set results
-} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test sizing-pnor-3 {a point that prints no lines fails and leaves no report} -body {
     set results {}

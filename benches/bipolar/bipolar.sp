@@ -1,6 +1,6 @@
 * reed_slice vertical bipolar estimate, @CORNER@
 * Template, filled in by scripts/bipolar/bipolar.tcl
-.lib "@MODELS@" @PROCESS@
+.include "@MODELS@"
 .temp @TEMP@
 * Set gmin far below its default, because ngspice puts it across every junction, and 1 pA at
 * 0.5 V is as much as a probe's whole collector current at the cold corner

@@ -2,7 +2,8 @@
 * The schematic inverter with the drawn sizes and junction geometry drives N like inverters.
 * Run with make review; prints the output low for 4, 8 and 12 loads.
 
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" fs
+* models.spice, written by make review into the run folder, holds the kit's fs models.
+.include models.spice
 .temp 70
 .param reach=0.305
 

@@ -3,7 +3,8 @@
 * (gate on VGND, body on VPWR) of 0.42 um, on the schematic with junction geometry as drawn.
 * Run with make review; prints one line for each load, temperature and width ratio.
 
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" fs
+* models.spice, written by make review into the run folder, holds the kit's fs models.
+.include models.spice
 .param reach=0.305 ratio=10 load=0.42
 
 vsupply vpwr 0 0.45

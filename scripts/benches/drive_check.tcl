@@ -16,7 +16,7 @@ namespace eval drive {
 # Deck lines: for each cell input and each level of dt_inv_1's input, a dt_inv_1 driving that input
 proc drive::deck {corner models cells unit_ports} {
     set lines [list "* dt_inv_1 driving one input of each cell, [dict get $corner name]" \
-        ".lib \"$models\" [dict get $corner process]" ".temp [dict get $corner temp]" \
+        ".include \"$models\"" ".temp [dict get $corner temp]" \
         "vsupply vpwr 0 [dict get $corner vdd]"]
     set probes {}
     foreach entry $cells {
@@ -69,7 +69,6 @@ if {[info script] eq $::argv0} {
     if {$argc < 1} { fail "usage: tclsh scripts/benches/drive_check.tcl OUTPUT ?CORNER...?" }
     set output [lindex $argv 0]
     set corners [chosen_corners [lrange $argv 1 end]]
-    set models [model_library]
     set names [described_cells]
     set rows {}
     set failed {}
@@ -89,7 +88,7 @@ if {[info script] eq $::argv0} {
         }
         set unit_ports [lindex [lsearch -index 0 -inline $cells dt_inv_1] 2]
         if {$unit_ports eq ""} { fail "dt_inv_1 is not in the cell list" }
-        lassign [drive::deck $corner $models $cells $unit_ports] lines probes
+        lassign [drive::deck $corner [model_header $corner_name] $cells $unit_ports] lines probes
         if {[catch {char::simulate [file join $root build drive $corner_name] drive $lines} log]} { fail "$corner_name: $log" }
         if {[catch {drive::levels $log $probes} levels]} { fail "$corner_name: $levels" }
         dict for {tag probe} $probes {

@@ -20,7 +20,7 @@ namespace eval nodes {
 proc nodes::deck {corner models cells unit_netlist unit_ports} {
     variable load_count
     set lines [list "* Internal node levels, [dict get $corner name]" \
-        ".lib \"$models\" [dict get $corner process]" ".temp [dict get $corner temp]" \
+        ".include \"$models\"" ".temp [dict get $corner temp]" \
         "vsupply vpwr 0 [dict get $corner vdd]" ".include \"$unit_netlist\""]
     foreach entry $cells {
         lassign $entry cell netlist
@@ -121,7 +121,6 @@ if {[info script] eq $::argv0} {
     if {$argc < 1} { fail "usage: tclsh scripts/benches/node_levels.tcl OUTPUT ?CORNER...?" }
     set output [lindex $argv 0]
     set corners [chosen_corners [lrange $argv 1 end]]
-    set models [model_library]
 
     # Cells of the list whose descriptions name internal nodes
     set cells {}
@@ -140,7 +139,7 @@ if {[info script] eq $::argv0} {
     foreach corner_name $corners {
         set corner [dict merge [corner_of $corner_name] [dict create name $corner_name]]
         set vdd [dict get $corner vdd]
-        lassign [nodes::deck $corner $models $cells $unit_netlist $unit_ports] lines probes
+        lassign [nodes::deck $corner [model_header $corner_name] $cells $unit_netlist $unit_ports] lines probes
         if {[catch {char::simulate [file join $root build nodes $corner_name] nodes $lines} log]} { fail "$corner_name: $log" }
         if {[catch {nodes::levels $log $probes} levels]} { fail "$corner_name: $levels" }
         dict for {name probe} $probes {

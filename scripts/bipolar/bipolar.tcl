@@ -15,7 +15,7 @@ if {[llength $argv] != 1} { fail "usage: tclsh scripts/bipolar/bipolar.tcl CORNE
 set corner_name [lindex $argv 0]
 set corner [corner_of $corner_name $limits]
 set vdd [dict get $corner vdd]
-set models [model_library]
+set models [model_header $corner_name $limits]
 set kit [file join $::env(PDK_ROOT) sky130A]
 set folder [file join $root build bipolar $corner_name]
 file mkdir $folder
@@ -98,7 +98,7 @@ dict for {cell info} $cells {
 
 # Fill in the deck and run it
 set template [read_text [file join $root benches bipolar bipolar.sp]]
-set deck [string map [list @CORNER@ $corner_name @MODELS@ $models @PROCESS@ [dict get $corner process] \
+set deck [string map [list @CORNER@ $corner_name @MODELS@ $models \
     @TEMP@ [dict get $corner temp] @VDD@ $vdd @CIRCUIT@ [join $circuit "\n"] @PRINTS@ [join $prints "\n"]] $template]
 set handle [open [file join $folder bipolar.sp] w]
 puts -nonewline $handle $deck

@@ -19,7 +19,7 @@ set shaping [expr {$cells eq "-waveform"}]
 if {$shaping} { set cells {} }
 set corner [corner_of $corner_name]
 set vdd [dict get $corner vdd]
-if {$models eq ""} { set models [model_library] }
+set models [model_header $corner_name "" $models]
 
 # Each job works in a folder of its own, so that jobs of one corner run side by side
 set results [file join $root build char $corner_name]
@@ -67,7 +67,7 @@ proc deck_header {title {lines ""}} {
     global models corner fixture
     if {$lines eq ""} { set lines $fixture }
     return [list "* $title" \
-        ".lib \"$models\" [dict get $corner process]" \
+        ".include \"$models\"" \
         ".temp [dict get $corner temp]" \
         ".option klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15 vntol=1e-7" \
         {*}$lines]

@@ -29,8 +29,7 @@ if {[catch {
 set corners $argv
 if {[llength $corners] == 0} { set corners [dict get $limits path_corners] }
 set models [dict get $options -models]
-if {$models eq ""} { set models [model_library] }
-if {![file readable $models]} { fail "cannot read the model library $models" }
+if {$models ne "" && ![file readable $models]} { fail "cannot read the model library $models" }
 set limits_file [file join $root signoff reed_slice.limits.toml]
 set count [llength $chain]
 puts "path_bench: [expr {$count == 1 ? "1 stage" : "$count stages"}], corners $corners, whole-path limit [dict get $limits path] %"
@@ -62,7 +61,7 @@ foreach corner_name $corners {
     file delete -force $folder
     set liberty [file join [dict get $options -libs] reed_slice__$corner_name.lib]
     if {![file readable $liberty]} { fail "cannot read the Liberty $liberty (run make char)" }
-    set header [list ".lib \"$models\" [dict get $corner process]" ".temp [dict get $corner temp]" ".param supply=$vdd"]
+    set header [list ".include \"[model_header $corner_name $limits_file $models]\"" ".temp [dict get $corner temp]" ".param supply=$vdd"]
     set probes [lmap k [pathbench::upto $count] { format v(n%d) $k }]
 
     # Simulate each launch, widening the window until the last stage has switched

@@ -1,0 +1,4 @@
+* Test input: the library that outer.lib calls
+.LIB INNER
+.inc 'inner_models.spice'
+.ENDL INNER
