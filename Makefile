@@ -15,7 +15,8 @@ FILLS := $(LISTED_FILLS)
 CORNERS := $(LISTED_CORNERS)
 CONFIG := signoff/reed_slice.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
+JOBS ?= $(shell nproc)
+MAKEFLAGS += -j$(JOBS)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -24,7 +25,7 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor sizing-tg review path nodes datasheets bipolar test tcltest signoff pending clean
+.PHONY: $(SIDE_STAGES:%=stage-%) all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor sizing-tg review path nodes datasheets bipolar test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(RESULTS) $(CORNERS:%=build/char/%/waveform.tcl)
 .SECONDEXPANSION:
@@ -98,7 +99,7 @@ $(FLOW_LIBS) &: $(LIBS) scripts/liberty/flow_libraries.tcl scripts/liberty/libra
 block: views $(FLOW_LIBS)
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
-	cd $(BLOCK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/designs/demo/config.mk NUM_CORES=$(JOBS) \
+	cd $(BLOCK) && $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/designs/demo/config.mk NUM_CORES=$(JOBS) \
 	  REED_CELLS="$(CELLS)" REED_CORNERS="$(CORNERS)" > flow.log 2>&1 || (tail -n 40 flow.log; exit 1)
 	ODB=$(BLOCK_RESULTS)/6_final.odb SDC=$(BLOCK_RESULTS)/6_final.sdc CORNER_LIBS="$(CORNER_LIBS)" \
 	  openroad -no_splash -exit scripts/block/check_block.tcl > $(BLOCK)/check.log 2>&1 || (cat $(BLOCK)/check.log; exit 1)
@@ -212,21 +213,26 @@ bipolar: $(EXTRACTED) $(RESULTS)
 	tclsh scripts/bipolar/report.tcl build/bipolar/report.rst
 	cat build/bipolar/report.rst
 
+# The stages after characterisation that do not feed each other run side by side, each printing its
+# output whole when it ends. The datasheets read the library report, and the test suite reads the
+# library report and the routed block.
+SIDE_STAGES := report block path drive nodes datasheets tcltest
+
 test:
-	scripts/stage views $(MAKE) -j$(JOBS) views extract
-	scripts/stage characterisation $(MAKE) -j$(JOBS) char verilog benches
-	scripts/stage report $(MAKE) JOBS=$(JOBS) report
-	scripts/stage path $(MAKE) path
-	scripts/stage drive $(MAKE) drive
-	scripts/stage nodes $(MAKE) nodes
-	scripts/stage datasheets $(MAKE) datasheets
-	scripts/stage block $(MAKE) block
-	scripts/stage tcltest $(MAKE) tcltest
+	scripts/stage views $(MAKE) views extract
+	scripts/stage characterisation $(MAKE) char verilog benches
+	$(MAKE) $(SIDE_STAGES:%=stage-%)
 	scripts/stage signoff $(MAKE) signoff
 	$(MAKE) pending
 
+$(SIDE_STAGES:%=stage-%): stage-%:
+	scripts/stage -log $* $(MAKE) $*
+
+stage-datasheets: stage-report
+stage-tcltest: stage-report stage-block
+
 tcltest:
-	tclsh tests/all.tcl
+	JOBS=$(JOBS) tclsh tests/all.tcl
 
 signoff:
 	mkdir -p build

@@ -2,7 +2,9 @@
 Design review
 =============
 
-The first design review of the reed-slice plan took place before any design work started. Every finding came with a failing case from a short ngspice run on the schematic with the kit's combined models, so the figures below are planning figures and not results of the project's cells. The table gives, for each finding, the change made to the plan and the test or run that covers it. Where that test is not written yet, the entry says so. The findings are those of Design review of the architecture, sections 1 to 8, and the limits they refer to are stated in the specification.
+The reed-slice plan and its cells have been through five reviews, and each has a table below. For each finding the table gives the change made and the test or run that covers it. Where that test or run is not built yet, the entry says so. The limits that the findings refer to are stated in the specification.
+
+The first design review took place before any design work started (Design review of the architecture, sections 1 to 8). Every finding came with a failing case from a short ngspice run on the schematic with the kit's combined models, so the figures of the first table are planning figures and not results of the project's cells. The second table answers a second review of the plan, the third the review of the first cells, and the fourth the review of the plan's second-turn changes (sections 9 to 13). The last table holds the review of the third turn (sections 14 to 19 and the note on the model header). That review timed the integrator's worst path on stand-ins built from the extracted TG cells, tried the planned latch loop and the comparison inverter on the extracted dt_inv_1, compared the characteriser's pin charge with signoff's, and timed how the kit's models load.
 
 Findings of the first review
 ============================
@@ -22,13 +24,13 @@ Findings of the first review
      - high
      - Without AS, AD, PS and PD the model gave a DTMOS body current that fell as the temperature rose, the reverse of a diode, so the plan underrated the hot corners. With junction geometry given, a DT inverter (0.42/0.55 um) driving four like it left its output low at 10.4 % of the supply at fs, 0.45 V and 70 °C, and at 16.9 % at tt and 125 °C.
      - The temperature range ends at 70 °C, the skewed and fast corners are at 70 °C, and the loaded-level rows bind every cell at every corner. Every bench gives junction geometry or uses the extracted netlist, and the planning figures were corrected. The temperature study still runs to 125 °C and reports where the cells stop working.
-     - Specification rows levels_CELL at the five corners. The levels_dt_inv_1 bench is benches/levels.sp, written with the dt_inv_1 issue, and the rows of the other cells are not yet written. The sizing bench benches/dt_inv_1_sizing.sp. The temperature study is not yet written.
+     - Specification rows levels_CELL at the five corners, on benches/levels.sp, which scripts/benches/write_benches.tcl writes from the cell list. The rows of dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_mux2_1, tg_xor2_1 and dt_buf_1 pass in ``signoff run signoff/reed_slice.toml``. The rows of dt_dff_1, fa_1 and cmos_inv_1 stay in signoff/pending because those cells are not drawn yet. The sizing bench benches/dt_inv_1_sizing.sp. The temperature study is not yet written.
    * - 2
      - Pseudo-NMOS output low sized cold, fails hot at fs
      - high
      - At fs the plain pfet load gains current far faster with temperature than the DT nfet pull-downs, so a ratio chosen at room temperature loses its output low when hot. dt_pnor2_1 gave 5.5 % of the supply at fs and 25 °C but 67 % at fs and 125 °C, although it passed every corner that the plan then listed.
      - sf_070C_0v45 and fs_070C_0v45 became signoff corners with Liberty, the output-low limit binds at every corner, and the ratioed cells are sized at fs, 70 °C and 0.45 V.
-     - The levels rows of dt_pnor2_1 and dt_pnor3_1, not yet written because the cells are not drawn.
+     - ``make sizing-pnor`` sizes both cells at the five corners, fs_070C_0v45 among them, and at fs and sf at 0 °C (build/sizing_pnor/report.txt). The rows levels_dt_pnor2_1 and levels_dt_pnor3_1 pass on the drawn cells at every corner, with their worst levels at sf_070C_0v45 (figures in the table of the plan's second-turn review, finding 11).
    * - 3
      - Fill cells narrower than the deep nwell minimum
      - high as reported, partly refuted
@@ -52,19 +54,19 @@ Findings of the first review
      - high
      - Eight unbuffered TG carry stages loaded by DT inputs took 4.44 us to rise and 9.04 us to fall at ss, 0.45 V and 25 °C. The budget for the 256 kHz clock then planned was 1.95 us, and the fall was longer than the whole period.
      - The reference clock was lowered to the value in the specification, the worst path is bounded at ss_000C_0v45, and the carry is buffered in each bit. A bench of eight carry stages at the slow corner chooses the carry structure before fa_1 is drawn.
-     - Specification row stream_integrator8_worst_path and the carry bench, not yet written.
+     - Specification row stream_integrator8_worst_path and the carry bench, not yet written. Finding 14 of the third review below shows that the planned ripple carry still misses the row.
    * - 7
      - Static energy dominates each cycle at the reference clock
      - medium
      - The static current of dt_inv_1 (0.42/0.55 um) at tt, 0.50 V and 25 °C costs 4.8 fJ over one 3.9 us period of the clock then planned, against 0.8 fJ to switch 2 fF. The plan's energy ratio came from a 112 ns ring period, which hides the static part.
      - Energy is always reported as static and switching parts, the datasheet gives the body current of each input at every corner, and block energy includes it.
-     - The comparison report, not yet written.
+     - The library report (make report) gives each cell's standing current in every state and its energy per cycle at the 64 kHz reference clock as static and switching parts, and tests/second_opinion.test (energy-cycle-1) compares dt_inv_1's figure with one simulated period. The datasheet of every cell with inputs gives each input's body current at the five corners. The comparison report, which gives block energy, is not yet written.
    * - 8
      - Bands drawn at bare rules under the relaxed margin
      - medium
      - The first band table placed the DT pfet islands, the n+ diffusion inside the p-well islands and the nwell keep-out at the kit's bare rules. The relaxed-rule checker would then have listed every cell.
      - The bands were restated at the relaxed values, and the bit pitch still closes.
-     - The band plan of the specification, drawn at relaxed values in dt_inv_1. The relaxed-rule checker, scripts/relaxed/check_relaxed.tcl, lists nothing on dt_inv_1 (doc/library_report.rst), and its tests hold each rule of the table at its relaxed value and 0.005 um below it.
+     - The band plan of the specification, drawn at relaxed values in every cell. The relaxed-rule checker, scripts/relaxed/check_relaxed.tcl, lists nothing on any drawn cell or on a fill between two dt_inv_1 (library report), and its tests hold each rule of the table at its relaxed value and 0.005 um below it. The array is not built yet, so it has no count.
 
 Second review of the plan
 =========================
@@ -86,7 +88,7 @@ The second review of the plan read the plan and the specification and simulated 
      - wrong on this kit
      - The case argues that the fs skew grows as the temperature falls, so a ratioed gate that passes at 70 °C fails at 0 °C. A DT nfet pull-down (one input on) against a DT-PMOS load of 0.42 um with gate and body on VGND gave an output low of 12.1 % of the supply at fs and 70 °C but 4.0 % at fs and 0 °C for a 10 to 1 width ratio, and 87 % against 77 % at 4 to 1. With a plain pfet load it gave 7.3 % hot against 1.5 % cold at 4 to 1. The load current rises with temperature faster than the skew falls, so the hot skewed corners bind. dt_inv_1 gave at most 0.6 % at fs and sf at 0 °C.
      - No corner was added. The sizing benches of dt_pnor2_1 and dt_pnor3_1 will also run fs and sf at 0 °C, so that a sizing that changes the balance is caught.
-     - The pending rows of dt_pnor2_1 and dt_pnor3_1 carry this rule until the cells are drawn.
+     - ``make sizing-pnor`` runs the sizing benches of dt_pnor2_1 and dt_pnor3_1 at fs and sf at 0 °C beside the five corners (build/sizing_pnor/report.txt), and tests/sizing_pnor.test (sizing-pnor-2) requires that the cold points get the kit's skewed models at 0 °C and 0.45 V. The cold points did not bind the chosen sizes.
    * - 2
      - The worst-path figure comes from a random stream that rarely exercises the full carry ripple
      - not built yet
@@ -95,16 +97,16 @@ The second review of the plan read the plan and the specification and simulated 
      - The pending row of the stream rows carries this rule until the array is built.
    * - 3
      - The lowest-supply rows accept an output at the wrong rail
-     - fixed for dt_inv_1, not built yet for dt_dff_1
+     - fixed for the drawn cells, not built yet for dt_dff_1
      - A figure taken from "within 10 % of a rail" passes an output that is stuck at the wrong rail. The lowest-supply and level benches now compare each output with the rail that its input vector should give. A stand-in inverter whose output is held at VPWR for both input vectors gives no lowest supply and a level of 100 %.
      - benches/vddmin.sp and benches/levels.sp judge the expected rail. The dt_dff_1 bench will capture both 0 and 1 from the opposite state and hold each through both clock phases.
-     - tests/benches.test (vddmin-wrong-rail-1, levels-wrong-rail-1), and the pending row vddmin_dt_dff_1.
+     - tests/benches.test (vddmin-wrong-rail-1, levels-wrong-rail-1). Both decks are written from the cell list, so every drawn cell is judged this way. dt_dff_1 is not drawn yet, and the pending row vddmin_dt_dff_1 carries its capture rule.
    * - 4
      - No library view limits DC fan-out
      - fixed
      - dt_inv_1 driving its own kind at fs, 70 °C and 0.45 V on the schematic left its output low at 5.8 % of the supply with four loads, 8.8 % with eight and 11.1 % with twelve. Beyond about ten inputs the level limit fails, and nothing in Liberty or the flow stops a placed block from doing that.
      - Liberty gives each input a fanout_load, its larger body current over that of a dt_inv_1 input, and each output a max_fanout, the most dt_inv_1 inputs that keep it within 10 % of its expected rail at that corner. dt_inv_1 gets 8 at fs_070C_0v45, 10 at sf_070C_0v45 and 16 at ff_070C_0v55. ``make block`` first added the smallest max_fanout of the corner libraries to the block's SDC. Since the pseudo-NMOS cells, whose outputs allow only 4 loads at sf_070C_0v45, it gives the flow copies of the corner libraries in which each pin carries its own smallest max_fanout over the corners, so repair buffers any net beyond its driver's limit, and scripts/block/check_block.tcl fails the block if a net still breaks it.
-     - scripts/characterise/characterise.tcl writes both figures, and tests/second_opinion.test (fanout-1) holds the fs_070C_0v45 figure against this deck. The demonstration block has one input that fans out to twelve inverters, which repair splits, and tests/block.test holds the check to a limit of one.
+     - scripts/characterise/characterise.tcl writes both figures, and tests/second_opinion.test (fanout-1) holds the fs_070C_0v45 figure against this deck. tests/block.test (flow-limit-1 to flow-limit-7) holds the flow copies to the smaller limit, and check-block-2 fails the routed block under a limit of one. The demonstration block now drives its twelve-inverter net from a dt_inv_4, whose smallest max_fanout over the corners is 32, so that net is within its limit without a split.
 
 Review of the first cells
 =========================
@@ -160,7 +162,7 @@ The third review read the code of the first cells (dt_inv_1, dt_buf_1, tie_1 and
    * - 7
      - Transition and energy come from the side state with the slowest delay
      - medium
-     - Each table took the whole measurement of the state with the longest delay, so a state with a shorter delay but a longer transition was lost. Every arc had one side state so far, but the TG cells will have two.
+     - Each table took the whole measurement of the state with the longest delay, so a state with a shorter delay but a longer transition was lost. Every arc had one side state then, and the TG cells drawn since have two.
      - Each table takes its own worst side state at each grid point.
      - tests/char.test (worst-1, with the delay and transition order disagreeing, in both orders).
    * - 8
@@ -174,13 +176,13 @@ The third review read the code of the first cells (dt_inv_1, dt_buf_1, tie_1 and
      - high
      - A straight ramp has no sub-threshold tail. A receiver fed a real edge was 13 % to 33 % slower than its table, while a uniform chain hid the error.
      - Each corner's characterisation first shapes the edges of dt_inv_1 driving each of the grid's loads as real dt_inv_1 inputs, each of which drives one input's capacitance. Each slew of the grid takes the shape of the measured edge of nearest slew, and Liberty gives the shapes as a normalized_driver_waveform for each edge, named by every input pin, so that the tables and signoff's arcs check use the same edges. signoff's arcs check passes on them at every corner.
-     - The path bench (make path, build/path/report.txt). In OpenSTA the stages that drive one input are 6 % to 16 % slow, the stages whose dt_inv_1 drives two or three inputs 31 % to 51 % slow, and the whole path 17 % to 22 % slow at tt_025C_0v50 and ss_000C_0v45. Those four paths are listed misses in benches/path/misses.txt, because of finding 10.
+     - The path bench (make path, build/path/report.txt), whose chain now runs through tg_mux2_1 and tg_xor2_1. benches/path/misses.txt lists all four whole paths as misses because of finding 10, at 16.5 % to 22.4 % slow in OpenSTA at tt_025C_0v50 and ss_000C_0v45. By the same file, the stages that drive a pass-gate data input are 33 % to 58 % slow and the multiplexer stage is within 6.5 %.
    * - 10
      - Charge-over-swing pin capacitance slows the stages (the plan review's section 10)
      - high
      - dt_inv_1 driving a lumped capacitor of Liberty's value is slower than driving a real input.
      - The library report gives each input's delay-equivalent rise and fall capacitance beside Liberty's. For dt_inv_1 at tt_025C_0v50 they are 5.53 fF and 5.01 fF against 7.46 fF (make report). signoff holds Liberty's figure within a factor of 1.35 of the charge over the swing, so the equivalent figure cannot be written there, and no check was eased. With the equivalent figures written into a copy of the tt_025C_0v50 and ss_000C_0v45 Liberty outside the repository, the path bench gave -6.5 % to +0.4 % for the whole path and at most 17.5 % for a stage.
-     - tests/second_opinion.test (equivalent-1, a second simulation of the equivalent load) and the path bench's listed misses.
+     - The path bench's listed misses. Finding 17 of the third review below changes this fix, because the characteriser now writes the delay-equivalent figures into Liberty, raised where needed to signoff's floor, and tests/second_opinion.test (equivalent-1) compares Liberty's rise_capacitance of a dt_inv_1 input with a second simulation of the real input.
    * - 11
      - Energy goes negative on slow edges (with the plan review's section 12, a baseline taken from the input voltage still leaves single edges negative)
      - medium
@@ -239,3 +241,61 @@ One reviewer read the plan with its second-turn changes and checked each case wi
      - signoff run empties build/signoff/reed_slice/ before its checks and writes report.json at the end, while its rebuilt check compares the committed datasheets with those of the build before that. A generator that read report.json would fail on a clean clone, where no report exists yet, or would write pages one run behind the figures that the same run then checks.
      - ``make datasheets`` runs ``signoff sim`` of the levels and vddmin benches in the build, which writes spec/values.csv into folders of its own (build/signoff/reed_slice.sim.levels and reed_slice.sim.vddmin), and scripts/datasheet/datasheet.tcl reads only those, the build's Liberty, LEF, characterisation results and build/library_report.rst, never report.json. The generator fails on any row of the specification for a listed cell that has no figure at every corner, so a failed or missing simulation cannot leave a stale page.
      - tests/datasheet.test (datasheet-values-1 and datasheet-values-2: a missing file, a foreign header, a garbled line and a row without a figure at a corner all fail), and the rebuilt check of every page and picture in the whole signoff run of a clean clone, where the make test stage datasheets runs before the signoff stage.
+
+Findings of the third review
+============================
+
+This review read the work of the plan's third turn (Design review of the architecture, sections 14 to 19 and the note on the model header). Each case was shown with a short ngspice run, on stand-ins built from the extracted cells, on the extracted dt_inv_1 or on the schematic with junction geometry, and the figures in the failing cases are the reviewer's. Finding 17 and the note are answered in the repository. The other findings are answered by parts that are not built yet, and each entry names the issue that builds its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 8 28 26 22
+
+   * - No.
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - The planned ripple carry misses the integrator's worst path at the slow corner
+     - high
+     - The worst path runs from Q of bit 0 through its XOR and carry select, six carry stages and the SUM XOR of bit 7. On stand-ins built from the extracted tg_xor2_1 and tg_mux2_1, each carry loading a multiplexer and an XOR data input, it took 27.9 us with Q rising and 16.1 us with Q falling at ss_000C_0v45, before clock-to-Q and setup. Eight stages with an inverting dt_inv_1 in each took 16.7 us, and 12.1 us with a pass gate three times wider and dt_inv_4. Every figure exceeds the row stream_integrator8_worst_path. The plan's bench summed the carries alone on the schematic.
+     - Before fa_1 is drawn, the carry bench times the whole register-to-register path with devices of drawn size and their junctions. It tries pass-device widths, buffer sizes, an inverting carry with self-dual odd bits, a buffer on every second bit and a carry select on the upper half. If no structure meets the row, the rows stay pending with the figures of every attempt, and the datapath changes instead of the row.
+     - The carry bench (make sizing-carry) of the issue "The carry bench, which chooses the datapath's carry before the flop and the adder are drawn", and the extracted register-to-register run of the issue "fa_1 on the carry bench's choice, and cmos_inv_1: release 1's last cells". Neither is built yet. signoff/pending holds unbuilt:slice:carry_bench and the stream_integrator8 rows.
+   * - 15
+     - A latch loop of one inverter loses its state
+     - high
+     - The plan's latch fed a DT inverter's output back onto its own input through a pass gate. With the extracted dt_inv_1 wired that way at tt, a node started at 0.5 V fell to 0.43 V in 10 ns, to 0.30 V in 100 ns and to 0.26 V in 2 us, which is the inverter's trip point.
+     - Each latch is a storage node, a DT inverter, a second DT inverter and a clocked pass gate that closes the loop back onto the storage node. The node bench holds every storage node in both clock phases with both stored values.
+     - The flop's sizing bench (make sizing-dff) and the node bench (make nodes, extended to clock phases and stored values), under the issue "dt_dff_1: the DT master-slave flip-flop, with sequential Liberty and a clocked block". Neither is built yet. signoff/pending holds unbuilt:cell:dt_dff_1.
+   * - 16
+     - cmos_inv_1 at the widths of dt_inv_1 fails its levels row
+     - high
+     - The extracted dt_inv_1 with its bodies moved to the rails, driving four dt_inv_1 inputs, sat 12.4 % from VPWR at ff_070C_0v55, 20.3 % from VPWR at sf_070C_0v45 and 18.8 % from VGND at fs_070C_0v45. dt_inv_1 itself gave 4.5 %, 5.5 % and 5.8 % at the same corners.
+     - cmos_inv_1 is sized at the hot skewed corners to hold its levels row. The body-tied inverter of equal widths stays a schematic device of the studies.
+     - The row levels_cmos_inv_1 at the five corners, under the issue "fa_1 on the carry bench's choice, and cmos_inv_1: release 1's last cells". It is not built yet. signoff/pending holds the row and unbuilt:cell:cmos_inv_1.
+   * - 17
+     - A capacitance raised only to the charge over 1.35 fails where signoff's charge is higher
+     - medium
+     - signoff passes a stated capacitance only above its own least charge over the swing divided by 1.35. For the B input of tg_xor2_1 at tt_025C_0v50 the characteriser measured 10.22 fF of charge over the swing and signoff 10.81 fF, so 7.57 fF (10.22 fF over 1.35) would lie below signoff's floor of 8.01 fF.
+     - The characteriser writes rise_capacitance and fall_capacitance as the delay-equivalent figures. Where needed, each is raised to the least charge over the swing over every state of the other inputs, divided by 1.35 and increased by a stated margin of 5 %. The capacitance attribute is the larger of the two.
+     - tests/char.test with capacitance-raise-1 (a pin just past the bound is raised), capacitance-inside-1 (a pin just inside it is not) and capacitance-missing-1 (a missing delay-equivalent figure fails). tests/second_opinion.test (equivalent-1) runs dt_inv_1 into a real input and the same driver into Liberty's rise_capacitance and requires delays within 3 %. signoff's arcs check compares every pin's capacitance at every corner. Its capacitance items of dt_pnor2_1 and dt_pnor3_1 at sf_070C_0v45 stay in signoff/pending as a fault of signoff's baseline. Built under the issue "Repairs: CI within the hour on two cores, and input capacitance that a driver's delay sees".
+   * - 18
+     - Late pass-gate data makes hold slack look larger than it is
+     - medium
+     - The D input of a flop enters through a pass gate whose charge is about 3.5 times its delay-equivalent capacitance. With that charge in Liberty, the stage that drives D is 20 % to 31 % late in STA on the tables of dt_inv_1 (5.3 ns rising and 3.7 ns falling at tt, 1.2 ns to 1.4 ns at ff_070C_0v55). A short flop-to-flop path can then pass hold in STA and fail in silicon.
+     - The block check judges hold on copies of the corner libraries read as the early libraries, in which every input carries its delay-equivalent capacitance. The path bench times a flop-to-flop hold case with the clock tree's worst skew in ngspice at ff_070C_0v55 and at the skewed corners.
+     - The block check's hold on the early copies and the path bench's flop-to-flop hold case, under the issue "dt_dff_1: the DT master-slave flip-flop, with sequential Liberty and a clocked block". Neither is built yet.
+   * - 19
+     - Plain pass devices make every TG cell slow at the slow corner
+     - high
+     - At ss_000C_0v45, with a 150 ns slew into 1.9 fF, tg_mux2_1 takes 2.47 us from A0 to X and tg_xor2_1 1.77 us, against 0.25 us for dt_inv_1 in the committed Liberty. The XOR, select and SUM stages of the worst path then cost as much as its carries. The plan kept the pass devices body-tied in the belief that a DT pass device ties its body to a signal other than its gate. Its body goes on its own gate, the select. On the schematic with junctions, a DT pass pair charged two dt_inv_1 inputs in 0.28 us rising and 0.17 us falling, where the plain pair took 1.32 us and 0.71 us.
+     - The carry bench tries DT pass devices for the adder's XOR, select and carry, and counts their islands and the body current that they put on the select line as its fanout_load. The signed-off TG cells keep their plain pass devices until a bench shows a faster form that holds every row.
+     - The carry bench, under the issue "The carry bench, which chooses the datapath's carry before the flop and the adder are drawn". It is not built yet.
+   * - note
+     - Model header
+     - none given
+     - The plan put the 7 s of each ngspice session down to the kit's legacy models. The review timed the .lib call itself. The tt section loaded by a .lib call took 7.3 s to 8.7 s, and the same section written out as .include lines took 0.35 s to 0.47 s with the legacy files included, at equal operating points.
+     - Every deck that the project runs in ngspice itself loads the kit's models through a header for each corner, build/models/CORNER.spice, written by model_header in scripts/common.tcl. The header writes the corner's section out as .include lines and keeps every file of it, as signoff's own decks do. The level and lowest-supply benches, which signoff runs, take signoff's own models.
+     - tests/models.test. models-equal-1 runs a DC sweep and a transient of nfet_01v8_lvt, pfet_01v8, nfet_01v8 and pfet_01v8_hvt at all five corners under the header and under the kit's .lib call, and requires equal printed results. models-nokit-1 and models-nokit-2 require that a section the kit lacks fails, and models-pdk-1 that a missing PDK_ROOT fails.

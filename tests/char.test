@@ -313,4 +313,22 @@ test equivalent-load-2 {a delay outside the row, or a row that does not rise, fa
         [catch {char::equivalent_load {1e-15 4e-15} {20e-9 10e-9} 15e-9} falling] $falling
 } -result {1 1 1 {the delay row does not rise with the load}}
 
+test capacitance-raise-1 {a delay-equivalent figure just under the charge floor is raised to the floor, whichever order the states come in} -body {
+    # The floor is the least charge over the swing over 1.35, plus 5 %: 10 fF gives 7.7778 fF
+    set floor [expr {10e-15 / 1.35 * 1.05}]
+    set equivalent [expr {$floor * 0.999}]
+    list [near [char::pin_capacitance $equivalent {10e-15 12e-15}] $floor] [near [char::pin_capacitance $equivalent {12e-15 10e-15}] $floor]
+} -result {1 1}
+
+test capacitance-inside-1 {a delay-equivalent figure just above the charge floor is kept} -body {
+    set equivalent [expr {10e-15 / 1.35 * 1.05 * 1.001}]
+    list [near [char::pin_capacitance $equivalent {12e-15 10e-15}] $equivalent] [near [char::pin_capacitance 5.5e-15 {7.44e-15}] 5.787e-15 1e-3]
+} -result {1 1}
+
+test capacitance-missing-1 {a missing delay-equivalent figure, no charge, or a garbled charge fails} -body {
+    list [catch {char::pin_capacitance "" {10e-15}} missing] $missing \
+        [catch {char::pin_capacitance 5e-15 {}} none] $none \
+        [catch {char::pin_capacitance 5e-15 {10e-15 nan}} garbled] [string match "*'nan' is no positive number" $garbled]
+} -result {1 {no delay-equivalent capacitance (given '')} 1 {no charge over the swing was measured} 1 1}
+
 cleanupTests

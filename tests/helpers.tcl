@@ -9,8 +9,10 @@ if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
 set ::magic [list magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
 
 # Make an empty scratch folder for one test
+# The folder sits under one named for the running test file, because the suite runs the files
+# in parallel and two files may choose the same name.
 proc scratch {name} {
-    set folder [file join $::root build scratch $name]
+    set folder [file join $::root build scratch [file rootname [file tail [info script]]] $name]
     file delete -force $folder
     file mkdir $folder
     return $folder

@@ -82,10 +82,17 @@ test layout-levels-1 {the schematic sizing bench and the extracted level bench a
     lassign [run ngspice -b [file join $::root benches dt_inv_1_sizing.sp]] status sizing
     cd $::root
 
-    # Remove the old table, so that a run that writes none cannot pass on it
-    set values [file join $::root build signoff reed_slice.sim.levels spec values.csv]
+    # Run signoff sim under a copy of the configuration with a name of its own, so that its folder is
+    # not the one that make datasheets reads, and remove the old table, so that a run that writes
+    # none cannot pass on it
+    set config [file join $folder reed_slice_layout_test.toml]
+    if {![regsub -line {^name = "reed_slice"$} [slurp [file join $::root signoff reed_slice.toml]] {name = "reed_slice_layout_test"} text]} {
+        error "signoff/reed_slice.toml has no line name = \"reed_slice\""
+    }
+    spill $config $text
+    set values [file join $::root build signoff reed_slice_layout_test.sim.levels spec values.csv]
     file delete $values
-    run signoff sim signoff/reed_slice.toml levels --corner fs_070C_0v45
+    run signoff sim $config levels --corner fs_070C_0v45
     cd $here
     set layout [sim_value $values levels_dt_inv_1 fs_070C_0v45]
 

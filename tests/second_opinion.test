@@ -199,11 +199,12 @@ test energy-sum-1 {rise plus fall energy is not negative at any grid point of an
     llength $negative
 } -result 0
 
-test equivalent-1 {dt_inv_1 driving the delay-equivalent capacitance is as fast as driving a real input, and Liberty's is slower} -body {
-    # A second simulation of the delay-equivalent capacitance: the same driver and input edge drive a
-    # real dt_inv_1 input, a lumped capacitor of the equivalent value and one of Liberty's value. The
-    # equivalent value was read off the delay table, which is straight between its grid loads, so the
-    # lumped capacitor is allowed 5 %; a factor of 2 in the value moves the delay by far more.
+test equivalent-1 {dt_inv_1 driving Liberty's rise_capacitance of a dt_inv_1 input is within 3 % of driving the real input} -body {
+    # A second simulation of the rising input capacitance: the same driver and input edge drive a real
+    # dt_inv_1 input, a lumped capacitor of the delay-equivalent value and one of Liberty's
+    # rise_capacitance, which may sit above it at the charge floor. The equivalent value was read off
+    # the delay table, which is straight between its grid loads, so it is allowed 5 %; a factor of 2
+    # in either value moves the delay by far more.
     set found [result tt_025C_0v50 dt_inv_1]
     set vdd [dict get $found vdd]
     set pin [dict get $found pins A]
@@ -212,7 +213,7 @@ test equivalent-1 {dt_inv_1 driving the delay-equivalent capacitance is as fast 
     set points [pulse $found $index $vdd 1e-6 3e-6]
     set lines [list "* dt_inv_1 driving three loads" ".include corner.sp" ".include \"[file join $::root build extracted dt_inv_1.spice]\"" \
         "vsupply vpwr 0 $vdd" "vin a 0 pwl([join [lmap value $points { format %.12g $value }] " "])"]
-    foreach {tag load} [list real "" equivalent [dict get $pin equivalent_rise] liberty [dict get $pin capacitance]] {
+    foreach {tag load} [list real "" equivalent [dict get $pin equivalent_rise] liberty [dict get $pin rise_capacitance]] {
         lappend lines "xdriver_$tag a y_$tag vpwr 0 dt_inv_1"
         lappend lines [expr {$tag eq "real" ? "xload y_$tag out_$tag vpwr 0 dt_inv_1" : "c_$tag y_$tag 0 $load"}]
     }
@@ -226,8 +227,8 @@ test equivalent-1 {dt_inv_1 driving the delay-equivalent capacitance is as fast 
     foreach tag {real equivalent liberty} {
         dict set delay $tag [expr {[char::crossing $times [dict get $wave v(y_$tag)] [expr {$vdd / 2}] rise 2e-6] - $start}]
     }
-    puts "rising delay into a real input [format %.4g [dict get $delay real]] s, into [format %.3g [expr {[dict get $pin equivalent_rise] * 1e15}]] fF [format %.4g [dict get $delay equivalent]] s, into Liberty's [format %.3g [expr {[dict get $pin capacitance] * 1e15}]] fF [format %.4g [dict get $delay liberty]] s"
-    list [expr {abs([ratio [dict get $delay equivalent] [dict get $delay real]] - 1) < 0.05}] [expr {[ratio [dict get $delay liberty] [dict get $delay real]] > 1.05}]
+    puts "rising delay into a real input [format %.4g [dict get $delay real]] s, into [format %.3g [expr {[dict get $pin equivalent_rise] * 1e15}]] fF [format %.4g [dict get $delay equivalent]] s, into Liberty's [format %.3g [expr {[dict get $pin rise_capacitance] * 1e15}]] fF [format %.4g [dict get $delay liberty]] s"
+    list [expr {abs([ratio [dict get $delay equivalent] [dict get $delay real]] - 1) < 0.05}] [expr {abs([ratio [dict get $delay liberty] [dict get $delay real]] - 1) < 0.03}]
 } -result {1 1}
 
 # A figure of the library report's table of energy per cycle: {static switching total} in fJ
@@ -243,13 +244,13 @@ proc cycle_row {cell corner} {
 }
 
 test energy-cycle-1 {one period of the reference clock on dt_inv_1 agrees with the library report's energy per cycle} -body {
-    # A second simulation: dt_inv_1 into four dt_inv_1 inputs' worth of capacitance, its input
+    # A second simulation: dt_inv_1 into four dt_inv_1 inputs' charge over the swing, its input
     # rising and falling once in 15.625 us on the library's 9.6 ns edges. The supply's energy plus
     # what the input's driver gives, less the input's own C V^2 (the driver's switching, which
     # Liberty books to the driver), is the cell's energy per cycle.
     set found [result tt_025C_0v50 dt_inv_1]
     set vdd [dict get $found vdd]
-    set input [dict get $found pins A capacitance]
+    set input [expr {([dict get $found pins A charge_rise] + [dict get $found pins A charge_fall]) / 2.0}]
     set load [expr {4.0 * $input}]
     set period [expr {1.0 / 64e3}]
     set points [pulse $found 2 $vdd 1e-6 [expr {1e-6 + $period / 2}]]
@@ -336,8 +337,8 @@ test capacitance-dc-1 {a pseudo-NMOS input's charge over swing at sf_070C_0v45, 
     # The own check that stands in for signoff's at this corner (signoff/pending): each input of each
     # pseudo-NMOS cell rises on a fast edge of the library's shape with the other inputs low, in a
     # transient of its own, and its charge beyond the DC current of each state (the characteriser's
-    # operating points), over the swing, must lie within a factor of 1.35 of Liberty's capacitance,
-    # signoff's own bound.
+    # operating points), over the swing, must lie within a factor of 1.35 of each of Liberty's
+    # capacitance figures, signoff's own bound.
     set compared {}
     foreach cell {dt_pnor2_1 dt_pnor3_1} {
         set found [result sf_070C_0v45 $cell]
@@ -363,9 +364,13 @@ test capacitance-dc-1 {a pseudo-NMOS input's charge over swing at sf_070C_0v45, 
             set after [dict get $found body_current $pin 1]
             set charge [char::charge $times $amps $middle $before $after]
             set second [expr {abs($charge) / $vdd}]
-            set liberty [dict get $found pins $pin capacitance]
-            puts [format "%s %s at sf_070C_0v45: DC before %.4g A, after %.4g A; charge over swing %.4g F, Liberty %.4g F" $cell $pin $before $after $second $liberty]
-            lappend compared [expr {$liberty / $second < 1.35 && $second / $liberty < 1.35}]
+            set within 1
+            foreach key {capacitance rise_capacitance fall_capacitance} {
+                set liberty [dict get $found pins $pin $key]
+                puts [format "%s %s at sf_070C_0v45: DC before %.4g A, after %.4g A; charge over swing %.4g F, Liberty's %s %.4g F" $cell $pin $before $after $second $key $liberty]
+                set within [expr {$within && $liberty / $second < 1.35 && $second / $liberty < 1.35}]
+            }
+            lappend compared $within
         }
     }
     set compared

@@ -22,10 +22,10 @@ proc suite_copy {name {fault ""}} {
     return $folder
 }
 
-# Run the suite on a copy; return {exit-code output closing-line}
+# Run the suite on a copy; return {exit-code output last-line}, where the last line must be the closing count
 proc suite_run {folder args} {
     lassign [run {*}$args tclsh [file join $::root tests all.tcl] [file join $folder tests]] status output
-    set closing [lsearch -inline -regexp [split $output "\n"] {^\d+ passed, \d+ failed$}]
+    set closing [lindex [split [string trimright $output "\n"] "\n"] end]
     return [list $status $output $closing]
 }
 
@@ -34,10 +34,12 @@ proc test_count {name} { regexp -all -line {^test } [slurp [file join $::root te
 set ::liberty_tests [test_count liberty.test]
 set ::all_tests [expr {$::liberty_tests + [test_count corner_header.test]}]
 
-test suite-good-1 {the copy without a fault passes with both files run} -body {
+test suite-good-1 {the copy without a fault passes with both files run, and the closing count sums theirs} -body {
     lassign [suite_run [suite_copy suite-good]] status output closing
-    list $status $closing [string match "*2 of 2 test files ran to their end*" $output]
-} -result [list 0 "$::all_tests passed, 0 failed" 1]
+    list $status $closing [string match "*2 of 2 test files ran to their end*" $output] \
+        [regexp -line "^liberty.test: $::liberty_tests passed, 0 skipped, 0 failed in \\S+ s$" $output] \
+        [regexp -line "^corner_header.test: [expr {$::all_tests - $::liberty_tests}] passed, 0 skipped, 0 failed in \\S+ s$" $output]
+} -result [list 0 "$::all_tests passed, 0 failed" 1 1 1]
 
 test suite-crash-1 {a test file that stops with an error fails the suite} -body {
     lassign [suite_run [suite_copy suite-crash liberty_proc_unclosed.patch]] status output closing
@@ -74,6 +76,11 @@ test suite-globals-1 {a test file's global variables do not upset the count} -bo
     lassign [suite_run [suite_copy suite-globals corner_header_globals.patch]] status output closing
     list $status $closing [string match "*2 of 2 test files ran to their end*" $output]
 } -result [list 0 "$::all_tests passed, 0 failed" 1]
+
+test suite-separate-1 {each test file runs in its own interpreter, with its own scratch folders} -body {
+    lassign [suite_run [suite_copy suite-separate separate_interpreters.patch]] status output closing
+    list $status $closing [string match "*2 of 2 test files ran to their end*" $output]
+} -result [list 0 "[expr {$::all_tests + 2}] passed, 0 failed" 1]
 
 test suite-empty-1 {a folder with no test file fails} -body {
     set folder [scratch suite-empty]

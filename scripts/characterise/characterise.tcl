@@ -784,23 +784,29 @@ dict for {cell info} $described {
     }
     dict set result arcs $arcs
 
-    # Pins: capacitance is the charge over the swing of the lightest, fastest edges
+    # Pins: each edge's capacitance is the one a driver's delay sees, kept above the floor that the
+    # charge over the swing of the lightest, fastest edges sets
     set pins {}
     foreach pin [dict get $description inputs] {
         if {![dict exists $charges $pin]} { fail "$cell input $pin has no arc, so no edge measured its capacitance" }
-        set rises {}
-        set falls {}
+        set charge {rise {} fall {}}
         foreach pair [dict get $charges $pin] {
-            lassign $pair edge charge
-            lappend [expr {$edge eq "rise" ? "rises" : "falls"}] [expr {abs($charge) / $vdd}]
+            lassign $pair edge value
+            dict lappend charge $edge [expr {abs($value) / $vdd}]
         }
-        set rise [expr {[tcl::mathop::+ {*}$rises] / [llength $rises]}]
-        set fall [expr {[tcl::mathop::+ {*}$falls] / [llength $falls]}]
-        set fanout_load [format %.3g [expr {[char::largest_current [dict get $body_of $cell $pin]] / $unit_current}]]
-        dict set pins $pin [dict create direction input capacitance [expr {($rise + $fall) / 2.0}] \
-            rise_capacitance $rise fall_capacitance $fall fanout_load $fanout_load \
-            equivalent_rise [dict get $equivalents $cell $pin rise] equivalent_fall [dict get $equivalents $cell $pin fall] \
-            equivalent_slew [lindex $slews $equivalent_slew]]
+        set entry [dict create direction input]
+        foreach edge {rise fall} {
+            if {![dict exists $equivalents $cell $pin $edge]} { fail "$cell input $pin has no delay-equivalent capacitance for its $edge" }
+            set equivalent [dict get $equivalents $cell $pin $edge]
+            if {[catch {char::pin_capacitance $equivalent [dict get $charge $edge]} capacitance]} { fail "$cell input $pin, $edge: $capacitance" }
+            dict set entry ${edge}_capacitance $capacitance
+            dict set entry equivalent_$edge $equivalent
+            dict set entry charge_$edge [tcl::mathfunc::min {*}[dict get $charge $edge]]
+        }
+        dict set entry capacitance [expr {max([dict get $entry rise_capacitance], [dict get $entry fall_capacitance])}]
+        dict set entry fanout_load [format %.3g [expr {[char::largest_current [dict get $body_of $cell $pin]] / $unit_current}]]
+        dict set entry equivalent_slew [lindex $slews $equivalent_slew]
+        dict set pins $pin $entry
     }
     foreach pin [dict get $description outputs] {
         dict set pins $pin [dict create direction output function [dict get $description functions $pin] \

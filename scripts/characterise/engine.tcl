@@ -31,6 +31,11 @@ namespace eval char {
     # short of 0 and 1 because a sub-threshold edge nears its rail without end; a reader stretches
     # the shares to run from 0 to 1, as signoff does.
     variable shape_shares {0.005 0.02 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.85 0.9 0.95 0.98 0.995}
+
+    # Input capacitance is the delay-equivalent figure, never below the least charge over the swing
+    # divided by the factor that signoff's arcs check allows, with a margin above that floor
+    variable charge_factor 1.35
+    variable charge_margin 0.05
 }
 
 proc char::loads {} {
@@ -425,6 +430,25 @@ proc char::equivalent_load {loads row delay} {
         }
     }
     error "the delay [format %.4g $delay] s lies outside the row, from [format %.4g [lindex $row 0]] s to [format %.4g [lindex $row end]] s"
+}
+
+# Whether a value is a positive number; NaN is not, and Tcl raises an error when comparing it
+proc char::positive {value} {
+    expr {[string is double -strict $value] && ![catch {expr {$value > 0}} above] && $above}
+}
+
+# Liberty's capacitance of one input edge: the delay-equivalent figure, raised where needed to the
+# least charge over the swing of every state of the other inputs, over the factor, plus the margin
+proc char::pin_capacitance {equivalent charges} {
+    variable charge_factor
+    variable charge_margin
+    if {![char::positive $equivalent]} { error "no delay-equivalent capacitance (given '$equivalent')" }
+    if {[llength $charges] == 0} { error "no charge over the swing was measured" }
+    foreach charge $charges {
+        if {![char::positive $charge]} { error "a charge over the swing of '$charge' is no positive number" }
+    }
+    set floor [expr {[tcl::mathfunc::min {*}$charges] / $charge_factor * (1.0 + $charge_margin)}]
+    return [expr {max($equivalent, $floor)}]
 }
 
 # Measure one edge trial: delay and transition of the output, the supply's energy and the input's charge.

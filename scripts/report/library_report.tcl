@@ -41,34 +41,42 @@ proc read_results {root corners cells} {
     return $results
 }
 
-# Section: Liberty's charge-over-swing capacitance beside the delay-equivalent one
+# Section: Liberty's capacitance beside the delay-equivalent one and the charge over the swing
 proc capacitance_section {results} {
     set lines [section "Input capacitance"]
     lappend lines {*}[split [string trim {
-Liberty gives each input's capacitance as the charge that the input draws over a fast edge, divided
-by the swing, because that is what signoff measures again. A driver sees less than that, because part
-of a DT input's charge flows into the body junctions after the edge. The delay-equivalent capacitance
-is the load at which dt_inv_1's own delay table gives the delay that dt_inv_1 has when it drives the
-real input, at the slew of the grid nearest dt_inv_1's falling output edge with one input of load.
-The ratio is Liberty's capacitance over the mean of the two equivalent ones, so a ratio above 1 makes
-a path timed from Liberty slower than the real one.
+A driver's delay sees only the part of an input's charge that arrives before its output crosses 50 %.
+The rest of a DT input's charge flows into the body junctions after the edge, and a pass-gate data
+input's inner node charges through the pass gate later still. The delay-equivalent capacitance is the
+load at which dt_inv_1's own delay table gives the delay that dt_inv_1 has when it drives the real
+input, at the slew of the grid nearest dt_inv_1's falling output edge with one input of load.
+
+Liberty's rise_capacitance and fall_capacitance are the delay-equivalent figures of each edge. signoff
+passes a capacitance only above the least charge over the swing divided by 1.35, so a figure under
+that floor is raised to the least charge over every state of the other inputs, divided by 1.35, plus
+a margin of 5 %. The charge columns give that least charge over the swing of the lightest, fastest
+edges, and the last column names the edges that were raised. Liberty's capacitance is the larger of
+its rise and fall figures.
 }] "\n"] ""
     set rows {}
     dict for {corner cells} $results {
         dict for {cell result} $cells {
             dict for {pin data} [dict get $result pins] {
                 if {[dict get $data direction] ne "input"} { continue }
-                foreach key {equivalent_rise equivalent_fall equivalent_slew} {
+                foreach key {rise_capacitance fall_capacitance equivalent_rise equivalent_fall charge_rise charge_fall equivalent_slew} {
                     if {![dict exists $data $key]} { fail "$cell pin $pin at $corner has no $key" }
                 }
-                set mean [expr {([dict get $data equivalent_rise] + [dict get $data equivalent_fall]) / 2.0}]
-                lappend rows [list $cell $pin $corner [figure [dict get $data capacitance] 1e15] \
-                    [figure [dict get $data equivalent_rise] 1e15] [figure [dict get $data equivalent_fall] 1e15] \
-                    [figure [dict get $data equivalent_slew] 1e9] [format %.2f [expr {[dict get $data capacitance] / $mean}]]]
+                set raised [lmap edge {rise fall} {
+                    expr {[dict get $data ${edge}_capacitance] > [dict get $data equivalent_$edge] ? $edge : [continue]}
+                }]
+                lappend rows [list $cell $pin $corner \
+                    {*}[lmap key {rise_capacitance fall_capacitance equivalent_rise equivalent_fall charge_rise charge_fall} { figure [dict get $data $key] 1e15 }] \
+                    [figure [dict get $data equivalent_slew] 1e9] [expr {[llength $raised] ? [join $raised ", "] : "-"}]]
             }
         }
     }
-    lappend lines {*}[list_table {cell pin corner "Liberty (fF)" "equivalent rise (fF)" "equivalent fall (fF)" "at slew (ns)" ratio} $rows] ""
+    lappend lines {*}[list_table {cell pin corner "Liberty rise (fF)" "Liberty fall (fF)" "equivalent rise (fF)" "equivalent fall (fF)" \
+        "charge rise (fF)" "charge fall (fF)" "at slew (ns)" raised} $rows] ""
     return $lines
 }
 
@@ -106,7 +114,8 @@ its load whenever its output is low.
 
 The energy per cycle is that of one period of the 64 kHz reference clock (@PERIOD@ us) in which the cell's
 first input rises and falls once while its other inputs are low, with the output driving four
-dt_inv_1 inputs (four times dt_inv_1's Liberty capacitance at the corner) and the input edges at the
+dt_inv_1 inputs (four times dt_inv_1's charge over the swing at the corner, the mean of its two
+edges, which is what the load draws from the supply) and the input edges at the
 grid's slew of 9.6 ns. The static part is the mean leakage of the two states that the input visits,
 times the period. The switching part is the arc's rise plus fall internal energy at that point plus
 the load's C V².
@@ -114,7 +123,8 @@ the load's C V².
     set state_rows {}
     set energy_rows {}
     dict for {corner cells} $results {
-        set unit_load [expr {4.0 * [dict get [dict get $cells dt_inv_1] pins A capacitance]}]
+        set unit_pin [dict get [dict get $cells dt_inv_1] pins A]
+        set unit_load [expr {2.0 * ([dict get $unit_pin charge_rise] + [dict get $unit_pin charge_fall])}]
         dict for {cell result} $cells {
             set vdd [dict get $result vdd]
             foreach state [dict get $result leakage] {
