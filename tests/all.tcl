@@ -35,7 +35,7 @@ proc runner::run_file {path} {
     rename ::exit ::runner::exit
     proc ::exit {{status 0}} { error "the test file called exit $status" }
 
-    # Report the end
+    # Source the file
     if {[catch {uplevel #0 [list source $path]} message]} {
         puts "Test file error: $message"
         ::runner::exit 1
@@ -44,6 +44,7 @@ proc runner::run_file {path} {
     ::runner::exit 0
 }
 
+# Run a single file when the runner starts itself on one
 if {$argc == 2 && [lindex $argv 0] eq "-file"} {
     runner::run_file [file normalize [lindex $argv 1]]
 }
@@ -226,6 +227,13 @@ proc runner::report {} {
     puts "$passed passed, [expr {[llength $failed] + [llength $broken] / 2}] failed"
     return [expr {[llength $unexpected] > 0 || [llength $broken] > 0 || $files == 0}]
 }
+
+# Stop on an error in the runner's own handlers, which would otherwise leave the wait hanging
+proc runner::stop {message options} {
+    puts stderr "FAILED: the runner stopped: $message"
+    exit 1
+}
+interp bgerror {} runner::stop
 
 # Run
 

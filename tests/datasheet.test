@@ -61,8 +61,8 @@ test datasheet-page-1 {a cell without its page, layout picture or plot fails} -b
     file delete [file join $folder dt_inv_1_delay.svg]
     set plot [catch {sheet::check_pages $folder {dt_inv_1} dt_inv_1} plot_message]
     list $plain $missing $message $plot $plot_message
-} -result [list 0 1 "tg_mux2_1 has no .rst file tg_mux2_1.rst in [file join $::root build scratch page-missing]" \
-    1 "dt_inv_1 has no .svg file dt_inv_1_delay.svg in [file join $::root build scratch page-missing]"]
+} -result [list 0 1 "tg_mux2_1 has no .rst file tg_mux2_1.rst in [file join $::root build scratch datasheet page-missing]" \
+    1 "dt_inv_1 has no .svg file dt_inv_1_delay.svg in [file join $::root build scratch datasheet page-missing]"]
 
 test datasheet-values-1 {bench figures are read by row and corner; a missing file, a foreign header or a garbled line fails} -body {
     set folder [scratch values]

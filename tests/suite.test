@@ -25,6 +25,9 @@ proc suite_copy {name {fault ""}} {
 # Run the suite on a copy; return {exit-code output last-line}, where the last line must be the closing count
 proc suite_run {folder args} {
     lassign [run {*}$args tclsh [file join $::root tests all.tcl] [file join $folder tests]] status output
+
+    # Take off the line that exec adds when the suite fails
+    regsub {\nchild process exited abnormally$} $output "" output
     set closing [lindex [split [string trimright $output "\n"] "\n"] end]
     return [list $status $output $closing]
 }

@@ -49,7 +49,11 @@ make        # GDS, LEF, extracted netlist, Liberty and timed Verilog of every ce
 make test   # every view, the library report, the path bench, the drive and node-level checks, the block, the tcltest suite and the whole signoff run
 ```
 
-`bash .ci/run` installs the Debian packages that the build uses, checks the tools, and runs `make test`.
+Make runs as many jobs as `nproc` reports (set `JOBS=N` to change that). `make test` runs its stages in order: views, characterisation, then the library report, the block, the path bench, the drive and node checks, the datasheets and the tcltest suite side by side, and last the signoff run. Each stage prints its wall time and its CPU time (user plus system time of all its processes), and the stages that run side by side print their output whole when they end, from build/stages/NAME.log.
+
+`bash .ci/run` installs the Debian packages that the build uses, checks the tools, runs `make test` on every core, and ends with a table of the stages' wall and CPU times.
+
+Every ngspice deck that the project writes loads the kit's models through a header for its corner, build/models/CORNER.spice. `model_header` in scripts/common.tcl writes it from the kit's sky130.lib.spice section of the corner's process, with every `.include` given the kit's path and every nested `.lib` call written out the same way. A `.lib` call on the kit's file costs about 7 s of each ngspice session, and the header loads the same files in about 0.4 s. tests/models.test holds the header's DC and transient results equal to those of the `.lib` call for every device at every corner. The benches that signoff runs (benches/levels.sp and benches/vddmin.sp) carry no model line, because signoff loads the models itself.
 
 While you design, these targets help:
 
@@ -59,6 +63,7 @@ While you design, these targets help:
 | `make commit` | copies the built LEF, Liberty, timed Verilog, bench decks and library report over the committed ones |
 | `make sizing` | runs the dt_inv_1 sizing bench at the five corners into build/sizing/report.txt |
 | `make review` | runs the decks behind the second-review table of doc/design_review.rst |
+| `make tcltest` | runs the tcltest suite, each test file in its own tclsh and `JOBS` files at once, with one closing count |
 | `make relaxed` | runs the relaxed-rule checker on every cell |
 | `make bipolar` | estimates the vertical bipolar current of every DT device at the five corners into build/bipolar/ |
 | `make report` | writes the library report build/library_report.rst from the checker, the characteriser's results and the bipolar estimate |
@@ -110,7 +115,7 @@ flow/platform/reed_slice is an OpenROAD-flow-scripts platform for the library. I
 
 ## Characterisation
 
-`scripts/characterise/characterise.tcl` measures every cell at one corner on the netlist that `signoff extract` writes, in one ngspice session for each round under build/char/CORNER/. Make runs one corner a worker. Each input is driven by an edge of the library's own shape. At each corner the characteriser first records the edges of a dt_inv_1 driving each of the grid's loads as real dt_inv_1 inputs, and each slew of the grid takes the shape of the recorded edge of nearest 20 % to 80 % time. Liberty gives these shapes as a normalized_driver_waveform for the rising and for the falling edge, and every input pin names them, so that signoff simulates the tables again on the same edges. Delays are taken at 50 % and transitions from 20 % to 80 %. Each table holds its own worst side state. Energy is split into a static part (leakage, which includes the power that each input's driver gives to the DT bodies) and a switching part (the internal energy tables, where the rising output carries the load's whole CV², and the supply's DC current at the level that the input has reached is left out). The characteriser also finds each input's delay-equivalent capacitance, the load at which dt_inv_1's own delay table matches its delay into the real input. `scripts/liberty/write_liberty.tcl` writes lib/reed_slice__CORNER.lib, fails on an empty table and lists each delay or transition that falls as the load grows, and `scripts/liberty/write_verilog.tcl` writes the timed Verilog from the typical Liberty.
+`scripts/characterise/characterise.tcl` measures every cell at one corner on the netlist that `signoff extract` writes, in one ngspice session for each round under build/char/CORNER/. Make runs one corner a worker. Each input is driven by an edge of the library's own shape. At each corner the characteriser first records the edges of a dt_inv_1 driving each of the grid's loads as real dt_inv_1 inputs, and each slew of the grid takes the shape of the recorded edge of nearest 20 % to 80 % time. Liberty gives these shapes as a normalized_driver_waveform for the rising and for the falling edge, and every input pin names them, so that signoff simulates the tables again on the same edges. Delays are taken at 50 % and transitions from 20 % to 80 %. Each table holds its own worst side state. Energy is split into a static part (leakage, which includes the power that each input's driver gives to the DT bodies) and a switching part (the internal energy tables, where the rising output carries the load's whole CV², and the supply's DC current at the level that the input has reached is left out). The characteriser also finds each input's delay-equivalent capacitance for each edge, the load at which dt_inv_1's own delay table matches its delay into the real input. Liberty's rise_capacitance and fall_capacitance are these figures, because a driver's delay sees only the charge that arrives before its output crosses 50 %. signoff passes a capacitance only above the least charge over the swing divided by 1.35, so a figure under that floor is raised to the least charge over every state of the other inputs, divided by 1.35, plus a margin of 5 %. Liberty's capacitance is the larger of the two edges' figures. `scripts/liberty/write_liberty.tcl` writes lib/reed_slice__CORNER.lib, fails on an empty table and lists each delay or transition that falls as the load grows, and `scripts/liberty/write_verilog.tcl` writes the timed Verilog from the typical Liberty.
 
 ## Datasheets
 
