@@ -64,6 +64,7 @@ dict for {cell info} $cells {
 }
 
 # Place every cell in every input vector, with its outputs unloaded as in leakage characterisation
+set saves {}
 set prints {}
 set names {}
 set plan {}
@@ -75,21 +76,20 @@ dict for {cell info} $cells {
         set nodes [char::vector_nodes [dict get $info netlist ports] $vector supply ${cell}_$vector_index]
         lappend circuit "$instance [join $nodes " "] bipolar_$cell"
 
-        # Print each probe's currents and the bias it copied
+        # Save and print each probe's currents and the bias it copied. ngspice looks each name up
+        # among every vector of the plot, so saving only these keeps a deck of thousands of probes
+        # from spending minutes on the lookups.
         set junction_index 0
         foreach junction [dict get $info junctions] {
-            set stem p[llength $plan]
             set inner "$instance.bipolar_$junction_index"
-            lappend prints "let ${stem}_i1 = i(v.$instance.vbipolar_${junction_index}_1)" \
-                "let ${stem}_i2 = i(v.$instance.vbipolar_${junction_index}_2)"
-            foreach role {emitter base collector} {
-                lappend prints "let ${stem}_$role = v(${inner}_$role)"
-            }
-            foreach name [list ${stem}_i1 ${stem}_i2 ${stem}_emitter ${stem}_base ${stem}_collector] {
+            set probe [dict create i1 i(v.$instance.vbipolar_${junction_index}_1) i2 i(v.$instance.vbipolar_${junction_index}_2)]
+            foreach role {emitter base collector} { dict set probe $role v(${inner}_$role) }
+            dict for {role name} $probe {
+                lappend saves ".save $name"
                 lappend prints "print $name"
                 lappend names $name
             }
-            lappend plan [list $cell $vector_index $junction_index $stem]
+            lappend plan [list $cell $vector_index $junction_index $probe]
             incr junction_index
         }
         incr vector_index
@@ -99,7 +99,7 @@ dict for {cell info} $cells {
 # Fill in the deck and run it
 set template [read_text [file join $root benches bipolar bipolar.sp]]
 set deck [string map [list @CORNER@ $corner_name @MODELS@ $models \
-    @TEMP@ [dict get $corner temp] @VDD@ $vdd @CIRCUIT@ [join $circuit "\n"] @PRINTS@ [join $prints "\n"]] $template]
+    @TEMP@ [dict get $corner temp] @VDD@ $vdd @CIRCUIT@ [join [concat $circuit $saves] "\n"] @PRINTS@ [join $prints "\n"]] $template]
 set handle [open [file join $folder bipolar.sp] w]
 puts -nonewline $handle $deck
 close $handle
@@ -120,18 +120,16 @@ if {$status} { fail "ngspice exited with an error (see [file join $folder bipola
 set amps_of {}
 set detail_of {}
 foreach entry $plan {
-    lassign $entry cell vector_index junction_index stem
+    lassign $entry cell vector_index junction_index probe
     set junction [lindex [dict get $cells $cell junctions] $junction_index]
     set kind [dict get $junction kind]
     set measured {}
     foreach reference [dict get $references $kind] number {1 2} {
-        lappend measured [dict merge $reference [dict create current [dict get $printed ${stem}_i$number]]]
+        lappend measured [dict merge $reference [dict create current [dict get $printed [string tolower [dict get $probe i$number]]]]]
     }
     lassign [bipolar::densities {*}$measured] area_density perimeter_density
     set amps [expr {$area_density * [dict get $junction area] + $perimeter_density * [dict get $junction perimeter]}]
-    set emitter [dict get $printed ${stem}_emitter]
-    set base [dict get $printed ${stem}_base]
-    set collector [dict get $printed ${stem}_collector]
+    foreach role {emitter base collector} { set $role [dict get $printed [string tolower [dict get $probe $role]]] }
     set sign [expr {$kind eq "npn" ? 1 : -1}]
     dict lappend detail_of [list $cell $vector_index] [dict merge $junction [dict create \
         forward_base_emitter [expr {$sign * ($base - $emitter)}] forward_base_collector [expr {$sign * ($base - $collector)}] \
