@@ -27,13 +27,18 @@ rs_fill_4 (between two dt_inv_1) 0     0       0         0
 Input capacitance
 -----------------
 
-Liberty gives each input's capacitance as the charge that the input draws over a fast edge, divided
-by the swing, because that is what signoff measures again. A driver sees less than that, because part
-of a DT input's charge flows into the body junctions after the edge. The delay-equivalent capacitance
-is the load at which dt_inv_1's own delay table gives the delay that dt_inv_1 has when it drives the
-real input, at the slew of the grid nearest dt_inv_1's falling output edge with one input of load.
-The ratio is Liberty's capacitance over the mean of the two equivalent ones, so a ratio above 1 makes
-a path timed from Liberty slower than the real one.
+A driver's delay sees only the part of an input's charge that arrives before its output crosses 50 %.
+The rest of a DT input's charge flows into the body junctions after the edge, and a pass-gate data
+input's inner node charges through the pass gate later still. The delay-equivalent capacitance is the
+load at which dt_inv_1's own delay table gives the delay that dt_inv_1 has when it drives the real
+input, at the slew of the grid nearest dt_inv_1's falling output edge with one input of load.
+
+Liberty's rise_capacitance and fall_capacitance are the delay-equivalent figures of each edge. signoff
+passes a capacitance only above the least charge over the swing divided by 1.35, so a figure under
+that floor is raised to the least charge over every state of the other inputs, divided by 1.35, plus
+a margin of 5 %. The charge columns give that least charge over the swing of the lightest, fastest
+edges, and the last column names the edges that were raised. Liberty's capacitance is the larger of
+its rise and fall figures.
 
 .. list-table::
    :header-rows: 1
@@ -41,531 +46,729 @@ a path timed from Liberty slower than the real one.
    * - cell
      - pin
      - corner
-     - Liberty (fF)
+     - Liberty rise (fF)
+     - Liberty fall (fF)
      - equivalent rise (fF)
      - equivalent fall (fF)
+     - charge rise (fF)
+     - charge fall (fF)
      - at slew (ns)
-     - ratio
+     - raised
    * - dt_inv_1
      - A
      - tt_025C_0v50
-     - 7.46
+     - 5.81
+     - 5.8
      - 5.53
      - 5.01
+     - 7.47
+     - 7.46
      - 9.6
-     - 1.42
+     - rise, fall
    * - dt_inv_4
      - A
      - tt_025C_0v50
-     - 19.8
+     - 15.4
+     - 15.4
      - 14.6
      - 13.1
+     - 19.8
+     - 19.8
      - 9.6
-     - 1.43
+     - rise, fall
    * - dt_pnor2_1
      - A
      - tt_025C_0v50
-     - 30.4
+     - 23.6
+     - 24.4
      - 17.5
      - 24.4
+     - 30.3
+     - 30.4
      - 9.6
-     - 1.45
+     - rise
    * - dt_pnor2_1
      - B
      - tt_025C_0v50
-     - 30.3
+     - 23.5
+     - 24.3
      - 17.5
      - 24.3
+     - 30.2
+     - 30.3
      - 9.6
-     - 1.45
+     - rise
    * - dt_pnor3_1
      - A
      - tt_025C_0v50
-     - 32.3
+     - 25.1
+     - 27
      - 19.2
      - 27
+     - 32.3
+     - 32.4
      - 9.6
-     - 1.40
+     - rise
    * - dt_pnor3_1
      - B
      - tt_025C_0v50
-     - 32.2
+     - 25
+     - 26.8
      - 19
      - 26.8
+     - 32.1
+     - 32.3
      - 9.6
-     - 1.41
+     - rise
    * - dt_pnor3_1
      - C
      - tt_025C_0v50
-     - 32.3
+     - 25.1
+     - 27
      - 19.2
      - 27
+     - 32.2
+     - 32.4
      - 9.6
-     - 1.40
+     - rise
    * - tg_mux2_1
      - A0
      - tt_025C_0v50
-     - 12.5
+     - 9.45
+     - 10
      - 4.45
      - 2.7
+     - 12.1
+     - 12.9
      - 9.6
-     - 3.50
+     - rise, fall
    * - tg_mux2_1
      - A1
      - tt_025C_0v50
-     - 12.5
+     - 9.42
+     - 9.99
      - 4.29
      - 2.72
+     - 12.1
+     - 12.8
      - 9.6
-     - 3.56
+     - rise, fall
    * - tg_mux2_1
      - S
      - tt_025C_0v50
-     - 10.2
      - 8.32
      - 7.84
+     - 8.32
+     - 7.84
+     - 9.37
+     - 9.36
      - 9.6
-     - 1.27
+     - -
    * - tg_xor2_1
      - A
      - tt_025C_0v50
-     - 16
      - 8.92
      - 8.53
+     - 8.92
+     - 8.53
+     - 10.8
+     - 10.8
      - 9.6
-     - 1.83
+     - -
    * - tg_xor2_1
      - B
      - tt_025C_0v50
-     - 10.2
      - 8.61
      - 8.29
+     - 8.61
+     - 8.29
+     - 9.39
+     - 9.38
      - 9.6
-     - 1.21
+     - -
    * - dt_buf_1
      - A
      - tt_025C_0v50
-     - 7.48
+     - 5.82
+     - 5.82
      - 5.52
      - 4.97
+     - 7.49
+     - 7.48
      - 9.6
-     - 1.43
+     - rise, fall
    * - dt_inv_1
      - A
      - ss_000C_0v45
-     - 7.38
+     - 5.74
+     - 5.74
      - 5.41
      - 5.27
+     - 7.38
+     - 7.37
      - 150
-     - 1.38
+     - rise, fall
    * - dt_inv_4
      - A
      - ss_000C_0v45
-     - 19.2
+     - 14.9
+     - 14.9
      - 13.7
      - 13.2
+     - 19.2
+     - 19.2
      - 150
-     - 1.43
+     - rise, fall
    * - dt_pnor2_1
      - A
      - ss_000C_0v45
-     - 30.1
+     - 23.4
+     - 25
      - 17.8
      - 25
+     - 30.1
+     - 30.1
      - 150
-     - 1.41
+     - rise
    * - dt_pnor2_1
      - B
      - ss_000C_0v45
-     - 30
+     - 23.4
+     - 24.8
      - 17.7
      - 24.8
+     - 30
+     - 30.1
      - 150
-     - 1.41
+     - rise
    * - dt_pnor3_1
      - A
      - ss_000C_0v45
-     - 32.1
+     - 25
+     - 27.8
      - 19.5
      - 27.8
+     - 32.1
+     - 32.1
      - 150
-     - 1.36
+     - rise
    * - dt_pnor3_1
      - B
      - ss_000C_0v45
-     - 32
+     - 24.9
+     - 27.6
      - 19.4
      - 27.6
+     - 32
+     - 32
      - 150
-     - 1.36
+     - rise
    * - dt_pnor3_1
      - C
      - ss_000C_0v45
-     - 32
+     - 24.9
+     - 27.8
      - 19.5
      - 27.8
+     - 32
+     - 32.1
      - 150
-     - 1.36
+     - rise
    * - tg_mux2_1
      - A0
      - ss_000C_0v45
-     - 12.8
+     - 9.8
+     - 10.1
      - 4.17
      - 2.89
+     - 12.6
+     - 13
      - 150
-     - 3.62
+     - rise, fall
    * - tg_mux2_1
      - A1
      - ss_000C_0v45
-     - 12.8
+     - 9.78
+     - 10.1
      - 4.06
      - 2.9
+     - 12.6
+     - 12.9
      - 150
-     - 3.67
+     - rise, fall
    * - tg_mux2_1
      - S
      - ss_000C_0v45
-     - 10.1
      - 8.21
      - 7.96
+     - 8.21
+     - 7.96
+     - 9.31
+     - 9.32
      - 150
-     - 1.25
+     - -
    * - tg_xor2_1
      - A
      - ss_000C_0v45
-     - 16
      - 8.99
      - 8.86
+     - 8.99
+     - 8.86
+     - 10.9
+     - 10.9
      - 150
-     - 1.80
+     - -
    * - tg_xor2_1
      - B
      - ss_000C_0v45
-     - 10
      - 8.36
      - 8.27
+     - 8.36
+     - 8.27
+     - 9.37
+     - 9.33
      - 150
-     - 1.21
+     - -
    * - dt_buf_1
      - A
      - ss_000C_0v45
-     - 7.41
+     - 5.76
+     - 5.76
      - 5.36
      - 5.21
+     - 7.41
+     - 7.4
      - 150
-     - 1.40
+     - rise, fall
    * - dt_inv_1
      - A
      - ff_070C_0v55
-     - 7.53
+     - 5.71
+     - 6.01
      - 5.2
      - 3.95
+     - 7.34
+     - 7.73
      - 2.4
-     - 1.65
+     - rise, fall
    * - dt_inv_4
      - A
      - ff_070C_0v55
-     - 21.1
+     - 16
+     - 16.8
      - 15
      - 11
-     - 2.4
-     - 1.62
-   * - dt_pnor2_1
-     - A
-     - ff_070C_0v55
-     - 29.9
-     - 18.1
-     - 20.9
-     - 2.4
-     - 1.53
-   * - dt_pnor2_1
-     - B
-     - ff_070C_0v55
-     - 29.8
-     - 18
-     - 20.8
-     - 2.4
-     - 1.53
-   * - dt_pnor3_1
-     - A
-     - ff_070C_0v55
-     - 31.9
-     - 19.2
-     - 21.9
-     - 2.4
-     - 1.55
-   * - dt_pnor3_1
-     - B
-     - ff_070C_0v55
-     - 31.7
-     - 19.1
-     - 21.7
-     - 2.4
-     - 1.55
-   * - dt_pnor3_1
-     - C
-     - ff_070C_0v55
-     - 31.8
-     - 19.2
-     - 21.9
-     - 2.4
-     - 1.55
-   * - tg_mux2_1
-     - A0
-     - ff_070C_0v55
-     - 11.9
-     - 4.67
-     - 3.33
-     - 2.4
-     - 2.97
-   * - tg_mux2_1
-     - A1
-     - ff_070C_0v55
-     - 11.8
-     - 4.54
-     - 3.33
-     - 2.4
-     - 3.01
-   * - tg_mux2_1
-     - S
-     - ff_070C_0v55
-     - 10.4
-     - 7.8
-     - 6.72
-     - 2.4
-     - 1.43
-   * - tg_xor2_1
-     - A
-     - ff_070C_0v55
-     - 15.2
-     - 8.28
-     - 7.05
-     - 2.4
-     - 1.98
-   * - tg_xor2_1
-     - B
-     - ff_070C_0v55
-     - 10.4
-     - 8.51
-     - 7.2
-     - 2.4
-     - 1.32
-   * - dt_buf_1
-     - A
-     - ff_070C_0v55
-     - 7.39
-     - 5.37
-     - 4.03
-     - 2.4
-     - 1.57
-   * - dt_inv_1
-     - A
-     - sf_070C_0v45
-     - 7.32
-     - 4.94
-     - 5.02
-     - 2.4
-     - 1.47
-   * - dt_inv_4
-     - A
-     - sf_070C_0v45
-     - 19.8
-     - 13.9
-     - 13.8
-     - 2.4
-     - 1.43
-   * - dt_pnor2_1
-     - A
-     - sf_070C_0v45
-     - 28.7
-     - 17.7
+     - 20.5
      - 21.6
      - 2.4
-     - 1.46
+     - rise, fall
+   * - dt_pnor2_1
+     - A
+     - ff_070C_0v55
+     - 21.4
+     - 25.1
+     - 18.1
+     - 20.9
+     - 27.5
+     - 32.2
+     - 2.4
+     - rise, fall
+   * - dt_pnor2_1
+     - B
+     - ff_070C_0v55
+     - 21.3
+     - 25
+     - 18
+     - 20.8
+     - 27.4
+     - 32.2
+     - 2.4
+     - rise, fall
+   * - dt_pnor3_1
+     - A
+     - ff_070C_0v55
+     - 22.8
+     - 26.8
+     - 19.2
+     - 21.9
+     - 29.3
+     - 34.4
+     - 2.4
+     - rise, fall
+   * - dt_pnor3_1
+     - B
+     - ff_070C_0v55
+     - 22.7
+     - 26.7
+     - 19.1
+     - 21.7
+     - 29.2
+     - 34.3
+     - 2.4
+     - rise, fall
+   * - dt_pnor3_1
+     - C
+     - ff_070C_0v55
+     - 22.8
+     - 26.7
+     - 19.2
+     - 21.9
+     - 29.3
+     - 34.4
+     - 2.4
+     - rise, fall
+   * - tg_mux2_1
+     - A0
+     - ff_070C_0v55
+     - 8.81
+     - 9.69
+     - 4.67
+     - 3.33
+     - 11.3
+     - 12.5
+     - 2.4
+     - rise, fall
+   * - tg_mux2_1
+     - A1
+     - ff_070C_0v55
+     - 8.7
+     - 9.72
+     - 4.54
+     - 3.33
+     - 11.2
+     - 12.5
+     - 2.4
+     - rise, fall
+   * - tg_mux2_1
+     - S
+     - ff_070C_0v55
+     - 7.8
+     - 7.31
+     - 7.8
+     - 6.72
+     - 9.09
+     - 9.39
+     - 2.4
+     - fall
+   * - tg_xor2_1
+     - A
+     - ff_070C_0v55
+     - 8.28
+     - 8.09
+     - 8.28
+     - 7.05
+     - 9.92
+     - 10.4
+     - 2.4
+     - fall
+   * - tg_xor2_1
+     - B
+     - ff_070C_0v55
+     - 8.51
+     - 7.33
+     - 8.51
+     - 7.2
+     - 9.14
+     - 9.43
+     - 2.4
+     - fall
+   * - dt_buf_1
+     - A
+     - ff_070C_0v55
+     - 5.55
+     - 5.94
+     - 5.37
+     - 4.03
+     - 7.14
+     - 7.63
+     - 2.4
+     - rise, fall
+   * - dt_inv_1
+     - A
+     - sf_070C_0v45
+     - 5.78
+     - 5.61
+     - 4.94
+     - 5.02
+     - 7.43
+     - 7.21
+     - 2.4
+     - rise, fall
+   * - dt_inv_4
+     - A
+     - sf_070C_0v45
+     - 15.4
+     - 15.4
+     - 13.9
+     - 13.8
+     - 19.9
+     - 19.8
+     - 2.4
+     - rise, fall
+   * - dt_pnor2_1
+     - A
+     - sf_070C_0v45
+     - 22.2
+     - 22.5
+     - 17.7
+     - 21.6
+     - 28.5
+     - 28.9
+     - 2.4
+     - rise, fall
    * - dt_pnor2_1
      - B
      - sf_070C_0v45
-     - 28.6
+     - 22.1
+     - 22.4
      - 17.6
      - 21.5
+     - 28.4
+     - 28.9
      - 2.4
-     - 1.46
+     - rise, fall
    * - dt_pnor3_1
      - A
      - sf_070C_0v45
-     - 30.6
+     - 23.6
+     - 24
      - 18.9
      - 23.2
+     - 30.4
+     - 30.8
      - 2.4
-     - 1.45
+     - rise, fall
    * - dt_pnor3_1
      - B
      - sf_070C_0v45
-     - 30.5
+     - 23.5
+     - 23.9
      - 18.7
      - 23.1
+     - 30.2
+     - 30.7
      - 2.4
-     - 1.46
+     - rise, fall
    * - dt_pnor3_1
      - C
      - sf_070C_0v45
-     - 30.5
+     - 23.6
+     - 23.9
      - 18.9
      - 23.2
+     - 30.3
+     - 30.8
      - 2.4
-     - 1.45
+     - rise, fall
    * - tg_mux2_1
      - A0
      - sf_070C_0v45
-     - 10.9
+     - 7.59
+     - 9.34
      - 6.41
      - 2.5
+     - 9.76
+     - 12
      - 2.4
-     - 2.44
+     - rise, fall
    * - tg_mux2_1
      - A1
      - sf_070C_0v45
-     - 10.9
+     - 7.52
+     - 9.41
      - 6.26
      - 2.56
+     - 9.66
+     - 12.1
      - 2.4
-     - 2.47
+     - rise, fall
    * - tg_mux2_1
      - S
      - sf_070C_0v45
-     - 10
      - 7.86
      - 8.37
+     - 7.86
+     - 8.37
+     - 9.35
+     - 8.91
      - 2.4
-     - 1.24
+     - -
    * - tg_xor2_1
      - A
      - sf_070C_0v45
-     - 14.6
      - 8.48
      - 9.06
+     - 8.48
+     - 9.06
+     - 10.6
+     - 10
      - 2.4
-     - 1.67
+     - -
    * - tg_xor2_1
      - B
      - sf_070C_0v45
-     - 10
      - 8.12
      - 8.92
+     - 8.12
+     - 8.92
+     - 9.37
+     - 8.94
      - 2.4
-     - 1.18
+     - -
    * - dt_buf_1
      - A
      - sf_070C_0v45
-     - 7.19
+     - 5.73
+     - 5.46
      - 5.11
      - 4.97
+     - 7.37
+     - 7.02
      - 2.4
-     - 1.43
+     - rise, fall
    * - dt_inv_1
      - A
      - fs_070C_0v45
-     - 7.48
+     - 5.56
+     - 6.07
      - 5.38
      - 4.02
+     - 7.15
+     - 7.8
      - 38
-     - 1.59
+     - rise, fall
    * - dt_inv_4
      - A
      - fs_070C_0v45
-     - 20.8
+     - 16
+     - 16.4
      - 14.6
      - 13.1
+     - 20.5
+     - 21.1
      - 38
-     - 1.51
+     - rise, fall
    * - dt_pnor2_1
      - A
      - fs_070C_0v45
-     - 31
+     - 23.6
+     - 30.2
      - 20.7
      - 30.2
+     - 30.4
+     - 31.5
      - 38
-     - 1.22
+     - rise
    * - dt_pnor2_1
      - B
      - fs_070C_0v45
-     - 30.9
+     - 23.6
+     - 30.1
      - 20.6
      - 30.1
+     - 30.3
+     - 31.5
      - 38
-     - 1.22
+     - rise
    * - dt_pnor3_1
      - A
      - fs_070C_0v45
-     - 32.9
+     - 25
+     - 30.8
      - 22
      - 30.8
+     - 32.2
+     - 33.6
      - 38
-     - 1.25
+     - rise
    * - dt_pnor3_1
      - B
      - fs_070C_0v45
-     - 32.7
+     - 24.9
+     - 30.6
      - 21.9
      - 30.6
+     - 32
+     - 33.5
      - 38
-     - 1.25
+     - rise
    * - dt_pnor3_1
      - C
      - fs_070C_0v45
-     - 32.8
+     - 25
+     - 30.7
      - 22
      - 30.7
+     - 32.1
+     - 33.5
      - 38
-     - 1.24
+     - rise
    * - tg_mux2_1
      - A0
      - fs_070C_0v45
-     - 11.8
+     - 9.3
+     - 8.97
      - 3.36
      - 7.9
+     - 12
+     - 11.5
      - 38
-     - 2.09
+     - rise, fall
    * - tg_mux2_1
      - A1
      - fs_070C_0v45
-     - 11.6
+     - 9.05
+     - 8.94
      - 3.27
      - 7.69
+     - 11.6
+     - 11.5
      - 38
-     - 2.12
+     - rise, fall
    * - tg_mux2_1
      - S
      - fs_070C_0v45
-     - 9.91
+     - 7.69
+     - 7.41
      - 7.69
      - 7.01
+     - 8.1
+     - 9.53
      - 38
-     - 1.35
+     - fall
    * - tg_xor2_1
      - A
      - fs_070C_0v45
-     - 14.7
+     - 8.37
+     - 8.52
      - 8.37
      - 7.71
+     - 8.51
+     - 10.9
      - 38
-     - 1.83
+     - fall
    * - tg_xor2_1
      - B
      - fs_070C_0v45
-     - 9.92
+     - 8.53
+     - 7.46
      - 8.53
      - 7.45
+     - 8.2
+     - 9.59
      - 38
-     - 1.24
+     - fall
    * - dt_buf_1
      - A
      - fs_070C_0v45
-     - 7.23
+     - 5.44
+     - 6.05
      - 5.44
      - 4.26
+     - 6.68
+     - 7.78
      - 38
-     - 1.49
+     - fall
 
 Internal energy
 ---------------
@@ -850,7 +1053,8 @@ its load whenever its output is low.
 
 The energy per cycle is that of one period of the 64 kHz reference clock (15.62 us) in which the cell's
 first input rises and falls once while its other inputs are low, with the output driving four
-dt_inv_1 inputs (four times dt_inv_1's Liberty capacitance at the corner) and the input edges at the
+dt_inv_1 inputs (four times dt_inv_1's charge over the swing at the corner, the mean of its two
+edges, which is what the load draws from the supply) and the input edges at the
 grid's slew of 9.6 ns. The static part is the mean leakage of the two states that the input visits,
 times the period. The switching part is the arc's rise plus fall internal energy at that point plus
 the load's C V².

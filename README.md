@@ -18,7 +18,7 @@ The specification is doc/spec.rst. It gives the supply, the corners, the bit pit
 | tie_1 | HI = 1, LO = 0 | drawn, LVS and DRC clean, characterised at five corners |
 | rs_fill_1, rs_fill_2, rs_fill_4 | none | drawn, clean between gate cells |
 
-The six central cells (dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_xor2_1 and tg_mux2_1) pass every check of `signoff run signoff/reed_slice.toml` (signoff 1.6c), apart from the two arcs capacitance rows of the pseudo-NMOS cells that signoff/pending holds as signoff faults. The planted fault mux_inputs_swapped is caught by the logic check. On the path bench (`make path`) every stage of tg_mux2_1 and tg_xor2_1 is timed, but no whole path is within 10 %: all four are listed misses in benches/path/misses.txt, because Liberty's charge-over-swing pin capacitance is larger than the capacitance a driver's delay sees (see below).
+The six central cells (dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_xor2_1 and tg_mux2_1) pass every check of `signoff run signoff/reed_slice.toml` (signoff 1.6c), apart from the two arcs capacitance rows of the pseudo-NMOS cells that signoff/pending holds as signoff faults. The planted fault mux_inputs_swapped is caught by the logic check. On the path bench (`make path`) three of the four whole paths are within 10 %, and the rising launch at ss_000C_0v45 (+11.5 %) is a listed miss in benches/path/misses.txt (see below).
 
 Every other cell of the specification is listed as not built yet in signoff/pending.
 
@@ -127,4 +127,4 @@ doc/library_report.rst is written by `make report` and copied by `make commit`. 
 
 `make drive` simulates, at every corner, a dt_inv_1 driving one input of every cell on the extracted netlists. Each input must either leave the dt_inv_1 within 10 % of its expected rail, or carry a fanout_load above dt_inv_1's max_fanout at that corner, so that no block wires it from a dt_inv_1. It writes build/drive/report.txt and fails otherwise.
 
-`make path` times the chain of benches/path/chain.txt with OpenSTA from Liberty and with ngspice on the extracted cells at tt_025C_0v50 and ss_000C_0v45, and reports every stage's error. The whole path must agree within the limit of the specification's Path bench section, unless benches/path/misses.txt lists it with its reason. The chain runs through tg_mux2_1 (A0, with S low) and tg_xor2_1 (A, with B high), each pass-gate input driven by a dt_inv_1. Today all four paths are listed: Liberty's charge-over-swing pin capacitance is about 1.4 times the capacitance that a driver's delay sees for a DT input and about 3.5 times for a pass-gate data input, which makes the paths 16.5 % to 22.4 % slow in OpenSTA. The stages of the two TG cells themselves are within 1.6 % to 6.5 % for the multiplexer and 24 % to 40 % for the XOR, and the stages that drive their inputs are 33 % to 58 % slow.
+`make path` times the chain of benches/path/chain.txt with OpenSTA from Liberty and with ngspice on the extracted cells at tt_025C_0v50 and ss_000C_0v45, and reports every stage's error. The whole path must agree within the limit of the specification's Path bench section, unless benches/path/misses.txt lists it with its reason. The chain runs through tg_mux2_1 (A0, with S low) and tg_xor2_1 (A, with B high), each pass-gate input driven by a dt_inv_1. Liberty gives each input the capacitance that a driver's delay sees, raised to signoff's charge floor where needed (see Characterisation). In the run of `make path` on this Liberty, the whole path is +6.0 % (rise) and +9.4 % (fall) slow in OpenSTA at tt_025C_0v50 and +11.5 % and +9.2 % at ss_000C_0v45, against +16.5 % to +22.4 % when Liberty gave the charge over the swing. The rising launch at ss_000C_0v45 is a listed miss. A pass-gate data input sits at the charge floor, far above its delay-equivalent figure (tg_mux2_1 A0 9.80 fF rise against 4.17 fF at ss_000C_0v45), so the dt_inv_1 stage that drives it is still 21 % to 30 % slow in OpenSTA on the rising launch, and the tg_xor2_1 stage is 14 % to 30 % slow. The multiplexer stage is within 2.4 %.
