@@ -127,7 +127,7 @@ The third review read the code of the first cells (dt_inv_1, dt_buf_1, tie_1 and
      - A crashing test file passes the suite
      - high
      - The runner looked only for lines naming a failed test. A test file that stopped with an error, or helpers that crashed with PDK_ROOT unset, left the suite at "N passed, 0 failed" with exit 0.
-     - tests/all.tcl counts the files that run to their end, fails on any that stops with an error, calls exit or is missing from the run, and keeps the list of known misses in tests/misses.txt.
+     - tests/all.tcl runs each test file in its own tclsh, counts the files that run to their end, fails on any that stops with an error, calls exit, runs no test or is missing from the run, and keeps the list of known misses in tests/misses.txt.
      - tests/suite.test, which runs the suite on small copies of the project broken by the patches in tests/cases/suite/.
    * - 2
      - A garbled max_fanout reaches the block's SDC
@@ -176,7 +176,7 @@ The third review read the code of the first cells (dt_inv_1, dt_buf_1, tie_1 and
      - high
      - A straight ramp has no sub-threshold tail. A receiver fed a real edge was 13 % to 33 % slower than its table, while a uniform chain hid the error.
      - Each corner's characterisation first shapes the edges of dt_inv_1 driving each of the grid's loads as real dt_inv_1 inputs, each of which drives one input's capacitance. Each slew of the grid takes the shape of the measured edge of nearest slew, and Liberty gives the shapes as a normalized_driver_waveform for each edge, named by every input pin, so that the tables and signoff's arcs check use the same edges. signoff's arcs check passes on them at every corner.
-     - The path bench (make path, build/path/report.txt), whose chain now runs through tg_mux2_1 and tg_xor2_1. benches/path/misses.txt lists all four whole paths as misses because of finding 10, at 16.5 % to 22.4 % slow in OpenSTA at tt_025C_0v50 and ss_000C_0v45. By the same file, the stages that drive a pass-gate data input are 33 % to 58 % slow and the multiplexer stage is within 6.5 %.
+     - The path bench (make path, build/path/report.txt), whose chain now runs through tg_mux2_1 and tg_xor2_1. With Liberty's delay-equivalent input capacitance (finding 17 below), the whole path is +6.0 % and +9.4 % slow in OpenSTA at tt_025C_0v50 and +11.5 % and +9.2 % at ss_000C_0v45 (rising and falling launch), against +16.5 % to +22.4 % before. benches/path/misses.txt lists the rising launch at ss_000C_0v45, where the stage that drives a pass-gate data input held at the charge floor is 30 % slow. The multiplexer stage is within 2.4 %.
    * - 10
      - Charge-over-swing pin capacitance slows the stages (the plan review's section 10)
      - high
@@ -280,7 +280,7 @@ This review read the work of the plan's third turn (Design review of the archite
      - medium
      - signoff passes a stated capacitance only above its own least charge over the swing divided by 1.35. For the B input of tg_xor2_1 at tt_025C_0v50 the characteriser measured 10.22 fF of charge over the swing and signoff 10.81 fF, so 7.57 fF (10.22 fF over 1.35) would lie below signoff's floor of 8.01 fF.
      - The characteriser writes rise_capacitance and fall_capacitance as the delay-equivalent figures. Where needed, each is raised to the least charge over the swing over every state of the other inputs, divided by 1.35 and increased by a stated margin of 5 %. The capacitance attribute is the larger of the two.
-     - tests/char.test with capacitance-raise-1 (a pin just past the bound is raised), capacitance-inside-1 (a pin just inside it is not) and capacitance-missing-1 (a missing delay-equivalent figure fails). tests/second_opinion.test (equivalent-1) runs dt_inv_1 into a real input and the same driver into Liberty's rise_capacitance and requires delays within 3 %. signoff's arcs check compares every pin's capacitance at every corner. Its capacitance items of dt_pnor2_1 and dt_pnor3_1 at sf_070C_0v45 stay in signoff/pending as a fault of signoff's baseline. Built under the issue "Repairs: CI within the hour on two cores, and input capacitance that a driver's delay sees".
+     - tests/char.test with capacitance-raise-1 (a pin just past the bound is raised), capacitance-inside-1 (a pin just inside it is not) and capacitance-missing-1 (a missing delay-equivalent figure fails). tests/second_opinion.test (equivalent-1) runs dt_inv_1 into a real input and the same driver into Liberty's rise_capacitance and requires delays within 3 %. signoff's arcs check compares every pin's capacitance at every corner, and in the run of ``make signoff`` on this Liberty 1011 of its 1014 items passed. The three that fail are the capacitance items of dt_pnor3_1 at sf_070C_0v45, which stay in signoff/pending as a fault of signoff's baseline. The items of dt_pnor2_1 there now pass, so its row was dropped. equivalent-1 is a listed miss in tests/misses.txt, because dt_inv_1's rise_capacitance sits at the charge floor (5.81 fF at tt_025C_0v50) above its delay-equivalent 5.53 fF, which makes the driver 5.4 % slower than into the real input. Built under the issue "Repairs: CI within the hour on two cores, and input capacitance that a driver's delay sees".
    * - 18
      - Late pass-gate data makes hold slack look larger than it is
      - medium

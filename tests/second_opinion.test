@@ -13,6 +13,7 @@ proc result {corner cell} {
 
 proc ratio {a b} { expr {double($a) / double($b)} }
 
+source [file join $::root scripts common.tcl]
 source [file join $::root scripts characterise engine.tcl]
 
 # Run a deck in a scratch folder with the corner's header; return the log
@@ -108,6 +109,9 @@ test fanout-1 {dt_inv_1's max_fanout at fs_070C_0v45 sits where the schematic fa
     # 8.8 % of the supply with eight dt_inv_1 inputs and 11.1 % with twelve, so the characterised
     # limit is at least eight and under twelve.
     set folder [scratch fanout]
+    lassign [run tclsh [file join $::root scripts model_header.tcl] fs_070C_0v45] status models
+    if {$status} { error $models }
+    spill [file join $folder models.spice] ".include \"$models\"\n"
     set here [pwd]
     cd $folder
     lassign [run ngspice -b [file join $::root benches review fanout_level.sp]] status log

@@ -10,15 +10,15 @@ The specification is doc/spec.rst. It gives the supply, the corners, the bit pit
 |---|---|---|
 | dt_inv_1 | Y = !A | drawn, LVS and DRC clean, characterised at five corners, levels and lowest supply met |
 | dt_inv_4 | Y = !A | drawn at 13 sites, LVS and DRC clean, characterised at five corners, levels and lowest supply met (2.08 % at fs_070C_0v45 and 0.175 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c) |
-| dt_pnor2_1 | Y = !(A \| B) | drawn at 42 sites (210.2 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (9.62 % at sf_070C_0v45 and 0.205 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c); the arcs capacitance items at sf_070C_0v45 are pending as a signoff fault (signoff/pending) |
-| dt_pnor3_1 | Y = !(A \| B \| C) | drawn at 65 sites (325.3 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (9.59 % at sf_070C_0v45 and 0.215 V at ss_000C_0v45, same run); the arcs capacitance items at sf_070C_0v45 are pending as dt_pnor2_1's |
+| dt_pnor2_1 | Y = !(A \| B) | drawn at 42 sites (210.2 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (9.62 % at sf_070C_0v45 and 0.205 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c) |
+| dt_pnor3_1 | Y = !(A \| B \| C) | drawn at 65 sites (325.3 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (9.59 % at sf_070C_0v45 and 0.215 V at ss_000C_0v45, same run); the arcs capacitance items at sf_070C_0v45 are pending as a signoff fault (signoff/pending) |
 | tg_mux2_1 | X = S ? A1 : A0 | drawn at 25 sites (125.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.03 % at fs_070C_0v45 and 0.205 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c); its pass-gate node stays within 5.91 % of its rail at every corner (`make nodes`) |
 | tg_xor2_1 | X = A ^ B | drawn at 26 sites (130.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.19 % at fs_070C_0v45 and 0.230 V at ss_000C_0v45, same run); its pass-gate node stays within 8.07 % of its rail at every corner (`make nodes`) |
 | dt_buf_1 | X = A | as dt_inv_1 |
 | tie_1 | HI = 1, LO = 0 | drawn, LVS and DRC clean, characterised at five corners |
 | rs_fill_1, rs_fill_2, rs_fill_4 | none | drawn, clean between gate cells |
 
-The six central cells (dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_xor2_1 and tg_mux2_1) pass every check of `signoff run signoff/reed_slice.toml` (signoff 1.6c), apart from the two arcs capacitance rows of the pseudo-NMOS cells that signoff/pending holds as signoff faults. The planted fault mux_inputs_swapped is caught by the logic check. On the path bench (`make path`) three of the four whole paths are within 10 %, and the rising launch at ss_000C_0v45 (+11.5 %) is a listed miss in benches/path/misses.txt (see below).
+The six central cells (dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_xor2_1 and tg_mux2_1) pass every check of `signoff run signoff/reed_slice.toml` (signoff 1.6c), apart from the arcs capacitance items of dt_pnor3_1 at sf_070C_0v45, which signoff/pending holds as a signoff fault. The planted fault mux_inputs_swapped is caught by the logic check. On the path bench (`make path`) three of the four whole paths are within 10 %, and the rising launch at ss_000C_0v45 (+11.5 %) is a listed miss in benches/path/misses.txt (see below).
 
 Every other cell of the specification is listed as not built yet in signoff/pending.
 
