@@ -220,24 +220,28 @@ test bipolar-description-1 {a garbled line of a cell description fails} -body {
     list $status [string match "*line 5 is not a description line: output HI*" $output]
 } -result {1 1}
 
-test bipolar-output-1 {the printed figures of a sound ngspice log are read} -body {
-    bipolar::read_printed [slurp [file join $cases good_output.txt]] {p0_i1 p0_i2 p0_emitter}
-} -result {p0_i1 9.367299e-11 p0_i2 7.859159e-10 p0_emitter 5.000000e-01}
+set ::probes {i(v.xcell_0.vbipolar_0_1) i(v.xcell_0.vbipolar_0_2) v(xcell_0.bipolar_0_emitter)}
 
-test bipolar-output-2 {a garbled figure in the ngspice log fails} -body {
-    bipolar::read_printed [slurp [file join $cases garbled_output.txt]] {p0_i1 p0_i2 p0_emitter}
-} -returnCodes error -match glob -result "*gives p0_i2 as '7.859159e-1O', which is no number"
+test bipolar-output-1 {the probes of a sound raw file are read} -body {
+    bipolar::read_raw [slurp [file join $cases good.raw]] $::probes
+} -result {i(v.xcell_0.vbipolar_0_1) 9.367298585588671e-11 i(v.xcell_0.vbipolar_0_2) 7.859158990193897e-10 v(xcell_0.bipolar_0_emitter) 5.000000000000000e-01}
 
-test bipolar-output-3 {a figure of nan in the ngspice log fails} -body {
-    bipolar::read_printed [slurp [file join $cases nan_output.txt]] {p0_i1 p0_i2 p0_emitter}
-} -returnCodes error -match glob -result "*gives p0_i2 as 'nan', which is no number"
+test bipolar-output-2 {a garbled value in the raw file fails} -body {
+    bipolar::read_raw [slurp [file join $cases garbled.raw]] $::probes
+} -returnCodes error -match glob -result "*gives i(v.xcell_0.vbipolar_0_2) as '7.859158990193897e-1O', which is no number"
 
-test bipolar-output-4 {a figure missing from the ngspice log fails} -body {
-    bipolar::read_printed [slurp [file join $cases short_output.txt]] {p0_i1 p0_i2 p0_emitter}
-} -returnCodes error -result "ngspice printed no p0_emitter"
+test bipolar-output-3 {a value of nan in the raw file fails} -body {
+    bipolar::read_raw [slurp [file join $cases nan.raw]] $::probes
+} -returnCodes error -match glob -result "*gives i(v.xcell_0.vbipolar_0_2) as 'nan', which is no number"
+
+test bipolar-output-4 {a raw file cut short, one of two points, or one without a probe asked for fails} -body {
+    list [catch {bipolar::read_raw [slurp [file join $cases short.raw]] $::probes} short] $short \
+        [catch {bipolar::read_raw [slurp [file join $cases points.raw]] $::probes} points] $points \
+        [catch {bipolar::read_raw [slurp [file join $cases good.raw]] [concat $::probes v(xcell_0.bipolar_0_base)]} missing] $missing
+} -result {1 {the raw file gives 2 values for 3 variables (it may be cut short)} 1 {the raw file does not hold exactly one point} 1 {the raw file holds no v(xcell_0.bipolar_0_base)}}
 
 test bipolar-output-5 {an ngspice error in the log fails} -body {
-    bipolar::read_printed [slurp [file join $cases error_output.txt]] {p0_i1 p0_i2 p0_emitter}
+    bipolar::check_log [slurp [file join $cases error_output.txt]]
 } -returnCodes error -match glob -result "ngspice reported: Error: unknown subckt*"
 
 test bipolar-worst-1 {the worst vector is the one with the larger share, in either order} -body {

@@ -8,8 +8,9 @@
 vsupply supply 0 @VDD@
 @CIRCUIT@
 .control
+set filetype=ascii
 op
-@PRINTS@
+write bipolar.raw
 quit
 .endc
 .end

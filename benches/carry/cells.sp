@@ -31,9 +31,36 @@ xp x p y p sky130_fd_pr__pfet_01v8 m={pf} w={pw} l={length} as={pw*reach} ad={pw
 * Positive-edge master-slave flop, the planned dt_dff_1
 * Two DT inverters make the local clocks. Each latch is an input pass gate onto its storage node, a
 * DT inverter from that node, a second DT inverter back, and a keeper pass gate that closes the loop
-* onto the storage node while the input gate is off. Q and QN have DT inverters of their own.
-.subckt dff d clk q qn vpwr vgnd cw=0.64 cp=1.0 iw=0.64 ip=1.0 bw=0.42 bp=0.64 ow=0.64 op=1.0
-+ gnw=0.64 gnf=1 gpw=0.84 gpf=1 knw=0.42 knf=1 kpw=0.42 kpf=1
+* onto the storage node while the input gate is off. Q and QN have DT inverters of their own. The
+* pass devices are DT, with their bodies on the local clocks, because plain ones of like size leave
+* the storage nodes beyond 10 % of the supply at sf_070C_0v45 and fs_070C_0v45 (dff_nodes.sp).
+.subckt dff d clk q qn vpwr vgnd cw=0.64 cp=1.0 iw=0.84 ip=1.26 bw=0.64 bp=1.0 ow=0.64 op=1.0
++ gnw=0.84 gnf=1 gpw=0.84 gpf=2 knw=0.84 knf=1 kpw=0.84 kpf=2
+
+* Local clocks
+xclockb clk ckb vpwr vgnd dtinv wn={cw} wp={cp}
+xclock ckb ck vpwr vgnd dtinv wn={cw} wp={cp}
+
+* Master, open while CLK is low
+xmgate d ms ckb ck vpwr vgnd dtgate nw={gnw} nf={gnf} pw={gpw} pf={gpf}
+xminv ms msb vpwr vgnd dtinv wn={iw} wp={ip}
+xmback msb msf vpwr vgnd dtinv wn={bw} wp={bp}
+xmkeep msf ms ck ckb vpwr vgnd dtgate nw={knw} nf={knf} pw={kpw} pf={kpf}
+
+* Slave, open while CLK is high
+xsgate msb ss ck ckb vpwr vgnd dtgate nw={gnw} nf={gnf} pw={gpw} pf={gpf}
+xsinv ss ssb vpwr vgnd dtinv wn={iw} wp={ip}
+xsback ssb ssf vpwr vgnd dtinv wn={bw} wp={bp}
+xskeep ssf ss ckb ck vpwr vgnd dtgate nw={knw} nf={knf} pw={kpw} pf={kpf}
+
+* Outputs
+xq ss q vpwr vgnd dtinv wn={ow} wp={op}
+xqn ssb qn vpwr vgnd dtinv wn={ow} wp={op}
+.ends
+
+* The same flop with plain pass devices, for comparison only
+.subckt dff_plain d clk q qn vpwr vgnd cw=0.64 cp=1.0 iw=0.84 ip=1.26 bw=0.64 bp=1.0 ow=0.64 op=1.0
++ gnw=0.84 gnf=1 gpw=0.84 gpf=2 knw=0.84 knf=1 kpw=0.84 kpf=2
 
 * Local clocks
 xclockb clk ckb vpwr vgnd dtinv wn={cw} wp={cp}

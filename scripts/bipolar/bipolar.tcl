@@ -65,7 +65,6 @@ dict for {cell info} $cells {
 
 # Place every cell in every input vector, with its outputs unloaded as in leakage characterisation
 set saves {}
-set prints {}
 set names {}
 set plan {}
 dict for {cell info} $cells {
@@ -76,9 +75,9 @@ dict for {cell info} $cells {
         set nodes [char::vector_nodes [dict get $info netlist ports] $vector supply ${cell}_$vector_index]
         lappend circuit "$instance [join $nodes " "] bipolar_$cell"
 
-        # Save and print each probe's currents and the bias it copied. ngspice looks each name up
-        # among every vector of the plot, so saving only these keeps a deck of thousands of probes
-        # from spending minutes on the lookups.
+        # Save each probe's currents and the bias it copied. The deck writes them all to one raw
+        # file, because ngspice looks each printed name up among the plot's vectors, which took
+        # minutes a corner for thousands of probes.
         set junction_index 0
         foreach junction [dict get $info junctions] {
             set inner "$instance.bipolar_$junction_index"
@@ -86,7 +85,6 @@ dict for {cell info} $cells {
             foreach role {emitter base collector} { dict set probe $role v(${inner}_$role) }
             dict for {role name} $probe {
                 lappend saves ".save $name"
-                lappend prints "print $name"
                 lappend names $name
             }
             lappend plan [list $cell $vector_index $junction_index $probe]
@@ -99,7 +97,7 @@ dict for {cell info} $cells {
 # Fill in the deck and run it
 set template [read_text [file join $root benches bipolar bipolar.sp]]
 set deck [string map [list @CORNER@ $corner_name @MODELS@ $models \
-    @TEMP@ [dict get $corner temp] @VDD@ $vdd @CIRCUIT@ [join [concat $circuit $saves] "\n"] @PRINTS@ [join $prints "\n"]] $template]
+    @TEMP@ [dict get $corner temp] @VDD@ $vdd @CIRCUIT@ [join [concat $circuit $saves] "\n"]] $template]
 set handle [open [file join $folder bipolar.sp] w]
 puts -nonewline $handle $deck
 close $handle
@@ -107,13 +105,19 @@ set handle [open [file join $folder .spiceinit] w]
 puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
 close $handle
 set ::env(SPICE_USERINIT_DIR) $folder
+set raw [file join $folder bipolar.raw]
+file delete $raw
 cd $folder
 set status [catch {exec ngspice -b bipolar.sp 2>@1} log]
 cd $root
 set handle [open [file join $folder bipolar.log] w]
 puts $handle $log
 close $handle
-if {[catch {bipolar::read_printed $log $names} printed]} { fail "$printed (see [file join $folder bipolar.log])" }
+if {[catch {
+    bipolar::check_log $log
+    if {![file readable $raw]} { error "ngspice wrote no $raw" }
+    bipolar::read_raw [read_text $raw] $names
+} printed]} { fail "$printed (see [file join $folder bipolar.log])" }
 if {$status} { fail "ngspice exited with an error (see [file join $folder bipolar.log])" }
 
 # Scale each junction's collector current and sum it over each cell and vector

@@ -208,30 +208,53 @@ proc bipolar::probe_lines {junction index references} {
     return $lines
 }
 
-# Name = value lines that ngspice printed, for exactly the names wanted
-proc bipolar::read_printed {log names} {
+# Fail on an ngspice error in a log
+proc bipolar::check_log {log} {
     foreach line [split $log "\n"] {
         if {[regexp -nocase {^\s*(error|fatal)\M(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|unable to open|could not find|unknown subckt|^undefined parameter} $line]} {
             error "ngspice reported: [string trim $line]"
         }
     }
-    set wanted {}
-    foreach name $names { dict set wanted [string tolower $name] 1 }
-    set values {}
-    set row 0
-    foreach line [split $log "\n"] {
-        incr row
-        if {![regexp {^\s*(\S+)\s*=\s*(.*?)\s*$} $line -> key value]} { continue }
-        set key [string tolower $key]
-        if {![dict exists $wanted $key]} { continue }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "ngspice output line $row gives $key as '$value', which is no number"
-        }
-        if {[dict exists $values $key]} { error "ngspice output line $row gives $key a second time" }
-        dict set values $key $value
+}
+
+# Values of exactly the names wanted from an ASCII raw file of one operating point
+proc bipolar::read_raw {text names} {
+    set lines [split $text "\n"]
+    set start [lsearch -exact $lines "Variables:"]
+    set values_at [lsearch -exact $lines "Values:"]
+    if {$start < 0 || $values_at < 0} { error "the raw file has no Variables or Values section" }
+    if {![regexp -line {^No\. Points:\s*1\s*$} $text]} { error "the raw file does not hold exactly one point" }
+    set variables {}
+    foreach line [lrange $lines $start+1 $values_at-1] {
+        if {![regexp {^\s*(\d+)\s+(\S+)\s+\S+\s*$} $line -> index name]} { error "unreadable variable line of the raw file: $line" }
+        lappend variables [string tolower $name]
     }
-    foreach name [dict keys $wanted] {
-        if {![dict exists $values $name]} { error "ngspice printed no $name" }
+    set numbers {}
+    foreach line [lrange $lines $values_at+1 end] {
+        set line [string trim $line]
+        if {$line eq ""} { continue }
+        set fields [regexp -inline -all {\S+} $line]
+        if {[llength $numbers] == 0} {
+            if {[llength $fields] != 2 || [lindex $fields 0] ne "0"} { error "the raw file's values do not start with point 0: $line" }
+            set fields [lrange $fields 1 end]
+        }
+        if {[llength $fields] != 1} { error "unreadable value line of the raw file: $line" }
+        lappend numbers [lindex $fields 0]
+    }
+    if {[llength $numbers] != [llength $variables]} {
+        error "the raw file gives [llength $numbers] values for [llength $variables] variables (it may be cut short)"
+    }
+    set found [dict create]
+    foreach name $variables value $numbers { dict set found $name $value }
+    set values {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $found $key]} { error "the raw file holds no $key" }
+        set value [dict get $found $key]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "the raw file gives $key as '$value', which is no number"
+        }
+        dict set values $key $value
     }
     return $values
 }
