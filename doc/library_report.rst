@@ -804,7 +804,7 @@ is not affected.
      - 0
      - 42
      - 0
-     - 0.0796
+     - 0.0797
    * - dt_inv_4
      - tt_025C_0v50
      - 42
@@ -937,7 +937,7 @@ is not affected.
      - 13
      - 0
      - 2
-     - -0.563
+     - -0.564
    * - dt_buf_1
      - ff_070C_0v55
      - 42
@@ -999,7 +999,7 @@ is not affected.
      - 42
      - 0
      - 42
-     - 7
+     - 8
      - -1.35
    * - dt_inv_4
      - fs_070C_0v45
@@ -2045,8 +2045,8 @@ output, which switches later on a steeper part of the input.
      - fall_transition
    * - dt_buf_1
      - sf_070C_0v45
-     - 1
-     - fall_transition
+     - 0
+     - none
    * - tie_1
      - sf_070C_0v45
      - 0

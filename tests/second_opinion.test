@@ -133,7 +133,7 @@ test fanout-copies-1 {the fan-out session's one input and current source give th
     lappend lines ".control" "op" "print v(y)" ".endc" ".end"
     lassign [simulate fanout-copies fs_070C_0v45 $lines] folder log
     if {![regexp {v\(y\)\s*=\s*(\S+)} $log -> copies]} { error "no level of y in the copies deck" }
-    set fanout_log [file join $::root build char fs_070C_0v45 dt_inv_1 dc.log]
+    set fanout_log [file join $::root build char fs_070C_0v45 dt_inv_1 fanout.log]
     if {![regexp {f_dt_inv_1_1_y_10\s*=\s*(\S+)} [slurp $fanout_log] -> session]} { error "no level for ten loads in $fanout_log" }
     puts "ten real copies: [format %.6g $copies] V; fan-out session: [format %.6g $session] V"
     expr {abs([ratio $session $copies] - 1) < 1e-3}

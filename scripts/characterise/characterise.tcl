@@ -116,10 +116,12 @@ if {$shaping} {
     # dt_inv_1 inputs (a capacitor below one input). A DT input's body current draws out the tail of
     # the edge, so the shape changes with the load, and each slew of the grid takes the shape of the
     # edge whose own slew is nearest.
-    set shape_lines [list ".include \"$unit_netlist\"" "vshape_vpwr shape_vpwr 0 $vdd"]
+    set shape_common [list ".include \"$unit_netlist\"" "vshape_vpwr shape_vpwr 0 $vdd"]
+    set chain_lines {}
     set chains {}
     foreach multiple $char::load_multiples {
         set k [llength $chains]
+        set shape_lines {}
         lappend shape_lines "vshape_in_$k shape_in_$k 0 pwl(0 0 1 0)" \
             [unit_line shape_first_$k shape_in_$k shape_middle_$k shape_vpwr] \
             [unit_line shape_second_$k shape_middle_$k shape_out_$k shape_vpwr]
@@ -132,18 +134,20 @@ if {$shaping} {
         } else {
             lappend shape_lines "cshape_$k shape_out_$k 0 [expr {$multiple * $char::unit_load}]"
         }
+        dict set chain_lines $k $shape_lines
         lappend chains $multiple
     }
     set first_edge [char::ramp 0 $vdd [lindex $slews 0] 2e-9]
     set ramp [expr {[lindex $first_edge 4] - [lindex $first_edge 2]}]
     set rise_at 2e-9
 
-    # Alter lines that pulse one chain's input, high for half a window, and hold the others low
-    proc shape_pulse {chains pulsed half} {
+    # Alter lines that pulse the chosen chains' inputs, high for half a window, and hold the other
+    # chains of the deck low
+    proc shape_pulse {present pulsed half} {
         global ramp rise_at vdd
         set fall_at [expr {$rise_at + $half}]
         set lines {}
-        for {set k 0} {$k < [llength $chains]} {incr k} {
+        foreach k $present {
             if {$k in $pulsed} {
                 lappend lines [format "alter @vshape_in_$k\[pwl\] = \[ 0 0 %.9g 0 %.9g %.9g %.9g %.9g %.9g 0 \]" \
                     [expr {$rise_at - $ramp / 2}] [expr {$rise_at + $ramp / 2}] $vdd [expr {$fall_at - $ramp / 2}] $vdd [expr {$fall_at + $ramp / 2}]]
@@ -186,8 +190,8 @@ if {$shaping} {
     set half 1e-6
     set windows {}
     for {set round 0} {$round <= $char::retries && [llength $pending]} {incr round} {
-        set lines [deck_header "reed_slice driver waveform windows $corner_name round $round" $shape_lines]
-        lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" {*}[shape_pulse $chains $pending $half]
+        set lines [deck_header "reed_slice driver waveform windows $corner_name round $round" [concat $shape_common {*}[dict values $chain_lines]]]
+        lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" {*}[shape_pulse [dict keys $chain_lines] $pending $half]
         set step [expr {$half / 2000.0}]
         lappend lines [format "tran %.6g %.9g 0 %.6g" $step [expr {$rise_at + 2 * $half}] $step]
         lappend lines "wrdata shapes.txt [join [lmap k $pending { string cat v(shape_out_$k) }] " "]" "quit" ".endc" ".end"
@@ -230,17 +234,17 @@ if {$shaping} {
     if {[llength $pending]} { fail "the driver waveform edges with [join [lmap k $pending { lindex $chains $k }] {, }] loads had not settled after [expr {$char::retries + 1}] rounds" }
 
     # Shape each chain's edges in a run of its own, stepped finely for its own slew, because a coarse
-    # step over a long window bends the tail of a fast edge
-    set lines [deck_header "reed_slice driver waveforms $corner_name" $shape_lines]
-    lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12"
+    # step over a long window bends the tail of a fast edge. Each run's deck holds its own chain alone,
+    # since every time step solves the whole circuit.
     dict for {k window} $windows {
         lassign $window half fastest
         set step [expr {max($fastest / 50.0, $half / 100000.0)}]
-        lappend lines {*}[shape_pulse $chains [list $k] $half] [format "tran %.6g %.9g 0 %.6g" $step [expr {$rise_at + 2 * $half}] $step] \
-            "wrdata shape_$k.txt v(shape_out_$k)" "destroy all"
+        set lines [deck_header "reed_slice driver waveform $k $corner_name" [concat $shape_common [dict get $chain_lines $k]]]
+        lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" \
+            {*}[shape_pulse [list $k] [list $k] $half] [format "tran %.6g %.9g 0 %.6g" $step [expr {$rise_at + 2 * $half}] $step] \
+            "wrdata shape_$k.txt v(shape_out_$k)" "quit" ".endc" ".end"
+        session shape_$k $lines
     }
-    lappend lines "quit" ".endc" ".end"
-    session shapes $lines
     set edges {rise {} fall {}}
     dict for {k window} $windows {
         if {[catch {char::read_wave [file join $folder shape_$k.txt] [list v(shape_out_$k)]} wave]} { fail $wave }
@@ -474,12 +478,15 @@ foreach count $fan_counts {
     foreach node $fan_outputs { lappend fan_control "let ${node}_$count = v($node)" "print ${node}_$count" }
 }
 
-# One DC session for the standing current, the leakage and the fan-out, since loading the kit's
-# models costs each session several seconds
-set lines [deck_header "reed_slice DC $corner_name" [concat $fixture $fan_lines]]
+# The standing current and the leakage in one DC session on the edge fixture alone, and the fan-out
+# in a second, since every point of a sweep solves the whole circuit
+set lines [deck_header "reed_slice DC $corner_name"]
 lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" \
-    {*}$standing_lines {*}$leakage_lines {*}$fan_control "quit" ".endc" ".end"
+    {*}$standing_lines {*}$leakage_lines "quit" ".endc" ".end"
 set dc_log [session dc $lines]
+set lines [deck_header "reed_slice fan-out $corner_name" [concat $fixture $fan_lines]]
+lappend lines ".control" "option numdgt=12" {*}$fan_control "quit" ".endc" ".end"
+append dc_log "\n" [session fanout $lines]
 
 # Standing current of each sweep, from its own file
 set standing {}
