@@ -25,7 +25,7 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: $(SIDE_STAGES:%=stage-%) all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor sizing-tg review path nodes datasheets bipolar test tcltest signoff pending clean
+.PHONY: $(SIDE_STAGES:%=stage-%) all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor sizing-tg sizing-carry review path nodes datasheets bipolar test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(RESULTS) $(CORNERS:%=build/char/%/waveform.tcl)
 .SECONDEXPANSION:
@@ -166,6 +166,15 @@ sizing-tg:
 	  echo $$corner; \
 	done | xargs -n 1 -P $(JOBS) sh -c 'cd build/sizing_tg/$$0 && ngspice -b $(CURDIR)/benches/tg_sizing.sp > run.log 2>&1'
 	tclsh scripts/benches/bench_report.tcl build/sizing_tg/report.txt '^pass_nf = ' $(foreach corner,$(CORNERS),$(corner) build/sizing_tg/$(corner)/run.log 12)
+
+# The carry bench times every carry structure of the integrator at ss_000C_0v45 on the schematic,
+# the chosen one at the five corners, and the flop's node levels, setup and select-line current at
+# the five corners, then prints the choice. It needs the extracted TG cells for the review's stand-ins.
+sizing-carry: $(EXTRACTED)
+	rm -rf build/carry
+	JOBS=$(JOBS) tclsh scripts/benches/carry.tcl build/carry
+	tclsh scripts/benches/bench_report.tcl build/carry/report.txt '^(delay_ns|q_rise_ns|master_pct|setup_rise_ns|inverter_na) = ' $$(cat build/carry/logs.txt)
+	tclsh scripts/benches/carry.tcl -choose build/carry/report.txt
 
 # Each review deck with the lines it prints: 2 temperatures by 3 ratios, and 3 fan-outs
 REVIEW := ratio_temperature:6 fanout_level:3

@@ -54,7 +54,7 @@ Findings of the first review
      - high
      - Eight unbuffered TG carry stages loaded by DT inputs took 4.44 us to rise and 9.04 us to fall at ss, 0.45 V and 25 °C. The budget for the 256 kHz clock then planned was 1.95 us, and the fall was longer than the whole period.
      - The reference clock was lowered to the value in the specification, the worst path is bounded at ss_000C_0v45, and the carry is buffered in each bit. A bench of eight carry stages at the slow corner chooses the carry structure before fa_1 is drawn.
-     - Specification row stream_integrator8_worst_path and the carry bench, not yet written. Finding 14 of the third review below shows that the planned ripple carry still misses the row.
+     - Specification row stream_integrator8_worst_path, which stays pending until the array and its stream bench are built, and the carry bench (``make sizing-carry``). The bench found that no ripple form meets the row's bound on the schematic and chose a carry select on bits 5 to 7 (finding 14 of the third review and the table of carry bench attempts below).
    * - 7
      - Static energy dominates each cycle at the reference clock
      - medium
@@ -262,7 +262,7 @@ This review read the work of the plan's third turn (Design review of the archite
      - high
      - The worst path runs from Q of bit 0 through its XOR and carry select, six carry stages and the SUM XOR of bit 7. On stand-ins built from the extracted tg_xor2_1 and tg_mux2_1, each carry loading a multiplexer and an XOR data input, it took 27.9 us with Q rising and 16.1 us with Q falling at ss_000C_0v45, before clock-to-Q and setup. Eight stages with an inverting dt_inv_1 in each took 16.7 us, and 12.1 us with a pass gate three times wider and dt_inv_4. Every figure exceeds the row stream_integrator8_worst_path. The plan's bench summed the carries alone on the schematic.
      - Before fa_1 is drawn, the carry bench times the whole register-to-register path with devices of drawn size and their junctions. It tries pass-device widths, buffer sizes, an inverting carry with self-dual odd bits, a buffer on every second bit and a carry select on the upper half. If no structure meets the row, the rows stay pending with the figures of every attempt, and the datapath changes instead of the row.
-     - The carry bench (make sizing-carry) of the issue "The carry bench, which chooses the datapath's carry before the flop and the adder are drawn", and the extracted register-to-register run of the issue "fa_1 on the carry bench's choice, and cmos_inv_1: release 1's last cells". Neither is built yet. signoff/pending holds unbuilt:slice:carry_bench and the stream_integrator8 rows.
+     - The carry bench (``make sizing-carry``, benches/carry/README.md), built under the issue "The carry bench, which chooses the datapath's carry before the flop and the adder are drawn". It timed the whole register-to-register path on the schematic with drawn sizes and junctions at ss_000C_0v45 for every attempt in the table below, and chose dt_select_upper3 at 6087 ns, 22 % under the limit. It repeated the review's stand-ins on the extracted TG cells at 29.41 us (Q rising) and 16.78 us (Q falling). The extracted stand-ins were 1.30 to 1.34 times slower than their schematics, so the choice is timed again on the extracted fa_1 and dt_dff_1 under the issue "fa_1 on the carry bench's choice, and cmos_inv_1: release 1's last cells", which is not built yet, and signoff/pending keeps the stream_integrator8 rows.
    * - 15
      - A latch loop of one inverter loses its state
      - high
@@ -292,10 +292,66 @@ This review read the work of the plan's third turn (Design review of the archite
      - high
      - At ss_000C_0v45, with a 150 ns slew into 1.9 fF, tg_mux2_1 takes 2.47 us from A0 to X and tg_xor2_1 1.77 us, against 0.25 us for dt_inv_1 in the committed Liberty. The XOR, select and SUM stages of the worst path then cost as much as its carries. The plan kept the pass devices body-tied in the belief that a DT pass device ties its body to a signal other than its gate. Its body goes on its own gate, the select. On the schematic with junctions, a DT pass pair charged two dt_inv_1 inputs in 0.28 us rising and 0.17 us falling, where the plain pair took 1.32 us and 0.71 us.
      - The carry bench tries DT pass devices for the adder's XOR, select and carry, and counts their islands and the body current that they put on the select line as its fanout_load. The signed-off TG cells keep their plain pass devices until a bench shows a faster form that holds every row.
-     - The carry bench, under the issue "The carry bench, which chooses the datapath's carry before the flop and the adder are drawn". It is not built yet.
+     - The carry bench (``make sizing-carry``). DT pass devices of the tg_mux2_1 size made the whole path 1.8 times faster than plain ones (13437 ns against 24729 ns at ss_000C_0v45), and one-finger DT pass devices faster still (9472 ns), well short of the 4.2 to 4.8 times of a lone pass pair, because the path also holds inverters and the flop. One-finger DT pass devices put the body current of about two dt_inv_1 inputs on the select line and of one on each of Q and QN (0.249 nA and 0.124 nA at ss_000C_0v45, 710 nA and 355 nA at ff_070C_0v55), and the adder then has 7 p-well and 7 nwell islands. The chosen structure uses them in fa_1 and in dt_dff_1.
    * - note
      - Model header
      - none given
      - The plan put the 7 s of each ngspice session down to the kit's legacy models. The review timed the .lib call itself. The tt section loaded by a .lib call took 7.3 s to 8.7 s, and the same section written out as .include lines took 0.35 s to 0.47 s with the legacy files included, at equal operating points.
      - Every deck that the project runs in ngspice itself loads the kit's models through a header for each corner, build/models/CORNER.spice, written by model_header in scripts/common.tcl. The header writes the corner's section out as .include lines and keeps every file of it, as signoff's own decks do. The level and lowest-supply benches, which signoff runs, take signoff's own models.
      - tests/models.test. models-equal-1 runs a DC sweep and a transient of nfet_01v8_lvt, pfet_01v8, nfet_01v8 and pfet_01v8_hvt at all five corners under the header and under the kit's .lib call, and requires equal printed results. models-nokit-1 and models-nokit-2 require that a section the kit lacks fails, and models-pdk-1 that a missing PDK_ROOT fails.
+
+Carry bench attempts
+====================
+
+The carry bench covers finding 14. Each attempt below was timed at ss_000C_0v45 on the schematic, from the clock edge at bit 0's flop to D of bit 7's flop plus the flop's setup, in one run of ``make sizing-carry`` (benches/carry/README.md gives every column and the energy per cycle). The bound is 80 % of the row stream_integrator8_worst_path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - worst path at ss_000C_0v45 (ns)
+     - sites (whole datapath, estimate)
+   * - plan (tg_xor2_1, tg_xor2_1 and tg_mux2_1 as drawn)
+     - 23404
+     - 984
+   * - plain pass devices three times as wide
+     - 28733
+     - 1080
+   * - dt_inv_4 carry output
+     - 22450
+     - 1008
+   * - complements from the flop and the first XOR
+     - 24729
+     - 752
+   * - DT pass devices of the tg_mux2_1 size
+     - 13437
+     - 992
+   * - DT pass devices of one finger
+     - 9472
+     - 896
+   * - inverting carry, one dt_inv_1
+     - 7327
+     - 889
+   * - inverting carry, two dt_inv_1 fingers
+     - 6907
+     - 897
+   * - inverting carry, dt_inv_4
+     - 7988
+     - 913
+   * - a carry buffer in every second bit
+     - 9672
+     - 868
+   * - carry select on bits 4 to 7
+     - 5712
+     - 1242
+   * - carry select on bits 5 to 7 (chosen)
+     - 6087
+     - 1155
+   * - carry select on bits 6 and 7
+     - 6746
+     - 1068
+   * - carry register between bits 3 and 4 (one cycle more latency, 9 more flops)
+     - 4874
+     - 1403
+
+The chosen structure predicts 373 ns at tt_025C_0v50, 6087 ns at ss_000C_0v45, 47 ns at ff_070C_0v55, 441 ns at sf_070C_0v45 and 561 ns at fs_070C_0v45, against 7800 ns. It asks dt_dff_1 for an inverted output QN and for DT pass devices, and the library for a select multiplexer with DT pass devices and a DT inverter of two dt_inv_1 fingers (README.md, Integrator carry).

@@ -42,6 +42,28 @@ proc read_corners {path} {
     return $corners
 }
 
+# One [[spec]] row of a TOML limits file, as a dict of its keys with quotes and brackets kept
+proc spec_row {name {limits ""}} {
+    if {$limits eq ""} { set limits [file join $::project_root signoff reed_slice.limits.toml] }
+    set rows {}
+    set current {}
+    set inside 0
+    foreach line [split [read_text $limits] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {[string index $line 0] eq "\["} {
+            if {[dict exists $current name]} { dict set rows [string trim [dict get $current name] {"}] $current }
+            set current {}
+            set inside [expr {$line eq {[[spec]]}}]
+            continue
+        }
+        if {$inside && [regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} { dict set current $key $value }
+    }
+    if {[dict exists $current name]} { dict set rows [string trim [dict get $current name] {"}] $current }
+    if {![dict exists $rows $name]} { fail "no spec row $name in $limits" }
+    return [dict get $rows $name]
+}
+
 # One corner of the locked limits, checked
 proc corner_of {name {limits ""}} {
     if {$limits eq ""} { set limits [file join $::project_root signoff reed_slice.limits.toml] }

@@ -223,21 +223,21 @@ test bipolar-description-1 {a garbled line of a cell description fails} -body {
 set ::probes {i(v.xcell_0.vbipolar_0_1) i(v.xcell_0.vbipolar_0_2) v(xcell_0.bipolar_0_emitter)}
 
 test bipolar-output-1 {the probes of a sound raw file are read} -body {
-    bipolar::read_raw [slurp [file join $cases good.raw]] $::probes
+    bipolar::read_raw [slurp [file join $cases good_raw.txt]] $::probes
 } -result {i(v.xcell_0.vbipolar_0_1) 9.367298585588671e-11 i(v.xcell_0.vbipolar_0_2) 7.859158990193897e-10 v(xcell_0.bipolar_0_emitter) 5.000000000000000e-01}
 
 test bipolar-output-2 {a garbled value in the raw file fails} -body {
-    bipolar::read_raw [slurp [file join $cases garbled.raw]] $::probes
+    bipolar::read_raw [slurp [file join $cases garbled_raw.txt]] $::probes
 } -returnCodes error -match glob -result "*gives i(v.xcell_0.vbipolar_0_2) as '7.859158990193897e-1O', which is no number"
 
 test bipolar-output-3 {a value of nan in the raw file fails} -body {
-    bipolar::read_raw [slurp [file join $cases nan.raw]] $::probes
+    bipolar::read_raw [slurp [file join $cases nan_raw.txt]] $::probes
 } -returnCodes error -match glob -result "*gives i(v.xcell_0.vbipolar_0_2) as 'nan', which is no number"
 
 test bipolar-output-4 {a raw file cut short, one of two points, or one without a probe asked for fails} -body {
-    list [catch {bipolar::read_raw [slurp [file join $cases short.raw]] $::probes} short] $short \
-        [catch {bipolar::read_raw [slurp [file join $cases points.raw]] $::probes} points] $points \
-        [catch {bipolar::read_raw [slurp [file join $cases good.raw]] [concat $::probes v(xcell_0.bipolar_0_base)]} missing] $missing
+    list [catch {bipolar::read_raw [slurp [file join $cases short_raw.txt]] $::probes} short] $short \
+        [catch {bipolar::read_raw [slurp [file join $cases points_raw.txt]] $::probes} points] $points \
+        [catch {bipolar::read_raw [slurp [file join $cases good_raw.txt]] [concat $::probes v(xcell_0.bipolar_0_base)]} missing] $missing
 } -result {1 {the raw file gives 2 values for 3 variables (it may be cut short)} 1 {the raw file does not hold exactly one point} 1 {the raw file holds no v(xcell_0.bipolar_0_base)}}
 
 test bipolar-output-5 {an ngspice error in the log fails} -body {

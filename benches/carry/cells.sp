@@ -1,84 +1,118 @@
 * Carry bench schematic cells
 * Source and drain reach 0.305 um past the gate, so each finger has AS = AD = 0.305 W and
-* PS = PD = 2 (W + 0.305), as in benches/tg_sizing.sp. The corner header sets the supply.
+* PS = PD = 2 (W + 0.305), as in benches/tg_sizing.sp. The corner header sets the supply. Every
+* device here is one finger: a device of several fingers is written as fingers in parallel, because
+* ngspice leaves m unapplied when it is given by a parameter of the enclosing subcircuit.
 
 .param length=0.17 reach=0.305
 
-* DT inverter of nf fingers, each body on A
-.subckt dtinv a y vpwr vgnd wn=0.64 wp=1.0 nf=1
-xn y a vgnd a sky130_fd_pr__nfet_01v8_lvt m={nf} w={wn} l={length} as={wn*reach} ad={wn*reach}
+* DT inverter, each body on A
+.subckt dtinv a y vpwr vgnd wn=0.64 wp=1.0
+xn y a vgnd a sky130_fd_pr__nfet_01v8_lvt w={wn} l={length} as={wn*reach} ad={wn*reach}
 + ps={2*(wn+reach)} pd={2*(wn+reach)}
-xp y a vpwr a sky130_fd_pr__pfet_01v8 m={nf} w={wp} l={length} as={wp*reach} ad={wp*reach}
+xp y a vpwr a sky130_fd_pr__pfet_01v8 w={wp} l={length} as={wp*reach} ad={wp*reach}
 + ps={2*(wp+reach)} pd={2*(wp+reach)}
 .ends
 
-* Plain transmission gate, on when n is high and p low: nfet body on VGND, pfet body on VPWR
-.subckt tgate x y n p vpwr vgnd nw=1.26 nf=1 pw=0.84 pf=3
-xn x n y vgnd sky130_fd_pr__nfet_01v8_lvt m={nf} w={nw} l={length} as={nw*reach} ad={nw*reach}
-+ ps={2*(nw+reach)} pd={2*(nw+reach)}
-xp x p y vpwr sky130_fd_pr__pfet_01v8 m={pf} w={pw} l={length} as={pw*reach} ad={pw*reach}
-+ ps={2*(pw+reach)} pd={2*(pw+reach)}
+* Pass nfet finger between x and y, gate g, body b
+.subckt nfinger x y g b w=1.26
+xn x g y b sky130_fd_pr__nfet_01v8_lvt w={w} l={length} as={w*reach} ad={w*reach}
++ ps={2*(w+reach)} pd={2*(w+reach)}
 .ends
 
-* DT transmission gate: each device's body on its own gate, in an island of its own
-.subckt dtgate x y n p vpwr vgnd nw=1.26 nf=1 pw=0.84 pf=3
-xn x n y n sky130_fd_pr__nfet_01v8_lvt m={nf} w={nw} l={length} as={nw*reach} ad={nw*reach}
-+ ps={2*(nw+reach)} pd={2*(nw+reach)}
-xp x p y p sky130_fd_pr__pfet_01v8 m={pf} w={pw} l={length} as={pw*reach} ad={pw*reach}
-+ ps={2*(pw+reach)} pd={2*(pw+reach)}
+* Pass pfet finger between x and y, gate g, body b
+.subckt pfinger x y g b w=0.84
+xp x g y b sky130_fd_pr__pfet_01v8 w={w} l={length} as={w*reach} ad={w*reach}
++ ps={2*(w+reach)} pd={2*(w+reach)}
 .ends
 
 * Positive-edge master-slave flop, the planned dt_dff_1
 * Two DT inverters make the local clocks. Each latch is an input pass gate onto its storage node, a
 * DT inverter from that node, a second DT inverter back, and a keeper pass gate that closes the loop
 * onto the storage node while the input gate is off. Q and QN have DT inverters of their own. The
-* pass devices are DT, with their bodies on the local clocks, because plain ones of like size leave
-* the storage nodes beyond 10 % of the supply at sf_070C_0v45 and fs_070C_0v45 (dff_nodes.sp).
-.subckt dff d clk q qn vpwr vgnd cw=0.64 cp=1.0 iw=0.84 ip=1.26 bw=0.64 bp=1.0 ow=0.64 op=1.0
-+ gnw=0.84 gnf=1 gpw=0.84 gpf=2 knw=0.84 knf=1 kpw=0.84 kpf=2
+* pass devices are DT, each body on its own gate, one local clock: plain ones of the same size leave
+* the storage nodes more than 10 % of the supply from their rails at the hot skewed corners.
+.subckt dff d clk q qn vpwr vgnd
 
 * Local clocks
-xclockb clk ckb vpwr vgnd dtinv wn={cw} wp={cp}
-xclock ckb ck vpwr vgnd dtinv wn={cw} wp={cp}
+xclockb clk ckb vpwr vgnd dtinv wn=0.64 wp=1.0
+xclock ckb ck vpwr vgnd dtinv wn=0.64 wp=1.0
 
 * Master, open while CLK is low
-xmgate d ms ckb ck vpwr vgnd dtgate nw={gnw} nf={gnf} pw={gpw} pf={gpf}
-xminv ms msb vpwr vgnd dtinv wn={iw} wp={ip}
-xmback msb msf vpwr vgnd dtinv wn={bw} wp={bp}
-xmkeep msf ms ck ckb vpwr vgnd dtgate nw={knw} nf={knf} pw={kpw} pf={kpf}
+xmgaten d ms ckb ckb nfinger w=0.84
+xmgatep d ms ck ck pfinger w=0.84
+xminv ms msb vpwr vgnd dtinv wn=0.84 wp=1.26
+xmback msb msf vpwr vgnd dtinv wn=0.64 wp=1.0
+xmkeepn msf ms ck ck nfinger w=0.84
+xmkeepp msf ms ckb ckb pfinger w=0.84
 
 * Slave, open while CLK is high
-xsgate msb ss ck ckb vpwr vgnd dtgate nw={gnw} nf={gnf} pw={gpw} pf={gpf}
-xsinv ss ssb vpwr vgnd dtinv wn={iw} wp={ip}
-xsback ssb ssf vpwr vgnd dtinv wn={bw} wp={bp}
-xskeep ssf ss ckb ck vpwr vgnd dtgate nw={knw} nf={knf} pw={kpw} pf={kpf}
+xsgaten msb ss ck ck nfinger w=0.84
+xsgatep msb ss ckb ckb pfinger w=0.84
+xsinv ss ssb vpwr vgnd dtinv wn=0.84 wp=1.26
+xsback ssb ssf vpwr vgnd dtinv wn=0.64 wp=1.0
+xskeepn ssf ss ckb ckb nfinger w=0.84
+xskeepp ssf ss ck ck pfinger w=0.84
 
 * Outputs
-xq ss q vpwr vgnd dtinv wn={ow} wp={op}
-xqn ssb qn vpwr vgnd dtinv wn={ow} wp={op}
+xq ss q vpwr vgnd dtinv wn=0.64 wp=1.0
+xqn ssb qn vpwr vgnd dtinv wn=0.64 wp=1.0
 .ends
 
 * The same flop with plain pass devices, for comparison only
-.subckt dff_plain d clk q qn vpwr vgnd cw=0.64 cp=1.0 iw=0.84 ip=1.26 bw=0.64 bp=1.0 ow=0.64 op=1.0
-+ gnw=0.84 gnf=1 gpw=0.84 gpf=2 knw=0.84 knf=1 kpw=0.84 kpf=2
+.subckt dff_plain d clk q qn vpwr vgnd
 
 * Local clocks
-xclockb clk ckb vpwr vgnd dtinv wn={cw} wp={cp}
-xclock ckb ck vpwr vgnd dtinv wn={cw} wp={cp}
+xclockb clk ckb vpwr vgnd dtinv wn=0.64 wp=1.0
+xclock ckb ck vpwr vgnd dtinv wn=0.64 wp=1.0
 
 * Master, open while CLK is low
-xmgate d ms ckb ck vpwr vgnd tgate nw={gnw} nf={gnf} pw={gpw} pf={gpf}
-xminv ms msb vpwr vgnd dtinv wn={iw} wp={ip}
-xmback msb msf vpwr vgnd dtinv wn={bw} wp={bp}
-xmkeep msf ms ck ckb vpwr vgnd tgate nw={knw} nf={knf} pw={kpw} pf={kpf}
+xmgaten d ms ckb vgnd nfinger w=0.84
+xmgatep d ms ck vpwr pfinger w=0.84
+xminv ms msb vpwr vgnd dtinv wn=0.84 wp=1.26
+xmback msb msf vpwr vgnd dtinv wn=0.64 wp=1.0
+xmkeepn msf ms ck vgnd nfinger w=0.84
+xmkeepp msf ms ckb vpwr pfinger w=0.84
 
 * Slave, open while CLK is high
-xsgate msb ss ck ckb vpwr vgnd tgate nw={gnw} nf={gnf} pw={gpw} pf={gpf}
-xsinv ss ssb vpwr vgnd dtinv wn={iw} wp={ip}
-xsback ssb ssf vpwr vgnd dtinv wn={bw} wp={bp}
-xskeep ssf ss ckb ck vpwr vgnd tgate nw={knw} nf={knf} pw={kpw} pf={kpf}
+xsgaten msb ss ck vgnd nfinger w=0.84
+xsgatep msb ss ckb vpwr pfinger w=0.84
+xsinv ss ssb vpwr vgnd dtinv wn=0.84 wp=1.26
+xsback ssb ssf vpwr vgnd dtinv wn=0.64 wp=1.0
+xskeepn ssf ss ckb vgnd nfinger w=0.84
+xskeepp ssf ss ck vpwr pfinger w=0.84
 
 * Outputs
-xq ss q vpwr vgnd dtinv wn={ow} wp={op}
-xqn ssb qn vpwr vgnd dtinv wn={ow} wp={op}
+xq ss q vpwr vgnd dtinv wn=0.64 wp=1.0
+xqn ssb qn vpwr vgnd dtinv wn=0.64 wp=1.0
+.ends
+
+* tg_xor2_1 as its schematic: X = A ^ B
+.subckt xor2 a b x vpwr vgnd
+xainv a an vpwr vgnd dtinv wn=0.42 wp=0.64
+xbinv b bn vpwr vgnd dtinv wn=0.42 wp=0.64
+xan a m b vgnd nfinger w=1.26
+xap1 a m bn vpwr pfinger w=0.84
+xap2 a m bn vpwr pfinger w=0.84
+xap3 a m bn vpwr pfinger w=0.84
+xbn an m bn vgnd nfinger w=1.26
+xbp1 an m b vpwr pfinger w=0.84
+xbp2 an m b vpwr pfinger w=0.84
+xbp3 an m b vpwr pfinger w=0.84
+xout m x vpwr vgnd dtinv wn=0.64 wp=1.0
+.ends
+
+* tg_mux2_1 as its schematic: X = S ? A1 : A0
+.subckt mux2 a0 a1 s x vpwr vgnd
+xsinv s sb vpwr vgnd dtinv wn=0.42 wp=0.64
+xzn a0 m sb vgnd nfinger w=1.26
+xzp1 a0 m s vpwr pfinger w=0.84
+xzp2 a0 m s vpwr pfinger w=0.84
+xzp3 a0 m s vpwr pfinger w=0.84
+xon a1 m s vgnd nfinger w=1.26
+xop1 a1 m sb vpwr pfinger w=0.84
+xop2 a1 m sb vpwr pfinger w=0.84
+xop3 a1 m sb vpwr pfinger w=0.84
+xbuf m mb vpwr vgnd dtinv wn=0.42 wp=0.64
+xout mb x vpwr vgnd dtinv wn=0.64 wp=1.0
 .ends

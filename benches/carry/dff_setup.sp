@@ -1,9 +1,11 @@
 * dt_dff_1 setup time and clock-to-Q at one corner
 * corner.sp, written into the run folder by scripts/benches/carry.tcl, loads the kit's models at one
-* corner and sets .temp and the supply. CLK comes from a dt_inv_4-sized buffer that also drives
-* eight idle flops, as in the carry decks, D from a dt_inv_1, and Q drives two dt_inv_1 inputs.
+* corner and sets .temp and the supply. CLK comes from a buffer of four dt_inv_1 fingers (dt_inv_4)
+* that also drives eight idle flops, as in the carry decks, D comes from a dt_inv_1, and Q drives
+* two dt_inv_1 inputs.
 * Setup is the least lead of D before CLK, both at 50 % of the supply, at which Q still takes the
-* new value no more than 10 % later than with a lead of 20 us. It is found by 16 halvings.
+* new value no more than 10 % later than with a lead of 20 us. It is found by 12 halvings of the
+* window from -5 us to 20 us.
 
 .include corner.sp
 .include cells.sp
@@ -14,7 +16,10 @@ vsupply vpwr 0 {supply}
 
 * Clock, rising at the flops when its source falls
 vclock clock_source 0 pwl(0 {supply} {clock_at} {supply} {clock_at+ramp} 0)
-xclock clock_source clk vpwr 0 dtinv nf=4
+xclock1 clock_source clk vpwr 0 dtinv
+xclock2 clock_source clk vpwr 0 dtinv
+xclock3 clock_source clk vpwr 0 dtinv
+xclock4 clock_source clk vpwr 0 dtinv
 xidle1 0 clk idle_q1 idle_qn1 vpwr 0 dff
 xidle2 0 clk idle_q2 idle_qn2 vpwr 0 dff
 xidle3 0 clk idle_q3 idle_qn3 vpwr 0 dff
@@ -60,7 +65,7 @@ foreach level 1 0
   * Time the flop with D long before the clock
   alterparam lead = 20u
   reset
-  tran 10n 40u
+  tran 10n 40u 0 200n
   let half = v(vpwr)[0] / 2
   meas tran clock_edge when v(clk)=$&half rise=1
   meas tran q_edge when v(q)=$&half cross=last
@@ -70,11 +75,11 @@ foreach level 1 0
 
   * Halve the lead window, keeping the least lead that still captures in time
   let step = 0
-  while step lt 16
+  while step lt 12
     let trial = (passing + failing) / 2
     alterparam lead = $&trial
     reset
-    tran 10n 40u
+    tran 10n 40u 0 200n
     let final = v(q)[length(v(q)) - 1]
     if ($level eq 1 and final gt half) or ($level eq 0 and final lt half)
       meas tran q_edge when v(q)=$&half cross=last
@@ -94,7 +99,7 @@ foreach level 1 0
   * Measure the lead at the passing point
   alterparam lead = $&passing
   reset
-  tran 10n 40u
+  tran 10n 40u 0 200n
   meas tran clock_edge when v(clk)=$&half rise=1
   meas tran d_edge when v(d)=$&half cross=1
   if $level eq 1

@@ -261,7 +261,10 @@ proc char::read_wave {path names {scale time}} {
     if {[llength $lines] < 3} { error "the waveform $path is empty or truncated" }
     set header [regexp -inline -all {\S+} [lindex $lines 0]]
     set wanted [list $scale {*}$names]
-    if {[string tolower $header] ne [string tolower $wanted]} {
+    # ngspice heads a node's column v(node) or node alone, so both forms match
+    set bare [lmap name [concat $header [list |] $wanted] { regsub {^v\((.*)\)$} [string tolower $name] {\1} }]
+    set middle [lsearch -exact $bare |]
+    if {[lrange $bare 0 $middle-1] ne [lrange $bare $middle+1 end]} {
         error "the waveform $path has columns $header, not $wanted"
     }
     set columns [dict create]

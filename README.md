@@ -62,6 +62,7 @@ While you design, these targets help:
 | `make layout` | redraws every cells/CELL/CELL.mag from its drawing script cells/CELL/CELL.tcl |
 | `make commit` | copies the built LEF, Liberty, timed Verilog, bench decks and library report over the committed ones |
 | `make sizing` | runs the dt_inv_1 sizing bench at the five corners into build/sizing/report.txt |
+| `make sizing-carry` | runs the carry bench of the integrator (every carry structure at ss_000C_0v45, the chosen one at the five corners, the bench's flop) into build/carry/report.txt and prints the choice; see benches/carry/README.md |
 | `make review` | runs the decks behind the second-review table of doc/design_review.rst |
 | `make tcltest` | runs the tcltest suite, each test file in its own tclsh and `JOBS` files at once, with one closing count |
 | `make relaxed` | runs the relaxed-rule checker on every cell |
@@ -87,6 +88,31 @@ The cell list is the `cells` line of the `[library]` table in signoff/reed_slice
 5. Run `make layout`, `make` and `make commit`, and commit the .mag, LEF, Liberty, timed Verilog, bench decks and library report with the sources.
 
 benches/levels.sp and benches/vddmin.sp are written by scripts/benches/write_benches.tcl from the cell list, each cell's description and its schematic port order, so a new cell is benched without editing them. Its rows levels_CELL and vddmin_CELL come from the locked limits, and its entries in signoff/pending are dropped once they pass.
+
+## Integrator carry
+
+The carry bench (`make sizing-carry`, benches/carry/README.md) chose the integrator's carry structure before dt_dff_1 and fa_1 are drawn. It times the whole register-to-register path of the 8-bit accumulator on the schematic, with drawn device sizes and junction geometry, from the clock edge at bit 0's flop to D of bit 7's flop plus the flop's setup. The limit is the specification's row stream_integrator8_worst_path, and the bench chooses the smallest structure within 80 % of it at ss_000C_0v45.
+
+No ripple form met that bound. The fastest ripple, an inverting carry of two dt_inv_1 fingers with one-finger DT pass devices, took 6907 ns. The choice is dt_select_upper3: the same self-dual adder with an inverting carry, and a carry select on bits 5 to 7. It took 6087 ns at ss_000C_0v45 in the bench's run, 22 % under the limit, for about 1155 sites for the whole datapath.
+
+| corner | predicted worst path (schematic) | limit |
+|---|---|---|
+| tt_025C_0v50 | 373 ns | 7800 ns |
+| ss_000C_0v45 | 6087 ns | 7800 ns |
+| ff_070C_0v55 | 47 ns | 7800 ns |
+| sf_070C_0v45 | 441 ns | 7800 ns |
+| fs_070C_0v45 | 561 ns | 7800 ns |
+
+The choice asks for these cells:
+
+| cell | what the choice needs |
+|---|---|
+| fa_1 | self-dual adder with DT pass devices of one finger (0.64 um nfet, 0.84 um pfet, each body on its own gate), an inverting carry stage of two dt_inv_1 fingers, and no select inverter (the first XOR's XNOR node gives the select complement); odd bits take inverted operands |
+| dt_dff_1 | an inverted output QN beside Q, and DT pass devices, without which its storage nodes leave the 10 % band at ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45 (11.1 % to 18.1 % in the bench) |
+| select multiplexer | a multiplexer with DT pass devices and an external select complement for each of bits 5 to 7, not in the library yet |
+| select-complement inverter | a DT inverter of two dt_inv_1 fingers for the carry of bit 4, not in the library yet |
+
+The prediction is on the schematic only. The bench's review deck shows the extracted TG cells 1.30 to 1.34 times slower than their schematics on the planned path, and if that ratio held for the chosen structure its path would be 7.9 us to 8.2 us, past the limit. The choice must therefore be timed again on the extracted fa_1 and dt_dff_1 before the array is drawn, and the rows stream_integrator8_* stay pending until the array's own bench meets them. dt_pipeline (a carry register between bits 3 and 4, one cycle more latency, 9 more flops, 4874 ns on the schematic) is the fallback that the bench names.
 
 ## Layout of the repository
 
