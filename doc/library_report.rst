@@ -60,7 +60,7 @@ its rise and fall figures.
      - 5.81
      - 5.8
      - 5.53
-     - 5.01
+     - 5
      - 7.47
      - 7.46
      - 9.6
@@ -92,7 +92,7 @@ its rise and fall figures.
      - tt_025C_0v50
      - 23.5
      - 24.3
-     - 17.5
+     - 17.4
      - 24.3
      - 30.2
      - 30.3
@@ -102,9 +102,9 @@ its rise and fall figures.
      - A
      - tt_025C_0v50
      - 25.1
-     - 27
+     - 26.9
      - 19.2
-     - 27
+     - 26.9
      - 32.3
      - 32.4
      - 9.6
@@ -124,9 +124,9 @@ its rise and fall figures.
      - C
      - tt_025C_0v50
      - 25.1
-     - 27
+     - 26.9
      - 19.2
-     - 27
+     - 26.9
      - 32.2
      - 32.4
      - 9.6
@@ -136,8 +136,8 @@ its rise and fall figures.
      - tt_025C_0v50
      - 9.45
      - 10
-     - 4.45
-     - 2.7
+     - 4.44
+     - 2.69
      - 12.1
      - 12.9
      - 9.6
@@ -147,8 +147,8 @@ its rise and fall figures.
      - tt_025C_0v50
      - 9.42
      - 9.99
-     - 4.29
-     - 2.72
+     - 4.28
+     - 2.71
      - 12.1
      - 12.8
      - 9.6
@@ -156,10 +156,10 @@ its rise and fall figures.
    * - tg_mux2_1
      - S
      - tt_025C_0v50
-     - 8.32
-     - 7.84
-     - 8.32
-     - 7.84
+     - 8.31
+     - 7.82
+     - 8.31
+     - 7.82
      - 9.37
      - 9.36
      - 9.6
@@ -167,10 +167,10 @@ its rise and fall figures.
    * - tg_xor2_1
      - A
      - tt_025C_0v50
-     - 8.92
-     - 8.53
-     - 8.92
-     - 8.53
+     - 8.91
+     - 8.51
+     - 8.91
+     - 8.51
      - 10.8
      - 10.8
      - 9.6
@@ -178,10 +178,10 @@ its rise and fall figures.
    * - tg_xor2_1
      - B
      - tt_025C_0v50
-     - 8.61
-     - 8.29
-     - 8.61
-     - 8.29
+     - 8.6
+     - 8.28
+     - 8.6
+     - 8.28
      - 9.39
      - 9.38
      - 9.6
@@ -191,8 +191,8 @@ its rise and fall figures.
      - tt_025C_0v50
      - 5.82
      - 5.82
-     - 5.52
-     - 4.97
+     - 5.51
+     - 4.96
      - 7.49
      - 7.48
      - 9.6
@@ -202,8 +202,8 @@ its rise and fall figures.
      - ss_000C_0v45
      - 5.74
      - 5.74
-     - 5.41
-     - 5.27
+     - 5.4
+     - 5.26
      - 7.38
      - 7.37
      - 150
@@ -214,7 +214,7 @@ its rise and fall figures.
      - 14.9
      - 14.9
      - 13.7
-     - 13.2
+     - 13.1
      - 19.2
      - 19.2
      - 150
@@ -223,9 +223,9 @@ its rise and fall figures.
      - A
      - ss_000C_0v45
      - 23.4
-     - 25
+     - 24.9
      - 17.8
-     - 25
+     - 24.9
      - 30.1
      - 30.1
      - 150
@@ -279,8 +279,8 @@ its rise and fall figures.
      - ss_000C_0v45
      - 9.8
      - 10.1
-     - 4.17
-     - 2.89
+     - 4.16
+     - 2.87
      - 12.6
      - 13
      - 150
@@ -290,8 +290,8 @@ its rise and fall figures.
      - ss_000C_0v45
      - 9.78
      - 10.1
-     - 4.06
-     - 2.9
+     - 4.05
+     - 2.89
      - 12.6
      - 12.9
      - 150
@@ -299,10 +299,10 @@ its rise and fall figures.
    * - tg_mux2_1
      - S
      - ss_000C_0v45
-     - 8.21
-     - 7.96
-     - 8.21
-     - 7.96
+     - 8.2
+     - 7.94
+     - 8.2
+     - 7.94
      - 9.31
      - 9.32
      - 150
@@ -310,10 +310,10 @@ its rise and fall figures.
    * - tg_xor2_1
      - A
      - ss_000C_0v45
-     - 8.99
-     - 8.86
-     - 8.99
-     - 8.86
+     - 8.98
+     - 8.85
+     - 8.98
+     - 8.85
      - 10.9
      - 10.9
      - 150
@@ -321,10 +321,10 @@ its rise and fall figures.
    * - tg_xor2_1
      - B
      - ss_000C_0v45
-     - 8.36
-     - 8.27
-     - 8.36
-     - 8.27
+     - 8.35
+     - 8.26
+     - 8.35
+     - 8.26
      - 9.37
      - 9.33
      - 150
@@ -335,7 +335,7 @@ its rise and fall figures.
      - 5.76
      - 5.76
      - 5.36
-     - 5.21
+     - 5.19
      - 7.41
      - 7.4
      - 150
@@ -345,8 +345,8 @@ its rise and fall figures.
      - ff_070C_0v55
      - 5.71
      - 6.01
-     - 5.2
-     - 3.95
+     - 5.19
+     - 3.94
      - 7.34
      - 7.73
      - 2.4
@@ -390,7 +390,7 @@ its rise and fall figures.
      - 22.8
      - 26.8
      - 19.2
-     - 21.9
+     - 21.8
      - 29.3
      - 34.4
      - 2.4
@@ -412,7 +412,7 @@ its rise and fall figures.
      - 22.8
      - 26.7
      - 19.2
-     - 21.9
+     - 21.8
      - 29.3
      - 34.4
      - 2.4
@@ -422,8 +422,8 @@ its rise and fall figures.
      - ff_070C_0v55
      - 8.81
      - 9.69
-     - 4.67
-     - 3.33
+     - 4.66
+     - 3.32
      - 11.3
      - 12.5
      - 2.4
@@ -433,8 +433,8 @@ its rise and fall figures.
      - ff_070C_0v55
      - 8.7
      - 9.72
-     - 4.54
-     - 3.33
+     - 4.53
+     - 3.32
      - 11.2
      - 12.5
      - 2.4
@@ -442,10 +442,10 @@ its rise and fall figures.
    * - tg_mux2_1
      - S
      - ff_070C_0v55
-     - 7.8
+     - 7.79
      - 7.31
-     - 7.8
-     - 6.72
+     - 7.79
+     - 6.71
      - 9.09
      - 9.39
      - 2.4
@@ -453,10 +453,10 @@ its rise and fall figures.
    * - tg_xor2_1
      - A
      - ff_070C_0v55
-     - 8.28
+     - 8.27
      - 8.09
-     - 8.28
-     - 7.05
+     - 8.27
+     - 7.04
      - 9.92
      - 10.4
      - 2.4
@@ -464,10 +464,10 @@ its rise and fall figures.
    * - tg_xor2_1
      - B
      - ff_070C_0v55
-     - 8.51
+     - 8.5
      - 7.33
-     - 8.51
-     - 7.2
+     - 8.5
+     - 7.19
      - 9.14
      - 9.43
      - 2.4
@@ -477,8 +477,8 @@ its rise and fall figures.
      - ff_070C_0v55
      - 5.55
      - 5.94
-     - 5.37
-     - 4.03
+     - 5.36
+     - 4.02
      - 7.14
      - 7.63
      - 2.4
@@ -488,8 +488,8 @@ its rise and fall figures.
      - sf_070C_0v45
      - 5.78
      - 5.61
-     - 4.94
-     - 5.02
+     - 4.93
+     - 5.01
      - 7.43
      - 7.21
      - 2.4
@@ -544,7 +544,7 @@ its rise and fall figures.
      - 23.5
      - 23.9
      - 18.7
-     - 23.1
+     - 23
      - 30.2
      - 30.7
      - 2.4
@@ -586,9 +586,9 @@ its rise and fall figures.
      - S
      - sf_070C_0v45
      - 7.86
-     - 8.37
+     - 8.36
      - 7.86
-     - 8.37
+     - 8.36
      - 9.35
      - 8.91
      - 2.4
@@ -597,9 +597,9 @@ its rise and fall figures.
      - A
      - sf_070C_0v45
      - 8.48
-     - 9.06
+     - 9.05
      - 8.48
-     - 9.06
+     - 9.05
      - 10.6
      - 10
      - 2.4
@@ -608,9 +608,9 @@ its rise and fall figures.
      - B
      - sf_070C_0v45
      - 8.12
-     - 8.92
+     - 8.91
      - 8.12
-     - 8.92
+     - 8.91
      - 9.37
      - 8.94
      - 2.4
@@ -631,8 +631,8 @@ its rise and fall figures.
      - fs_070C_0v45
      - 5.56
      - 6.07
-     - 5.38
-     - 4.02
+     - 5.33
+     - 4.01
      - 7.15
      - 7.8
      - 38
@@ -642,7 +642,7 @@ its rise and fall figures.
      - fs_070C_0v45
      - 16
      - 16.4
-     - 14.6
+     - 14.5
      - 13.1
      - 20.5
      - 21.1
@@ -653,7 +653,7 @@ its rise and fall figures.
      - fs_070C_0v45
      - 23.6
      - 30.2
-     - 20.7
+     - 20.6
      - 30.2
      - 30.4
      - 31.5
@@ -664,7 +664,7 @@ its rise and fall figures.
      - fs_070C_0v45
      - 23.6
      - 30.1
-     - 20.6
+     - 20.5
      - 30.1
      - 30.3
      - 31.5
@@ -686,7 +686,7 @@ its rise and fall figures.
      - fs_070C_0v45
      - 24.9
      - 30.6
-     - 21.9
+     - 21.8
      - 30.6
      - 32
      - 33.5
@@ -708,8 +708,8 @@ its rise and fall figures.
      - fs_070C_0v45
      - 9.3
      - 8.97
-     - 3.36
-     - 7.9
+     - 3.33
+     - 7.88
      - 12
      - 11.5
      - 38
@@ -719,8 +719,8 @@ its rise and fall figures.
      - fs_070C_0v45
      - 9.05
      - 8.94
-     - 3.27
-     - 7.69
+     - 3.24
+     - 7.67
      - 11.6
      - 11.5
      - 38
@@ -728,10 +728,10 @@ its rise and fall figures.
    * - tg_mux2_1
      - S
      - fs_070C_0v45
-     - 7.69
+     - 7.63
      - 7.41
-     - 7.69
-     - 7.01
+     - 7.63
+     - 7
      - 8.1
      - 9.53
      - 38
@@ -739,10 +739,10 @@ its rise and fall figures.
    * - tg_xor2_1
      - A
      - fs_070C_0v45
-     - 8.37
+     - 8.32
      - 8.52
-     - 8.37
-     - 7.71
+     - 8.32
+     - 7.7
      - 8.51
      - 10.9
      - 38
@@ -750,9 +750,9 @@ its rise and fall figures.
    * - tg_xor2_1
      - B
      - fs_070C_0v45
-     - 8.53
+     - 8.48
      - 7.46
-     - 8.53
+     - 8.48
      - 7.45
      - 8.2
      - 9.59
@@ -761,10 +761,10 @@ its rise and fall figures.
    * - dt_buf_1
      - A
      - fs_070C_0v45
-     - 5.44
+     - 5.39
      - 6.05
-     - 5.44
-     - 4.26
+     - 5.39
+     - 4.25
      - 6.68
      - 7.78
      - 38

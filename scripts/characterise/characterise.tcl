@@ -718,7 +718,9 @@ dict for {cell info} $described {
 set equivalents {}
 if {[dict size $probes]} {
     set lines [deck_header "reed_slice delay-equivalent capacitance $corner_name" $equivalent_lines]
-    set step [expr {min($stop / 20000.0, [lindex $slews $equivalent_slew] / 20.0)}]
+    # Step at a twentieth of the input's slew, or finer where the window is short, in 5,000 to
+    # 20,000 steps; a long window with a fast edge (sf_070C_0v45) took over 40,000 before
+    set step [expr {max(min($stop / 5000.0, [lindex $slews $equivalent_slew] / 20.0), $stop / 20000.0)}]
     lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" [format "tran %.6g %.9g 0 %.6g" $step $stop $step] \
         "wrdata equivalent.txt [join [concat {*}[dict values $probes]] " "]" "quit" ".endc" ".end"
     session equivalent $lines
