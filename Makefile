@@ -174,7 +174,9 @@ sizing-carry: $(EXTRACTED)
 	rm -rf build/carry
 	JOBS=$(JOBS) tclsh scripts/benches/carry.tcl build/carry
 	tclsh scripts/benches/bench_report.tcl build/carry/report.txt '^(delay_ns|q_rise_ns|master_pct|setup_rise_ns|inverter_na) = ' $$(cat build/carry/logs.txt)
-	tclsh scripts/benches/carry.tcl -choose build/carry/report.txt
+	tclsh scripts/benches/carry.tcl -choose build/carry/report.txt | tee build/carry/choice.txt
+	{ echo "# Carry bench report, written by make sizing-carry: the checked lines of every run, then the choice"; \
+	  cat build/carry/report.txt; grep '^choice = ' build/carry/choice.txt; } > build/carry/summary.txt
 
 # Each review deck with the lines it prints: 2 temperatures by 3 ratios, and 3 fan-outs
 REVIEW := ratio_temperature:6 fanout_level:3

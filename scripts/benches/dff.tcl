@@ -1,0 +1,723 @@
+# Sizing bench of dt_dff_1
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] common.tcl]
+source [file join [file dirname $here] characterise engine.tcl]
+
+namespace eval dff {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable cells_path [file join $root benches carry cells.sp]
+    variable options ".option klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15 vntol=1e-7"
+
+    # Limits and corners from the specification's rows
+    variable levels_row [spec_row levels_dt_dff_1]
+    variable levels_limit [expr {double([dict get $levels_row max])}]
+    variable supply_row [spec_row vddmin_dt_dff_1]
+    variable low_supply [expr {double([dict get $supply_row max])}]
+    variable low_corner [string trim [dict get $supply_row corners] {[]" }]
+    variable corners [chosen_corners {}]
+
+    # Corners of the timing runs, each with its time unit, about one clock-to-Q there
+    variable timing_corners {ss_000C_0v45 1e-6 ff_070C_0v55 1e-8}
+
+    # Timing runs in units: the clock edge, the long lead of the reference, the bracket of every
+    # search on either side of the clock, the end of the run and the source ramps
+    variable clock_at 6.0
+    variable long_lead 4.0
+    variable bracket 2.0
+    variable stop 10.0
+    variable ramp 0.05
+    variable steps 12
+
+    # A trial passes when Q arrives no more than this share later than in the reference
+    variable late_share 0.1
+
+    # Node-level runs: the clock edge and the data change of the CLK-high states, the end of the
+    # run and the stretch at its end that is read
+    variable node_clock_at 10e-6
+    variable node_data_at 30e-6
+    variable node_stop 100e-6
+    variable node_read 1e-6
+    variable node_ramp 50e-9
+
+    # Capture runs at the low supply: one clock phase, long beside a clock-to-Q of about 60 us
+    variable capture_phase 500e-6
+
+    # Loads on each output, and the drivers' size, as in the levels rows and make nodes
+    variable load_count 4
+
+    # Pool of ngspice runs
+    variable limit 3
+    variable running 0
+    variable waiting {}
+    variable prefix ""
+}
+
+# Sizings tried, in the order of the table. Each stage is an inverter {wn wp fingers} or a pass
+# gate {wn nfingers wp pfingers}, and both latches share the sizes.
+proc dff::sizings {} {
+    set carry {clock {0.64 1.0 1} input {0.84 1 0.84 1} forward {0.84 1.26 1} back {0.64 1.0 1}
+        keeper {0.84 1 0.84 1} output {0.64 1.0 1}}
+    set weak [dict merge $carry {back {0.42 0.64 1} keeper {0.42 1 0.42 1}}]
+    set all [dict create \
+        inv1 [dict create about "every device at dt_inv_1's size" stages {clock {0.64 1.0 1}
+            input {0.64 1 1.0 1} forward {0.64 1.0 1} back {0.64 1.0 1} keeper {0.64 1 1.0 1} output {0.64 1.0 1}}] \
+        carry [dict create about "the carry bench's flop" stages $carry] \
+        weak_keeper [dict create about "back inverter and keeper at the least width" stages $weak] \
+        wide_input [dict create about "input pass gates of two fingers" stages [dict merge $carry {input {0.84 2 0.84 2}}]] \
+        wide_weak [dict create about "wide_input with weak_keeper's loop" stages [dict merge $weak {input {0.84 2 0.84 2}}]]]
+    dict for {name sizing} $all { dict set all $name name $name }
+    return $all
+}
+
+# Devices of a sizing: inverters {inverter input output wn wp fingers} and pass gates
+# {pass from to ngate pgate wn nfingers wp pfingers}, each pass device's body on its own gate
+proc dff::devices {stages} {
+    set devices {}
+    foreach {stage input output} {clock clk ckb clock ckb ck forward ms msb back msb msf forward ss ssb
+            back ssb ssf output ss q output ssb qn} {
+        lappend devices [list inverter $input $output {*}[dict get $stages $stage]]
+    }
+    foreach {stage from to ngate pgate} {input d ms ckb ck keeper msf ms ck ckb input msb ss ck ckb
+            keeper ssf ss ckb ck} {
+        lappend devices [list pass $from $to $ngate $pgate {*}[dict get $stages $stage]]
+    }
+    return $devices
+}
+
+# Flop subcircuit of a sizing, every finger written out
+proc dff::flop {stages} {
+    set lines [list ".subckt flop d clk q qn vpwr vgnd"]
+    set index 0
+    foreach device [devices $stages] {
+        set device [lassign $device kind]
+        if {$kind eq "inverter"} {
+            lassign $device input output wn wp fingers
+            for {set k 0} {$k < $fingers} {incr k} {
+                lappend lines "xi[incr index] $input $output vpwr vgnd dtinv wn=$wn wp=$wp"
+            }
+            continue
+        }
+        lassign $device from to ngate pgate wn nfingers wp pfingers
+        for {set k 0} {$k < $nfingers} {incr k} {
+            lappend lines "xn[incr index] $from $to $ngate $ngate nfinger w=$wn"
+        }
+        for {set k 0} {$k < $pfingers} {incr k} {
+            lappend lines "xp[incr index] $from $to $pgate $pgate pfinger w=$wp"
+        }
+    }
+    lappend lines ".ends"
+    return [join $lines "\n"]
+}
+
+# Sites of a sizing by the carry bench's estimate: 3 for the edges, 7 for each gate net with DT
+# devices and 1 for each further finger column on that net
+proc dff::sites {stages} {
+    set nets {}
+    foreach device [devices $stages] {
+        set device [lassign $device kind]
+        if {$kind eq "inverter"} {
+            lassign $device input - - - fingers
+            set counts [list [list $input $fingers $fingers]]
+        } else {
+            lassign $device - - ngate pgate - nfingers - pfingers
+            set counts [list [list $ngate $nfingers 0] [list $pgate 0 $pfingers]]
+        }
+        foreach count $counts {
+            lassign $count net n p
+            if {![dict exists $nets $net]} { dict set nets $net {0 0} }
+            lassign [dict get $nets $net] total_n total_p
+            dict set nets $net [list [expr {$total_n + $n}] [expr {$total_p + $p}]]
+        }
+    }
+    set sites 3
+    dict for {net fingers} $nets {
+        incr sites [expr {7 + max(0, [tcl::mathfunc::max {*}$fingers] - 1)}]
+    }
+    return $sites
+}
+
+# Source of a dt_inv_1 driver whose output follows a list of {time level}, the first at time 0
+proc dff::stimulus {name node edges supply ramp} {
+    set points {}
+    set previous ""
+    foreach edge $edges {
+        lassign $edge time level
+        set value [expr {$level ? "0" : "{$supply}"}]
+        if {$previous eq ""} {
+            lappend points 0 $value
+        } else {
+            lappend points [format %.10g $time] $previous [format %.10g [expr {$time + $ramp}]] $value
+        }
+        set previous $value
+    }
+    return "$name $node 0 pwl([join $points " "])"
+}
+
+# Flop with its drivers and loads, as deck lines; CLK and D come from dt_inv_1 drivers of the
+# nodes given, and Q and QN each drive four dt_inv_1 inputs
+proc dff::fixture {tag data_in clock_in cell_supply} {
+    variable load_count
+    set lines [list "xd_$tag $data_in d_$tag vpwr 0 dtinv" "xc_$tag $clock_in clk_$tag vpwr 0 dtinv" \
+        "xf_$tag d_$tag clk_$tag q_$tag qn_$tag $cell_supply 0 flop"]
+    foreach output {q qn} {
+        for {set k 1} {$k <= $load_count} {incr k} {
+            lappend lines "x${output}${k}_$tag ${output}_$tag ${output}${k}_$tag vpwr 0 dtinv"
+        }
+    }
+    return $lines
+}
+
+# Storage nodes of a flop from .ic: master value and stored Q
+proc dff::initial {tag master stored supply} {
+    set high "{$supply}"
+    set m [expr {$master ? $high : 0}]
+    set mb [expr {$master ? 0 : $high}]
+    set s [expr {$stored ? 0 : $high}]
+    set sb [expr {$stored ? $high : 0}]
+    return ".ic v(xf_$tag.ms)=$m v(xf_$tag.msb)=$mb v(xf_$tag.msf)=$m v(xf_$tag.ss)=$s v(xf_$tag.ssb)=$sb v(xf_$tag.ssf)=$s"
+}
+
+# Head of every deck
+proc dff::head {title sizing} {
+    variable cells_path
+    variable options
+    return [list "* dt_dff_1 sizing [dict get $sizing name]: $title" ".include corner.sp" ".include \"$cells_path\"" [flop [dict get $sizing stages]] $options ""]
+}
+
+# Tail of every deck: one transient, then the probes written to NAME.wave
+proc dff::tail {name tran probes} {
+    return [list "" ".control" $tran "set wr_vecnames" "set wr_singlescale" "option numdgt=12" \
+        "wrdata $name.wave [join $probes " "]" "quit" ".endc" ".end"]
+}
+
+# Node-level states: {tag clock d q}
+proc dff::node_states {} {
+    set states {}
+    foreach clock {0 1} {
+        foreach d {0 1} {
+            foreach q {0 1} { lappend states [list c${clock}d${d}q${q} $clock $d $q] }
+        }
+    }
+    return $states
+}
+
+# Probed nodes of each flop in the node-level deck, with the value each holds: master m, stored q, clock c
+proc dff::node_probes {tag} {
+    return [list master v(xf_$tag.ms) m master_inverse v(xf_$tag.msb) !m feedback v(xf_$tag.msf) m \
+        slave v(xf_$tag.ss) !q slave_inverse v(xf_$tag.ssb) q feedback v(xf_$tag.ssf) !q \
+        q v(q_$tag) q qn v(qn_$tag) !q clock v(xf_$tag.ck) c clock v(xf_$tag.ckb) !c]
+}
+
+# Node-level deck: the flop in both clock phases with both stored values and both values of D.
+# A CLK-high state starts with CLK low and D at the value the master is to hold, raises CLK and
+# then moves D, so that the master holds against a D of the other value.
+proc dff::nodes_deck {name sizing} {
+    variable node_clock_at
+    variable node_data_at
+    variable node_stop
+    variable node_read
+    variable node_ramp
+    set lines [head "storage-node levels" $sizing]
+    lappend lines "vsupply vpwr 0 {supply}"
+    set probes {}
+    set ics {}
+    foreach state [node_states] {
+        lassign $state tag clock d q
+        lappend lines "" "* CLK [expr {$clock ? "high" : "low"}], D $d, Q $q" "vcell_$tag cell_$tag 0 {supply}"
+        if {$clock} {
+            lappend lines [stimulus vc_$tag cs_$tag [list {0 0} [list $node_clock_at 1]] supply $node_ramp]
+            lappend lines [stimulus vd_$tag ds_$tag [list [list 0 $q] [list $node_data_at $d]] supply $node_ramp]
+            set master $q
+        } else {
+            lappend lines "vc_$tag cs_$tag 0 {supply}" "vd_$tag ds_$tag 0 [expr {$d ? 0 : "{supply}"}]"
+            set master $d
+        }
+        lappend lines {*}[fixture $tag ds_$tag cs_$tag cell_$tag]
+        lappend ics [initial $tag $master $q supply]
+        foreach {class probe value} [node_probes $tag] { lappend probes $probe }
+        lappend probes cell_$tag
+    }
+    lappend lines "" {*}$ics
+    set currents [lmap state [node_states] { set tag [lindex $state 0]; string cat "let cell_$tag = -i(vcell_$tag)" }]
+    set tran [format "tran 100n %.6g %.6g 100n\n%s" $node_stop [expr {$node_stop - $node_read}] [join $currents "\n"]]
+    lappend lines {*}[tail $name $tran $probes]
+    return [join $lines "\n"]\n
+}
+
+# Worst distance of each class of node from its rail in % of the supply, and the largest supply
+# current of the flop, from a node-level wave
+proc dff::node_levels {wave vdd} {
+    set worst {}
+    set standing 0.0
+    foreach state [node_states] {
+        lassign $state tag clock d q
+        set m [expr {$clock ? $q : $d}]
+        foreach {class probe value} [node_probes $tag] {
+            set level [expr [string map [list m $m q $q c $clock] $value]]
+            if {![dict exists $wave $probe]} { error "the node-level wave has no $probe" }
+            set rail [expr {$level ? $vdd : 0.0}]
+            foreach v [dict get $wave $probe] {
+                set distance [expr {abs($v - $rail) / $vdd * 100.0}]
+                if {![dict exists $worst $class] || $distance > [dict get $worst $class]} { dict set worst $class $distance }
+            }
+        }
+        if {![dict exists $wave cell_$tag]} { error "the node-level wave has no cell_$tag" }
+        set standing [expr {max($standing, [lindex [dict get $wave cell_$tag] end])}]
+    }
+    dict set worst standing [expr {$standing * 1e9}]
+    return $worst
+}
+
+# Capture deck at the low supply: one flop captures 0 from a stored 1 and one captures 1 from a
+# stored 0. D takes the new value in the first half of the CLK-low phase, CLK rises after one
+# phase, D returns to the old value in the CLK-high phase and CLK falls after a second phase.
+proc dff::capture_deck {name sizing} {
+    variable low_supply
+    variable capture_phase
+    set phase $capture_phase
+    set ramp [expr {$phase / 1000.0}]
+    set lines [head "capture at [format %.2f $low_supply] V" $sizing]
+    lappend lines ".param low_supply=$low_supply" "vsupply vpwr 0 {low_supply}" \
+        [stimulus vc cs [list {0 0} [list $phase 1] [list [expr {2 * $phase}] 0]] low_supply $ramp]
+    set probes {}
+    set ics {}
+    foreach tag {zero one} value {0 1} {
+        set old [expr {!$value}]
+        lappend lines "" "* Capture of $value" \
+            [stimulus vd_$tag ds_$tag [list [list 0 $old] [list [expr {0.5 * $phase}] $value] [list [expr {1.5 * $phase}] $old]] low_supply $ramp] \
+            {*}[fixture $tag ds_$tag cs vpwr]
+        lappend ics [initial $tag $old $old low_supply]
+        lappend probes v(xf_$tag.ms) v(xf_$tag.msb) v(xf_$tag.ss) v(xf_$tag.ssb) v(q_$tag) v(qn_$tag)
+    }
+    lappend lines "" {*}$ics
+    lappend lines {*}[tail $name [format "tran %.6g %.6g 0 %.6g" [expr {$phase / 100.0}] [expr {3 * $phase}] [expr {$phase / 100.0}]] [list v(clk_zero) {*}$probes]]
+    return [join $lines "\n"]\n
+}
+
+# Capture at the low supply from its wave: for each value, whether Q holds it at the end of the
+# CLK-high phase and at the end of the run, and the worst distance of Q, QN and the storage nodes
+# from their rails at those two times in % of the supply
+proc dff::capture_levels {wave vdd phase} {
+    set times [dict get $wave time]
+    set found {}
+    foreach tag {zero one} value {0 1} {
+        set old [expr {!$value}]
+
+        # Name each node's value at the end of the CLK-high phase and at the end of the run
+        set expected [list \
+            [list [expr {1.98 * $phase}] [list ms $value msb $old ss $old ssb $value q $value qn $old]] \
+            [list [expr {3.0 * $phase}] [list ms $old msb $value ss $old ssb $value q $value qn $old]]]
+        set worst 0.0
+        set held 1
+        foreach entry $expected {
+            lassign $entry time levels
+            dict for {node level} $levels {
+                set probe [expr {$node in {q qn} ? "v(${node}_$tag)" : "v(xf_$tag.$node)"}]
+                if {![dict exists $wave $probe]} { error "the capture wave has no $probe" }
+                set v [char::interpolate $times [dict get $wave $probe] $time]
+                set worst [expr {max($worst, abs($v - ($level ? $vdd : 0.0)) / $vdd * 100.0)}]
+                if {$node eq "q" && ($v > $vdd / 2.0) != $value} { set held 0 }
+            }
+        }
+        dict set found capture_$tag $held
+        dict set found capture_${tag}_pct $worst
+    }
+    return $found
+}
+
+# Timing deck of one trial at one corner: the flop holds the opposite of value, CLK rises at
+# clock_at and D follows the edges given, each {time level} in units
+proc dff::timing_deck {name sizing value edges unit} {
+    variable clock_at
+    variable stop
+    variable ramp
+    set scaled [lmap edge $edges { list [expr {[lindex $edge 0] * $unit}] [lindex $edge 1] }]
+    set lines [head "capture of $value" $sizing]
+    lappend lines "vsupply vpwr 0 {supply}" \
+        [stimulus vc cs [list {0 0} [list [expr {$clock_at * $unit}] 1]] supply [expr {$ramp * $unit}]] \
+        [stimulus vd ds $scaled supply [expr {$ramp * $unit}]] {*}[fixture t ds cs vpwr] "" \
+        [initial t [expr {!$value}] [expr {!$value}] supply]
+    set tran [format "tran %.6g %.6g 0 %.6g" [expr {$unit / 100.0}] [expr {$stop * $unit}] [expr {$unit / 100.0}]]
+    lappend lines {*}[tail $name $tran {v(clk_t) v(d_t) v(q_t)}]
+    return [join $lines "\n"]\n
+}
+
+# Edges of a timing trial in units: kind is reference, setup (D takes value lead before CLK) or
+# hold (D takes value long before CLK and leaves it hold after)
+proc dff::trial_edges {kind value point} {
+    variable clock_at
+    variable long_lead
+    set old [expr {!$value}]
+    set early [expr {$clock_at - $long_lead}]
+    switch -- $kind {
+        reference { return [list [list 0 $old] [list $early $value]] }
+        setup { return [list [list 0 $old] [list [expr {$clock_at - $point}] $value]] }
+        hold { return [list [list 0 $old] [list $early $value] [list [expr {$clock_at + $point}] $old]] }
+    }
+    error "no trial kind $kind"
+}
+
+# Capture of a value in a timing wave: the clock's rising edge, the time Q last crossed half the
+# supply towards the value (empty when Q does not end on that side), the delay between them and
+# D's crossings, each {time direction}. Q must start at the other value, as .ic set it.
+proc dff::capture {wave vdd value} {
+    foreach probe {v(clk_t) v(d_t) v(q_t)} {
+        if {![dict exists $wave $probe]} { error "the timing wave has no $probe" }
+    }
+    set times [dict get $wave time]
+    set q [dict get $wave v(q_t)]
+    set half [expr {$vdd / 2.0}]
+    set toward [expr {$value ? "rise" : "fall"}]
+    set start [lindex $q 0]
+    if {abs($start - ($value ? 0.0 : $vdd)) > 0.2 * $vdd} {
+        error "Q starts at [format %.4g $start] V, not at the stored [expr {!$value}]"
+    }
+    set clock [char::crossing $times [dict get $wave v(clk_t)] $half rise]
+    if {$clock eq ""} { error "CLK never rises through half the supply" }
+    set arrived [char::crossing_before $times $q $half $toward [lindex $times end]]
+    set ended [expr {([lindex $q end] > $half) == $value}]
+    if {$arrived eq "" || !$ended || $arrived < $clock} { set arrived "" }
+    set crossings {}
+    foreach direction {rise fall} {
+        set time [char::crossing $times [dict get $wave v(d_t)] $half $direction]
+        if {$time ne ""} { lappend crossings [list $time $direction] }
+    }
+    return [dict create clock $clock arrived $arrived \
+        delay [expr {$arrived eq "" ? "" : $arrived - $clock}] crossings [lsort -real -index 0 $crossings]]
+}
+
+# Time of D's crossing in one direction, from a capture
+proc dff::data_edge {capture direction} {
+    foreach crossing [dict get $capture crossings] {
+        if {[lindex $crossing 1] eq $direction} { return [lindex $crossing 0] }
+    }
+    error "D never [expr {$direction eq "rise" ? "rises" : "falls"}] through half the supply"
+}
+
+# Reference clock-to-Q of a value from its wave; a flop that does not capture fails
+proc dff::reference {wave vdd value} {
+    set capture [capture $wave $vdd $value]
+    if {[dict get $capture arrived] eq ""} {
+        error "the flop never captures $value, even with D settled long before CLK"
+    }
+    return [dict get $capture delay]
+}
+
+# Judge one trial: {passed figure}. It passes when Q arrives no more than late_share after the
+# reference delay and stays. The figure is the setup (CLK less D) or the hold (D less CLK).
+proc dff::judge {wave vdd value kind reference} {
+    variable late_share
+    set capture [capture $wave $vdd $value]
+    set delay [dict get $capture delay]
+    set passed [expr {$delay ne "" && $delay <= $reference * (1.0 + $late_share)}]
+    set clock [dict get $capture clock]
+    if {$kind eq "setup"} {
+        set figure [expr {$clock - [data_edge $capture [expr {$value ? "rise" : "fall"}]]}]
+    } else {
+        set figure [expr {[data_edge $capture [expr {$value ? "fall" : "rise"}]] - $clock}]
+    }
+    return [list $passed $figure]
+}
+
+# Bisection between a passing and a failing point, in a fixed number of steps. The trial command
+# takes a point and returns {passed figure}. Both ends are tried first, so that a boundary outside
+# the bracket fails rather than returning the end that the steps crowd against. Returns the last
+# passing point and its figure.
+proc dff::bisect {trial pass fail steps} {
+    lassign [{*}$trial $pass] passed figure
+    if {!$passed} { error "the passing end [format %.6g $pass] of the bracket fails, so the boundary lies outside it" }
+    lassign [{*}$trial $fail] passed
+    if {$passed} { error "the failing end [format %.6g $fail] of the bracket passes, so the boundary lies outside it" }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($pass + $fail) / 2.0}]
+        lassign [{*}$trial $middle] passed middle_figure
+        if {$passed} {
+            set pass $middle
+            set figure $middle_figure
+        } else {
+            set fail $middle
+        }
+    }
+    return [list $pass $figure]
+}
+
+# Worst of a constraint over the two edges of D: the larger, as signed figures
+proc dff::worst_side {figures name} {
+    foreach edge {rise fall} {
+        if {![dict exists $figures ${name}_${edge}_ns]} { error "no ${name}_${edge}_ns among the figures" }
+    }
+    return [expr {max([dict get $figures ${name}_rise_ns], [dict get $figures ${name}_fall_ns])}]
+}
+
+# Whether a field is a finite number
+proc dff::number {value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { return 0 }
+    return [expr {abs(double($value)) < Inf}]
+}
+
+# The NAME = VALUE pairs of the one line of a file that starts with the first name; every name
+# wanted must be there with a finite number
+proc dff::figures {path names} {
+    if {![file isfile $path] || [catch {open $path r} handle]} { error "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    set first [lindex $names 0]
+    set found {}
+    set row 0
+    foreach line [split $text "\n"] {
+        incr row
+        if {![string match "$first = *" $line]} { continue }
+        if {[dict size $found]} { error "$path holds a second line of $first figures (line $row)" }
+        set line [string trim $line]
+        if {[string first = [regsub -all {(\S+) = (\S+)} $line ""]] >= 0} {
+            error "$path line $row has an = outside a NAME = VALUE pair: $line"
+        }
+        foreach {- name value} [regexp -all -inline {(\S+) = (\S+)} $line] {
+            if {![number $value]} { error "$path line $row gives $name as '$value', which is not a finite number" }
+            dict set found $name $value
+        }
+    }
+    if {![dict size $found]} { error "$path holds no line of $first figures" }
+    foreach name $names {
+        if {![dict exists $found $name]} { error "$path gives no $name" }
+    }
+    return $found
+}
+
+# Line of NAME = VALUE pairs in the order given
+proc dff::line {figures names format} {
+    join [lmap name $names { format "%s = $format" $name [dict get $figures $name] }] " "
+}
+
+proc dff::say {message} {
+    puts "dff: $message"
+    flush stdout
+}
+
+# Run one deck in its folder as part of a coroutine, at most limit at once; fail on an ngspice error
+proc dff::simulate {folder name text} {
+    variable limit
+    variable running
+    variable waiting
+    variable prefix
+    write_text [file join $folder $name.sp] $text
+    while {$running >= $limit} {
+        lappend waiting [info coroutine]
+        yield
+    }
+    incr running
+    set command "cd [list $folder] && SPICE_USERINIT_DIR=. exec ${prefix}ngspice -b [list $name.sp] > [list $name.log] 2>&1"
+    set pipe [open |[list sh -c $command] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list [info coroutine]]
+    while {1} {
+        yield
+        read $pipe
+        if {[eof $pipe]} { break }
+    }
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe}]
+    incr running -1
+    if {[llength $waiting]} {
+        set waiting [lassign $waiting next]
+        after 0 [list $next]
+    }
+    set handle [open [file join $folder $name.log] r]
+    set found [char::errors [read $handle]]
+    close $handle
+    if {[llength $found]} { error "ngspice failed in $folder/$name: [lindex $found 0]" }
+    if {$status} { error "ngspice exited with an error in $folder/$name" }
+}
+
+# Node levels of one sizing at one corner
+proc dff::nodes_task {folder name sizing vdd} {
+    simulate $folder ${name}_nodes [nodes_deck ${name}_nodes $sizing]
+    set probes {}
+    foreach state [node_states] {
+        foreach {class probe value} [node_probes [lindex $state 0]] { lappend probes $probe }
+        lappend probes cell_[lindex $state 0]
+    }
+    set levels [node_levels [char::read_wave [file join $folder ${name}_nodes.wave] $probes] $vdd]
+    set names {master_pct master_inverse_pct slave_pct slave_inverse_pct feedback_pct q_pct qn_pct clock_pct standing_na}
+    set figures {}
+    foreach class {master master_inverse slave slave_inverse feedback q qn clock standing} figure $names {
+        dict set figures $figure [dict get $levels $class]
+    }
+    write_text [file join $folder ${name}_nodes.txt] [line $figures $names %.4f]\n
+    set worst [tcl::mathfunc::max {*}[lmap class {master master_inverse slave slave_inverse} { dict get $levels $class }]]
+    say "[file tail $folder]/$name: worst storage node [format %.2f $worst] % of the supply"
+}
+
+# Capture of 0 and 1 at the low supply
+proc dff::capture_task {folder name sizing} {
+    variable low_supply
+    variable capture_phase
+    simulate $folder ${name}_capture [capture_deck ${name}_capture $sizing]
+    set probes {v(clk_zero)}
+    foreach tag {zero one} {
+        foreach node {ms msb ss ssb} { lappend probes v(xf_$tag.$node) }
+        lappend probes v(q_$tag) v(qn_$tag)
+    }
+    set wave [char::read_wave [file join $folder ${name}_capture.wave] $probes]
+    set found [capture_levels $wave $low_supply $capture_phase]
+    set names {capture_zero capture_zero_pct capture_one capture_one_pct}
+    write_text [file join $folder ${name}_capture.txt] [line $found $names %.4g]\n
+    say "[file tail $folder]/$name at [format %.2f $low_supply] V: [line $found $names %.4g]"
+}
+
+# One timing trial: run it and judge it against the reference
+proc dff::trial {folder name sizing value kind unit vdd reference point} {
+    set run ${name}_[expr {$value ? "rise" : "fall"}]_$kind
+    simulate $folder $run [timing_deck $run $sizing $value [trial_edges $kind $value $point] $unit]
+    return [judge [char::read_wave [file join $folder $run.wave] {v(clk_t) v(d_t) v(q_t)}] $vdd $value $kind $reference]
+}
+
+# Clock-to-Q, setup and hold of one captured value at one corner. Q rising goes with setup for D
+# rising and hold for D falling, and Q falling with the other two.
+proc dff::timing_task {folder name sizing value unit vdd} {
+    variable bracket
+    variable steps
+    set run ${name}_[expr {$value ? "rise" : "fall"}]_reference
+    simulate $folder $run [timing_deck $run $sizing $value [trial_edges reference $value 0] $unit]
+    set wave [char::read_wave [file join $folder $run.wave] {v(clk_t) v(d_t) v(q_t)}]
+    set reference [reference $wave $vdd $value]
+    set label "[file tail $folder]/$name Q [expr {$value ? "rising" : "falling"}]"
+    say "$label: clock to Q [format %.2f [expr {$reference * 1e9}]] ns"
+    set figures [dict create clock_q_ns [expr {$reference * 1e9}]]
+    foreach kind {setup hold} {
+        set trial [list dff::trial $folder $name $sizing $value $kind $unit $vdd $reference]
+        if {[catch {bisect $trial $bracket [expr {-$bracket}] $steps} result]} { error "$kind: $result" }
+        dict set figures ${kind}_ns [expr {[lindex $result 1] * 1e9}]
+        say "$label: $kind [format %.2f [dict get $figures ${kind}_ns]] ns after $steps steps"
+    }
+    write_text [file join $folder ${name}_[expr {$value ? "rise" : "fall"}].txt] [line $figures {clock_q_ns setup_ns hold_ns} %.4f]\n
+}
+
+# Summary line of one sizing at one corner, from the figures its runs wrote. Setup and hold are
+# named by D's edge: Q rising is setup for D rising and hold for D falling.
+proc dff::summary {folder corner name} {
+    variable timing_corners
+    variable low_corner
+    set run [file join $folder $corner]
+    set figures [figures [file join $run ${name}_nodes.txt] \
+        {master_pct master_inverse_pct slave_pct slave_inverse_pct feedback_pct q_pct qn_pct clock_pct standing_na}]
+    set names [dict keys $figures]
+    set pairs [lmap figure $names { list $figure [format %.3f [dict get $figures $figure]] }]
+    if {[dict exists $timing_corners $corner]} {
+        set rise [figures [file join $run ${name}_rise.txt] {clock_q_ns setup_ns hold_ns}]
+        set fall [figures [file join $run ${name}_fall.txt] {clock_q_ns setup_ns hold_ns}]
+        set timing [dict create clock_q_rise_ns [dict get $rise clock_q_ns] clock_q_fall_ns [dict get $fall clock_q_ns] \
+            setup_rise_ns [dict get $rise setup_ns] setup_fall_ns [dict get $fall setup_ns] \
+            hold_rise_ns [dict get $fall hold_ns] hold_fall_ns [dict get $rise hold_ns]]
+        dict set timing setup_ns [worst_side $timing setup]
+        dict set timing hold_ns [worst_side $timing hold]
+        foreach figure {clock_q_rise_ns clock_q_fall_ns setup_rise_ns setup_fall_ns setup_ns hold_rise_ns hold_fall_ns hold_ns} {
+            lappend pairs [list $figure [format %.2f [dict get $timing $figure]]]
+        }
+    }
+    if {$corner eq $low_corner} {
+        set capture [figures [file join $run ${name}_capture.txt] {capture_zero capture_zero_pct capture_one capture_one_pct}]
+        dict for {figure value} $capture { lappend pairs [list $figure [format %.4g $value]] }
+    }
+    lappend pairs [list sites [sites [dict get [sizings] $name stages]]]
+    return [join [lmap pair $pairs { format "%s = %s" {*}$pair }] " "]
+}
+
+# Run every task as a coroutine and wait for all; return the failures, {label message ...}
+proc dff::run_tasks {tasks} {
+    variable outstanding [expr {[llength $tasks] / 2}]
+    variable failures {}
+    set index 0
+    foreach {label command} $tasks {
+        coroutine ::dff::task[incr index] ::dff::task_body $label $command
+    }
+    while {$outstanding} { vwait ::dff::outstanding }
+    return $failures
+}
+
+proc dff::task_body {label command} {
+    variable outstanding
+    variable failures
+    if {[catch {{*}$command} message]} {
+        dict set failures $label $message
+        say "$label failed: $message"
+    }
+    incr outstanding -1
+}
+
+proc dff::main {argv} {
+    variable limit
+    variable prefix
+    variable corners
+    variable timing_corners
+    variable low_corner
+    variable root
+    global env
+    if {[llength $argv] != 1} { fail "usage: tclsh scripts/benches/dff.tcl FOLDER" }
+    set folder [file normalize [lindex $argv 0]]
+    if {[info exists env(JOBS)] && $env(JOBS) ne ""} {
+        if {![string is integer -strict $env(JOBS)] || $env(JOBS) < 1} { fail "JOBS '$env(JOBS)' is not a whole number above zero" }
+        set limit $env(JOBS)
+    }
+    if {[info exists env(DFF_CORES)] && $env(DFF_CORES) ne ""} { set prefix "taskset -c $env(DFF_CORES) " }
+    set started [clock seconds]
+
+    # Write each corner's folder with its header and one ngspice thread
+    set supplies {}
+    foreach corner $corners {
+        set run [file join $folder $corner]
+        file mkdir $run
+        if {[catch {exec tclsh [file join $root scripts corner_header.tcl] $corner [file join $run corner.sp]} message]} {
+            fail "cannot write the corner header of $corner: $message"
+        }
+        write_text [file join $run .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+        dict set supplies $corner [dict get [corner_of $corner] vdd]
+    }
+
+    # List the runs, the long ones first
+    set sizings [sizings]
+    set tasks {}
+    dict for {corner unit} $timing_corners {
+        dict for {name sizing} $sizings {
+            foreach value {1 0} edge {rise fall} {
+                lappend tasks $corner/$name/$edge [list dff::timing_task [file join $folder $corner] $name $sizing $value $unit [dict get $supplies $corner]]
+            }
+        }
+    }
+    dict for {name sizing} $sizings {
+        lappend tasks $low_corner/$name/capture [list dff::capture_task [file join $folder $low_corner] $name $sizing]
+        foreach corner $corners {
+            lappend tasks $corner/$name/nodes [list dff::nodes_task [file join $folder $corner] $name $sizing [dict get $supplies $corner]]
+        }
+    }
+    say "[expr {[llength $tasks] / 2}] tasks over [dict size $sizings] sizings, $limit ngspice runs at once[expr {$prefix eq "" ? "" : " on cores $env(DFF_CORES)"}]"
+    set failures [run_tasks $tasks]
+
+    # Write one summary line a sizing and corner, and list them for the checked report
+    set logs {}
+    set lines {}
+    foreach corner $corners {
+        dict for {name sizing} $sizings {
+            if {[catch {summary $folder $corner $name} line]} {
+                dict set failures $corner/$name $line
+                continue
+            }
+            set path [file join $folder $corner $name.txt]
+            write_text $path $line\n
+            lappend logs "$corner/$name $path 1"
+            lappend lines "$corner/$name $line"
+        }
+    }
+    write_text [file join $folder logs.txt] [join $logs "\n"]\n
+    foreach line $lines { puts $line }
+    say "wall time [expr {[clock seconds] - $started}] s"
+    if {[dict size $failures]} {
+        dict for {label message} $failures { puts stderr "dff: $label: $message" }
+        exit 1
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    dff::main $argv
+}

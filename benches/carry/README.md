@@ -14,7 +14,7 @@ tclsh scripts/benches/carry.tcl -choose build/carry/report.txt
 
 The driver writes each deck and its corner header into build/carry/CORNER/ and runs JOBS ngspice sessions at once, each with one thread. Set CARRY_CORES to a core list, for example 5-7, to pin the sessions with taskset. The first pass runs every attempt at ss_000C_0v45, an operating point of every attempt at tt_025C_0v50, the flop's decks and the select-line deck at the five corners, and the review's stand-ins. The second pass runs the chosen attempt at tt_025C_0v50, ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45. The driver writes one summary line for each run beside its log and lists every log in build/carry/logs.txt. The checked report fails on a missing log, a garbled line or a log with the wrong number of lines. The chooser fails when the chosen attempt has no line at one of the five corners.
 
-The figures on this page come from one run of these commands with CARRY_CORES=5-7 and JOBS=3. It took 854 s of wall time on a machine shared with other work. The tests are in tests/carry.test and run in a second.
+The figures on this page come from one run of these commands with CARRY_CORES=5-7 and JOBS=3. Its checked report and choice are committed as benches/carry/report.txt, which is the build/carry/summary.txt that `make sizing-carry` writes. It took 854 s of wall time on a machine shared with other work. The tests are in tests/carry.test and run in a second.
 
 ## What the bench simulates
 
