@@ -268,7 +268,7 @@ This review read the work of the plan's third turn (Design review of the archite
      - high
      - The plan's latch fed a DT inverter's output back onto its own input through a pass gate. With the extracted dt_inv_1 wired that way at tt, a node started at 0.5 V fell to 0.43 V in 10 ns, to 0.30 V in 100 ns and to 0.26 V in 2 us, which is the inverter's trip point.
      - Each latch is a storage node, a DT inverter, a second DT inverter and a clocked pass gate that closes the loop back onto the storage node. The node bench holds every storage node in both clock phases with both stored values.
-     - The flop's sizing bench (make sizing-dff) and the node bench (make nodes, extended to clock phases and stored values), under the issue "dt_dff_1: the DT master-slave flip-flop, with sequential Liberty and a clocked block". Neither is built yet. signoff/pending holds unbuilt:cell:dt_dff_1.
+     - The flop's sizing bench (``make sizing-dff``, benches/dff/README.md) on the schematic, whose latches each close the loop through a second DT inverter. It holds every storage node of the chosen sizing within 8.28 % of its rail at the five corners in both clock phases with both stored values, and shows that a weak loop fails at sf_070C_0v45 and fs_070C_0v45 (up to 13.26 %). The node bench on the drawn cell (``make nodes`` with clock phases and stored values) comes with dt_dff_1 under the issue "dt_dff_1: the DT master-slave flip-flop, with sequential Liberty and a clocked block", which is not built yet. signoff/pending holds unbuilt:cell:dt_dff_1.
    * - 16
      - cmos_inv_1 at the widths of dt_inv_1 fails its levels row
      - high

@@ -9,13 +9,13 @@ proc case {name} {
     file join $::root tests cases dff $name.txt
 }
 
-# Trial of a made-up flop that passes at and above a boundary; counts its calls
+# Made-up flop with a boundary
 proc boundary_trial {boundary point} {
     incr ::trials
     return [list [expr {$point >= $boundary}] [expr {$point * 10.0}]]
 }
 
-# Bisect the made-up flop; return {status result trials}
+# Bisection of the made-up flop
 proc bisect_with {boundary pass fail steps} {
     set ::trials 0
     puts "bisect: boundary $boundary, bracket $pass to $fail, $steps steps"
@@ -23,14 +23,14 @@ proc bisect_with {boundary pass fail steps} {
     return [list $status $result $::trials]
 }
 
-# Read a timing wave case at 0.45 V and judge it as a setup trial of a rising Q
+# Setup verdict on a wave case
 proc judge_case {name reference} {
     puts "judge: [case $name], reference [format %.3g $reference] s"
     set wave [char::read_wave [case $name] {v(clk_t) v(d_t) v(q_t)}]
     list [catch {dff::judge $wave 0.45 1 setup $reference} result] $result
 }
 
-# Summary of one made-up sizing at ff_070C_0v55 from the figure files given; return {status line}
+# Summary from figure cases
 proc summary_of {name rise fall} {
     set folder [scratch summary-$name]
     set run [file join $folder ff_070C_0v55]
@@ -42,7 +42,7 @@ proc summary_of {name rise fall} {
     list [catch {dff::summary $folder ff_070C_0v55 carry} line] $line
 }
 
-# Value of one NAME = VALUE pair in a line
+# One figure of a line
 proc field {line name} {
     if {![regexp "(^| )$name = (\\S+)" $line - - value]} { return "" }
     return $value

@@ -9,7 +9,7 @@ namespace eval dff {
     variable cells_path [file join $root benches carry cells.sp]
     variable options ".option klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15 vntol=1e-7"
 
-    # Limits and corners from the specification's rows
+    # Limits and corners of the specification
     variable levels_row [spec_row levels_dt_dff_1]
     variable levels_limit [expr {double([dict get $levels_row max])}]
     variable supply_row [spec_row vddmin_dt_dff_1]
@@ -17,11 +17,11 @@ namespace eval dff {
     variable low_corner [string trim [dict get $supply_row corners] {[]" }]
     variable corners [chosen_corners {}]
 
-    # Corners of the timing runs, each with its time unit, about one clock-to-Q there
+    # Timing corners and their time units
+    # Each unit is about one clock-to-Q at its corner, so that one set of stimulus times serves both.
     variable timing_corners {ss_000C_0v45 1e-6 ff_070C_0v55 1e-8}
 
-    # Timing runs in units: the clock edge, the long lead of the reference, the bracket of every
-    # search on either side of the clock, the end of the run and the source ramps
+    # Timing stimulus in units
     variable clock_at 6.0
     variable long_lead 4.0
     variable bracket 2.0
@@ -29,21 +29,21 @@ namespace eval dff {
     variable ramp 0.05
     variable steps 12
 
-    # A trial passes when Q arrives no more than this share later than in the reference
+    # Lateness that still passes
     variable late_share 0.1
 
-    # Node-level runs: the clock edge and the data change of the CLK-high states, the end of the
-    # run and the stretch at its end that is read
+    # Node-level stimulus
     variable node_clock_at 10e-6
     variable node_data_at 30e-6
     variable node_stop 100e-6
     variable node_read 1e-6
     variable node_ramp 50e-9
 
-    # Capture runs at the low supply: one clock phase, long beside a clock-to-Q of about 60 us
+    # Clock phase at the low supply
+    # A clock-to-Q there is about 60 us at ss_000C_0v45, so each phase is long beside it.
     variable capture_phase 500e-6
 
-    # Loads on each output, and the drivers' size, as in the levels rows and make nodes
+    # Loads on each output
     variable load_count 4
 
     # Pool of ngspice runs
@@ -53,8 +53,9 @@ namespace eval dff {
     variable prefix ""
 }
 
-# Sizings tried, in the order of the table. Each stage is an inverter {wn wp fingers} or a pass
-# gate {wn nfingers wp pfingers}, and both latches share the sizes.
+# Sizings tried
+# An inverter stage is {wn wp fingers} and a pass-gate stage {wn nfingers wp pfingers}. Both latches
+# take the same sizes.
 proc dff::sizings {} {
     set carry {clock {0.64 1.0 1} input {0.84 1 0.84 1} forward {0.84 1.26 1} back {0.64 1.0 1}
         keeper {0.84 1 0.84 1} output {0.64 1.0 1}}
@@ -70,8 +71,7 @@ proc dff::sizings {} {
     return $all
 }
 
-# Devices of a sizing: inverters {inverter input output wn wp fingers} and pass gates
-# {pass from to ngate pgate wn nfingers wp pfingers}, each pass device's body on its own gate
+# Devices of a sizing
 proc dff::devices {stages} {
     set devices {}
     foreach {stage input output} {clock clk ckb clock ckb ck forward ms msb back msb msf forward ss ssb
@@ -85,7 +85,9 @@ proc dff::devices {stages} {
     return $devices
 }
 
-# Flop subcircuit of a sizing, every finger written out
+# Flop subcircuit
+# Every finger is an instance of its own, because ngspice ignores m given by a subcircuit's own
+# parameter. Each pass device has its body on its own gate, a local clock.
 proc dff::flop {stages} {
     set lines [list ".subckt flop d clk q qn vpwr vgnd"]
     set index 0
@@ -110,8 +112,8 @@ proc dff::flop {stages} {
     return [join $lines "\n"]
 }
 
-# Sites of a sizing by the carry bench's estimate: 3 for the edges, 7 for each gate net with DT
-# devices and 1 for each further finger column on that net
+# Sites by the carry bench's estimate
+# The edges cost 3 sites, each gate net with DT devices 7, and each further finger column on it 1.
 proc dff::sites {stages} {
     set nets {}
     foreach device [devices $stages] {
@@ -137,7 +139,24 @@ proc dff::sites {stages} {
     return $sites
 }
 
-# Source of a dt_inv_1 driver whose output follows a list of {time level}, the first at time 0
+# Drawn gate width of every finger
+proc dff::gate_width {stages} {
+    set total 0.0
+    foreach device [devices $stages] {
+        set device [lassign $device kind]
+        if {$kind eq "inverter"} {
+            lassign $device - - wn wp fingers
+            set total [expr {$total + $fingers * ($wn + $wp)}]
+        } else {
+            lassign $device - - - - wn nfingers wp pfingers
+            set total [expr {$total + $nfingers * $wn + $pfingers * $wp}]
+        }
+    }
+    return $total
+}
+
+# Driver source for an edge list
+# The source feeds a dt_inv_1, so it takes the opposite of each level that the driven pin is to take.
 proc dff::stimulus {name node edges supply ramp} {
     set points {}
     set previous ""
@@ -154,8 +173,7 @@ proc dff::stimulus {name node edges supply ramp} {
     return "$name $node 0 pwl([join $points " "])"
 }
 
-# Flop with its drivers and loads, as deck lines; CLK and D come from dt_inv_1 drivers of the
-# nodes given, and Q and QN each drive four dt_inv_1 inputs
+# Flop with its drivers and loads
 proc dff::fixture {tag data_in clock_in cell_supply} {
     variable load_count
     set lines [list "xd_$tag $data_in d_$tag vpwr 0 dtinv" "xc_$tag $clock_in clk_$tag vpwr 0 dtinv" \
@@ -168,7 +186,7 @@ proc dff::fixture {tag data_in clock_in cell_supply} {
     return $lines
 }
 
-# Storage nodes of a flop from .ic: master value and stored Q
+# Initial storage nodes
 proc dff::initial {tag master stored supply} {
     set high "{$supply}"
     set m [expr {$master ? $high : 0}]
@@ -178,20 +196,20 @@ proc dff::initial {tag master stored supply} {
     return ".ic v(xf_$tag.ms)=$m v(xf_$tag.msb)=$mb v(xf_$tag.msf)=$m v(xf_$tag.ss)=$s v(xf_$tag.ssb)=$sb v(xf_$tag.ssf)=$s"
 }
 
-# Head of every deck
+# Deck head
 proc dff::head {title sizing} {
     variable cells_path
     variable options
     return [list "* dt_dff_1 sizing [dict get $sizing name]: $title" ".include corner.sp" ".include \"$cells_path\"" [flop [dict get $sizing stages]] $options ""]
 }
 
-# Tail of every deck: one transient, then the probes written to NAME.wave
+# Deck tail
 proc dff::tail {name tran probes} {
     return [list "" ".control" $tran "set wr_vecnames" "set wr_singlescale" "option numdgt=12" \
         "wrdata $name.wave [join $probes " "]" "quit" ".endc" ".end"]
 }
 
-# Node-level states: {tag clock d q}
+# Node-level states
 proc dff::node_states {} {
     set states {}
     foreach clock {0 1} {
@@ -202,16 +220,16 @@ proc dff::node_states {} {
     return $states
 }
 
-# Probed nodes of each flop in the node-level deck, with the value each holds: master m, stored q, clock c
+# Node-level probes and held values
 proc dff::node_probes {tag} {
     return [list master v(xf_$tag.ms) m master_inverse v(xf_$tag.msb) !m feedback v(xf_$tag.msf) m \
         slave v(xf_$tag.ss) !q slave_inverse v(xf_$tag.ssb) q feedback v(xf_$tag.ssf) !q \
         q v(q_$tag) q qn v(qn_$tag) !q clock v(xf_$tag.ck) c clock v(xf_$tag.ckb) !c]
 }
 
-# Node-level deck: the flop in both clock phases with both stored values and both values of D.
-# A CLK-high state starts with CLK low and D at the value the master is to hold, raises CLK and
-# then moves D, so that the master holds against a D of the other value.
+# Node-level deck
+# A CLK-high state starts with CLK low and D at the master's value, then raises CLK and moves D.
+# Every deck starts with CLK low, and this way the master still holds against the other D.
 proc dff::nodes_deck {name sizing} {
     variable node_clock_at
     variable node_data_at
@@ -245,8 +263,7 @@ proc dff::nodes_deck {name sizing} {
     return [join $lines "\n"]\n
 }
 
-# Worst distance of each class of node from its rail in % of the supply, and the largest supply
-# current of the flop, from a node-level wave
+# Node levels from a wave
 proc dff::node_levels {wave vdd} {
     set worst {}
     set standing 0.0
@@ -269,9 +286,9 @@ proc dff::node_levels {wave vdd} {
     return $worst
 }
 
-# Capture deck at the low supply: one flop captures 0 from a stored 1 and one captures 1 from a
-# stored 0. D takes the new value in the first half of the CLK-low phase, CLK rises after one
-# phase, D returns to the old value in the CLK-high phase and CLK falls after a second phase.
+# Capture deck at the low supply
+# D returns to the old value while CLK is high, so that the master holds against it and then the
+# slave holds while the master follows D.
 proc dff::capture_deck {name sizing} {
     variable low_supply
     variable capture_phase
@@ -295,16 +312,14 @@ proc dff::capture_deck {name sizing} {
     return [join $lines "\n"]\n
 }
 
-# Capture at the low supply from its wave: for each value, whether Q holds it at the end of the
-# CLK-high phase and at the end of the run, and the worst distance of Q, QN and the storage nodes
-# from their rails at those two times in % of the supply
+# Capture figures from a wave
 proc dff::capture_levels {wave vdd phase} {
     set times [dict get $wave time]
     set found {}
     foreach tag {zero one} value {0 1} {
         set old [expr {!$value}]
 
-        # Name each node's value at the end of the CLK-high phase and at the end of the run
+        # Name each node's value at the end of each phase
         set expected [list \
             [list [expr {1.98 * $phase}] [list ms $value msb $old ss $old ssb $value q $value qn $old]] \
             [list [expr {3.0 * $phase}] [list ms $old msb $value ss $old ssb $value q $value qn $old]]]
@@ -326,8 +341,7 @@ proc dff::capture_levels {wave vdd phase} {
     return $found
 }
 
-# Timing deck of one trial at one corner: the flop holds the opposite of value, CLK rises at
-# clock_at and D follows the edges given, each {time level} in units
+# Timing deck
 proc dff::timing_deck {name sizing value edges unit} {
     variable clock_at
     variable stop
@@ -343,8 +357,7 @@ proc dff::timing_deck {name sizing value edges unit} {
     return [join $lines "\n"]\n
 }
 
-# Edges of a timing trial in units: kind is reference, setup (D takes value lead before CLK) or
-# hold (D takes value long before CLK and leaves it hold after)
+# D edges of a timing trial
 proc dff::trial_edges {kind value point} {
     variable clock_at
     variable long_lead
@@ -358,9 +371,9 @@ proc dff::trial_edges {kind value point} {
     error "no trial kind $kind"
 }
 
-# Capture of a value in a timing wave: the clock's rising edge, the time Q last crossed half the
-# supply towards the value (empty when Q does not end on that side), the delay between them and
-# D's crossings, each {time direction}. Q must start at the other value, as .ic set it.
+# Capture in a timing wave
+# Q arrives at its last crossing of half the supply towards the value, and only if it ends there,
+# so that a glitch that turns back is no capture.
 proc dff::capture {wave vdd value} {
     foreach probe {v(clk_t) v(d_t) v(q_t)} {
         if {![dict exists $wave $probe]} { error "the timing wave has no $probe" }
@@ -387,7 +400,7 @@ proc dff::capture {wave vdd value} {
         delay [expr {$arrived eq "" ? "" : $arrived - $clock}] crossings [lsort -real -index 0 $crossings]]
 }
 
-# Time of D's crossing in one direction, from a capture
+# D crossing in one direction
 proc dff::data_edge {capture direction} {
     foreach crossing [dict get $capture crossings] {
         if {[lindex $crossing 1] eq $direction} { return [lindex $crossing 0] }
@@ -395,7 +408,7 @@ proc dff::data_edge {capture direction} {
     error "D never [expr {$direction eq "rise" ? "rises" : "falls"}] through half the supply"
 }
 
-# Reference clock-to-Q of a value from its wave; a flop that does not capture fails
+# Reference clock-to-Q
 proc dff::reference {wave vdd value} {
     set capture [capture $wave $vdd $value]
     if {[dict get $capture arrived] eq ""} {
@@ -404,8 +417,7 @@ proc dff::reference {wave vdd value} {
     return [dict get $capture delay]
 }
 
-# Judge one trial: {passed figure}. It passes when Q arrives no more than late_share after the
-# reference delay and stays. The figure is the setup (CLK less D) or the hold (D less CLK).
+# Trial verdict and figure
 proc dff::judge {wave vdd value kind reference} {
     variable late_share
     set capture [capture $wave $vdd $value]
@@ -420,10 +432,9 @@ proc dff::judge {wave vdd value kind reference} {
     return [list $passed $figure]
 }
 
-# Bisection between a passing and a failing point, in a fixed number of steps. The trial command
-# takes a point and returns {passed figure}. Both ends are tried first, so that a boundary outside
-# the bracket fails rather than returning the end that the steps crowd against. Returns the last
-# passing point and its figure.
+# Bisection in a fixed number of steps
+# Both ends are tried first. A boundary outside the bracket then fails, where the steps alone would
+# return the end that they crowd against.
 proc dff::bisect {trial pass fail steps} {
     lassign [{*}$trial $pass] passed figure
     if {!$passed} { error "the passing end [format %.6g $pass] of the bracket fails, so the boundary lies outside it" }
@@ -442,7 +453,7 @@ proc dff::bisect {trial pass fail steps} {
     return [list $pass $figure]
 }
 
-# Worst of a constraint over the two edges of D: the larger, as signed figures
+# Worse edge of a constraint
 proc dff::worst_side {figures name} {
     foreach edge {rise fall} {
         if {![dict exists $figures ${name}_${edge}_ns]} { error "no ${name}_${edge}_ns among the figures" }
@@ -450,14 +461,13 @@ proc dff::worst_side {figures name} {
     return [expr {max([dict get $figures ${name}_rise_ns], [dict get $figures ${name}_fall_ns])}]
 }
 
-# Whether a field is a finite number
+# Finite number check
 proc dff::number {value} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { return 0 }
     return [expr {abs(double($value)) < Inf}]
 }
 
-# The NAME = VALUE pairs of the one line of a file that starts with the first name; every name
-# wanted must be there with a finite number
+# Figure line of a file
 proc dff::figures {path names} {
     if {![file isfile $path] || [catch {open $path r} handle]} { error "cannot read $path" }
     set text [read $handle]
@@ -485,17 +495,18 @@ proc dff::figures {path names} {
     return $found
 }
 
-# Line of NAME = VALUE pairs in the order given
+# Figure line in order
 proc dff::line {figures names format} {
     join [lmap name $names { format "%s = $format" $name [dict get $figures $name] }] " "
 }
 
+# Progress line
 proc dff::say {message} {
     puts "dff: $message"
     flush stdout
 }
 
-# Run one deck in its folder as part of a coroutine, at most limit at once; fail on an ngspice error
+# One ngspice run inside a task
 proc dff::simulate {folder name text} {
     variable limit
     variable running
@@ -530,8 +541,9 @@ proc dff::simulate {folder name text} {
     if {$status} { error "ngspice exited with an error in $folder/$name" }
 }
 
-# Node levels of one sizing at one corner
+# Node-level task
 proc dff::nodes_task {folder name sizing vdd} {
+    variable levels_limit
     simulate $folder ${name}_nodes [nodes_deck ${name}_nodes $sizing]
     set probes {}
     foreach state [node_states] {
@@ -546,10 +558,11 @@ proc dff::nodes_task {folder name sizing vdd} {
     }
     write_text [file join $folder ${name}_nodes.txt] [line $figures $names %.4f]\n
     set worst [tcl::mathfunc::max {*}[lmap class {master master_inverse slave slave_inverse} { dict get $levels $class }]]
-    say "[file tail $folder]/$name: worst storage node [format %.2f $worst] % of the supply"
+    set verdict [expr {$worst <= $levels_limit ? "within" : "beyond"}]
+    say "[file tail $folder]/$name: worst storage node [format %.2f $worst] % of the supply, $verdict the limit of [format %g $levels_limit] %"
 }
 
-# Capture of 0 and 1 at the low supply
+# Capture task
 proc dff::capture_task {folder name sizing} {
     variable low_supply
     variable capture_phase
@@ -566,18 +579,19 @@ proc dff::capture_task {folder name sizing} {
     say "[file tail $folder]/$name at [format %.2f $low_supply] V: [line $found $names %.4g]"
 }
 
-# One timing trial: run it and judge it against the reference
+# One timing trial
 proc dff::trial {folder name sizing value kind unit vdd reference point} {
     set run ${name}_[expr {$value ? "rise" : "fall"}]_$kind
     simulate $folder $run [timing_deck $run $sizing $value [trial_edges $kind $value $point] $unit]
     return [judge [char::read_wave [file join $folder $run.wave] {v(clk_t) v(d_t) v(q_t)}] $vdd $value $kind $reference]
 }
 
-# Clock-to-Q, setup and hold of one captured value at one corner. Q rising goes with setup for D
-# rising and hold for D falling, and Q falling with the other two.
+# Timing task of one captured value
 proc dff::timing_task {folder name sizing value unit vdd} {
     variable bracket
     variable steps
+
+    # Time the reference with D settled long before CLK
     set run ${name}_[expr {$value ? "rise" : "fall"}]_reference
     simulate $folder $run [timing_deck $run $sizing $value [trial_edges reference $value 0] $unit]
     set wave [char::read_wave [file join $folder $run.wave] {v(clk_t) v(d_t) v(q_t)}]
@@ -585,6 +599,8 @@ proc dff::timing_task {folder name sizing value unit vdd} {
     set label "[file tail $folder]/$name Q [expr {$value ? "rising" : "falling"}]"
     say "$label: clock to Q [format %.2f [expr {$reference * 1e9}]] ns"
     set figures [dict create clock_q_ns [expr {$reference * 1e9}]]
+
+    # Search setup and hold against it
     foreach kind {setup hold} {
         set trial [list dff::trial $folder $name $sizing $value $kind $unit $vdd $reference]
         if {[catch {bisect $trial $bracket [expr {-$bracket}] $steps} result]} { error "$kind: $result" }
@@ -594,8 +610,9 @@ proc dff::timing_task {folder name sizing value unit vdd} {
     write_text [file join $folder ${name}_[expr {$value ? "rise" : "fall"}].txt] [line $figures {clock_q_ns setup_ns hold_ns} %.4f]\n
 }
 
-# Summary line of one sizing at one corner, from the figures its runs wrote. Setup and hold are
-# named by D's edge: Q rising is setup for D rising and hold for D falling.
+# Summary line of a sizing and corner
+# Setup and hold are named by the edge of D. A rising Q gives setup for D rising and hold for D
+# falling.
 proc dff::summary {folder corner name} {
     variable timing_corners
     variable low_corner
@@ -620,11 +637,12 @@ proc dff::summary {folder corner name} {
         set capture [figures [file join $run ${name}_capture.txt] {capture_zero capture_zero_pct capture_one capture_one_pct}]
         dict for {figure value} $capture { lappend pairs [list $figure [format %.4g $value]] }
     }
-    lappend pairs [list sites [sites [dict get [sizings] $name stages]]]
+    set stages [dict get [sizings] $name stages]
+    lappend pairs [list sites [sites $stages]] [list gate_width_um [format %.2f [gate_width $stages]]]
     return [join [lmap pair $pairs { format "%s = %s" {*}$pair }] " "]
 }
 
-# Run every task as a coroutine and wait for all; return the failures, {label message ...}
+# Task pool
 proc dff::run_tasks {tasks} {
     variable outstanding [expr {[llength $tasks] / 2}]
     variable failures {}
@@ -636,6 +654,7 @@ proc dff::run_tasks {tasks} {
     return $failures
 }
 
+# One task, its failure kept
 proc dff::task_body {label command} {
     variable outstanding
     variable failures
@@ -646,6 +665,7 @@ proc dff::task_body {label command} {
     incr outstanding -1
 }
 
+# Bench run
 proc dff::main {argv} {
     variable limit
     variable prefix
@@ -675,7 +695,7 @@ proc dff::main {argv} {
         dict set supplies $corner [dict get [corner_of $corner] vdd]
     }
 
-    # List the runs, the long ones first
+    # List the tasks, the long ones first
     set sizings [sizings]
     set tasks {}
     dict for {corner unit} $timing_corners {
@@ -694,7 +714,7 @@ proc dff::main {argv} {
     say "[expr {[llength $tasks] / 2}] tasks over [dict size $sizings] sizings, $limit ngspice runs at once[expr {$prefix eq "" ? "" : " on cores $env(DFF_CORES)"}]"
     set failures [run_tasks $tasks]
 
-    # Write one summary line a sizing and corner, and list them for the checked report
+    # Write the summaries and their list
     set logs {}
     set lines {}
     foreach corner $corners {

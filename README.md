@@ -63,6 +63,7 @@ While you design, these targets help:
 | `make commit` | copies the built LEF, Liberty, timed Verilog, bench decks and library report over the committed ones |
 | `make sizing` | runs the dt_inv_1 sizing bench at the five corners into build/sizing/report.txt |
 | `make sizing-carry` | runs the carry bench of the integrator (every carry structure at ss_000C_0v45, the chosen one at the five corners, the bench's flop) into build/carry/report.txt and prints the choice; see benches/carry/README.md |
+| `make sizing-dff` | runs the sizing bench of dt_dff_1 on the schematic (storage-node levels at the five corners, clock-to-Q, setup and hold at ss_000C_0v45 and ff_070C_0v55, capture at 0.30 V) into build/dff/report.txt; see benches/dff/README.md |
 | `make review` | runs the decks behind the second-review table of doc/design_review.rst |
 | `make tcltest` | runs the tcltest suite, each test file in its own tclsh and `JOBS` files at once, with one closing count |
 | `make relaxed` | runs the relaxed-rule checker on every cell |
@@ -112,7 +113,7 @@ The choice asks for these cells:
 | select multiplexer | a multiplexer with DT pass devices and an external select complement for each of bits 5 to 7, not in the library yet |
 | select-complement inverter | a DT inverter of two dt_inv_1 fingers for the carry of bit 4, not in the library yet |
 
-The prediction is on the schematic only. The bench's review deck shows the extracted TG cells 1.30 to 1.34 times slower than their schematics on the planned path, and if that ratio held for the chosen structure its path would be 7.9 us to 8.2 us, past the limit. The choice must therefore be timed again on the extracted fa_1 and dt_dff_1 before the array is drawn, and the rows stream_integrator8_* stay pending until the array's own bench meets them. dt_pipeline (a carry register between bits 3 and 4, one cycle more latency, 9 more flops, 4874 ns on the schematic) is the fallback that the bench names.
+The prediction is on the schematic only. The bench's review deck shows the extracted TG cells 1.30 to 1.34 times slower than their schematics on the planned path, and if that ratio held for the chosen structure its path would be 7.9 us to 8.2 us, past the limit. The choice must therefore be timed again on the extracted fa_1 and dt_dff_1 before the array is drawn, and the rows stream_integrator8_* stay pending until the array's own bench meets them. dt_pipeline (a carry register between bits 3 and 4, one cycle more latency, 9 more flops, 4874 ns on the schematic) is the fallback that the bench names. The flop's own sizing bench (`make sizing-dff`, benches/dff/README.md) measured a setup of 312 ns for a rising D at ss_000C_0v45 with D and CLK each driven by a dt_inv_1, where the carry bench's flop deck, whose clock comes from a four-finger buffer loaded by eight more flops, measured 175 ns; with the larger figure the chosen path would be about 6224 ns, still inside 6240 ns. The cause of the difference was not run down.
 
 ## Layout of the repository
 
