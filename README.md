@@ -113,7 +113,7 @@ The choice asks for these cells:
 | select multiplexer | a multiplexer with DT pass devices and an external select complement for each of bits 5 to 7, not in the library yet |
 | select-complement inverter | a DT inverter of two dt_inv_1 fingers for the carry of bit 4, not in the library yet |
 
-The prediction is on the schematic only. The bench's review deck shows the extracted TG cells 1.30 to 1.34 times slower than their schematics on the planned path, and if that ratio held for the chosen structure its path would be 7.9 us to 8.2 us, past the limit. The choice must therefore be timed again on the extracted fa_1 and dt_dff_1 before the array is drawn, and the rows stream_integrator8_* stay pending until the array's own bench meets them. dt_pipeline (a carry register between bits 3 and 4, one cycle more latency, 9 more flops, 4874 ns on the schematic) is the fallback that the bench names. The flop's own sizing bench (`make sizing-dff`, benches/dff/README.md) measured a setup of 312 ns for a rising D at ss_000C_0v45 with D and CLK each driven by a dt_inv_1, where the carry bench's flop deck, whose clock comes from a four-finger buffer loaded by eight more flops, measured 175 ns; with the larger figure the chosen path would be about 6224 ns, still inside 6240 ns. The cause of the difference was not run down.
+The prediction is on the schematic only. The bench's review deck shows the extracted TG cells 1.30 to 1.34 times slower than their schematics on the planned path, and if that ratio held for the chosen structure its path would be 7.9 us to 8.2 us, past the limit. The choice must therefore be timed again on the extracted fa_1 and dt_dff_1 before the array is drawn, and the rows stream_integrator8_* stay pending until the array's own bench meets them. dt_pipeline (a carry register between bits 3 and 4, one cycle more latency, 9 more flops, 4874 ns on the schematic) is the fallback that the bench names. The flop's own sizing bench (`make sizing-dff`, benches/dff/README.md) measured a setup of 312 ns for a rising D at ss_000C_0v45 with D and CLK each driven by a dt_inv_1, where the carry bench's flop deck, whose clock comes from a four-finger buffer loaded by eight more flops, measured 175 ns; with the larger figures (312 ns and 229 ns against 175 ns and 180 ns) the chosen path would be at most about 6224 ns, still inside 6240 ns. The cause of the difference was not run down.
 
 ## Layout of the repository
 
