@@ -9,6 +9,12 @@ proc fail {message} {
     exit 1
 }
 
+# Whether a field is a finite number in plain decimal or exponent form
+proc finite_number {value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { return 0 }
+    return [expr {abs(double($value)) < Inf}]
+}
+
 # Read a whole file, or fail when it cannot be read
 proc read_text {path} {
     if {![file readable $path]} { fail "cannot read $path" }

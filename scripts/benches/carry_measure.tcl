@@ -20,12 +20,6 @@ namespace eval carry {
     variable attempt_names {delay_ns rise_ns fall_ns clock_q_ns sites fa_sites fa_islands static_fj static_tt_fj switching_fj energy_fj}
 }
 
-# Whether a field is a finite number
-proc carry::number {value} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { return 0 }
-    return [expr {abs(double($value)) < Inf}]
-}
-
 # Read a whole file, failing with the file's role in the message
 proc carry::slurp {path role} {
     if {![file isfile $path] || [catch {open $path r} handle]} { error "cannot read the $role $path" }
@@ -48,7 +42,7 @@ proc carry::figures {path first} {
             error "$path line $row has an = outside a NAME = VALUE pair: $rest"
         }
         foreach {- name value} $pairs {
-            if {![number $value]} { error "$path line $row gives $name as '$value', which is not a finite number" }
+            if {![finite_number $value]} { error "$path line $row gives $name as '$value', which is not a finite number" }
             dict set found $name $value
         }
     }
@@ -208,7 +202,7 @@ proc carry::read_report {path} {
         if {[llength $rest] == 0 || [llength $rest] % 3} { error "$path line $row is not LABEL NAME = VALUE ...: $line" }
         set figures {}
         foreach {name equals value} $rest {
-            if {$equals ne "=" || ![regexp {^[a-z_]+$} $name] || ![number $value]} {
+            if {$equals ne "=" || ![regexp {^[a-z_]+$} $name] || ![finite_number $value]} {
                 error "$path line $row is garbled at '$name $equals $value': $line"
             }
             dict set figures $name $value

@@ -461,12 +461,6 @@ proc dff::worst_side {figures name} {
     return [expr {max([dict get $figures ${name}_rise_ns], [dict get $figures ${name}_fall_ns])}]
 }
 
-# Finite number check
-proc dff::number {value} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { return 0 }
-    return [expr {abs(double($value)) < Inf}]
-}
-
 # Figure line of a file
 proc dff::figures {path names} {
     if {![file isfile $path] || [catch {open $path r} handle]} { error "cannot read $path" }
@@ -484,7 +478,7 @@ proc dff::figures {path names} {
             error "$path line $row has an = outside a NAME = VALUE pair: $line"
         }
         foreach {- name value} [regexp -all -inline {(\S+) = (\S+)} $line] {
-            if {![number $value]} { error "$path line $row gives $name as '$value', which is not a finite number" }
+            if {![finite_number $value]} { error "$path line $row gives $name as '$value', which is not a finite number" }
             dict set found $name $value
         }
     }
