@@ -24,9 +24,9 @@ proc read_text {path} {
     return $text
 }
 
-# Every [[corner]] table of a TOML limits file, as a dict of dicts by name
-proc read_corners {path} {
-    set corners {}
+# Every [[TABLE]] table of a TOML limits file, as a dict of dicts by name, with quotes trimmed
+proc read_tables {path table} {
+    set tables {}
     set current {}
     set inside 0
     set row 0
@@ -35,37 +35,28 @@ proc read_corners {path} {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
         if {[string index $line 0] eq "\["} {
-            if {[dict size $current]} { dict set corners [dict get $current name] $current }
+            if {[dict size $current]} { dict set tables [dict get $current name] $current }
             set current {}
-            set inside [expr {$line eq {[[corner]]}}]
+            set inside [expr {$line eq "\[\[$table\]\]"}]
             continue
         }
         if {!$inside} { continue }
         if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} { fail "$path line $row is not key = value: $line" }
         dict set current $key [string trim $value {"}]
     }
-    if {[dict size $current]} { dict set corners [dict get $current name] $current }
-    return $corners
+    if {[dict size $current]} { dict set tables [dict get $current name] $current }
+    return $tables
 }
 
-# One [[spec]] row of a TOML limits file, as a dict of its keys with quotes and brackets kept
+# Every [[corner]] table of a TOML limits file, as a dict of dicts by name
+proc read_corners {path} {
+    read_tables $path corner
+}
+
+# One [[spec]] row of a TOML limits file, as a dict of its keys
 proc spec_row {name {limits ""}} {
     if {$limits eq ""} { set limits [file join $::project_root signoff reed_slice.limits.toml] }
-    set rows {}
-    set current {}
-    set inside 0
-    foreach line [split [read_text $limits] "\n"] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        if {[string index $line 0] eq "\["} {
-            if {[dict exists $current name]} { dict set rows [string trim [dict get $current name] {"}] $current }
-            set current {}
-            set inside [expr {$line eq {[[spec]]}}]
-            continue
-        }
-        if {$inside && [regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} { dict set current $key $value }
-    }
-    if {[dict exists $current name]} { dict set rows [string trim [dict get $current name] {"}] $current }
+    set rows [read_tables $limits spec]
     if {![dict exists $rows $name]} { fail "no spec row $name in $limits" }
     return [dict get $rows $name]
 }

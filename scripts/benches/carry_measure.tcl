@@ -7,7 +7,7 @@ namespace eval carry {
     # Limit of the worst path and its corner, from the specification's row, and the share of the
     # limit that a choice may use
     variable worst_path [spec_row stream_integrator8_worst_path]
-    if {[dict get $worst_path unit] ne {"ns"}} { fail "the row stream_integrator8_worst_path is not in ns" }
+    if {[dict get $worst_path unit] ne "ns"} { fail "the row stream_integrator8_worst_path is not in ns" }
     variable limit_ns [expr {double([dict get $worst_path max])}]
     variable slow_corner [string trim [dict get $worst_path corners] {[]" }]
     variable corners [chosen_corners {}]
