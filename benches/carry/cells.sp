@@ -14,6 +14,16 @@ xp y a vpwr a sky130_fd_pr__pfet_01v8 w={wp} l={length} as={wp*reach} ad={wp*rea
 + ps={2*(wp+reach)} pd={2*(wp+reach)}
 .ends
 
+* One finger of a DT stage of several, whose source and drain columns reach s and d past the gate.
+* An outer column (so or do = 1) has its far edge in its perimeter; a column shared with the next
+* finger gives each finger half its width, as the drawn fingered stages do.
+.subckt dtfinger a y vpwr vgnd wn=0.64 wp=1.0 s=0.305 d=0.305 so=1 do=1
+xn y a vgnd a sky130_fd_pr__nfet_01v8_lvt w={wn} l={length} as={wn*s} ad={wn*d}
++ ps={2*s+(1+so)*wn} pd={2*d+(1+do)*wn}
+xp y a vpwr a sky130_fd_pr__pfet_01v8 w={wp} l={length} as={wp*s} ad={wp*d}
++ ps={2*s+(1+so)*wp} pd={2*d+(1+do)*wp}
+.ends
+
 * Pass nfet finger between x and y, gate g, body b
 .subckt nfinger x y g b w=1.26
 xn x g y b sky130_fd_pr__nfet_01v8_lvt w={w} l={length} as={w*reach} ad={w*reach}
