@@ -157,11 +157,13 @@ sizing-pnor:
 	tclsh scripts/benches/bench_report.tcl build/sizing_pnor/report.txt '^load_fingers = ' $(PNOR_LOGS)
 
 # The TG cells are sized at the five corners: ss_000C_0v45 for delay, sf_070C_0v45 and fs_070C_0v45
-# for the levels of the pass-gate nodes. The deck prints one line a size: 6 pass gates by 2 first stages.
+# for the levels of the pass-gate nodes, with the island model of each DT stage. The deck prints one
+# line a size: 6 pass gates by 2 first stages.
 sizing-tg:
 	rm -rf build/sizing_tg
 	for corner in $(CORNERS); do \
 	  tclsh scripts/corner_header.tcl $$corner build/sizing_tg/$$corner/corner.sp >&2 || exit 1; \
+	  tclsh scripts/benches/islands.tcl build/sizing_tg/$$corner/islands.sp >&2 || exit 1; \
 	  printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/sizing_tg/$$corner/.spiceinit; \
 	  echo $$corner; \
 	done | xargs -n 1 -P $(JOBS) sh -c 'cd build/sizing_tg/$$0 && ngspice -b $(CURDIR)/benches/tg_sizing.sp > run.log 2>&1'

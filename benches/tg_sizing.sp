@@ -3,9 +3,11 @@
 * corner and sets .temp and the supply. Source and drain reach 0.305 um past the gate, so
 * AS = AD = 0.305 W and PS = PD = 2 (W + 0.305) for each device. Every input pin is driven by a
 * dt_inv_1 and every output drives four dt_inv_1 inputs. The pass devices are plain: the nfet's
-* body is on VGND (the substrate) and the pfet's on VPWR (the ring nwell).
+* body is on VGND (the substrate) and the pfet's on VPWR (the ring nwell). islands.sp, written by
+* scripts/benches/islands.tcl beside corner.sp, gives each DT stage its islands and wiring.
 
 .include corner.sp
+.include islands.sp
 .param length=0.17 reach=0.305
 .param pass_nf=1 pass_nw=0.84 pass_pf=2 pass_pw=0.84 first_n=0.64 first_p=1.0
 .param select_n=0.42 select_p=0.64 out_n=0.64 out_p=1.0
@@ -16,6 +18,8 @@ xn y a vgnd a sky130_fd_pr__nfet_01v8_lvt w=0.64 l={length} as={0.64*reach} ad={
 + ps={2*(0.64+reach)} pd={2*(0.64+reach)}
 xp y a vpwr a sky130_fd_pr__pfet_01v8 w=1.0 l={length} as={1.0*reach} ad={1.0*reach}
 + ps={2*(1.0+reach)} pd={2*(1.0+reach)}
+xnet a vpwr vgnd dtnet n=1 p=1
+xwire a y vpwr vgnd dtwire
 .ends
 
 * DT inverter of given widths
@@ -24,6 +28,8 @@ xn y a vgnd a sky130_fd_pr__nfet_01v8_lvt w={wn} l={length} as={wn*reach} ad={wn
 + ps={2*(wn+reach)} pd={2*(wn+reach)}
 xp y a vpwr a sky130_fd_pr__pfet_01v8 w={wp} l={length} as={wp*reach} ad={wp*reach}
 + ps={2*(wp+reach)} pd={2*(wp+reach)}
+xnet a vpwr vgnd dtnet n=1 p=1
+xwire a y vpwr vgnd dtwire
 .ends
 
 * Transmission gate between x and y, on when n is high and p is low, each device of like fingers

@@ -80,4 +80,51 @@ test carry-8 {an endpoint that crosses half the supply and turns back has not ar
     list $status [string match "v(d7) never rises through half the supply*" $result]
 } -result {1 1}
 
+# Carry-save windows: the launch at 2.1 us and 22.1 us, SUM and COUT endpoints with unequal arrivals
+set ::save_probes {v(clk) v(q0) v(ds0) v(dc0) supply}
+
+proc measure_save {name endpoints} {
+    puts "measure: [case $name]"
+    set windows [list [list 1e-6 20e-6 rise v(q0) $endpoints] [list 21e-6 20e-6 fall v(q0) $endpoints]]
+    set status [catch {
+        carry::measure [char::read_wave [case $name] $::save_probes] $windows 0.45 $::setup
+    } result]
+    return [list $status $result]
+}
+
+test carry-9 {a carry-save window takes the later of SUM and COUT with its own edge's setup, in either order} -body {
+    set figures {}
+    foreach endpoints {{v(ds0) v(dc0)} {v(dc0) v(ds0)}} {
+        lassign [measure_save wave_save_good $endpoints] status result
+        lappend figures $status [format %.4g [dict get $result rise]] [format %.4g [dict get $result fall]]
+    }
+    set figures
+} -result {0 6.1e-06 4.1e-06 0 6.1e-06 4.1e-06}
+
+test carry-10 {a carry-save window whose COUT never switches fails, with no delay} -body {
+    lassign [measure_save wave_save_never {v(ds0) v(dc0)}] status result
+    list $status [string match "v(dc0) never rises through half the supply*" $result]
+} -result {1 1}
+
+test carry-11 {an attempt for comparison only is never chosen, even when it is the smallest within the bound, in either order} -body {
+    lassign [choose report_comparison] first_status first second_status second
+    list $first_status $second_status [regexp {choice = beta meets = 1} $first] [regexp {choice = beta meets = 1} $second]
+} -result {0 0 1 1}
+
+test carry-12 {each carry-save attempt's deck holds four bits, and its tally is the array's eight adders and sixteen flops} -body {
+    source [file join $::root scripts benches carry_netlist.tcl]
+    set attempts [carry::attempts]
+    set rows {}
+    foreach name [dict keys $attempts] {
+        if {[dict get $attempts $name upper] ne "carry_save"} { continue }
+        set deck [carry::deck $name [dict get $attempts $name] 0]
+        set tally [dict get $deck tally]
+        set adders [llength [lsearch -all [dict keys $tally] fa*]]
+        set flops [llength [lsearch -all [dict keys $tally] flop*]]
+        set endpoints [llength [lindex [dict get $deck windows] 0 4]]
+        lappend rows "$name $adders $flops $endpoints [regexp -all {\nxcapture_} [dict get $deck text]]"
+    }
+    set rows
+} -result {{save_small 8 16 8 8} {save_small_out1 8 16 8 8} {save_small_out2 8 16 8 8} {save_select_inverter 8 16 8 8} {save_dt_pass 8 16 8 8} {save_plain 8 16 8 8} {save_flop_complements 8 16 8 8}}
+
 cleanupTests

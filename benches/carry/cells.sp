@@ -3,6 +3,9 @@
 * PS = PD = 2 (W + 0.305), as in benches/tg_sizing.sp. The corner header sets the supply. Every
 * device here is one finger: a device of several fingers is written as fingers in parallel, because
 * ngspice leaves m unapplied when it is given by a parameter of the enclosing subcircuit.
+* The cells below the finger subcircuits carry the island model's loads (dtnet on each DT gate net,
+* dtwire on each inverter stage), so a deck that uses them includes islands.sp, which
+* scripts/benches/islands.tcl writes into its run folder.
 
 .param length=0.17 reach=0.305
 
@@ -67,6 +70,23 @@ xskeepp ssf ss ck ck pfinger w=0.84
 * Outputs
 xq ss q vpwr vgnd dtinv wn=0.64 wp=1.0
 xqn ssb qn vpwr vgnd dtinv wn=0.64 wp=1.0
+
+* Island and wiring loads
+xwclockb clk ckb vpwr vgnd dtwire
+xwclock ckb ck vpwr vgnd dtwire
+xwminv ms msb vpwr vgnd dtwire
+xwmback msb msf vpwr vgnd dtwire
+xwsinv ss ssb vpwr vgnd dtwire
+xwsback ssb ssf vpwr vgnd dtwire
+xwq ss q vpwr vgnd dtwire
+xwqn ssb qn vpwr vgnd dtwire
+xnclk clk vpwr vgnd dtnet n=1 p=1
+xnckb ckb vpwr vgnd dtnet n=3 p=3
+xnck ck vpwr vgnd dtnet n=2 p=2
+xnms ms vpwr vgnd dtnet n=1 p=1
+xnmsb msb vpwr vgnd dtnet n=1 p=1
+xnss ss vpwr vgnd dtnet n=2 p=2
+xnssb ssb vpwr vgnd dtnet n=2 p=2
 .ends
 
 * The same flop with plain pass devices, for comparison only
@@ -95,6 +115,22 @@ xskeepp ssf ss ck vpwr pfinger w=0.84
 * Outputs
 xq ss q vpwr vgnd dtinv wn=0.64 wp=1.0
 xqn ssb qn vpwr vgnd dtinv wn=0.64 wp=1.0
+
+* Island and wiring loads: the local clocks drive plain pass devices, so only ckb is a DT gate net
+xwclockb clk ckb vpwr vgnd dtwire
+xwclock ckb ck vpwr vgnd dtwire
+xwminv ms msb vpwr vgnd dtwire
+xwmback msb msf vpwr vgnd dtwire
+xwsinv ss ssb vpwr vgnd dtwire
+xwsback ssb ssf vpwr vgnd dtwire
+xwq ss q vpwr vgnd dtwire
+xwqn ssb qn vpwr vgnd dtwire
+xnclk clk vpwr vgnd dtnet n=1 p=1
+xnckb ckb vpwr vgnd dtnet n=1 p=1
+xnms ms vpwr vgnd dtnet n=1 p=1
+xnmsb msb vpwr vgnd dtnet n=1 p=1
+xnss ss vpwr vgnd dtnet n=2 p=2
+xnssb ssb vpwr vgnd dtnet n=2 p=2
 .ends
 
 * tg_xor2_1 as its schematic: X = A ^ B
@@ -110,6 +146,12 @@ xbp1 an m b vpwr pfinger w=0.84
 xbp2 an m b vpwr pfinger w=0.84
 xbp3 an m b vpwr pfinger w=0.84
 xout m x vpwr vgnd dtinv wn=0.64 wp=1.0
+xwainv a an vpwr vgnd dtwire
+xwbinv b bn vpwr vgnd dtwire
+xwout m x vpwr vgnd dtwire
+xna a vpwr vgnd dtnet n=1 p=1
+xnb b vpwr vgnd dtnet n=1 p=1
+xnm m vpwr vgnd dtnet n=1 p=1
 .ends
 
 * tg_mux2_1 as its schematic: X = S ? A1 : A0
@@ -125,4 +167,10 @@ xop2 a1 m sb vpwr pfinger w=0.84
 xop3 a1 m sb vpwr pfinger w=0.84
 xbuf m mb vpwr vgnd dtinv wn=0.42 wp=0.64
 xout mb x vpwr vgnd dtinv wn=0.64 wp=1.0
+xwsinv s sb vpwr vgnd dtwire
+xwbuf m mb vpwr vgnd dtwire
+xwout mb x vpwr vgnd dtwire
+xns s vpwr vgnd dtnet n=1 p=1
+xnm m vpwr vgnd dtnet n=1 p=1
+xnmb mb vpwr vgnd dtnet n=1 p=1
 .ends

@@ -1,11 +1,13 @@
 * dt_dff_1 storage-node levels, both clock phases and both stored values
 * corner.sp, written into the run folder by scripts/benches/carry.tcl, loads the kit's models at one
-* corner and sets .temp and the supply. Each flop's D and CLK have a dt_inv_1 of their own, driven
+* corner and sets .temp and the supply. islands.sp, written beside it, gives the island model.
+* Each flop's D and CLK have a dt_inv_1 of their own, driven
 * from a rail, and Q drives one dt_inv_1. Each flop starts in its state from .ic and runs for 100 us,
 * of which the last 1 us is read, because an operating point of a closed latch loop may land on
 * either state or on its trip point. The flop with plain pass devices runs beside it for comparison.
 
 .include corner.sp
+.include islands.sp
 .include cells.sp
 .option klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15 vntol=1e-7
 

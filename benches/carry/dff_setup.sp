@@ -1,13 +1,14 @@
 * dt_dff_1 setup time and clock-to-Q at one corner
 * corner.sp, written into the run folder by scripts/benches/carry.tcl, loads the kit's models at one
-* corner and sets .temp and the supply. CLK comes from a buffer of four dt_inv_1 fingers (dt_inv_4)
-* that also drives eight idle flops, as in the carry decks, D comes from a dt_inv_1, and Q drives
-* two dt_inv_1 inputs.
+* corner and sets .temp and the supply. islands.sp, written beside it, gives the island model.
+* CLK comes from a buffer of four dt_inv_1 fingers (dt_inv_4) that also drives eight idle flops, as
+* in the carry decks, D comes from a dt_inv_1, and Q drives two dt_inv_1 inputs.
 * Setup is the least lead of D before CLK, both at 50 % of the supply, at which Q still takes the
 * new value no more than 10 % later than with a lead of 20 us. It is found by 12 halvings of the
 * window from -5 us to 20 us.
 
 .include corner.sp
+.include islands.sp
 .include cells.sp
 .option klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15 vntol=1e-7
 .param lead=20u level=1 clock_at=25u ramp=50n
@@ -20,6 +21,7 @@ xclock1 clock_source clk vpwr 0 dtinv
 xclock2 clock_source clk vpwr 0 dtinv
 xclock3 clock_source clk vpwr 0 dtinv
 xclock4 clock_source clk vpwr 0 dtinv
+xclock_wire clock_source clk vpwr 0 dtwire f=4
 xidle1 0 clk idle_q1 idle_qn1 vpwr 0 dff
 xidle2 0 clk idle_q2 idle_qn2 vpwr 0 dff
 xidle3 0 clk idle_q3 idle_qn3 vpwr 0 dff
@@ -37,6 +39,9 @@ xdata data_source d vpwr 0 dtinv
 xflop d clk q qn vpwr 0 dff
 xload1 q load1 vpwr 0 dtinv
 xload2 q load2 vpwr 0 dtinv
+xdata_wire data_source d vpwr 0 dtwire
+xload1_net q vpwr 0 dtnet n=1 p=1
+xload2_net q vpwr 0 dtnet n=1 p=1
 
 * Old value in every storage node
 .ic v(xflop.ms)={supply*(1-level)} v(xflop.msb)={supply*level} v(xflop.msf)={supply*(1-level)}

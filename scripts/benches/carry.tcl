@@ -21,6 +21,9 @@ proc corner_folder {folder corner} {
             fail "cannot write the corner header of $corner: $message"
         }
     }
+    if {![file exists [file join $run islands.sp]] && [catch {islands::write [file join $run islands.sp]} message]} {
+        fail "cannot write the island model of $corner: $message"
+    }
     write_text [file join $run .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
     return $run
 }

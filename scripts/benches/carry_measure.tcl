@@ -16,6 +16,9 @@ namespace eval carry {
     # Reference period, over which static current is counted
     variable period 15.625e-6
 
+    # Attempts timed for comparison only, never chosen
+    variable comparison_only {save_flop_complements}
+
     # Figures every attempt line must carry, in this order
     variable attempt_names {delay_ns rise_ns fall_ns clock_q_ns sites fa_sites fa_islands static_fj static_tt_fj switching_fj energy_fj}
 }
@@ -231,14 +234,17 @@ proc carry::slow_attempts {rows} {
 }
 
 # Choice among attempts: the smallest that meets the limit with its margin, the faster of two of
-# one size, the first name of two alike; when none meets it, the fastest. Returns {name meets}.
+# one size, the first name of two alike; when none meets it, the fastest. An attempt for comparison
+# only is never chosen. Returns {name meets}.
 proc carry::choose {attempts} {
     variable limit_ns
     variable margin
+    variable comparison_only
     set bound [expr {$limit_ns * (1.0 - $margin)}]
     set meeting {}
     set all {}
     dict for {name figures} $attempts {
+        if {$name in $comparison_only} { continue }
         set entry [list $name [dict get $figures sites] [dict get $figures delay_ns]]
         lappend all $entry
         if {[dict get $figures delay_ns] <= $bound} { lappend meeting $entry }

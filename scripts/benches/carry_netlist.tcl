@@ -1,5 +1,7 @@
 # Carry bench attempts and decks
 
+source [file join [file dirname [file normalize [info script]]] islands.tcl]
+
 namespace eval carry {
     variable cells_path [file normalize [file join [file dirname [info script]] .. .. benches carry cells.sp]]
     variable options ".option klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15 vntol=1e-7"
@@ -24,6 +26,10 @@ namespace eval carry {
 
     # Operands of the pattern: A = 0x01, the held register bits all ones
     variable operand_a {1 0 0 0 0 0 0 0}
+
+    # Carry-save bit cases: the launched register, then X and the held register's value, each of
+    # which switches both SUM and COUT when the launched register switches
+    variable save_cases {{s 1 0} {s 0 1} {c 1 0} {c 0 1}}
 }
 
 # Every attempt, in the order of the table. Each starts from the plan's adder and changes some of:
@@ -74,13 +80,68 @@ proc carry::attempts {} {
         dt_select_upper2 [dict merge $inverting [dict create upper select split 6 \
             about "as dt_inverting_inv2, with carry select on bits 6 and 7"]] \
         dt_pipeline [dict merge $inverting [dict create upper pipeline split 4 \
-            about "as dt_inverting_inv2, with a carry register between bits 3 and 4"]]]
+            about "as dt_inverting_inv2, with a carry register between bits 3 and 4"]] \
+        {*}[save_attempts]]
+}
+
+# Carry-save attempts: a self-contained adder (its own complements of A, B and CIN) between an S and
+# a C register, with a non-inverting carry buffer, in several sizings, and one that takes its
+# complements from the registers' QN for comparison only
+proc carry::save_attempts {} {
+    variable plain_pass
+    variable dt_pass
+    variable small_dt_pass
+    variable mux_buffer
+    set save [dict create xor_pass $small_dt_pass mux_pass $small_dt_pass buffer $mux_buffer \
+        operands inverters select xor sum_data inverter every 1 upper carry_save window 24e-6 \
+        output_size {0.64 1.0 1} \
+        about "carry-save, self-contained adder with one-finger DT pass devices"]
+    return [list \
+        save_small $save \
+        save_small_out1 [dict merge $save [dict create output_size {0.42 0.64 1} \
+            about "save_small with output inverters of 0.42/0.64 um"]] \
+        save_small_out2 [dict merge $save [dict create output_size {0.64 1.0 2} \
+            about "save_small with output inverters of two dt_inv_1 fingers"]] \
+        save_select_inverter [dict merge $save [dict create select inverter \
+            about "save_small with select complements from inverters"]] \
+        save_dt_pass [dict merge $save [dict create xor_pass $dt_pass mux_pass $dt_pass \
+            about "save_small with DT pass devices of tg_mux2_1's size"]] \
+        save_plain [dict merge $save [dict create xor_pass $plain_pass mux_pass $plain_pass select inverter \
+            about "carry-save on the drawn TG cells' plain pass devices"]] \
+        save_flop_complements [dict merge $save [dict create operands flop sum_data carry \
+            about "save_small with B and CIN complements from the registers' QN, for comparison"]]]
 }
 
 # Start a deck's netlist and its tally of devices for the site estimate
 proc carry::begin {} {
     variable lines {}
     variable tally {}
+    variable islands {}
+}
+
+# Count fingers of a DT gate net of a cell for the island model, {n p supply} by {cell net}; a rail
+# or a stimulus source gets none
+proc carry::island {cell net n p supply} {
+    variable islands
+    if {$net in {0 vpwr vstim} || [string match *_source* $net]} { return }
+    set key [list $cell $net]
+    if {[dict exists $islands $key]} {
+        lassign [dict get $islands $key] n0 p0
+        set n [expr {$n + $n0}]
+        set p [expr {$p + $p0}]
+    }
+    dict set islands $key [list $n $p $supply]
+}
+
+# One dtnet for each DT gate net counted
+proc carry::emit_islands {} {
+    variable islands
+    set k 0
+    dict for {key fingers} $islands {
+        lassign $key cell net
+        lassign $fingers n p supply
+        emit "xisland[incr k] $net $supply 0 dtnet n=$n p=$p"
+    }
 }
 
 proc carry::emit {args} {
@@ -95,13 +156,12 @@ proc carry::count {cell record} {
     dict lappend tally $cell $record
 }
 
-# DT inverter of nf fingers
+# DT inverter of nf fingers with its wiring; a stand-in outside every cell has islands of its own
 proc carry::inverter {cell name in out size {supply vpwr}} {
     lassign $size wn wp nf
-    for {set f 1} {$f <= $nf} {incr f} {
-        emit "x${name}_$f $in $out $supply 0 dtinv wn=$wn wp=$wp"
-    }
+    emit {*}[islands::stage_lines $name $in $out $supply 0 $wn $wp $nf]
     count $cell [list dt $in $nf $nf]
+    island [expr {$cell eq "" ? "stand_$name" : $cell}] $in $nf $nf $supply
 }
 
 # Transmission gate from x to y, on when n is high and p low; a DT gate puts each body on its gate
@@ -114,6 +174,8 @@ proc carry::pass {cell name x y n p spec} {
     if {$kind eq "dt"} {
         count $cell [list dt $n $nf 0]
         count $cell [list dt $p 0 $pf]
+        island $cell $n $nf 0 vpwr
+        island $cell $p 0 $pf vpwr
     } else {
         count $cell [list plain {} $nf $pf]
     }
@@ -122,6 +184,11 @@ proc carry::pass {cell name x y n p spec} {
 # Flop of cells.sp, with the devices of its schematic counted under its own cell name
 proc carry::flop {cell name d q qn {supply vpwr}} {
     emit "x$name $d clk $q $qn $supply 0 dff"
+    count_flop $cell
+}
+
+# Devices of the flop of cells.sp, counted under a cell name
+proc carry::count_flop {cell} {
     if {$cell eq ""} { return }
     foreach record {
         {dt clk 1 1} {dt ckb 1 1}
@@ -139,6 +206,7 @@ proc carry::flop {cell name d q qn {supply vpwr}} {
 proc carry::adder {attempt cell prefix a an b bn cin cinn buffered} {
     variable input_size
     variable output_size
+    set out_size [expr {[dict exists $attempt output_size] ? [dict get $attempt output_size] : $output_size}]
     set xor_pass [dict get $attempt xor_pass]
     set mux_pass [dict get $attempt mux_pass]
 
@@ -151,7 +219,7 @@ proc carry::adder {attempt cell prefix a an b bn cin cinn buffered} {
     }
     pass $cell ${prefix}xa $a ${prefix}m1 $b $bn $xor_pass
     pass $cell ${prefix}xb $an ${prefix}m1 $bn $b $xor_pass
-    inverter $cell ${prefix}xo ${prefix}m1 ${prefix}p $output_size
+    inverter $cell ${prefix}xo ${prefix}m1 ${prefix}p $out_size
     set p ${prefix}p
 
     # Select complement, for the multiplexer and the sum XOR
@@ -192,7 +260,7 @@ proc carry::adder {attempt cell prefix a an b bn cin cinn buffered} {
     }
     pass $cell ${prefix}sa $cin ${prefix}m3 $p $pb $xor_pass
     pass $cell ${prefix}sb $cinn ${prefix}m3 $pb $p $xor_pass
-    inverter $cell ${prefix}so ${prefix}m3 ${prefix}sum $output_size
+    inverter $cell ${prefix}so ${prefix}m3 ${prefix}sum $out_size
     return [list ${prefix}sum $node $previous $inverted]
 }
 
@@ -279,16 +347,8 @@ proc carry::datapath {attempt} {
         dict set registers $i [list q$i qn$i]
     }
 
-    # Clock: low at the start, rising at each window's edge and falling half a window later
-    set points [list 0 {{supply}}]
-    for {set k 0} {$k < $count} {incr k} {
-        set edge [expr {$first_edge + $k * $window}]
-        set middle [expr {$edge + $window / 2.0}]
-        lappend points $edge {{supply}} [expr {$edge + $ramp}] 0 $middle 0 [expr {$middle + $ramp}] {{supply}}
-    }
-    set stop [expr {$first_edge + $count * $window}]
-    emit "vclock clock_source 0 pwl([join $points " "])"
-    inverter "" clock clock_source clk {0.64 1.0 4}
+    # Clock
+    set stop [clock_tree $count $window]
 
     # Launch flops, each D from a dt_inv_1 on the stimulus supply, each Q also driving the next stage
     set nodes {}
@@ -379,9 +439,84 @@ proc carry::datapath {attempt} {
     }
     set probes [list v(clk) v(q0) v(q$split) v(d7)]
     if {$upper eq "pipeline"} { lappend probes v(dcarry) }
+    emit_islands
     variable lines
     variable tally
     return [dict create lines $lines windows $timed probes $probes tally $tally stop $stop nodes $nodes]
+}
+
+# Clock of a deck: low at the start, rising at each window's edge and falling half a window later,
+# from a buffer of four dt_inv_1 fingers; returns the stop time
+proc carry::clock_tree {count window} {
+    variable first_edge
+    variable ramp
+    set points [list 0 {{supply}}]
+    for {set k 0} {$k < $count} {incr k} {
+        set edge [expr {$first_edge + $k * $window}]
+        set middle [expr {$edge + $window / 2.0}]
+        lappend points $edge {{supply}} [expr {$edge + $ramp}] 0 $middle 0 [expr {$middle + $ramp}] {{supply}}
+    }
+    emit "vclock clock_source 0 pwl([join $points " "])"
+    inverter "" clock clock_source clk {0.64 1.0 4}
+    return [expr {$first_edge + $count * $window}]
+}
+
+# Carry-save datapath of an attempt: one bit for each case of save_cases, each an adder between a
+# launching register and a held one, its SUM and COUT into capturing flops. Every launching register
+# takes 1 at the first edge and 0 at the second. Its tally is the array's: eight adders, sixteen flops.
+proc carry::save_datapath {attempt} {
+    variable first_edge
+    variable ramp
+    variable save_cases
+    begin
+    set window [dict get $attempt window]
+    set stop [clock_tree 2 $window]
+    set nodes {}
+    set endpoints {}
+    set k 0
+    foreach case $save_cases {
+        lassign $case launch x other
+        held x$k $x
+        held xn$k [expr {!$x}]
+
+        # Launching register, its D from a dt_inv_1 on the stimulus supply, and a port load on Q
+        set change [expr {$first_edge + 0.5 * $window}]
+        emit [format "vdata$k data_source$k 0 pwl(0 0 %.6g 0 %.6g {supply})" $change [expr {$change + $ramp}]]
+        inverter "" data$k data_source$k d$k {0.64 1.0 1} vstim
+        flop "" launch$k d$k q$k qn$k
+        inverter "" port$k q$k port$k {0.64 1.0 1} vstim
+        lappend nodes xlaunch$k 0
+
+        # Held register of the other operand
+        held held$k $other
+        held heldn$k [expr {!$other}]
+        if {$launch eq "s"} {
+            lassign [list q$k qn$k held$k heldn$k] b bn cin cinn
+        } else {
+            lassign [list held$k heldn$k q$k qn$k] b bn cin cinn
+        }
+        lassign [adder $attempt fa$k b${k}_ x$k xn$k $b $bn $cin $cinn 1] sum cout - inverted
+        if {$inverted} { error "a carry-save attempt needs a non-inverting carry buffer" }
+
+        # Capturing registers
+        emit "vds$k $sum ds$k 0" "vdc$k $cout dc$k 0"
+        flop "" capture_s$k ds$k capture_sq$k capture_sqn$k
+        flop "" capture_c$k dc$k capture_cq$k capture_cqn$k
+        lappend nodes xcapture_s$k 1 xcapture_c$k 1
+        lappend endpoints v(ds$k) v(dc$k)
+        incr k
+    }
+
+    # Tally of the array
+    variable tally
+    set adder [dict get $tally fa0]
+    set tally {}
+    for {set i 0} {$i < 8} {incr i} { dict set tally fa$i $adder }
+    for {set i 0} {$i < 16} {incr i} { count_flop flop$i }
+    emit_islands
+    variable lines
+    set timed [list [list $first_edge $window rise v(q0) $endpoints] [list [expr {$first_edge + $window}] $window fall v(q0) $endpoints]]
+    return [dict create lines $lines windows $timed probes [list v(clk) v(q0) {*}$endpoints] tally $tally stop $stop nodes $nodes]
 }
 
 # Sites of one cell from its devices: 3 for the cell's edges, 7 for each gate net with DT devices
@@ -429,10 +564,11 @@ proc carry::deck {name attempt static} {
     variable cells_path
     variable options
     variable first_edge
-    set data [datapath $attempt]
+    set data [expr {[dict get $attempt upper] eq "carry_save" ? [save_datapath $attempt] : [datapath $attempt]}]
     set lines [list "* Carry bench attempt $name: [dict get $attempt about]" \
-        "* corner.sp, written into the run folder by scripts/benches/carry.tcl, loads the models at one corner." \
-        ".include corner.sp" ".include \"$cells_path\"" $options "" \
+        "* corner.sp and islands.sp, written into the run folder by scripts/benches/carry.tcl, load the models" \
+        "* at one corner and the island model." \
+        ".include corner.sp" ".include islands.sp" ".include \"$cells_path\"" $options "" \
         "vsupply vpwr 0 {supply}" "vstim vstim 0 {supply}" "" {*}[dict get $data lines] ""]
 
     # Start every slave in its state
@@ -477,8 +613,9 @@ proc carry::review_deck {extracted window} {
     variable ramp
     variable cells_path
     set lines [list "* Carry bench: the review's stand-ins from the extracted cells" \
-        "* corner.sp, written into the run folder by scripts/benches/carry.tcl, loads the models at one corner." \
-        ".include corner.sp" ".include \"$cells_path\""]
+        "* corner.sp and islands.sp, written into the run folder by scripts/benches/carry.tcl, load the models" \
+        "* at one corner and the island model of the schematic copy." \
+        ".include corner.sp" ".include islands.sp" ".include \"$cells_path\""]
     foreach cell {dt_inv_1 tg_xor2_1 tg_mux2_1} { lappend lines ".include \"[file join $extracted $cell.spice]\"" }
     lappend lines $options "" "vsupply vpwr 0 {supply}"
     set fall [expr {$first_edge + $window}]
@@ -518,8 +655,9 @@ proc carry::review_deck {extracted window} {
 proc carry::select_deck {specs} {
     variable options
     set lines [list "* Carry bench: body current of DT pass devices on their gate lines" \
-        "* corner.sp, written into the run folder by scripts/benches/carry.tcl, loads the models at one corner." \
-        ".include corner.sp" ".include \"[set carry::cells_path]\"" $options ".param level=1" "" \
+        "* corner.sp and islands.sp, written into the run folder by scripts/benches/carry.tcl, load the models" \
+        "* at one corner and the island model." \
+        ".include corner.sp" ".include islands.sp" ".include \"[set carry::cells_path]\"" $options ".param level=1" "" \
         "vsupply vpwr 0 {supply}" "vdata data 0 {supply*(1-level)}"]
     begin
     foreach {name spec} $specs {
