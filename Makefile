@@ -25,7 +25,7 @@ LIBS := $(CORNERS:%=build/lib/reed_slice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TYPICAL := build/lib/reed_slice__tt_025C_0v50.lib
 
-.PHONY: $(SIDE_STAGES:%=stage-%) all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor sizing-tg sizing-carry sizing-dff review path nodes datasheets bipolar test tcltest signoff pending clean
+.PHONY: $(SIDE_STAGES:%=stage-%) all views extract char verilog benches relaxed report drive block layout commit sizing sizing-pnor sizing-tg sizing-carry sizing-dff islands review path nodes datasheets bipolar test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(RESULTS) $(CORNERS:%=build/char/%/waveform.tcl)
 .SECONDEXPANSION:
@@ -179,6 +179,10 @@ sizing-carry: $(EXTRACTED)
 	tclsh scripts/benches/carry.tcl -choose build/carry/report.txt | tee build/carry/choice.txt
 	{ echo "# Carry bench report, written by make sizing-carry: the checked lines of every run, then the choice"; \
 	  cat build/carry/report.txt; grep '^choice = ' build/carry/choice.txt; } > build/carry/summary.txt
+
+# FO4 check of the island model against the extracted dt_inv_1, dt_inv_4 and dt_buf_1
+islands: $(EXTRACTED)
+	tclsh scripts/benches/islands_check.tcl build/islands
 
 # The flop's sizing bench: storage-node levels at the five corners in both clock phases with both
 # stored values, clock-to-Q, setup and hold at ss_000C_0v45 and ff_070C_0v55, and capture at 0.30 V,

@@ -2,9 +2,9 @@
 Design review
 =============
 
-The reed-slice plan and its cells have been through five reviews, and each has a table below. For each finding the table gives the change made and the test or run that covers it. Where that test or run is not built yet, the entry says so. The limits that the findings refer to are stated in the specification.
+The reed-slice plan and its cells have been through six reviews, and each has a table below. For each finding the table gives the change made and the test or run that covers it. Where that test or run is not built yet, the entry says so. The limits that the findings refer to are stated in the specification.
 
-The first design review took place before any design work started (Design review of the architecture, sections 1 to 8). Every finding came with a failing case from a short ngspice run on the schematic with the kit's combined models, so the figures of the first table are planning figures and not results of the project's cells. The second table answers a second review of the plan, the third the review of the first cells, and the fourth the review of the plan's second-turn changes (sections 9 to 13). The last table holds the review of the third turn (sections 14 to 19 and the note on the model header). That review timed the integrator's worst path on stand-ins built from the extracted TG cells, tried the planned latch loop and the comparison inverter on the extracted dt_inv_1, compared the characteriser's pin charge with signoff's, and timed how the kit's models load.
+The first design review took place before any design work started (Design review of the architecture, sections 1 to 8). Every finding came with a failing case from a short ngspice run on the schematic with the kit's combined models, so the figures of the first table are planning figures and not results of the project's cells. The second table answers a second review of the plan, the third the review of the first cells, and the fourth the review of the plan's second-turn changes (sections 9 to 13). The fifth table holds the review of the third turn (sections 14 to 19 and the note on the model header), and the last the fourth review, of the datapath after the carry bench (sections 20 to 24). That review timed the integrator's worst path on stand-ins built from the extracted TG cells, tried the planned latch loop and the comparison inverter on the extracted dt_inv_1, compared the characteriser's pin charge with signoff's, and timed how the kit's models load.
 
 Findings of the first review
 ============================
@@ -262,7 +262,7 @@ This review read the work of the plan's third turn (Design review of the archite
      - high
      - The worst path runs from Q of bit 0 through its XOR and carry select, six carry stages and the SUM XOR of bit 7. On stand-ins built from the extracted tg_xor2_1 and tg_mux2_1, each carry loading a multiplexer and an XOR data input, it took 27.9 us with Q rising and 16.1 us with Q falling at ss_000C_0v45, before clock-to-Q and setup. Eight stages with an inverting dt_inv_1 in each took 16.7 us, and 12.1 us with a pass gate three times wider and dt_inv_4. Every figure exceeds the row stream_integrator8_worst_path. The plan's bench summed the carries alone on the schematic.
      - Before fa_1 is drawn, the carry bench times the whole register-to-register path with devices of drawn size and their junctions. It tries pass-device widths, buffer sizes, an inverting carry with self-dual odd bits, a buffer on every second bit and a carry select on the upper half. If no structure meets the row, the rows stay pending with the figures of every attempt, and the datapath changes instead of the row.
-     - The carry bench (``make sizing-carry``, benches/carry/README.md), built under the issue "The carry bench, which chooses the datapath's carry before the flop and the adder are drawn". It timed the whole register-to-register path on the schematic with drawn sizes and junctions at ss_000C_0v45 for every attempt in the table below, and chose dt_select_upper3 at 6087 ns, 22 % under the limit. It repeated the review's stand-ins on the extracted TG cells at 29.41 us (Q rising) and 16.78 us (Q falling). The extracted stand-ins were 1.30 to 1.34 times slower than their schematics, so the choice is timed again on the extracted fa_1 and dt_dff_1 under the issue "fa_1 on the carry bench's choice, and cmos_inv_1: release 1's last cells", which is not built yet, and signoff/pending keeps the stream_integrator8 rows.
+     - The carry bench (``make sizing-carry``, benches/carry/README.md), built under the issue "The carry bench, which chooses the datapath's carry before the flop and the adder are drawn" and run again with the island model under the issue "The DT islands' capacitance in the schematic benches, and the carry-save integrator". Its first run, without the islands, chose dt_select_upper3 at 6087 ns. With the islands (finding 20) no ripple, carry-select or pipelined attempt in the table below is within 80 % of the limit, and the bench chose the carry-save form save_small at 4476 ns at ss_000C_0v45. The review's stand-ins on the extracted TG cells took 29.53 us (Q rising) and 16.78 us (Q falling), and the same structure on the schematic with the islands is 3.5 % to 5.8 % slower than that, where without them it was 1.30 to 1.34 times faster. The choice is timed again on the extracted fa_1 and dt_dff_1 under the issue "fa_1 on the carry bench's choice, and cmos_inv_1: release 1's last cells", which is not built yet, and signoff/pending keeps the stream_integrator8 rows.
    * - 15
      - A latch loop of one inverter loses its state
      - high
@@ -303,55 +303,144 @@ This review read the work of the plan's third turn (Design review of the archite
 Carry bench attempts
 ====================
 
-The carry bench covers finding 14. Each attempt below was timed at ss_000C_0v45 on the schematic, from the clock edge at bit 0's flop to D of bit 7's flop plus the flop's setup, in one run of ``make sizing-carry`` (benches/carry/README.md gives every column and the energy per cycle). The bound is 80 % of the row stream_integrator8_worst_path.
+The carry bench covers findings 14 and 20. Each attempt below was timed at ss_000C_0v45 on the schematic, from the clock edge at the launching flop to D of the capturing flop plus the flop's setup. The first column comes from the bench's first run, without the islands, and the second from its run with the island model (``make sizing-carry``, benches/carry/README.md gives every column and the energy per cycle). The bound is 80 % of the row stream_integrator8_worst_path (6240 ns).
 
 .. list-table::
    :header-rows: 1
 
    * - attempt
-     - worst path at ss_000C_0v45 (ns)
+     - without islands (ns)
+     - with islands (ns)
      - sites (whole datapath, estimate)
    * - plan (tg_xor2_1, tg_xor2_1 and tg_mux2_1 as drawn)
      - 23404
+     - 32222
      - 984
    * - plain pass devices three times as wide
      - 28733
+     - 34604
      - 1080
    * - dt_inv_4 carry output
      - 22450
+     - 28949
      - 1008
    * - complements from the flop and the first XOR
      - 24729
+     - 32648
      - 752
    * - DT pass devices of the tg_mux2_1 size
      - 13437
+     - 17430
      - 992
    * - DT pass devices of one finger
      - 9472
+     - 13670
      - 896
    * - inverting carry, one dt_inv_1
      - 7327
+     - 10346
      - 889
    * - inverting carry, two dt_inv_1 fingers
      - 6907
+     - 8888
      - 897
    * - inverting carry, dt_inv_4
      - 7988
+     - 9494
      - 913
    * - a carry buffer in every second bit
      - 9672
+     - 13831
      - 868
    * - carry select on bits 4 to 7
      - 5712
+     - 7667
      - 1242
-   * - carry select on bits 5 to 7 (chosen)
+   * - carry select on bits 5 to 7 (the first run's choice)
      - 6087
+     - 8076
      - 1155
    * - carry select on bits 6 and 7
      - 6746
+     - 8878
      - 1068
    * - carry register between bits 3 and 4 (one cycle more latency, 9 more flops)
      - 4874
+     - 6406
      - 1403
+   * - carry-save, self-contained adder with one-finger DT pass devices (chosen)
+     - not run
+     - 4476
+     - 1472
+   * - carry-save, output inverters of 0.42/0.64 um
+     - not run
+     - 4622
+     - 1472
+   * - carry-save, output inverters of two dt_inv_1 fingers
+     - not run
+     - 4591
+     - 1488
+   * - carry-save, select complements from inverters
+     - not run
+     - 4642
+     - 1584
+   * - carry-save, DT pass devices of the tg_mux2_1 size
+     - not run
+     - 5401
+     - 1568
+   * - carry-save, plain pass devices of the drawn TG cells
+     - not run
+     - 8328
+     - 1440
+   * - carry-save, complements from the registers' QN (comparison only, never chosen)
+     - not run
+     - 4244
+     - 1352
 
-The chosen structure predicts 373 ns at tt_025C_0v50, 6087 ns at ss_000C_0v45, 47 ns at ff_070C_0v55, 441 ns at sf_070C_0v45 and 561 ns at fs_070C_0v45, against 7800 ns. It asks dt_dff_1 for an inverted output QN and for DT pass devices, and the library for a select multiplexer with DT pass devices and a DT inverter of two dt_inv_1 fingers (README.md, Integrator carry).
+The chosen form predicts 270 ns at tt_025C_0v50, 4476 ns at ss_000C_0v45, 35 ns at ff_070C_0v55, 321 ns at sf_070C_0v45 and 482 ns at fs_070C_0v45, against 7800 ns. It asks for a self-contained fa_1 with one-finger DT pass devices and for dt_dff_1 with Q and DT pass devices, and for no select multiplexer, extra inverter or QN (README.md, Integrator carry).
+
+Findings of the fourth review
+=============================
+
+This review read the datapath after the carry bench (Design review of the architecture, sections 20 to 24). One reviewer read the changed plan and showed each case with short runs on the schematic and on the extracted cells. Findings 20 and 22 are answered in the repository. Findings 21, 23 and 24 change the plan of parts that are not built yet, and each entry names the issue that builds its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 8 28 26 22
+
+   * - No.
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 20
+     - The carry bench's cells leave out the DT islands' capacitance, and with it no ripple or carry-select form meets the worst-path row
+     - high
+     - The extracted dt_inv_1 has 2.4 fF from A to the rails, about 0.8 fF of it from its nwell and p-well islands at Magic's area capacitance of 120 aF/um² and the rest from the poly and li1 that join them across the cell height. The bench's cells gave a DT gate net none of it. With that load added, the chosen carry select on bits 5 to 7 took 9.2 us to 9.9 us at ss_000C_0v45, the fastest ripple 10.2 us to 11.1 us and the pipelined form 7.3 us to 7.9 us, against 7.8 us. The flop's clock-to-Q went from 1.05 us to 1.7 us to 1.8 us.
+     - Every schematic bench adds the islands that the layout procedures draw for each DT gate net at the kit's area capacitance, and the wiring that joins them, checked against the extracted dt_inv_1, dt_inv_4 and dt_buf_1. The integrator becomes a carry-save accumulator, whose worst path is one fa_1 between two registers.
+     - The island model (scripts/benches/islands.tcl, benches/islands/README.md) in the carry, flop sizing and TG sizing benches. tests/islands.test (islands-fo4-1) holds the schematic dt_inv_1, dt_inv_4 and dt_buf_1 with the model within 5 % of their extracted netlists in FO4 delay at tt_025C_0v50 and ss_000C_0v45, both edges (the run gave -0.3 % to -2.6 %), and fails a technology file without the area capacitance or with a garbled one. The carry bench with the model took 8076 ns for the carry select on bits 5 to 7, 8888 ns for the fastest ripple and 6406 ns for the pipelined form, and chose the carry-save form at 4476 ns (table above). Its flop's clock-to-Q at ss_000C_0v45 went from 1047 ns to 1561 ns. The bench's figures with the model run 12 % to 20 % below the review's for the ripple, carry-select and pipelined forms, whose decks added the extracted rail capacitance of dt_inv_1 whole to each device or net, and 2.7 % above the review's self-contained carry-save adder (4360 ns). Its clock-to-Q of 1561 ns lies below the review's 1.7 us to 1.8 us for the same reason.
+   * - 21
+     - The random-stream rows alone overrun the signoff budget
+     - high
+     - A schematic stand-in of the carry-save array took 5.2 s a cycle at ss_000C_0v45 with gear and reltol = 1e-4, 2.0 s with default options and 3.4 s at ff_070C_0v55. The locked rows need 100 cycles at all five corners, which is 1,000 s to 2,600 s of CPU before extraction, more than the 1,800 s that the plan gave the whole signoff run.
+     - The budget table gives the random-stream bench a line of its own. The bench runs exactly the locked count of cycles in one ngspice session a corner, with its own stated tolerances, and finds the worst path at ss_000C_0v45 with a short directed sequence in one session.
+     - The random-stream bench, under a later issue on the array's stream bench. It is not built yet, and signoff/pending holds the stream_integrator8 rows.
+   * - 22
+     - The later stages of the five-stage filter do not keep the one-adder path, and the top carry could not chain a second array
+     - medium
+     - Integrator stages 2 to 5 add the previous stage's carry-save pair to their own, four values a bit, which needs two fa_1 levels (4.9 us to 6.1 us on the schematic with islands). The plan also said that C(7) could chain a second array, but bit 0's CIN is tied inside the array, so an upper array would drop 256 every cycle.
+     - Stages 2 to 5 hold two fa_1 levels with a register between them, one cycle of latency a stage. The chaining claim is dropped, every register is a port, and a wider integrator tiles more slices.
+     - The plan (shared architecture, The integrator datapath). The carry bench times one fa_1 between two registers, which is the path of every stage under this fix. The array with every register on a port comes under the issue "The integrator slice and the tiled eight-bit array", which is not built yet.
+   * - 23
+     - A 26-bit five-stage CIC cannot decimate by 320
+     - medium
+     - A CIC register needs 1 + N log2 R bits for a 1-bit input. With N = 5 and R = 320 that is 43 bits, and 26 bits allow R = 32 at most.
+     - The five-stage filter decimates by 32 and its comb runs at 2 kHz. The remaining factor of 10 is left to a filter after it.
+     - The plan only. The filter is not started, and signoff/pending holds unbuilt:next:cic_filter.
+   * - 24
+     - The stream bench's start state and the carry fault
+     - medium
+     - The array has no reset. A bench that sets the flops' storage nodes by .ic loses them under a layout fault, because signoff then names only the top cell's labelled nets and ngspice ignores an .ic on a missing node with a warning. Every flop then starts at its metastable point, and a voided run is no catch of carry_bit3_bit4.
+     - Every register is a port. The bench ramps the supply, clocks with X at 0 until every port sits within 10 % of a rail, starts the model from what it reads, and fails if a port never settles. The fault is judged by lvs, and by the stream bench as a second entry.
+     - The array and its stream bench, under the issue "The integrator slice and the tiled eight-bit array" and the later stream bench. Neither is built yet. signoff/pending holds unbuilt:fault:carry_bit3_bit4 and the stream_integrator8 rows, whose reason now names this start.

@@ -62,7 +62,8 @@ While you design, these targets help:
 | `make layout` | redraws every cells/CELL/CELL.mag from its drawing script cells/CELL/CELL.tcl |
 | `make commit` | copies the built LEF, Liberty, timed Verilog, bench decks and library report over the committed ones |
 | `make sizing` | runs the dt_inv_1 sizing bench at the five corners into build/sizing/report.txt |
-| `make sizing-carry` | runs the carry bench of the integrator (every carry structure at ss_000C_0v45, the chosen one at the five corners, the bench's flop) into build/carry/report.txt and prints the choice; see benches/carry/README.md |
+| `make islands` | times the FO4 delay of the schematic dt_inv_1, dt_inv_4 and dt_buf_1 with the island model against their extracted netlists at tt_025C_0v50 and ss_000C_0v45; see benches/islands/README.md |
+| `make sizing-carry` | runs the carry bench of the integrator (every ripple, carry-select, pipelined and carry-save form at ss_000C_0v45, the chosen one at the five corners, the bench's flop), with the island model, into build/carry/report.txt and prints the choice; see benches/carry/README.md |
 | `make sizing-dff` | runs the sizing bench of dt_dff_1 on the schematic (storage-node levels at the five corners, clock-to-Q, setup and hold at ss_000C_0v45 and ff_070C_0v55, capture at 0.30 V) into build/dff/report.txt; see benches/dff/README.md |
 | `make review` | runs the decks behind the second-review table of doc/design_review.rst |
 | `make tcltest` | runs the tcltest suite, each test file in its own tclsh and `JOBS` files at once, with one closing count |
@@ -92,28 +93,30 @@ benches/levels.sp and benches/vddmin.sp are written by scripts/benches/write_ben
 
 ## Integrator carry
 
-The carry bench (`make sizing-carry`, benches/carry/README.md) chose the integrator's carry structure before dt_dff_1 and fa_1 are drawn. It times the whole register-to-register path of the 8-bit accumulator on the schematic, with drawn device sizes and junction geometry, from the clock edge at bit 0's flop to D of bit 7's flop plus the flop's setup. The limit is the specification's row stream_integrator8_worst_path, and the bench chooses the smallest structure within 80 % of it at ss_000C_0v45.
+The integrator is a carry-save accumulator. Each bit holds S(i) and C(i) in two dt_dff_1, and its fa_1 adds X(i), S(i) and C(i-1) at every clock edge, so the worst path is one adder between two registers. The carry bench (`make sizing-carry`, benches/carry/README.md) chose this form before dt_dff_1 and fa_1 are drawn. It times the whole register-to-register path on the schematic, with drawn device sizes, junction geometry and the island model (benches/islands/README.md) on every DT gate net. The limit is the specification's row stream_integrator8_worst_path, and the bench chooses the smallest form within 80 % of it at ss_000C_0v45.
 
-No ripple form met that bound. The fastest ripple, an inverting carry of two dt_inv_1 fingers with one-finger DT pass devices, took 6907 ns. The choice is dt_select_upper3: the same self-dual adder with an inverting carry, and a carry select on bits 5 to 7. It took 6087 ns at ss_000C_0v45 in the bench's run, 22 % under the limit, for about 1155 sites for the whole datapath.
+The island model gives each DT gate net the capacitance of its p-well hole and nwell island and of the wiring that joins them across the band plan. Without it the schematic inverters were 45 % fast against the extracted cells. With it the schematic dt_inv_1, dt_inv_4 and dt_buf_1 are within 3 % of their extracted netlists in FO4 delay at tt_025C_0v50 and ss_000C_0v45 (tests/islands.test). With the islands, no ripple, carry-select or pipelined form meets the bound. The carry select on bits 5 to 7, chosen before, took 8076 ns, the fastest ripple 8888 ns and the pipelined form 6406 ns.
 
-| corner | predicted worst path (schematic) | limit |
+The choice is save_small: a self-contained fa_1 with one-finger DT pass devices and its own complements. It took 4476 ns at ss_000C_0v45 in the bench's run, 43 % under the limit, for about 1472 sites for the whole array.
+
+| corner | predicted worst path (schematic with islands) | limit |
 |---|---|---|
-| tt_025C_0v50 | 373 ns | 7800 ns |
-| ss_000C_0v45 | 6087 ns | 7800 ns |
-| ff_070C_0v55 | 47 ns | 7800 ns |
-| sf_070C_0v45 | 441 ns | 7800 ns |
-| fs_070C_0v45 | 561 ns | 7800 ns |
+| tt_025C_0v50 | 270 ns | 7800 ns |
+| ss_000C_0v45 | 4476 ns | 7800 ns |
+| ff_070C_0v55 | 35 ns | 7800 ns |
+| sf_070C_0v45 | 321 ns | 7800 ns |
+| fs_070C_0v45 | 482 ns | 7800 ns |
 
 The choice asks for these cells:
 
 | cell | what the choice needs |
 |---|---|
-| fa_1 | self-dual adder with DT pass devices of one finger (0.64 um nfet, 0.84 um pfet, each body on its own gate), an inverting carry stage of two dt_inv_1 fingers, and no select inverter (the first XOR's XNOR node gives the select complement); odd bits take inverted operands |
-| dt_dff_1 | an inverted output QN beside Q, and DT pass devices, without which its storage nodes leave the 10 % band at ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45 (11.1 % to 18.1 % in the bench) |
-| select multiplexer | a multiplexer with DT pass devices and an external select complement for each of bits 5 to 7, not in the library yet |
-| select-complement inverter | a DT inverter of two dt_inv_1 fingers for the carry of bit 4, not in the library yet |
+| fa_1 | a self-contained adder with inputs A, B and CIN: DT inverters (0.42/0.64 um) for the complements of A, B and CIN, DT pass devices of one finger (0.64 um nfet, 0.84 um pfet, each body on its own gate), the first XOR's XNOR node as the select complement, COUT through two DT inverters (0.42/0.64 um and 0.64/1.0 um) and SUM through one (0.64/1.0 um) |
+| dt_dff_1 | Q only, and DT pass devices, without which its storage nodes leave the 10 % band at ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45 |
 
-The prediction is on the schematic only. The bench's review deck shows the extracted TG cells 1.30 to 1.34 times slower than their schematics on the planned path, and if that ratio held for the chosen structure its path would be 7.9 us to 8.2 us, past the limit. The choice must therefore be timed again on the extracted fa_1 and dt_dff_1 before the array is drawn, and the rows stream_integrator8_* stay pending until the array's own bench meets them. dt_pipeline (a carry register between bits 3 and 4, one cycle more latency, 9 more flops, 4874 ns on the schematic) is the fallback that the bench names. The flop's own sizing bench (`make sizing-dff`, benches/dff/README.md) measured a setup of 312 ns for a rising D at ss_000C_0v45 with D and CLK each driven by a dt_inv_1, where the carry bench's flop deck, whose clock comes from a four-finger buffer loaded by eight more flops, measured 175 ns; with the larger figures (312 ns and 229 ns against 175 ns and 180 ns) the chosen path would be at most about 6224 ns, still inside 6240 ns. The cause of the difference was not run down.
+No select multiplexer and no extra inverter is needed any more, and the datapath asks dt_dff_1 for no QN. The prediction is on the schematic with the island model, which is within 6 % of the review's stand-ins built from the extracted TG cells, on the slow side. The rows stream_integrator8_* stay pending until the array's own bench meets them.
+
+The flop's clock-to-Q in the carry bench's flop deck grew from 1047 ns to 1561 ns at ss_000C_0v45 with the islands, because its local clock inverters drive the islands of its DT pass devices. The flop's own sizing bench (`make sizing-dff`, benches/dff/README.md) sizes it again with the islands.
 
 ## Layout of the repository
 

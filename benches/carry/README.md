@@ -1,6 +1,6 @@
 # Carry bench
 
-The carry bench chooses the carry structure of the 8-bit integrator before dt_dff_1 and fa_1 are drawn. It times the whole register-to-register path at ss_000C_0v45 on the schematic, with devices of drawn size and junction geometry, for each attempt. It then runs the chosen structure at the other four corners. You read this page for the figures, the choice and the cells that the choice asks for.
+The carry bench chooses the datapath of the 8-bit integrator before dt_dff_1 and fa_1 are drawn. It times the whole register-to-register path at ss_000C_0v45 on the schematic, with devices of drawn size, junction geometry and the island model on every DT gate net, for each attempt. It then runs the chosen form at the other four corners. You read this page for the figures, the choice and the cells that the choice asks for.
 
 ## Running it
 
@@ -12,23 +12,44 @@ tclsh scripts/benches/bench_report.tcl build/carry/report.txt '^(delay_ns|q_rise
 tclsh scripts/benches/carry.tcl -choose build/carry/report.txt
 ```
 
-The driver writes each deck and its corner header into build/carry/CORNER/ and runs JOBS ngspice sessions at once, each with one thread. Set CARRY_CORES to a core list, for example 5-7, to pin the sessions with taskset. The first pass runs every attempt at ss_000C_0v45, an operating point of every attempt at tt_025C_0v50, the flop's decks and the select-line deck at the five corners, and the review's stand-ins. The second pass runs the chosen attempt at tt_025C_0v50, ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45. The driver writes one summary line for each run beside its log and lists every log in build/carry/logs.txt. The checked report fails on a missing log, a garbled line or a log with the wrong number of lines. The chooser fails when the chosen attempt has no line at one of the five corners.
+The driver writes each deck, its corner header and the island model (islands.sp) into build/carry/CORNER/ and runs JOBS ngspice sessions at once, each with one thread. Set CARRY_CORES to a core list, for example 5-7, to pin the sessions with taskset. The first pass runs every attempt at ss_000C_0v45, an operating point of every attempt at tt_025C_0v50, the flop's decks and the select-line deck at the five corners, and the review's stand-ins. The second pass runs the chosen attempt at tt_025C_0v50, ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45. The driver writes one summary line for each run beside its log and lists every log in build/carry/logs.txt. The checked report fails on a missing log, a garbled line or a log with the wrong number of lines. The chooser fails when the chosen attempt has no line at one of the five corners.
 
-The figures on this page come from one run of these commands with CARRY_CORES=5-7 and JOBS=3. Its checked report and choice are committed as benches/carry/report.txt, which is the build/carry/summary.txt that `make sizing-carry` writes. It took 854 s of wall time on a machine shared with other work. The tests are in tests/carry.test and run in a second.
+The figures on this page come from one run of these commands with CARRY_CORES=1-3 and JOBS=3. Its checked report and choice are committed as benches/carry/report.txt, which is the build/carry/summary.txt that `make sizing-carry` writes. The run took 418 s of wall time on a machine shared with other work. The figures "without islands" come from the previous run of the bench, whose report is in the history of benches/carry/report.txt. The tests are in tests/carry.test and run in a second.
 
 ## What the bench simulates
 
-The decks hold the whole datapath of eight bits on the schematic cells of cells.sp. Each device is one finger with AS = AD = 0.305 W and PS = PD = 2 (W + 0.305). A device of several fingers is written as fingers in parallel, because ngspice does not apply m when a subcircuit's own parameter gives it. The options are method=gear, reltol=1e-4 and abstol=1e-15. Delays are taken at 50 % of the supply.
+The decks hold the datapath on the schematic cells of cells.sp. Each device is one finger with AS = AD = 0.305 W and PS = PD = 2 (W + 0.305). A DT inverter of several fingers shares its inner source and drain columns, as the drawn dt_inv_4 does. A pass device of several fingers is written as fingers in parallel, because ngspice does not apply m when a subcircuit's own parameter gives it. The options are method=gear, reltol=1e-4 and abstol=1e-15. Delays are taken at 50 % of the supply.
 
-The clock comes from a buffer of four dt_inv_1 fingers and drives every flop. Every deck starts with the clock low and every slave storage node set by .ic. The clock rises once in each window (48 us for plain pass devices, 24 us for DT ones) and falls half a window later.
+Every DT gate net carries the load of the island model (benches/islands/README.md): its p-well hole and nwell island at the technology file's area capacitance, and the poly and li1 that join them across the band plan. The fingers of a net inside one cell share its islands. Each inverter stage also carries its gate-to-drain coupling and its drain strip. The flop, the TG cells' schematics and every stand-in dt_inv_1 carry the same loads.
+
+The clock comes from a buffer of four dt_inv_1 fingers and drives every flop. Every deck starts with the clock low and every slave storage node set by .ic. The clock rises once in each window (48 us for plain pass devices, 24 us for DT ones and for the carry-save form) and falls half a window later.
+
+### Ripple, carry-select and pipelined attempts
 
 The data pattern holds A at 0x01 and the register bits that are not launched at 1. Bit 0 is launched by its flop, so that a rising Q of bit 0 ripples a rising carry through every bit and a falling Q ripples a falling carry. The carry-select and pipelined attempts have a second launch flop on the first upper bit, and the pattern toggles one launch bit at a time with the other held at 1. The register bit drives the gate side of the first XOR (B), because a bit launched on that side is the slower of the two operands. The operands of the input stream are held by dt_inv_1 stand-ins.
 
-Each delay runs from the clock's rising edge at the flop to the last crossing of 50 % at the D input of bit 7's flop (or of the carry register), plus the flop's setup time for that edge. The reader fails an endpoint that starts near neither rail, or that has not crossed 50 % and stayed there by the end of its window, so a path that never arrives gives no figure. The worse of the two launch edges is the attempt's delay.
+Each delay runs from the clock's rising edge at the flop to the last crossing of 50 % at the D input of bit 7's flop (or of the carry register), plus the flop's setup time for that edge.
 
-Energy is given for one cycle of the 64 kHz reference clock. The static part is the supply current at the operating point where the transient starts, times the supply and 15.625 us. At ss_000C_0v45 it comes from the attempt's own run, at tt_025C_0v50 from a run to the first clock edge, which also shows that every slave still holds its state. The switching part is the supply charge over each window, less the mean standing current at the quiet ends of the window, times the supply, averaged over the windows. Each window holds one rise and one fall of the clock and one launch of the pattern. The clock buffer is counted. The stand-ins of held operands, the drivers of the launch flops' D inputs and the load flops on the sums of launched bits run from a separate supply and are not counted.
+### Carry-save attempts
 
-Sites are estimated from the devices of each cell. A cell costs 3 sites for its edges, 7 sites for each gate net that has DT devices (a p-well island and an nwell island in one column), 1 site for each further finger column on such a net and a quarter site for each plain pass-device finger. The table shows how this fits the drawn cells.
+A carry-save deck holds four bits, one for each case in which a launched register switches both SUM and COUT of its adder.
+
+| bit | launched register | X | held register |
+|---|---|---|---|
+| 0 | S(i), on B | 1 | C(i-1) = 0 |
+| 1 | S(i), on B | 0 | C(i-1) = 1 |
+| 2 | C(i-1), on CIN | 1 | S(i) = 0 |
+| 3 | C(i-1), on CIN | 0 | S(i) = 1 |
+
+The launched register is a flop whose Q also drives a dt_inv_1 port load. The held register and X are dt_inv_1 stand-ins with their complements. SUM and COUT each go to the D input of a capturing flop. Every launched register takes 1 at the first clock edge and 0 at the second, so each window launches both edges of S or CIN in four bits at once. The delay of a window is the later of the eight arrivals at D (SUM and COUT of each bit), each plus the setup for its own edge.
+
+### Reading the windows
+
+The reader fails an endpoint that starts near neither rail, or that has not crossed 50 % and stayed there by the end of its window, so a path that never arrives gives no figure. The worse of the two launch edges is the attempt's delay.
+
+Energy is given for one cycle of the 64 kHz reference clock. The static part is the supply current at the operating point where the transient starts, times the supply and 15.625 us. At ss_000C_0v45 it comes from the attempt's own run, at tt_025C_0v50 from a run to the first clock edge, which also shows that every slave still holds its state. The switching part is the supply charge over each window, less the mean standing current at the quiet ends of the window, times the supply, averaged over the windows. The clock buffer is counted. The stand-ins of held operands, the drivers of the launch flops' D inputs and the load flops on the sums of launched bits run from a separate supply and are not counted. A ripple deck holds the whole datapath of eight adders and eight flops. A carry-save deck holds four adders and twelve flops (four launching, eight capturing) with four bits switching at once, so its energy is that of the deck and not of the array.
+
+Sites are estimated from the devices of each cell. A cell costs 3 sites for its edges, 7 sites for each gate net that has DT devices (a p-well island and an nwell island in one column), 1 site for each further finger column on such a net and a quarter site for each plain pass-device finger. A carry-save attempt counts the array, eight adders and sixteen flops. The table shows how this fits the drawn cells.
 
 | cell | estimate (sites) | drawn (sites) |
 |---|---|---|
@@ -42,9 +63,9 @@ Sites are estimated from the devices of each cell. A cell costs 3 sites for its 
 
 ## The flop
 
-The bench's flop (dff in cells.sp) follows the plan for dt_dff_1. Two DT inverters (0.64/1.0 um) make the local clocks. Each latch has an input pass gate onto its storage node, a DT inverter from that node (0.84/1.26 um), a second DT inverter back (0.64/1.0 um) and a keeper pass gate that closes the loop. Q and QN have DT inverters (0.64/1.0 um) of their own, off the slave's storage node and its inverse. Every pass device is one finger of 0.84 um with its body on its own gate, which is a local clock.
+The bench's flop (dff in cells.sp) follows the plan for dt_dff_1. Two DT inverters (0.64/1.0 um) make the local clocks. Each latch has an input pass gate onto its storage node, a DT inverter from that node (0.84/1.26 um), a second DT inverter back (0.64/1.0 um) and a keeper pass gate that closes the loop. Q and QN have DT inverters (0.64/1.0 um) of their own, off the slave's storage node and its inverse. Every pass device is one finger of 0.84 um with its body on its own gate, which is a local clock. The local clock ckb carries three nfet and three pfet fingers of DT devices and ck two of each, so their islands load the clock inverters.
 
-dff_nodes.sp holds the flop in both clock phases with both stored values, each input driven by its own dt_inv_1 and Q loaded by one, and reads each node after 100 us. The same flop with plain pass devices runs beside it. The table gives the worst distance from the expected rail as a share of the supply.
+dff_nodes.sp holds the flop in both clock phases with both stored values, each input driven by its own dt_inv_1 and Q loaded by one, and reads each node after 100 us. The same flop with plain pass devices runs beside it. The table gives the worst distance from the expected rail as a share of the supply. The island model adds only capacitance, so these levels are those of the run without it, to their printed digits.
 
 | corner | master node | slave node | Q | local clocks | master, plain pass | slave, plain pass |
 |---|---|---|---|---|---|---|
@@ -58,57 +79,64 @@ The flop with DT pass devices holds every storage node within 10 % at the five c
 
 dff_setup.sp finds the setup time by halving the lead of D before CLK 12 times. Setup is the least lead at which Q takes the new value no more than 10 % later than with a lead of 20 us. The clock buffer there also drives eight idle flops, as in the carry decks, and Q drives two dt_inv_1 inputs.
 
-| corner | setup, D rising | setup, D falling | clock to Q rising | clock to Q falling |
-|---|---|---|---|---|
-| tt_025C_0v50 | 13.9 ns | 12.3 ns | 62.4 ns | 66.0 ns |
-| ss_000C_0v45 | 175.0 ns | 179.6 ns | 1046.6 ns | 1072.6 ns |
-| ff_070C_0v55 | 6.7 ns | 5.3 ns | 10.1 ns | 10.1 ns |
-| sf_070C_0v45 | 20.3 ns | 17.2 ns | 71.0 ns | 81.1 ns |
-| fs_070C_0v45 | -3.0 ns | 32.0 ns | 111.9 ns | 99.7 ns |
+| corner | setup, D rising | setup, D falling | clock to Q rising | clock to Q falling | without islands: setup rising, falling | without islands: clock to Q rising, falling |
+|---|---|---|---|---|---|---|
+| tt_025C_0v50 | 18.2 ns | 17.5 ns | 92.3 ns | 95.7 ns | 13.9 ns, 12.3 ns | 62.4 ns, 66.0 ns |
+| ss_000C_0v45 | 115.5 ns | 250.4 ns | 1561.0 ns | 1560.3 ns | 175.0 ns, 179.6 ns | 1046.6 ns, 1072.6 ns |
+| ff_070C_0v55 | 8.0 ns | 6.7 ns | 12.4 ns | 12.5 ns | 6.7 ns, 5.3 ns | 10.1 ns, 10.1 ns |
+| sf_070C_0v45 | 14.3 ns | 19.6 ns | 107.7 ns | 119.9 ns | 20.3 ns, 17.2 ns | 71.0 ns, 81.1 ns |
+| fs_070C_0v45 | -7.8 ns | 41.3 ns | 155.1 ns | 140.7 ns | -3.0 ns, 32.0 ns | 111.9 ns, 99.7 ns |
+
+The islands make clock-to-Q about 1.5 times longer at ss_000C_0v45, because the local clock inverters drive the islands of the pass devices. The flop's own sizing bench (benches/dff/README.md) sizes it again with the islands.
 
 ## The review's figure
 
-The review deck repeats the review's stand-ins at ss_000C_0v45. The extracted tg_xor2_1 and tg_mux2_1 of build/extracted form eight bits. Q of bit 0 comes from a dt_inv_1 fed by a ramp, each carry loads a multiplexer and the A input of a sum XOR, and each sum loads a dt_inv_1. The path runs from Q of bit 0 to the sum of bit 7, before clock-to-Q and setup. The same deck runs two more copies, one with Q on the first XOR's A input and one built from the cells' schematics.
+The review deck repeats the review's stand-ins at ss_000C_0v45. The extracted tg_xor2_1 and tg_mux2_1 of build/extracted form eight bits. Q of bit 0 comes from a dt_inv_1 fed by a ramp, each carry loads a multiplexer and the A input of a sum XOR, and each sum loads a dt_inv_1. The path runs from Q of bit 0 to the sum of bit 7, before clock-to-Q and setup. The same deck runs two more copies, one with Q on the first XOR's A input and one built from the cells' schematics with the island model.
 
-| figure | review | extracted, Q on B | extracted, Q on A | schematic, Q on B |
-|---|---|---|---|---|
-| Q rising to sum of bit 7 | 27.9 us | 29.41 us | 28.87 us | 22.66 us |
-| Q falling to sum of bit 7 | 16.1 us | 16.78 us | 16.34 us | 12.56 us |
-| six carries, rising | 19.7 us | 19.74 us | 19.74 us | 15.14 us |
-| six carries, falling | 10.9 us | 11.05 us | 11.06 us | 8.31 us |
+| figure | review | extracted, Q on B | extracted, Q on A | schematic with islands, Q on B | schematic without islands, Q on B |
+|---|---|---|---|---|---|
+| Q rising to sum of bit 7 | 27.9 us | 29.53 us | 28.95 us | 30.90 us | 22.66 us |
+| Q falling to sum of bit 7 | 16.1 us | 16.78 us | 16.35 us | 17.36 us | 12.56 us |
+| six carries, rising | 19.7 us | 19.74 us | 19.75 us | 20.89 us | 15.14 us |
+| six carries, falling | 10.9 us | 11.05 us | 11.06 us | 11.66 us | 8.31 us |
 
-The extracted stand-ins are 1.30 to 1.34 times slower than the same structure on the schematic. This matters for every figure below, which is on the schematic. See the last section.
+Without the islands the schematic was 1.30 to 1.34 times faster than the extracted stand-ins. With them it is 3.5 % to 5.8 % slower, so the island model closes the gap on the TG cells as it does on the inverters, and errs on the slow side.
 
 ## Attempts at ss_000C_0v45
 
-Each attempt changes the plan's adder as its row says. The delay includes clock-to-Q and setup. "Q rising" and "Q falling" are the worst windows of each launch edge. Sites count the whole datapath of eight adders and eight flops, and the extra cells of the carry-select and pipelined forms. The fa_1 columns give the adder of bit 1.
+Each ripple attempt changes the plan's adder as its row says. The delay includes clock-to-Q and setup. "Q rising" and "Q falling" are the worst windows of each launch edge. Sites count the whole datapath, with the extra cells of the carry-select and pipelined forms. The fa_1 columns give the adder of bit 1. Energy is for one cycle at 64 kHz (see above for what a carry-save deck counts).
 
-| attempt | change | delay | Q rising | Q falling | sites | fa_1 sites | fa_1 islands | static, ss | static, tt | switching, ss |
-|---|---|---|---|---|---|---|---|---|---|---|
-| plan | tg_xor2_1, tg_xor2_1 and tg_mux2_1 as drawn | 23404 ns | 23404 ns | 13943 ns | 984 | 66 | 16 | 67.6 fJ | 2836 fJ | 108.7 fJ |
-| wide_pass | plain pass devices three times as wide | 28733 ns | 28733 ns | 16792 ns | 1080 | 78 | 16 | 69.2 fJ | 2845 fJ | 140.1 fJ |
-| inv4_buffer | dt_inv_4 carry output | 22450 ns | 22450 ns | 16339 ns | 1008 | 69 | 16 | 88.1 fJ | 3666 fJ | 125.2 fJ |
-| fast_stages | complements from the flop, the first XOR's node and the carry buffer | 24729 ns | 24729 ns | 14486 ns | 752 | 37 | 8 | 52.3 fJ | 2188 fJ | 104.6 fJ |
-| dt_pass | fast_stages with DT pass devices (1.26 um nfet, three 0.84 um pfet fingers) | 13437 ns | 13437 ns | 8605 ns | 992 | 67 | 14 | 75.1 fJ | 3126 fJ | 110.6 fJ |
-| dt_small_pass | DT pass devices of one finger (0.64 um nfet, 0.84 um pfet) | 9472 ns | 9472 ns | 6553 ns | 896 | 55 | 14 | 65.8 fJ | 2772 fJ | 98.6 fJ |
-| dt_inverting_inv1 | dt_small_pass with an inverting carry of one dt_inv_1 | 7327 ns | 7327 ns | 7227 ns | 889 | 55 | 14 | 64.7 fJ | 2701 fJ | 104.5 fJ |
-| dt_inverting_inv2 | inverting carry of two dt_inv_1 fingers | 6907 ns | 6907 ns | 6445 ns | 897 | 56 | 14 | 69.7 fJ | 2916 fJ | 109.4 fJ |
-| dt_inverting_inv4 | inverting carry of four fingers (dt_inv_4) | 7988 ns | 7988 ns | 7050 ns | 913 | 58 | 14 | 79.3 fJ | 3300 fJ | 117.9 fJ |
-| dt_every_second | dt_small_pass with a carry buffer in every second bit | 9672 ns | 9672 ns | 5902 ns | 868 | 62 | 16 | 62.1 fJ | 2596 fJ | 93.6 fJ |
-| dt_select_upper4 | dt_inverting_inv2 with carry select on bits 4 to 7 | 5712 ns | 5712 ns | 5242 ns | 1242 | 56 | 14 | 91.7 fJ | 3837 fJ | 95.8 fJ |
-| dt_select_upper3 | carry select on bits 5 to 7 | 6087 ns | 6087 ns | 5462 ns | 1155 | 56 | 14 | 87.2 fJ | 3648 fJ | 91.7 fJ |
-| dt_select_upper2 | carry select on bits 6 and 7 | 6746 ns | 6746 ns | 6184 ns | 1068 | 56 | 14 | 80.6 fJ | 3379 fJ | 86.8 fJ |
-| dt_pipeline | dt_inverting_inv2 with a carry register between bits 3 and 4 | 4874 ns | 4874 ns | 4587 ns | 1403 | 56 | 14 | 102.8 fJ | 4318 fJ | 135.2 fJ |
+| attempt | change | delay without islands | delay | Q rising | Q falling | sites | fa_1 sites | fa_1 islands | static, ss | static, tt | switching, ss |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| plan | tg_xor2_1, tg_xor2_1 and tg_mux2_1 as drawn | 23404 ns | 32222 ns | 32222 ns | 19152 ns | 984 | 66 | 16 | 67.6 fJ | 2837 fJ | 149.4 fJ |
+| wide_pass | plain pass devices three times as wide | 28733 ns | 34604 ns | 34604 ns | 20552 ns | 1080 | 78 | 16 | 69.3 fJ | 2845 fJ | 181.4 fJ |
+| inv4_buffer | dt_inv_4 carry output | 22450 ns | 28949 ns | 28949 ns | 20360 ns | 1008 | 69 | 16 | 76.2 fJ | 3194 fJ | 164.7 fJ |
+| fast_stages | complements from the flop, the first XOR's node and the carry buffer | 24729 ns | 32648 ns | 32648 ns | 19088 ns | 752 | 37 | 8 | 52.3 fJ | 2189 fJ | 141.9 fJ |
+| dt_pass | fast_stages with DT pass devices (1.26 um nfet, three 0.84 um pfet fingers) | 13437 ns | 17430 ns | 17430 ns | 11342 ns | 992 | 67 | 14 | 75.1 fJ | 3127 fJ | 150.6 fJ |
+| dt_small_pass | DT pass devices of one finger (0.64 um nfet, 0.84 um pfet) | 9472 ns | 13670 ns | 13670 ns | 9386 ns | 896 | 55 | 14 | 65.8 fJ | 2772 fJ | 138.2 fJ |
+| dt_inverting_inv1 | dt_small_pass with an inverting carry of one dt_inv_1 | 7327 ns | 10346 ns | 10346 ns | 10321 ns | 889 | 55 | 14 | 64.7 fJ | 2701 fJ | 145.9 fJ |
+| dt_inverting_inv2 | inverting carry of two dt_inv_1 fingers | 6907 ns | 8888 ns | 8888 ns | 8435 ns | 897 | 56 | 14 | 66.7 fJ | 2798 fJ | 150.1 fJ |
+| dt_inverting_inv4 | inverting carry of four fingers (dt_inv_4) | 7988 ns | 9494 ns | 9494 ns | 8565 ns | 913 | 58 | 14 | 70.1 fJ | 2940 fJ | 158.4 fJ |
+| dt_every_second | dt_small_pass with a carry buffer in every second bit | 9672 ns | 13831 ns | 13831 ns | 8291 ns | 868 | 62 | 16 | 62.1 fJ | 2597 fJ | 130.6 fJ |
+| dt_select_upper4 | dt_inverting_inv2 with carry select on bits 4 to 7 | 5712 ns | 7667 ns | 7667 ns | 7100 ns | 1242 | 56 | 14 | 87.1 fJ | 3655 fJ | 133.6 fJ |
+| dt_select_upper3 | carry select on bits 5 to 7 | 6087 ns | 8076 ns | 8076 ns | 7363 ns | 1155 | 56 | 14 | 83.0 fJ | 3484 fJ | 127.7 fJ |
+| dt_select_upper2 | carry select on bits 6 and 7 | 6746 ns | 8878 ns | 8878 ns | 8236 ns | 1068 | 56 | 14 | 76.7 fJ | 3225 fJ | 120.6 fJ |
+| dt_pipeline | dt_inverting_inv2 with a carry register between bits 3 and 4 | 4874 ns | 6406 ns | 6406 ns | 6148 ns | 1403 | 56 | 14 | 100.2 fJ | 4219 fJ | 189.0 fJ |
+| save_small | carry-save, self-contained adder with one-finger DT pass devices | not run | 4476 ns | 4476 ns | 4352 ns | 1472 | 70 | 18 | 67.4 fJ | 2836 fJ | 188.7 fJ |
+| save_small_out1 | save_small with output inverters of 0.42/0.64 um | not run | 4622 ns | 4622 ns | 4287 ns | 1472 | 70 | 18 | 66.6 fJ | 2798 fJ | 187.9 fJ |
+| save_small_out2 | save_small with output inverters of two dt_inv_1 fingers | not run | 4591 ns | 4591 ns | 4347 ns | 1488 | 72 | 18 | 68.4 fJ | 2882 fJ | 190.4 fJ |
+| save_select_inverter | save_small with select complements from inverters | not run | 4642 ns | 4642 ns | 4327 ns | 1584 | 84 | 22 | 71.9 fJ | 3027 fJ | 191.9 fJ |
+| save_dt_pass | save_small with DT pass devices of tg_mux2_1's size | not run | 5401 ns | 5324 ns | 5401 ns | 1568 | 82 | 18 | 73.4 fJ | 3064 fJ | 197.7 fJ |
+| save_plain | carry-save on the drawn TG cells' plain pass devices | not run | 8328 ns | 8328 ns | 7071 ns | 1440 | 66 | 16 | 63.6 fJ | 2681 fJ | 192.7 fJ |
+| save_flop_complements | save_small with B and CIN complements from the registers' QN, for comparison only | not run | 4244 ns | 4244 ns | 3887 ns | 1352 | 55 | 14 | 61.4 fJ | 2595 fJ | 183.1 fJ |
 
-At ss_000C_0v45 the static and switching parts are alike. The switching part at tt_025C_0v50 was measured for the chosen structure only (see below), where the static part is 16 times as large.
+With the islands every ripple and carry-select form took 19 % to 44 % longer than without them, and none is within 6240 ns. The pipelined form (6406 ns) meets the limit but not the 20 % margin. The fastest ripple, dt_inverting_inv2, took 8888 ns. A wider carry inverter is still slower (dt_inverting_inv4), because it adds input load to the multiplexer node that drives it.
 
-The pipelined form adds 9 flops to the 8 of the register. These are the carry register, four flops that delay the upper operand bits a cycle and four that delay the lower result bits a cycle, so that the output word is whole again. Its latency is one cycle more than the ripple's. Without the four output flops it is 1175 sites by the same estimate, and the upper half of the output then lags the lower half by a cycle. Its worst path is the lower half's, from Q of bit 0 through bit 0's XOR and select and the carries of bits 1 to 3 to the D input of the carry register (4699 ns before setup).
-
-Wider plain pass devices and a dt_inv_4 carry output made the plan slower or barely faster, because they add junction and input load to the carry nodes that they drive. DT pass devices of one finger were faster than DT pass devices of the tg_mux2_1 size for the same reason.
+In the carry-save form the adder's own pass devices set most of the path. One-finger DT pass devices (save_small) took 4476 ns, pass devices of the tg_mux2_1 size 5401 ns and the drawn TG cells' plain pass devices 8328 ns, past the limit. Smaller output inverters (save_small_out1) were 3.3 % slower, and larger ones (save_small_out2) 2.6 % slower because they load the XOR nodes that drive them. Select complements from inverters cost 4 % and 112 sites against taking the first XOR's node. Complements taken from the registers' QN (save_flop_complements) were 5 % faster and 120 sites smaller, but the adder is then no self-contained cell, so that row is for comparison only and the chooser skips it.
 
 ## DT pass devices on the select line
 
-A DT pass device puts its body on its own gate. In fa_1 the select p and its complement each carry the gates of the carry multiplexer and the sum XOR, and the register's Q and QN each carry the gates of the first XOR. select.sp drives each line from an ideal source with every data node at the rail that forward-biases the bodies. The table gives the larger of the line's currents when high and when low, beside that of one dt_inv_1 input.
+A DT pass device puts its body on its own gate. In fa_1 the select p and its complement each carry the gates of the carry multiplexer and the sum XOR, and the register's Q and QN each carry the gates of the first XOR. select.sp drives each line from an ideal source with every data node at the rail that forward-biases the bodies. The table gives the larger of the line's currents when high and when low, beside that of one dt_inv_1 input. These are DC figures, so the island model leaves them unchanged.
 
 | corner | dt_inv_1 input | p line, one-finger devices | Q line, one-finger devices | p line, tg_mux2_1-sized devices | Q line, tg_mux2_1-sized devices |
 |---|---|---|---|---|---|
@@ -118,38 +146,36 @@ A DT pass device puts its body on its own gate. In fa_1 the select p and its com
 | sf_070C_0v45 | 25.8 nA | 52.0 nA | 26.0 nA | 87.1 nA | 43.6 nA |
 | fs_070C_0v45 | 24.0 nA | 52.0 nA | 26.0 nA | 87.1 nA | 43.6 nA |
 
-With one-finger devices the p line carries the body current of about two dt_inv_1 inputs and each of Q and QN about one. The fa_1 of the DT attempts has 7 gate nets with DT devices, so 7 p-well islands and 7 nwell islands.
+With one-finger devices the p line carries the body current of about two dt_inv_1 inputs and each of Q and QN about one. In the self-contained adder the operand lines are A and B, so each of them carries about one dt_inv_1 input's body current besides its own inverter.
 
 ## The choice
 
-dt_select_upper3 is the smallest attempt within 6240 ns (80 % of 7800 ns) at ss_000C_0v45. It takes 6087 ns, which is 22 % under the limit, and 1155 sites. Its worst path runs from Q of bit 0 through the carries of bits 0 to 4 to the select of the multiplexer of bit 7 (5912 ns before setup). The path from Q of bit 5 through the upper copy takes 4955 ns with setup. dt_select_upper4 (5712 ns, 1242 sites) and dt_pipeline (4874 ns, 1403 sites) also meet the bound and are larger. No ripple form meets it, and the fastest ripple, dt_inverting_inv2, takes 6907 ns.
+save_small is the smallest attempt within 6240 ns (80 % of 7800 ns) at ss_000C_0v45. It takes 4476 ns, which is 43 % under the limit, and 1472 sites for the array. Its worst window is a rising launch, and each window's worst arrival is at one of the eight D inputs. No ripple, carry-select or pipelined form meets the bound with the islands.
 
-The next table gives the chosen structure at the five corners.
+The next table gives the chosen form at the five corners.
 
 | corner | delay | Q rising | Q falling | clock to Q | limit | static | switching |
 |---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | 372.8 ns | 372.8 ns | 336.8 ns | 70.3 ns | 7800 ns | 3648 fJ | 223.6 fJ |
-| ss_000C_0v45 | 6087.2 ns | 6087.2 ns | 5462.2 ns | 1148.0 ns | 7800 ns | 87.2 fJ | 91.7 fJ |
-| ff_070C_0v55 | 46.8 ns | 46.8 ns | 42.5 ns | 10.5 ns | 7800 ns | 193815 fJ | 5970 fJ |
-| sf_070C_0v45 | 440.7 ns | 440.7 ns | 402.3 ns | 86.1 ns | 7800 ns | 13786 fJ | 494.3 fJ |
-| fs_070C_0v45 | 560.9 ns | 554.4 ns | 560.9 ns | 116.9 ns | 7800 ns | 13352 fJ | 557.3 fJ |
+| tt_025C_0v50 | 269.6 ns | 269.6 ns | 257.8 ns | 104.7 ns | 7800 ns | 2836 fJ | 278.9 fJ |
+| ss_000C_0v45 | 4476.4 ns | 4476.4 ns | 4351.9 ns | 1730.8 ns | 7800 ns | 67.4 fJ | 188.7 fJ |
+| ff_070C_0v55 | 35.1 ns | 35.1 ns | 34.3 ns | 13.1 ns | 7800 ns | 161740 fJ | 928.7 fJ |
+| sf_070C_0v45 | 320.6 ns | 320.1 ns | 320.6 ns | 130.8 ns | 7800 ns | 11346 fJ | 239.5 fJ |
+| fs_070C_0v45 | 481.6 ns | 398.6 ns | 481.6 ns | 160.3 ns | 7800 ns | 11067 fJ | 298.0 fJ |
 
-The limit binds at ss_000C_0v45 only. At the hot corners the standing current of the DT bodies sets the energy, 22.5 uA for the whole datapath at ff_070C_0v55.
+The limit binds at ss_000C_0v45 only. At the hot corners the standing current of the DT bodies sets the energy.
 
 ## Cells that the choice asks for
 
-fa_1 becomes a self-dual adder with DT pass devices of one finger (0.64 um nfet, 0.84 um pfet, each body on its own gate).
+fa_1 is a self-contained adder with inputs A, B and CIN and DT pass devices of one finger (0.64 um nfet, 0.84 um pfet, each body on its own gate).
 
-* The first XOR takes A, its complement, B and its complement as pass-gate data and gates, and a DT inverter (0.64/1.0 um) on its XNOR node gives p. The XNOR node itself serves as the complement of p, so fa_1 has no select inverter.
-* The carry multiplexer passes CIN when p is high and A when p is low, and one inverting stage of two dt_inv_1 fingers drives COUT. The carry therefore alternates in sense from bit to bit, and odd bits take inverted operands.
+* DT inverters (0.42/0.64 um) make the complements of A and B. The first XOR takes A and its complement as pass-gate data, gated by B and its complement, and a DT inverter (0.64/1.0 um) on its XNOR node gives p. The XNOR node itself serves as the complement of p, so fa_1 has no select inverter.
+* The carry multiplexer passes CIN when p is high and A when p is low. Two DT inverters (0.42/0.64 um, then 0.64/1.0 um) drive COUT, so the carry keeps its sense.
 * The sum XOR takes CIN and its complement from a DT inverter (0.42/0.64 um) inside the cell, and a DT inverter (0.64/1.0 um) drives SUM.
 
-dt_dff_1 needs an inverted output QN. The first XOR of every bit takes both Q and QN of its register bit, and the odd bits store the inverted sum, so their true output is QN.
-
-Bits 5 to 7 need two copies of fa_1 each, one with a carry in of 0 and one of 1 from tie_1, and a select multiplexer for each bit. The bench's select multiplexer has DT pass devices of one finger on the carry of bit 4 and its complement, and tg_mux2_1's two output inverters. One DT inverter of two dt_inv_1 fingers gives the complement of the carry for the three multiplexers. Neither the multiplexer nor the inverter of two fingers is in the library yet. Where the carry in is a constant (bit 0 and the first bit of each upper copy), the bench's adder leaves out the carry inverter. A whole fa_1 in those three places adds about 21 sites.
+dt_dff_1 needs only Q. The chosen adder makes its own complements, so the datapath asks for no QN. No select multiplexer and no extra inverter is needed any more, and tie_1 gives the carry into bit 0.
 
 ## What was not run
 
-The bench runs on the schematic only. The review deck shows the extracted TG cells 1.30 to 1.34 times slower than their schematics on the plan's path. If the same ratio held for the chosen structure, its 6087 ns would become 7.9 us to 8.2 us, beyond the limit, and dt_pipeline's 4874 ns would become 6.3 us to 6.5 us. This is a scaling of measured figures and not a simulation, because the DT pass devices and the new cells have no layout yet. Time the chosen structure again on extracted fa_1 and dt_dff_1 before the array is drawn.
+The bench runs on the schematic with the island model. The model matches the extracted dt_inv_1, dt_inv_4 and dt_buf_1 in FO4 delay within 3 % and the review's extracted TG stand-ins within 6 % on the slow side. The chosen form must still be timed on the extracted fa_1 and dt_dff_1 once they are drawn.
 
-The delay is the sum of the path to D and the flop's setup, measured apart. No run clocked the datapath at the predicted period to show the capture. Hold was not timed. Setup at fs_070C_0v45 is below zero for a rising D, which shortens hold margin there. The data pattern is one worst case of the ripple, with the other register bits held, so the switching energy is that of this pattern and not of a random stream. The other operand of each bit drives the gate side of its first XOR in the decks. The inverted A operands of the odd bits are assumed to come from the complementary output of the stage that drives A.
+The delay is the sum of the path to D and the flop's setup, measured apart. No run clocked the datapath at the predicted period to show the capture. Hold was not timed. Setup at fs_070C_0v45 is below zero for a rising D, which shortens hold margin there. A carry-save deck times four bits of one adder each, with the S register's feedback to B and the carry to the next bit's CIN modelled by launching and held registers, not by the tiled array.
