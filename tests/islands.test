@@ -86,20 +86,20 @@ test islands-junctions-1 {a stage of four fingers shares its inner columns and h
 } -result {1.570 {1 0 0 0 0 0 1 0}}
 
 test islands-fo4-read-1 {a full FO4 log reads} -body {
-    dict get [islands::read_fo4 [case fo4_good.log]] dt_buf_1 s fall
+    dict get [islands::read_fo4 [case fo4_good.txt]] dt_buf_1 s fall
 } -result 3.62e-8
 
 test islands-fo4-read-2 {an FO4 log with a missing figure fails} -body {
-    islands::read_fo4 [case fo4_missing.log]
+    islands::read_fo4 [case fo4_missing.txt]
 } -returnCodes error -match glob -result {*has no dt_buf_1 s fall delay}
 
 test islands-fo4-read-3 {an FO4 log with a figure that did not measure fails} -body {
-    islands::read_fo4 [case fo4_garbled.log]
+    islands::read_fo4 [case fo4_garbled.txt]
 } -returnCodes error -match glob -result {*gives dt_inv_4 e rise no delay: 'failed'}
 
 # Delays of one cell with the schematic off by a share of the extracted figure
 proc shifted {share} {
-    set delays [islands::read_fo4 [case fo4_good.log]]
+    set delays [islands::read_fo4 [case fo4_good.txt]]
     dict set delays dt_inv_1 s rise [expr {[dict get $delays dt_inv_1 e rise] * (1 + $share)}]
     return $delays
 }
