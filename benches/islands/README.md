@@ -53,6 +53,17 @@ These figures come from one run of that command on the views of this commit.
 
 Without the model the schematic dt_inv_1 was 45 % fast at tt_025C_0v50 (10.43 ns against 19.01 ns rising). Before the shared columns, the schematic dt_inv_4 with four separate fingers was 15 % to 18 % slow, because every finger carried a whole source and drain junction on its body. The first form of the model, without the sidewall terms, left dt_inv_1 5.3 % fast at tt_025C_0v50.
 
+## The TG sizing bench with the model
+
+`make sizing-tg` (benches/tg_sizing.sp) now gives every DT stage of its schematic cells its islands and wiring. The pass devices there are plain, so they add none. A run of its deck at the five corners before and after the change, on one core each, gave the same node levels to every printed digit, because the model adds only capacitance. The delays at ss_000C_0v45 of the drawn sizing (pass nfet 1.26 um, three pfet fingers of 0.84 um, first stage 0.64/1.0 um) grew as below, and the sizing that the levels chose stays.
+
+| delay at ss_000C_0v45 | without the model | with the model |
+|---|---|---|
+| tg_mux2_1, A0 to X | 2334 ns | 3221 ns |
+| tg_mux2_1, S to X | 2450 ns | 3376 ns |
+| tg_xor2_1, A to X | 2164 ns | 2924 ns |
+| tg_xor2_1, B to X | 2213 ns | 3004 ns |
+
 ## Limits of the model
 
 The model knows the band plan, not a cell's layout. A cell that puts a rail strip closer to a gate net than two sites, or a longer route between islands, has more load than the model gives. The island is the band's own (1.50 um high), so a pfet wider than the island holds (above about 1.0 um) would be drawn in two fingers, and the model counts one. Plain gate nets (the local clocks of a flop with plain pass devices) get no wiring load. The technology file must give every coefficient in its nominal block, and islands.tcl fails on a missing or garbled one.
