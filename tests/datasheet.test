@@ -172,4 +172,137 @@ test datasheet-fo4-1 {the FO4 slew is the grid slew nearest to dt_inv_1's own tr
     sheet::fo4_point $arc
 } -result {2 3}
 
+# Libraries of the test inverter and flop at tt_025C_0v50 and ss_000C_0v45, the slow corner's flop
+# times ten times the typical's, and the flop's results by corner; a command may change each flop
+proc flop_libraries {name {change ""}} {
+    set folder [scratch $name]
+    set paths {}
+    set results {}
+    foreach corner {tt_025C_0v50 ss_000C_0v45} factor {1 10} {
+        set cases {}
+        foreach cell {dt_inv_1 dt_dff_1} {
+            set result [liberty::read_result [file join $::root tests cases liberty $cell.tcl]]
+            lappend cases [dict replace $result corner $corner]
+        }
+        set flop [lindex $cases 1]
+        set arc [lindex [dict get $flop arcs] 0]
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            dict set arc $table [lmap row [dict get $arc $table] { lmap x $row { expr {$x * $factor} } }]
+        }
+        dict set flop arcs [list $arc]
+        dict set flop constraints [lmap constraint [dict get $flop constraints] {
+            foreach table {rise_constraint fall_constraint} {
+                dict set constraint $table [lmap row [dict get $constraint $table] { lmap x $row { expr {$x * $factor} } }]
+            }
+            set constraint
+        }]
+        foreach key {min_pulse_width_high min_pulse_width_low} {
+            dict set flop pins CLK $key [expr {[dict get $flop pins CLK $key] * $factor}]
+        }
+        if {$change ne ""} { set flop [apply [list {flop} "$change\nreturn \$flop"] $flop] }
+        lset cases 1 $flop
+        set path [file join $folder $corner.lib]
+        spill $path [liberty::write reed_slice__$corner $cases]
+        dict set paths $corner $path
+        dict set results $corner $flop
+    }
+    return [list $paths $results]
+}
+
+# The page of the test flop from its libraries
+proc flop_page {paths results} {
+    set corners {tt_025C_0v50 ss_000C_0v45}
+    set libraries [sheet::libraries $paths $corners {dt_inv_1 dt_dff_1}]
+    set data [dict create cell dt_dff_1 construction "Master-slave TG flip-flop with DT inverters." \
+        description {inputs {CLK D} outputs Q functions {Q IQ} nodes {} clock CLK next_state D state IQ} \
+        corners $corners libraries $libraries results $results size {12.88 10.88 28 140.13} kit {} \
+        points {tt_025C_0v50 {1 3} ss_000C_0v45 {1 3}} energy {} bipolar {} levels {} vddmin "" generator test]
+    sheet::page $data
+}
+
+test datasheet-flop-1 {the flop's page gives its function table with the clock edge} -body {
+    lassign [flop_libraries flop-function] paths results
+    set page [flop_page $paths $results]
+    lassign [sheet::rst_tables $page Function] function
+    list [regexp {You get Q = D at rising CLK\.} $page] $function
+} -result {1 {{pin {} {} {}} {CLK rising rising {not rising}} {D 0 1 any} {Q 0 1 holds}}}
+
+test datasheet-flop-2 {the setup and hold tables are Liberty's, and the largest entry is found wherever it lies} -body {
+    set found {}
+    foreach order {forward reversed} change [list "" {
+        dict set flop constraints [lmap constraint [dict get $flop constraints] {
+            foreach table {rise_constraint fall_constraint} {
+                dict set constraint $table [lreverse [lmap row [dict get $constraint $table] { lreverse $row }]]
+            }
+            set constraint
+        }]
+    }] {
+        lassign [flop_libraries flop-constraints-$order $change] paths results
+        set page [flop_page $paths $results]
+        lassign [sheet::rst_tables $page Timing] - largest setup hold
+
+        # Build the tables from the result, apart from the page's code
+        set tables {}
+        foreach constraint [dict get $results tt_025C_0v50 constraints] name {setup hold} {
+            set rows [list [concat [list "D $name by CLK slew"] [lmap slew [dict get $results tt_025C_0v50 constraint_slews] { format "D slew %.3g" [expr {$slew * 1e9}] }]]]
+            foreach slew [dict get $results tt_025C_0v50 constraint_slews] rise [dict get $constraint rise_constraint] fall [dict get $constraint fall_constraint] {
+                lappend rows [concat [format %.3g [expr {$slew * 1e9}]] [lmap up $rise down $fall { format "%.3g / %.3g" [expr {$up * 1e9}] [expr {$down * 1e9}] }]]
+            }
+            lappend tables $rows
+        }
+        puts "datasheet-flop-2 $order: setup at the fastest slews [lindex $setup 1 1], largest [lrange [lindex $largest 1] 1 end]"
+        lappend found [expr {$setup eq [lindex $tables 0]}] [expr {$hold eq [lindex $tables 1]}] [lrange $largest 1 2]
+    }
+    set found
+} -result {1 1 {{{D setup (largest)} {11.8 / 12.9} {118 / 129}} {{D hold (largest)} {1.3 / 0.4} {13 / 4}}} 1 1 {{{D setup (largest)} {11.8 / 12.9} {118 / 129}} {{D hold (largest)} {1.3 / 0.4} {13 / 4}}}}
+
+test datasheet-flop-3 {the page gives the clock's least pulse widths at each corner} -body {
+    lassign [flop_libraries flop-widths] paths results
+    lassign [sheet::rst_tables [flop_page $paths $results] Timing] - largest
+    lrange $largest end-1 end
+} -result {{{CLK pulse width high (least)} 19 190} {{CLK pulse width low (least)} 22 220}}
+
+test datasheet-flop-4 {a flop library without a check, a constraint table or a pulse width fails and names it} -body {
+    lassign [flop_libraries flop-missing] paths
+    set path [dict get $paths tt_025C_0v50]
+    set text [slurp $path]
+    set found {}
+    foreach {old new} {
+        hold_rising hold_falling
+        "fall_constraint (" "fall_constrained ("
+        "      min_pulse_width_low : 22;\n" ""
+    } {
+        set at [string first $old $text]
+        spill $path [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+        catch {sheet::libraries [dict create tt_025C_0v50 $path] tt_025C_0v50 dt_dff_1} message
+        lappend found [string map [list $path LIB] $message]
+    }
+    set found
+} -result {{LIB has no hold_rising check of dt_dff_1 D to CLK} {LIB has no fall_constraint table for the setup_rising check of dt_dff_1 D to CLK} {LIB has no min_pulse_width_low on the clock pin CLK of dt_dff_1}}
+
+test datasheet-flop-5 {the delay plot gives the clock-to-Q delay of the rising_edge arc against load} -body {
+    lassign [flop_libraries flop-plot] paths
+    set library [liberty::read [dict get $paths tt_025C_0v50]]
+    set arc [lindex [sheet::timing_arcs $library dt_dff_1] 0]
+    set svg [sheet::delay_svg dt_dff_1 [dict create tt_025C_0v50 $arc] {tt_025C_0v50 {1 3}} tt_025C_0v50 test]
+    set xticks [ticks $svg xtick]
+    set yticks [ticks $svg ytick]
+    set checks [list [dict get $arc type] [regexp {<title>dt_dff_1 delay from CLK to Q</title>} $svg]]
+    foreach table {cell_rise cell_fall} {
+        if {![regexp "<polyline class=\"tt_025C_0v50 $table\"\[^>\]* points=\"(\[^\"\]+)\"" $svg -> points]} { error "no $table line" }
+        lassign [split [lindex $points 3] ,] x y
+        set delay [axis_value $yticks $y]
+        set want [expr {[lindex [dict get $arc $table values] 1 3] * 1e9}]
+        puts "dt_dff_1 $table at the largest load: plot [format %.4g $delay] ns, Liberty [format %.4g $want] ns"
+        lappend checks [expr {abs($delay / $want - 1) < 0.01}]
+    }
+    set checks
+} -result {rising_edge 1 1 1}
+
+test datasheet-flop-6 {a flop's output is given as its next state at the clock edge, and a combinational one as before} -body {
+    set flop {group ff names {IQ IQN} clocked_on CLK next_state "D & E"}
+    list [sheet::functions_text {Q QN} {Q IQ QN IQN} $flop] [sheet::functions_text Y {Y "!A"} {}] \
+        [sheet::flop_columns {CLK D E} {Q QN} {Q IQ QN IQN} $flop]
+} -result {{{Q = D&E at rising CLK} {QN = IQN, IQ = D&E at rising CLK}} {{Y = !A}} {{rising 0 0 0 1} {rising 0 1 0 1} {rising 1 0 0 1} {rising 1 1 1 0} {{not rising} any any holds holds}}}
+
 cleanupTests

@@ -13,10 +13,10 @@ proc result_case {cell} {
 }
 
 # Write a test result changed by a command on its text
-proc result_variant {folder change} {
-    set text [slurp [result_case dt_inv_1]]
+proc result_variant {folder change {cell dt_inv_1}} {
+    set text [slurp [result_case $cell]]
     set text [apply [list {text} $change] $text]
-    set path [file join $folder dt_inv_1.tcl]
+    set path [file join $folder $cell.tcl]
     spill $path $text
     return $path
 }
@@ -357,5 +357,217 @@ test liberty-states-1 {unequal leakage states are each written under their condi
     }
     set found
 } -result {{{!A & !B} 1e-12 {!A & B} 2e-10 {A & !B} 3e-10 {A & B} 5e-10} 2.502e-10 {{!A & !B} 1e-12 {!A & B} 2e-10 {A & !B} 3e-10 {A & B} 5e-10} 2.502e-10}
+
+# Liberty of the test inverter and the test flop in a scratch folder
+proc flop_library {name} {
+    set results [list [liberty::read_result [result_case dt_inv_1]] [liberty::read_result [result_case dt_dff_1]]]
+    set path [file join [scratch $name] flop.lib]
+    spill $path [liberty::write reed_slice__tt_025C_0v50 $results]
+    return [list $path $results]
+}
+
+# Message of liberty::check on the test flop changed by a script on its dict, or ok
+proc flop_error {change} {
+    set result [liberty::read_result [result_case dt_dff_1]]
+    set result [apply [list {result} "$change\nreturn \$result"] $result]
+    if {[catch {liberty::check dt_dff_1 $result} message]} { return $message }
+    return ok
+}
+
+# Compare two tables of a result and of Liberty read back; return the count compared, or fail
+proc compare_values {label rows table} {
+    set count 0
+    if {[llength $rows] != [llength [dict get $table values]]} { error "$label has [llength [dict get $table values]] rows read back" }
+    foreach row $rows other [dict get $table values] {
+        foreach a $row b $other {
+            incr count
+            if {$a eq "" || $b eq "" || ![close_to $a $b]} { error "$label differs: $a against $b" }
+        }
+    }
+    return $count
+}
+
+test liberty-flop-1 {the flop's arc, ff group, clock pin and constraints survive a write and a read back} -body {
+    lassign [flop_library liberty-flop-round] path results
+    set result [lindex $results 1]
+    set cell [dict get [liberty::read $path] cells dt_dff_1]
+    lassign [compare_cell $result $cell] bad count
+
+    # Flop groups and attributes
+    set clock [dict get $cell pins CLK]
+    foreach key {min_pulse_width_high min_pulse_width_low} {
+        incr count
+        if {![close_to [dict get $result pins CLK $key] [dict get $clock $key]]} { lappend bad "CLK $key" }
+    }
+    foreach key {rise_power fall_power} {
+        set table [dict get $clock internal_power $key]
+        incr count [compare_values "CLK $key" [list [dict get $result pins CLK power $key]] $table]
+        incr count [compare_values "CLK $key index" [list [dict get $result slews]] [dict create values [list [dict get $table index_1]]]]
+    }
+    foreach constraint [dict get $result constraints] other [dict get $cell constraints] {
+        foreach key {pin related type} {
+            if {[dict get $constraint $key] ne [dict get $other $key]} { lappend bad "constraint $key" }
+        }
+        foreach key {rise_constraint fall_constraint} {
+            set table [dict get $other $key]
+            incr count [compare_values "[dict get $constraint type] $key" [dict get $constraint $key] $table]
+            foreach index {index_1 index_2} {
+                incr count [compare_values "$key $index" [list [dict get $result constraint_slews]] [dict create values [list [dict get $table $index]]]]
+            }
+        }
+    }
+    puts "liberty-flop-1: $count values compared"
+    list $bad $count [dict get $cell sequential] [dict get $clock clock] [lmap arc [dict get $cell arcs] { dict get $arc type }] \
+        [lmap constraint [dict get $cell constraints] { dict get $constraint type }] [dict get [lindex [dict get $cell constraints] 0] rise_constraint variables]
+} -result {{} 208 {{group ff names {IQ IQN} clocked_on CLK next_state D}} true rising_edge {setup_rising hold_rising} {related_pin_transition constrained_pin_transition}}
+
+test liberty-flop-2 {the flop's groups are written in the library units} -body {
+    lassign [flop_library liberty-flop-text] path
+    set text [slurp $path]
+    list \
+        [regexp {ff \(IQ, IQN\) \{\s+clocked_on : "CLK";\s+next_state : "D";\s+\}} $text] \
+        [regexp {pin \(CLK\) \{\s+direction : input;\s+clock : true;} $text] \
+        [regexp {min_pulse_width_high : 19;\s+min_pulse_width_low : 22;} $text] \
+        [regexp {lu_table_template \(constraint_template_3x3\) \{\s+variable_1 : related_pin_transition;\s+variable_2 : constrained_pin_transition;\s+index_1 \("1, 4, 16"\);\s+index_2 \("1, 4, 16"\);} $text] \
+        [regexp {power_lut_template \(clock_power_template_3\) \{\s+variable_1 : input_transition_time;\s+index_1 \("1, 4, 16"\);\s+\}} $text] \
+        [regexp {internal_power \(\) \{\s+rise_power \(clock_power_template_3\) \{\s+index_1 \("1, 4, 16"\);\s+values \("0\.0062, 0\.0064, 0\.0071"\);} $text] \
+        [regexp {timing_type : setup_rising;\s+rise_constraint \(constraint_template_3x3\) \{[^\}]*values \("6\.1, 7\.4, 11\.8"} $text] \
+        [regexp {timing_type : hold_rising;\s+rise_constraint \(constraint_template_3x3\) \{[^\}]*values \("-1\.2, -2\.3, -6\.1"} $text] \
+        [regexp {pin \(Q\) \{\s+direction : output;\s+function : "IQ";} $text] \
+        [regexp {related_pin : "CLK";\s+timing_sense : non_unate;\s+timing_type : rising_edge;} $text] \
+        [regexp {when : "!CLK & !D & !Q";} $text]
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test liberty-flop-3 {adding the flop leaves the text of the combinational cells as it was} -body {
+    set inverter [liberty::read_result [result_case dt_inv_1]]
+    set alone [liberty::write reed_slice__tt_025C_0v50 [list $inverter]]
+    set text [liberty::write reed_slice__tt_025C_0v50 [list $inverter [liberty::read_result [result_case dt_dff_1]]]]
+
+    # Drop the flop's cell and its two templates
+    set start [string first "  cell (dt_dff_1) \{" $text]
+    set text [string replace $text $start [expr {[string length $text] - 3}]]
+    regsub {  lu_table_template \(constraint_template_3x3\) \{[^\}]*\}\n  power_lut_template \(clock_power_template_3\) \{[^\}]*\}\n} $text "" text
+    expr {$text eq $alone}
+} -result 1
+
+test liberty-flop-4 {a constraint table missing from the result file fails} -body {
+    set path [result_variant [scratch liberty-flop-table] {
+        string map [list "\n     fall_constraint \{\{-2.1e-9 -3.4e-9 -7.5e-9\} \{-1.3e-9 -2.6e-9 -6.7e-9\} \{4e-10 -9e-10 -5e-9\}\}\}" "\}"] $text
+    } dt_dff_1]
+    result_error $path
+} -match glob -result {*dt_dff_1.tcl: hold_rising constraint of D has no fall_constraint table}
+
+test liberty-flop-5 {a missing constraint, constraints or constraint slews fail} -body {
+    list [flop_error {dict set result constraints [lrange [dict get $result constraints] 0 0]}] \
+        [flop_error {dict set result constraints [lrange [dict get $result constraints] 1 1]}] \
+        [flop_error {dict unset result constraints}] \
+        [flop_error {dict unset result constraint_slews}] \
+        [flop_error {dict set result constraints [list {*}[dict get $result constraints] [lindex [dict get $result constraints] 0]]}]
+} -result {{dt_dff_1: input D has no hold_rising constraint} {dt_dff_1: input D has no setup_rising constraint} {dt_dff_1: the required key constraints of a sequential result is missing} {dt_dff_1: the required key constraint_slews of a sequential result is missing} {dt_dff_1: setup_rising constraint of D is given twice}}
+
+test liberty-flop-6 {a constraint table of the wrong shape fails} -body {
+    list [flop_error {
+        set constraint [lindex [dict get $result constraints] 0]
+        dict set constraint rise_constraint [lreplace [dict get $constraint rise_constraint] 1 1 {5.2e-9 6.6e-9}]
+        dict set result constraints [lreplace [dict get $result constraints] 0 0 $constraint]
+    }] [flop_error {
+        set constraint [lindex [dict get $result constraints] 1]
+        dict set constraint fall_constraint [lrange [dict get $constraint fall_constraint] 0 1]
+        dict set result constraints [lreplace [dict get $result constraints] 1 1 $constraint]
+    }] [flop_error {
+        dict set result constraint_slews {1e-9 4e-9}
+    }]
+} -result {{dt_dff_1: rise_constraint of setup_rising constraint of D row 2 has 2 values, not 3 (one per data slew)} {dt_dff_1: fall_constraint of hold_rising constraint of D has 2 rows, not 3 (one per clock slew)} {dt_dff_1: rise_constraint of setup_rising constraint of D has 3 rows, not 2 (one per clock slew)}}
+
+test liberty-flop-7 {a garbled constraint entry or constraint type fails} -body {
+    set path [result_variant [scratch liberty-flop-garbled] {string map {6.6e-9 soon} $text} dt_dff_1]
+    list [result_error $path] \
+        [flop_error {dict set result constraints [lreplace [dict get $result constraints] 0 0 [dict replace [lindex [dict get $result constraints] 0] type setup_falling]]}] \
+        [flop_error {dict set result constraints [lreplace [dict get $result constraints] 0 0 [dict replace [lindex [dict get $result constraints] 0] related D]]}]
+} -match glob -result {{*dt_dff_1.tcl: rise_constraint of setup_rising constraint of D row 2 holds 'soon', which is not a finite number} {dt_dff_1: a constraint of D has the type setup_falling, not one of setup_rising, hold_rising} {dt_dff_1: setup_rising constraint of D is related to D, not the clock CLK}}
+
+test liberty-flop-8 {a missing or empty min pulse width fails} -body {
+    set path [result_variant [scratch liberty-flop-width] {string map {"min_pulse_width_high 1.9e-8 " ""} $text} dt_dff_1]
+    list [result_error $path] \
+        [flop_error {dict unset result pins CLK min_pulse_width_low}] \
+        [flop_error {dict set result pins CLK min_pulse_width_low 0}] \
+        [flop_error {dict set result pins CLK min_pulse_width_high -1e-9}]
+} -match glob -result {{*dt_dff_1.tcl: the clock pin CLK has no min_pulse_width_high} {dt_dff_1: the clock pin CLK has no min_pulse_width_low} {dt_dff_1: min_pulse_width_low of pin CLK is 0, which is not above 0} {dt_dff_1: min_pulse_width_high of pin CLK is -1e-9, which is not above 0}}
+
+test liberty-flop-9 {the clock pin, the ff names and the arcs of a flop are held to their form} -body {
+    list [flop_error {dict unset result pins CLK clock}] \
+        [flop_error {dict set result pins CLK power rise_power {6.2e-15 6.4e-15}}] \
+        [flop_error {dict unset result pins CLK power}] \
+        [flop_error {dict set result sequential clocked_on E}] \
+        [flop_error {dict set result sequential next_state "D & E"}] \
+        [flop_error {dict set result sequential state_inverse IQ}] \
+        [flop_error {dict unset result sequential state}] \
+        [flop_error {dict set result arcs [list [dict remove [lindex [dict get $result arcs] 0] type]]}] \
+        [flop_error {dict set result arcs [list [dict replace [lindex [dict get $result arcs] 0] type falling_edge]]}]
+} -result {{dt_dff_1: the clock pin CLK is not marked clock 1} {dt_dff_1: rise_power of pin CLK has 2 values, not 3 (one per slew)} {dt_dff_1: the clock pin CLK has no power} {dt_dff_1: the clock E is not an input pin} {dt_dff_1: next_state names E, which is not an input pin} {dt_dff_1: state and state_inverse are both IQ} {dt_dff_1: sequential has no state} {dt_dff_1: arc CLK to Q is not a rising_edge arc from the clock CLK} {dt_dff_1: arc CLK to Q has the type falling_edge, not combinational or rising_edge}}
+
+test liberty-flop-10 {a combinational result passes with an arc typed combinational, and fails with a flop's keys} -body {
+    set result [liberty::read_result [result_case dt_inv_1]]
+    set typed [dict replace $result arcs [list [dict replace [lindex [dict get $result arcs] 0] type combinational]]]
+    set edge [dict replace $result arcs [list [dict replace [lindex [dict get $result arcs] 0] type rising_edge]]]
+    set flop [liberty::read_result [result_case dt_dff_1]]
+    list [catch {liberty::check test $typed}] \
+        [expr {[liberty::write reed_slice__tt_025C_0v50 [list $typed]] eq [liberty::write reed_slice__tt_025C_0v50 [list $result]]}] \
+        [catch {liberty::check test $edge} message] $message \
+        [catch {liberty::check test [dict replace $result constraints [dict get $flop constraints]]} message] $message
+} -result {0 1 1 {test: arc A to Y is rising_edge, but the result has no sequential key} 1 {test: constraints is given, but the result has no sequential key}}
+
+test liberty-flop-cli-1 {the command writes a library of the inverter and the flop} -body {
+    set output [file join [scratch liberty-flop-cli] tt_025C_0v50.lib]
+    lassign [write_liberty tt_025C_0v50 $output [result_case dt_inv_1] [result_case dt_dff_1]] status message
+    list $status [string match "write_liberty: wrote *tt_025C_0v50.lib (2 cells)" $message] \
+        [dict keys [dict get [liberty::read $output] cells]]
+} -result {0 1 {dt_inv_1 dt_dff_1}}
+
+test liberty-flop-flow-1 {the flow copies pass the flop through with its pin's smaller max_fanout, in either order} -body {
+    set folder [scratch liberty-flop-flow]
+    set paths {}
+    foreach limit {8 3} {
+        set results [list [liberty::read_result [result_case dt_inv_1]] [liberty::read_result [result_case dt_dff_1]]]
+        lset results 1 [dict replace [lindex $results 1] pins [dict replace [dict get [lindex $results 1] pins] Q [dict replace [dict get [lindex $results 1] pins Q] max_fanout $limit]]]
+        set path [file join $folder q$limit.lib]
+        spill $path [liberty::write reed_slice__tt_025C_0v50 $results]
+        lappend paths $path
+    }
+    set found {}
+    foreach order [list $paths [lreverse $paths]] name {a b} {
+        lassign [run tclsh [file join $::root scripts liberty flow_libraries.tcl] [file join $folder $name] {*}$order] status
+        set copy [file join $folder $name q8.lib]
+        set library [liberty::read $copy]
+        lappend found $status [dict get $library cells dt_dff_1 pins Q max_fanout] [dict get $library cells dt_inv_1 pins Y max_fanout] \
+            [expr {[lrange [split [slurp $copy] "\n"] 1 end] eq [split [string map {"max_fanout : 8;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      timing () \{\n        related_pin : \"CLK\"" "max_fanout : 3;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      timing () \{\n        related_pin : \"CLK\""} [slurp [lindex $paths 0]]] "\n"]}]
+    }
+    set found
+} -result {0 3 8 1 0 3 8 1}
+
+# OpenSTA and yosys read the flop's library without a warning
+testConstraint sta [expr {[auto_execok sta] ne ""}]
+testConstraint yosys [expr {[auto_execok yosys] ne ""}]
+
+test liberty-flop-sta-1 {OpenSTA reads the flop's library without a warning and times setup, hold and the pulse width from it} -constraints sta -body {
+    lassign [flop_library liberty-flop-sta] path
+    set folder [file dirname $path]
+    spill [file join $folder pair.v] "module pair (input clk, input d, output q);\n  wire a, b;\n  dt_dff_1 first (.CLK(clk), .D(d), .Q(a));\n  dt_inv_1 middle (.A(a), .Y(b));\n  dt_dff_1 second (.CLK(clk), .D(b), .Q(q));\nendmodule\n"
+    spill [file join $folder pair.tcl] [join [list "read_liberty $path" "read_verilog [file join $folder pair.v]" "link_design pair" \
+        "create_clock -name clk -period 200 \[get_ports clk\]" "set_input_delay 0 -clock clk \[get_ports d\]" \
+        "report_checks -path_delay max -to second/D -digits 3" "report_checks -path_delay min -to second/D -digits 3" \
+        "report_check_types -min_pulse_width -verbose"] "\n"]
+    lassign [run sta -no_splash -exit [file join $folder pair.tcl]] status output
+    puts "liberty-flop-sta-1: OpenSTA printed [llength [split $output "\n"]] lines"
+    list $status [regexp -nocase {warning|error} $output] [regexp {library setup time} $output] [regexp {library hold time} $output] \
+        [regexp {rising edge-triggered flip-flop clocked by clk} $output] [regexp {22\.00\s+required pulse width \(low\)} $output]
+} -result {0 0 1 1 1 1}
+
+test liberty-flop-yosys-1 {yosys reads the flop's library without a warning} -constraints yosys -body {
+    lassign [flop_library liberty-flop-yosys] path
+    lassign [run yosys -p "read_liberty -lib $path"] status output
+    puts "liberty-flop-yosys-1: [lindex [regexp -inline {Imported \d+ cell types[^\n]*} $output] 0]"
+    list $status [regexp -nocase {warning|error} $output] [regexp {Imported 2 cell types} $output]
+} -result {0 0 1}
 
 cleanupTests

@@ -91,7 +91,8 @@ if {[catch {
             set arc [lindex [sheet::timing_arcs [dict get $libraries $corner] $cell] 0]
             if {$arc ne ""} { dict set arcs $corner $arc }
         }
-        set function [join [lmap output [dict get $description outputs] { sheet::function_text $output [dict get $description functions $output] }] ", "]
+        set flop [sheet::flop [dict get $libraries [lindex $corners 0]] $cell]
+        set function [join [sheet::functions_text [dict get $description outputs] [dict get $description functions] $flop] ", "]
         set fo4 {}
         if {[dict size $arcs] == [llength $corners]} {
             write_text [file join $folder ${cell}_delay.svg] [sheet::delay_svg $cell $arcs $points $corners $generator]

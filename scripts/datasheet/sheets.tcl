@@ -15,6 +15,7 @@ namespace eval sheet {
         tg_mux2_1 sky130_fd_sc_hd__mux2_1
         dt_buf_1 sky130_fd_sc_hd__buf_1
         tie_1 sky130_fd_sc_hd__conb_1
+        dt_dff_1 sky130_fd_sc_hd__dfxtp_1
     }
 
     # Drawn layers of the layout picture, bottom first, in the colours of the kit's layer display
@@ -54,19 +55,37 @@ namespace eval sheet {
 }
 
 # Every Liberty library of the corners, read and checked: each corner present, each cell with
-# outputs given, and each arc with its four tables
+# outputs given, each arc with its four tables, and each flop with its pulse widths and its setup
+# and hold tables
 proc sheet::libraries {paths corners cells} {
     set libraries {}
     foreach corner $corners {
         if {![dict exists $paths $corner]} { error "no Liberty file is given for the corner $corner" }
-        set library [liberty::read [dict get $paths $corner]]
+        set path [dict get $paths $corner]
+        set library [liberty::read $path]
         foreach cell $cells {
-            if {![dict exists $library cells $cell]} { error "[dict get $paths $corner] has no cell $cell" }
+            if {![dict exists $library cells $cell]} { error "$path has no cell $cell" }
             foreach arc [dict get $library cells $cell arcs] {
                 if {[dict get $arc related] eq ""} { continue }
                 foreach table {cell_rise cell_fall rise_transition fall_transition} {
                     if {![dict exists $arc $table]} {
-                        error "[dict get $paths $corner] has no $table table for $cell [dict get $arc related] to [dict get $arc pin]"
+                        error "$path has no $table table for $cell [dict get $arc related] to [dict get $arc pin]"
+                    }
+                }
+            }
+            set flop [flop $library $cell]
+            if {![llength $flop]} { continue }
+            set clock [dict get $flop clocked_on]
+            if {![dict exists $library cells $cell pins $clock]} { error "$path has no clock pin $clock of $cell" }
+            foreach key {min_pulse_width_high min_pulse_width_low} {
+                if {![dict exists $library cells $cell pins $clock $key]} { error "$path has no $key on the clock pin $clock of $cell" }
+            }
+            foreach pin [data_pins $library $cell] {
+                foreach type {setup_rising hold_rising} {
+                    set constraint [check_of $library $cell $pin $type]
+                    if {$constraint eq ""} { error "$path has no $type check of $cell $pin to $clock" }
+                    foreach table {rise_constraint fall_constraint} {
+                        if {![dict exists $constraint $table]} { error "$path has no $table table for the $type check of $cell $pin to $clock" }
                     }
                 }
             }
@@ -74,6 +93,43 @@ proc sheet::libraries {paths corners cells} {
         dict set libraries $corner $library
     }
     return $libraries
+}
+
+# The ff group of a cell, or nothing for a combinational cell
+proc sheet::flop {library cell} {
+    set groups [dict get $library cells $cell sequential]
+    if {![llength $groups]} { return {} }
+    set flop [lindex $groups 0]
+    if {[llength $groups] > 1 || [dict get $flop group] ne "ff"} { error "$cell has a [dict get $flop group] group, and a page is written for one ff group only" }
+    foreach key {clocked_on next_state} {
+        if {![dict exists $flop $key]} { error "the ff group of $cell has no $key" }
+    }
+    if {[llength [dict get $flop names]] != 2} { error "the ff group of $cell does not name a state and its inverse" }
+    return $flop
+}
+
+# Inputs of a flop other than its clock, in the library's order
+proc sheet::data_pins {library cell} {
+    set clock [dict get [flop $library $cell] clocked_on]
+    set pins {}
+    dict for {pin attributes} [dict get $library cells $cell pins] {
+        if {[dict get $attributes direction] eq "input" && $pin ne $clock} { lappend pins $pin }
+    }
+    return $pins
+}
+
+# One check of a flop's data pin against its clock, or nothing
+proc sheet::check_of {library cell pin type} {
+    set clock [dict get [flop $library $cell] clocked_on]
+    foreach constraint [dict get $library cells $cell constraints] {
+        if {[dict get $constraint pin] eq $pin && [dict get $constraint related] eq $clock && [dict get $constraint type] eq $type} { return $constraint }
+    }
+    return {}
+}
+
+# Largest entry of a table
+proc sheet::largest {table} {
+    tcl::mathfunc::max {*}[concat {*}[dict get $table values]]
 }
 
 # Width and height of a cell's LEF, in um
@@ -363,6 +419,38 @@ proc sheet::function_text {pin function} {
     return "$pin = [string map {" " ""} $function]"
 }
 
+# The functions of a cell's outputs; a flop's output that gives its state is given as the next state
+# at the clock's rising edge
+proc sheet::functions_text {outputs functions flop} {
+    if {![llength $flop]} { return [lmap output $outputs { function_text $output [dict get $functions $output] }] }
+    set state [lindex [dict get $flop names] 0]
+    set next [string map {" " ""} [dict get $flop next_state]]
+    set clock [dict get $flop clocked_on]
+    lmap output $outputs {
+        set function [string map {" " ""} [dict get $functions $output]]
+        expr {$function eq $state ? "$output = $next at rising $clock" : "$output = $function, $state = $next at rising $clock"}
+    }
+}
+
+# Columns of a flop's function table, each a list of the clock, the data inputs and the outputs: one
+# column for each vector of the data inputs at a rising clock, and one for any other clock, when
+# every output holds
+proc sheet::flop_columns {inputs outputs functions flop} {
+    lassign [dict get $flop names] state inverse
+    set clock [dict get $flop clocked_on]
+    set data [lmap pin $inputs { expr {$pin eq $clock ? [continue] : $pin} }]
+    set columns {}
+    foreach vector [char::vectors $data] {
+        set next [char::function_value [dict get $flop next_state] $vector]
+        set levels [concat $vector [list [list $state $next] [list $inverse [expr {!$next}]]]]
+        set column [list rising {*}[lmap pair $vector { lindex $pair 1 }]]
+        foreach output $outputs { lappend column [char::function_value [dict get $functions $output] $levels] }
+        lappend columns $column
+    }
+    lappend columns [list "not rising" {*}[lmap pin $data { string cat any }] {*}[lmap output $outputs { string cat holds }]]
+    return $columns
+}
+
 # Rows of a truth table: inputs then outputs, each row a vector
 proc sheet::truth_rows {inputs outputs functions} {
     set rows {}
@@ -391,13 +479,24 @@ proc sheet::page {data} {
 
     # Function
     lappend lines {*}[heading Function]
-    set functions [lmap output $outputs { function_text $output [dict get $description functions $output] }]
-    if {[llength $inputs]} {
+    set flop [flop [dict get $libraries $typical] $cell]
+    set functions [functions_text $outputs [dict get $description functions] $flop]
+    if {[llength $flop]} {
+        set clock [dict get $flop clocked_on]
+        if {$clock ni $inputs} { error "the clock $clock of $cell is not an input of its description" }
+        lappend lines "You get [join $functions { and }]. Each column of the function table is one case: the edge or level of" \
+            "$clock, the level of each other input, and each output after it." ""
+        set vectors [flop_columns $inputs $outputs [dict get $description functions] $flop]
+        set order [concat [list $clock] [lmap pin $inputs { expr {$pin eq $clock ? [continue] : $pin} }] $outputs]
+    } elseif {[llength $inputs]} {
         lappend lines "You get [join $functions { and }]. Each column of the truth table is one input vector." ""
         set vectors [truth_rows $inputs $outputs [dict get $description functions]]
+        set order [concat $inputs $outputs]
+    }
+    if {[llength $inputs]} {
         set rows {}
         set k 0
-        foreach pin [concat $inputs $outputs] {
+        foreach pin $order {
             lappend rows [concat [list $pin] [lmap vector $vectors { lindex $vector $k }]]
             incr k
         }
@@ -495,6 +594,51 @@ proc sheet::page {data} {
             ".. image:: ${cell}_delay.svg" "   :alt: delay of $cell against load" ""
     } else {
         lappend lines "The cell has no timing arcs." ""
+    }
+
+    # Setup, hold and pulse widths of a flop
+    if {[llength $flop]} {
+        set data [data_pins [dict get $libraries $typical] $cell]
+        lappend lines "Setup is the least time that a data input must be steady before the rising edge of $clock, and hold the" \
+            "least time that it must stay steady after it, in ns. A negative setup means that the input may change after" \
+            "the edge, and a negative hold that it may change before it. This table gives the largest entry of each" \
+            "corner's table over the slews of $clock and of the input, for the input rising and then falling, and the" \
+            "least pulse widths of $clock in ns." ""
+        set rows {}
+        foreach pin $data {
+            foreach type {setup_rising hold_rising} name {setup hold} {
+                set row [list "$pin $name (largest)"]
+                foreach corner $corners {
+                    set constraint [check_of [dict get $libraries $corner] $cell $pin $type]
+                    lappend row "[figure [largest [dict get $constraint rise_constraint]] 1e9] / [figure [largest [dict get $constraint fall_constraint]] 1e9]"
+                }
+                lappend rows $row
+            }
+        }
+        foreach key {min_pulse_width_high min_pulse_width_low} level {high low} {
+            set row [list "$clock pulse width $level (least)"]
+            foreach corner $corners { lappend row [figure [dict get $libraries $corner cells $cell pins $clock $key] 1e9] }
+            lappend rows $row
+        }
+        lappend lines {*}[table [concat [list ""] $corners] $rows]
+        lappend lines "The tables below give every entry at $typical. Each row is a slew of $clock and each column a slew of the" \
+            "input, and each entry gives the input rising and then falling, all in ns." ""
+        foreach pin $data {
+            foreach type {setup_rising hold_rising} name {setup hold} {
+                set constraint [check_of [dict get $libraries $typical] $cell $pin $type]
+                set rise [dict get $constraint rise_constraint]
+                set fall [dict get $constraint fall_constraint]
+                set header [list "$pin $name by $clock slew"]
+                foreach slew [dict get $rise index_2] { lappend header "$pin slew [figure $slew 1e9]" }
+                set rows {}
+                foreach slew [dict get $rise index_1] rise_row [dict get $rise values] fall_row [dict get $fall values] {
+                    set row [list [figure $slew 1e9]]
+                    foreach up $rise_row down $fall_row { lappend row "[figure $up 1e9] / [figure $down 1e9]" }
+                    lappend rows $row
+                }
+                lappend lines {*}[table $header $rows]
+            }
+        }
     }
 
     # Power

@@ -5,6 +5,8 @@ namespace eval liberty {
     variable delay_tables {cell_rise cell_fall rise_transition fall_transition}
     variable power_tables {rise_power fall_power}
     variable senses {positive_unate negative_unate non_unate}
+    variable constraint_tables {rise_constraint fall_constraint}
+    variable constraint_types {setup_rising hold_rising}
 
     # Units of the written library
     variable units {
@@ -52,14 +54,14 @@ proc liberty::check_index {source key values least strict} {
 }
 
 # Check a table against the slews x loads shape
-proc liberty::check_table {source what table rows columns} {
+proc liberty::check_table {source what table rows columns {row_name slew} {column_name load}} {
     if {[catch {llength $table} count]} { error "$source: $what is not a list of rows" }
-    if {$count != $rows} { error "$source: $what has $count rows, not $rows (one per slew)" }
+    if {$count != $rows} { error "$source: $what has $count rows, not $rows (one per $row_name)" }
     set row 0
     foreach line $table {
         incr row
         if {[catch {llength $line} count] || $count != $columns} {
-            error "$source: $what row $row has $count values, not $columns (one per load)"
+            error "$source: $what row $row has $count values, not $columns (one per $column_name)"
         }
         foreach value $line {
             if {![number $value]} { error "$source: $what row $row holds '$value', which is not a finite number" }
@@ -130,9 +132,26 @@ proc liberty::check {source result} {
         if {![dict exists $pins $pin] || [dict get $pins $pin direction] ne "output"} { error "$source: $label ends on $pin, which is not an output pin" }
         if {![dict exists $pins $related] || [dict get $pins $related direction] ne "input"} { error "$source: $label starts on $related, which is not an input pin" }
         if {[dict get $arc sense] ni $senses} { error "$source: $label has the sense [dict get $arc sense], not one of [join $senses {, }]" }
+        if {[dict exists $arc type] && [dict get $arc type] ni {combinational rising_edge}} {
+            error "$source: $label has the type [dict get $arc type], not combinational or rising_edge"
+        }
         foreach table [concat $delay_tables $power_tables] {
             if {![dict exists $arc $table]} { error "$source: $label has no $table table" }
             check_table $source "$table of $label" [dict get $arc $table] [llength $slews] [llength $loads]
+        }
+    }
+
+    # Check the flop's keys, which a combinational result must not carry
+    if {[dict exists $result sequential]} {
+        check_sequential $source $result
+    } else {
+        foreach key {constraint_slews constraints} {
+            if {[dict exists $result $key]} { error "$source: $key is given, but the result has no sequential key" }
+        }
+        foreach arc [dict get $result arcs] {
+            if {[dict exists $arc type] && [dict get $arc type] ne "combinational"} {
+                error "$source: arc [dict get $arc related] to [dict get $arc pin] is [dict get $arc type], but the result has no sequential key"
+            }
         }
     }
 
@@ -148,6 +167,96 @@ proc liberty::check {source result} {
             if {![dict exists $state $key]} { error "$source: a leakage state has no $key" }
         }
         need_number $source "leakage when [dict get $state when]" [dict get $state watts]
+    }
+}
+
+# Check the keys of a flop: its ff names, its clock pin, its rising_edge arcs and a setup and a hold
+# constraint of each other input
+proc liberty::check_sequential {source result} {
+    variable constraint_tables
+    variable constraint_types
+    set pins [dict get $result pins]
+    set slews [dict get $result slews]
+
+    # Check the ff names
+    set sequential [dict get $result sequential]
+    need_dict $source sequential $sequential
+    foreach key {clocked_on next_state state state_inverse} {
+        if {![dict exists $sequential $key] || [string trim [dict get $sequential $key]] eq ""} { error "$source: sequential has no $key" }
+    }
+    set clock [dict get $sequential clocked_on]
+    if {![dict exists $pins $clock] || [dict get $pins $clock direction] ne "input"} { error "$source: the clock $clock is not an input pin" }
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $sequential next_state]] {
+        if {![dict exists $pins $name] || [dict get $pins $name direction] ne "input"} { error "$source: next_state names $name, which is not an input pin" }
+    }
+    set state [dict get $sequential state]
+    set inverse [dict get $sequential state_inverse]
+    foreach name [list $state $inverse] {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { error "$source: the state name '$name' is not a name" }
+        if {[dict exists $pins $name]} { error "$source: the state name $name is also a pin" }
+    }
+    if {$state eq $inverse} { error "$source: state and state_inverse are both $state" }
+
+    # Check the clock pin
+    set pin [dict get $pins $clock]
+    if {![dict exists $pin clock] || [dict get $pin clock] ne "1"} { error "$source: the clock pin $clock is not marked clock 1" }
+    foreach key {min_pulse_width_high min_pulse_width_low} {
+        if {![dict exists $pin $key]} { error "$source: the clock pin $clock has no $key" }
+        need_number $source "$key of pin $clock" [dict get $pin $key] 0 1
+    }
+    if {![dict exists $pin power]} { error "$source: the clock pin $clock has no power" }
+    need_dict $source "power of pin $clock" [dict get $pin power]
+    foreach key {rise_power fall_power} {
+        if {![dict exists $pin power $key]} { error "$source: the power of pin $clock has no $key" }
+        set row [dict get $pin power $key]
+        if {[catch {llength $row} count]} { error "$source: $key of pin $clock is not a list" }
+        if {$count != [llength $slews]} { error "$source: $key of pin $clock has $count values, not [llength $slews] (one per slew)" }
+        foreach value $row { need_number $source "an entry of $key of pin $clock" $value }
+    }
+
+    # Check the arcs, each from the clock's rising edge
+    if {![llength [dict get $result arcs]]} { error "$source: a sequential result has no arc" }
+    foreach arc [dict get $result arcs] {
+        set label "arc [dict get $arc related] to [dict get $arc pin]"
+        if {![dict exists $arc type] || [dict get $arc type] ne "rising_edge" || [dict get $arc related] ne $clock} {
+            error "$source: $label is not a rising_edge arc from the clock $clock"
+        }
+    }
+
+    # Check the constraints
+    foreach key {constraint_slews constraints} {
+        if {![dict exists $result $key]} { error "$source: the required key $key of a sequential result is missing" }
+    }
+    set constraint_slews [dict get $result constraint_slews]
+    check_index $source constraint_slews $constraint_slews 0 1
+    set size [llength $constraint_slews]
+    if {[catch {llength [dict get $result constraints]}]} { error "$source: constraints is not a list" }
+    set found {}
+    foreach constraint [dict get $result constraints] {
+        need_dict $source "a constraint" $constraint
+        foreach key {pin related type} {
+            if {![dict exists $constraint $key]} { error "$source: a constraint has no $key" }
+        }
+        set type [dict get $constraint type]
+        set constrained [dict get $constraint pin]
+        set label "$type constraint of $constrained"
+        if {$type ni $constraint_types} { error "$source: a constraint of $constrained has the type $type, not one of [join $constraint_types {, }]" }
+        if {[dict get $constraint related] ne $clock} { error "$source: $label is related to [dict get $constraint related], not the clock $clock" }
+        if {![dict exists $pins $constrained] || [dict get $pins $constrained direction] ne "input" || $constrained eq $clock} {
+            error "$source: $label is on $constrained, which is not a data input pin"
+        }
+        if {[dict exists $found $constrained $type]} { error "$source: $label is given twice" }
+        dict set found $constrained $type 1
+        foreach table $constraint_tables {
+            if {![dict exists $constraint $table]} { error "$source: $label has no $table table" }
+            check_table $source "$table of $label" [dict get $constraint $table] $size $size "clock slew" "data slew"
+        }
+    }
+    dict for {name pin} $pins {
+        if {[dict get $pin direction] ne "input" || $name eq $clock} { continue }
+        foreach type $constraint_types {
+            if {![dict exists $found $name $type]} { error "$source: input $name has no $type constraint" }
+        }
     }
 }
 
@@ -254,11 +363,11 @@ proc liberty::row {kind values} {
 }
 
 # Append the lines of one table group
-proc liberty::table {linesName indent name template kind slews loads rows} {
+proc liberty::table {linesName indent name template kind slews loads rows {load_kind capacitance}} {
     upvar 1 $linesName lines
     lappend lines "$indent$name ($template) \{"
     lappend lines "$indent  index_1 ([row time $slews]);"
-    lappend lines "$indent  index_2 ([row capacitance $loads]);"
+    lappend lines "$indent  index_2 ([row $load_kind $loads]);"
     set formatted {}
     foreach values $rows { lappend formatted [row $kind $values] }
     set pad "$indent          "
@@ -271,6 +380,7 @@ proc liberty::write {name results} {
     variable units
     variable delay_tables
     variable power_tables
+    variable constraint_tables
 
     # Check one corner
     if {![llength $results]} { error "no results to write" }
@@ -350,6 +460,32 @@ proc liberty::write {name results} {
         }
     }
 
+    # Write the flops' constraint and clock power templates
+    set constraint_templates {}
+    set clock_templates {}
+    foreach result $results {
+        if {![dict exists $result sequential]} { continue }
+        set constraint_slews [dict get $result constraint_slews]
+        set size [llength $constraint_slews]x[llength $constraint_slews]
+        if {![dict exists $constraint_templates $size]} { dict set constraint_templates $size $constraint_slews }
+        set slews [dict get $result slews]
+        if {![dict exists $clock_templates [llength $slews]]} { dict set clock_templates [llength $slews] $slews }
+    }
+    dict for {size constraint_slews} $constraint_templates {
+        lappend lines "  lu_table_template (constraint_template_$size) \{"
+        lappend lines "    variable_1 : related_pin_transition;"
+        lappend lines "    variable_2 : constrained_pin_transition;"
+        lappend lines "    index_1 ([row time $constraint_slews]);"
+        lappend lines "    index_2 ([row time $constraint_slews]);"
+        lappend lines "  \}"
+    }
+    dict for {size slews} $clock_templates {
+        lappend lines "  power_lut_template (clock_power_template_$size) \{"
+        lappend lines "    variable_1 : input_transition_time;"
+        lappend lines "    index_1 ([row time $slews]);"
+        lappend lines "  \}"
+    }
+
     # Write the driver waveforms, which every cell's results must share
     set waveform ""
     foreach result $results {
@@ -413,17 +549,33 @@ proc liberty::write {name results} {
             lappend lines "      pg_type : $type;"
             lappend lines "    \}"
         }
+        set constraints {}
+        if {[dict exists $result sequential]} {
+            set sequential [dict get $result sequential]
+            lappend lines "    ff ([dict get $sequential state], [dict get $sequential state_inverse]) \{"
+            lappend lines "      clocked_on : \"[dict get $sequential clocked_on]\";"
+            lappend lines "      next_state : \"[dict get $sequential next_state]\";"
+            lappend lines "    \}"
+            set constraints [dict get $result constraints]
+            set constraint_slews [dict get $result constraint_slews]
+            set constraint_size [llength $constraint_slews]x[llength $constraint_slews]
+        }
 
         # Check the pins
         dict for {pin data} [dict get $result pins] {
             set direction [dict get $data direction]
             lappend lines "    pin ($pin) \{"
             lappend lines "      direction : $direction;"
+            set clock [expr {[dict exists $data clock] && [dict get $data clock] eq "1"}]
+            if {$clock} { lappend lines "      clock : true;" }
             if {$direction eq "input"} {
                 foreach key {capacitance rise_capacitance fall_capacitance} {
                     lappend lines "      $key : [value capacitance [dict get $data $key]];"
                 }
                 if {[dict exists $data fanout_load]} { lappend lines "      fanout_load : [format %.6g [dict get $data fanout_load]];" }
+                foreach key {min_pulse_width_high min_pulse_width_low} {
+                    if {[dict exists $data $key]} { lappend lines "      $key : [value time [dict get $data $key]];" }
+                }
                 if {$waveform ne ""} {
                     lappend lines "      driver_waveform_rise : \"[waveform_name rise]\";" "      driver_waveform_fall : \"[waveform_name fall]\";"
                 }
@@ -435,13 +587,38 @@ proc liberty::write {name results} {
             lappend lines "      related_power_pin : VPWR;"
             lappend lines "      related_ground_pin : VGND;"
 
+            # Internal energy of a clock edge that switches no output
+            if {$clock && [dict exists $data power]} {
+                lappend lines "      internal_power () \{"
+                foreach key $power_tables {
+                    lappend lines "        $key (clock_power_template_[llength $slews]) \{"
+                    lappend lines "          index_1 ([row time $slews]);"
+                    lappend lines "          values ([row energy [dict get $data power $key]]);"
+                    lappend lines "        \}"
+                }
+                lappend lines "      \}"
+            }
+
+            # Setup and hold of this pin
+            foreach constraint $constraints {
+                if {[dict get $constraint pin] ne $pin} { continue }
+                lappend lines "      timing () \{"
+                lappend lines "        related_pin : \"[dict get $constraint related]\";"
+                lappend lines "        timing_type : [dict get $constraint type];"
+                foreach key $constraint_tables {
+                    table lines "        " $key constraint_template_$constraint_size time $constraint_slews $constraint_slews [dict get $constraint $key] time
+                }
+                lappend lines "      \}"
+            }
+
             # Arcs into this pin
             foreach arc [dict get $result arcs] {
                 if {[dict get $arc pin] ne $pin} { continue }
+                set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
                 lappend lines "      timing () \{"
                 lappend lines "        related_pin : \"[dict get $arc related]\";"
                 lappend lines "        timing_sense : [dict get $arc sense];"
-                lappend lines "        timing_type : combinational;"
+                lappend lines "        timing_type : $type;"
                 foreach key $delay_tables {
                     table lines "        " $key delay_template_$size time $slews $loads [dict get $arc $key]
                 }
@@ -723,8 +900,9 @@ proc liberty::read {path} {
 proc liberty::read_cell {path name body templates sizes} {
     variable delay_tables
     variable power_tables
+    variable constraint_tables
     set attributes [simple $body]
-    set cell [dict create area "" leakage_power "" leakage {} pg_pins {} pins {} arcs {} sequential {}]
+    set cell [dict create area "" leakage_power "" leakage {} pg_pins {} pins {} arcs {} sequential {} constraints {}]
     if {[dict exists $attributes area]} { dict set cell area [dict get $attributes area] }
     if {[dict exists $attributes cell_leakage_power]} {
         dict set cell leakage_power [expr {[dict get $attributes cell_leakage_power] * [dict get $sizes power]}]
@@ -740,7 +918,9 @@ proc liberty::read_cell {path name body templates sizes} {
                 dict lappend cell leakage [dict create when $when watts [expr {[dict get $state value] * [dict get $sizes power]}]]
             }
             pg_pin { dict set cell pg_pins [lindex $arguments 0] [simple $inner] }
-            ff - latch - ff_bank - latch_bank - statetable { dict lappend cell sequential $group }
+            ff - latch - ff_bank - latch_bank - statetable {
+                dict lappend cell sequential [dict create group $group names $arguments {*}[simple $inner]]
+            }
             pin {
                 foreach pin $arguments {
                     dict set cell pins $pin [read_pin $path $name $pin $inner $sizes]
@@ -749,6 +929,21 @@ proc liberty::read_cell {path name body templates sizes} {
                         if {$kind ne "group" || $child ni {timing internal_power}} { continue }
                         set fields [simple $detail]
                         set relateds [expr {[dict exists $fields related_pin] ? [dict get $fields related_pin] : ""}]
+
+                        # Keep a setup, hold or other check apart from the arcs
+                        set type [expr {[dict exists $fields timing_type] ? [dict get $fields timing_type] : "combinational"}]
+                        if {$child eq "timing" && [constraint_type $type]} {
+                            foreach related $relateds {
+                                set constraint [dict create pin $pin related $related type $type]
+                                foreach table $detail {
+                                    if {[lindex $table 0] eq "group" && [lindex $table 1] in $constraint_tables} {
+                                        dict set constraint [lindex $table 1] [read_table $path "[lindex $table 1] of $name $type $related to $pin" $table $templates $sizes time]
+                                    }
+                                }
+                                dict lappend cell constraints $constraint
+                            }
+                            continue
+                        }
 
                         # Keep the power of a pin that has no related pin with the pin
                         if {$relateds eq "" && $child eq "internal_power"} {
@@ -767,7 +962,7 @@ proc liberty::read_cell {path name body templates sizes} {
                             set arc [dict get $arcs $key]
                             if {$child eq "timing"} {
                                 dict set arc sense [expr {[dict exists $fields timing_sense] ? [dict get $fields timing_sense] : "non_unate"}]
-                                dict set arc type [expr {[dict exists $fields timing_type] ? [dict get $fields timing_type] : "combinational"}]
+                                dict set arc type $type
                                 set wanted $delay_tables
                                 set kind time
                             } else {
@@ -799,8 +994,19 @@ proc liberty::read_pin {path cell pin body sizes} {
         if {![number $x]} { error "$path: $key of pin $pin of $cell is '$x', which is not a finite number" }
         dict set data $key [expr {$x * [dict get $sizes capacitance]}]
     }
-    if {[dict exists $data max_transition]} {
-        dict set data max_transition [expr {[dict get $data max_transition] * [dict get $sizes time]}]
+    foreach key {max_transition min_pulse_width_high min_pulse_width_low} {
+        if {![dict exists $data $key]} { continue }
+        set x [dict get $data $key]
+        if {![number $x]} { error "$path: $key of pin $pin of $cell is '$x', which is not a finite number" }
+        dict set data $key [expr {$x * [dict get $sizes time]}]
     }
     return $data
+}
+
+# Whether a timing type is a check between two pins rather than an arc
+proc liberty::constraint_type {type} {
+    foreach pattern {setup_* hold_* recovery_* removal_* skew_* non_seq_* nochange_*} {
+        if {[string match $pattern $type]} { return 1 }
+    }
+    return 0
 }

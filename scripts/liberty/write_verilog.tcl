@@ -153,6 +153,8 @@ proc function::verilog {tree} {
 # Describe one table index value
 proc describe {variable value} {
     switch -glob -- $variable {
+        related_pin_transition { return "related pin slew [format %.4g [expr {$value * 1e9}]] ns" }
+        constrained_pin_transition { return "constrained pin slew [format %.4g [expr {$value * 1e9}]] ns" }
         *transition* { return "slew [format %.4g [expr {$value * 1e9}]] ns" }
         *capacitance { return "load [format %.4g [expr {$value * 1e15}]] fF" }
         default { return "$variable $value" }
@@ -209,8 +211,24 @@ lassign $argv cell liberty output
 if {[catch {liberty::read $liberty} library]} { fail $library }
 if {![dict exists $library cells $cell]} { fail "no cell $cell in $liberty" }
 set data [dict get $library cells $cell]
-if {[llength [dict get $data sequential]]} {
-    fail "$cell is sequential (it has a [lindex [dict get $data sequential] 0] group), and only combinational cells are written yet"
+
+# A flop of one ff group with a rising clock on one input
+set state ""
+set inverse ""
+set sequential [dict get $data sequential]
+if {[llength $sequential]} {
+    set flop [lindex $sequential 0]
+    if {[llength $sequential] > 1 || [dict get $flop group] ne "ff"} {
+        fail "$cell has a [dict get $flop group] group, and only a cell of one ff group is written"
+    }
+    foreach key {clear preset} {
+        if {[dict exists $flop $key]} { fail "the ff group of $cell has a $key, which the model does not write" }
+    }
+    foreach key {clocked_on next_state} {
+        if {![dict exists $flop $key]} { fail "the ff group of $cell has no $key" }
+    }
+    if {[llength [dict get $flop names]] != 2} { fail "the ff group of $cell does not name a state and its inverse" }
+    lassign [dict get $flop names] state inverse
 }
 
 # Ports
@@ -227,15 +245,36 @@ dict for {pin attributes} [dict get $data pins] {
 set outputs [lsort -dictionary $outputs]
 set inputs [lsort -dictionary $inputs]
 
+# Translate the flop's clock and next state
+set clock ""
+set state_lines {}
+set trees {}
+if {$state ne ""} {
+    set clock [dict get $flop clocked_on]
+    if {$clock ni $inputs} { fail "the clock of $cell is '$clock', and only the rising edge of one input is written" }
+    set next [dict get $flop next_state]
+    if {[catch {function::parse $next} next_tree]} { fail "the next state of $cell: $next_tree" }
+    foreach name [function::names $next_tree] {
+        if {$name ni $inputs} { fail "the next state of $cell names $name, which is not an input of $cell" }
+    }
+    lappend state_lines "    reg $state;" "    initial $state = 1'b0;" \
+        "    always @(posedge $clock) $state <= [function::verilog $next_tree];"
+}
+
 # Translate each output's function
 set assigns {}
+set known [expr {$state eq "" ? $inputs : [concat $inputs [list $state $inverse]]}]
 foreach pin $outputs {
     set attributes [dict get $data pins $pin]
     if {![dict exists $attributes function]} { fail "output $pin of $cell has no function" }
     if {[catch {function::parse [dict get $attributes function]} tree]} { fail "output $pin of $cell: $tree" }
     foreach name [function::names $tree] {
-        if {$name ni $inputs} { fail "the function of $pin names $name, which is not an input of $cell" }
+        if {$name ni $known} { fail "the function of $pin names $name, which is not an input of $cell" }
     }
+    if {$inverse ne "" && $inverse in [function::names $tree] && "    wire $inverse = ~$state;" ni $state_lines} {
+        lappend state_lines "    wire $inverse = ~$state;"
+    }
+    dict set trees $pin $tree
     lappend assigns "    assign $pin = [function::verilog $tree];"
 }
 
@@ -243,17 +282,70 @@ foreach pin $outputs {
 set paths {}
 foreach arc [dict get $data arcs] {
     if {![dict exists $arc cell_rise] || ![dict exists $arc cell_fall]} { continue }
-    set label "[dict get $arc related] to [dict get $arc pin] of $cell"
-    if {[dict get $arc related] ni $inputs} { fail "the arc $label starts on a pin that is not an input" }
+    set pin [dict get $arc pin]
+    set related [dict get $arc related]
+    set label "$related to $pin of $cell"
+    if {$related ni $inputs} { fail "the arc $label starts on a pin that is not an input" }
     lassign [middle [dict get $arc cell_rise] "cell_rise of $label"] rise place
     lassign [middle [dict get $arc cell_fall] "cell_fall of $label"] fall other
     if {$place ne $other} { fail "cell_rise and cell_fall of $label have different indices" }
     set rise [delay $rise]
     set fall [delay $fall]
-    lappend paths [list $place "        ([dict get $arc related] => [dict get $arc pin]) = ($rise, $fall);"]
+    set type [dict get $arc type]
+    if {$clock eq ""} {
+        if {$type ne "combinational"} { fail "the arc $label is $type, and $cell has no ff group" }
+        lappend paths [list $place "        ($related => $pin) = ($rise, $fall);"]
+        continue
+    }
+
+    # An edge path carries the polarity from the data to the output
+    if {$type ne "rising_edge" || $related ne $clock} { fail "the arc $label is $type, and each arc of a flop must be rising_edge from its clock $clock" }
+    set function_tree [dict get $trees $pin]
+    set polarity ""
+    foreach {tree sign} [list [list name $state] + [list name $inverse] - [list not [list name $state]] -] {
+        if {$function_tree eq $tree} { set polarity $sign }
+    }
+    if {$polarity eq ""} { fail "the function of $pin is not $state or its inverse, so the path of $label has no polarity" }
+    set source_tree $next_tree
+    if {[lindex $source_tree 0] eq "not"} {
+        set source_tree [lindex $source_tree 1]
+        set polarity [string map {+ - - +} $polarity]
+    }
+    if {[lindex $source_tree 0] ne "name"} { fail "the next state of $cell is not one input, so the path of $label has no data pin" }
+    lappend paths [list $place "        (posedge $clock => ($pin $polarity: [lindex $source_tree 1])) = ($rise, $fall);"]
 }
 # A cell with inputs must have arcs; a tie cell has neither
 if {![llength $paths] && [llength $inputs]} { fail "$cell has no timing arc in $liberty" }
+
+# Setup and hold of each data input at the middle table entry, each the larger of its rising and
+# falling data's figure
+set checks {}
+if {$clock ne ""} {
+    foreach pin $inputs {
+        if {$pin eq $clock} { continue }
+        set figures {}
+        set places {}
+        foreach type {setup_rising hold_rising} {
+            set matches {}
+            foreach constraint [dict get $data constraints] {
+                if {[dict get $constraint pin] eq $pin && [dict get $constraint related] eq $clock && [dict get $constraint type] eq $type} { lappend matches $constraint }
+            }
+            if {[llength $matches] != 1} { fail "$cell has [llength $matches] $type checks of $pin against $clock in $liberty, not one" }
+            set constraint [lindex $matches 0]
+            set label "$type of $pin to $clock of $cell"
+            foreach table {rise_constraint fall_constraint} {
+                if {![dict exists $constraint $table]} { fail "the $label has no $table table" }
+            }
+            lassign [middle [dict get $constraint rise_constraint] "rise_constraint of $label"] rise place
+            lassign [middle [dict get $constraint fall_constraint] "fall_constraint of $label"] fall other
+            if {$place ne $other} { fail "rise_constraint and fall_constraint of $label have different indices" }
+            lappend figures [delay [expr {max($rise, $fall)}]]
+            lappend places $place
+        }
+        if {[lindex $places 0] ne [lindex $places 1]} { fail "the setup_rising and hold_rising tables of $pin of $cell have different indices" }
+        lappend checks [list $place "        \$setuphold(posedge $clock, $pin, [lindex $figures 0], [lindex $figures 1]);"]
+    }
+}
 
 # Name the Liberty file without a machine path
 set root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -277,26 +369,22 @@ foreach pin $outputs { lappend ports "    output wire $pin" }
 foreach pin $inputs { lappend ports "    input  wire $pin" }
 lappend lines [join $ports ",\n"]
 lappend lines ");"
-lappend lines {*}$assigns
+lappend lines {*}$state_lines {*}$assigns
 
-# Each path names its own entry when the arcs' indices differ
-set places [lsort -unique [lmap path $paths {lindex $path 0}]]
-if {[llength $places] == 0} {
-} elseif {[llength $places] == 1} {
-    lappend lines ""
-    lappend lines "    // Delays at the middle table entry [lindex $places 0]"
-    lappend lines "    specify"
-    foreach path $paths { lappend lines [lindex $path 1] }
-} else {
-    lappend lines ""
-    lappend lines "    // Delays at the middle table entry of each arc"
-    lappend lines "    specify"
-    foreach path $paths {
-        lappend lines "        // Entry [lindex $path 0]"
-        lappend lines [lindex $path 1]
+# Each path or check names its own entry when the tables' indices differ
+set heading {}
+set specify {}
+foreach entries [list $paths $checks] what {Delays "Setup and hold"} of {arc check} note {"" ", each the larger of the data's rising and falling figure"} {
+    set places [lsort -unique [lmap entry $entries {lindex $entry 0}]]
+    if {[llength $places] == 1} {
+        lappend heading "    // $what at the middle table entry [lindex $places 0]$note"
+        foreach entry $entries { lappend specify [lindex $entry 1] }
+    } elseif {[llength $places] > 1} {
+        lappend heading "    // $what at the middle table entry of each $of$note"
+        foreach entry $entries { lappend specify "        // Entry [lindex $entry 0]" [lindex $entry 1] }
     }
 }
-if {[llength $places]} { lappend lines "    endspecify" }
+if {[llength $specify]} { lappend lines "" {*}$heading "    specify" {*}$specify "    endspecify" }
 lappend lines "endmodule"
 lappend lines "`endcelldefine"
 
