@@ -5,13 +5,18 @@ SHELL := /bin/bash
 LISTED_CELLS := $(shell tclsh scripts/lists.tcl cells)
 LISTED_LOGIC := $(shell tclsh scripts/lists.tcl logic)
 LISTED_FILLS := $(shell tclsh scripts/lists.tcl fills)
+LISTED_FLOPS := $(shell tclsh scripts/lists.tcl flops || echo failed)
 LISTED_CORNERS := $(shell tclsh scripts/lists.tcl corners)
 ifeq ($(and $(LISTED_CELLS),$(LISTED_LOGIC),$(LISTED_CORNERS)),)
 $(error scripts/lists.tcl could not list the cells and corners)
 endif
+ifneq ($(filter failed,$(LISTED_FLOPS)),)
+$(error scripts/lists.tcl could not list the flops)
+endif
 CELLS := $(LISTED_CELLS)
 LOGIC := $(LISTED_LOGIC)
 FILLS := $(LISTED_FILLS)
+FLOPS := $(LISTED_FLOPS)
 CORNERS := $(LISTED_CORNERS)
 CONFIG := signoff/reed_slice.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -53,9 +58,11 @@ RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LOGIC),build/char/$(corn
 build/char/%/waveform.tcl: build/extracted/dt_inv_1.spice $(CHARACTERISER)
 	tclsh scripts/characterise/characterise.tcl $* -waveform
 
+# A flop takes the sequential characteriser, which needs dt_inv_1's results as the others do
+SEQUENTIAL := scripts/characterise/sequential.tcl scripts/characterise/bisect.tcl scripts/characterise/engine.tcl scripts/common.tcl
 define characterise_cell
-build/char/$(1)/$(2).tcl: build/char/$(1)/waveform.tcl build/extracted/$(2).spice build/extracted/dt_inv_1.spice cells/$(2)/$(2).char build/lef/$(2).lef $(if $(filter-out dt_inv_1,$(2)),build/char/$(1)/dt_inv_1.tcl) $(CHARACTERISER)
-	tclsh scripts/characterise/characterise.tcl $(1) $(2)
+build/char/$(1)/$(2).tcl: build/char/$(1)/waveform.tcl build/extracted/$(2).spice build/extracted/dt_inv_1.spice cells/$(2)/$(2).char build/lef/$(2).lef $(if $(filter-out dt_inv_1,$(2)),build/char/$(1)/dt_inv_1.tcl) $(if $(filter $(2),$(FLOPS)),$(SEQUENTIAL),$(CHARACTERISER))
+	tclsh scripts/characterise/$(if $(filter $(2),$(FLOPS)),sequential,characterise).tcl $(1) $(2)
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(LOGIC),$(eval $(call characterise_cell,$(corner),$(cell)))))
 

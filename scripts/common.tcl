@@ -179,6 +179,13 @@ proc described_cells {} {
     lmap cell [library_cells] { expr {[file exists [file join $::project_root cells $cell $cell.char]] ? $cell : [continue]} }
 }
 
+# Described cells that are flops: their description gives a clock
+proc flop_cells {} {
+    lmap cell [described_cells] {
+        expr {[regexp -line {^\s*clock\s} [read_text [file join $::project_root cells $cell $cell.char]]] ? $cell : [continue]}
+    }
+}
+
 # The corners named, or every corner of the locked limits when none is
 proc chosen_corners {names} {
     if {[llength $names]} { return $names }

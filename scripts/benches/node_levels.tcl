@@ -8,6 +8,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] common.tcl]
 source [file join [file dirname $here] characterise engine.tcl]
+source [file join $here margins.tcl]
 set root [file dirname [file dirname $here]]
 
 namespace eval nodes {
@@ -71,6 +72,52 @@ proc nodes::deck {corner models cells unit_netlist unit_ports} {
     return [list $lines $probes]
 }
 
+# Deck lines of one corner for the flops: each flop in each state of CLK, D and its stored value,
+# set by a run of its inputs' drivers as the level bench sets it, with every named node read at
+# the end of the run. Returns the lines and the probes, as nodes::deck does.
+proc nodes::flop_deck {corner models cells unit_netlist unit_ports} {
+    set lines [list "* Internal node levels of flops, [dict get $corner name]" \
+        ".include \"$models\"" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" \
+        "vsupply vpwr 0 {vdd}" ".include \"$unit_netlist\""]
+    foreach entry $cells {
+        lassign $entry cell netlist
+        lappend lines ".include \"$netlist\""
+    }
+    set probes {}
+    foreach entry $cells {
+        lassign $entry cell netlist ports description
+        lassign [margins::flop_levels $cell $ports $description $unit_ports] run -
+        # Drive each input from a dt_inv_1 fed with the inverse of the input's own waveform
+        set driven {}
+        foreach line $run {
+            if {[regexp {^b(\S+) (\S+) 0 v = v\((\S+)\) \* \{vdd\}$} $line -> name node unit]} {
+                lappend driven "b${name}_inverse ${node}_inverse 0 v = (1 - v($unit)) * {vdd}" \
+                    "x${node}_driver [join [char::unit_nodes $unit_ports ${node}_inverse $node vpwr] " "] dt_inv_1"
+            } else {
+                lappend driven $line
+            }
+        }
+        lappend lines {*}$driven
+        set index 0
+        foreach state [char::states $description] {
+            set instance x[margins::node $cell $index]
+            dict for {node expression} [dict get $description nodes] {
+                set name [string tolower "p_${cell}_${index}_$node"]
+                dict set probes $name [list $cell $node $state [char::function_value $expression $state] $instance]
+            }
+            incr index
+        }
+    }
+    lappend lines ".control" [format "tran %.6g %.6g" [expr {$margins::level_phase / 200}] [expr {4 * $margins::level_phase}]]
+    dict for {name probe} $probes {
+        lassign $probe cell node - - instance
+        set vector "v($instance.[string tolower $node])"
+        lappend lines "let $name = $vector\[length($vector) - 1\]" "print $name"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [list $lines $probes]
+}
+
 # Levels that ngspice printed, by probe name; every probe must be there and be a number
 proc nodes::levels {log probes} {
     set found {}
@@ -122,16 +169,21 @@ if {[info script] eq $::argv0} {
     set output [lindex $argv 0]
     set corners [chosen_corners [lrange $argv 1 end]]
 
-    # Cells of the list whose descriptions name internal nodes
+    # Cells of the list whose descriptions name internal nodes, flops apart
     set cells {}
+    set flops {}
     foreach cell [described_cells] {
         if {[catch {char::read_description [file join $root cells $cell $cell.char]} description]} { fail $description }
         if {[dict size [dict get $description nodes]] == 0} { continue }
         set netlist [file join $root build extracted $cell.spice]
         if {[catch {char::ports $netlist $cell} ports]} { fail $ports }
-        lappend cells [list $cell $netlist $ports $description]
+        if {[char::sequential $description]} {
+            lappend flops [list $cell $netlist $ports $description]
+        } else {
+            lappend cells [list $cell $netlist $ports $description]
+        }
     }
-    if {[llength $cells] == 0} { fail "no cell of the list names an internal node in its description" }
+    if {[llength $cells] + [llength $flops] == 0} { fail "no cell of the list names an internal node in its description" }
     set unit_netlist [file join $root build extracted dt_inv_1.spice]
     if {[catch {char::ports $unit_netlist dt_inv_1} unit_ports]} { fail $unit_ports }
 
@@ -139,12 +191,17 @@ if {[info script] eq $::argv0} {
     foreach corner_name $corners {
         set corner [dict merge [corner_of $corner_name] [dict create name $corner_name]]
         set vdd [dict get $corner vdd]
-        lassign [nodes::deck $corner [model_header $corner_name] $cells $unit_netlist $unit_ports] lines probes
-        if {[catch {char::simulate [file join $root build nodes $corner_name] nodes $lines} log]} { fail "$corner_name: $log" }
-        if {[catch {nodes::levels $log $probes} levels]} { fail "$corner_name: $levels" }
-        dict for {name probe} $probes {
-            lassign $probe cell node vector expected
-            lappend rows [list $cell $node $corner_name $vector [nodes::away [dict get $levels $name] $expected $vdd]]
+        set runs {}
+        if {[llength $cells]} { lappend runs nodes [nodes::deck $corner [model_header $corner_name] $cells $unit_netlist $unit_ports] }
+        if {[llength $flops]} { lappend runs flops [nodes::flop_deck $corner [model_header $corner_name] $flops $unit_netlist $unit_ports] }
+        foreach {stem run} $runs {
+            lassign $run lines probes
+            if {[catch {char::simulate [file join $root build nodes $corner_name] $stem $lines} log]} { fail "$corner_name: $log" }
+            if {[catch {nodes::levels $log $probes} levels]} { fail "$corner_name: $levels" }
+            dict for {name probe} $probes {
+                lassign $probe cell node vector expected
+                lappend rows [list $cell $node $corner_name $vector [nodes::away [dict get $levels $name] $expected $vdd]]
+            }
         }
     }
 

@@ -11,6 +11,9 @@ namespace eval char {
     variable load_multiples {0.25 1 2 4 8 16}
     variable slews {0.6e-9 2.4e-9 9.6e-9 38e-9 150e-9 600e-9 2400e-9}
 
+    # A flop's setup and hold grid takes these slews of the index, for CLK and for D
+    variable constraint_indices {1 3 5}
+
     # Share of the swing that the thresholds mark
     variable low_mark 0.2
     variable middle_mark 0.5
@@ -45,7 +48,9 @@ proc char::loads {} {
 }
 
 # Read a cell description: inputs, outputs, one function line per output, and a node line for each
-# net inside the cell whose level is checked, with the expression of the level it should hold
+# net inside the cell whose level is checked, with the expression of the level it should hold. A
+# flop adds its clock (rising edge), the expression of its next state and the name of its state,
+# which its functions and node expressions may use beside the inputs.
 proc char::read_description {path} {
     if {![file readable $path]} { error "no cell description at $path" }
     set handle [open $path r]
@@ -71,14 +76,31 @@ proc char::read_description {path} {
                 if {[llength $words] < 3} { error "$path line $row is not: node NAME EXPRESSION" }
                 dict set description nodes [lindex $words 1] [join [lrange $words 2 end] " "]
             }
+            clock - state {
+                if {[llength $words] != 2} { error "$path line $row is not: [lindex $words 0] NAME" }
+                dict set description [lindex $words 0] [lindex $words 1]
+            }
+            next_state {
+                if {[llength $words] < 2} { error "$path line $row is not: next_state EXPRESSION" }
+                dict set description next_state [join [lrange $words 1 end] " "]
+            }
             default { error "$path line $row is not a description line: $line" }
         }
     }
     if {[llength [dict get $description outputs]] == 0} { error "$path names no outputs" }
+    set sequential [lmap key {clock next_state state} { dict exists $description $key }]
+    if {$sequential ni {{0 0 0} {1 1 1}}} { error "$path must give all of clock, next_state and state, or none" }
+    set names [dict get $description inputs]
+    if {[sequential $description]} {
+        if {[dict get $description clock] ni $names} { error "$path names the clock [dict get $description clock], which is no input" }
+        if {[dict get $description state] in [concat $names [dict get $description outputs]]} { error "$path names the state [dict get $description state] as a pin" }
+        function_value [dict get $description next_state] [lmap pin $names { list $pin 0 }]
+        lappend names [dict get $description state]
+    }
     foreach output [dict get $description outputs] {
         if {![dict exists $description functions $output]} { error "$path gives no function for $output" }
         set function [dict get $description functions $output]
-        function_value $function [lmap pin [dict get $description inputs] { list $pin 0 }]
+        function_value $function [lmap pin $names { list $pin 0 }]
         # Only a tie cell has no inputs, and each of its outputs is a constant
         if {[llength [dict get $description inputs]] == 0 && $function ni {0 1}} {
             error "$path names no inputs, so the function of $output must be 0 or 1"
@@ -88,9 +110,22 @@ proc char::read_description {path} {
         if {$node in [concat [dict get $description inputs] [dict get $description outputs]]} {
             error "$path names the pin $node as a node; a node line is for a net inside the cell"
         }
-        function_value $expression [lmap pin [dict get $description inputs] { list $pin 0 }]
+        function_value $expression [lmap pin $names { list $pin 0 }]
     }
     return $description
+}
+
+# Whether a description is of a flop
+proc char::sequential {description} {
+    dict exists $description clock
+}
+
+# Every state of a cell, as lists of {name level} pairs: the input vectors, and for a flop each of
+# them with each stored value
+proc char::states {description} {
+    set names [dict get $description inputs]
+    if {[sequential $description]} { lappend names [dict get $description state] }
+    vectors $names
 }
 
 # Evaluate a Liberty function on 0 and 1 levels given as a list of {pin level} pairs
