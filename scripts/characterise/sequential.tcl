@@ -4,14 +4,24 @@ set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] common.tcl]
 source [file join $here engine.tcl]
 source [file join $here bisect.tcl]
+source [file join $here flop.tcl]
 set root [file dirname [file dirname $here]]
 
-if {$argc != 2} { fail "usage: tclsh scripts/characterise/sequential.tcl CORNER CELL" }
+# A -netlist takes another netlist of the cell, and -results another folder for the result
+set usage "usage: tclsh scripts/characterise/sequential.tcl ?-netlist PATH? ?-results FOLDER? CORNER CELL"
+set options [dict create -netlist "" -results ""]
+while {[string match -* [lindex $argv 0]]} {
+    set argv [lassign $argv option value]
+    if {![dict exists $options $option] || $value eq ""} { fail $usage }
+    dict set options $option [file normalize $value]
+}
+if {[llength $argv] != 2} { fail $usage }
 lassign $argv corner_name cell
 set corner [corner_of $corner_name]
 set vdd [dict get $corner vdd]
 set models [model_header $corner_name]
-set results [file join $root build char $corner_name]
+set inputs [file join $root build char $corner_name]
+set results [expr {[dict get $options -results] eq "" ? $inputs : [dict get $options -results]}]
 set folder [file join $results $cell]
 file mkdir $folder
 set slews $char::slews
@@ -19,7 +29,7 @@ set loads [char::loads]
 set constraint_slews [lmap index $char::constraint_indices { lindex $slews $index }]
 
 # Description, netlist and ports
-set netlist [file join $root build extracted $cell.spice]
+set netlist [expr {[dict get $options -netlist] eq "" ? [file join $root build extracted $cell.spice] : [dict get $options -netlist]}]
 if {[catch {
     set description [char::read_description [file join $root cells $cell $cell.char]]
     set ports [char::ports $netlist $cell]
@@ -36,11 +46,11 @@ foreach pin [concat [dict get $description inputs] $outputs VPWR VGND] {
 }
 
 # Driver waveforms and dt_inv_1's results of the corner, from the jobs that run first
-set path [file join $results waveform.tcl]
+set path [file join $inputs waveform.tcl]
 if {![file readable $path]} { fail "no driver waveforms at $path (run the corner's -waveform job first)" }
 set waveform [read_text $path]
 if {[catch {dict get $waveform slews} shaped_slews] || $shaped_slews ne $slews} { fail "the driver waveforms at $path are not for the grid's slews" }
-set path [file join $results dt_inv_1.tcl]
+set path [file join $inputs dt_inv_1.tcl]
 if {![file readable $path]} { fail "no results of dt_inv_1 at $path (characterise dt_inv_1 at this corner first)" }
 set unit_result [read_text $path]
 set unit_netlist [file join $root build extracted dt_inv_1.spice]
@@ -213,21 +223,6 @@ dict for {key tag} $sweeps {
     dict set standing $key [list $volts $amps]
 }
 
-# Energy a stretch of a trial drew from the supply beyond the standing current at CLK's level
-proc energy_beyond {wave from to baseline} {
-    global vdd
-    set times {}
-    set supply {}
-    set clk {}
-    foreach t [dict get $wave time] i [dict get $wave supply] v [dict get $wave clk] {
-        if {$t < $from || $t > $to} { continue }
-        lappend times $t
-        lappend supply [expr {-$i}]
-        lappend clk $v
-    }
-    lassign $baseline volts amps
-    expr {$vdd * [char::charge_beyond $times $supply $clk $volts $amps]}
-}
 
 # Clock-to-Q: the flop holds the old value with D at the new one, and CLK rises at each slew of the
 # grid into each load. A probe run at the slowest slew and heaviest load sizes every window.
@@ -240,48 +235,8 @@ proc clock_trial {name slew load window} {
     return [list $name [dict create CLK [list 0 [list [list 0 1 $slew $middle]]] D [list [expr {[string match *r* $name] ? 1 : 0}] {}]] $load $stop $step $middle]
 }
 
-# Measure an output edge after a time: {delay transition energy final settled}
-proc measure_output {wave after output_edge load baseline} {
-    global vdd
-    set times [dict get $wave time]
-    set q [dict get $wave q]
-    set final [lindex $q end]
-    set target [expr {$output_edge eq "rise" ? $vdd : 0.0}]
-    if {abs($final - $target) > $char::settled * $vdd} { return [dict create settled 0] }
-    set half [expr {$vdd / 2.0}]
-    set crossed [char::crossing $times $q $half $output_edge $after]
-    if {$crossed eq ""} { return [dict create settled 0] }
-    lassign [expr {$output_edge eq "rise" ? [list 0.2 0.8] : [list 0.8 0.2]}] first_mark second_mark
-    set first [char::crossing $times $q [expr {$first_mark * $vdd}] $output_edge $after]
-    set second [char::crossing $times $q [expr {$second_mark * $vdd}] $output_edge $first]
-    if {$first eq "" || $second eq ""} { error "the output does not pass both slew thresholds" }
-    set energy [energy_beyond $wave 0 [lindex $times end] $baseline]
-    if {$output_edge eq "rise"} { set energy [expr {$energy - $load * $vdd * $vdd}] }
-    return [dict create settled 1 delay [expr {$crossed - $after}] transition [expr {abs($second - $first)}] energy $energy]
-}
 
-# Charge beyond the standing currents over a stretch of a waveform, switching baseline at a time
-proc window_charge {times currents from to switch_time before after} {
-    set part_times [list $from]
-    set part_currents [list [char::interpolate $times $currents $from]]
-    foreach t $times c $currents {
-        if {$t > $from && $t < $to} {
-            lappend part_times $t
-            lappend part_currents $c
-        }
-    }
-    lappend part_times $to
-    lappend part_currents [char::interpolate $times $currents $to]
-    char::charge $part_times $part_currents $switch_time $before $after
-}
 
-# Charge an input's source gave over its edge beyond its DC currents before and after
-proc input_charge {wave key switch_time} {
-    set times [dict get $wave time]
-    set currents [lmap value [dict get $wave $key] { expr {-$value} }]
-    set before [char::interpolate $times $currents [expr {$switch_time * 0.5}]]
-    return [char::charge $times $currents $switch_time $before [lindex $currents end]]
-}
 
 # Clock-to-Q trials in rounds, growing the window of any trial whose output has not settled
 proc clock_to_q {points} {
@@ -305,9 +260,9 @@ proc clock_to_q {points} {
                 set middle [lindex $trial 5]
                 set wave [dict get $waves $name]
                 set baseline [dict get $::standing [list up $new [expr {!$new}]]]
-                if {[catch {measure_output $wave $middle $output_edge [lindex $trial 2] $baseline} result]} { fail "clock-to-Q $name: $result" }
+                if {[catch {flop::measure_output $wave $middle $output_edge [lindex $trial 2] $baseline $::vdd} result]} { fail "clock-to-Q $name: $result" }
                 if {[dict get $result settled]} {
-                    dict set result clock_charge [input_charge $wave clk_current $middle]
+                    dict set result clock_charge [flop::input_charge $wave clk_current $middle]
                     dict set measured [lrange $point 0 2] $result
                 } else {
                     lset point 3 [expr {[lindex $point 3] * $char::growth}]
@@ -379,20 +334,6 @@ proc constraint_trial {name kind data_edge clock_slew data_slew offset} {
     return [list $name [dict create CLK [list 0 [list [list 0 1 $clock_slew $clock_at]]] D $plan] $constraint_load $stop $step $clock_at $reference $new]
 }
 
-# Judge a constraint trial: 1 when Q reached the new value in time and stayed
-proc constraint_passes {wave clock_at reference new} {
-    global vdd
-    set times [dict get $wave time]
-    set q [dict get $wave q]
-    set target [expr {$new ? $vdd : 0.0}]
-    if {abs([lindex $q end] - $target) > $char::settled * $vdd} { return 0 }
-    set edge [expr {$new ? "rise" : "fall"}]
-    set crossed [char::crossing $times $q [expr {$vdd / 2.0}] $edge $clock_at]
-    if {$crossed eq ""} { return 0 }
-    set back [char::crossing $times $q [expr {$vdd / 2.0}] [expr {$new ? "fall" : "rise"}] $crossed]
-    if {$back ne ""} { return 0 }
-    expr {$crossed - $clock_at <= (1.0 + $bisect::late_share) * $reference}
-}
 
 # Run one round of constraint trials, one session per start state; returns pass or fail by name
 proc constraint_round {stem trials} {
@@ -410,7 +351,7 @@ proc constraint_round {stem trials} {
         set waves [run_state ${stem}_${start}$stored [state_of 0 $start $stored] [lmap trial $group { lrange $trial 0 4 }]]
         foreach trial $group {
             lassign $trial name - - - - clock_at reference new
-            dict set verdicts $name [constraint_passes [dict get $waves $name] $clock_at $reference $new]
+            dict set verdicts $name [flop::constraint_passes [dict get $waves $name] $clock_at $reference $new $::vdd $bisect::late_share]
         }
     }
     return $verdicts
@@ -529,11 +470,11 @@ foreach stored {0 1} {
         lassign $trial name - - stop - rise_at fall_at
         set wave [dict get $waves $name]
         set middle [expr {($rise_at + $fall_at) / 2.0}]
-        lappend rises [energy_beyond $wave 0 $middle [dict get $standing [list up $stored $stored]]]
-        lappend falls [energy_beyond $wave $middle $stop [dict get $standing [list down $stored $stored]]]
+        lappend rises [flop::energy_beyond $wave 0 $middle [dict get $standing [list up $stored $stored]] $vdd]
+        lappend falls [flop::energy_beyond $wave $middle $stop [dict get $standing [list down $stored $stored]] $vdd]
     }
-    dict set clock_power rise [expr {[llength [dict get $clock_power rise]] ? [lmap a [dict get $clock_power rise] b $rises { expr {max($a, $b)} }] : $rises}]
-    dict set clock_power fall [expr {[llength [dict get $clock_power fall]] ? [lmap a [dict get $clock_power fall] b $falls { expr {max($a, $b)} }] : $falls}]
+    dict set clock_power rise [flop::larger [dict get $clock_power rise] $rises]
+    dict set clock_power fall [flop::larger [dict get $clock_power fall] $falls]
 }
 
 # Charge of each input over each edge at the fastest slew, CLK with D held and D with CLK low, in
@@ -559,8 +500,8 @@ foreach stored {0 1} {
         set middle [expr {($first + $second) / 2.0}]
         set before [char::interpolate $times $currents [expr {$first * 0.5}]]
         set between [char::interpolate $times $currents [expr {($middle + $second) / 2.0}]]
-        set edges [list [window_charge $times $currents 0 $middle $first $before $between] \
-            [window_charge $times $currents $middle $stop $second $between [lindex $currents end]]]
+        set edges [list [flop::window_charge $times $currents 0 $middle $first $before $between] \
+            [flop::window_charge $times $currents $middle $stop $second $between [lindex $currents end]]]
         # The first edge of CLK rises; D's first edge moves away from the stored value
         set kinds [expr {$pin eq $clock || $stored == 0 ? {rise fall} : {fall rise}}]
         foreach kind $kinds charge $edges { dict lappend charges $pin $kind [expr {abs($charge) / $vdd}] }
