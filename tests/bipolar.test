@@ -7,10 +7,10 @@ source [file join $::root scripts bipolar estimate.tcl]
 
 set cases [file join $::root tests cases bipolar]
 
-# A scratch project holding the bench, the limits and the stand-in cell probe_tie
-proc project {name {netlist probe_tie.spice} {description probe_tie.char} {leakage probe_tie_leakage.tcl}} {
+# A scratch project holding the bench, the limits and one stand-in cell, probe_tie unless named
+proc project {name {netlist probe_tie.spice} {description probe_tie.char} {leakage probe_tie_leakage.tcl} {cell probe_tie}} {
     set folder [scratch $name]
-    foreach path {scripts/bipolar scripts/characterise benches/bipolar signoff cells/probe_tie build/extracted build/char/tt_025C_0v50} {
+    foreach path [list scripts/bipolar scripts/characterise benches/bipolar signoff cells/$cell build/extracted build/char/tt_025C_0v50] {
         file mkdir [file join $folder $path]
     }
     file copy [file join $::root scripts common.tcl] [file join $folder scripts]
@@ -20,11 +20,11 @@ proc project {name {netlist probe_tie.spice} {description probe_tie.char} {leaka
     }
     file copy [file join $::root benches bipolar bipolar.sp] [file join $folder benches bipolar]
     file copy [file join $::root signoff reed_slice.limits.toml] [file join $folder signoff]
-    spill [file join $folder signoff reed_slice.toml] "\[library\]\ncells = \[\"probe_tie\"\]\n"
-    file copy [file join $::cases $netlist] [file join $folder build extracted probe_tie.spice]
-    file copy [file join $::cases $description] [file join $folder cells probe_tie probe_tie.char]
+    spill [file join $folder signoff reed_slice.toml] "\[library\]\ncells = \[\"$cell\"\]\n"
+    file copy [file join $::cases $netlist] [file join $folder build extracted $cell.spice]
+    file copy [file join $::cases $description] [file join $folder cells $cell $cell.char]
     if {$leakage ne ""} {
-        file copy [file join $::cases $leakage] [file join $folder build char tt_025C_0v50 probe_tie.tcl]
+        file copy [file join $::cases $leakage] [file join $folder build char tt_025C_0v50 $cell.tcl]
     }
     return $folder
 }
@@ -219,6 +219,178 @@ test bipolar-description-1 {a garbled line of a cell description fails} -body {
     lassign [run tclsh [file join $folder scripts bipolar bipolar.tcl] tt_025C_0v50] status output
     list $status [string match "*line 5 is not a description line: output HI*" $output]
 } -result {1 1}
+
+# Run the bench on the stand-in flop probe_flop at tt_025C_0v50 once, for every test that reads it
+proc flop_estimate {} {
+    global flop_estimated
+    if {![info exists flop_estimated]} {
+        set folder [project bipolar-flop probe_flop.spice probe_flop.char probe_flop_leakage.tcl probe_flop]
+        puts "running the bench on probe_flop at tt_025C_0v50"
+        lassign [run tclsh [file join $folder scripts bipolar bipolar.tcl] tt_025C_0v50] status output
+        set path [file join $folder build bipolar tt_025C_0v50.tcl]
+        set result [expr {[file exists $path] ? [slurp $path] : ""}]
+        set flop_estimated [list $status $output $result $folder]
+    }
+    return $flop_estimated
+}
+
+test bipolar-flop-1 {a flop is placed in every state and each is matched to the leakage entry with the stored value as Q} -body {
+    lassign [flop_estimate] status output result
+    set vectors [dict get $result cells probe_flop vectors]
+    puts "probe_flop states: [join [lmap vector $vectors { format {%s %.3g %%} [dict get $vector when] [expr {100 * [dict get $vector share]}] }] {, }]"
+    list $status [lmap vector $vectors { dict get $vector when }] [lmap vector $vectors { dict get $vector leakage }]
+} -result {0 {{!CLK & !D & !Q} {!CLK & !D & Q} {!CLK & D & !Q} {!CLK & D & Q} {CLK & !D & !Q} {CLK & !D & Q} {CLK & D & !Q} {CLK & D & Q}} {1.6e-8 1.7e-8 1.5e-8 1.6e-8 1.6e-8 1.55e-8 1.6e-8 1.55e-8}}
+
+test bipolar-flop-2 {each flop instance is held by .nodeset at its state, in a session of its own, and its Q settles at the stored value} -body {
+    lassign [flop_estimate] status output result folder
+    set deck [split [slurp [file join $folder build bipolar tt_025C_0v50 flops.sp]] "\n"]
+    set nodesets [lsearch -all -inline -glob $deck .nodeset*]
+    set levels [lmap vector [dict get $result cells probe_flop vectors] { format %.2f [dict get $vector stored_level] }]
+    puts "probe_flop Q levels by state: $levels"
+    list $status [llength $nodesets] [lindex $nodesets 0] [lindex $nodesets 5] $levels \
+        [file exists [file join $folder build bipolar tt_025C_0v50 bipolar.sp]] [llength [lsearch -all -glob $deck {.save v(probe_flop_*_q)}]]
+} -result {0 8 {.nodeset v(xprobe_flop_0.ckb)=0.5 v(xprobe_flop_0.ck)=0.0 v(xprobe_flop_0.ms)=0.0 v(xprobe_flop_0.msb)=0.5 v(xprobe_flop_0.msf)=0.0 v(xprobe_flop_0.ss)=0.5 v(xprobe_flop_0.ssb)=0.0 v(xprobe_flop_0.ssf)=0.5} {.nodeset v(xprobe_flop_5.ckb)=0.0 v(xprobe_flop_5.ck)=0.5 v(xprobe_flop_5.ms)=0.5 v(xprobe_flop_5.msb)=0.0 v(xprobe_flop_5.msf)=0.5 v(xprobe_flop_5.ss)=0.0 v(xprobe_flop_5.ssb)=0.5 v(xprobe_flop_5.ssf)=0.0} {0.00 0.50 0.00 0.50 0.00 0.50 0.00 0.50} 0 8}
+
+test bipolar-flop-3 {a flop result without one of its eight states fails before any simulation} -body {
+    set folder [project bipolar-flop-state probe_flop.spice probe_flop.char missing_state_leakage.tcl probe_flop]
+    lassign [run tclsh [file join $folder scripts bipolar bipolar.tcl] tt_025C_0v50] status output
+    list $status [string match "*probe_flop at tt_025C_0v50 has no leakage in state 'CLK & D & Q'*" $output] \
+        [file exists [file join $folder build bipolar tt_025C_0v50 flops.sp]]
+} -result {1 1 0}
+
+test bipolar-flop-4 {a flop description whose output does not give the state fails} -body {
+    bipolar::read_pins [file join $cases no_stored_output.char]
+} -returnCodes error -match glob -result "*must give one output whose function is the state IQ, not 0"
+
+test bipolar-flop-5 {a flop's stored value is named by its output in the leakage entry; a combinational vector is left as it is} -body {
+    set pins [bipolar::read_pins [file join $cases probe_flop.char]]
+    list [bipolar::state_when $pins {{CLK 1} {D 0} {IQ 1}}] [bipolar::state_when {inputs {A B}} {{A 0} {B 1}}] [llength [dict get $pins states]]
+} -result {{CLK & !D & Q} {!A & B} 8}
+
+test bipolar-held-1 {a stored output within 10 % of its value passes, and one past it, or between, or garbled, fails} -body {
+    list [catch {bipolar::held 0.049 0 0.5 low}] [catch {bipolar::held 0.051 0 0.5 low} low] $low \
+        [catch {bipolar::held 0.451 1 0.5 high}] [catch {bipolar::held 0.449 1 0.5 high}] \
+        [catch {bipolar::held 0.25 1 0.5 middle}] [catch {bipolar::held 0.25 0 0.5 middle}] [catch {bipolar::held nan 0 0.5 nan} garbled] $garbled
+} -result {0 1 {low settled with its stored output at 0.051 V, not at the stored 0} 0 1 1 1 1 {nan: the stored output's level 'nan' is no number}}
+
+# The library report closes with the bipolar estimate's section, and its tests stand here
+source [file join $::root scripts report library_report.tcl]
+set report_cases [file join $::root tests cases report]
+
+# A scratch project for the library report at tt_025C_0v50 alone, with dt_inv_1 and the flop result given
+proc report_project {name flop} {
+    set folder [scratch $name]
+    foreach path {scripts/report scripts/liberty signoff cells/dt_inv_1 cells/dt_dff_1 build/char/tt_025C_0v50} {
+        file mkdir [file join $folder $path]
+    }
+    file copy [file join $::root scripts common.tcl] [file join $folder scripts]
+    file copy [file join $::root scripts liberty library.tcl] [file join $folder scripts liberty]
+    file copy [file join $::root scripts report library_report.tcl] [file join $folder scripts report]
+    spill [file join $folder signoff reed_slice.limits.toml] "\[\[corner\]\]\nname = \"tt_025C_0v50\"\nprocess = \"tt\"\nvdd = 0.50\ntemp = 25\n"
+    spill [file join $folder signoff reed_slice.toml] "\[library\]\ncells = \[\"dt_inv_1\", \"dt_dff_1\"\]\n"
+    foreach cell {dt_inv_1 dt_dff_1} { spill [file join $folder cells $cell $cell.char] "# $cell stand-in description\n" }
+    file copy [file join $::report_cases dt_inv_1.tcl] [file join $folder build char tt_025C_0v50 dt_inv_1.tcl]
+    file copy [file join $::report_cases $flop] [file join $folder build char tt_025C_0v50 dt_dff_1.tcl]
+    return $folder
+}
+
+# Run the library report in a project: {exit-code output report}
+proc library_report {folder} {
+    set path [file join $folder build library_report.rst]
+    lassign [run tclsh [file join $folder scripts report library_report.tcl] $path \
+        [file join $::report_cases relaxed.rst] [file join $::report_cases bipolar.rst]] status output
+    list $status $output [expr {[file exists $path] ? [slurp $path] : ""}]
+}
+
+# The rows of a cell in the first list table after a section title whose header holds a column
+proc report_rows {text title column cell} {
+    set start [string first "\n$title\n" $text]
+    if {$start < 0} { error "the report has no section $title" }
+    set tables {}
+    set rows {}
+    set row {}
+    foreach line [split [string range $text $start end] "\n"] {
+        if {[regexp {^   \* - (.*)$} $line -> first]} {
+            if {[llength $row]} { lappend rows $row }
+            set row [list $first]
+        } elseif {[llength $row] && [regexp {^     - (.*)$} $line -> entry]} {
+            lappend row $entry
+        } elseif {[llength $row]} {
+            lappend tables [concat $rows [list $row]]
+            set rows {}
+            set row {}
+        }
+    }
+    foreach table $tables {
+        if {$column in [lindex $table 0]} {
+            return [lmap row [lrange $table 1 end] { expr {[lindex $row 0] eq $cell ? $row : [continue]} }]
+        }
+    }
+    error "the report has no table with the column $column after $title"
+}
+
+# A count of edges below zero with its least sum in fJ
+proc in_femtojoules {counts} {
+    lreplace $counts end end [format %.3g [expr {[lindex $counts end] * 1e15}]]
+}
+
+test report-flop-1 {the library report gives the flop's inputs, states, energy, shape and its cycle's counting} -body {
+    set folder [report_project report-flop dt_dff_1.tcl]
+    lassign [library_report $folder] status output text
+    puts "library report with a flop: $output"
+    list $status \
+        [report_rows $text "Input capacitance" pin dt_dff_1] \
+        [report_rows $text "Standing current and energy per cycle" "standing current (nA)" dt_dff_1] \
+        [report_rows $text "Table shape" tables dt_dff_1] \
+        [string match "*A flop's cycle is one period in which CLK rises and falls once and Q takes one transition*" $text]
+} -result {0 {{dt_dff_1 CLK tt_025C_0v50 2.3 2.4 2.3 2.2 3 3.1 4 fall} {dt_dff_1 D tt_025C_0v50 1.6 1.7 1.2 1.1 2.2 2.3 4 {rise, fall}}} {{dt_dff_1 tt_025C_0v50 {!CLK & !D & !Q} 8.2} {dt_dff_1 tt_025C_0v50 {!CLK & !D & Q} 8.8} {dt_dff_1 tt_025C_0v50 {!CLK & D & !Q} 9.2} {dt_dff_1 tt_025C_0v50 {!CLK & D & Q} 8.4} {dt_dff_1 tt_025C_0v50 {CLK & !D & !Q} 7.8} {dt_dff_1 tt_025C_0v50 {CLK & !D & Q} 9.6} {dt_dff_1 tt_025C_0v50 {CLK & D & !Q} 9} {dt_dff_1 tt_025C_0v50 {CLK & D & Q} 8.6}} {{dt_dff_1 tt_025C_0v50 1 fall_transition}} 1}
+
+test report-flop-2 {a flop's energy per cycle is the four states of D opposite Q, the clock's rise and fall, and one Q edge with half the load's C V²} -body {
+    # By hand at slew 16 ns into 8 fF (four dt_inv_1 inputs of 2 fF each): static is the mean of
+    # 4.6, 4.4, 4.5 and 4.8 nW times 15.625 us, 71.48 fJ; switching is 7.1 + 5.9 fJ of the clock,
+    # plus (12.4 + 10.8) / 2 - 7.1 fJ of the arcs beyond the clock's rise, plus 8 fF x 0.25 V² / 2.
+    set folder [report_project report-flop-energy dt_dff_1.tcl]
+    lassign [library_report $folder] status output text
+    set flop [report_rows $text "Standing current and energy per cycle" "toggling input" dt_dff_1]
+    set inverter [report_rows $text "Standing current and energy per cycle" "toggling input" dt_inv_1]
+    puts "energy per cycle: $flop; $inverter"
+    list $status $flop $inverter
+} -result {0 {{dt_dff_1 tt_025C_0v50 CLK 71.5 18.5 90}} {{dt_inv_1 tt_025C_0v50 A 25.8 10.5 36.3}}}
+
+test report-flop-3 {a flop's internal energy sums each Q edge pair with the clock's fall twice} -body {
+    # The arcs' rise of -20 fJ and fall of -1 fJ at the fastest slew sum to -10.8 fJ with twice the
+    # clock's 5.1 fJ fall; the fall of -15 fJ beside a rise of 11.4 fJ sums to 7 fJ with twice 5.3 fJ.
+    set folder [report_project report-flop-internal dt_dff_1.tcl]
+    lassign [library_report $folder] status output text
+    list $status [report_rows $text "Internal energy" points dt_dff_1] [report_rows $text "Internal energy" points dt_inv_1]
+} -result {0 {{dt_dff_1 tt_025C_0v50 12 1 2 1 -10.8}} {{dt_inv_1 tt_025C_0v50 12 0 0 0 5.2}}}
+
+test report-flop-4 {a flop result without a state of its cycle, or without its clock's energy, fails and writes no report} -body {
+    lassign [library_report [report_project report-flop-state dt_dff_1_missing_state.tcl]] state_status state_output state_text
+    lassign [library_report [report_project report-flop-power dt_dff_1_no_clock_power.tcl]] power_status power_output power_text
+    list $state_status [string match "*dt_dff_1 has no leakage state !D & CLK & Q*" $state_output] $state_text \
+        $power_status [string match "*the clock pin CLK has no power*" $power_output] $power_text
+} -result {1 1 {} 1 1 {}}
+
+test report-least-1 {the least rise-plus-fall sum is found in either order of the points} -body {
+    set first [dict create arcs [list [dict create rise_power {{1e-15 -4e-15}} fall_power {{1e-15 1e-15}}]]]
+    set second [dict create arcs [list [dict create rise_power {{-4e-15 1e-15}} fall_power {{1e-15 1e-15}}]]]
+    list [in_femtojoules [energy_counts $first]] [in_femtojoules [energy_counts $second]]
+} -result {{2 1 0 1 -3} {2 1 0 1 -3}}
+
+test report-least-2 {a flop's least sum holds its clock's fall twice, in either order of the points} -body {
+    set flop [dict create cell flop sequential {clocked_on CLK} pins {CLK {direction input power {rise_power {1e-15} fall_power {2e-15}}}}]
+    set first [dict merge $flop [dict create arcs [list [dict create rise_power {{-9e-15 -1e-15}} fall_power {{1e-15 1e-15}}]]]]
+    set second [dict merge $flop [dict create arcs [list [dict create rise_power {{-1e-15 -9e-15}} fall_power {{1e-15 1e-15}}]]]]
+    list [in_femtojoules [energy_counts $first]] [in_femtojoules [energy_counts $second]] \
+        [catch {energy_counts [dict merge $flop {pins {CLK {direction input}}}]} missing] $missing
+} -result {{2 2 0 1 -4} {2 2 0 1 -4} 1 {flop gives its clock CLK no fall_power}}
+
+test report-flop-5 {a flop's pins are found by the clock and the output whose function is the state; another data input fails} -body {
+    set result [dict create cell flop sequential {clocked_on CLK state IQ} \
+        pins {CLK {direction input} D {direction input} QN {direction output function !IQ} Q {direction output function IQ}}]
+    list [flop_pins $result] [catch {flop_pins [dict set result pins E {direction input}]} extra] $extra
+} -result {{CLK D Q} 1 {flop has 2 data inputs beside its clock CLK, not one}}
 
 set ::probes {i(v.xcell_0.vbipolar_0_1) i(v.xcell_0.vbipolar_0_2) v(xcell_0.bipolar_0_emitter)}
 

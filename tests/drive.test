@@ -30,10 +30,28 @@ test drive-levels-1 {a level that is no number, or a node that was not printed, 
         [catch {drive::levels "v(a_a_0) = 0.49\n" $probes} missing] $missing
 } -result {1 1 1 {ngspice printed no level of b_b_1}}
 
+set cases [file join $::root tests cases drive]
+
 test drive-deck-1 {each input gets a dt_inv_1 at each level, wired by port name, with the other inputs low} -body {
     set corner {name tt process tt temp 25 vdd 0.5}
-    lassign [drive::deck $corner models.lib [list [list nor2 nor2.spice {A B Y VPWR VGND} {A B}]] {Y A VGND VPWR}] lines probes
-    list [lsearch -inline -all $lines {xnor2_b_1_*}] [dict get $probes nor2_a_0]
-} -result {{{xnor2_b_1_driver nor2_b_1 vpwr 0 vpwr dt_inv_1} {xnor2_b_1_cell 0 nor2_b_1 nor2_b_1_cell_y vpwr 0 nor2}} {nor2 A 1}}
+    set description [char::read_description [file join $cases nor2.char]]
+    lassign [drive::deck $corner models.lib [list [list nor2 nor2.spice {A B Y VPWR VGND} $description]] {Y A VGND VPWR}] lines probes
+    list [lsearch -inline -all $lines {xnor2_b_1_*}] [dict get $probes nor2_a_0] [llength [lsearch -all $lines .nodeset*]]
+} -result {{{xnor2_b_1_driver nor2_b_1 vpwr 0 vpwr dt_inv_1} {xnor2_b_1_cell 0 nor2_b_1 nor2_b_1_cell_y vpwr 0 nor2}} {nor2 A 1} 0}
+
+test drive-deck-2 {a flop's instances are held by .nodeset with the stored value 0, the driven input at its level and the other low} -body {
+    set corner {name tt process tt temp 25 vdd 0.5}
+    set description [char::read_description [file join $cases probe_flop.char]]
+    lassign [drive::deck $corner models.lib [list [list probe_flop flop.spice {CLK D Q VPWR VGND} $description]] {Y A VGND VPWR}] lines probes
+    set nodesets [lsearch -all -inline $lines .nodeset*]
+    puts "flop drive deck: [llength $nodesets] .nodeset lines for [dict size $probes] probes"
+    list [llength $nodesets] [lsearch -inline $lines {xprobe_flop_d_0_cell *}] [lsearch -inline $lines {.nodeset v(xprobe_flop_d_0_cell.*}] \
+        [lsearch -inline $lines {.nodeset v(xprobe_flop_clk_0_cell.*}] [dict get $probes probe_flop_d_0]
+} -result {4 {xprobe_flop_d_0_cell 0 probe_flop_d_0 probe_flop_d_0_cell_q vpwr 0 probe_flop} {.nodeset v(xprobe_flop_d_0_cell.ckb)=0.5 v(xprobe_flop_d_0_cell.ck)=0.0 v(xprobe_flop_d_0_cell.ms)=0.5 v(xprobe_flop_d_0_cell.msb)=0.0 v(xprobe_flop_d_0_cell.msf)=0.5 v(xprobe_flop_d_0_cell.ss)=0.5 v(xprobe_flop_d_0_cell.ssb)=0.0 v(xprobe_flop_d_0_cell.ssf)=0.5} {.nodeset v(xprobe_flop_clk_0_cell.ckb)=0.0 v(xprobe_flop_clk_0_cell.ck)=0.5 v(xprobe_flop_clk_0_cell.ms)=0.0 v(xprobe_flop_clk_0_cell.msb)=0.5 v(xprobe_flop_clk_0_cell.msf)=0.0 v(xprobe_flop_clk_0_cell.ss)=0.5 v(xprobe_flop_clk_0_cell.ssb)=0.0 v(xprobe_flop_clk_0_cell.ssf)=0.5} {probe_flop D 1}}
+
+test drive-deck-3 {a flop whose description gives no node lines fails} -body {
+    set description [char::read_description [file join $cases no_nodes.char]]
+    drive::deck {name tt process tt temp 25 vdd 0.5} models.lib [list [list probe_flop flop.spice {CLK D Q VPWR VGND} $description]] {Y A VGND VPWR}
+} -returnCodes error -result "probe_flop: the flop's description gives no node lines, so nothing holds it in a state"
 
 cleanupTests

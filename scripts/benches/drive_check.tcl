@@ -13,18 +13,32 @@ namespace eval drive {
     variable limit 0.1
 }
 
-# Deck lines: for each cell input and each level of dt_inv_1's input, a dt_inv_1 driving that input
+# A .nodeset line that holds a flop instance's nodes at a state, for a latch's DC may land on
+# either value or between them
+proc drive::nodeset {description state instance vdd} {
+    if {[dict size [dict get $description nodes]] == 0} { error "the flop's description gives no node lines, so nothing holds it in a state" }
+    set levels {}
+    dict for {node expression} [dict get $description nodes] {
+        lappend levels "v($instance.$node)=[expr {[char::function_value $expression $state] * $vdd}]"
+    }
+    return ".nodeset [join $levels " "]"
+}
+
+# Deck lines: for each cell input and each level of dt_inv_1's input, a dt_inv_1 driving that input.
+# A flop is held by .nodeset at the state with the driven input at its expected level, the other
+# inputs low and the stored value 0; with CLK low, D drives the master while it is transparent.
 proc drive::deck {corner models cells unit_ports} {
     set lines [list "* dt_inv_1 driving one input of each cell, [dict get $corner name]" \
         ".include \"$models\"" ".temp [dict get $corner temp]" \
         "vsupply vpwr 0 [dict get $corner vdd]"]
     set probes {}
     foreach entry $cells {
-        lassign $entry cell netlist ports inputs
+        lassign $entry cell netlist ports description
         lappend lines ".include \"$netlist\""
     }
     foreach entry $cells {
-        lassign $entry cell netlist ports inputs
+        lassign $entry cell netlist ports description
+        set inputs [dict get $description inputs]
         foreach pin $inputs {
             foreach level {0 1} {
                 set tag [string tolower "${cell}_${pin}_$level"]
@@ -33,6 +47,11 @@ proc drive::deck {corner models cells unit_ports} {
                 set nodes [char::vector_nodes $ports $others vpwr ${tag}_cell]
                 set nodes [lmap port $ports node $nodes { expr {$port eq $pin ? $tag : $node} }]
                 lappend lines "x${tag}_cell [join $nodes " "] $cell"
+                if {[char::sequential $description]} {
+                    set state [concat [list [list $pin [expr {1 - $level}]]] $others [list [list [dict get $description state] 0]]]
+                    if {[catch {drive::nodeset $description $state x${tag}_cell [dict get $corner vdd]} line]} { error "$cell: $line" }
+                    lappend lines $line
+                }
                 # The driver's output should sit at the other rail from its own input
                 dict set probes $tag [list $cell $pin [expr {1 - $level}]]
             }
@@ -84,11 +103,12 @@ if {[info script] eq $::argv0} {
             set netlist [file join $root build extracted $cell.spice]
             if {[catch {char::ports $netlist $cell} ports]} { fail $ports }
             if {[catch {char::read_description [file join $root cells $cell $cell.char]} description]} { fail $description }
-            lappend cells [list $cell $netlist $ports [dict get $description inputs]]
+            lappend cells [list $cell $netlist $ports $description]
         }
         set unit_ports [lindex [lsearch -index 0 -inline $cells dt_inv_1] 2]
         if {$unit_ports eq ""} { fail "dt_inv_1 is not in the cell list" }
-        lassign [drive::deck $corner [model_header $corner_name] $cells $unit_ports] lines probes
+        if {[catch {drive::deck $corner [model_header $corner_name] $cells $unit_ports} deck]} { fail "$corner_name: $deck" }
+        lassign $deck lines probes
         if {[catch {char::simulate [file join $root build drive $corner_name] drive $lines} log]} { fail "$corner_name: $log" }
         if {[catch {drive::levels $log $probes} levels]} { fail "$corner_name: $levels" }
         dict for {tag probe} $probes {

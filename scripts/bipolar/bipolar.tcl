@@ -44,36 +44,55 @@ if {[catch {
         foreach pin $named {
             if {$pin ni [dict get $netlist ports]} { error "$cell has no port $pin in its extracted netlist" }
         }
+        foreach state [dict get $pins states] {
+            set when [bipolar::state_when $pins $state]
+            if {![dict exists $leakage $when]} { error "the characterisation of $cell at $corner_name has no leakage in state '$when'" }
+        }
         dict set cells $cell [dict create pins $pins netlist $netlist leakage $leakage \
             junctions [bipolar::junctions $netlist]]
     }
 } message]} { fail $message }
 puts "bipolar: $corner_name, [dict size $cells] cells"
 
-# Wrap each cell with the probes of its junctions
-set circuit {}
-dict for {cell info} $cells {
-    set netlist [dict get $info netlist]
-    lappend circuit ".subckt bipolar_$cell [join [dict get $netlist ports] " "]" {*}[dict get $netlist body]
-    set index 0
-    foreach junction [dict get $info junctions] {
-        lappend circuit {*}[bipolar::probe_lines $junction $index [dict get $references [dict get $junction kind]]]
-        incr index
-    }
-    lappend circuit ".ends bipolar_$cell"
+# Run the flops in a session of their own, so that a latch's operating point does not change
+# how the other cells' session converges
+proc session {info} {
+    expr {[dict exists $info pins state] ? "flops" : "bipolar"}
 }
 
-# Place every cell in every input vector, with its outputs unloaded as in leakage characterisation
-set saves {}
-set names {}
+# Wrap each cell with the probes of its junctions
+set circuit {bipolar {} flops {}}
+dict for {cell info} $cells {
+    set netlist [dict get $info netlist]
+    set lines [list ".subckt bipolar_$cell [join [dict get $netlist ports] " "]" {*}[dict get $netlist body]]
+    set index 0
+    foreach junction [dict get $info junctions] {
+        lappend lines {*}[bipolar::probe_lines $junction $index [dict get $references [dict get $junction kind]]]
+        incr index
+    }
+    lappend lines ".ends bipolar_$cell"
+    dict lappend circuit [session $info] {*}$lines
+}
+
+# Place every cell in every state, with its outputs unloaded as in leakage characterisation. A
+# state is an input vector, and for a flop an input vector with a stored value, which .nodeset holds.
+set saves {bipolar {} flops {}}
+set names {bipolar {} flops {}}
 set plan {}
 dict for {cell info} $cells {
     set pins [dict get $info pins]
+    set group [session $info]
     set vector_index 0
-    foreach vector [char::vectors [dict get $pins inputs]] {
+    foreach vector [dict get $pins states] {
         set instance [string tolower "x${cell}_$vector_index"]
         set nodes [char::vector_nodes [dict get $info netlist ports] $vector supply ${cell}_$vector_index]
-        lappend circuit "$instance [join $nodes " "] bipolar_$cell"
+        dict lappend circuit $group "$instance [join $nodes " "] bipolar_$cell"
+        if {[dict exists $pins state]} {
+            dict lappend circuit $group [bipolar::nodeset $pins $vector $instance $vdd]
+            set output [string tolower "v(${cell}_${vector_index}_[dict get $pins stored])"]
+            dict lappend saves $group ".save $output"
+            dict lappend names $group $output
+        }
 
         # Save each probe's currents and the bias it copied. The deck writes them all to one raw
         # file, because ngspice looks each printed name up among the plot's vectors, which took
@@ -84,8 +103,8 @@ dict for {cell info} $cells {
             set probe [dict create i1 i(v.$instance.vbipolar_${junction_index}_1) i2 i(v.$instance.vbipolar_${junction_index}_2)]
             foreach role {emitter base collector} { dict set probe $role v(${inner}_$role) }
             dict for {role name} $probe {
-                lappend saves ".save $name"
-                lappend names $name
+                dict lappend saves $group ".save $name"
+                dict lappend names $group $name
             }
             lappend plan [list $cell $vector_index $junction_index $probe]
             incr junction_index
@@ -94,31 +113,38 @@ dict for {cell info} $cells {
     }
 }
 
-# Fill in the deck and run it
+# Fill in each session's deck and run it
 set template [read_text [file join $root benches bipolar bipolar.sp]]
-set deck [string map [list @CORNER@ $corner_name @MODELS@ $models \
-    @TEMP@ [dict get $corner temp] @VDD@ $vdd @CIRCUIT@ [join [concat $circuit $saves] "\n"]] $template]
-set handle [open [file join $folder bipolar.sp] w]
-puts -nonewline $handle $deck
-close $handle
 set handle [open [file join $folder .spiceinit] w]
 puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
 close $handle
 set ::env(SPICE_USERINIT_DIR) $folder
-set raw [file join $folder bipolar.raw]
-file delete $raw
-cd $folder
-set status [catch {exec ngspice -b bipolar.sp 2>@1} log]
-cd $root
-set handle [open [file join $folder bipolar.log] w]
-puts $handle $log
-close $handle
-if {[catch {
-    bipolar::check_log $log
-    if {![file readable $raw]} { error "ngspice wrote no $raw" }
-    bipolar::read_raw [read_text $raw] $names
-} printed]} { fail "$printed (see [file join $folder bipolar.log])" }
-if {$status} { fail "ngspice exited with an error (see [file join $folder bipolar.log])" }
+set printed {}
+foreach name {bipolar flops} {
+    if {[llength [dict get $circuit $name]] == 0} { continue }
+
+    # Give the template's raw file each session's own name
+    set deck [string map [list @CORNER@ $corner_name @MODELS@ $models @TEMP@ [dict get $corner temp] @VDD@ $vdd \
+        @CIRCUIT@ [join [concat [dict get $circuit $name] [dict get $saves $name]] "\n"] bipolar.raw $name.raw] $template]
+    set handle [open [file join $folder $name.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+    set raw [file join $folder $name.raw]
+    file delete $raw
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp 2>@1} log]
+    cd $root
+    set handle [open [file join $folder $name.log] w]
+    puts $handle $log
+    close $handle
+    if {[catch {
+        bipolar::check_log $log
+        if {![file readable $raw]} { error "ngspice wrote no $raw" }
+        bipolar::read_raw [read_text $raw] [dict get $names $name]
+    } values]} { fail "$values (see [file join $folder $name.log])" }
+    if {$status} { fail "ngspice exited with an error (see [file join $folder $name.log])" }
+    set printed [dict merge $printed $values]
+}
 
 # Scale each junction's collector current and sum it over each cell and vector
 set amps_of {}
@@ -144,21 +170,30 @@ foreach entry $plan {
     dict set amps_of $key [expr {[dict get $amps_of $key] + $amps}]
 }
 
-# Compare each cell and vector with its leakage
+# Compare each cell and state with its leakage
 set result [dict create corner $corner_name process [dict get $corner process] vdd $vdd temp [dict get $corner temp] \
     load unloaded references $references cells {}]
 dict for {cell info} $cells {
+    set pins [dict get $info pins]
     set vectors {}
     set vector_index 0
-    foreach vector [char::vectors [dict get $info pins inputs]] {
-        set when [bipolar::when $vector]
-        if {![dict exists $info leakage $when]} { fail "the characterisation of $cell at $corner_name has no leakage in state '$when'" }
+    foreach vector [dict get $pins states] {
+        set when [bipolar::state_when $pins $vector]
         set key [list $cell $vector_index]
         set amps [expr {[dict exists $amps_of $key] ? [dict get $amps_of $key] : 0.0}]
         set junctions [expr {[dict exists $detail_of $key] ? [dict get $detail_of $key] : {}}]
         set leakage [dict get $info leakage $when]
         set power [expr {$vdd * $amps}]
-        lappend vectors [dict create when $when leakage $leakage amps $amps power $power share [expr {$power / $leakage}] junctions $junctions]
+        set figures [dict create when $when leakage $leakage amps $amps power $power share [expr {$power / $leakage}] junctions $junctions]
+
+        # Check that the flop held its state, and keep the stored output's level
+        if {[dict exists $pins state]} {
+            set volts [dict get $printed [string tolower "v(${cell}_${vector_index}_[dict get $pins stored])"]]
+            set stored [dict get [dict create {*}[concat {*}$vector]] [dict get $pins state]]
+            if {[catch {bipolar::held $volts $stored $vdd "$cell at $corner_name in state '$when'"} message]} { fail $message }
+            dict set figures stored_level $volts
+        }
+        lappend vectors $figures
         puts [format "bipolar: %s %s %-6s collector %.3g A, %.3g W, %.3g %% of leakage" $corner_name $cell \
             [expr {$when eq "" ? "-" : $when}] $amps $power [expr {100.0 * $power / $leakage}]]
         incr vector_index

@@ -15,10 +15,24 @@ namespace eval bipolar {
     variable magic_unit 0.01
 }
 
-# Inputs and outputs of a cell description
+# Inputs, outputs and states of a cell description. A flop adds the name of its state, the output
+# that gives the stored value and the expressions of its nodes.
 proc bipolar::read_pins {path} {
     set description [char::read_description $path]
-    dict create inputs [dict get $description inputs] outputs [dict get $description outputs]
+    set pins [dict create inputs [dict get $description inputs] outputs [dict get $description outputs] \
+        states [char::states $description]]
+    if {[char::sequential $description]} {
+        set state [dict get $description state]
+        set stored [lmap output [dict get $description outputs] {
+            expr {[string trim [dict get $description functions $output]] eq $state ? $output : [continue]}
+        }]
+        if {[llength $stored] != 1} { error "$path must give one output whose function is the state $state, not [llength $stored]" }
+        if {[dict size [dict get $description nodes]] == 0} { error "$path gives no node lines, so nothing holds the flop in a state" }
+        dict set pins state $state
+        dict set pins stored [lindex $stored 0]
+        dict set pins nodes [dict get $description nodes]
+    }
+    return $pins
 }
 
 # The state of a vector as the characteriser writes it in a leakage entry
@@ -29,6 +43,35 @@ proc bipolar::when {vector} {
         lappend terms [expr {$level ? $pin : "!$pin"}]
     }
     return [join $terms " & "]
+}
+
+# The leakage entry of a cell's state, where a flop's stored value is named by the output that gives it
+proc bipolar::state_when {pins state} {
+    if {![dict exists $pins state]} { return [when $state] }
+    when [lmap pair $state {
+        lassign $pair name level
+        list [expr {$name eq [dict get $pins state] ? [dict get $pins stored] : $name}] $level
+    }]
+}
+
+# A .nodeset line that holds a flop instance's nodes at a state, for a latch's DC may land on
+# either value or between them
+proc bipolar::nodeset {pins state instance vdd} {
+    set levels {}
+    dict for {node expression} [dict get $pins nodes] {
+        lappend levels "v($instance.$node)=[expr {[char::function_value $expression $state] * $vdd}]"
+    }
+    return ".nodeset [join $levels " "]"
+}
+
+# Check that a flop's stored output settled within 10 % of the supply from the stored value
+proc bipolar::held {volts stored vdd what} {
+    if {![string is double -strict $volts] || [catch {expr {abs($volts - $stored * $vdd)}} away]} {
+        error "$what: the stored output's level '$volts' is no number"
+    }
+    if {$away > 0.1 * $vdd} {
+        error "$what settled with its stored output at [format %.4g $volts] V, not at the stored $stored"
+    }
 }
 
 # Ports, body lines and MOS devices of a cell's subcircuit in an extracted netlist

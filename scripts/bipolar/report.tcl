@@ -70,9 +70,12 @@ from VPWR to VGND. The kit's MOS models and Magic's extraction both leave the tr
 Liberty leakage leaves its current out too. Liberty stays that of the extracted netlist, because the
 extracted netlist is what signoff simulates again.
 
-``make bipolar`` estimates the current in one ngspice session for each corner. Each cell is held at its
-DC operating point in every input vector, with its inputs at 0 V or the supply and its outputs
-unloaded, which is the state in which its leakage is characterised. Each source and drain of a DT
+``make bipolar`` estimates the current in one ngspice session for each corner, and the flops in a
+second. Each cell is held at its DC operating point in every input vector, with its inputs at 0 V or
+the supply and its outputs unloaded, which is the state in which its leakage is characterised. A
+flop is held in every input vector with each stored value, its nodes set to that state by .nodeset,
+and the estimate fails unless its output settles within 10 % of the supply from the stored value.
+Each source and drain of a DT
 device is taken as an emitter. The kit's two sizes of each transistor (@REFERENCES@) are
 simulated at that junction's bias and the corner's temperature. Their
 collector currents are split into an area part and a perimeter part, which are scaled to the
@@ -84,7 +87,8 @@ The figure is an estimate within about a factor of 2. The kit's models describe 
 their own base and collector contacts, not a MOS source or drain inside a DT well, and the scaling
 reaches junctions with more perimeter for their area than either model has. Each entry of the table
 gives the share of the worst input vector and then the mean share over all input vectors, both in
-percent. The figures of every vector and junction are in build/bipolar/CORNER.tcl.
+percent; a flop's vectors are its states, each an input vector with a stored value. The figures of
+every vector and junction are in build/bipolar/CORNER.tcl.
 }]] "\n"]
 lappend lines "" ".. list-table::" "   :header-rows: 1" ""
 foreach row [concat [list [concat Cell $corners]] $rows] {

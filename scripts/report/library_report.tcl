@@ -104,13 +104,68 @@ proc state_watts {result levels} {
     error "[dict get $result cell] has no leakage state [join $wanted { & }]"
 }
 
+# A flop's clock, its one data input and the output that gives its stored value
+proc flop_pins {result} {
+    set cell [dict get $result cell]
+    set clock [dict get $result sequential clocked_on]
+    set state [dict get $result sequential state]
+    set data {}
+    set stored {}
+    dict for {pin entry} [dict get $result pins] {
+        if {[dict get $entry direction] eq "input" && $pin ne $clock} { lappend data $pin }
+        if {[dict get $entry direction] eq "output" && [string trim [dict get $entry function]] eq $state} { lappend stored $pin }
+    }
+    if {[llength $data] != 1} { error "$cell has [llength $data] data inputs beside its clock $clock, not one" }
+    if {[llength $stored] != 1} { error "$cell has [llength $stored] outputs whose function is its state $state, not one" }
+    list $clock [lindex $data 0] [lindex $stored 0]
+}
+
+# A flop's energy per cycle as {clock static switching}: one period in which the clock rises and
+# falls once and the stored output takes one transition, the mean of a rise and a fall
+proc flop_cycle {result period slew_index load} {
+    set cell [dict get $result cell]
+    set vdd [dict get $result vdd]
+    lassign [flop_pins $result] clock data stored
+
+    # Average the four states with the clock at either level and the data opposite the stored value
+    set watts {}
+    foreach level {0 1} {
+        foreach new {1 0} {
+            lappend watts [state_watts $result [list $clock $level $data $new $stored [expr {!$new}]]]
+        }
+    }
+    set static [expr {[tcl::mathop::+ {*}$watts] / 4.0 * $period}]
+
+    # Take the clock's own rise and fall with the data held, at the reference slew
+    set edges {}
+    foreach key {rise_power fall_power} {
+        if {[catch {dict get $result pins $clock power $key} row]} { error "$cell gives its clock $clock no $key" }
+        if {[llength $row] != [llength [dict get $result slews]]} { error "$cell gives $key of $clock [llength $row] values, not one per slew" }
+        lappend edges [lindex $row $slew_index]
+    }
+    lassign $edges clock_rise clock_fall
+
+    # Add one stored-output edge: the clock-to-output arc's energy beyond the clock's own rise, and
+    # half the load's C V², since the output charges the load on every other cycle
+    set arc ""
+    foreach candidate [dict get $result arcs] {
+        if {[dict get $candidate related] eq $clock && [dict get $candidate pin] eq $stored} { set arc $candidate }
+    }
+    if {$arc eq ""} { error "$cell has no arc from $clock to $stored" }
+    set loads [dict get $result loads]
+    set arc_rise [at_load $loads [lindex [dict get $arc rise_power] $slew_index] $load]
+    set arc_fall [at_load $loads [lindex [dict get $arc fall_power] $slew_index] $load]
+    set output [expr {($arc_rise + $arc_fall) / 2.0 - $clock_rise + $load * $vdd * $vdd / 2.0}]
+    list $clock $static [expr {$clock_rise + $clock_fall + $output}]
+}
+
 # Section: standing current in every state, and energy per cycle at the reference clock
 proc energy_cycle_section {results period slew_index} {
     set lines [section "Standing current and energy per cycle"]
     lappend lines {*}[split [string trim [string map [list @PERIOD@ [format %.4g [expr {$period * 1e6}]]] {
 The standing current of a state is its Liberty leakage over the supply, so it includes the power that
 each input's driver gives to the DT bodies. A pseudo-NMOS cell draws a large standing current through
-its load whenever its output is low.
+its load whenever its output is low. A flop's state also gives its stored value, as the level of Q.
 
 The energy per cycle is that of one period of the 64 kHz reference clock (@PERIOD@ us) in which the cell's
 first input rises and falls once while its other inputs are low, with the output driving four
@@ -119,6 +174,15 @@ edges, which is what the load draws from the supply) and the input edges at the
 grid's slew of 9.6 ns. The static part is the mean leakage of the two states that the input visits,
 times the period. The switching part is the arc's rise plus fall internal energy at that point plus
 the load's C V².
+
+A flop's cycle is one period in which CLK rises and falls once and Q takes one transition, as in a
+flop that divides its clock by two, whose D is opposite to Q for nearly the whole period. Its static
+part is the mean leakage of the four states with CLK at either level and D opposite to Q, times the
+period. Its switching part is CLK's internal rise plus fall energy with D held (the clock pin's
+power at the same slew), plus one transition of Q into the same load: the mean of the rising and
+falling clock-to-Q arcs' internal energy less the clock's own rise, plus half the load's C V², since
+Q charges the load on every other cycle. The energy of the master taking the new D is in no table
+of the characteriser's result, so it is left out.
 }]] "\n"] ""
     set state_rows {}
     set energy_rows {}
@@ -130,6 +194,12 @@ the load's C V².
             foreach state [dict get $result leakage] {
                 set when [expr {[dict get $state when] eq "" ? "all" : [dict get $state when]}]
                 lappend state_rows [list $cell $corner $when [figure [expr {[dict get $state watts] / $vdd}] 1e9]]
+            }
+            if {[dict exists $result sequential]} {
+                if {[catch {flop_cycle $result $period $slew_index $unit_load} cycle]} { fail $cycle }
+                lassign $cycle moving static switching
+                lappend energy_rows [list $cell $corner $moving [figure $static 1e15] [figure $switching 1e15] [figure [expr {$static + $switching}] 1e15]]
+                continue
             }
             set inputs [lsort [lmap {pin data} [dict get $result pins] { expr {[dict get $data direction] eq "input" ? $pin : [continue]} }]]
             if {[llength $inputs] == 0} { continue }
@@ -154,6 +224,38 @@ the load's C V².
     return $lines
 }
 
+# Counts of a result's edges below zero: {points rises falls sums least}. A flop's rise and fall
+# both come on the clock's rising edge, so its sum adds the clock's fall at the same slew twice,
+# once for each period in which the output rises or falls.
+proc energy_counts {result} {
+    set rises 0
+    set falls 0
+    set sums 0
+    set least ""
+    set count 0
+    set clock_falls {}
+    if {[dict exists $result sequential]} {
+        set clock [dict get $result sequential clocked_on]
+        if {[catch {dict get $result pins $clock power fall_power} clock_falls]} { error "[dict get $result cell] gives its clock $clock no fall_power" }
+    }
+    foreach arc [dict get $result arcs] {
+        set s 0
+        foreach rise_row [dict get $arc rise_power] fall_row [dict get $arc fall_power] {
+            set returned [expr {[llength $clock_falls] ? 2.0 * [lindex $clock_falls $s] : 0.0}]
+            foreach rise $rise_row fall $fall_row {
+                incr count
+                if {$rise < 0} { incr rises }
+                if {$fall < 0} { incr falls }
+                set sum [expr {$rise + $fall + $returned}]
+                if {$sum < 0} { incr sums }
+                if {$least eq "" || $sum < $least} { set least $sum }
+            }
+            incr s
+        }
+    }
+    list $count $rises $falls $sums $least
+}
+
 # Section: single edges of negative internal energy and rise-plus-fall sums below zero
 proc energy_section {results} {
     set lines [section "Internal energy"]
@@ -167,6 +269,10 @@ gate-to-drain and body coupling of the DT devices, and it returns only on the fa
 sign is judged on the rise-plus-fall sum, as signoff does. The table counts, over every arc and grid
 point, the edges below zero and the sums below zero, with the least sum.
 
+A flop's rise and fall are those of Q, both on CLK's rising edge, and the charge returns on CLK's
+falling edge, so its sum also holds the clock pin's fall energy at the same slew, twice, for the two
+periods in which Q rises and falls.
+
 At the hot corners the sum falls below zero at slow edges into heavy loads. There the output lags
 the input, so the DC current of the middle levels, which flows through both devices only while the
 output is between the rails, is taken out for longer than it flows. This is a known miss of the
@@ -176,23 +282,8 @@ is not affected.
     set rows {}
     dict for {corner cells} $results {
         dict for {cell result} $cells {
-            set rises 0
-            set falls 0
-            set sums 0
-            set least ""
-            set count 0
-            foreach arc [dict get $result arcs] {
-                foreach rise_row [dict get $arc rise_power] fall_row [dict get $arc fall_power] {
-                    foreach rise $rise_row fall $fall_row {
-                        incr count
-                        if {$rise < 0} { incr rises }
-                        if {$fall < 0} { incr falls }
-                        set sum [expr {$rise + $fall}]
-                        if {$sum < 0} { incr sums }
-                        if {$least eq "" || $sum < $least} { set least $sum }
-                    }
-                }
-            }
+            if {[catch {energy_counts $result} counts]} { fail $counts }
+            lassign $counts count rises falls sums least
             if {$count == 0} { continue }
             lappend rows [list $cell $corner $count $rises $falls $sums [figure $least 1e15]]
         }
@@ -223,23 +314,25 @@ output, which switches later on a steeper part of the input.
     return $lines
 }
 
-if {$argc != 3} { fail "usage: tclsh scripts/report/library_report.tcl OUTPUT RELAXED_SECTION BIPOLAR_SECTION" }
-lassign $argv output relaxed bipolar
-set corners [chosen_corners {}]
-set cells [described_cells]
-set results [read_results $root $corners $cells]
+if {[info script] eq $::argv0} {
+    if {$argc != 3} { fail "usage: tclsh scripts/report/library_report.tcl OUTPUT RELAXED_SECTION BIPOLAR_SECTION" }
+    lassign $argv output relaxed bipolar
+    set corners [chosen_corners {}]
+    set cells [described_cells]
+    set results [read_results $root $corners $cells]
 
-set lines [list "Library report" [string repeat = 14] "" \
-    "This file is written by scripts/report/library_report.tcl (make report) from the relaxed-rule checker, the characteriser's results and the bipolar estimate, and make commit copies it here. Do not edit it by hand." ""]
-lappend lines {*}[split [string trimright [read_text $relaxed]] "\n"] ""
-lappend lines {*}[capacitance_section $results]
-lappend lines {*}[energy_section $results]
-lappend lines {*}[energy_cycle_section $results [expr {1.0 / 64e3}] 2]
-lappend lines {*}[shape_section $results]
-lappend lines {*}[split [string trimright [read_text $bipolar]] "\n"]
+    set lines [list "Library report" [string repeat = 14] "" \
+        "This file is written by scripts/report/library_report.tcl (make report) from the relaxed-rule checker, the characteriser's results and the bipolar estimate, and make commit copies it here. Do not edit it by hand." ""]
+    lappend lines {*}[split [string trimright [read_text $relaxed]] "\n"] ""
+    lappend lines {*}[capacitance_section $results]
+    lappend lines {*}[energy_section $results]
+    lappend lines {*}[energy_cycle_section $results [expr {1.0 / 64e3}] 2]
+    lappend lines {*}[shape_section $results]
+    lappend lines {*}[split [string trimright [read_text $bipolar]] "\n"]
 
-file mkdir [file dirname $output]
-set handle [open $output w]
-puts $handle [join $lines "\n"]
-close $handle
-puts "library_report: wrote $output"
+    file mkdir [file dirname $output]
+    set handle [open $output w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    puts "library_report: wrote $output"
+}
