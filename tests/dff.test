@@ -116,4 +116,65 @@ test dff-10 {a device of several fingers is written out as fingers in parallel} 
         [regexp -all -line {^xp\d+ d ms ck ck pfinger w=0.84$} $netlist] [string match "*m=*" $netlist]
 } -result {2 2 0}
 
+test dff-11 {each DT gate net of the carry sizing carries one island load with its nfet and pfet fingers} -body {
+    set netlist [dff::flop [dict get [dff::sizings] carry stages]]
+    set nets {}
+    foreach {- net n p} [regexp -all -line -inline {^xnet_\S+ (\S+) vpwr vgnd dtnet n=(\d+) p=(\d+)$} $netlist] {
+        dict set nets $net [list $n $p]
+    }
+    lmap net {clk ckb ck ms msb ss ssb} { dict get $nets $net }
+} -result {{1 1} {3 3} {2 2} {1 1} {1 1} {2 2} {2 2}}
+
+test dff-12 {a two-finger inverter stage shares its drain column, has one wiring load and counts both fingers on its input} -body {
+    set stages [dict merge [dict get [dff::sizings] carry stages] {clock_bar {0.64 1.0 2}}]
+    set netlist [dff::flop $stages]
+    list [regexp -all -line {^xi1_[01] clk ckb vpwr vgnd dtfinger wn=0.64 wp=1.0 } $netlist] \
+        [regexp -all -line {^xi1_[01] clk ckb vpwr vgnd dtfinger .* s=0.305 d=0.16 so=1 do=0$} $netlist] \
+        [regexp -all -line {^xi1_wire clk ckb vpwr vgnd dtwire f=2$} $netlist] \
+        [regexp -all -line {^xnet_clk clk vpwr vgnd dtnet n=2 p=2$} $netlist] \
+        [regexp -all -line {^xnet_ckb ckb vpwr vgnd dtnet n=3 p=3$} $netlist] [regexp -all {dtinv} $netlist]
+} -result {2 2 1 1 1 7}
+
+test dff-13 {every deck includes the island model before the cells, and each driver and load has its own island and wiring} -body {
+    set sizing [dict get [dff::sizings] carry]
+    set results {}
+    foreach text [list [dff::nodes_deck n $sizing] [dff::capture_deck c $sizing] \
+            [dff::timing_deck t $sizing 1 [dff::trial_edges reference 1 0] 1e-6]] {
+        set islands [lsearch -exact [split $text "\n"] ".include islands.sp"]
+        set cells [lsearch -glob [split $text "\n"] "*.include*cells.sp*"]
+        lappend results [expr {$islands >= 0 && $islands < $cells}]
+    }
+    set fixture [join [dff::fixture t ds cs vpwr] "\n"]
+    lappend results [regexp -all -line {^x(d|c|qn?\d)_t_net (\S+) vpwr 0 dtnet n=1 p=1$} $fixture] \
+        [regexp -all -line {^x(d|c|qn?\d)_t_wire \S+ \S+ vpwr 0 dtwire f=1$} $fixture] \
+        [regexp -all -line {^xq\d_t_net q_t } $fixture]
+} -result {1 1 1 10 10 4}
+
+test dff-14 {a corner folder holds its header, the island model and one ngspice thread} -body {
+    set run [scratch prepare]
+    puts "prepare: $run"
+    dff::prepare $run ss_000C_0v45
+    set islands [slurp [file join $run islands.sp]]
+    list [file isfile [file join $run corner.sp]] [regexp -line {^\.subckt dtnet g vpwr vgnd } $islands] \
+        [regexp -line {^\.subckt dtwire a y vpwr vgnd } $islands] [string match "set num_threads=1*" [slurp [file join $run .spiceinit]]]
+} -result {1 1 1 1}
+
+test dff-15 {a garbled or missing technology file fails the corner folder and writes no island model} -body {
+    set results {}
+    foreach tech [list [file join $::root tests cases dff islands_garbled.tech] [file join [scratch absent] absent.tech]] \
+            pattern {{*island model of ss_000C_0v45*12O*} {*island model of ss_000C_0v45*cannot read the technology file*}} {
+        set run [scratch prepare-bad]
+        puts "prepare: $run from [file tail $tech]"
+        lappend results [catch {dff::prepare $run ss_000C_0v45 $tech} message] [string match $pattern $message] \
+            [file exists [file join $run islands.sp]]
+    }
+    set results
+} -result {1 1 0 1 1 0}
+
+test dff-16 {clock-to-Q plus setup pairs each clock-to-Q with the setup of its own D edge and takes the worse} -body {
+    lassign [summary_of pair_ab timing_a timing_b] first_status first
+    lassign [summary_of pair_ba timing_b timing_a] second_status second
+    list $first_status $second_status [field $first clock_q_setup_ns] [field $second clock_q_setup_ns]
+} -result {0 0 16.80 16.80}
+
 cleanupTests

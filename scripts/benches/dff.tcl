@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] common.tcl]
 source [file join [file dirname $here] characterise engine.tcl]
+source [file join $here islands.tcl]
 
 namespace eval dff {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -55,18 +56,39 @@ namespace eval dff {
 
 # Sizings tried
 # An inverter stage is {wn wp fingers} and a pass-gate stage {wn nfingers wp pfingers}. Both latches
-# take the same sizes.
+# take the same sizes. The ckb inverter (clock_bar) takes CLK and drives ckb, and the ck inverter
+# (clock) drives ck from ckb.
 proc dff::sizings {} {
-    set carry {clock {0.64 1.0 1} input {0.84 1 0.84 1} forward {0.84 1.26 1} back {0.64 1.0 1}
-        keeper {0.84 1 0.84 1} output {0.64 1.0 1}}
+    set carry {clock_bar {0.64 1.0 1} clock {0.64 1.0 1} input {0.84 1 0.84 1} forward {0.84 1.26 1}
+        back {0.64 1.0 1} keeper {0.84 1 0.84 1} output {0.64 1.0 1}}
     set weak [dict merge $carry {back {0.42 0.64 1} keeper {0.42 1 0.42 1}}]
+    set clocks {clock_bar {0.64 1.0 2} clock {0.64 1.0 2}}
     set all [dict create \
-        inv1 [dict create about "every device at dt_inv_1's size" stages {clock {0.64 1.0 1}
+        inv1 [dict create about "every device at dt_inv_1's size" stages {clock_bar {0.64 1.0 1} clock {0.64 1.0 1}
             input {0.64 1 1.0 1} forward {0.64 1.0 1} back {0.64 1.0 1} keeper {0.64 1 1.0 1} output {0.64 1.0 1}}] \
         carry [dict create about "the carry bench's flop" stages $carry] \
         weak_keeper [dict create about "back inverter and keeper at the least width" stages $weak] \
         wide_input [dict create about "input pass gates of two fingers" stages [dict merge $carry {input {0.84 2 0.84 2}}]] \
-        wide_weak [dict create about "wide_input with weak_keeper's loop" stages [dict merge $weak {input {0.84 2 0.84 2}}]]]
+        wide_weak [dict create about "wide_input with weak_keeper's loop" stages [dict merge $weak {input {0.84 2 0.84 2}}]] \
+        wide_clock [dict create about "clock inverters at the forward inverters' size" \
+            stages [dict merge $carry {clock_bar {0.84 1.26 1} clock {0.84 1.26 1}}]] \
+        clock_fingers [dict create about "clock inverters of two fingers" stages [dict merge $carry $clocks]] \
+        ckb_fingers [dict create about "ckb inverter of two fingers" stages [dict merge $carry {clock_bar {0.64 1.0 2}}]] \
+        ck_fingers [dict create about "ck inverter of two fingers" stages [dict merge $carry {clock {0.64 1.0 2}}]] \
+        output_fingers [dict create about "output inverters of two fingers" stages [dict merge $carry {output {0.64 1.0 2}}]] \
+        wide_output [dict create about "output inverters at the forward inverters' size" stages [dict merge $carry {output {0.84 1.26 1}}]] \
+        clock_output [dict create about "clock_fingers with output inverters of two fingers" \
+            stages [dict merge $carry $clocks {output {0.64 1.0 2}}]] \
+        clock_output_nfet [dict create about "clock_fingers with a 0.84 um output nfet" \
+            stages [dict merge $carry $clocks {output {0.84 1.0 1}}]] \
+        clock_wide_output [dict create about "clock_fingers with wide_output's output inverters" \
+            stages [dict merge $carry $clocks {output {0.84 1.26 1}}]] \
+        clock_input [dict create about "clock_fingers with wide_input's input pass gates" \
+            stages [dict merge $carry $clocks {input {0.84 2 0.84 2}}]] \
+        clock_input_output [dict create about "clock_input with output inverters of two fingers" \
+            stages [dict merge $carry $clocks {input {0.84 2 0.84 2} output {0.64 1.0 2}}]] \
+        clock_input_pfet [dict create about "clock_input with a 1.26 um output pfet" \
+            stages [dict merge $carry $clocks {input {0.84 2 0.84 2} output {0.64 1.26 1}}]]]
     dict for {name sizing} $all { dict set all $name name $name }
     return $all
 }
@@ -74,7 +96,7 @@ proc dff::sizings {} {
 # Devices of a sizing
 proc dff::devices {stages} {
     set devices {}
-    foreach {stage input output} {clock clk ckb clock ckb ck forward ms msb back msb msf forward ss ssb
+    foreach {stage input output} {clock_bar clk ckb clock ckb ck forward ms msb back msb msf forward ss ssb
             back ssb ssf output ss q output ssb qn} {
         lappend devices [list inverter $input $output {*}[dict get $stages $stage]]
     }
@@ -85,36 +107,10 @@ proc dff::devices {stages} {
     return $devices
 }
 
-# Flop subcircuit
-# Every finger is an instance of its own, because ngspice ignores m given by a subcircuit's own
-# parameter. Each pass device has its body on its own gate, a local clock.
-proc dff::flop {stages} {
-    set lines [list ".subckt flop d clk q qn vpwr vgnd"]
-    set index 0
-    foreach device [devices $stages] {
-        set device [lassign $device kind]
-        if {$kind eq "inverter"} {
-            lassign $device input output wn wp fingers
-            for {set k 0} {$k < $fingers} {incr k} {
-                lappend lines "xi[incr index] $input $output vpwr vgnd dtinv wn=$wn wp=$wp"
-            }
-            continue
-        }
-        lassign $device from to ngate pgate wn nfingers wp pfingers
-        for {set k 0} {$k < $nfingers} {incr k} {
-            lappend lines "xn[incr index] $from $to $ngate $ngate nfinger w=$wn"
-        }
-        for {set k 0} {$k < $pfingers} {incr k} {
-            lappend lines "xp[incr index] $from $to $pgate $pgate pfinger w=$wp"
-        }
-    }
-    lappend lines ".ends"
-    return [join $lines "\n"]
-}
-
-# Sites by the carry bench's estimate
-# The edges cost 3 sites, each gate net with DT devices 7, and each further finger column on it 1.
-proc dff::sites {stages} {
+# Finger counts of each DT gate net, as a dict net -> {nfets pfets}
+# An inverter stage of F fingers counts F of each on its input, and a pass device counts its fingers
+# on its own gate.
+proc dff::gate_nets {stages} {
     set nets {}
     foreach device [devices $stages] {
         set device [lassign $device kind]
@@ -132,8 +128,46 @@ proc dff::sites {stages} {
             dict set nets $net [list [expr {$total_n + $n}] [expr {$total_p + $p}]]
         }
     }
+    return $nets
+}
+
+# Flop subcircuit
+# Every pass finger is an instance of its own, because ngspice ignores m given by a subcircuit's own
+# parameter. Each pass device has its body on its own gate, a local clock, so that clock carries the
+# device's island.
+proc dff::flop {stages} {
+    set lines [list ".subckt flop d clk q qn vpwr vgnd"]
+    set index 0
+    foreach device [devices $stages] {
+        set device [lassign $device kind]
+        if {$kind eq "inverter"} {
+            lassign $device input output wn wp fingers
+            lappend lines {*}[islands::stage_lines i[incr index] $input $output vpwr vgnd $wn $wp $fingers]
+            continue
+        }
+        lassign $device from to ngate pgate wn nfingers wp pfingers
+        for {set k 0} {$k < $nfingers} {incr k} {
+            lappend lines "xn[incr index] $from $to $ngate $ngate nfinger w=$wn"
+        }
+        for {set k 0} {$k < $pfingers} {incr k} {
+            lappend lines "xp[incr index] $from $to $pgate $pgate pfinger w=$wp"
+        }
+    }
+
+    # Load each DT gate net with one island column for all its devices
+    dict for {net counts} [gate_nets $stages] {
+        lassign $counts n p
+        lappend lines "xnet_$net $net vpwr vgnd dtnet n=$n p=$p"
+    }
+    lappend lines ".ends"
+    return [join $lines "\n"]
+}
+
+# Sites by the carry bench's estimate
+# The edges cost 3 sites, each gate net with DT devices 7, and each further finger column on it 1.
+proc dff::sites {stages} {
     set sites 3
-    dict for {net fingers} $nets {
+    dict for {net fingers} [gate_nets $stages] {
         incr sites [expr {7 + max(0, [tcl::mathfunc::max {*}$fingers] - 1)}]
     }
     return $sites
@@ -173,14 +207,19 @@ proc dff::stimulus {name node edges supply ramp} {
     return "$name $node 0 pwl([join $points " "])"
 }
 
+# A drawn dt_inv_1 from input to output, with its own island and wiring
+proc dff::cell_inverter {name input output} {
+    list {*}[islands::stage_lines $name $input $output vpwr 0 0.64 1.0 1] "x${name}_net $input vpwr 0 dtnet n=1 p=1"
+}
+
 # Flop with its drivers and loads
 proc dff::fixture {tag data_in clock_in cell_supply} {
     variable load_count
-    set lines [list "xd_$tag $data_in d_$tag vpwr 0 dtinv" "xc_$tag $clock_in clk_$tag vpwr 0 dtinv" \
+    set lines [list {*}[cell_inverter d_$tag $data_in d_$tag] {*}[cell_inverter c_$tag $clock_in clk_$tag] \
         "xf_$tag d_$tag clk_$tag q_$tag qn_$tag $cell_supply 0 flop"]
     foreach output {q qn} {
         for {set k 1} {$k <= $load_count} {incr k} {
-            lappend lines "x${output}${k}_$tag ${output}_$tag ${output}${k}_$tag vpwr 0 dtinv"
+            lappend lines {*}[cell_inverter ${output}${k}_$tag ${output}_$tag ${output}${k}_$tag]
         }
     }
     return $lines
@@ -200,7 +239,8 @@ proc dff::initial {tag master stored supply} {
 proc dff::head {title sizing} {
     variable cells_path
     variable options
-    return [list "* dt_dff_1 sizing [dict get $sizing name]: $title" ".include corner.sp" ".include \"$cells_path\"" [flop [dict get $sizing stages]] $options ""]
+    return [list "* dt_dff_1 sizing [dict get $sizing name]: $title" ".include corner.sp" ".include islands.sp" \
+        ".include \"$cells_path\"" [flop [dict get $sizing stages]] $options ""]
 }
 
 # Deck tail
@@ -623,7 +663,12 @@ proc dff::summary {folder corner name} {
             hold_rise_ns [dict get $fall hold_ns] hold_fall_ns [dict get $rise hold_ns]]
         dict set timing setup_ns [worst_side $timing setup]
         dict set timing hold_ns [worst_side $timing hold]
-        foreach figure {clock_q_rise_ns clock_q_fall_ns setup_rise_ns setup_fall_ns setup_ns hold_rise_ns hold_fall_ns hold_ns} {
+
+        # Pair each clock-to-Q with the setup of the D edge that it captures
+        dict set timing clock_q_setup_ns [expr {max([dict get $rise clock_q_ns] + [dict get $rise setup_ns],
+            [dict get $fall clock_q_ns] + [dict get $fall setup_ns])}]
+        foreach figure {clock_q_rise_ns clock_q_fall_ns setup_rise_ns setup_fall_ns setup_ns hold_rise_ns hold_fall_ns hold_ns
+                clock_q_setup_ns} {
             lappend pairs [list $figure [format %.2f [dict get $timing $figure]]]
         }
     }
@@ -659,6 +704,20 @@ proc dff::task_body {label command} {
     incr outstanding -1
 }
 
+# Run folder of one corner, with its header, the island model and one ngspice thread
+# The island model reads the kit's technology file unless another is given.
+proc dff::prepare {run corner {tech ""}} {
+    variable root
+    file mkdir $run
+    if {[catch {exec tclsh [file join $root scripts corner_header.tcl] $corner [file join $run corner.sp]} message]} {
+        error "cannot write the corner header of $corner: $message"
+    }
+    if {[catch {islands::write [file join $run islands.sp] $tech} message]} {
+        error "cannot write the island model of $corner: $message"
+    }
+    write_text [file join $run .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+}
+
 # Bench run
 proc dff::main {argv} {
     variable limit
@@ -666,7 +725,6 @@ proc dff::main {argv} {
     variable corners
     variable timing_corners
     variable low_corner
-    variable root
     global env
     if {[llength $argv] != 1} { fail "usage: tclsh scripts/benches/dff.tcl FOLDER" }
     set folder [file normalize [lindex $argv 0]]
@@ -677,15 +735,10 @@ proc dff::main {argv} {
     if {[info exists env(DFF_CORES)] && $env(DFF_CORES) ne ""} { set prefix "taskset -c $env(DFF_CORES) " }
     set started [clock seconds]
 
-    # Write each corner's folder with its header and one ngspice thread
+    # Write each corner's folder
     set supplies {}
     foreach corner $corners {
-        set run [file join $folder $corner]
-        file mkdir $run
-        if {[catch {exec tclsh [file join $root scripts corner_header.tcl] $corner [file join $run corner.sp]} message]} {
-            fail "cannot write the corner header of $corner: $message"
-        }
-        write_text [file join $run .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+        if {[catch {prepare [file join $folder $corner] $corner} message]} { fail $message }
         dict set supplies $corner [dict get [corner_of $corner] vdd]
     }
 

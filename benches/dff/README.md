@@ -1,23 +1,39 @@
 # Flop sizing bench
 
-This bench sizes dt_dff_1 on its schematic before the cell is drawn. It tries five sizings of the flop that the carry bench set out in benches/carry/cells.sp. For each sizing it gives the storage-node levels at the five corners, clock-to-Q, setup and hold at ss_000C_0v45 and ff_070C_0v55, and the capture of 0 and of 1 at a supply of 0.30 V. You read this page for the figures and the choice.
+This bench sizes dt_dff_1 on its schematic. It tries seventeen sizings of the flop that the carry bench set out in benches/carry/cells.sp, with the load of the DT islands and their wiring on every DT gate net. For each sizing it gives the storage-node levels at the five corners, clock-to-Q, setup and hold at ss_000C_0v45 and ff_070C_0v55, and the capture of 0 and of 1 at a supply of 0.30 V. You read this page for the figures and the choice.
 
 ## Running it
 
 Run these two commands from the top of the work tree. The first runs the bench and the second checks its summary lines into build/dff/report.txt.
 
 ```
-DFF_CORES=5-7 JOBS=3 tclsh scripts/benches/dff.tcl build/dff
+DFF_CORES=4-6 JOBS=3 tclsh scripts/benches/dff.tcl build/dff
 tclsh scripts/benches/bench_report.tcl build/dff/report.txt '^master_pct = ' $(cat build/dff/logs.txt)
 ```
 
-The driver writes the header of each corner into build/dff/CORNER/corner.sp with scripts/corner_header.tcl and writes every deck beside it. It runs JOBS ngspice sessions at once, or 3 when JOBS is unset, and each session has one thread. Set DFF_CORES to a core list to pin the sessions with taskset. The driver prints its progress as each search ends. It then writes one summary line for each sizing and corner into build/dff/CORNER/SIZING.txt and lists the 25 files in build/dff/logs.txt, each with a count of one line. The checked report fails on a missing file, a garbled line or a file without exactly one matching line. The driver itself fails when a search fails, and then it writes no summary for that sizing and corner.
+The driver writes the header of each corner into build/dff/CORNER/corner.sp with scripts/corner_header.tcl and the island model into build/dff/CORNER/islands.sp with scripts/benches/islands.tcl, from the kit's Magic technology file. It writes every deck beside them. It fails before any deck runs when either file cannot be written, for example when the technology file is missing or garbled. It runs JOBS ngspice sessions at once, or 3 when JOBS is unset, and each session has one thread. Set DFF_CORES to a core list to pin the sessions with taskset. The driver prints its progress as each search ends. It then writes one summary line for each sizing and corner into build/dff/CORNER/SIZING.txt and lists the 85 files in build/dff/logs.txt, each with a count of one line. The checked report fails on a missing file, a garbled line or a file without exactly one matching line. The driver itself fails when a search fails, and then it writes no summary for that sizing and corner.
 
-The figures on this page come from one run of these two commands. The bench took 494 s of wall time on a machine shared with other work, and the report took well under a second. The tests are in tests/dff.test and run in under a second with `tclsh tests/dff.test`.
+The figures on this page come from one run of these two commands, with the sessions pinned to cores 4 to 6. The bench took 1077 s of wall time on a machine shared with other work, and the report took well under a second. The tests are in tests/dff.test and run in under a second with `tclsh tests/dff.test`.
 
 ## What the bench simulates
 
-Every deck includes the schematic cells of benches/carry/cells.sp and writes out the flop of one sizing from its cells dtinv, nfinger and pfinger. Each finger has AS = AD = 0.305 W and PS = PD = 2 (W + 0.305), and every gate is 0.17 um long. A device of several fingers is written as fingers in parallel, because ngspice ignores m when a subcircuit's own parameter gives it. Every pass device is DT, with its body on its own gate, which is a local clock. D and CLK each come from a dt_inv_1 of 0.64 um nfet_01v8_lvt and 1.0 um pfet_01v8, the sizes of cells/dt_inv_1/dt_inv_1.cdl. Q and QN each drive four dt_inv_1 inputs. Every deck starts with CLK low and the storage nodes set by .ic. The options are method=gear, reltol=1e-4 and abstol=1e-15.
+Every deck includes the island model and then the schematic cells of benches/carry/cells.sp, and writes out the flop of one sizing. An inverter stage of one finger is a dtinv. A stage of several fingers is written as dtfinger fingers that share their inner source and drain columns, as the drawn fingered cells do. A pass device is written with the cells nfinger and pfinger, one instance for each finger, because ngspice ignores m when a subcircuit's own parameter gives it. A finger with both columns outside has AS = AD = 0.305 W and PS = PD = 2 (W + 0.305), and every gate is 0.17 um long. Every pass device is DT, with its body on its own gate, which is a local clock. D and CLK each come from a dt_inv_1 of 0.64 um nfet_01v8_lvt and 1.0 um pfet_01v8, the sizes of cells/dt_inv_1/dt_inv_1.cdl. Q and QN each drive four dt_inv_1 inputs. Every deck starts with CLK low and the storage nodes set by .ic. The options are method=gear, reltol=1e-4 and abstol=1e-15.
+
+### Island model
+
+The island model (see "DT island model") adds the capacitance that the schematic leaves out. Each DT gate net carries the p-well hole and the nwell island of its devices and the poly and li1 that join them. The bench gives every DT gate net of the flop one dtnet with the number of nfet and pfet fingers whose gate is on that net, because the devices on one net share one island column. An inverter stage of F fingers counts F of each on its input. A pass device counts its fingers on its gate, so the local clocks ckb and ck carry the islands of the pass devices. Each inverter stage also carries a dtwire, the coupling of its gate to its drain and its drain strip. The two dt_inv_1 drivers and the eight dt_inv_1 loads each have their own dtnet on their input and their own dtwire, as a drawn dt_inv_1 has them. The nets d, msf and ssf reach only the channels of pass devices, so they carry no islands.
+
+The carry sizing gives the nets these finger counts.
+
+| net | nfet fingers | pfet fingers | devices on it |
+|---|---|---|---|
+| clk | 1 | 1 | ckb inverter |
+| ckb | 3 | 3 | ck inverter, nfets of the master input gate and the slave keeper, pfets of the master keeper and the slave input gate |
+| ck | 2 | 2 | nfets of the master keeper and the slave input gate, pfets of the master input gate and the slave keeper |
+| ms | 1 | 1 | master forward inverter |
+| msb | 1 | 1 | master back inverter |
+| ss | 2 | 2 | slave forward inverter, Q inverter |
+| ssb | 2 | 2 | slave back inverter, QN inverter |
 
 ### Storage-node levels
 
@@ -35,23 +51,37 @@ A trial passes when Q reaches the captured value no more than 10 % later than in
 
 Each search bisects the time between the source edges of D and CLK in 12 steps, from +2 units, which must pass, to -2 units, which must fail. The resolution is 1/1024 of a unit, about 1 ns at ss_000C_0v45 and 0.01 ns at ff_070C_0v55. The search runs both ends first and fails when the passing end fails or the failing end passes, because the boundary then lies outside the bracket. The figure is measured on the pins in the last passing trial.
 
+Each summary line also gives the worse setup and the worse hold of the two edges of D, as setup_ns and hold_ns. These are the larger signed figures, so a negative figure never hides a positive one. It gives clock-to-Q plus setup as clock_q_setup_ns. Each clock-to-Q is added to the setup of the D edge that it captures (Q rising with D rising), and the larger of the two sums is given.
+
 ### Capture at 0.30 V
 
-The capture deck runs on the models and temperature of ss_000C_0v45 with a supply of 0.30 V, the bound of the vddmin_dt_dff_1 row. One flop captures 0 from a stored 1 and one captures 1 from a stored 0. Each clock phase is 500 us. A trial run of the carry sizing at this supply took about 60 us from CLK to Q. D takes the new value at 250 us and CLK rises at 500 us. D returns to the old value at 750 us, so that the master holds against it while CLK is high. CLK falls at 1000 us, so that the slave holds while the master follows D, and the run ends at 1500 us. The bench reads Q, QN, ms, msb, ss and ssb at 990 us and at 1500 us. A flop captures when Q is on the side of the new value at both times. Its level is the worst distance of the six nodes from their expected rails at those two times.
+The capture deck runs on the models and temperature of ss_000C_0v45 with a supply of 0.30 V, the bound of the vddmin_dt_dff_1 row. One flop captures 0 from a stored 1 and one captures 1 from a stored 0. Each clock phase is 500 us. A trial run of the carry sizing at this supply, before the island model, took about 60 us from CLK to Q. D takes the new value at 250 us and CLK rises at 500 us. D returns to the old value at 750 us, so that the master holds against it while CLK is high. CLK falls at 1000 us, so that the slave holds while the master follows D, and the run ends at 1500 us. The bench reads Q, QN, ms, msb, ss and ssb at 990 us and at 1500 us. A flop captures when Q is on the side of the new value at both times. Its level is the worst distance of the six nodes from their expected rails at those two times.
 
 ## Sizings tried
 
-Each cell of the table gives nfet and pfet widths in um, each one finger unless it says two. Both latches take the same sizes.
+Each cell of the table gives nfet and pfet widths in um, each one finger unless it says two. Both latches take the same sizes. The ckb inverter takes CLK and drives ckb, and the ck inverter drives ck from ckb. The first five sizings were tried before the island model and again with it. The other twelve were tried with it.
 
-| sizing | change | clock inverters | input pass gates | forward inverters | back inverters | keeper pass gates | output inverters | sites | gate width |
-|---|---|---|---|---|---|---|---|---|---|
-| inv1 | every device at dt_inv_1's size | 0.64/1.0 | 0.64/1.0 | 0.64/1.0 | 0.64/1.0 | 0.64/1.0 | 0.64/1.0 | 57 | 19.68 um |
-| carry | the carry bench's flop | 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.64/1.0 | 57 | 20.76 um |
-| weak_keeper | carry with back inverters and keepers at the least width | 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.42/0.64 | 0.42/0.42 | 0.64/1.0 | 57 | 17.92 um |
-| wide_input | carry with input pass gates of two fingers | 0.64/1.0 | two 0.84/two 0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.64/1.0 | 59 | 24.12 um |
-| wide_weak | wide_input with the loop of weak_keeper | 0.64/1.0 | two 0.84/two 0.84 | 0.84/1.26 | 0.42/0.64 | 0.42/0.42 | 0.64/1.0 | 59 | 21.28 um |
+| sizing | change | ckb inverter | ck inverter | input pass gates | forward inverters | back inverters | keeper pass gates | output inverters | sites | gate width |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv1 | every device at dt_inv_1's size | 0.64/1.0 | 0.64/1.0 | 0.64/1.0 | 0.64/1.0 | 0.64/1.0 | 0.64/1.0 | 0.64/1.0 | 57 | 19.68 um |
+| carry | the carry bench's flop | 0.64/1.0 | 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.64/1.0 | 57 | 20.76 um |
+| weak_keeper | carry with back inverters and keepers at the least width | 0.64/1.0 | 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.42/0.64 | 0.42/0.42 | 0.64/1.0 | 57 | 17.92 um |
+| wide_input | carry with input pass gates of two fingers | 0.64/1.0 | 0.64/1.0 | two 0.84/two 0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.64/1.0 | 59 | 24.12 um |
+| wide_weak | wide_input with the loop of weak_keeper | 0.64/1.0 | 0.64/1.0 | two 0.84/two 0.84 | 0.84/1.26 | 0.42/0.64 | 0.42/0.42 | 0.64/1.0 | 59 | 21.28 um |
+| wide_clock | carry with both clock inverters at the forward inverters' size | 0.84/1.26 | 0.84/1.26 | 0.84/0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.64/1.0 | 57 | 21.68 um |
+| clock_fingers | carry with both clock inverters of two fingers | two 0.64/1.0 | two 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.64/1.0 | 59 | 24.04 um |
+| ckb_fingers | carry with the ckb inverter of two fingers | two 0.64/1.0 | 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.64/1.0 | 58 | 22.40 um |
+| ck_fingers | carry with the ck inverter of two fingers | 0.64/1.0 | two 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.64/1.0 | 58 | 22.40 um |
+| output_fingers | carry with output inverters of two fingers | 0.64/1.0 | 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | two 0.64/1.0 | 59 | 24.04 um |
+| wide_output | carry with output inverters at the forward inverters' size | 0.64/1.0 | 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 57 | 21.68 um |
+| clock_output | clock_fingers with output inverters of two fingers | two 0.64/1.0 | two 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | two 0.64/1.0 | 61 | 27.32 um |
+| clock_output_nfet | clock_fingers with a 0.84 um output nfet | two 0.64/1.0 | two 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.84/1.0 | 59 | 24.44 um |
+| clock_wide_output | clock_fingers with output inverters of 0.84/1.26 | two 0.64/1.0 | two 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.84/1.26 | 59 | 24.96 um |
+| clock_input | clock_fingers with input pass gates of two fingers | two 0.64/1.0 | two 0.64/1.0 | two 0.84/two 0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.64/1.0 | 61 | 27.40 um |
+| clock_input_output | clock_input with output inverters of two fingers | two 0.64/1.0 | two 0.64/1.0 | two 0.84/two 0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | two 0.64/1.0 | 63 | 30.68 um |
+| clock_input_pfet | clock_input with a 1.26 um output pfet | two 0.64/1.0 | two 0.64/1.0 | two 0.84/two 0.84 | 0.84/1.26 | 0.64/1.0 | 0.84/0.84 | 0.64/1.26 | 61 | 27.92 um |
 
-Sites follow the carry bench's estimate. The cell costs 3 sites for its edges, 7 for each gate net with DT devices and 1 for each further finger column on such a net. The estimate counts fingers and not widths, so it gives inv1 and carry the same size. The gate width is the sum of the drawn widths of every finger.
+Sites follow the carry bench's estimate. The cell costs 3 sites for its edges, 7 for each gate net with DT devices and 1 for each further finger column on such a net. The estimate counts fingers and not widths, so it gives inv1, carry and the sizings that only widen a device the same size. The gate width is the sum of the drawn widths of every finger.
 
 ## Storage-node levels
 
@@ -64,40 +94,43 @@ The first table gives the worst of the four storage nodes (master, master invers
 | weak_keeper | 1.41 % | 0.60 % | 7.15 % | 11.20 % | 13.05 % |
 | wide_input | 0.94 % | 0.37 % | 5.41 % | 7.10 % | 8.35 % |
 | wide_weak | 1.41 % | 0.60 % | 7.17 % | 11.24 % | 13.26 % |
+| wide_clock | 1.07 % | 0.42 % | 5.95 % | 7.79 % | 8.28 % |
+| clock_fingers | 1.07 % | 0.42 % | 5.95 % | 7.77 % | 8.30 % |
+| ckb_fingers | 1.07 % | 0.42 % | 5.94 % | 7.76 % | 8.30 % |
+| ck_fingers | 1.07 % | 0.42 % | 5.96 % | 7.79 % | 8.28 % |
+| output_fingers | 1.19 % | 0.47 % | 6.49 % | 8.43 % | 8.71 % |
+| wide_output | 1.14 % | 0.44 % | 6.20 % | 8.12 % | 8.51 % |
+| clock_output | 1.19 % | 0.47 % | 6.48 % | 8.41 % | 8.72 % |
+| clock_output_nfet | 1.14 % | 0.44 % | 6.19 % | 8.11 % | 8.32 % |
+| clock_wide_output | 1.14 % | 0.44 % | 6.19 % | 8.10 % | 8.52 % |
+| clock_input | 0.94 % | 0.37 % | 5.42 % | 7.11 % | 8.36 % |
+| clock_input_output | 1.05 % | 0.41 % | 5.99 % | 7.63 % | 8.78 % |
+| clock_input_pfet | 0.94 % | 0.37 % | 5.41 % | 7.11 % | 8.56 % |
 
-The next table gives every node figure of the bench.
+The next table gives every node figure of carry, the choice, and of clock_input_output, the fastest sizing. The summary lines in build/dff/CORNER/SIZING.txt give them for every sizing.
 
 | sizing | corner | master | master inverse | slave | slave inverse | feedback | Q | QN | local clocks | standing current |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv1 | tt_025C_0v50 | 0.51 % | 0.62 % | 0.99 % | 0.40 % | 0.45 % | 0.73 % | 0.72 % | 0.55 % | 52.8 nA |
-| inv1 | ss_000C_0v45 | 0.19 % | 0.24 % | 0.39 % | 0.15 % | 0.17 % | 0.28 % | 0.28 % | 0.21 % | 1.4 nA |
-| inv1 | ff_070C_0v55 | 3.59 % | 3.65 % | 5.76 % | 3.00 % | 2.69 % | 4.85 % | 4.61 % | 3.42 % | 2343.1 nA |
-| inv1 | sf_070C_0v45 | 4.49 % | 4.53 % | 7.45 % | 3.58 % | 3.30 % | 5.90 % | 5.68 % | 4.43 % | 194.0 nA |
-| inv1 | fs_070C_0v45 | 7.03 % | 5.80 % | 9.43 % | 4.29 % | 4.71 % | 6.60 % | 6.21 % | 3.91 % | 216.3 nA |
 | carry | tt_025C_0v50 | 0.60 % | 0.61 % | 1.07 % | 0.38 % | 0.47 % | 0.73 % | 0.72 % | 0.62 % | 55.2 nA |
 | carry | ss_000C_0v45 | 0.22 % | 0.25 % | 0.42 % | 0.15 % | 0.18 % | 0.28 % | 0.28 % | 0.24 % | 1.5 nA |
 | carry | ff_070C_0v55 | 4.09 % | 3.35 % | 5.96 % | 2.72 % | 2.69 % | 4.83 % | 4.59 % | 3.67 % | 2438.4 nA |
 | carry | sf_070C_0v45 | 5.11 % | 4.21 % | 7.78 % | 3.34 % | 3.27 % | 5.90 % | 5.67 % | 4.84 % | 202.4 nA |
 | carry | fs_070C_0v45 | 7.12 % | 4.90 % | 8.28 % | 3.28 % | 5.27 % | 6.65 % | 6.17 % | 3.79 % | 225.3 nA |
-| weak_keeper | tt_025C_0v50 | 0.89 % | 0.57 % | 1.41 % | 0.34 % | 0.56 % | 0.74 % | 0.72 % | 0.55 % | 51.2 nA |
-| weak_keeper | ss_000C_0v45 | 0.36 % | 0.23 % | 0.60 % | 0.13 % | 0.19 % | 0.28 % | 0.28 % | 0.21 % | 1.4 nA |
-| weak_keeper | ff_070C_0v55 | 5.38 % | 3.17 % | 7.15 % | 2.49 % | 3.04 % | 4.84 % | 4.57 % | 3.38 % | 2279.7 nA |
-| weak_keeper | sf_070C_0v45 | 8.38 % | 3.94 % | 11.20 % | 3.07 % | 3.17 % | 5.96 % | 5.68 % | 4.40 % | 191.9 nA |
-| weak_keeper | fs_070C_0v45 | 11.02 % | 4.83 % | 13.05 % | 3.09 % | 6.58 % | 6.72 % | 6.19 % | 3.70 % | 213.4 nA |
-| wide_input | tt_025C_0v50 | 0.59 % | 0.68 % | 0.94 % | 0.38 % | 0.47 % | 0.74 % | 0.72 % | 0.80 % | 59.8 nA |
-| wide_input | ss_000C_0v45 | 0.22 % | 0.28 % | 0.37 % | 0.15 % | 0.18 % | 0.28 % | 0.28 % | 0.32 % | 1.6 nA |
-| wide_input | ff_070C_0v55 | 3.97 % | 3.82 % | 5.41 % | 2.74 % | 2.69 % | 4.85 % | 4.58 % | 4.33 % | 2542.0 nA |
-| wide_input | sf_070C_0v45 | 5.11 % | 4.96 % | 7.10 % | 3.35 % | 3.27 % | 5.93 % | 5.66 % | 5.93 % | 210.6 nA |
-| wide_input | fs_070C_0v45 | 7.78 % | 6.18 % | 8.35 % | 3.25 % | 5.27 % | 6.57 % | 6.17 % | 4.53 % | 234.1 nA |
-| wide_weak | tt_025C_0v50 | 0.89 % | 0.65 % | 1.41 % | 0.34 % | 0.56 % | 0.74 % | 0.72 % | 0.73 % | 55.9 nA |
-| wide_weak | ss_000C_0v45 | 0.36 % | 0.26 % | 0.60 % | 0.13 % | 0.19 % | 0.28 % | 0.28 % | 0.29 % | 1.5 nA |
-| wide_weak | ff_070C_0v55 | 5.32 % | 3.67 % | 7.17 % | 2.50 % | 3.04 % | 4.86 % | 4.57 % | 4.07 % | 2388.4 nA |
-| wide_weak | sf_070C_0v45 | 8.36 % | 4.71 % | 11.24 % | 3.09 % | 3.17 % | 6.00 % | 5.68 % | 5.54 % | 200.9 nA |
-| wide_weak | fs_070C_0v45 | 11.26 % | 6.16 % | 13.26 % | 3.07 % | 6.58 % | 6.71 % | 6.19 % | 4.51 % | 222.2 nA |
+| clock_input_output | tt_025C_0v50 | 0.59 % | 0.74 % | 1.05 % | 0.45 % | 0.53 % | 0.37 % | 0.36 % | 0.44 % | 66.3 nA |
+| clock_input_output | ss_000C_0v45 | 0.22 % | 0.30 % | 0.41 % | 0.17 % | 0.21 % | 0.14 % | 0.14 % | 0.17 % | 1.8 nA |
+| clock_input_output | ff_070C_0v55 | 3.96 % | 4.10 % | 5.99 % | 3.22 % | 2.96 % | 3.02 % | 2.80 % | 2.78 % | 3145.4 nA |
+| clock_input_output | sf_070C_0v45 | 5.10 % | 5.24 % | 7.63 % | 3.87 % | 3.52 % | 3.42 % | 3.23 % | 3.61 % | 265.9 nA |
+| clock_input_output | fs_070C_0v45 | 7.87 % | 6.37 % | 8.78 % | 3.55 % | 5.55 % | 3.91 % | 3.62 % | 2.62 % | 268.4 nA |
 
-Three sizings hold every storage node within 10 % at the five corners. These are inv1, carry and wide_input. The two sizings with the weak loop leave the slave node 11.2 % from its rail at sf_070C_0v45, and 13.1 % (weak_keeper) and 13.3 % (wide_weak) at fs_070C_0v45. Their master node sits 11.0 % and 11.3 % from its rail there. The slave node binds in every sizing, and fs_070C_0v45 is the worst corner for all five.
+The island model adds only capacitance. The first five sizings gave the same node levels and standing current with it as without it, to every digit of their summary lines.
+
+Fifteen sizings hold every storage node within 10 % at the five corners. The two sizings with the weak loop leave the slave node 11.2 % from its rail at sf_070C_0v45, and 13.1 % (weak_keeper) and 13.3 % (wide_weak) at fs_070C_0v45. The slave node binds in every sizing, and fs_070C_0v45 is the worst corner for all seventeen. Larger output inverters move the slave node up to 0.44 % of the supply further from its rail at fs_070C_0v45.
 
 ## Clock-to-Q, setup and hold
+
+### Without the island model
+
+These figures come from the bench as it was before the island model (commit 9f34fdf), run with the same command and cores in a separate clone. That run took 325 s of wall time. An earlier run of the same bench, which took 494 s, gave the same node levels, capture figures and timing to every printed digit.
 
 | sizing | corner | clock to Q, Q rising | clock to Q, Q falling | setup, D rising | setup, D falling | hold, D rising | hold, D falling |
 |---|---|---|---|---|---|---|---|
@@ -112,9 +145,50 @@ Three sizings hold every storage node within 10 % at the five corners. These are
 | wide_weak | ss_000C_0v45 | 1051.62 ns | 755.19 ns | 196.26 ns | 261.90 ns | 269.07 ns | 169.92 ns |
 | wide_weak | ff_070C_0v55 | 6.25 ns | 5.56 ns | 0.97 ns | 1.38 ns | 1.57 ns | 1.07 ns |
 
-Each summary line also gives the worse setup and the worse hold of the two edges of D, as setup_ns and hold_ns. These are the larger signed figures, so a negative figure never hides a positive one.
+### With the island model
 
-The wider input pass gates did not make the flop faster at ss_000C_0v45. wide_input has the slowest rising clock-to-Q of the five and a longer hold for D rising than carry. Its local clocks also sit further from their rails than those of carry at every corner. The weak loop shortened setup and clock-to-Q and lengthened hold for D falling at ss_000C_0v45.
+| sizing | corner | clock to Q, Q rising | clock to Q, Q falling | setup, D rising | setup, D falling | hold, D rising | hold, D falling | clock to Q plus setup |
+|---|---|---|---|---|---|---|---|---|
+| inv1 | ss_000C_0v45 | 1652.12 ns | 1372.30 ns | 359.76 ns | 308.83 ns | 338.91 ns | 36.26 ns | 2011.88 ns |
+| inv1 | ff_070C_0v55 | 9.45 ns | 8.84 ns | 2.04 ns | 2.00 ns | 1.99 ns | -0.08 ns | 11.48 ns |
+| carry | ss_000C_0v45 | 1572.35 ns | 1491.38 ns | 348.03 ns | 314.70 ns | 325.69 ns | 30.75 ns | 1920.38 ns |
+| carry | ff_070C_0v55 | 9.24 ns | 9.33 ns | 2.35 ns | 2.14 ns | 1.94 ns | -0.15 ns | 11.59 ns |
+| weak_keeper | ss_000C_0v45 | 1488.71 ns | 1431.29 ns | 234.09 ns | 304.88 ns | 311.34 ns | 88.30 ns | 1736.17 ns |
+| weak_keeper | ff_070C_0v55 | 8.82 ns | 8.94 ns | 1.91 ns | 1.93 ns | 1.76 ns | 0.31 ns | 10.87 ns |
+| wide_input | ss_000C_0v45 | 1691.30 ns | 1160.82 ns | 263.18 ns | 347.10 ns | 463.82 ns | 61.44 ns | 1954.48 ns |
+| wide_input | ff_070C_0v55 | 9.49 ns | 8.44 ns | 1.55 ns | 1.87 ns | 2.65 ns | 0.41 ns | 11.04 ns |
+| wide_weak | ss_000C_0v45 | 1610.88 ns | 1109.36 ns | 164.27 ns | 340.03 ns | 401.35 ns | 301.89 ns | 1775.16 ns |
+| wide_weak | ff_070C_0v55 | 9.08 ns | 8.08 ns | 1.08 ns | 1.71 ns | 2.48 ns | 1.75 ns | 10.16 ns |
+| wide_clock | ss_000C_0v45 | 1552.89 ns | 1450.61 ns | 374.75 ns | 320.28 ns | 311.35 ns | 42.81 ns | 1927.64 ns |
+| wide_clock | ff_070C_0v55 | 9.16 ns | 9.29 ns | 2.33 ns | 2.07 ns | 2.00 ns | -0.08 ns | 11.50 ns |
+| clock_fingers | ss_000C_0v45 | 1367.14 ns | 1525.46 ns | 388.01 ns | 262.00 ns | 315.98 ns | 99.37 ns | 1787.47 ns |
+| clock_fingers | ff_070C_0v55 | 8.22 ns | 9.02 ns | 2.62 ns | 1.94 ns | 1.42 ns | 0.25 ns | 10.96 ns |
+| ckb_fingers | ss_000C_0v45 | 1549.30 ns | 1459.51 ns | 374.29 ns | 290.19 ns | 324.16 ns | 66.27 ns | 1923.60 ns |
+| ckb_fingers | ff_070C_0v55 | 8.72 ns | 8.76 ns | 2.71 ns | 2.06 ns | 1.47 ns | -0.03 ns | 11.43 ns |
+| ck_fingers | ss_000C_0v45 | 1413.22 ns | 1577.69 ns | 340.22 ns | 271.86 ns | 316.48 ns | 66.45 ns | 1849.55 ns |
+| ck_fingers | ff_070C_0v55 | 8.88 ns | 9.75 ns | 2.10 ns | 1.97 ns | 1.86 ns | 0.12 ns | 11.72 ns |
+| output_fingers | ss_000C_0v45 | 1401.13 ns | 1538.27 ns | 354.12 ns | 315.67 ns | 326.41 ns | 37.20 ns | 1853.94 ns |
+| output_fingers | ff_070C_0v55 | 8.82 ns | 9.45 ns | 2.36 ns | 2.13 ns | 1.96 ns | -0.12 ns | 11.58 ns |
+| wide_output | ss_000C_0v45 | 1593.33 ns | 1455.46 ns | 349.09 ns | 316.66 ns | 328.14 ns | 31.82 ns | 1942.42 ns |
+| wide_output | ff_070C_0v55 | 9.38 ns | 9.38 ns | 2.34 ns | 2.14 ns | 1.94 ns | -0.15 ns | 11.72 ns |
+| clock_output | ss_000C_0v45 | 1196.45 ns | 1572.16 ns | 392.82 ns | 260.27 ns | 315.95 ns | 105.24 ns | 1832.43 ns |
+| clock_output | ff_070C_0v55 | 7.79 ns | 9.10 ns | 2.64 ns | 1.94 ns | 1.44 ns | 0.30 ns | 11.04 ns |
+| clock_output_nfet | ss_000C_0v45 | 1384.45 ns | 1459.07 ns | 387.00 ns | 264.01 ns | 317.17 ns | 99.36 ns | 1771.45 ns |
+| clock_output_nfet | ff_070C_0v55 | 8.34 ns | 8.88 ns | 2.61 ns | 1.94 ns | 1.43 ns | 0.24 ns | 10.95 ns |
+| clock_wide_output | ss_000C_0v45 | 1388.91 ns | 1489.60 ns | 387.00 ns | 263.12 ns | 317.17 ns | 99.36 ns | 1775.91 ns |
+| clock_wide_output | ff_070C_0v55 | 8.36 ns | 9.05 ns | 2.62 ns | 1.94 ns | 1.42 ns | 0.25 ns | 11.00 ns |
+| clock_input | ss_000C_0v45 | 1394.16 ns | 1221.98 ns | 348.82 ns | 294.77 ns | 384.20 ns | 132.83 ns | 1742.99 ns |
+| clock_input | ff_070C_0v55 | 8.11 ns | 8.06 ns | 2.11 ns | 1.75 ns | 1.93 ns | 1.43 ns | 10.22 ns |
+| clock_input_output | ss_000C_0v45 | 1210.36 ns | 1234.63 ns | 353.54 ns | 298.67 ns | 385.13 ns | 144.25 ns | 1563.90 ns |
+| clock_input_output | ff_070C_0v55 | 7.54 ns | 7.98 ns | 2.14 ns | 1.77 ns | 1.97 ns | 1.56 ns | 9.75 ns |
+| clock_input_pfet | ss_000C_0v45 | 1396.52 ns | 1246.73 ns | 348.82 ns | 294.04 ns | 383.45 ns | 133.81 ns | 1745.33 ns |
+| clock_input_pfet | ff_070C_0v55 | 8.11 ns | 8.20 ns | 2.11 ns | 1.74 ns | 1.93 ns | 1.45 ns | 10.22 ns |
+
+The islands make the carry sizing's clock-to-Q about 1.5 times longer at both corners (1020.58 ns to 1572.35 ns for Q rising at ss_000C_0v45). Setup for D rising grows from 312.38 ns to 348.03 ns and hold for D rising from 209.38 ns to 325.69 ns. Hold for D falling turns from -34.06 ns to 30.75 ns.
+
+A one-off run of the carry sizing's two reference decks at ss_000C_0v45, copied from build/dff with ckb, ck, ss and ssb added to the written nodes, shows where the time goes. From CLK, ckb crossed half the supply after 281 ns (Q rising) and 283 ns (Q falling), and ck after 664 ns and 647 ns. The output inverter, which drives four dt_inv_1 inputs with their islands, then took 617 ns from ss to a rising Q and 752 ns to a falling Q. This is why the output inverters were tried as well as the clock inverters.
+
+Each change helps one edge of Q more than the other. Two-finger clock inverters (clock_fingers) shorten clock-to-Q for Q rising by 205 ns and lengthen it for Q falling by 34 ns. Two-finger input pass gates shorten it for Q falling and lengthen it for Q rising, both before and with the islands. Two-finger output inverters (output_fingers) shorten it for Q rising by 171 ns and lengthen it for Q falling by 47 ns. With all three (clock_input_output) the two edges come within 25 ns of each other, at 1210.36 ns and 1234.63 ns. Wider single-finger clock or output inverters were no faster, with 1927.64 ns (wide_clock) and 1942.42 ns (wide_output) of clock-to-Q plus setup at ss_000C_0v45 against 1920.38 ns for carry. Of the two clock inverters, a second finger on the ck inverter helps more than one on the ckb inverter (1849.55 ns against 1923.60 ns of clock-to-Q plus setup), and both together help most.
 
 ## Capture at 0.30 V
 
@@ -125,21 +199,85 @@ The wider input pass gates did not make the flop faster at ss_000C_0v45. wide_in
 | weak_keeper | yes | 1.178 % | yes | 1.688 % |
 | wide_input | yes | 0.4266 % | yes | 0.5566 % |
 | wide_weak | yes | 1.301 % | yes | 1.813 % |
+| wide_clock | yes | 0.4276 % | yes | 0.5238 % |
+| clock_fingers | yes | 0.4276 % | yes | 0.523 % |
+| ckb_fingers | yes | 0.4276 % | yes | 0.5229 % |
+| ck_fingers | yes | 0.4276 % | yes | 0.5238 % |
+| output_fingers | yes | 0.4758 % | yes | 0.6282 % |
+| wide_output | yes | 0.4088 % | yes | 0.5317 % |
+| clock_output | yes | 0.4748 % | yes | 0.6273 % |
+| clock_output_nfet | yes | 0.408 % | yes | 0.5232 % |
+| clock_wide_output | yes | 0.408 % | yes | 0.5311 % |
+| clock_input | yes | 0.4266 % | yes | 0.5556 % |
+| clock_input_output | yes | 0.434 % | yes | 0.6603 % |
+| clock_input_pfet | yes | 0.4264 % | yes | 0.5635 % |
 
-Every sizing captures 0 and 1 from the opposite state at 0.30 V on the ss_000C_0v45 models and holds the value through both clock phases. Every node that the bench reads stays within 2 % of its rail.
+Every sizing captures 0 and 1 from the opposite state at 0.30 V on the ss_000C_0v45 models and holds the value through both clock phases. Every node that the bench reads stays within 2 % of its rail. The first five sizings gave the same figures as without the island model.
 
 ## The choice
 
-Choose carry, the flop that the carry bench already uses. Of the three sizings that hold every storage node within 10 %, it keeps the most margin at the worst corner, with the slave node 8.28 % from its rail at fs_070C_0v45 where inv1 reaches 9.43 %. Of the same three, it also has the shortest clock-to-Q plus setup at ss_000C_0v45, which is what the integrator's worst path pays for its registers. That sum is 1332.96 ns for carry (1020.58 ns and 312.38 ns), 1363.30 ns for inv1 and 1417.20 ns for wide_input. Its site estimate equals that of inv1 and is 2 sites under that of wide_input. At ff_070C_0v55 its larger hold is 1.17 ns against a clock-to-Q of at least 6.35 ns.
+Keep carry. A sizing must hold every storage node within 10 % at the five corners. Before the island model, carry was both the fastest of those sizings and the one with the most margin at the worst corner. With the model the two grounds part, and the choice goes to margin.
 
-The weak loop would save about 150 ns of clock-to-Q plus setup at ss_000C_0v45 (1182.80 ns for weak_keeper). It loses the levels at sf_070C_0v45 and fs_070C_0v45, so the flop keeps full-size back inverters and keepers.
+The fastest sizing within the limit is clock_input_output, at 1563.90 ns of clock-to-Q plus setup at ss_000C_0v45 against 1920.38 ns for carry. The integrator does not need that time. Its chosen carry-save path, with the carry flop and the island model, takes 4476 ns at ss_000C_0v45 against the limit of 7800 ns (benches/carry/README.md), 43 % under it. clock_input_output would cost the margin that binds every corner: it leaves the slave node 8.78 % from its rail at fs_070C_0v45, where carry leaves 8.28 %. It also costs 6 sites (63 against 57), 30.68 um of gate width against 20.76 um, a standing current of 268.4 nA against 225.3 nA at fs_070C_0v45, and a longer hold (385.13 ns against 325.69 ns for D rising at ss_000C_0v45). Of the sizings that tie with carry at 8.28 %, carry is the smallest, and ck_fingers is faster (1849.55 ns) at one more site.
+
+The weak loop would still save time (1736.17 ns for weak_keeper against 1920.38 ns for carry). It loses the levels at sf_070C_0v45 and fs_070C_0v45, so the flop keeps full-size back inverters and keepers.
+
+The chosen flop is the one drawn as dt_dff_1 and the one in benches/carry/cells.sp.
+
+| stage | from, to | size |
+|---|---|---|
+| ckb inverter | CLK, ckb | 0.64/1.0 um |
+| ck inverter | ckb, ck | 0.64/1.0 um |
+| master input pass gate | D, ms | one nfet of 0.84 um on ckb and one pfet of 0.84 um on ck |
+| master forward inverter | ms, msb | 0.84/1.26 um |
+| master back inverter | msb, msf | 0.64/1.0 um |
+| master keeper pass gate | msf, ms | one nfet of 0.84 um on ck and one pfet of 0.84 um on ckb |
+| slave input pass gate | msb, ss | one nfet of 0.84 um on ck and one pfet of 0.84 um on ckb |
+| slave forward inverter | ss, ssb | 0.84/1.26 um |
+| slave back inverter | ssb, ssf | 0.64/1.0 um |
+| slave keeper pass gate | ssf, ss | one nfet of 0.84 um on ckb and one pfet of 0.84 um on ck |
+| Q inverter | ss, Q | 0.64/1.0 um |
+
+The bench's flop also has a QN inverter (0.64/1.0 um) with four loads, which the figures include. The chosen datapath takes no QN, so the drawn dt_dff_1 has none.
+
+## Setup beside the carry bench's flop deck
+
+Without the island model, this bench found a setup of 312.38 ns for D rising at ss_000C_0v45 with the carry sizing, where the carry bench's flop deck (benches/carry/dff_setup.sp) found 174.98 ns for the same flop. The cause is the edge of CLK. Both benches time setup and clock-to-Q from CLK at half the supply on the flop's pin. The carry deck drives CLK from a dt_inv_4 that also drives eight idle flops, and this bench from a dt_inv_1 that drives this flop alone. With the slower edge of the carry deck, the flop's own clock inverters switch later after CLK crosses half the supply. The master then closes later after that reference, so D may arrive later and Q comes later. For D rising, setup is shorter by 145 ns and clock-to-Q longer by 126 ns.
+
+To find this, copies of the carry deck of commit 9f34fdf (without the island model) were run at ss_000C_0v45, each with one of its differences from this bench changed to this bench's form. The decks were written outside the work tree for this test and are not kept. Each ran with `ngspice -b` from a folder holding corner.sp from scripts/corner_header.tcl and a .spiceinit with one thread, three at a time on cores 4 to 6. A run took between 6 s and 160 s.
+
+| change to the carry deck | setup, D rising | setup, D falling | clock to Q, Q rising | clock to Q, Q falling |
+|---|---|---|---|---|
+| none | 174.98 ns | 179.56 ns | 1046.61 ns | 1072.57 ns |
+| CLK from one dt_inv_1 without the idle flops | 320.05 ns | 233.44 ns | 920.75 ns | 944.93 ns |
+| four dt_inv_1 loads on Q and four on QN, in place of two on Q | 169.39 ns | 179.51 ns | 1145.62 ns | 1147.61 ns |
+| reference with D 4 us before CLK, in place of 20 us | 174.98 ns | 179.56 ns | 1046.61 ns | 1072.57 ns |
+| bracket from +2 us to -2 us, in place of +20 us to -5 us | 170.10 ns | 175.67 ns | 1046.61 ns | 1072.57 ns |
+| largest time step of 10 ns, in place of 200 ns | 169.33 ns | 179.81 ns | 1046.83 ns | 1073.84 ns |
+| every change but the clock | 167.43 ns | 174.65 ns | 1146.25 ns | 1148.80 ns |
+| every change | 312.37 ns | 229.27 ns | 1020.58 ns | 1020.49 ns |
+
+With every change the carry deck gives this bench's figures for the carry sizing to 0.01 ns. Its other differences (CLK at 25 us in place of 6 units, and the exact form of its pass test) were left as they were, so they do not matter. The clock alone moves setup for D rising by 145 ns. Each other change moves it by less than 6 ns, and the four together by less than 8 ns. The same decks with a single reference run, timing the edge of CLK and the local clocks, gave these figures.
+
+| clock driver | CLK from 10 % to 90 % | CLK to ckb | CLK to ck |
+|---|---|---|---|
+| dt_inv_4 with eight idle flops (carry deck) | 257.59 ns | 275.07 ns | 573.30 ns |
+| one dt_inv_1 (this bench) | 134.91 ns | 178.03 ns | 447.56 ns |
+
+The local clocks switch 97 ns (ckb) and 126 ns (ck) later after CLK in the carry deck. Setup plus clock-to-Q for D rising is 1221.59 ns there and 1240.80 ns with the dt_inv_1 clock, so the time from D to Q hardly moves. For D falling the two sums are 1252.13 ns and 1178.37 ns.
+
+The islands widen the gap, because they slow the carry deck's edge of CLK more. The carry deck of commit 02cb487, which has the island model, gives 115.54 ns for D rising (250.41 ns for D falling). With the clock driver changed it gives 351.86 ns (319.99 ns), and with every change 347.96 ns (314.81 ns), against 348.03 ns (314.70 ns) here. Its CLK rises from 10 % to 90 % in 455.27 ns, against 240.21 ns from the dt_inv_1 of this bench.
+
+Neither figure is wrong. Each holds for its own edge of CLK, and a flop's setup and clock-to-Q must be used together with the edge that they were measured on. The carry bench times its paths and its setup with the same clock buffer, so its figures belong together.
 
 ## What was not run
 
-The bench runs on the schematic only, with junction geometry from the drawn finger widths. No extracted flop exists yet, and the levels that `make nodes` holds are those of the drawn cell.
+The bench runs on the schematic only, with junction geometry from the drawn finger widths and the island model in place of the drawn wells. The levels that `make nodes` holds are those of the drawn cell, which has the carry sizing and Q only. This bench's sizings keep QN with its inverter and four loads.
 
-Clock-to-Q, setup and hold were run at ss_000C_0v45 and ff_070C_0v55 only, and with one edge on each of D and CLK, that of a dt_inv_1 driving this flop alone. Liberty needs them over the slews of D and CLK. The carry bench's flop deck drives CLK from a dt_inv_4 that also drives eight idle flops. With the carry sizing it found a setup of 175.0 ns for D rising at ss_000C_0v45, where this bench finds 312.38 ns. The carry bench's path delays include its own setup figures. This bench did not run that deck's fixture again, so it does not show which edge causes the difference.
+Clock-to-Q, setup and hold were run at ss_000C_0v45 and ff_070C_0v55 only, and with one edge on each of D and CLK, that of a dt_inv_1 driving this flop alone. The section above shows that setup moves by more than 100 ns at ss_000C_0v45 with the edge of CLK. Liberty needs them over the slews of D and CLK.
 
-No flop-to-flop hold case was run, with or without clock skew. Minimum pulse width, clock energy and leakage for each state were not measured. The standing current here includes the body current of the loads and is not the flop's leakage.
+This bench runs no flop-to-flop hold case, and measures no least pulse width, clock energy or leakage for each state. The characteriser measures those on the drawn cell. The standing current here includes the body current of the loads and is not the flop's leakage.
 
 The capture at 0.30 V was run at ss_000C_0v45 only, as the vddmin_dt_dff_1 row gives, and at no lower supply. It shows capture and levels at that one supply. It is not a search for the lowest working supply.
+
+The carry bench runs the chosen sizing. The sizings were tried one change at a time and in the combinations in the table. No finer search of widths was run.
