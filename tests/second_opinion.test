@@ -280,6 +280,84 @@ test energy-cycle-1 {one period of the reference clock on dt_inv_1 agrees with t
     expr {abs($second * 1e15 / $total - 1) < 0.2}
 } -result 1
 
+test energy-cycle-flop-1 {two periods of the reference clock on dt_dff_1, Q rising in one and falling in the other, agree with the library report's energy per cycle} -body {
+    # A second simulation: the extracted flop with Q into four dt_inv_1 inputs' charge over the swing,
+    # CLK rising once a period on the library's 9.6 ns edges and D taking the other value a quarter
+    # period before each rise. The supply's energy plus what the drivers of CLK and D give, less
+    # their inputs' own C V^2 for each rise and fall (the drivers' switching), over two periods is
+    # twice the flop's energy per cycle. It also counts the master taking each new D, which the
+    # report leaves out.
+    set found [result tt_025C_0v50 dt_dff_1]
+    set vdd [dict get $found vdd]
+    set clock [expr {([dict get $found pins CLK charge_rise] + [dict get $found pins CLK charge_fall]) / 2.0}]
+    set data [expr {([dict get $found pins D charge_rise] + [dict get $found pins D charge_fall]) / 2.0}]
+    set unit [result tt_025C_0v50 dt_inv_1]
+    set load [expr {4.0 * ([dict get $unit pins A charge_rise] + [dict get $unit pins A charge_fall]) / 2.0}]
+    set period [expr {1.0 / 64e3}]
+    set start 6e-6
+    set first [pulse $found 2 $vdd $start [expr {$start + $period / 2}]]
+    set second [pulse $found 2 $vdd [expr {$start + $period}] [expr {$start + 1.5 * $period}]]
+    set clock_points [concat $first [lrange $second 2 end]]
+    set data_points [pulse $found 2 $vdd [expr {$start - $period / 4}] [expr {$start + 0.75 * $period}]]
+    set from [expr {$start - 0.3 * $period}]
+    set stop [expr {$from + 2 * $period}]
+    set lines [list "* dt_dff_1 energy of two reference periods" ".include corner.sp" ".include \"[file join $::root build extracted dt_dff_1.spice]\"" \
+        "vsupply vpwr 0 $vdd" "vclk clk 0 pwl([join [lmap value $clock_points { format %.12g $value }] " "])" \
+        "vd d 0 pwl([join [lmap value $data_points { format %.12g $value }] " "] [format %.12g $stop] 0)" \
+        "xcell clk d q vpwr 0 dt_dff_1" "cload q 0 $load" \
+        ".ic v(xcell.ms)=0 v(xcell.msb)=$vdd v(xcell.msf)=0 v(xcell.ss)=$vdd v(xcell.ssb)=0 v(xcell.ssf)=$vdd" \
+        ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" \
+        [format "tran 2e-10 %.9g 0 5e-9" $stop] "wrdata cycle.txt v(clk) v(d) v(q) i(vsupply) i(vclk) i(vd)" "quit" ".endc" ".end"]
+    lassign [simulate energy-cycle-flop tt_025C_0v50 $lines] folder
+    set wave [char::read_wave [file join $folder cycle.txt] {v(clk) v(d) v(q) i(vsupply) i(vclk) i(vd)}]
+    set energy 0.0
+    set previous {}
+    foreach t [dict get $wave time] clk [dict get $wave v(clk)] d [dict get $wave v(d)] supply [dict get $wave i(vsupply)] \
+            clock_current [dict get $wave i(vclk)] data_current [dict get $wave i(vd)] {
+        set power [expr {-$vdd * $supply - $clk * $clock_current - $d * $data_current}]
+        if {$t > $from && [llength $previous]} {
+            lassign $previous t0 p0
+            set energy [expr {$energy + ($p0 + $power) / 2.0 * ($t - $t0)}]
+        }
+        set previous [list $t $power]
+    }
+
+    # Check that Q rose in the first period and fell in the second
+    set q [dict get $wave v(q)]
+    set times [dict get $wave time]
+    set high [char::interpolate $times $q [expr {$start + 0.9 * $period}]]
+    set low [lindex $q end]
+    if {$high < 0.9 * $vdd || $low > 0.1 * $vdd} { error "Q did not follow D: [format %.3g $high] V after the first edge, [format %.3g $low] V after the second" }
+    set per_cycle [expr {($energy - (2 * $clock + $data) * $vdd * $vdd) / 2.0}]
+
+    # Split off the switching part: each stretch between edges stands on the power it settles at
+    # just before the next edge, and only what lies above that is switching
+    set edges [lsort -real [list $from [expr {$start - $period / 4}] $start [expr {$start + 0.5 * $period}] \
+        [expr {$start + $period}] [expr {$start + 1.5 * $period}] $stop]]
+    set powers {}
+    foreach t $times clk [dict get $wave v(clk)] d [dict get $wave v(d)] supply [dict get $wave i(vsupply)] \
+            clock_current [dict get $wave i(vclk)] data_current [dict get $wave i(vd)] {
+        lappend powers [expr {-$vdd * $supply - $clk * $clock_current - $d * $data_current}]
+    }
+    set above 0.0
+    foreach begin [lrange $edges 0 end-1] end [lrange $edges 1 end] {
+        set settled [char::interpolate $times $powers [expr {$end - 0.02 * ($end - $begin)}]]
+        set previous {}
+        foreach t $times power $powers {
+            if {$t < $begin || $t > $end} { continue }
+            if {[llength $previous]} {
+                lassign $previous t0 p0
+                set above [expr {$above + (($p0 + $power) / 2.0 - $settled) * ($t - $t0)}]
+            }
+            set previous [list $t $power]
+        }
+    }
+    set switching_cycle [expr {($above - (2 * $clock + $data) * $vdd * $vdd) / 2.0}]
+    lassign [cycle_row dt_dff_1 tt_025C_0v50] static switching total
+    puts "flop energy per cycle: library report $total fJ ($static static, $switching switching), two simulated periods [format %.3g [expr {$per_cycle * 1e15}]] fJ a cycle ([format %.3g [expr {$switching_cycle * 1e15}]] switching)"
+    list [expr {abs($per_cycle * 1e15 / $total - 1) < 0.25}] [expr {abs($switching_cycle * 1e15 / $switching - 1) < 0.35}]
+} -result {1 1}
+
 # The extracted load devices of a pseudo-NMOS cell: pfets whose gate is on VGND, as {drain source body line}
 proc load_devices {cell} {
     set found {}
