@@ -81,7 +81,7 @@ test flop-passes-3 {Q that takes the new value and loses it again fails} -body {
 
 test flop-measure-1 {an output that never switches has not settled, so it gives no delay} -body {
     set wave [dict merge [q_wave ""] [dict create supply [lrepeat 2001 0.0] clk [lrepeat 2001 0.0]]]
-    flop::measure_output $wave 100e-9 rise 1e-15 {{0 0.5} {0 0}} 0.5
+    flop::measure_output $wave 100e-9 rise 1e-15 {{0 0.5} {0 0}} {{0 0.5} {0 0}} 0.5
 } -result {settled 0}
 
 test flop-dead-1 {a flop whose Q never follows D fails characterisation, with no result} -body {

@@ -12,6 +12,10 @@ namespace eval margins {
     # reach supplies where one capture takes hundreds of microseconds at ss_000C_0v45
     variable level_phase 20e-6
     variable supply_phase 2e-3
+    # A flop's runs take the characteriser's tolerances, because the default ones let a latch flip
+    # at a fast corner's clock edge in a run stepped for the phase
+    variable options ".option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15 vntol=1e-7"
+
     # Halvings of the lowest-supply search, from the corner's supply down to the floor
     variable supply_steps 8
     variable supply_floor 0.05
@@ -183,6 +187,7 @@ proc margins::greatest {name outputs rail} {
 
 # Text of one deck: levels or vddmin, over the cells given as {cell description ports}
 proc margins::deck {kind cells unit_ports generator} {
+    variable options
     variable limit
     variable level_phase
     variable supply_phase
@@ -211,6 +216,7 @@ proc margins::deck {kind cells unit_ports generator} {
         lappend lines "* A flop is set in each state of CLK, D and its stored value by a transient run, and its outputs" \
             "* are read at the end of the run."
     }
+    if {[llength $flops]} { lappend lines "" $options }
     if {[llength $flops] && $kind eq "vddmin"} {
         lappend lines "" ".param trial={vdd}" "vsupply vpwr 0 {trial}"
     } else {

@@ -77,7 +77,7 @@ proc nodes::deck {corner models cells unit_netlist unit_ports} {
 # the end of the run. Returns the lines and the probes, as nodes::deck does.
 proc nodes::flop_deck {corner models cells unit_netlist unit_ports} {
     set lines [list "* Internal node levels of flops, [dict get $corner name]" \
-        ".include \"$models\"" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" \
+        ".include \"$models\"" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" $margins::options \
         "vsupply vpwr 0 {vdd}" ".include \"$unit_netlist\""]
     foreach entry $cells {
         lassign $entry cell netlist

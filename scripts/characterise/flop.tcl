@@ -17,8 +17,10 @@ proc flop::energy_beyond {wave from to baseline vdd} {
     expr {$vdd * [char::charge_beyond $times $supply $clk $volts $amps]}
 }
 
-# Measure an output edge after a time: {delay transition energy final settled}
-proc flop::measure_output {wave after output_edge load baseline vdd} {
+# Measure an output edge after a time: {delay transition energy final settled}. The standing current
+# is the start state's before the time and the end state's after it, each at the level CLK has
+# reached, because a DC sweep of CLK through the capture may land on either state.
+proc flop::measure_output {wave after output_edge load before after_table vdd} {
     set times [dict get $wave time]
     set q [dict get $wave q]
     set final [lindex $q end]
@@ -31,7 +33,7 @@ proc flop::measure_output {wave after output_edge load baseline vdd} {
     set first [char::crossing $times $q [expr {$first_mark * $vdd}] $output_edge $after]
     set second [char::crossing $times $q [expr {$second_mark * $vdd}] $output_edge $first]
     if {$first eq "" || $second eq ""} { error "the output does not pass both slew thresholds" }
-    set energy [energy_beyond $wave 0 [lindex $times end] $baseline $vdd]
+    set energy [expr {[energy_beyond $wave 0 $after $before $vdd] + [energy_beyond $wave $after [lindex $times end] $after_table $vdd]}]
     if {$output_edge eq "rise"} { set energy [expr {$energy - $load * $vdd * $vdd}] }
     return [dict create settled 1 delay [expr {$crossed - $after}] transition [expr {abs($second - $first)}] energy $energy]
 }

@@ -184,6 +184,8 @@ proc state_of {clk d stored} {
 # in a state by .nodeset, rising from CLK low for each D and stored value and falling from CLK high
 # with D at the stored value. An edge's energy leaves out the current at the level CLK has reached,
 # so a slow edge does not count as switching the current that flows while CLK is between the rails.
+# A rising sweep that captures a new value may land on either state past the capture, so a capture's
+# energy takes it only until CLK's half-supply mark and the falling sweep of the end state after.
 set sweep_lines [list ".include \"$netlist\""]
 set sweep_control {}
 set sweeps {}
@@ -259,8 +261,9 @@ proc clock_to_q {points} {
                 set name [lindex $trial 0]
                 set middle [lindex $trial 5]
                 set wave [dict get $waves $name]
-                set baseline [dict get $::standing [list up $new [expr {!$new}]]]
-                if {[catch {flop::measure_output $wave $middle $output_edge [lindex $trial 2] $baseline $::vdd} result]} { fail "clock-to-Q $name: $result" }
+                set before [dict get $::standing [list up $new [expr {!$new}]]]
+                set after [dict get $::standing [list down $new $new]]
+                if {[catch {flop::measure_output $wave $middle $output_edge [lindex $trial 2] $before $after $::vdd} result]} { fail "clock-to-Q $name: $result" }
                 if {[dict get $result settled]} {
                     dict set result clock_charge [flop::input_charge $wave clk_current $middle]
                     dict set measured [lrange $point 0 2] $result
@@ -695,15 +698,18 @@ foreach output_edge {rise fall} {
 dict set result arcs [list $arc]
 dict set result sequential [dict create clocked_on $clock next_state [dict get $description next_state] state $state_name state_inverse ${state_name}N]
 dict set result constraint_slews $constraint_slews
+# A search's data edge is the value D brings for capture. Setup's rise_constraint is that of D rising
+# before CLK, which brings 1; hold's is that of D rising after CLK, which leaves the 0 captured.
 set tables {}
 foreach kind {setup hold} {
     set entry [dict create pin $data related $clock type ${kind}_rising]
-    foreach data_edge {rise fall} {
+    foreach constraint_edge {rise fall} {
+        set data_edge [expr {$kind eq "setup" ? $constraint_edge : ($constraint_edge eq "rise" ? "fall" : "rise")}]
         set rows {}
         foreach clock_slew $constraint_slews {
             lappend rows [lmap data_slew $constraint_slews { dict get $constraints $kind $data_edge $clock_slew $data_slew }]
         }
-        dict set entry ${data_edge}_constraint $rows
+        dict set entry ${constraint_edge}_constraint $rows
     }
     lappend tables $entry
 }
