@@ -79,6 +79,18 @@ proc fixture {state} {
     return $lines
 }
 
+# Nodes of an instance's ports under a tag: its own supply, ground, and a node for each pin
+proc tagged_nodes {tag} {
+    global ports
+    lmap port $ports {
+        switch -- $port {
+            VPWR { string cat ${tag}_vpwr }
+            VGND { string cat 0 }
+            default { string tolower ${tag}_$port }
+        }
+    }
+}
+
 # .ic or .nodeset lines that hold an instance's named nodes and outputs at a state
 proc initial_lines {state instance command} {
     global description outputs vdd
@@ -193,13 +205,7 @@ foreach {direction d stored} {up 0 0 up 0 1 up 1 0 up 1 1 down 0 0 down 1 1} {
     set tag w[dict size $sweeps]
     set clk_level [expr {$direction eq "up" ? 0 : 1}]
     lappend sweep_lines "v${tag}_vpwr ${tag}_vpwr 0 $vdd" "v${tag}_clk ${tag}_clk 0 [expr {$clk_level * $vdd}]" "v${tag}_d ${tag}_d 0 [expr {$d * $vdd}]"
-    set nodes [lmap port $ports {
-        switch -- $port {
-            VPWR { string cat ${tag}_vpwr }
-            VGND { string cat 0 }
-            default { string tolower ${tag}_$port }
-        }
-    }]
+    set nodes [tagged_nodes $tag]
     lappend sweep_lines "x$tag [join $nodes " "] $cell" {*}[initial_lines [state_of $clk_level $d $stored] x$tag .nodeset]
     foreach output $outputs { lappend sweep_lines "c${tag}_[string tolower $output] ${tag}_[string tolower $output] 0 [lindex $loads 0]" }
     set range [expr {$direction eq "up" ? "0 $vdd [expr {$vdd / 100.0}]" : "$vdd 0 [expr {-$vdd / 100.0}]"}]
@@ -543,13 +549,7 @@ set fan_counts {1 2 3 4 5 6 8 10 12 14 16 20 24 32 48 64}
 foreach stored {0 1} {
     set tag f$stored
     lappend dc_lines "v${tag}_vpwr ${tag}_vpwr 0 $vdd" "v${tag}_clk ${tag}_clk 0 0" "v${tag}_d ${tag}_d 0 [expr {$stored * $vdd}]"
-    set nodes [lmap port $ports {
-        switch -- $port {
-            VPWR { string cat ${tag}_vpwr }
-            VGND { string cat 0 }
-            default { string tolower ${tag}_$port }
-        }
-    }]
+    set nodes [tagged_nodes $tag]
     set q [string tolower ${tag}_[lindex $outputs 0]]
     lappend dc_lines "x$tag [join $nodes " "] $cell" {*}[initial_lines [state_of 0 $stored $stored] x$tag .nodeset] \
         "v${q}_sense $q ${q}_in 0" "x${q}_load [join [char::unit_nodes $unit_ports ${q}_in ${q}_out ${tag}_vpwr] " "] dt_inv_1" \
