@@ -5,7 +5,7 @@ source [file join $here carry_measure.tcl]
 source [file join $here carry_netlist.tcl]
 
 set root [file dirname [file dirname $here]]
-set usage "usage: tclsh scripts/benches/carry.tcl FOLDER ?ATTEMPT ...? | -choose REPORT"
+set usage "usage: tclsh scripts/benches/carry.tcl FOLDER ?ATTEMPT ...? | -choose REPORT | -extracted FOLDER ?CORNER ...?"
 
 proc say {message} {
     puts "carry: $message"
@@ -155,9 +155,59 @@ proc choose_from {report} {
     puts "choice = $name meets = $meets"
 }
 
+# Time the chosen carry-save form on the extracted cells at each corner, beside the schematic figure
+# of the committed report
+proc extracted_run {folder corners} {
+    global root
+    set extracted [file join $root build extracted]
+    foreach cell {dt_inv_1 dt_inv_4 dt_dff_1 fa_1} {
+        if {![file isfile [file join $extracted $cell.spice]]} { fail "build/extracted/$cell.spice is missing; run make extract first" }
+    }
+    set report [read_text [file join $root benches carry report.txt]]
+    set chosen [lindex [regexp -inline -line {^choice = (\S+)} $report] 1]
+    if {$chosen eq ""} { fail "benches/carry/report.txt names no choice" }
+    set deck [carry::extracted_deck $extracted 24e-6]
+    if {[catch {carry::extracted_setup_deck [read_text [file join $root benches carry dff_setup.sp]] $extracted} setup_text]} { fail $setup_text }
+    set jobs {}
+    foreach corner $corners {
+        set run [corner_folder $folder $corner]
+        write_text [file join $run extracted.sp] [dict get $deck text]
+        write_text [file join $run setup_extracted.sp] $setup_text
+        lappend jobs [list $corner/extracted $run extracted.sp extracted.log] [list $corner/setup_extracted $run setup_extracted.sp setup_extracted.log]
+    }
+    run_jobs $jobs
+    foreach corner $corners {
+        set run [file join $folder $corner]
+        if {[catch {
+            if {![regexp -line "^$corner/$chosen delay_ns = (\\S+) " $report -> schematic] || ![finite_number $schematic]} {
+                error "benches/carry/report.txt gives no delay of $chosen at $corner"
+            }
+            set figures [carry::figures [file join $run setup_extracted.log] setup_rise_ns]
+            set setup [dict create rise [expr {[dict get $figures setup_rise_ns] * 1e-9}] fall [expr {[dict get $figures setup_fall_ns] * 1e-9}]]
+            set vdd [dict get [carry::figures [file join $run extracted.log] static_na] supply_v]
+            set wave [char::read_wave [file join $run extracted.wave] [dict get $deck probes]]
+            set timing [carry::measure $wave [dict get $deck windows] $vdd $setup]
+        } message]} {
+            fail "$corner: $message"
+        }
+        set delay [expr {[dict get $timing delay] * 1e9}]
+        set line [format "delay_ns = %.1f rise_ns = %.1f fall_ns = %.1f clock_q_ns = %.1f setup_rise_ns = %.1f setup_fall_ns = %.1f schematic_ns = %.1f difference_pct = %.2f limit_ns = %.0f" \
+            $delay [expr {[dict get $timing rise] * 1e9}] [expr {[dict get $timing fall] * 1e9}] [expr {[dict get $timing clock_q] * 1e9}] \
+            [dict get $figures setup_rise_ns] [dict get $figures setup_fall_ns] $schematic [expr {100.0 * ($delay / $schematic - 1)}] $carry::limit_ns]
+        write_text [file join $run extracted.txt] $line\n
+        puts "$corner/extracted $line"
+        say "$chosen on the extracted cells at $corner: [format %.1f $delay] ns against [format %.1f $schematic] ns on the schematic and $carry::limit_ns ns of limit"
+    }
+}
+
 if {[lindex $argv 0] eq "-choose"} {
     if {$argc != 2} { fail $usage }
     choose_from [lindex $argv 1]
+    exit 0
+}
+if {[lindex $argv 0] eq "-extracted"} {
+    if {$argc < 2} { fail $usage }
+    extracted_run [file normalize [lindex $argv 1]] [expr {$argc > 2 ? [lrange $argv 2 end] : $carry::corners}]
     exit 0
 }
 if {$argc < 1} { fail $usage }

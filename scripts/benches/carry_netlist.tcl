@@ -519,6 +519,77 @@ proc carry::save_datapath {attempt} {
     return [dict create lines $lines windows $timed probes [list v(clk) v(q0) {*}$endpoints] tally $tally stop $stop nodes $nodes]
 }
 
+# Deck of the chosen carry-save form on the extracted cells: the four bits of save_datapath, each
+# adder a fa_1, each register a dt_dff_1 (Q only), every stand-in a dt_inv_1 and the clock buffer
+# a dt_inv_4. Each flop's slave starts at its value by .ic and its master follows D.
+proc carry::extracted_deck {extracted window} {
+    variable options
+    variable first_edge
+    variable ramp
+    variable save_cases
+    set lines [list "* Carry bench: the chosen carry-save form on the extracted cells" \
+        "* corner.sp, written into the run folder by scripts/benches/carry.tcl, loads the models at one corner." \
+        ".include corner.sp"]
+    foreach cell {dt_inv_1 dt_inv_4 dt_dff_1 fa_1} { lappend lines ".include \"[file join $extracted $cell.spice]\"" }
+    lappend lines $options "" "vsupply vpwr 0 {supply}" "vstim vstim 0 {supply}"
+    set points [list 0 {{supply}}]
+    foreach k {0 1} {
+        set edge [expr {$first_edge + $k * $window}]
+        set middle [expr {$edge + $window / 2.0}]
+        lappend points $edge {{supply}} [expr {$edge + $ramp}] 0 $middle 0 [expr {$middle + $ramp}] {{supply}}
+    }
+    lappend lines "vclock clock_source 0 pwl([join $points " "])" "xclock clock_source clk vpwr 0 dt_inv_4"
+    set slaves {}
+    set endpoints {}
+    set k 0
+    foreach case $save_cases {
+        lassign $case launch x other
+        set change [expr {$first_edge + 0.5 * $window}]
+        lappend lines "* bit $k: $launch launched, X = $x, the other register $other" \
+            "xheld_x$k [expr {$x ? 0 : "vstim"}] x$k vstim 0 dt_inv_1" \
+            "xheld_other$k [expr {$other ? 0 : "vstim"}] other$k vstim 0 dt_inv_1" \
+            [format "vdata$k data_source$k 0 pwl(0 0 %.6g 0 %.6g {supply})" $change [expr {$change + $ramp}]] \
+            "xdata$k data_source$k d$k vstim 0 dt_inv_1" "xlaunch$k clk d$k q$k vpwr 0 dt_dff_1" "xport$k q$k port$k vstim 0 dt_inv_1"
+        lassign [expr {$launch eq "s" ? [list q$k other$k] : [list other$k q$k]}] b cin
+        lappend lines "xfa$k x$k $b $cin cout$k sum$k vpwr 0 fa_1" "vds$k sum$k ds$k 0" "vdc$k cout$k dc$k 0" \
+            "xcapture_s$k clk ds$k capture_sq$k vpwr 0 dt_dff_1" "xcapture_c$k clk dc$k capture_cq$k vpwr 0 dt_dff_1"
+        lappend slaves xlaunch$k 0 xcapture_s$k 1 xcapture_c$k 1
+        lappend endpoints v(ds$k) v(dc$k)
+        incr k
+    }
+    foreach {instance value} $slaves {
+        set high [expr {$value ? "{supply}" : 0}]
+        set low [expr {$value ? 0 : "{supply}"}]
+        lappend lines ".ic v($instance.ss)=$low v($instance.ssb)=$high v($instance.ssf)=$low"
+    }
+    set stop [expr {$first_edge + 2 * $window}]
+    set probes [list v(clk) v(q0) {*}$endpoints]
+    lappend lines "" ".control" [format "tran 10n %.6g 0 200n" $stop] "let vdd = v(vpwr)\[0\]" \
+        "let static_na = -i(vsupply)\[0\] * 1e9" {echo "static_na = $&static_na supply_v = $&vdd"} \
+        "let supply = -i(vsupply)" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" \
+        "wrdata extracted.wave [join $probes " "] supply" "quit" ".endc" ".end"
+    set windows [list [list $first_edge $window rise v(q0) $endpoints] [list [expr {$first_edge + $window}] $window fall v(q0) $endpoints]]
+    return [dict create text [join $lines "\n"]\n windows $windows probes [list {*}$probes supply]]
+}
+
+# The flop's setup deck with the extracted dt_dff_1 in place of the schematic flop, its clock buffer
+# a dt_inv_4 and its data driver and loads dt_inv_1
+proc carry::extracted_setup_deck {text extracted} {
+    set includes [join [lmap cell {dt_inv_1 dt_inv_4 dt_dff_1} { format ".include \"%s\"" [file join $extracted $cell.spice] }] "\n"]
+    set text [regsub -line {^\.include islands\.sp\n\.include cells\.sp$} $text $includes]
+    set text [regsub -all -line {^xclock[1-4] clock_source clk vpwr 0 dtinv$} $text ""]
+    set text [regsub -line {^xclock_wire .*$} $text "xclock clock_source clk vpwr 0 dt_inv_4"]
+    set text [regsub -all -line {^(xidle\d) (\S+) clk (\S+) \S+ vpwr 0 dff$} $text {\1 clk \2 \3 vpwr 0 dt_dff_1}]
+    set text [regsub -line {^xflop d clk q qn vpwr 0 dff$} $text {xflop clk d q vpwr 0 dt_dff_1}]
+    set text [regsub -line {^xdata data_source d vpwr 0 dtinv$} $text {xdata data_source d vpwr 0 dt_inv_1}]
+    set text [regsub -all -line {^(xload\d) q (\S+) vpwr 0 dtinv$} $text {\1 q \2 vpwr 0 dt_inv_1}]
+    set text [regsub -all -line {^x\S+_(wire|net) .*$} $text ""]
+    foreach pattern {dtinv dtwire dtnet { dff$}} {
+        if {[regexp -line "^x.*$pattern" $text]} { error "the setup deck still names the schematic cell matching '$pattern'" }
+    }
+    return $text
+}
+
 # Sites of one cell from its devices: 3 for the cell's edges, 7 for each gate net with DT devices
 # (a p-well island and an nwell island in one column), 1 for each finger column past the first on
 # that net, and a quarter for each plain pass-device finger, which sits in a band the DT columns
