@@ -15,10 +15,13 @@ The specification is doc/spec.rst. It gives the supply, the corners, the bit pit
 | tg_mux2_1 | X = S ? A1 : A0 | drawn at 25 sites (125.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.03 % at fs_070C_0v45 and 0.205 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c); its pass-gate node stays within 5.91 % of its rail at every corner (`make nodes`) |
 | tg_xor2_1 | X = A ^ B | drawn at 26 sites (130.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.19 % at fs_070C_0v45 and 0.230 V at ss_000C_0v45, same run); its pass-gate node stays within 8.07 % of its rail at every corner (`make nodes`) |
 | dt_buf_1 | X = A | as dt_inv_1 |
+| dt_dff_1 | Q = D at the rising edge of CLK | drawn at 57 sites (285.3 um²), LVS and DRC clean, characterised at five corners with clock-to-Q, setup, hold and pulse-width tables, levels and lowest supply met (6.48 % at fs_070C_0v45 and 0.220 V at ss_000C_0v45 in `signoff sim` of the level and lowest-supply benches with signoff 1.6c); every storage node stays within 7.1 % of its rail in both clock phases with both stored values at every corner (`make nodes`) |
 | tie_1 | HI = 1, LO = 0 | drawn, LVS and DRC clean, characterised at five corners |
 | rs_fill_1, rs_fill_2, rs_fill_4 | none | drawn, clean between gate cells |
 
 The six central cells (dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_xor2_1 and tg_mux2_1) pass every check of `signoff run signoff/reed_slice.toml` (signoff 1.6c), apart from the arcs capacitance items of dt_pnor3_1 at sf_070C_0v45, which signoff/pending holds as a signoff fault. The planted fault mux_inputs_swapped is caught by the logic check. On the path bench (`make path`) three of the four whole paths are within 10 %, and the rising launch at ss_000C_0v45 (+11.5 %) is a listed miss in benches/path/misses.txt (see below).
+
+dt_dff_1 passes drc, lvs, pex, lef, original, logic (with its power-up state), liberty, arcs and rebuilt at every corner, and its level and lowest-supply rows.
 
 Every other cell of the specification is listed as not built yet in signoff/pending.
 
@@ -114,7 +117,7 @@ The choice asks for these cells:
 | fa_1 | a self-contained adder with inputs A, B and CIN: DT inverters (0.42/0.64 um) for the complements of A, B and CIN, DT pass devices of one finger (0.64 um nfet, 0.84 um pfet, each body on its own gate), the first XOR's XNOR node as the select complement, COUT through two DT inverters (0.42/0.64 um and 0.64/1.0 um) and SUM through one (0.64/1.0 um) |
 | dt_dff_1 | Q only, and DT pass devices, without which its storage nodes leave the 10 % band at ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45 |
 
-No select multiplexer and no extra inverter is needed any more, and the datapath asks dt_dff_1 for no QN. The prediction is on the schematic with the island model, which is within 6 % of the review's stand-ins built from the extracted TG cells, on the slow side. The rows stream_integrator8_* stay pending until the array's own bench meets them.
+No select multiplexer and no extra inverter is needed any more, and the datapath asks dt_dff_1 for no QN. With both cells drawn, `tclsh scripts/benches/carry.tcl -extracted build/carry_extracted` times the same four carry-save bits on the extracted fa_1, dt_dff_1, dt_inv_1 and dt_inv_4. It gave 5033 ns at ss_000C_0v45 against the schematic's 4476 ns (+12.4 %), 35 % under the limit, and 36 ns to 534 ns at the other corners (benches/carry/README.md). The rows stream_integrator8_* stay pending until the array's own bench meets them.
 
 The flop's clock-to-Q in the carry bench's flop deck grew from 1047 ns to 1561 ns at ss_000C_0v45 with the islands, because its local clock inverters drive the islands of its DT pass devices. The flop's own sizing bench (`make sizing-dff`, benches/dff/README.md) sized it again with the islands and kept the carry bench's sizing for its margin at fs_070C_0v45. Its setup for a rising D at ss_000C_0v45 (312 ns without the islands) differs from the carry deck's (175 ns) because of the CLK edge. The carry deck drives CLK from a dt_inv_4 that also drives eight idle flops, so its edge is slower and its 50 % point comes earlier beside the flop's local clocks. The carry deck with a lone dt_inv_1 on CLK gives 320 ns, and with every other difference of the two benches as well, 312.37 ns.
 
@@ -145,7 +148,9 @@ flow/platform/reed_slice is an OpenROAD-flow-scripts platform for the library. I
 
 ## Characterisation
 
-`scripts/characterise/characterise.tcl` measures every cell at one corner on the netlist that `signoff extract` writes, in one ngspice session for each round under build/char/CORNER/. Make runs one corner a worker. Each input is driven by an edge of the library's own shape. At each corner the characteriser first records the edges of a dt_inv_1 driving each of the grid's loads as real dt_inv_1 inputs, and each slew of the grid takes the shape of the recorded edge of nearest 20 % to 80 % time. Liberty gives these shapes as a normalized_driver_waveform for the rising and for the falling edge, and every input pin names them, so that signoff simulates the tables again on the same edges. Delays are taken at 50 % and transitions from 20 % to 80 %. Each table holds its own worst side state. Energy is split into a static part (leakage, which includes the power that each input's driver gives to the DT bodies) and a switching part (the internal energy tables, where the rising output carries the load's whole CV², and the supply's DC current at the level that the input has reached is left out). The characteriser also finds each input's delay-equivalent capacitance for each edge, the load at which dt_inv_1's own delay table matches its delay into the real input. Liberty's rise_capacitance and fall_capacitance are these figures, because a driver's delay sees only the charge that arrives before its output crosses 50 %. signoff passes a capacitance only above the least charge over the swing divided by 1.35, so a figure under that floor is raised to the least charge over every state of the other inputs, divided by 1.35, plus a margin of 5 %. Liberty's capacitance is the larger of the two edges' figures. A flop takes `scripts/characterise/sequential.tcl` in place of the combinational characteriser. Every run starts with CLK low and the storage nodes set by .ic at the state that the description's node lines give, because a latch left to the operating point sits at its metastable point. It measures clock-to-Q delay, transition and energy over the whole grid of CLK slews and loads, with the flop holding the old value and D at the new one. Setup and hold for each edge of D are found over a grid of their own (CLK and D slews of 2.4 ns, 38 ns and 600 ns) by a bisection of 12 halvings inside a bracket whose ends are tried first, so a boundary outside the bracket fails and is never reported as the last step. A trial passes when Q takes the new value no more than 10 % later than with D long settled, and keeps it. The least high and low pulse widths of CLK are found the same way at the middle slew. The clock energy is measured with D held at the stored value, and every energy leaves out the supply's DC current at the level that CLK has reached, from DC sweeps of CLK in each state. Leakage is given for each state of CLK, D and the stored value (as Q), each DC state held by .nodeset. D's capacitance is taken in the transparent phase (CLK low).
+`scripts/characterise/characterise.tcl` measures every cell at one corner on the netlist that `signoff extract` writes, in one ngspice session for each round under build/char/CORNER/. Make runs one corner a worker. Each input is driven by an edge of the library's own shape. At each corner the characteriser first records the edges of a dt_inv_1 driving each of the grid's loads as real dt_inv_1 inputs, and each slew of the grid takes the shape of the recorded edge of nearest 20 % to 80 % time. Liberty gives these shapes as a normalized_driver_waveform for the rising and for the falling edge, and every input pin names them, so that signoff simulates the tables again on the same edges. Delays are taken at 50 % and transitions from 20 % to 80 %. Each table holds its own worst side state. Energy is split into a static part (leakage, which includes the power that each input's driver gives to the DT bodies) and a switching part (the internal energy tables, where the rising output carries the load's whole CV², and the supply's DC current at the level that the input has reached is left out). The characteriser also finds each input's delay-equivalent capacitance for each edge, the load at which dt_inv_1's own delay table matches its delay into the real input. Liberty's rise_capacitance and fall_capacitance are these figures, because a driver's delay sees only the charge that arrives before its output crosses 50 %. signoff passes a capacitance only above the least charge over the swing divided by 1.35, so a figure under that floor is raised to the least charge over every state of the other inputs, divided by 1.35, plus a margin of 5 %. Liberty's capacitance is the larger of the two edges' figures.
+
+A flop takes `scripts/characterise/sequential.tcl` in place of the combinational characteriser. Every run starts with CLK low and the storage nodes set by .ic at the state that the description's node lines give, because a latch left to the operating point sits at its metastable point. It measures clock-to-Q delay, transition and energy over the whole grid of CLK slews and loads, with the flop holding the old value and D at the new one. Setup and hold for each edge of D are found over a grid of their own (CLK and D slews of 2.4 ns, 38 ns and 600 ns) by a bisection of 12 halvings inside a bracket whose ends are tried first, so a boundary outside the bracket fails and is never reported as the last step. A trial passes when Q takes the new value no more than 10 % later than with D long settled, and keeps it. The least high and low pulse widths of CLK are found the same way at the middle slew. The clock energy is measured with D held at the stored value, and every energy leaves out the supply's DC current at the level that CLK has reached, from DC sweeps of CLK in the start state until CLK crosses half the supply and in the end state after it. Leakage is given for each state of CLK, D and the stored value (as Q), each DC state held by .nodeset. D's capacitance is taken in the transparent phase (CLK low).
 
 `scripts/liberty/write_liberty.tcl` writes lib/reed_slice__CORNER.lib, fails on an empty table and lists each delay or transition that falls as the load grows, and `scripts/liberty/write_verilog.tcl` writes the timed Verilog from the typical Liberty.
 

@@ -174,8 +174,22 @@ fa_1 is a self-contained adder with inputs A, B and CIN and DT pass devices of o
 
 dt_dff_1 needs only Q. The chosen adder makes its own complements, so the datapath asks for no QN. No select multiplexer and no extra inverter is needed any more, and tie_1 gives the carry into bit 0.
 
+## The choice on the extracted cells
+
+`tclsh scripts/benches/carry.tcl -extracted FOLDER` runs the four carry-save bits of the chosen form on the extracted netlists of build/extracted: fa_1 as drawn, dt_dff_1 for every register, dt_inv_1 for every stand-in and dt_inv_4 for the clock buffer. The flop's setup comes from dff_setup.sp with the same substitutions. It reads the schematic figure of the chosen attempt from the committed report and prints both. The figures below come from one run of it at the five corners on two cores.
+
+| corner | extracted | schematic with islands | difference | clock to Q, extracted | limit |
+|---|---|---|---|---|---|
+| tt_025C_0v50 | 300.9 ns | 269.6 ns | +11.6 % | 115.6 ns | 7800 ns |
+| ss_000C_0v45 | 5033.3 ns | 4476.4 ns | +12.4 % | 1885.8 ns | 7800 ns |
+| ff_070C_0v55 | 35.8 ns | 35.1 ns | +2.1 % | 13.9 ns | 7800 ns |
+| sf_070C_0v45 | 368.4 ns | 320.6 ns | +14.9 % | 145.2 ns | 7800 ns |
+| fs_070C_0v45 | 534.0 ns | 481.6 ns | +10.9 % | 167.5 ns | 7800 ns |
+
+The extracted path at ss_000C_0v45 is 35 % under the limit. The drawn cells are 2 % to 15 % slower than the schematic with the island model, because the drawn flop and adder join their columns with longer wiring than the band plan's one strip a net, and the flop's narrow ties and split gate poly differ from the stage geometry that the model takes.
+
 ## What was not run
 
-The bench runs on the schematic with the island model. The model matches the extracted dt_inv_1, dt_inv_4 and dt_buf_1 in FO4 delay within 3 % and the review's extracted TG stand-ins within 6 % on the slow side. The chosen form must still be timed on the extracted fa_1 and dt_dff_1 once they are drawn.
+The attempts run on the schematic with the island model. The model matches the extracted dt_inv_1, dt_inv_4 and dt_buf_1 in FO4 delay within 3 % and the review's extracted TG stand-ins within 6 % on the slow side. Only the chosen form was run on the extracted cells (above).
 
 The delay is the sum of the path to D and the flop's setup, measured apart. No run clocked the datapath at the predicted period to show the capture. Hold was not timed. Setup at fs_070C_0v45 is below zero for a rising D, which shortens hold margin there. A carry-save deck times four bits of one adder each, with the S register's feedback to B and the carry to the next bit's CIN modelled by launching and held registers, not by the tiled array.
