@@ -102,13 +102,23 @@ CORNER_LIBS := $(foreach corner,$(CORNERS),$(corner) $(CURDIR)/build/flow_lib/re
 $(FLOW_LIBS) &: $(LIBS) scripts/liberty/flow_libraries.tcl scripts/liberty/library.tcl
 	tclsh scripts/liberty/flow_libraries.tcl build/flow_lib $(LIBS)
 
-# The demonstration block is placed and routed afresh each time, then held to Liberty's limits
-block: views $(FLOW_LIBS)
+# Early copies of the corner libraries, every input at its delay-equivalent capacitance, which the
+# block check reads as each corner's -min library for hold
+EARLY_LIBS := $(CORNERS:%=build/early_lib/reed_slice__%.lib)
+CORNER_EARLY_LIBS := $(foreach corner,$(CORNERS),$(corner) $(CURDIR)/build/early_lib/reed_slice__$(corner).lib)
+
+build/early_lib/reed_slice__%.lib: $(foreach cell,$(LOGIC),build/char/%/$(cell).tcl) scripts/liberty/early_libraries.tcl scripts/liberty/library.tcl
+	tclsh scripts/liberty/early_libraries.tcl $* $@ $(foreach cell,$(LOGIC),build/char/$*/$(cell).tcl)
+
+# The demonstration block is placed and routed afresh each time, then held to Liberty's limits and
+# timed at every corner, hold on the early libraries
+block: views $(FLOW_LIBS) $(EARLY_LIBS)
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	cd $(BLOCK) && $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/designs/demo/config.mk NUM_CORES=$(JOBS) \
 	  REED_CELLS="$(CELLS)" REED_CORNERS="$(CORNERS)" > flow.log 2>&1 || (tail -n 40 flow.log; exit 1)
-	ODB=$(BLOCK_RESULTS)/6_final.odb SDC=$(BLOCK_RESULTS)/6_final.sdc CORNER_LIBS="$(CORNER_LIBS)" \
+	ODB=$(BLOCK_RESULTS)/6_final.odb SDC=$(BLOCK_RESULTS)/6_final.sdc SPEF=$(BLOCK_RESULTS)/6_final.spef \
+	  CORNER_LIBS="$(CORNER_LIBS)" EARLY_LIBS="$(CORNER_EARLY_LIBS)" \
 	  openroad -no_splash -exit scripts/block/check_block.tcl > $(BLOCK)/check.log 2>&1 || (cat $(BLOCK)/check.log; exit 1)
 	grep '^check_block:' $(BLOCK)/check.log
 
@@ -213,8 +223,9 @@ review:
 	done
 	tclsh scripts/benches/bench_report.tcl build/review/report.txt '_pct = ' $(REVIEW_LOGS)
 
-# Path bench at the corners of its specification section
-path: $(EXTRACTED) $(LIBS)
+# Path bench at the corners of its specification section, and the flop-to-flop hold case of
+# benches/path/hold.txt at the fast and skewed corners
+path: $(EXTRACTED) $(LIBS) $(EARLY_LIBS)
 	tclsh scripts/path/path_bench.tcl
 
 # dt_inv_1 driving one input of every cell, at every corner

@@ -274,7 +274,7 @@ This review read the work of the plan's third turn (Design review of the archite
      - high
      - The extracted dt_inv_1 with its bodies moved to the rails, driving four dt_inv_1 inputs, sat 12.4 % from VPWR at ff_070C_0v55, 20.3 % from VPWR at sf_070C_0v45 and 18.8 % from VGND at fs_070C_0v45. dt_inv_1 itself gave 4.5 %, 5.5 % and 5.8 % at the same corners.
      - cmos_inv_1 is sized at the hot skewed corners to hold its levels row. The body-tied inverter of equal widths stays a schematic device of the studies.
-     - The row levels_cmos_inv_1 at the five corners, under the issue "fa_1 on the carry bench's choice, and cmos_inv_1: release 1's last cells". It is not built yet. signoff/pending holds the row and unbuilt:cell:cmos_inv_1.
+     - The row levels_cmos_inv_1 at the five corners, under the issue "fa_1 on the carry bench's choice, and cmos_inv_1: release 1's last cells". Its sizing deck (benches/cmos_inv_1_sizing.sp, benches/cmos_inv_1/README.md) repeated the failing case (20.34 % at sf_070C_0v45 at dt_inv_1's widths) and chose six 1.0 um pfet fingers and one 1.89 um nfet. The drawn cell met the row in ``signoff sim`` of the level bench at 7.81 % (sf_070C_0v45), and its lowest supply is 0.210 V at ss_000C_0v45.
    * - 17
      - A capacitance raised only to the charge over 1.35 fails where signoff's charge is higher
      - medium
@@ -286,7 +286,7 @@ This review read the work of the plan's third turn (Design review of the archite
      - medium
      - The D input of a flop enters through a pass gate whose charge is about 3.5 times its delay-equivalent capacitance. With that charge in Liberty, the stage that drives D is 20 % to 31 % late in STA on the tables of dt_inv_1 (5.3 ns rising and 3.7 ns falling at tt, 1.2 ns to 1.4 ns at ff_070C_0v55). A short flop-to-flop path can then pass hold in STA and fail in silicon.
      - The block check judges hold on copies of the corner libraries read as the early libraries, in which every input carries its delay-equivalent capacitance. The path bench times a flop-to-flop hold case with the clock tree's worst skew in ngspice at ff_070C_0v55 and at the skewed corners.
-     - The block check's hold on the early copies and the path bench's flop-to-flop hold case, under the issue "dt_dff_1: the DT master-slave flip-flop, with sequential Liberty and a clocked block". Neither is built yet.
+     - The block check and the path bench, built under the issue "dt_dff_1: the DT master-slave flip-flop, with sequential Liberty and a clocked block". ``make block`` times hold at every corner on the routed block, with a shift register of four dt_dff_1 on a dt_buf_1 clock tree, on early libraries (build/early_lib) whose inputs carry their delay-equivalent capacitance, read as the -min libraries. Its least hold slack was 7.0 ns at ff_070C_0v55 on the early libraries against 7.3 ns on the normal ones, and no slack was negative. The path bench's flop-to-flop case, run before fa_1 and cmos_inv_1 joined the block, gave a hold margin in ngspice of 7.38 ns (D rising) and 11.26 ns (D falling) at ff_070C_0v55, 90.2 ns and 143.9 ns at sf_070C_0v45 and 117.4 ns and 100.7 ns at fs_070C_0v45. OpenSTA on the normal libraries was 0.17 ns to 12.0 ns optimistic, and on the early libraries within -7.9 ns to +2.65 ns of ngspice. The early libraries are optimistic only at fs_070C_0v45 for D falling (+2.65 ns against a margin of about 100 ns).
    * - 19
      - Plain pass devices make every TG cell slow at the slow corner
      - high

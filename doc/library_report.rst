@@ -19,6 +19,9 @@ tg_mux2_1                        0     0       0         0
 tg_xor2_1                        0     0       0         0
 dt_buf_1                         0     0       0         0
 tie_1                            0     0       0         0
+dt_dff_1                         0     0       0         0
+fa_1                             0     0       0         0
+cmos_inv_1                       0     0       0         0
 rs_fill_1 (between two dt_inv_1) 0     0       0         0
 rs_fill_2 (between two dt_inv_1) 0     0       0         0
 rs_fill_4 (between two dt_inv_1) 0     0       0         0
@@ -197,6 +200,72 @@ its rise and fall figures.
      - 7.48
      - 9.6
      - rise, fall
+   * - dt_dff_1
+     - CLK
+     - tt_025C_0v50
+     - 5.84
+     - 5.82
+     - 5.69
+     - 5.13
+     - 7.5
+     - 7.49
+     - 9.6
+     - rise, fall
+   * - dt_dff_1
+     - D
+     - tt_025C_0v50
+     - 12.7
+     - 12.9
+     - 7.3
+     - 4.74
+     - 16.3
+     - 16.5
+     - 9.6
+     - rise, fall
+   * - fa_1
+     - A
+     - tt_025C_0v50
+     - 19.5
+     - 12.4
+     - 17.3
+     - 12.4
+     - 25.1
+     - 14.9
+     - 9.6
+     - rise
+   * - fa_1
+     - B
+     - tt_025C_0v50
+     - 7.22
+     - 6.42
+     - 7.22
+     - 6.42
+     - 6.69
+     - 6.68
+     - 9.6
+     - -
+   * - fa_1
+     - CIN
+     - tt_025C_0v50
+     - 17
+     - 13.1
+     - 17
+     - 13.1
+     - 11.4
+     - 11.4
+     - 9.6
+     - -
+   * - cmos_inv_1
+     - A
+     - tt_025C_0v50
+     - 8.43
+     - 8.58
+     - 8.43
+     - 8.58
+     - 9.71
+     - 9.7
+     - 9.6
+     - -
    * - dt_inv_1
      - A
      - ss_000C_0v45
@@ -340,6 +409,72 @@ its rise and fall figures.
      - 7.4
      - 150
      - rise, fall
+   * - dt_dff_1
+     - CLK
+     - ss_000C_0v45
+     - 5.79
+     - 5.78
+     - 5.53
+     - 5.37
+     - 7.44
+     - 7.43
+     - 150
+     - rise, fall
+   * - dt_dff_1
+     - D
+     - ss_000C_0v45
+     - 12.8
+     - 12.9
+     - 7.41
+     - 5.1
+     - 16.4
+     - 16.5
+     - 150
+     - rise, fall
+   * - fa_1
+     - A
+     - ss_000C_0v45
+     - 19.6
+     - 12.7
+     - 17.1
+     - 12.7
+     - 25.2
+     - 15.5
+     - 150
+     - rise
+   * - fa_1
+     - B
+     - ss_000C_0v45
+     - 7.04
+     - 6.7
+     - 7.04
+     - 6.7
+     - 6.69
+     - 6.69
+     - 150
+     - -
+   * - fa_1
+     - CIN
+     - ss_000C_0v45
+     - 16.5
+     - 13.7
+     - 16.5
+     - 13.7
+     - 11.5
+     - 11.5
+     - 150
+     - -
+   * - cmos_inv_1
+     - A
+     - ss_000C_0v45
+     - 7.94
+     - 8.24
+     - 7.94
+     - 8.24
+     - 9.23
+     - 9.23
+     - 150
+     - -
    * - dt_inv_1
      - A
      - ff_070C_0v55
@@ -483,6 +618,72 @@ its rise and fall figures.
      - 7.63
      - 2.4
      - rise, fall
+   * - dt_dff_1
+     - CLK
+     - ff_070C_0v55
+     - 5.54
+     - 5.89
+     - 5.54
+     - 4.14
+     - 7.01
+     - 7.57
+     - 2.4
+     - fall
+   * - dt_dff_1
+     - D
+     - ff_070C_0v55
+     - 11.4
+     - 12
+     - 5.57
+     - 4.56
+     - 14.7
+     - 15.5
+     - 2.4
+     - rise, fall
+   * - fa_1
+     - A
+     - ff_070C_0v55
+     - 17.4
+     - 10.9
+     - 14.9
+     - 10.9
+     - 22.4
+     - 10.5
+     - 2.4
+     - rise
+   * - fa_1
+     - B
+     - ff_070C_0v55
+     - 6.73
+     - 5.28
+     - 6.73
+     - 5.04
+     - 6.43
+     - 6.79
+     - 2.4
+     - fall
+   * - fa_1
+     - CIN
+     - ff_070C_0v55
+     - 13.6
+     - 12.1
+     - 13.6
+     - 12.1
+     - 10.6
+     - 11.1
+     - 2.4
+     - -
+   * - cmos_inv_1
+     - A
+     - ff_070C_0v55
+     - 9.77
+     - 9.28
+     - 9.77
+     - 9.28
+     - 10.7
+     - 10.7
+     - 2.4
+     - -
    * - dt_inv_1
      - A
      - sf_070C_0v45
@@ -626,6 +827,72 @@ its rise and fall figures.
      - 7.02
      - 2.4
      - rise, fall
+   * - dt_dff_1
+     - CLK
+     - sf_070C_0v45
+     - 5.74
+     - 5.33
+     - 5.28
+     - 4.76
+     - 7.38
+     - 6.86
+     - 2.4
+     - rise, fall
+   * - dt_dff_1
+     - D
+     - sf_070C_0v45
+     - 10.5
+     - 11.7
+     - 8.49
+     - 2.39
+     - 13.4
+     - 15
+     - 2.4
+     - rise, fall
+   * - fa_1
+     - A
+     - sf_070C_0v45
+     - 18.2
+     - 13.1
+     - 18.2
+     - 13.1
+     - 21.3
+     - 7.25
+     - 2.4
+     - -
+   * - fa_1
+     - B
+     - sf_070C_0v45
+     - 6.49
+     - 6.29
+     - 6.49
+     - 6.29
+     - 6.66
+     - 6.4
+     - 2.4
+     - -
+   * - fa_1
+     - CIN
+     - sf_070C_0v45
+     - 18.9
+     - 8.79
+     - 18.9
+     - 8.79
+     - 11.3
+     - 10.6
+     - 2.4
+     - -
+   * - cmos_inv_1
+     - A
+     - sf_070C_0v45
+     - 8.53
+     - 9.65
+     - 8.53
+     - 9.65
+     - 9.89
+     - 9.88
+     - 2.4
+     - -
    * - dt_inv_1
      - A
      - fs_070C_0v45
@@ -769,6 +1036,72 @@ its rise and fall figures.
      - 7.78
      - 38
      - fall
+   * - dt_dff_1
+     - CLK
+     - fs_070C_0v45
+     - 5.53
+     - 6.03
+     - 5.53
+     - 4.34
+     - 6.19
+     - 7.76
+     - 38
+     - fall
+   * - dt_dff_1
+     - D
+     - fs_070C_0v45
+     - 11.3
+     - 11.8
+     - 3.6
+     - 8.71
+     - 14.6
+     - 15.2
+     - 38
+     - rise, fall
+   * - fa_1
+     - A
+     - fs_070C_0v45
+     - 14.7
+     - 12.2
+     - 12.2
+     - 12.2
+     - 18.9
+     - 11.1
+     - 38
+     - rise
+   * - fa_1
+     - B
+     - fs_070C_0v45
+     - 6.68
+     - 5.59
+     - 6.68
+     - 5.41
+     - 6.01
+     - 7.18
+     - 38
+     - fall
+   * - fa_1
+     - CIN
+     - fs_070C_0v45
+     - 8.58
+     - 21.5
+     - 8.58
+     - 21.5
+     - 9.8
+     - 11.6
+     - 38
+     - -
+   * - cmos_inv_1
+     - A
+     - fs_070C_0v45
+     - 9.53
+     - 9.21
+     - 9.53
+     - 9.21
+     - 10.2
+     - 10.2
+     - 38
+     - -
 
 Internal energy
 ---------------
@@ -781,6 +1114,10 @@ A single edge can still be negative. A rising input pushes charge back into VPWR
 gate-to-drain and body coupling of the DT devices, and it returns only on the falling input, so the
 sign is judged on the rise-plus-fall sum, as signoff does. The table counts, over every arc and grid
 point, the edges below zero and the sums below zero, with the least sum.
+
+A flop's rise and fall are those of Q, both on CLK's rising edge, and the charge returns on CLK's
+falling edge, so its sum also holds the clock pin's fall energy at the same slew, twice, for the two
+periods in which Q rises and falls.
 
 At the hot corners the sum falls below zero at slow edges into heavy loads. There the output lags
 the input, so the DC current of the middle levels, which flows through both devices only while the
@@ -847,6 +1184,27 @@ is not affected.
      - 0
      - 0
      - 1.38
+   * - dt_dff_1
+     - tt_025C_0v50
+     - 42
+     - 0
+     - 0
+     - 0
+     - 18.3
+   * - fa_1
+     - tt_025C_0v50
+     - 252
+     - 42
+     - 0
+     - 0
+     - 3.05
+   * - cmos_inv_1
+     - tt_025C_0v50
+     - 42
+     - 0
+     - 42
+     - 0
+     - 0.99
    * - dt_inv_1
      - ss_000C_0v45
      - 42
@@ -896,6 +1254,27 @@ is not affected.
      - 0
      - 0
      - 2.46
+   * - dt_dff_1
+     - ss_000C_0v45
+     - 42
+     - 0
+     - 0
+     - 0
+     - 19
+   * - fa_1
+     - ss_000C_0v45
+     - 252
+     - 42
+     - 0
+     - 0
+     - 4.32
+   * - cmos_inv_1
+     - ss_000C_0v45
+     - 42
+     - 0
+     - 42
+     - 0
+     - 1.33
    * - dt_inv_1
      - ff_070C_0v55
      - 42
@@ -945,6 +1324,27 @@ is not affected.
      - 0
      - 8
      - -1.37
+   * - dt_dff_1
+     - ff_070C_0v55
+     - 42
+     - 18
+     - 18
+     - 12
+     - -2.97
+   * - fa_1
+     - ff_070C_0v55
+     - 252
+     - 79
+     - 37
+     - 28
+     - -11.9
+   * - cmos_inv_1
+     - ff_070C_0v55
+     - 42
+     - 3
+     - 42
+     - 11
+     - -9.7
    * - dt_inv_1
      - sf_070C_0v45
      - 42
@@ -994,6 +1394,27 @@ is not affected.
      - 0
      - 3
      - -0.749
+   * - dt_dff_1
+     - sf_070C_0v45
+     - 42
+     - 9
+     - 6
+     - 0
+     - 4.2
+   * - fa_1
+     - sf_070C_0v45
+     - 252
+     - 54
+     - 18
+     - 5
+     - -1.19
+   * - cmos_inv_1
+     - sf_070C_0v45
+     - 42
+     - 0
+     - 42
+     - 2
+     - -0.437
    * - dt_inv_1
      - fs_070C_0v45
      - 42
@@ -1043,13 +1464,34 @@ is not affected.
      - 9
      - 12
      - -2.16
+   * - dt_dff_1
+     - fs_070C_0v45
+     - 42
+     - 0
+     - 13
+     - 0
+     - 8.24
+   * - fa_1
+     - fs_070C_0v45
+     - 252
+     - 50
+     - 19
+     - 7
+     - -2.17
+   * - cmos_inv_1
+     - fs_070C_0v45
+     - 42
+     - 0
+     - 42
+     - 4
+     - -1.78
 
 Standing current and energy per cycle
 -------------------------------------
 
 The standing current of a state is its Liberty leakage over the supply, so it includes the power that
 each input's driver gives to the DT bodies. A pseudo-NMOS cell draws a large standing current through
-its load whenever its output is low.
+its load whenever its output is low. A flop's state also gives its stored value, as the level of Q.
 
 The energy per cycle is that of one period of the 64 kHz reference clock (15.62 us) in which the cell's
 first input rises and falls once while its other inputs are low, with the output driving four
@@ -1058,6 +1500,15 @@ edges, which is what the load draws from the supply) and the input edges at the
 grid's slew of 9.6 ns. The static part is the mean leakage of the two states that the input visits,
 times the period. The switching part is the arc's rise plus fall internal energy at that point plus
 the load's C V².
+
+A flop's cycle is one period in which CLK rises and falls once and Q takes one transition, as in a
+flop that divides its clock by two, whose D is opposite to Q for nearly the whole period. Its static
+part is the mean leakage of the four states with CLK at either level and D opposite to Q, times the
+period. Its switching part is CLK's internal rise plus fall energy with D held (the clock pin's
+power at the same slew), plus one transition of Q into the same load: the mean of the rising and
+falling clock-to-Q arcs' internal energy less the clock's own rise, plus half the load's C V², since
+Q charges the load on every other cycle. The energy of the master taking the new D is in no table
+of the characteriser's result, so it is left out.
 
 .. list-table::
    :header-rows: 1
@@ -1190,6 +1641,78 @@ the load's C V².
      - tt_025C_0v50
      - all
      - 7.08
+   * - dt_dff_1
+     - tt_025C_0v50
+     - !CLK & !D & !Q
+     - 30.4
+   * - dt_dff_1
+     - tt_025C_0v50
+     - !CLK & !D & Q
+     - 32
+   * - dt_dff_1
+     - tt_025C_0v50
+     - !CLK & D & !Q
+     - 27.6
+   * - dt_dff_1
+     - tt_025C_0v50
+     - !CLK & D & Q
+     - 29.5
+   * - dt_dff_1
+     - tt_025C_0v50
+     - CLK & !D & !Q
+     - 30.2
+   * - dt_dff_1
+     - tt_025C_0v50
+     - CLK & !D & Q
+     - 29.5
+   * - dt_dff_1
+     - tt_025C_0v50
+     - CLK & D & !Q
+     - 30.2
+   * - dt_dff_1
+     - tt_025C_0v50
+     - CLK & D & Q
+     - 29.5
+   * - fa_1
+     - tt_025C_0v50
+     - !A & !B & !CIN
+     - 30.3
+   * - fa_1
+     - tt_025C_0v50
+     - !A & !B & CIN
+     - 32.4
+   * - fa_1
+     - tt_025C_0v50
+     - !A & B & !CIN
+     - 35.1
+   * - fa_1
+     - tt_025C_0v50
+     - !A & B & CIN
+     - 34.1
+   * - fa_1
+     - tt_025C_0v50
+     - A & !B & !CIN
+     - 34.6
+   * - fa_1
+     - tt_025C_0v50
+     - A & !B & CIN
+     - 33.6
+   * - fa_1
+     - tt_025C_0v50
+     - A & B & !CIN
+     - 31.3
+   * - fa_1
+     - tt_025C_0v50
+     - A & B & CIN
+     - 33.7
+   * - cmos_inv_1
+     - tt_025C_0v50
+     - !A
+     - 0.00134
+   * - cmos_inv_1
+     - tt_025C_0v50
+     - A
+     - 0.00868
    * - dt_inv_1
      - ss_000C_0v45
      - !A
@@ -1314,6 +1837,78 @@ the load's C V².
      - ss_000C_0v45
      - all
      - 0.179
+   * - dt_dff_1
+     - ss_000C_0v45
+     - !CLK & !D & !Q
+     - 0.805
+   * - dt_dff_1
+     - ss_000C_0v45
+     - !CLK & !D & Q
+     - 0.848
+   * - dt_dff_1
+     - ss_000C_0v45
+     - !CLK & D & !Q
+     - 0.726
+   * - dt_dff_1
+     - ss_000C_0v45
+     - !CLK & D & Q
+     - 0.773
+   * - dt_dff_1
+     - ss_000C_0v45
+     - CLK & !D & !Q
+     - 0.801
+   * - dt_dff_1
+     - ss_000C_0v45
+     - CLK & !D & Q
+     - 0.774
+   * - dt_dff_1
+     - ss_000C_0v45
+     - CLK & D & !Q
+     - 0.801
+   * - dt_dff_1
+     - ss_000C_0v45
+     - CLK & D & Q
+     - 0.774
+   * - fa_1
+     - ss_000C_0v45
+     - !A & !B & !CIN
+     - 0.8
+   * - fa_1
+     - ss_000C_0v45
+     - !A & !B & CIN
+     - 0.853
+   * - fa_1
+     - ss_000C_0v45
+     - !A & B & !CIN
+     - 0.914
+   * - fa_1
+     - ss_000C_0v45
+     - !A & B & CIN
+     - 0.875
+   * - fa_1
+     - ss_000C_0v45
+     - A & !B & !CIN
+     - 0.908
+   * - fa_1
+     - ss_000C_0v45
+     - A & !B & CIN
+     - 0.869
+   * - fa_1
+     - ss_000C_0v45
+     - A & B & !CIN
+     - 0.815
+   * - fa_1
+     - ss_000C_0v45
+     - A & B & CIN
+     - 0.87
+   * - cmos_inv_1
+     - ss_000C_0v45
+     - !A
+     - 0.00048
+   * - cmos_inv_1
+     - ss_000C_0v45
+     - A
+     - 0.00276
    * - dt_inv_1
      - ff_070C_0v55
      - !A
@@ -1438,6 +2033,78 @@ the load's C V².
      - ff_070C_0v55
      - all
      - 515
+   * - dt_dff_1
+     - ff_070C_0v55
+     - !CLK & !D & !Q
+     - 1.56e+03
+   * - dt_dff_1
+     - ff_070C_0v55
+     - !CLK & !D & Q
+     - 1.6e+03
+   * - dt_dff_1
+     - ff_070C_0v55
+     - !CLK & D & !Q
+     - 1.47e+03
+   * - dt_dff_1
+     - ff_070C_0v55
+     - !CLK & D & Q
+     - 1.56e+03
+   * - dt_dff_1
+     - ff_070C_0v55
+     - CLK & !D & !Q
+     - 1.51e+03
+   * - dt_dff_1
+     - ff_070C_0v55
+     - CLK & !D & Q
+     - 1.53e+03
+   * - dt_dff_1
+     - ff_070C_0v55
+     - CLK & D & !Q
+     - 1.51e+03
+   * - dt_dff_1
+     - ff_070C_0v55
+     - CLK & D & Q
+     - 1.53e+03
+   * - fa_1
+     - ff_070C_0v55
+     - !A & !B & !CIN
+     - 1.6e+03
+   * - fa_1
+     - ff_070C_0v55
+     - !A & !B & CIN
+     - 1.71e+03
+   * - fa_1
+     - ff_070C_0v55
+     - !A & B & !CIN
+     - 2.05e+03
+   * - fa_1
+     - ff_070C_0v55
+     - !A & B & CIN
+     - 2.16e+03
+   * - fa_1
+     - ff_070C_0v55
+     - A & !B & !CIN
+     - 1.84e+03
+   * - fa_1
+     - ff_070C_0v55
+     - A & !B & CIN
+     - 1.96e+03
+   * - fa_1
+     - ff_070C_0v55
+     - A & B & !CIN
+     - 1.83e+03
+   * - fa_1
+     - ff_070C_0v55
+     - A & B & CIN
+     - 2e+03
+   * - cmos_inv_1
+     - ff_070C_0v55
+     - !A
+     - 0.0467
+   * - cmos_inv_1
+     - ff_070C_0v55
+     - A
+     - 1.11
    * - dt_inv_1
      - sf_070C_0v45
      - !A
@@ -1562,6 +2229,78 @@ the load's C V².
      - sf_070C_0v45
      - all
      - 40.3
+   * - dt_dff_1
+     - sf_070C_0v45
+     - !CLK & !D & !Q
+     - 126
+   * - dt_dff_1
+     - sf_070C_0v45
+     - !CLK & !D & Q
+     - 132
+   * - dt_dff_1
+     - sf_070C_0v45
+     - !CLK & D & !Q
+     - 122
+   * - dt_dff_1
+     - sf_070C_0v45
+     - !CLK & D & Q
+     - 133
+   * - dt_dff_1
+     - sf_070C_0v45
+     - CLK & !D & !Q
+     - 128
+   * - dt_dff_1
+     - sf_070C_0v45
+     - CLK & !D & Q
+     - 133
+   * - dt_dff_1
+     - sf_070C_0v45
+     - CLK & D & !Q
+     - 129
+   * - dt_dff_1
+     - sf_070C_0v45
+     - CLK & D & Q
+     - 133
+   * - fa_1
+     - sf_070C_0v45
+     - !A & !B & !CIN
+     - 129
+   * - fa_1
+     - sf_070C_0v45
+     - !A & !B & CIN
+     - 141
+   * - fa_1
+     - sf_070C_0v45
+     - !A & B & !CIN
+     - 164
+   * - fa_1
+     - sf_070C_0v45
+     - !A & B & CIN
+     - 177
+   * - fa_1
+     - sf_070C_0v45
+     - A & !B & !CIN
+     - 153
+   * - fa_1
+     - sf_070C_0v45
+     - A & !B & CIN
+     - 166
+   * - fa_1
+     - sf_070C_0v45
+     - A & B & !CIN
+     - 152
+   * - fa_1
+     - sf_070C_0v45
+     - A & B & CIN
+     - 170
+   * - cmos_inv_1
+     - sf_070C_0v45
+     - !A
+     - 0.046
+   * - cmos_inv_1
+     - sf_070C_0v45
+     - A
+     - 0.0244
    * - dt_inv_1
      - fs_070C_0v45
      - !A
@@ -1686,6 +2425,78 @@ the load's C V².
      - fs_070C_0v45
      - all
      - 38.9
+   * - dt_dff_1
+     - fs_070C_0v45
+     - !CLK & !D & !Q
+     - 148
+   * - dt_dff_1
+     - fs_070C_0v45
+     - !CLK & !D & Q
+     - 140
+   * - dt_dff_1
+     - fs_070C_0v45
+     - !CLK & D & !Q
+     - 133
+   * - dt_dff_1
+     - fs_070C_0v45
+     - !CLK & D & Q
+     - 127
+   * - dt_dff_1
+     - fs_070C_0v45
+     - CLK & !D & !Q
+     - 121
+   * - dt_dff_1
+     - fs_070C_0v45
+     - CLK & !D & Q
+     - 118
+   * - dt_dff_1
+     - fs_070C_0v45
+     - CLK & D & !Q
+     - 121
+   * - dt_dff_1
+     - fs_070C_0v45
+     - CLK & D & Q
+     - 118
+   * - fa_1
+     - fs_070C_0v45
+     - !A & !B & !CIN
+     - 155
+   * - fa_1
+     - fs_070C_0v45
+     - !A & !B & CIN
+     - 145
+   * - fa_1
+     - fs_070C_0v45
+     - !A & B & !CIN
+     - 172
+   * - fa_1
+     - fs_070C_0v45
+     - !A & B & CIN
+     - 156
+   * - fa_1
+     - fs_070C_0v45
+     - A & !B & !CIN
+     - 149
+   * - fa_1
+     - fs_070C_0v45
+     - A & !B & CIN
+     - 134
+   * - fa_1
+     - fs_070C_0v45
+     - A & B & !CIN
+     - 141
+   * - fa_1
+     - fs_070C_0v45
+     - A & B & CIN
+     - 133
+   * - cmos_inv_1
+     - fs_070C_0v45
+     - !A
+     - 0.0039
+   * - cmos_inv_1
+     - fs_070C_0v45
+     - A
+     - 1.63
 
 .. list-table::
    :header-rows: 1
@@ -1738,6 +2549,24 @@ the load's C V².
      - 54.5
      - 11
      - 65.5
+   * - dt_dff_1
+     - tt_025C_0v50
+     - CLK
+     - 233
+     - 15.7
+     - 249
+   * - fa_1
+     - tt_025C_0v50
+     - A
+     - 253
+     - 22.9
+     - 276
+   * - cmos_inv_1
+     - tt_025C_0v50
+     - A
+     - 0.0391
+     - 9.28
+     - 9.32
    * - dt_inv_1
      - ss_000C_0v45
      - A
@@ -1780,6 +2609,24 @@ the load's C V².
      - 1.25
      - 9.03
      - 10.3
+   * - dt_dff_1
+     - ss_000C_0v45
+     - CLK
+     - 5.54
+     - 13.2
+     - 18.8
+   * - fa_1
+     - ss_000C_0v45
+     - A
+     - 6
+     - 19.1
+     - 25.1
+   * - cmos_inv_1
+     - ss_000C_0v45
+     - A
+     - 0.0114
+     - 7.45
+     - 7.46
    * - dt_inv_1
      - ff_070C_0v55
      - A
@@ -1822,6 +2669,24 @@ the load's C V².
      - 3.9e+03
      - 11.5
      - 3.91e+03
+   * - dt_dff_1
+     - ff_070C_0v55
+     - CLK
+     - 1.31e+04
+     - 13.6
+     - 1.32e+04
+   * - fa_1
+     - ff_070C_0v55
+     - A
+     - 1.48e+04
+     - 21.1
+     - 1.48e+04
+   * - cmos_inv_1
+     - ff_070C_0v55
+     - A
+     - 4.97
+     - 11.1
+     - 16
    * - dt_inv_1
      - sf_070C_0v45
      - A
@@ -1864,6 +2729,24 @@ the load's C V².
      - 257
      - 7.87
      - 265
+   * - dt_dff_1
+     - sf_070C_0v45
+     - CLK
+     - 907
+     - 9.11
+     - 916
+   * - fa_1
+     - sf_070C_0v45
+     - A
+     - 993
+     - 14.5
+     - 1.01e+03
+   * - cmos_inv_1
+     - sf_070C_0v45
+     - A
+     - 0.247
+     - 7.41
+     - 7.65
    * - dt_inv_1
      - fs_070C_0v45
      - A
@@ -1906,6 +2789,24 @@ the load's C V².
      - 250
      - 7.73
      - 258
+   * - dt_dff_1
+     - fs_070C_0v45
+     - CLK
+     - 899
+     - 11.5
+     - 910
+   * - fa_1
+     - fs_070C_0v45
+     - A
+     - 1.07e+03
+     - 14.2
+     - 1.08e+03
+   * - cmos_inv_1
+     - fs_070C_0v45
+     - A
+     - 5.73
+     - 7.44
+     - 13.2
 
 Table shape
 -----------
@@ -1955,6 +2856,18 @@ output, which switches later on a steeper part of the input.
      - tt_025C_0v50
      - 0
      - none
+   * - dt_dff_1
+     - tt_025C_0v50
+     - 1
+     - fall_transition
+   * - fa_1
+     - tt_025C_0v50
+     - 3
+     - fall_transition
+   * - cmos_inv_1
+     - tt_025C_0v50
+     - 1
+     - fall_transition
    * - dt_inv_1
      - ss_000C_0v45
      - 1
@@ -1984,6 +2897,18 @@ output, which switches later on a steeper part of the input.
      - 0
      - none
    * - tie_1
+     - ss_000C_0v45
+     - 0
+     - none
+   * - dt_dff_1
+     - ss_000C_0v45
+     - 0
+     - none
+   * - fa_1
+     - ss_000C_0v45
+     - 0
+     - none
+   * - cmos_inv_1
      - ss_000C_0v45
      - 0
      - none
@@ -2019,6 +2944,18 @@ output, which switches later on a steeper part of the input.
      - ff_070C_0v55
      - 0
      - none
+   * - dt_dff_1
+     - ff_070C_0v55
+     - 0
+     - none
+   * - fa_1
+     - ff_070C_0v55
+     - 7
+     - fall_transition, rise_transition
+   * - cmos_inv_1
+     - ff_070C_0v55
+     - 0
+     - none
    * - dt_inv_1
      - sf_070C_0v45
      - 1
@@ -2051,6 +2988,18 @@ output, which switches later on a steeper part of the input.
      - sf_070C_0v45
      - 0
      - none
+   * - dt_dff_1
+     - sf_070C_0v45
+     - 1
+     - fall_transition
+   * - fa_1
+     - sf_070C_0v45
+     - 11
+     - fall_transition
+   * - cmos_inv_1
+     - sf_070C_0v45
+     - 1
+     - fall_transition
    * - dt_inv_1
      - fs_070C_0v45
      - 0
@@ -2083,6 +3032,18 @@ output, which switches later on a steeper part of the input.
      - fs_070C_0v45
      - 0
      - none
+   * - dt_dff_1
+     - fs_070C_0v45
+     - 0
+     - none
+   * - fa_1
+     - fs_070C_0v45
+     - 14
+     - fall_transition, rise_transition
+   * - cmos_inv_1
+     - fs_070C_0v45
+     - 0
+     - none
 
 Vertical bipolar estimate
 -------------------------
@@ -2095,9 +3056,12 @@ from VPWR to VGND. The kit's MOS models and Magic's extraction both leave the tr
 Liberty leakage leaves its current out too. Liberty stays that of the extracted netlist, because the
 extracted netlist is what signoff simulates again.
 
-``make bipolar`` estimates the current in one ngspice session for each corner. Each cell is held at its
-DC operating point in every input vector, with its inputs at 0 V or the supply and its outputs
-unloaded, which is the state in which its leakage is characterised. Each source and drain of a DT
+``make bipolar`` estimates the current in one ngspice session for each corner, and the flops in a
+second. Each cell is held at its DC operating point in every input vector, with its inputs at 0 V or
+the supply and its outputs unloaded, which is the state in which its leakage is characterised. A
+flop is held in every input vector with each stored value, its nodes set to that state by .nodeset,
+and the estimate fails unless its output settles within 10 % of the supply from the stored value.
+Each source and drain of a DT
 device is taken as an emitter. The kit's two sizes of each transistor (sky130_fd_pr__npn_05v5 with emitters of 1.00 x 1.00 um and 1.00 x 2.00 um, sky130_fd_pr__pnp_05v5 with emitters of 0.68 x 0.68 um and 3.40 x 3.40 um) are
 simulated at that junction's bias and the corner's temperature. Their
 collector currents are split into an area part and a perimeter part, which are scaled to the
@@ -2109,7 +3073,8 @@ The figure is an estimate within about a factor of 2. The kit's models describe 
 their own base and collector contacts, not a MOS source or drain inside a DT well, and the scaling
 reaches junctions with more perimeter for their area than either model has. Each entry of the table
 gives the share of the worst input vector and then the mean share over all input vectors, both in
-percent. The figures of every vector and junction are in build/bipolar/CORNER.tcl.
+percent; a flop's vectors are its states, each an input vector with a stored value. The figures of
+every vector and junction are in build/bipolar/CORNER.tcl.
 
 .. list-table::
    :header-rows: 1
@@ -2120,12 +3085,24 @@ percent. The figures of every vector and junction are in build/bipolar/CORNER.tc
      - ff_070C_0v55
      - sf_070C_0v45
      - fs_070C_0v45
+   * - cmos_inv_1
+     - no DT device
+     - no DT device
+     - no DT device
+     - no DT device
+     - no DT device
    * - dt_buf_1
      - 4.6 / 4.6
      - 1.8 / 1.8
      - 13 / 13
      - 6.7 / 6.7
      - 6.8 / 6.5
+   * - dt_dff_1
+     - 4.9 / 4.6
+     - 1.9 / 1.8
+     - 14 / 13
+     - 7 / 6.7
+     - 6.7 / 6.1
    * - dt_inv_1
      - 7.7 / 5.5
      - 2.9 / 2.1
@@ -2150,6 +3127,12 @@ percent. The figures of every vector and junction are in build/bipolar/CORNER.tc
      - 19 / 9.3
      - 7.9 / 5.9
      - 8.7 / 2.3
+   * - fa_1
+     - 4.8 / 4.5
+     - 1.8 / 1.7
+     - 13 / 12
+     - 6.6 / 6.4
+     - 6.6 / 5.9
    * - tg_mux2_1
      - 5.4 / 4.5
      - 2 / 1.7

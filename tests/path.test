@@ -12,6 +12,7 @@ set ::limits [dict create path 10 stage 10]
 proc bench {name chain cells libs args} {
     set out [scratch $name]
     if {"-misses" ni $args} { lappend args -misses [file join $::cases no_misses.txt] }
+    if {"-hold_corners" ni $args} { lappend args -hold_corners {} }
     set result [run tclsh [file join $::root scripts path path_bench.tcl] -chain $chain -cells $cells -libs $libs \
         -models [file join $::cases no_devices.lib] -out $out {*}$args tt_025C_0v50]
     return [list {*}$result $out]
@@ -279,12 +280,198 @@ test path-misses-2 {a listed miss whose whole path is now within the limit fails
 test path-misses-3 {a garbled or missing list of known misses fails} -body {
     lassign [bench path-misses-garbled [file join $::cases chain.txt] $::cases [file join $::cases exact] -misses [file join $::cases garbled_misses.txt]] garbled_status garbled
     lassign [bench path-misses-missing [file join $::cases chain.txt] $::cases [file join $::cases exact] -misses [file join $::cases nokit.txt]] missing_status missing
-    list $garbled_status [string match "*which is not: CORNER rise|fall REASON*" $garbled] $missing_status
+    list $garbled_status [string match "*which is not: CORNER rise|fall|hold_rise|hold_fall REASON*" $garbled] $missing_status
 } -result {1 1 1}
 
 test path-misses-4 {one path listed and one not: the unlisted one fails the bench} -body {
     set comparisons [list {corner tt launch rise within 0} {corner tt launch fall within 0}]
     pathbench::verdict $comparisons [dict create "tt rise" reason]
 } -result {failed {{tt fall}} known {{tt rise}} stale {}}
+
+
+# Pin directions and senses of the hold case's cells, as pathbench::cell_views gives them
+set ::views {
+    dt_buf_1 {pins {A input X output} senses {{A X} positive_unate}}
+    dt_inv_1 {pins {A input Y output} senses {{A Y} negative_unate}}
+    dt_dff_1 {pins {CLK input D input Q output} senses {{CLK Q} non_unate}}
+}
+
+# A Liberty of the test inverter, a buffer made from it and the test flop, at tt_025C_0v50
+proc hold_library {folder} {
+    set inverter [liberty::read_result [file join $::root tests cases liberty dt_inv_1.tcl]]
+    set buffer [dict replace $inverter cell dt_buf_1]
+    dict set buffer pins [dict create A [dict get $inverter pins A] X [dict replace [dict get $inverter pins Y] function A]]
+    dict set buffer arcs [lmap arc [dict get $inverter arcs] { dict replace $arc pin X sense positive_unate }]
+    set flop [liberty::read_result [file join $::root tests cases liberty dt_dff_1.tcl]]
+    set path [file join $folder hold.lib]
+    spill $path [liberty::write reed_slice__tt_025C_0v50 [list $inverter $buffer $flop]]
+    return $path
+}
+
+# OpenSTA's hold report of the stand-in case on the stand-in Liberty
+proc hold_report_text {name} {
+    set folder [scratch $name]
+    set case [pathbench::read_case [file join $::cases hold_case.txt]]
+    set liberty [hold_library $folder]
+    lassign [pathbench::case_verilog $case [pathbench::cell_views [liberty::read $liberty]]] text names identifiers
+    spill [file join $folder hold_case.v] $text\n
+    set script [pathbench::hold_sta_script $liberty "" [file join $folder hold_case.v] $case $names $identifiers 2.0]
+    return [list [pathbench::run_sta $folder $script] $names]
+}
+
+# A hold case file of the stand-in case with one line replaced, or removed when the text is empty
+proc edited_case {name pattern text} {
+    set lines [split [slurp [file join $::cases hold_case.txt]] "\n"]
+    set index [lsearch -regexp $lines $pattern]
+    if {$index < 0} { error "no line matches $pattern" }
+    set lines [expr {$text eq "" ? [lreplace $lines $index $index] : [lreplace $lines $index $index $text]}]
+    set path [file join [scratch $name] hold_case.txt]
+    spill $path [join $lines "\n"]
+    return $path
+}
+
+# Cells of each path of a case
+proc path_cells {paths} {
+    lmap role {launch capture data} { lmap stage [dict get $paths $role] { dict get $stage cell } }
+}
+
+test path-hold-read-1 {the committed hold case runs between two dt_dff_1, each clocked through dt_buf_1 alone, at the three hold corners} -body {
+    set case [pathbench::read_case [file join $::root benches path hold.txt]]
+    set paths [pathbench::case_paths $case $::views 0]
+    set buffers [lsort -unique [concat {*}[lrange [path_cells $paths] 0 1]]]
+    list [dict get $case instances [dict get $case launch] cell] [dict get $case instances [dict get $case capture] cell] $buffers \
+        [expr {[llength [lindex [path_cells $paths] 0]] > 0}] [dict keys [dict get $case routed]]
+} -result {dt_dff_1 dt_dff_1 dt_buf_1 1 {ff_070C_0v55 sf_070C_0v45 fs_070C_0v45}}
+
+test path-hold-read-2 {a missing hold case fails} -body {
+    list [catch { pathbench::read_case [file join [scratch path-hold-missing] none.txt] } message] [string match "cannot read the hold case*" $message]
+} -result {1 1}
+
+test path-hold-read-3 {a garbled line fails and is named} -body {
+    set found {}
+    foreach {pattern text} {
+        {^net clock_root} {net clock_root two}
+        {^net clock_leaf} {net clock_leaf -3.0}
+        {^instance between} {instance between dt_inv_1 A:q_first Y=d_second}
+        {^port out} {port out q_second}
+        {^routed} {routed ff_070C_0v55 7.5}
+        {^launch} {launch first second}
+        {^clock} {clocks clk}
+    } {
+        catch { pathbench::read_case [edited_case path-hold-garbled $pattern $text] } message
+        lappend found [regexp {line \d+ is not|line \d+ has A:q_first, which is not PIN=NET} $message]
+    }
+    set found
+} -result {1 1 1 1 1 1 1}
+
+test path-hold-read-4 {a case whose lines do not join up fails} -body {
+    set found {}
+    foreach {pattern text expected} {
+        {^instance between} {instance between dt_inv_1 A=q_first Y=d_elsewhere} {*connects between/Y to d_elsewhere, which has no net line}
+        {^port out} {port out q_nowhere 10} {*puts the port out on q_nowhere, which has no net line}
+        {^net q_second} "net q_second 0\nnet spare 1.0" {*lists the net spare, which nothing connects}
+        {^capture} {capture first} {*launches and captures at the same flop}
+        {^launch} {} {*names no launch}
+        {^instance second} {instance second dt_dff_1 CLK=clock_leaf Q=q_second} {*leaves D of the capture flop second unconnected}
+        {^launch} {launch elsewhere} {*has no instance line for the launch flop elsewhere}
+    } {
+        lappend found [catch { pathbench::read_case [edited_case path-hold-joined $pattern $text] } message] [string match $expected $message]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test path-hold-paths-1 {the paths of the stand-in case, and the levels that an inverter between the flops gives, from either stored value} -body {
+    set case [pathbench::read_case [file join $::cases hold_case.txt]]
+    set found {}
+    foreach stored {0 1} {
+        set paths [pathbench::case_paths $case $::views $stored]
+        lappend found [path_cells $paths] [dict get $paths old_d] [dict get $paths capture_stored] \
+            [lmap net {clk clock_root clock_leaf q_first d_second q_second} { dict get $paths levels $net }]
+    }
+    set found
+} -result {{{dt_buf_1 dt_buf_1} {dt_buf_1 dt_buf_1} dt_inv_1} 1 0 {0 0 0 0 1 0} {{dt_buf_1 dt_buf_1} {dt_buf_1 dt_buf_1} dt_inv_1} 0 1 {0 0 0 1 0 1}}
+
+test path-hold-paths-2 {two drivers on a net, an inverting clock path or a cell of two inputs on a path fails} -body {
+    set found {}
+    set case [pathbench::read_case [edited_case path-hold-drivers {^instance load} "instance load dt_dff_1 CLK=clock_root Q=q_first"]]
+    lappend found [catch { pathbench::case_paths $case $::views 0 } message] [string match "the net q_first has two drivers*" $message]
+    set case [pathbench::read_case [edited_case path-hold-inverting {^instance tree_leaf} "instance tree_leaf dt_inv_1 A=clock_root Y=clock_leaf"]]
+    lappend found [catch { pathbench::case_paths $case $::views 0 } message] [string match "the clock path to the launch flop inverts at tree_leaf" $message]
+    set views [dict replace $::views dt_inv_1 {pins {A input B input Y output} senses {{A Y} negative_unate {B Y} negative_unate}}]
+    set case [pathbench::read_case [edited_case path-hold-inputs {^instance between} "instance between dt_inv_1 A=q_first B=clock_root Y=d_second"]]
+    lappend found [catch { pathbench::case_paths $case $views 0 } message] [string match "between (dt_inv_1) on the path to d_second has 2 inputs*" $message]
+} -result {1 1 1 1 1 1}
+
+test path-hold-sta-1 {the stand-in case's hold paths in OpenSTA give both D edges, their clocks and slack} -body {
+    lassign [hold_report_text path-hold-sta] text names
+    set paths [pathbench::parse_hold $text]
+    set found {}
+    foreach edge {rise fall} {
+        set figures [pathbench::hold_figures [dict get $paths $edge] [dict get $names first] [dict get $names second]]
+        set path [dict get $paths $edge]
+        lappend found [dict get $figures q_edge] [expr {abs([dict get $path arrival] - [dict get $path required] - [dict get $figures slack]) < 2e-4}] \
+            [expr {[dict get $figures capture_clock] == [dict get $figures launch_clock]}] [expr {[dict get $figures capture_d] > [dict get $figures launch_q]}]
+    }
+    set found
+} -result {fall 1 1 1 rise 1 1 1}
+
+test path-hold-sta-2 {a garbled line, a warning, a missing edge or a missing hold time fails} -body {
+    lassign [hold_report_text path-hold-sta-garbled] text names
+    set found {}
+    set garbled [regsub {\n(\s+\S+\s+\S+\s+)v (\S+/Q)} $text "\n\\1x \\2"]
+    lappend found [expr {$garbled ne $text}] [catch { pathbench::parse_hold $garbled } message] [string match "unparsed STA line *" $message]
+    lappend found [catch { pathbench::parse_hold "Warning: nokit.lib line 1, library not found.\n$text" } message] [string match "unparsed STA line 1: Warning*" $message]
+    set half [string range $text 0 [string first "Startpoint" $text 10]-1]
+    lappend found [catch { pathbench::parse_hold $half } message] [expr {[string match "STA reports no hold path to a rising D" $message] || [string match "STA reports no hold path to a falling D" $message]}]
+    set holdless [regsub -all {\n[^\n]*library hold time} $text ""]
+    lappend found [catch { pathbench::parse_hold $holdless } message] [string match "*has no library hold time" $message]
+    lappend found [catch { pathbench::hold_figures [dict get [pathbench::parse_hold $text] rise] [dict get $names first] nowhere } message] $message
+} -result {1 1 1 1 1 1 1 1 1 1 {the STA hold path has no pin nowhere/D}}
+
+test path-hold-replay-1 {a replayed waveform moves later, holds its first value from zero, keeps every step of its edge and drops its flat tail} -body {
+    set points [pathbench::replay_points {0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9} {0 0 0 0.25 0.5 0.5 0.5} 1e-9 0.5]
+    lmap value $points { format %.3g $value }
+} -result {0 0 3e-09 0 4e-09 0.25 5e-09 0.5}
+
+test path-hold-measure-1 {clock arrivals, the launching output and D after the port's edge, and a flat D fails} -body {
+    set path [file join [scratch path-hold-measure] wave.txt]
+    set lines [list "time v(n1) v(n2) v(n3) v(n4)"]
+    foreach t {0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9} {
+        set port [expr {min(0.5, max(0.0, 0.5 * ($t - 1e-9) / 1e-9))}]
+        set clock [expr {min(0.5, max(0.0, 0.5 * ($t - 2e-9) / 1e-9))}]
+        set q [expr {min(0.5, max(0.0, 0.5 * ($t - 4e-9) / 1e-9))}]
+        lappend lines "$t $port $clock $q 0.5"
+    }
+    spill $path [join $lines "\n"]\n
+    set wave [pathbench::read_wave $path {v(n1) v(n2) v(n3) v(n4)}]
+    set probes [dict create clock n1 launch_clock n2 capture_clock n2 launch_q n3 capture_d n3 capture_q n4]
+    set figures [pathbench::hold_measure $wave $probes 0.5 rise]
+    set flat [dict replace $probes capture_d n4]
+    list [lmap key {port slew launch_clock capture_clock launch_q capture_d d_slew} { format %.3g [dict get $figures $key] }] [dict get $figures d_edge] \
+        [catch { pathbench::hold_measure $wave $flat 0.5 rise } message] $message
+} -result {{1.5e-09 6e-10 1e-09 1e-09 3e-09 3e-09 6e-10} rise 1 {the capturing flop's D does not change after the clock}}
+
+test path-hold-passes-1 {a hold trial passes when the output reaches the reference trial's level in time, and fails late, short, crossing back or never crossing} -body {
+    # The output falls from 0.5 V through 0.25 V at 2 ns and settles at 0.02 V; the clock is at 1 ns
+    set q [dict create time {0 1e-9 2e-9 3e-9 4e-9} q {0.5 0.5 0.25 0.02 0.02}]
+    set back [dict create time {0 1e-9 2e-9 3e-9 4e-9} q {0.5 0.5 0.25 0.02 0.3}]
+    set never [dict create time {0 1e-9 2e-9 3e-9 4e-9} q {0.5 0.5 0.4 0.3 0.3}]
+    set found [list [pathbench::hold_passes $q 1e-9 1e-9 0 0.02 0.5 0.1] [pathbench::hold_passes $q 1e-9 0.9e-9 0 0.02 0.5 0.1]]
+    foreach level {0.011 0.029 0.0085 0.0315} { lappend found [pathbench::hold_passes $q 1e-9 1e-9 0 $level 0.5 0.1] }
+    lappend found [pathbench::hold_passes $back 1e-9 1e-9 0 0.3 0.5 0.1] [pathbench::hold_passes $never 1e-9 1e-9 0 0.3 0.5 0.1]
+} -result {1 0 1 1 0 0 0 0}
+
+test path-hold-verdict-1 {a hold margin below zero fails unless listed, a listed one at or above zero is stale, and zero passes} -body {
+    set margins [dict create {ff rise} -1e-12 {ff fall} 0.0 {sf rise} 2e-9 {sf fall} -3e-9]
+    pathbench::verdict [pathbench::hold_comparisons $margins] [dict create "sf hold_fall" reason "sf hold_rise" reason]
+} -result {failed {{ff hold_rise}} known {{sf hold_fall}} stale {{sf hold_rise}}}
+
+test path-misses-5 {the known misses take hold_rise and hold_fall, and no other case} -body {
+    set folder [scratch path-misses-hold]
+    spill [file join $folder good.txt] "# known misses\nff_070C_0v55 hold_rise D races the pass gate\nff_070C_0v55 hold_fall the same\n"
+    spill [file join $folder bad.txt] "ff_070C_0v55 hold_up no such case\n"
+    list [pathbench::read_misses [file join $folder good.txt]] [catch { pathbench::read_misses [file join $folder bad.txt] } message] \
+        [string match "*which is not: CORNER rise|fall|hold_rise|hold_fall REASON" $message]
+} -result {{{ff_070C_0v55 hold_rise} {D races the pass gate} {ff_070C_0v55 hold_fall} {the same}} 1 1}
 
 cleanupTests

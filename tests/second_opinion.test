@@ -358,6 +358,56 @@ test energy-cycle-flop-1 {two periods of the reference clock on dt_dff_1, Q risi
     list [expr {abs($per_cycle * 1e15 / $total - 1) < 0.25}] [expr {abs($switching_cycle * 1e15 / $switching - 1) < 0.35}]
 } -result {1 1}
 
+test capacitance-dc-2 {fa_1's B at fs_070C_0v45: its charge over swing of each edge, with the DC current before and after the edge as baselines, is Liberty's} -body {
+    # The own check that stands in for signoff's at this point (signoff/pending): B rises and falls on
+    # the library's fastest edges with A and CIN low, and the charge of each edge beyond the input
+    # current that B settles at before and after it, over the swing, must lie within a factor of 1.35
+    # of Liberty's figure for that edge, signoff's own bound, and capacitance within it of the larger.
+    set cell fa_1
+    set pin B
+    set found [result fs_070C_0v45 $cell]
+    set vdd [dict get $found vdd]
+    set description [char::read_description [file join $::root cells $cell $cell.char]]
+    set inputs [dict get $description inputs]
+    set ports [char::ports [file join $::root build extracted $cell.spice] $cell]
+    set points [pulse $found 0 $vdd 0.2e-6 6e-6]
+    set vector [lmap other $inputs { expr {$other eq $pin ? [continue] : [list $other 0]} }]
+    set nodes [lmap port $ports node [char::vector_nodes $ports $vector vpwr cell] { expr {$port eq $pin ? "a" : $node} }]
+    set lines [list "* $cell input $pin rising and falling" ".include corner.sp" ".include \"[file join $::root build extracted $cell.spice]\"" \
+        "vsupply vpwr 0 $vdd" "vin a 0 pwl([join [lmap value $points { format %.12g $value }] " "])" "xcell [join $nodes " "] $cell"]
+    foreach output [dict get $description outputs] { lappend lines "cload_$output cell_[string tolower $output] 0 [lindex [dict get $found loads] 0]" }
+    lappend lines ".option method=gear reltol=1e-4" ".control" "set wr_vecnames" "set wr_singlescale" "option numdgt=12" \
+        "tran 1e-10 12e-6 0 1e-9" "wrdata input.txt v(a) i(vin)" "quit" ".endc" ".end"
+    lassign [simulate capacitance-$cell-$pin fs_070C_0v45 $lines] folder
+    set wave [char::read_wave [file join $folder input.txt] {v(a) i(vin)}]
+    set times [dict get $wave time]
+    set volts [dict get $wave v(a)]
+    set amps [lmap value [dict get $wave i(vin)] { expr {-$value} }]
+    set low [char::interpolate $times $amps 0.15e-6]
+    set high [char::interpolate $times $amps 4.9e-6]
+    set charges {}
+    foreach edge {rise fall} from {0 5e-6} to {5e-6 12e-6} before [list $low $high] after [list $high [lindex $amps end]] {
+        set part_times {}
+        set part_amps {}
+        foreach t $times i $amps {
+            if {$t >= $from && $t <= $to} {
+                lappend part_times $t
+                lappend part_amps $i
+            }
+        }
+        set middle [char::crossing $times $volts [expr {$vdd / 2}] $edge $from]
+        dict set charges $edge [expr {abs([char::charge $part_times $part_amps $middle $before $after]) / $vdd}]
+    }
+    set within {}
+    foreach key {rise_capacitance fall_capacitance capacitance} edge [list rise fall [expr {[dict get $charges rise] > [dict get $charges fall] ? "rise" : "fall"}]] {
+        set liberty [dict get $found pins $pin $key]
+        set second [dict get $charges $edge]
+        puts [format "%s %s at fs_070C_0v45: DC low %.4g A, high %.4g A; %s charge over swing %.4g F, Liberty's %s %.4g F" $cell $pin $low $high $edge $second $key $liberty]
+        lappend within [expr {$liberty / $second < 1.35 && $second / $liberty < 1.35}]
+    }
+    set within
+} -result {1 1 1}
+
 # The extracted load devices of a pseudo-NMOS cell: pfets whose gate is on VGND, as {drain source body line}
 proc load_devices {cell} {
     set found {}

@@ -29,18 +29,21 @@ set b [flop::column [flop::next_tie $a] \
 # bn: first XOR's an nfet and A pfet onto m1
 set bn [flop::column [flop::next_tie $b] [list [list $pass_n]] [list [list $pass_p]] {} bars]
 
-# m1: multiplexer's A nfet and CIN pfet onto m2, sum XOR's cn nfet and CIN pfet onto m3, then
-# inverter to p
-set m1 [flop::column [flop::next_tie $bn] \
-    [list [list $pass_n] [list $pass_n] [list $large_n]] \
-    [list [list $pass_p] [list $pass_p] [list $large_p]] {4} bars]
+# Inverter m1 to p
+set m1 [flop::column [flop::next_tie $bn] [list [list $large_n]] [list [list $large_p]] {0} bars]
 
-# p: multiplexer's CIN nfet and A pfet onto m2, sum XOR's CIN nfet and cn pfet onto m3
+# p: multiplexer's CIN nfet and A pfet onto m2, sum XOR's CIN nfet and cn pfet onto m3, then
+# inverter to pb
 set p [flop::column [flop::next_tie $m1] \
+    [list [list $pass_n] [list $pass_n] [list $small_n]] \
+    [list [list $pass_p] [list $pass_p] [list $small_p]] {4} bars]
+
+# pb: multiplexer's A nfet and CIN pfet onto m2, sum XOR's cn nfet and CIN pfet onto m3
+set pb [flop::column [flop::next_tie $p] \
     [list [list $pass_n] [list $pass_n]] [list [list $pass_p] [list $pass_p]] {} bars]
 
 # Inverters CIN to cn, m2 to c1, c1 to COUT and m3 to SUM
-set cin [flop::column [flop::next_tie $p] [list [list $small_n]] [list [list $small_p]] {0} bars]
+set cin [flop::column [flop::next_tie $pb] [list [list $small_n]] [list [list $small_p]] {0} bars]
 set m2 [flop::column [flop::next_tie $cin] [list [list $small_n]] [list [list $small_p]] {0} bars]
 set c1 [flop::column [flop::next_tie $m2] [list [list $large_n]] [list [list $large_p]] {0} bars]
 set m3 [flop::column [flop::next_tie $c1] [list [list $large_n]] [list [list $large_p]] {0} bars]
@@ -53,10 +56,10 @@ draw_rails $width
 draw_dnwell_band $width
 
 # Columns and the strips that cross the channel
-foreach column [list $a $b $bn $m1 $p $cin $m2 $c1 $m3] {
+foreach column [list $a $b $bn $m1 $p $pb $cin $m2 $c1 $m3] {
     flop::draw_column $column
 }
-foreach {column k} [list $a 1 $b 1 $b 3 $bn 1 $m1 1 $m1 2 $m1 5 $p 0 $p 3 $cin 1 $m2 1 $c1 1 $m3 1] {
+foreach {column k} [list $a 1 $b 1 $b 3 $bn 1 $m1 1 $p 0 $p 3 $p 5 $pb 1 $pb 2 $cin 1 $m2 1 $c1 1 $m3 1] {
     flop::output $column $k
 }
 
@@ -68,24 +71,25 @@ draw_substrate_tie
 # Outputs and m1 to the gates of the next column
 flop::run [flop::at $b 3] [dict get $bn tie] {*}$link
 flop::run [flop::at $bn 1] [dict get $m1 tie] {*}$link
-flop::run [flop::at $m1 5] [dict get $p tie] {*}$link
+flop::run [flop::at $m1 1] [dict get $p tie] {*}$link
+flop::run [flop::at $p 5] [dict get $pb tie] {*}$link
 flop::run [flop::at $m2 1] [dict get $c1 tie] {*}$link
 
 # Channel levels. Where a hole's contact and an island's contact share a column, the hole's net
 # takes a track at least three levels below the island's, so that their strips keep apart.
 set level_cn_low  0
 set level_a_low   1
-set level_m3      2
 set level_an_low  3
-set level_cin     4
+set level_m3      3
+set level_cin     5
 set level_m1      5
-set level_a_high  7
-set level_cn_high 7
-set level_an_high 9
-set level_m2      9
+set level_an_high 7
+set level_m2      7
+set level_a_high  9
+set level_cn_high 9
 
 # A
-adder::track $level_a_low [list [list at [dict get $a tie]] [list hole $b 0] [list hole $m1 0]]
+adder::track $level_a_low [list [list at [dict get $a tie]] [list hole $b 0] [list hole $pb 0]]
 adder::track $level_a_high [list [list at [dict get $a tie]] [list island $bn 0] [list island $p 1]]
 
 # an
@@ -96,16 +100,16 @@ adder::track $level_an_high [list [list at [flop::at $a 1]] [list island $b 0]]
 adder::track $level_m1 [list [list at [flop::at $b 1]] [list at [flop::at $bn 1]]]
 
 # CIN
-adder::track $level_cin [list [list island $m1 0] [list island $m1 3] [list hole $p 1] [list hole $p 2] \
+adder::track $level_cin [list [list hole $p 1] [list hole $p 2] [list island $pb 0] [list island $pb 3] \
     [list at [dict get $cin tie]]]
 
 # cn
-adder::track $level_cn_low [list [list hole $m1 3] [list at [flop::at $cin 1]]]
+adder::track $level_cn_low [list [list hole $pb 3] [list at [flop::at $cin 1]]]
 adder::track $level_cn_high [list [list island $p 2] [list at [flop::at $cin 1]]]
 
 # m2 and m3
-adder::track $level_m2 [list [list at [flop::at $m1 1]] [list at [flop::at $p 0]] [list at [dict get $m2 tie]]]
-adder::track $level_m3 [list [list at [flop::at $m1 2]] [list at [flop::at $p 3]] [list at [dict get $m3 tie]]]
+adder::track $level_m2 [list [list at [flop::at $p 0]] [list at [flop::at $pb 1]] [list at [dict get $m2 tie]]]
+adder::track $level_m3 [list [list at [flop::at $p 3]] [list at [flop::at $pb 2]] [list at [dict get $m3 tie]]]
 
 # Ports
 set pins [list A [dict get $a tie] input B [dict get $b tie] input CIN [dict get $cin tie] input \

@@ -2,8 +2,10 @@
 // Each input goes through an inverter and a buffer; the constant outputs bring in the tie cell.
 // One input is inverted by dt_inv_4, which fans out to twelve inverters.
 // The pseudo-NMOS NOR gates take inputs inverted by a dt_inv_4 each.
-// The multiplexer and the XOR take their data inputs from the lanes' inverters.
+// The multiplexer, the XOR, the full adder and the body-tied inverter take their inputs from the
+// lanes' inverters.
 module reed_slice_demo (
+    input  wire       clk,
     input  wire [3:0] a,
     output wire [3:0] y,
     output wire [3:0] y_n,
@@ -14,7 +16,11 @@ module reed_slice_demo (
     output wire       nor2,
     output wire       nor3,
     output wire       mux,
-    output wire       parity
+    output wire       parity,
+    output wire [3:0] shift,
+    output wire       carry,
+    output wire       sum,
+    output wire       compare
 );
     wire [3:0] inverted;
     wire       spread_n;
@@ -55,6 +61,19 @@ module reed_slice_demo (
     // Each pass-gate data input is driven by a DT output
     tg_mux2_1 mux_gate (.A0(inverted[0]), .A1(inverted[1]), .S(a[2]), .X(mux));
     tg_xor2_1 xor_gate (.A(inverted[2]), .B(inverted[3]), .X(parity));
+
+    // Shift the last lane along four flops. Each Q drives the next D directly, the shortest
+    // flop-to-flop path, on which hold is checked.
+    dt_dff_1 first_flop (.CLK(clk), .D(inverted[3]), .Q(shift[0]));
+    generate
+        for (i = 1; i < 4; i = i + 1) begin : stage
+            dt_dff_1 flop (.CLK(clk), .D(shift[i - 1]), .Q(shift[i]));
+        end
+    endgenerate
+
+    // The full adder takes three lanes' inverted inputs, and the body-tied inverter a fourth
+    fa_1 adder (.A(inverted[0]), .B(inverted[1]), .CIN(inverted[2]), .COUT(carry), .SUM(sum));
+    cmos_inv_1 compare_gate (.A(inverted[3]), .Y(compare));
 
     assign high = 1'b1;
     assign low = 1'b0;

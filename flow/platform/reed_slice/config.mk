@@ -30,6 +30,7 @@ export TIEHI_CELL_AND_PORT = tie_1 HI
 export TIELO_CELL_AND_PORT = tie_1 LO
 export MIN_BUF_CELL_AND_PORTS = dt_buf_1 A X
 export ABC_DRIVER_CELL = dt_buf_1
+export CTS_BUF_LIST = dt_buf_1
 # One dt_inv_1 input, in fF
 export ABC_LOAD_IN_FF = 7.44
 

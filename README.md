@@ -15,6 +15,8 @@ The specification is doc/spec.rst. It gives the supply, the corners, the bit pit
 | tg_mux2_1 | X = S ? A1 : A0 | drawn at 25 sites (125.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.03 % at fs_070C_0v45 and 0.205 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c); its pass-gate node stays within 5.91 % of its rail at every corner (`make nodes`) |
 | tg_xor2_1 | X = A ^ B | drawn at 26 sites (130.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.19 % at fs_070C_0v45 and 0.230 V at ss_000C_0v45, same run); its pass-gate node stays within 8.07 % of its rail at every corner (`make nodes`) |
 | dt_buf_1 | X = A | as dt_inv_1 |
+| fa_1 | SUM = A ^ B ^ CIN, COUT = majority | drawn at 79 sites (395.4 um²) as the carry bench chose it (own complements of A, B and CIN, one-finger DT pass devices, and an inverter for the select complement so that the XOR node drives one input), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.22 % at fs_070C_0v45 and 0.215 V at ss_000C_0v45 in `signoff sim` with signoff 1.6c); every pass-gate node within 9.52 % of its rail at every corner (`make nodes`) |
+| cmos_inv_1 | Y = !A | drawn at 13 sites (65.06 um²) with body-tied devices sized at the hot skewed corners (six 1.0 um pfet fingers, one 1.89 um nfet; benches/cmos_inv_1/README.md), LVS and DRC clean, characterised at five corners, levels and lowest supply met (7.81 % at sf_070C_0v45 and 0.210 V at ss_000C_0v45 in `signoff sim` with signoff 1.6c) |
 | dt_dff_1 | Q = D at the rising edge of CLK | drawn at 57 sites (285.3 um²), LVS and DRC clean, characterised at five corners with clock-to-Q, setup, hold and pulse-width tables, levels and lowest supply met (6.48 % at fs_070C_0v45 and 0.220 V at ss_000C_0v45 in `signoff sim` of the level and lowest-supply benches with signoff 1.6c); every storage node stays within 7.1 % of its rail in both clock phases with both stored values at every corner (`make nodes`) |
 | tie_1 | HI = 1, LO = 0 | drawn, LVS and DRC clean, characterised at five corners |
 | rs_fill_1, rs_fill_2, rs_fill_4 | none | drawn, clean between gate cells |
@@ -114,7 +116,7 @@ The choice asks for these cells:
 
 | cell | what the choice needs |
 |---|---|
-| fa_1 | a self-contained adder with inputs A, B and CIN: DT inverters (0.42/0.64 um) for the complements of A, B and CIN, DT pass devices of one finger (0.64 um nfet, 0.84 um pfet, each body on its own gate), the first XOR's XNOR node as the select complement, COUT through two DT inverters (0.42/0.64 um and 0.64/1.0 um) and SUM through one (0.64/1.0 um) |
+| fa_1 | a self-contained adder with inputs A, B and CIN: DT inverters (0.42/0.64 um) for the complements of A, B and CIN, DT pass devices of one finger (0.64 um nfet, 0.84 um pfet, each body on its own gate), COUT through two DT inverters (0.42/0.64 um and 0.64/1.0 um) and SUM through one (0.64/1.0 um). The bench's choice took the first XOR's XNOR node as the select complement. The drawn cell takes it from a DT inverter (0.42/0.64 um) instead, because the four DT pass devices on the XNOR node left it 12.46 % from its rail at fs_070C_0v45 |
 | dt_dff_1 | Q only, and DT pass devices, without which its storage nodes leave the 10 % band at ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45 |
 
 No select multiplexer and no extra inverter is needed any more, and the datapath asks dt_dff_1 for no QN. With both cells drawn, `tclsh scripts/benches/carry.tcl -extracted build/carry_extracted` times the same four carry-save bits on the extracted fa_1, dt_dff_1, dt_inv_1 and dt_inv_4. It gave 5033 ns at ss_000C_0v45 against the schematic's 4476 ns (+12.4 %), 35 % under the limit, and 36 ns to 534 ns at the other corners (benches/carry/README.md). The rows stream_integrator8_* stay pending until the array's own bench meets them.
@@ -144,7 +146,7 @@ Every width and spacing is drawn above the kit's rule by the margin that doc/spe
 
 flow/platform/reed_slice is an OpenROAD-flow-scripts platform for the library. It reads the sky130hd technology LEF, router settings, RC settings and KLayout technology where they lie under `$FLOW_HOME`, and the cells' LEF, Liberty and GDS from build/. It buffers with dt_buf_1, ties constants with tie_1 and fills rows with rs_fill_1, rs_fill_2 and rs_fill_4. The cells tie their wells inside, so the flow inserts no tap cell. The power grid runs met1 rails joined by met4 straps. Every corner library is read. The flow and the block check see max_fanout at one corner only, so they read flow copies of the corner libraries (build/flow_lib, written by scripts/liberty/flow_libraries.tcl) in which each output pin carries its smallest max_fanout over the five corners. Repair then never leaves a net beyond the level limit of the hot skewed corners, and a pseudo-NMOS output keeps its own lower limit without narrowing every other net.
 
-`make block` places and routes flow/designs/demo, a block that uses every row cell, in build/block, and then `scripts/block/check_block.tcl` fails it if any net breaks Liberty's max_fanout, max_capacitance or max_transition at any corner. signoff's routed check takes its final database and GDS.
+`make block` places and routes flow/designs/demo, a block that uses every row cell, in build/block, and then `scripts/block/check_block.tcl` fails it if any net breaks Liberty's max_fanout, max_capacitance or max_transition at any corner. The block clocks four dt_dff_1 as a shift register from its port clk at the 64 kHz reference clock, through a clock tree that OpenROAD builds from dt_buf_1 (CTS_BUF_LIST). The check times setup and hold at every corner on the routed block with propagated clocks and the routed parasitics, read once for each corner, and fails on any negative slack. Hold is timed on early libraries (build/early_lib, written by scripts/liberty/early_libraries.tcl), read as the -min libraries, in which every input carries its delay-equivalent capacitance and not the charge floor, because late pass-gate data would make hold slack look larger than it is. signoff's routed check takes the final database and GDS.
 
 ## Characterisation
 
@@ -164,4 +166,6 @@ doc/library_report.rst is written by `make report` and copied by `make commit`. 
 
 `make drive` simulates, at every corner, a dt_inv_1 driving one input of every cell on the extracted netlists. Each input must either leave the dt_inv_1 within 10 % of its expected rail, or carry a fanout_load above dt_inv_1's max_fanout at that corner, so that no block wires it from a dt_inv_1. It writes build/drive/report.txt and fails otherwise.
 
-`make path` times the chain of benches/path/chain.txt with OpenSTA from Liberty and with ngspice on the extracted cells at tt_025C_0v50 and ss_000C_0v45, and reports every stage's error. The whole path must agree within the limit of the specification's Path bench section, unless benches/path/misses.txt lists it with its reason. The chain runs through tg_mux2_1 (A0, with S low) and tg_xor2_1 (A, with B high), each pass-gate input driven by a dt_inv_1. Liberty gives each input the capacitance that a driver's delay sees, raised to signoff's charge floor where needed (see Characterisation). In the run of `make path` on this Liberty, the whole path is +6.0 % (rise) and +9.4 % (fall) slow in OpenSTA at tt_025C_0v50 and +11.5 % and +9.2 % at ss_000C_0v45, against +16.5 % to +22.4 % when Liberty gave the charge over the swing. The rising launch at ss_000C_0v45 is a listed miss. A pass-gate data input sits at the charge floor, far above its delay-equivalent figure (tg_mux2_1 A0 9.80 fF rise against 4.16 fF at ss_000C_0v45), so the dt_inv_1 stage that drives it is still 21 % to 30 % slow in OpenSTA on the rising launch, and the tg_xor2_1 stage is 14 % to 30 % slow. The multiplexer stage is within 2.4 %.
+`make path` times the chain of benches/path/chain.txt with OpenSTA from Liberty and with ngspice on the extracted cells at tt_025C_0v50 and ss_000C_0v45, and reports every stage's error. The whole path must agree within the limit of the specification's Path bench section, unless benches/path/misses.txt lists it with its reason. The chain runs through tg_mux2_1 (A0, with S low) and tg_xor2_1 (A, with B high), each pass-gate input driven by a dt_inv_1. Liberty gives each input the capacitance that a driver's delay sees, raised to signoff's charge floor where needed (see Characterisation). In the run of `make path` on this Liberty, the whole path is +6.0 % (rise) and +9.4 % (fall) slow in OpenSTA at tt_025C_0v50 and +11.5 % and +9.2 % at ss_000C_0v45, against +16.5 % to +22.4 % when Liberty gave the charge over the swing. The rising launch at ss_000C_0v45 is a listed miss. A pass-gate data input sits at the charge floor, far above its delay-equivalent figure (tg_mux2_1 A0 9.80 fF rise against 4.16 fF at ss_000C_0v45), so the dt_inv_1 stage that drives it is still 21 % to 30 % slow in OpenSTA on the rising launch, and the tg_xor2_1 stage is 14 % to 30 % slow. The multiplexer stage is within 2.4 %. The chain also runs through fa_1 from CIN to COUT (A high, B low) and from A to SUM (B and CIN low).
+
+The path bench also times a flop-to-flop hold case: the shift register pair of the routed block with the least hold slack (benches/path/hold.txt, written from the block by `tclsh scripts/path/path_bench.tcl -write_hold benches/path/hold.txt`), with the capturing flop's recorded clock replayed earlier or later by a bisection of 12 halvings, in ngspice at ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45, beside OpenSTA's hold margin on the normal and on the early libraries. A hold margin that is negative in ngspice fails the bench unless benches/path/misses.txt lists it.

@@ -168,7 +168,7 @@ The limit binds at ss_000C_0v45 only. At the hot corners the standing current of
 
 fa_1 is a self-contained adder with inputs A, B and CIN and DT pass devices of one finger (0.64 um nfet, 0.84 um pfet, each body on its own gate).
 
-* DT inverters (0.42/0.64 um) make the complements of A and B. The first XOR takes A and its complement as pass-gate data, gated by B and its complement, and a DT inverter (0.64/1.0 um) on its XNOR node gives p. The XNOR node itself serves as the complement of p, so fa_1 has no select inverter.
+* DT inverters (0.42/0.64 um) make the complements of A and B. The first XOR takes A and its complement as pass-gate data, gated by B and its complement, and a DT inverter (0.64/1.0 um) on its XNOR node gives p. In the chosen attempt the XNOR node itself serves as the complement of p. The drawn fa_1 takes the complement of p from a DT inverter (0.42/0.64 um) instead, as save_select_inverter does with two: with the XNOR node as the gate and body of four pass devices, the extracted cell left that node 12.46 % from its rail at fs_070C_0v45, and with the inverter 9.52 %.
 * The carry multiplexer passes CIN when p is high and A when p is low. Two DT inverters (0.42/0.64 um, then 0.64/1.0 um) drive COUT, so the carry keeps its sense.
 * The sum XOR takes CIN and its complement from a DT inverter (0.42/0.64 um) inside the cell, and a DT inverter (0.64/1.0 um) drives SUM.
 
