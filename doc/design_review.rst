@@ -262,7 +262,7 @@ This review read the work of the plan's third turn (Design review of the archite
      - high
      - The worst path runs from Q of bit 0 through its XOR and carry select, six carry stages and the SUM XOR of bit 7. On stand-ins built from the extracted tg_xor2_1 and tg_mux2_1, each carry loading a multiplexer and an XOR data input, it took 27.9 us with Q rising and 16.1 us with Q falling at ss_000C_0v45, before clock-to-Q and setup. Eight stages with an inverting dt_inv_1 in each took 16.7 us, and 12.1 us with a pass gate three times wider and dt_inv_4. Every figure exceeds the row stream_integrator8_worst_path. The plan's bench summed the carries alone on the schematic.
      - Before fa_1 is drawn, the carry bench times the whole register-to-register path with devices of drawn size and their junctions. It tries pass-device widths, buffer sizes, an inverting carry with self-dual odd bits, a buffer on every second bit and a carry select on the upper half. If no structure meets the row, the rows stay pending with the figures of every attempt, and the datapath changes instead of the row.
-     - The carry bench (``make sizing-carry``, benches/carry/README.md), built under the issue "The carry bench, which chooses the datapath's carry before the flop and the adder are drawn" and run again with the island model under the issue "The DT islands' capacitance in the schematic benches, and the carry-save integrator". Its first run, without the islands, chose dt_select_upper3 at 6087 ns. With the islands (finding 20) no ripple, carry-select or pipelined attempt in the table below is within 80 % of the limit, and the bench chose the carry-save form save_small at 4476 ns at ss_000C_0v45. The review's stand-ins on the extracted TG cells took 29.53 us (Q rising) and 16.78 us (Q falling), and the same structure on the schematic with the islands is 3.5 % to 5.8 % slower than that, where without them it was 1.30 to 1.34 times faster. Under the issue "fa_1 on the carry bench's choice, and cmos_inv_1: release 1's last cells", ``tclsh scripts/benches/carry.tcl -extracted`` timed the choice on the extracted fa_1, dt_dff_1, dt_inv_1 and dt_inv_4: 5033 ns at ss_000C_0v45 against the schematic's 4476 ns (+12.4 %), 35 % under the limit. signoff/pending keeps the stream_integrator8 rows until the array's own bench meets them.
+     - The carry bench (``make sizing-carry``, benches/carry/README.md), built under the issue "The carry bench, which chooses the datapath's carry before the flop and the adder are drawn" and run again with the island model under the issue "The DT islands' capacitance in the schematic benches, and the carry-save integrator". Its first run, without the islands, chose dt_select_upper3 at 6087 ns. With the islands (finding 20) no ripple, carry-select or pipelined attempt in the table below is within 80 % of the limit, and the bench chose the carry-save form save_small at 4476 ns at ss_000C_0v45. The review's stand-ins on the extracted TG cells took 29.53 us (Q rising) and 16.78 us (Q falling), and the same structure on the schematic with the islands is 3.5 % to 5.8 % slower than that, where without them it was 1.30 to 1.34 times faster. Under the issue "fa_1 on the carry bench's choice, and cmos_inv_1: release 1's last cells", ``tclsh scripts/benches/carry.tcl -extracted`` timed the choice on the extracted fa_1, dt_dff_1, dt_inv_1 and dt_inv_4: 5088 ns at ss_000C_0v45 against the schematic's 4476 ns (+13.7 %), 35 % under the limit. signoff/pending keeps the stream_integrator8 rows until the array's own bench meets them.
    * - 15
      - A latch loop of one inverter loses its state
      - high

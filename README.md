@@ -119,7 +119,7 @@ The choice asks for these cells:
 | fa_1 | a self-contained adder with inputs A, B and CIN: DT inverters (0.42/0.64 um) for the complements of A, B and CIN, DT pass devices of one finger (0.64 um nfet, 0.84 um pfet, each body on its own gate), COUT through two DT inverters (0.42/0.64 um and 0.64/1.0 um) and SUM through one (0.64/1.0 um). The bench's choice took the first XOR's XNOR node as the select complement. The drawn cell takes it from a DT inverter (0.42/0.64 um) instead, because the four DT pass devices on the XNOR node left it 12.46 % from its rail at fs_070C_0v45 |
 | dt_dff_1 | Q only, and DT pass devices, without which its storage nodes leave the 10 % band at ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45 |
 
-No select multiplexer and no extra inverter is needed any more, and the datapath asks dt_dff_1 for no QN. With both cells drawn, `tclsh scripts/benches/carry.tcl -extracted build/carry_extracted` times the same four carry-save bits on the extracted fa_1, dt_dff_1, dt_inv_1 and dt_inv_4. It gave 5033 ns at ss_000C_0v45 against the schematic's 4476 ns (+12.4 %), 35 % under the limit, and 36 ns to 534 ns at the other corners (benches/carry/README.md). The rows stream_integrator8_* stay pending until the array's own bench meets them.
+No select multiplexer and no extra inverter is needed any more, and the datapath asks dt_dff_1 for no QN. With both cells drawn, `tclsh scripts/benches/carry.tcl -extracted build/carry_extracted` times the same four carry-save bits on the extracted fa_1, dt_dff_1, dt_inv_1 and dt_inv_4. It gave 5088 ns at ss_000C_0v45 against the schematic's 4476 ns (+13.7 %), 35 % under the limit, and 35 ns to 509 ns at the other corners (benches/carry/README.md). The rows stream_integrator8_* stay pending until the array's own bench meets them.
 
 The flop's clock-to-Q in the carry bench's flop deck grew from 1047 ns to 1561 ns at ss_000C_0v45 with the islands, because its local clock inverters drive the islands of its DT pass devices. The flop's own sizing bench (`make sizing-dff`, benches/dff/README.md) sized it again with the islands and kept the carry bench's sizing for its margin at fs_070C_0v45. Its setup for a rising D at ss_000C_0v45 (312 ns without the islands) differs from the carry deck's (175 ns) because of the CLK edge. The carry deck drives CLK from a dt_inv_4 that also drives eight idle flops, so its edge is slower and its 50 % point comes earlier beside the flop's local clocks. The carry deck with a lone dt_inv_1 on CLK gives 320 ns, and with every other difference of the two benches as well, 312.37 ns.
 

@@ -176,17 +176,17 @@ dt_dff_1 needs only Q. The chosen adder makes its own complements, so the datapa
 
 ## The choice on the extracted cells
 
-`tclsh scripts/benches/carry.tcl -extracted FOLDER` runs the four carry-save bits of the chosen form on the extracted netlists of build/extracted: fa_1 as drawn, dt_dff_1 for every register, dt_inv_1 for every stand-in and dt_inv_4 for the clock buffer. The flop's setup comes from dff_setup.sp with the same substitutions. It reads the schematic figure of the chosen attempt from the committed report and prints both. The figures below come from one run of it at the five corners on two cores.
+`tclsh scripts/benches/carry.tcl -extracted FOLDER` runs the four carry-save bits of the chosen form on the extracted netlists of build/extracted: fa_1 as drawn, dt_dff_1 for every register, dt_inv_1 for every stand-in and dt_inv_4 for the clock buffer. The flop's setup comes from dff_setup.sp with the same substitutions. It reads the schematic figure of the chosen attempt from the committed report and prints both. The figures below come from one run of it at the five corners on one core, on the drawn fa_1 with its select-complement inverter (see Cells that the choice asks for). A run on the first drawing, without that inverter, gave 5033.3 ns at ss_000C_0v45.
 
 | corner | extracted | schematic with islands | difference | clock to Q, extracted | limit |
 |---|---|---|---|---|---|
-| tt_025C_0v50 | 300.9 ns | 269.6 ns | +11.6 % | 115.6 ns | 7800 ns |
-| ss_000C_0v45 | 5033.3 ns | 4476.4 ns | +12.4 % | 1885.8 ns | 7800 ns |
-| ff_070C_0v55 | 35.8 ns | 35.1 ns | +2.1 % | 13.9 ns | 7800 ns |
-| sf_070C_0v45 | 368.4 ns | 320.6 ns | +14.9 % | 145.2 ns | 7800 ns |
-| fs_070C_0v45 | 534.0 ns | 481.6 ns | +10.9 % | 167.5 ns | 7800 ns |
+| tt_025C_0v50 | 297.6 ns | 269.6 ns | +10.4 % | 115.6 ns | 7800 ns |
+| ss_000C_0v45 | 5087.9 ns | 4476.4 ns | +13.7 % | 1886.0 ns | 7800 ns |
+| ff_070C_0v55 | 35.3 ns | 35.1 ns | +0.6 % | 13.9 ns | 7800 ns |
+| sf_070C_0v45 | 363.8 ns | 320.6 ns | +13.5 % | 145.3 ns | 7800 ns |
+| fs_070C_0v45 | 508.5 ns | 481.6 ns | +5.6 % | 167.5 ns | 7800 ns |
 
-The extracted path at ss_000C_0v45 is 35 % under the limit. The drawn cells are 2 % to 15 % slower than the schematic with the island model, because the drawn flop and adder join their columns with longer wiring than the band plan's one strip a net, and the flop's narrow ties and split gate poly differ from the stage geometry that the model takes.
+The extracted path at ss_000C_0v45 is 35 % under the limit. The drawn cells are 1 % to 14 % slower than the schematic with the island model, because the drawn flop and adder join their columns with longer wiring than the band plan's one strip a net, and the flop's narrow ties and split gate poly differ from the stage geometry that the model takes.
 
 ## What was not run
 
