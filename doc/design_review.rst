@@ -286,7 +286,7 @@ This review read the work of the plan's third turn (Design review of the archite
      - medium
      - The D input of a flop enters through a pass gate whose charge is about 3.5 times its delay-equivalent capacitance. With that charge in Liberty, the stage that drives D is 20 % to 31 % late in STA on the tables of dt_inv_1 (5.3 ns rising and 3.7 ns falling at tt, 1.2 ns to 1.4 ns at ff_070C_0v55). A short flop-to-flop path can then pass hold in STA and fail in silicon.
      - The block check judges hold on copies of the corner libraries read as the early libraries, in which every input carries its delay-equivalent capacitance. The path bench times a flop-to-flop hold case with the clock tree's worst skew in ngspice at ff_070C_0v55 and at the skewed corners.
-     - The block check and the path bench, built under the issue "dt_dff_1: the DT master-slave flip-flop, with sequential Liberty and a clocked block". ``make block`` times hold at every corner on the routed block, with a shift register of four dt_dff_1 on a dt_buf_1 clock tree, on early libraries (build/early_lib) whose inputs carry their delay-equivalent capacitance, read as the -min libraries. Its least hold slack was 7.0 ns at ff_070C_0v55 on the early libraries against 7.3 ns on the normal ones, and no slack was negative. The path bench's flop-to-flop case, run before fa_1 and cmos_inv_1 joined the block, gave a hold margin in ngspice of 7.38 ns (D rising) and 11.26 ns (D falling) at ff_070C_0v55, 90.2 ns and 143.9 ns at sf_070C_0v45 and 117.4 ns and 100.7 ns at fs_070C_0v45. OpenSTA on the normal libraries was 0.17 ns to 12.0 ns optimistic, and on the early libraries within -7.9 ns to +2.65 ns of ngspice. The early libraries are optimistic only at fs_070C_0v45 for D falling (+2.65 ns against a margin of about 100 ns).
+     - The block check and the path bench, built under the issue "dt_dff_1: the DT master-slave flip-flop, with sequential Liberty and a clocked block". ``make block`` times hold at every corner on the routed block, with a shift register of four dt_dff_1 on a dt_buf_1 clock tree, on early libraries (build/early_lib) whose inputs carry their delay-equivalent capacitance, read as the -min libraries. In the run of ``make block`` with every cell of the list, its least hold slack was 7.40 ns at ff_070C_0v55 on the early libraries against 7.75 ns on the normal ones, and no slack was negative. The path bench's flop-to-flop case, run before fa_1 and cmos_inv_1 joined the block, gave a hold margin in ngspice of 7.38 ns (D rising) and 11.26 ns (D falling) at ff_070C_0v55, 90.2 ns and 143.9 ns at sf_070C_0v45 and 117.4 ns and 100.7 ns at fs_070C_0v45. OpenSTA on the normal libraries was 0.17 ns to 12.0 ns optimistic, and on the early libraries within -7.9 ns to +2.65 ns of ngspice. The early libraries are optimistic only at fs_070C_0v45 for D falling (+2.65 ns against a margin of about 100 ns).
    * - 19
      - Plain pass devices make every TG cell slow at the slow corner
      - high
