@@ -63,13 +63,13 @@ proc compared {sta_delays} {
     return [pathbench::compare tt_025C_0v50 rise $chain $sta $spice $::limits]
 }
 
-test path-chain-1 {the committed chain has at least six stages, runs through both TG cells with side pins tied, and has extra fan-out} -body {
+test path-chain-1 {the committed chain has at least six stages, runs through both TG cells and fa_1 with side pins tied, and has extra fan-out} -body {
     set chain [pathbench::read_chain [file join $::root benches path chain.txt]]
     set cells [lsort -unique [lmap stage $chain { dict get $stage cell }]]
     set fanouts [lsort -unique [lmap stage $chain { dict get $stage fanout }]]
     set tied [lmap stage $chain { expr {[dict size [dict get $stage ties]] ? [dict get $stage cell] : [continue]} }]
     list [expr {[llength $chain] >= 6}] $cells [expr {[llength $fanouts] > 1}] $tied
-} -result {1 {dt_buf_1 dt_inv_1 tg_mux2_1 tg_xor2_1} 1 {tg_mux2_1 tg_xor2_1}}
+} -result {1 {dt_buf_1 dt_inv_1 fa_1 tg_mux2_1 tg_xor2_1} 1 {tg_mux2_1 tg_xor2_1 fa_1 fa_1}}
 
 test path-chain-2 {a missing chain file fails} -body {
     list [catch { pathbench::read_chain [file join [scratch path-chain-missing] none.txt] } message] [string match "cannot read the chain*" $message]
@@ -260,7 +260,7 @@ test path-bench-4 {a missing extracted netlist fails the bench} -body {
 test path-bench-5 {a stage that never switches fails after the bounded windows} -body {
     lassign [bench path-bench-stuck [file join $::cases one_stage.txt] [file join $::cases stuck] [file join $::cases exact]] status output out
     list $status [regexp -all {ngspice window} $output] [string match "*rise launch: v(n0) has no rising crossing of half the supply*" $output]
-} -result {1 3 1}
+} -result {1 4 1}
 
 test path-bench-6 {an ngspice error fails the bench with ngspice's own message} -body {
     lassign [bench path-bench-model [file join $::cases one_stage.txt] [file join $::cases unknown_model] [file join $::cases exact]] status output out

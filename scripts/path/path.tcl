@@ -12,7 +12,8 @@ namespace eval pathbench {
     variable load_input A
     variable load_output Y
 
-    # Ramp into the driver, and the transient's samples and window rounds
+    # Ramp into the driver, and the transient's samples and window rounds (1 us to 27 us, which the chain
+    # through fa_1 needs at ss_000C_0v45)
     variable ramp_start 10e-9
     variable ramp_length 20e-9
     variable first_window 1e-6
