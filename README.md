@@ -166,6 +166,6 @@ doc/library_report.rst is written by `make report` and copied by `make commit`. 
 
 `make drive` simulates, at every corner, a dt_inv_1 driving one input of every cell on the extracted netlists. Each input must either leave the dt_inv_1 within 10 % of its expected rail, or carry a fanout_load above dt_inv_1's max_fanout at that corner, so that no block wires it from a dt_inv_1. It writes build/drive/report.txt and fails otherwise.
 
-`make path` times the chain of benches/path/chain.txt with OpenSTA from Liberty and with ngspice on the extracted cells at tt_025C_0v50 and ss_000C_0v45, and reports every stage's error. The whole path must agree within the limit of the specification's Path bench section, unless benches/path/misses.txt lists it with its reason. The chain runs through tg_mux2_1 (A0, with S low) and tg_xor2_1 (A, with B high), each pass-gate input driven by a dt_inv_1. Liberty gives each input the capacitance that a driver's delay sees, raised to signoff's charge floor where needed (see Characterisation). In the run of `make path` on this Liberty, the whole path is +6.0 % (rise) and +9.4 % (fall) slow in OpenSTA at tt_025C_0v50 and +11.5 % and +9.2 % at ss_000C_0v45, against +16.5 % to +22.4 % when Liberty gave the charge over the swing. The rising launch at ss_000C_0v45 is a listed miss. A pass-gate data input sits at the charge floor, far above its delay-equivalent figure (tg_mux2_1 A0 9.80 fF rise against 4.16 fF at ss_000C_0v45), so the dt_inv_1 stage that drives it is still 21 % to 30 % slow in OpenSTA on the rising launch, and the tg_xor2_1 stage is 14 % to 30 % slow. The multiplexer stage is within 2.4 %. The chain also runs through fa_1 from CIN to COUT (A high, B low) and from A to SUM (B and CIN low).
+`make path` times the chain of benches/path/chain.txt with OpenSTA from Liberty and with ngspice on the extracted cells at tt_025C_0v50 and ss_000C_0v45, and reports every stage's error. The whole path must agree within the limit of the specification's Path bench section, unless benches/path/misses.txt lists it with its reason. The chain runs through tg_mux2_1 (A0, with S low) and tg_xor2_1 (A, with B high), each pass-gate input driven by a dt_inv_1. Liberty gives each input the capacitance that a driver's delay sees, raised to signoff's charge floor where needed (see Characterisation). Before fa_1 joined the chain, the whole path was +6.0 % (rise) and +9.4 % (fall) slow in OpenSTA at tt_025C_0v50 and +11.5 % and +9.2 % at ss_000C_0v45, against +16.5 % to +22.4 % when Liberty gave the charge over the swing. With fa_1's two stages, a CI run of `make path` gave +11.75 % and +3.76 % at tt_025C_0v50 and +12.01 % and +4.05 % at ss_000C_0v45. Both rising launches are listed misses: each of fa_1's tables holds the worst of its side states, so its A to SUM stage is 45 % slow in OpenSTA at tt_025C_0v50, and its CIN to COUT stage, a pass-gate input at the charge floor, 21 % fast. A pass-gate data input sits at the charge floor, far above its delay-equivalent figure (tg_mux2_1 A0 9.80 fF rise against 4.16 fF at ss_000C_0v45), so the dt_inv_1 stage that drives it is still 21 % to 30 % slow in OpenSTA on the rising launch, and the tg_xor2_1 stage is 14 % to 30 % slow. The multiplexer stage is within 2.4 %. The chain also runs through fa_1 from CIN to COUT (A high, B low) and from A to SUM (B and CIN low).
 
 The path bench also times a flop-to-flop hold case: the shift register pair of the routed block with the least hold slack (benches/path/hold.txt, written from the block by `tclsh scripts/path/path_bench.tcl -write_hold benches/path/hold.txt`), with the capturing flop's recorded clock replayed earlier or later by a bisection of 12 halvings, in ngspice at ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45, beside OpenSTA's hold margin on the normal and on the early libraries. A hold margin that is negative in ngspice fails the bench unless benches/path/misses.txt lists it.
