@@ -79,8 +79,10 @@ $(FILLS:%=build/verilog/%.v): build/verilog/%.v: scripts/liberty/write_verilog.t
 
 benches: build/benches/levels.sp build/benches/vddmin.sp
 
-build/benches/levels.sp build/benches/vddmin.sp &: $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).char cells/$(cell)/$(cell).cdl) scripts/benches/write_benches.tcl scripts/benches/margins.tcl
-	tclsh scripts/benches/write_benches.tcl build/benches $(LOGIC)
+# The level deck drives each input from the weakest cell that Liberty lets drive it, so it reads the
+# corner libraries
+build/benches/levels.sp build/benches/vddmin.sp &: $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).char cells/$(cell)/$(cell).cdl) $(LIBS) scripts/benches/write_benches.tcl scripts/benches/margins.tcl scripts/liberty/library.tcl
+	tclsh scripts/benches/write_benches.tcl build/benches $(LIBS:%=-liberty %) $(LOGIC)
 
 MAGS := $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).mag) -neighbour cells/dt_inv_1/dt_inv_1.mag $(foreach cell,$(FILLS),-fill cells/$(cell)/$(cell).mag)
 

@@ -36,17 +36,39 @@ proc margins::node {args} {
     string tolower [join $args _]
 }
 
-# Instance lines of one cell in one input vector, each output under four dt_inv_1 inputs
-proc margins::instances {cell ports description vector index unit_ports} {
+# Instance lines of one cell in one input vector, each output under four dt_inv_1 inputs. With
+# drivers, each input is driven by its driver, whose own input comes from a dt_inv_1 on a rail;
+# without, each input is tied to its rail.
+proc margins::instances {cell ports description vector index unit_ports {drivers {}}} {
     variable load_count
     foreach port $ports {
         if {$port ni [concat [dict get $description inputs] [dict get $description outputs] VPWR VGND]} {
             error "$cell has the port $port, which its description does not name"
         }
     }
-    set nodes [char::vector_nodes $ports $vector vpwr [node $cell $index]]
     set text [expr {[llength $vector] ? [join [lmap pair $vector { join $pair = }] " "] : "no inputs"}]
-    set lines [list "* $cell, $text" "x[node $cell $index] [join $nodes " "] $cell"]
+    set lines [list "* $cell, $text"]
+    if {[dict size $drivers]} {
+        set driven {}
+        foreach pair $vector {
+            lassign $pair pin level
+            set driver [pin_driver $drivers $cell $pin]
+            set pin_node [node $cell $index $pin]
+            set source [expr {[source_level $driver $level] ? "vpwr" : 0}]
+            lappend lines {*}[chain $pin_node $source $driver $unit_ports]
+            lappend driven [list $pin $pin_node]
+        }
+        set nodes [lmap port $ports {
+            switch -- $port {
+                VPWR { string cat vpwr }
+                VGND { string cat 0 }
+                default { expr {[dict exists $driven $port] ? [dict get $driven $port] : [node $cell $index $port]} }
+            }
+        }]
+    } else {
+        set nodes [char::vector_nodes $ports $vector vpwr [node $cell $index]]
+    }
+    lappend lines "x[node $cell $index] [join $nodes " "] $cell"
     foreach output [dict get $description outputs] {
         set driven [node $cell $index $output]
         for {set k 1} {$k <= $load_count} {incr k} {
@@ -60,7 +82,7 @@ proc margins::instances {cell ports description vector index unit_ports} {
 # its outputs' nodes. Its nodes start by .ic with CLK low and D at the stored value. Each pin's
 # waveform is a list of {time level} in phases of the run, and the supply parameter scales every
 # level, so that a lowest-supply run can change it.
-proc margins::flop_run {cell ports description tag stored waves unit_ports supply phase} {
+proc margins::flop_run {cell ports description tag stored waves unit_ports supply phase {drivers {}}} {
     variable load_count
     set lines {}
     foreach pin [dict get $description inputs] {
@@ -70,7 +92,15 @@ proc margins::flop_run {cell ports description tag stored waves unit_ports suppl
             if {[llength $points]} { lappend points [format %.6g [expr {$at * $phase}]] [lindex $points end] }
             lappend points [format %.6g [expr {($at + ($at ? 0.01 : 0)) * $phase}]] $level
         }
-        lappend lines "v${node}_unit ${node}_unit 0 pwl([join $points " "])" "b$node $node 0 v = v(${node}_unit) * {$supply}"
+        lappend lines "v${node}_unit ${node}_unit 0 pwl([join $points " "])"
+        if {[dict size $drivers]} {
+            # The source feeds the chain at the level that leaves the pin on its waveform
+            set driver [pin_driver $drivers $cell $pin]
+            set shape [expr {[source_level $driver 1] ? "v(${node}_unit)" : "(1 - v(${node}_unit))"}]
+            lappend lines "b${node}_source ${node}_source 0 v = $shape * {$supply}" {*}[chain $node ${node}_source $driver $unit_ports]
+        } else {
+            lappend lines "b$node $node 0 v = v(${node}_unit) * {$supply}"
+        }
     }
     set nodes [lmap port $ports {
         switch -- $port {
@@ -102,7 +132,7 @@ proc margins::flop_run {cell ports description tag stored waves unit_ports suppl
 # A flop's level runs: one for each state of CLK, D and the stored value. CLK rises at one phase to
 # store the value and, for a state with CLK low, falls at two; D moves to its own level at two and a
 # half; the outputs are read at four. Returns the lines and each output with its expected rail.
-proc margins::flop_levels {cell ports description unit_ports} {
+proc margins::flop_levels {cell ports description unit_ports {drivers {}}} {
     variable level_phase
     set clock [dict get $description clock]
     set lines {}
@@ -115,7 +145,7 @@ proc margins::flop_levels {cell ports description unit_ports} {
         foreach pin [dict get $description inputs] {
             if {$pin ne $clock} { dict set waves $pin [list 0 $stored 2.5 [dict get $levels $pin]] }
         }
-        lassign [flop_run $cell $ports $description [node $cell $index] $stored $waves $unit_ports vdd $level_phase] run outputs
+        lassign [flop_run $cell $ports $description [node $cell $index] $stored $waves $unit_ports vdd $level_phase $drivers] run outputs
         lappend lines "" "* $cell, [join [lmap pair $state { join $pair = }] " "]" {*}$run
         foreach output [dict get $description outputs] node $outputs {
             lappend expected [list $node [char::function_value [dict get $description functions $output] $state]]
@@ -185,8 +215,9 @@ proc margins::greatest {name outputs rail} {
     return $lines
 }
 
-# Text of one deck: levels or vddmin, over the cells given as {cell description ports}
-proc margins::deck {kind cells unit_ports generator} {
+# Text of one deck: levels or vddmin, over the cells given as {cell description ports}. The levels
+# deck drives every input by its driver in drivers (see margins::drivers).
+proc margins::deck {kind cells unit_ports generator {drivers {}}} {
     variable options
     variable limit
     variable level_phase
@@ -198,11 +229,19 @@ proc margins::deck {kind cells unit_ports generator} {
         vddmin "Lowest working supply under a load of four dt_inv_1 inputs"
     }
     if {![dict exists $titles $kind]} { error "no deck of the kind $kind" }
+    if {$kind eq "levels" && ![dict size $drivers]} { error "the levels deck needs a driver for every input" }
+    if {$kind ne "levels"} { set drivers {} }
     set combinational [lmap entry $cells { expr {[char::sequential [lindex $entry 1]] ? [continue] : $entry} }]
     set flops [lmap entry $cells { expr {[char::sequential [lindex $entry 1]] ? $entry : [continue]} }]
     set lines [list "* [dict get $titles $kind]" \
         "* Generated by $generator from the cell list and each cell's description and schematic; do not edit by hand." \
         "* Each output is judged against the rail that its input vector should give, never the nearer one."]
+    if {$kind eq "levels"} {
+        lappend lines "* Each input is driven by a dt_inv_1, or by the weakest cell that Liberty lets drive it where it" \
+            "* bars a dt_inv_1, and that driver's own input comes from a dt_inv_1 on a rail."
+        set stronger [lsort -unique [lmap {key driver} $drivers { expr {[lindex $driver 0] eq "dt_inv_1" ? [continue] : "[join $key " "] from [lindex $driver 0]"} }]]
+        if {[llength $stronger]} { lappend lines "* Driven by a stronger cell: [join $stronger ", "]." }
+    }
     if {$kind eq "vddmin"} {
         lappend lines "* The supply is swept down from the corner's value in 5 mV steps. A cell's figure is the last" \
             "* supply before the first at which any of its outputs leaves [expr {round($limit * 100)}] % of its expected rail. No line is" \
@@ -226,14 +265,14 @@ proc margins::deck {kind cells unit_ports generator} {
         lassign $entry cell description ports
         set index 0
         foreach vector [char::vectors [dict get $description inputs]] {
-            lappend lines "" {*}[instances $cell $ports $description $vector $index $unit_ports]
+            lappend lines "" {*}[instances $cell $ports $description $vector $index $unit_ports $drivers]
             incr index
         }
     }
     set flop_outputs {}
     foreach entry $flops {
         lassign $entry cell description ports
-        lassign [expr {$kind eq "levels" ? [flop_levels $cell $ports $description $unit_ports] : [flop_captures $cell $ports $description $unit_ports]}] run expected
+        lassign [expr {$kind eq "levels" ? [flop_levels $cell $ports $description $unit_ports $drivers] : [flop_captures $cell $ports $description $unit_ports]}] run expected
         lappend lines {*}$run
         dict set flop_outputs $cell $expected
     }
@@ -319,4 +358,105 @@ proc margins::cells {root names} {
         lappend cells [list $cell $description [ports [file join $root cells $cell $cell.cdl] $cell]]
     }
     return $cells
+}
+
+# Cells that can drive one input: one input, one output that follows it or its complement, no
+# state. Returns {cell ports description inverting} for each, in the order given.
+proc margins::driver_cells {cells} {
+    set found {}
+    foreach entry $cells {
+        lassign $entry cell description ports
+        if {[char::sequential $description]} { continue }
+        if {[llength [dict get $description inputs]] != 1 || [llength [dict get $description outputs]] != 1} { continue }
+        set input [dict get $description inputs]
+        set function [dict get $description functions [dict get $description outputs]]
+        set low [char::function_value $function [list [list $input 0]]]
+        set high [char::function_value $function [list [list $input 1]]]
+        if {$low == $high} { continue }
+        lappend found [list $cell $ports $description $low]
+    }
+    return $found
+}
+
+# Figure of one pin in each Liberty library read by liberty::read
+proc margins::pin_figures {libraries cell pin key} {
+    set figures {}
+    foreach library $libraries {
+        if {![dict exists $library cells $cell pins $pin $key]} { error "Liberty gives $cell pin $pin no $key" }
+        set value [dict get $library cells $cell pins $pin $key]
+        # A body-tied input draws no body current, so its fanout_load may be 0, but no limit may
+        if {![string is double -strict $value] || $value < 0 || ($value == 0 && $key eq "max_fanout")} {
+            error "Liberty gives $cell pin $pin the $key '$value'"
+        }
+        lappend figures $value
+    }
+    return $figures
+}
+
+# Driver of every input of every cell: {cell pin} -> {driver ports description inverting}. A
+# dt_inv_1 drives each input unless the input's fanout_load at some corner passes dt_inv_1's
+# smallest max_fanout over the corners, as in the flow libraries; then the driver cell with the
+# smallest such max_fanout that holds it drives it, the earlier in the cell list on a tie.
+proc margins::drivers {cells libraries} {
+    if {![llength $libraries]} { error "no Liberty library to read fanout_load and max_fanout from" }
+    set candidates {}
+    foreach candidate [driver_cells $cells] {
+        lassign $candidate driver - description
+        set limit [tcl::mathfunc::min {*}[pin_figures $libraries $driver [dict get $description outputs] max_fanout]]
+        lappend candidates [list $limit $candidate]
+    }
+    set unit [lsearch -inline -index {1 0} $candidates dt_inv_1]
+    if {$unit eq ""} { error "dt_inv_1 is not among the cells, so no input has its driver" }
+    set ordered [lsort -real -index 0 $candidates]
+    set drivers {}
+    foreach entry $cells {
+        lassign $entry cell description
+        foreach pin [dict get $description inputs] {
+            set load [tcl::mathfunc::max {*}[pin_figures $libraries $cell $pin fanout_load]]
+            set chosen [expr {$load <= [lindex $unit 0] ? $unit : ""}]
+            if {$chosen eq ""} {
+                foreach candidate $ordered {
+                    if {$load <= [lindex $candidate 0]} { set chosen $candidate; break }
+                }
+            }
+            if {$chosen eq ""} { error "no cell may drive $cell pin $pin, whose fanout_load reaches $load" }
+            dict set drivers [list $cell $pin] [lindex $chosen 1]
+        }
+    }
+    return $drivers
+}
+
+# Driver of one pin from the drivers dict
+proc margins::pin_driver {drivers cell pin} {
+    if {![dict exists $drivers [list $cell $pin]]} { error "no driver for $cell pin $pin" }
+    dict get $drivers [list $cell $pin]
+}
+
+# Level of the rail that feeds a driver's first dt_inv_1 so that the pin sits at level
+proc margins::source_level {driver level} {
+    expr {!($level ^ [lindex $driver 3])}
+}
+
+# Lines of one driven pin: a dt_inv_1 from the source node, then the driver onto the pin's node
+proc margins::chain {node source driver unit_ports} {
+    lassign $driver cell ports description
+    set input [dict get $description inputs]
+    set output [dict get $description outputs]
+    set nodes [lmap port $ports {
+        switch -- $port {
+            VPWR { string cat vpwr }
+            VGND { string cat 0 }
+            default {
+                if {$port eq $input} {
+                    string cat ${node}_first
+                } elseif {$port eq $output} {
+                    set node
+                } else {
+                    error "$cell has the port $port, which a driver cannot wire"
+                }
+            }
+        }
+    }]
+    list "x${node}_first [join [char::unit_nodes $unit_ports $source ${node}_first vpwr] " "] dt_inv_1" \
+        "x${node}_driver [join $nodes " "] $cell"
 }

@@ -94,7 +94,7 @@ The cell list is the `cells` line of the `[library]` table in signoff/reed_slice
 4. Instantiate it in flow/designs/demo/demo.v, so that the block still uses every row cell.
 5. Run `make layout`, `make` and `make commit`, and commit the .mag, LEF, Liberty, timed Verilog, bench decks and library report with the sources.
 
-benches/levels.sp and benches/vddmin.sp are written by scripts/benches/write_benches.tcl from the cell list, each cell's description and its schematic port order, so a new cell is benched without editing them. Its rows levels_CELL and vddmin_CELL come from the locked limits, and its entries in signoff/pending are dropped once they pass.
+benches/levels.sp and benches/vddmin.sp are written by scripts/benches/write_benches.tcl from the cell list, each cell's description and its schematic port order, so a new cell is benched without editing them. The level deck drives each input from a dt_inv_1 whose own input comes from a dt_inv_1, or from the weakest cell that the corner libraries let drive it where they bar a dt_inv_1, so it is written after characterisation. Its rows levels_CELL and vddmin_CELL come from the locked limits, and its entries in signoff/pending are dropped once they pass.
 
 ## Integrator carry
 
