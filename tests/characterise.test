@@ -128,4 +128,19 @@ test characterise-fanout-1 {max_fanout stops at the last count inside 10 %, on e
     set found
 } -result {0 10 0 8}
 
+test characterise-fanout-2 {the fan-out runs with each input driven by a dt_inv_1 fed by a dt_inv_1, not tied to a rail} -body {
+    # The stand-ins lift a low output by 7 or 9 times the drop of a high input below VPWR, which is
+    # 1.16 % of the supply behind a stand-in driver and none on the rail: about 8.0 % passes with
+    # max_fanout 8 from the high output, and about 10.3 % fails with one load.
+    set found {}
+    foreach {name netlist} {seven rc_inverter_follows7.spice nine rc_inverter_follows9.spice} {
+        set folder [project characterise-follows-$name $netlist]
+        lassign [characterise $folder tt_025C_0v50 dt_inv_1] status output
+        set result [file join $folder build char tt_025C_0v50 dt_inv_1.tcl]
+        lappend found $status [expr {[file exists $result] ? [dict get [string trim [slurp $result]] pins Y max_fanout] : "none"}] \
+            [string match "*dt_inv_1 output Y leaves 10 % of its rail with one dt_inv_1 input*" $output]
+    }
+    set found
+} -result {0 8 0 1 none 1}
+
 cleanupTests

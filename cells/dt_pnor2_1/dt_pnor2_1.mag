@@ -1,28 +1,36 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797745754
+timestamp 1797844201
 << checkpaint >>
-rect -1044 1261 4908 1788
-rect -1260 -1044 4908 1261
+rect -1044 1261 5092 1788
+rect -1260 -1044 5092 1261
 rect -1260 -1260 1261 -1044
 << dnwell >>
-rect 0 0 3864 744
+rect 0 0 4048 744
 << nwell >>
-rect -90 528 3954 834
+rect -90 528 4138 834
 rect -90 216 216 528
-rect 1832 216 2032 528
-rect 3648 216 3954 528
-rect -90 -90 3954 216
+rect 1930 216 2118 528
+rect 3832 216 4138 528
+rect -90 -90 4138 216
 << pwell >>
-rect 216 216 1832 528
-rect 2032 216 3648 528
+rect 216 216 1930 528
+rect 2118 216 3832 528
 << pmos >>
-rect 685 568 719 736
-rect 783 568 817 736
-rect 881 568 915 736
-rect 979 568 1013 736
-rect 1077 568 1111 736
+rect 685 568 725 736
+rect 789 568 829 736
+rect 893 568 933 736
+rect 997 568 1037 736
+rect 1101 568 1141 736
+rect 1205 568 1245 736
+rect 1309 568 1349 736
+rect 1413 568 1453 736
+rect 1517 568 1557 736
+rect 1621 568 1661 736
+rect 1725 568 1765 736
+rect 1829 568 1869 736
+rect 1933 568 1973 736
 << nmoslvt >>
 rect 489 288 523 456
 rect 587 288 621 456
@@ -37,19 +45,21 @@ rect 1371 288 1405 456
 rect 1469 288 1503 456
 rect 1567 288 1601 456
 rect 1665 288 1699 456
-rect 2165 288 2199 456
-rect 2263 288 2297 456
-rect 2361 288 2395 456
-rect 2459 288 2493 456
-rect 2557 288 2591 456
-rect 2655 288 2689 456
-rect 2753 288 2787 456
-rect 2851 288 2885 456
-rect 2949 288 2983 456
-rect 3047 288 3081 456
-rect 3145 288 3179 456
-rect 3243 288 3277 456
-rect 3341 288 3375 456
+rect 1763 288 1797 456
+rect 2251 288 2285 456
+rect 2349 288 2383 456
+rect 2447 288 2481 456
+rect 2545 288 2579 456
+rect 2643 288 2677 456
+rect 2741 288 2775 456
+rect 2839 288 2873 456
+rect 2937 288 2971 456
+rect 3035 288 3069 456
+rect 3133 288 3167 456
+rect 3231 288 3265 456
+rect 3329 288 3363 456
+rect 3427 288 3461 456
+rect 3525 288 3559 456
 << ndiff >>
 rect 428 425 489 456
 rect 428 391 440 425
@@ -142,111 +152,125 @@ rect 1601 353 1665 391
 rect 1601 319 1616 353
 rect 1650 319 1665 353
 rect 1601 288 1665 319
-rect 1699 425 1760 456
+rect 1699 425 1763 456
 rect 1699 391 1714 425
-rect 1748 391 1760 425
-rect 1699 353 1760 391
+rect 1748 391 1763 425
+rect 1699 353 1763 391
 rect 1699 319 1714 353
-rect 1748 319 1760 353
-rect 1699 288 1760 319
-rect 2104 425 2165 456
-rect 2104 391 2116 425
-rect 2150 391 2165 425
-rect 2104 353 2165 391
-rect 2104 319 2116 353
-rect 2150 319 2165 353
-rect 2104 288 2165 319
-rect 2199 425 2263 456
-rect 2199 391 2214 425
-rect 2248 391 2263 425
-rect 2199 353 2263 391
-rect 2199 319 2214 353
-rect 2248 319 2263 353
-rect 2199 288 2263 319
-rect 2297 425 2361 456
-rect 2297 391 2312 425
-rect 2346 391 2361 425
-rect 2297 353 2361 391
-rect 2297 319 2312 353
-rect 2346 319 2361 353
-rect 2297 288 2361 319
-rect 2395 425 2459 456
-rect 2395 391 2410 425
-rect 2444 391 2459 425
-rect 2395 353 2459 391
-rect 2395 319 2410 353
-rect 2444 319 2459 353
-rect 2395 288 2459 319
-rect 2493 425 2557 456
-rect 2493 391 2508 425
-rect 2542 391 2557 425
-rect 2493 353 2557 391
-rect 2493 319 2508 353
-rect 2542 319 2557 353
-rect 2493 288 2557 319
-rect 2591 425 2655 456
-rect 2591 391 2606 425
-rect 2640 391 2655 425
-rect 2591 353 2655 391
-rect 2591 319 2606 353
-rect 2640 319 2655 353
-rect 2591 288 2655 319
-rect 2689 425 2753 456
-rect 2689 391 2704 425
-rect 2738 391 2753 425
-rect 2689 353 2753 391
-rect 2689 319 2704 353
-rect 2738 319 2753 353
-rect 2689 288 2753 319
-rect 2787 425 2851 456
-rect 2787 391 2802 425
-rect 2836 391 2851 425
-rect 2787 353 2851 391
-rect 2787 319 2802 353
-rect 2836 319 2851 353
-rect 2787 288 2851 319
-rect 2885 425 2949 456
-rect 2885 391 2900 425
-rect 2934 391 2949 425
-rect 2885 353 2949 391
-rect 2885 319 2900 353
-rect 2934 319 2949 353
-rect 2885 288 2949 319
-rect 2983 425 3047 456
-rect 2983 391 2998 425
-rect 3032 391 3047 425
-rect 2983 353 3047 391
-rect 2983 319 2998 353
-rect 3032 319 3047 353
-rect 2983 288 3047 319
-rect 3081 425 3145 456
-rect 3081 391 3096 425
-rect 3130 391 3145 425
-rect 3081 353 3145 391
-rect 3081 319 3096 353
-rect 3130 319 3145 353
-rect 3081 288 3145 319
-rect 3179 425 3243 456
-rect 3179 391 3194 425
-rect 3228 391 3243 425
-rect 3179 353 3243 391
-rect 3179 319 3194 353
-rect 3228 319 3243 353
-rect 3179 288 3243 319
-rect 3277 425 3341 456
-rect 3277 391 3292 425
-rect 3326 391 3341 425
-rect 3277 353 3341 391
-rect 3277 319 3292 353
-rect 3326 319 3341 353
-rect 3277 288 3341 319
-rect 3375 425 3436 456
-rect 3375 391 3390 425
-rect 3424 391 3436 425
-rect 3375 353 3436 391
-rect 3375 319 3390 353
-rect 3424 319 3436 353
-rect 3375 288 3436 319
+rect 1748 319 1763 353
+rect 1699 288 1763 319
+rect 1797 425 1858 456
+rect 1797 391 1812 425
+rect 1846 391 1858 425
+rect 1797 353 1858 391
+rect 1797 319 1812 353
+rect 1846 319 1858 353
+rect 1797 288 1858 319
+rect 2190 425 2251 456
+rect 2190 391 2202 425
+rect 2236 391 2251 425
+rect 2190 353 2251 391
+rect 2190 319 2202 353
+rect 2236 319 2251 353
+rect 2190 288 2251 319
+rect 2285 425 2349 456
+rect 2285 391 2300 425
+rect 2334 391 2349 425
+rect 2285 353 2349 391
+rect 2285 319 2300 353
+rect 2334 319 2349 353
+rect 2285 288 2349 319
+rect 2383 425 2447 456
+rect 2383 391 2398 425
+rect 2432 391 2447 425
+rect 2383 353 2447 391
+rect 2383 319 2398 353
+rect 2432 319 2447 353
+rect 2383 288 2447 319
+rect 2481 425 2545 456
+rect 2481 391 2496 425
+rect 2530 391 2545 425
+rect 2481 353 2545 391
+rect 2481 319 2496 353
+rect 2530 319 2545 353
+rect 2481 288 2545 319
+rect 2579 425 2643 456
+rect 2579 391 2594 425
+rect 2628 391 2643 425
+rect 2579 353 2643 391
+rect 2579 319 2594 353
+rect 2628 319 2643 353
+rect 2579 288 2643 319
+rect 2677 425 2741 456
+rect 2677 391 2692 425
+rect 2726 391 2741 425
+rect 2677 353 2741 391
+rect 2677 319 2692 353
+rect 2726 319 2741 353
+rect 2677 288 2741 319
+rect 2775 425 2839 456
+rect 2775 391 2790 425
+rect 2824 391 2839 425
+rect 2775 353 2839 391
+rect 2775 319 2790 353
+rect 2824 319 2839 353
+rect 2775 288 2839 319
+rect 2873 425 2937 456
+rect 2873 391 2888 425
+rect 2922 391 2937 425
+rect 2873 353 2937 391
+rect 2873 319 2888 353
+rect 2922 319 2937 353
+rect 2873 288 2937 319
+rect 2971 425 3035 456
+rect 2971 391 2986 425
+rect 3020 391 3035 425
+rect 2971 353 3035 391
+rect 2971 319 2986 353
+rect 3020 319 3035 353
+rect 2971 288 3035 319
+rect 3069 425 3133 456
+rect 3069 391 3084 425
+rect 3118 391 3133 425
+rect 3069 353 3133 391
+rect 3069 319 3084 353
+rect 3118 319 3133 353
+rect 3069 288 3133 319
+rect 3167 425 3231 456
+rect 3167 391 3182 425
+rect 3216 391 3231 425
+rect 3167 353 3231 391
+rect 3167 319 3182 353
+rect 3216 319 3231 353
+rect 3167 288 3231 319
+rect 3265 425 3329 456
+rect 3265 391 3280 425
+rect 3314 391 3329 425
+rect 3265 353 3329 391
+rect 3265 319 3280 353
+rect 3314 319 3329 353
+rect 3265 288 3329 319
+rect 3363 425 3427 456
+rect 3363 391 3378 425
+rect 3412 391 3427 425
+rect 3363 353 3427 391
+rect 3363 319 3378 353
+rect 3412 319 3427 353
+rect 3363 288 3427 319
+rect 3461 425 3525 456
+rect 3461 391 3476 425
+rect 3510 391 3525 425
+rect 3461 353 3525 391
+rect 3461 319 3476 353
+rect 3510 319 3525 353
+rect 3461 288 3525 319
+rect 3559 425 3620 456
+rect 3559 391 3574 425
+rect 3608 391 3620 425
+rect 3559 353 3620 391
+rect 3559 319 3574 353
+rect 3608 319 3620 353
+rect 3559 288 3620 319
 << pdiff >>
 rect 624 705 685 736
 rect 624 671 636 705
@@ -255,41 +279,97 @@ rect 624 633 685 671
 rect 624 599 636 633
 rect 670 599 685 633
 rect 624 568 685 599
-rect 719 705 783 736
-rect 719 671 734 705
-rect 768 671 783 705
-rect 719 633 783 671
-rect 719 599 734 633
-rect 768 599 783 633
-rect 719 568 783 599
-rect 817 705 881 736
-rect 817 671 832 705
-rect 866 671 881 705
-rect 817 633 881 671
-rect 817 599 832 633
-rect 866 599 881 633
-rect 817 568 881 599
-rect 915 705 979 736
-rect 915 671 930 705
-rect 964 671 979 705
-rect 915 633 979 671
-rect 915 599 930 633
-rect 964 599 979 633
-rect 915 568 979 599
-rect 1013 705 1077 736
-rect 1013 671 1028 705
-rect 1062 671 1077 705
-rect 1013 633 1077 671
-rect 1013 599 1028 633
-rect 1062 599 1077 633
-rect 1013 568 1077 599
-rect 1111 705 1172 736
-rect 1111 671 1126 705
-rect 1160 671 1172 705
-rect 1111 633 1172 671
-rect 1111 599 1126 633
-rect 1160 599 1172 633
-rect 1111 568 1172 599
+rect 725 705 789 736
+rect 725 671 740 705
+rect 774 671 789 705
+rect 725 633 789 671
+rect 725 599 740 633
+rect 774 599 789 633
+rect 725 568 789 599
+rect 829 705 893 736
+rect 829 671 844 705
+rect 878 671 893 705
+rect 829 633 893 671
+rect 829 599 844 633
+rect 878 599 893 633
+rect 829 568 893 599
+rect 933 705 997 736
+rect 933 671 948 705
+rect 982 671 997 705
+rect 933 633 997 671
+rect 933 599 948 633
+rect 982 599 997 633
+rect 933 568 997 599
+rect 1037 705 1101 736
+rect 1037 671 1052 705
+rect 1086 671 1101 705
+rect 1037 633 1101 671
+rect 1037 599 1052 633
+rect 1086 599 1101 633
+rect 1037 568 1101 599
+rect 1141 705 1205 736
+rect 1141 671 1156 705
+rect 1190 671 1205 705
+rect 1141 633 1205 671
+rect 1141 599 1156 633
+rect 1190 599 1205 633
+rect 1141 568 1205 599
+rect 1245 705 1309 736
+rect 1245 671 1260 705
+rect 1294 671 1309 705
+rect 1245 633 1309 671
+rect 1245 599 1260 633
+rect 1294 599 1309 633
+rect 1245 568 1309 599
+rect 1349 705 1413 736
+rect 1349 671 1364 705
+rect 1398 671 1413 705
+rect 1349 633 1413 671
+rect 1349 599 1364 633
+rect 1398 599 1413 633
+rect 1349 568 1413 599
+rect 1453 705 1517 736
+rect 1453 671 1468 705
+rect 1502 671 1517 705
+rect 1453 633 1517 671
+rect 1453 599 1468 633
+rect 1502 599 1517 633
+rect 1453 568 1517 599
+rect 1557 705 1621 736
+rect 1557 671 1572 705
+rect 1606 671 1621 705
+rect 1557 633 1621 671
+rect 1557 599 1572 633
+rect 1606 599 1621 633
+rect 1557 568 1621 599
+rect 1661 705 1725 736
+rect 1661 671 1676 705
+rect 1710 671 1725 705
+rect 1661 633 1725 671
+rect 1661 599 1676 633
+rect 1710 599 1725 633
+rect 1661 568 1725 599
+rect 1765 705 1829 736
+rect 1765 671 1780 705
+rect 1814 671 1829 705
+rect 1765 633 1829 671
+rect 1765 599 1780 633
+rect 1814 599 1829 633
+rect 1765 568 1829 599
+rect 1869 705 1933 736
+rect 1869 671 1884 705
+rect 1918 671 1933 705
+rect 1869 633 1933 671
+rect 1869 599 1884 633
+rect 1918 599 1933 633
+rect 1869 568 1933 599
+rect 1973 705 2034 736
+rect 1973 671 1988 705
+rect 2022 671 2034 705
+rect 1973 633 2034 671
+rect 1973 599 1988 633
+rect 2022 599 2034 633
+rect 1973 568 2034 599
 << ndiffc >>
 rect 440 391 474 425
 rect 440 319 474 353
@@ -319,47 +399,67 @@ rect 1616 391 1650 425
 rect 1616 319 1650 353
 rect 1714 391 1748 425
 rect 1714 319 1748 353
-rect 2116 391 2150 425
-rect 2116 319 2150 353
-rect 2214 391 2248 425
-rect 2214 319 2248 353
-rect 2312 391 2346 425
-rect 2312 319 2346 353
-rect 2410 391 2444 425
-rect 2410 319 2444 353
-rect 2508 391 2542 425
-rect 2508 319 2542 353
-rect 2606 391 2640 425
-rect 2606 319 2640 353
-rect 2704 391 2738 425
-rect 2704 319 2738 353
-rect 2802 391 2836 425
-rect 2802 319 2836 353
-rect 2900 391 2934 425
-rect 2900 319 2934 353
-rect 2998 391 3032 425
-rect 2998 319 3032 353
-rect 3096 391 3130 425
-rect 3096 319 3130 353
-rect 3194 391 3228 425
-rect 3194 319 3228 353
-rect 3292 391 3326 425
-rect 3292 319 3326 353
-rect 3390 391 3424 425
-rect 3390 319 3424 353
+rect 1812 391 1846 425
+rect 1812 319 1846 353
+rect 2202 391 2236 425
+rect 2202 319 2236 353
+rect 2300 391 2334 425
+rect 2300 319 2334 353
+rect 2398 391 2432 425
+rect 2398 319 2432 353
+rect 2496 391 2530 425
+rect 2496 319 2530 353
+rect 2594 391 2628 425
+rect 2594 319 2628 353
+rect 2692 391 2726 425
+rect 2692 319 2726 353
+rect 2790 391 2824 425
+rect 2790 319 2824 353
+rect 2888 391 2922 425
+rect 2888 319 2922 353
+rect 2986 391 3020 425
+rect 2986 319 3020 353
+rect 3084 391 3118 425
+rect 3084 319 3118 353
+rect 3182 391 3216 425
+rect 3182 319 3216 353
+rect 3280 391 3314 425
+rect 3280 319 3314 353
+rect 3378 391 3412 425
+rect 3378 319 3412 353
+rect 3476 391 3510 425
+rect 3476 319 3510 353
+rect 3574 391 3608 425
+rect 3574 319 3608 353
 << pdiffc >>
 rect 636 671 670 705
 rect 636 599 670 633
-rect 734 671 768 705
-rect 734 599 768 633
-rect 832 671 866 705
-rect 832 599 866 633
-rect 930 671 964 705
-rect 930 599 964 633
-rect 1028 671 1062 705
-rect 1028 599 1062 633
-rect 1126 671 1160 705
-rect 1126 599 1160 633
+rect 740 671 774 705
+rect 740 599 774 633
+rect 844 671 878 705
+rect 844 599 878 633
+rect 948 671 982 705
+rect 948 599 982 633
+rect 1052 671 1086 705
+rect 1052 599 1086 633
+rect 1156 671 1190 705
+rect 1156 599 1190 633
+rect 1260 671 1294 705
+rect 1260 599 1294 633
+rect 1364 671 1398 705
+rect 1364 599 1398 633
+rect 1468 671 1502 705
+rect 1468 599 1502 633
+rect 1572 671 1606 705
+rect 1572 599 1606 633
+rect 1676 671 1710 705
+rect 1676 599 1710 633
+rect 1780 671 1814 705
+rect 1780 599 1814 633
+rect 1884 671 1918 705
+rect 1884 599 1918 633
+rect 1988 671 2022 705
+rect 1988 599 2022 633
 << psubdiff >>
 rect 70 1130 152 1154
 rect 70 1096 94 1130
@@ -375,50 +475,66 @@ rect 288 353 370 391
 rect 288 319 312 353
 rect 346 319 370 353
 rect 288 288 370 319
-rect 3494 425 3576 456
-rect 3494 391 3518 425
-rect 3552 391 3576 425
-rect 3494 353 3576 391
-rect 3494 319 3518 353
-rect 3552 319 3576 353
-rect 3494 288 3576 319
+rect 3678 425 3760 456
+rect 3678 391 3702 425
+rect 3736 391 3760 425
+rect 3678 353 3760 391
+rect 3678 319 3702 353
+rect 3736 319 3760 353
+rect 3678 288 3760 319
 << nsubdiff >>
-rect 2778 710 2860 734
-rect 2778 676 2802 710
-rect 2836 676 2860 710
-rect 2778 638 2860 676
-rect 2778 604 2802 638
-rect 2836 604 2860 638
-rect 2778 580 2860 604
+rect 2962 710 3044 734
+rect 2962 676 2986 710
+rect 3020 676 3044 710
+rect 2962 638 3044 676
+rect 2962 604 2986 638
+rect 3020 604 3044 638
+rect 2962 580 3044 604
 << psubdiffcont >>
 rect 94 1096 128 1130
 rect 94 1024 128 1058
 rect 312 391 346 425
 rect 312 319 346 353
-rect 3518 391 3552 425
-rect 3518 319 3552 353
+rect 3702 391 3736 425
+rect 3702 319 3736 353
 << nsubdiffcont >>
-rect 2802 676 2836 710
-rect 2802 604 2836 638
+rect 2986 676 3020 710
+rect 2986 604 3020 638
 << poly >>
-rect 78 810 1111 820
+rect 78 810 1973 820
 rect 78 776 94 810
-rect 128 776 1111 810
-rect 78 766 1111 776
+rect 128 776 1973 810
+rect 78 766 1973 776
 rect 78 738 144 766
 rect 78 704 94 738
 rect 128 704 144 738
-rect 685 736 719 766
-rect 783 736 817 766
-rect 881 736 915 766
-rect 979 736 1013 766
-rect 1077 736 1111 766
+rect 685 736 725 766
+rect 789 736 829 766
+rect 893 736 933 766
+rect 997 736 1037 766
+rect 1101 736 1141 766
+rect 1205 736 1245 766
+rect 1309 736 1349 766
+rect 1413 736 1453 766
+rect 1517 736 1557 766
+rect 1621 736 1661 766
+rect 1725 736 1765 766
+rect 1829 736 1869 766
+rect 1933 736 1973 766
 rect 78 694 144 704
-rect 685 538 719 568
-rect 783 538 817 568
-rect 881 538 915 568
-rect 979 538 1013 568
-rect 1077 538 1111 568
+rect 685 538 725 568
+rect 789 538 829 568
+rect 893 538 933 568
+rect 997 538 1037 568
+rect 1101 538 1141 568
+rect 1205 538 1245 568
+rect 1309 538 1349 568
+rect 1413 538 1453 568
+rect 1517 538 1557 568
+rect 1621 538 1661 568
+rect 1725 538 1765 568
+rect 1829 538 1869 568
+rect 1933 538 1973 568
 rect 489 456 523 486
 rect 587 456 621 486
 rect 685 456 719 486
@@ -432,19 +548,21 @@ rect 1371 456 1405 486
 rect 1469 456 1503 486
 rect 1567 456 1601 486
 rect 1665 456 1699 486
-rect 2165 456 2199 486
-rect 2263 456 2297 486
-rect 2361 456 2395 486
-rect 2459 456 2493 486
-rect 2557 456 2591 486
-rect 2655 456 2689 486
-rect 2753 456 2787 486
-rect 2851 456 2885 486
-rect 2949 456 2983 486
-rect 3047 456 3081 486
-rect 3145 456 3179 486
-rect 3243 456 3277 486
-rect 3341 456 3375 486
+rect 1763 456 1797 486
+rect 2251 456 2285 486
+rect 2349 456 2383 486
+rect 2447 456 2481 486
+rect 2545 456 2579 486
+rect 2643 456 2677 486
+rect 2741 456 2775 486
+rect 2839 456 2873 486
+rect 2937 456 2971 486
+rect 3035 456 3069 486
+rect 3133 456 3167 486
+rect 3231 456 3265 486
+rect 3329 456 3363 486
+rect 3427 456 3461 486
+rect 3525 456 3559 486
 rect 489 258 523 288
 rect 587 258 621 288
 rect 685 258 719 288
@@ -458,44 +576,46 @@ rect 1371 258 1405 288
 rect 1469 258 1503 288
 rect 1567 258 1601 288
 rect 1665 258 1699 288
-rect 296 227 1699 258
+rect 1763 258 1797 288
+rect 296 227 1797 258
 rect 296 193 312 227
-rect 346 204 1699 227
-rect 2165 258 2199 288
-rect 2263 258 2297 288
-rect 2361 258 2395 288
-rect 2459 258 2493 288
-rect 2557 258 2591 288
-rect 2655 258 2689 288
-rect 2753 258 2787 288
-rect 2851 258 2885 288
-rect 2949 258 2983 288
-rect 3047 258 3081 288
-rect 3145 258 3179 288
-rect 3243 258 3277 288
-rect 3341 258 3375 288
-rect 2165 227 3568 258
-rect 2165 204 3518 227
+rect 346 204 1797 227
+rect 2251 258 2285 288
+rect 2349 258 2383 288
+rect 2447 258 2481 288
+rect 2545 258 2579 288
+rect 2643 258 2677 288
+rect 2741 258 2775 288
+rect 2839 258 2873 288
+rect 2937 258 2971 288
+rect 3035 258 3069 288
+rect 3133 258 3167 288
+rect 3231 258 3265 288
+rect 3329 258 3363 288
+rect 3427 258 3461 288
+rect 3525 258 3559 288
+rect 2251 227 3752 258
+rect 2251 204 3702 227
 rect 346 193 362 204
 rect 296 155 362 193
 rect 296 121 312 155
 rect 346 121 362 155
 rect 296 90 362 121
-rect 3502 193 3518 204
-rect 3552 193 3568 227
-rect 3502 155 3568 193
-rect 3502 121 3518 155
-rect 3552 121 3568 155
-rect 3502 90 3568 121
+rect 3686 193 3702 204
+rect 3736 193 3752 227
+rect 3686 155 3752 193
+rect 3686 121 3702 155
+rect 3736 121 3752 155
+rect 3686 90 3752 121
 << polycont >>
 rect 94 776 128 810
 rect 94 704 128 738
 rect 312 193 346 227
 rect 312 121 346 155
-rect 3518 193 3552 227
-rect 3518 121 3552 155
+rect 3702 193 3736 227
+rect 3702 121 3736 155
 << locali >>
-rect 0 2193 3864 2196
+rect 0 2193 4048 2196
 rect 0 2159 29 2193
 rect 63 2159 121 2193
 rect 155 2159 213 2193
@@ -538,8 +658,10 @@ rect 3467 2159 3525 2193
 rect 3559 2159 3617 2193
 rect 3651 2159 3709 2193
 rect 3743 2159 3801 2193
-rect 3835 2159 3864 2193
-rect 0 2156 3864 2159
+rect 3835 2159 3893 2193
+rect 3927 2159 3985 2193
+rect 4019 2159 4048 2193
+rect 0 2156 4048 2159
 rect 91 1130 131 1160
 rect 91 1096 94 1130
 rect 128 1096 131 1130
@@ -561,50 +683,106 @@ rect 633 633 673 671
 rect 633 599 636 633
 rect 670 599 673 633
 rect 633 583 673 599
-rect 731 705 771 721
-rect 731 671 734 705
-rect 768 671 771 705
-rect 731 633 771 671
-rect 731 599 734 633
-rect 768 599 771 633
-rect 731 530 771 599
-rect 829 705 869 2156
-rect 829 671 832 705
-rect 866 671 869 705
-rect 829 633 869 671
-rect 829 599 832 633
-rect 866 599 869 633
-rect 829 583 869 599
-rect 927 705 967 721
-rect 927 671 930 705
-rect 964 671 967 705
-rect 927 633 967 671
-rect 927 599 930 633
-rect 964 599 967 633
-rect 927 530 967 599
-rect 1025 705 1065 2156
-rect 1025 671 1028 705
-rect 1062 671 1065 705
-rect 1025 633 1065 671
-rect 1025 599 1028 633
-rect 1062 599 1065 633
-rect 1025 583 1065 599
-rect 1123 705 1163 721
-rect 1123 671 1126 705
-rect 1160 671 1163 705
-rect 1123 633 1163 671
-rect 1123 599 1126 633
-rect 1160 599 1163 633
-rect 1123 530 1163 599
-rect 2113 530 2153 880
-rect 2799 710 2839 2156
-rect 2799 676 2802 710
-rect 2836 676 2839 710
-rect 2799 638 2839 676
-rect 2799 604 2802 638
-rect 2836 604 2839 638
-rect 2799 574 2839 604
-rect 535 480 3329 530
+rect 737 705 777 721
+rect 737 671 740 705
+rect 774 671 777 705
+rect 737 633 777 671
+rect 737 599 740 633
+rect 774 599 777 633
+rect 737 530 777 599
+rect 841 705 881 2156
+rect 841 671 844 705
+rect 878 671 881 705
+rect 841 633 881 671
+rect 841 599 844 633
+rect 878 599 881 633
+rect 841 583 881 599
+rect 945 705 985 721
+rect 945 671 948 705
+rect 982 671 985 705
+rect 945 633 985 671
+rect 945 599 948 633
+rect 982 599 985 633
+rect 945 530 985 599
+rect 1049 705 1089 2156
+rect 1049 671 1052 705
+rect 1086 671 1089 705
+rect 1049 633 1089 671
+rect 1049 599 1052 633
+rect 1086 599 1089 633
+rect 1049 583 1089 599
+rect 1153 705 1193 721
+rect 1153 671 1156 705
+rect 1190 671 1193 705
+rect 1153 633 1193 671
+rect 1153 599 1156 633
+rect 1190 599 1193 633
+rect 1153 530 1193 599
+rect 1257 705 1297 2156
+rect 1257 671 1260 705
+rect 1294 671 1297 705
+rect 1257 633 1297 671
+rect 1257 599 1260 633
+rect 1294 599 1297 633
+rect 1257 583 1297 599
+rect 1361 705 1401 721
+rect 1361 671 1364 705
+rect 1398 671 1401 705
+rect 1361 633 1401 671
+rect 1361 599 1364 633
+rect 1398 599 1401 633
+rect 1361 530 1401 599
+rect 1465 705 1505 2156
+rect 1465 671 1468 705
+rect 1502 671 1505 705
+rect 1465 633 1505 671
+rect 1465 599 1468 633
+rect 1502 599 1505 633
+rect 1465 583 1505 599
+rect 1569 705 1609 721
+rect 1569 671 1572 705
+rect 1606 671 1609 705
+rect 1569 633 1609 671
+rect 1569 599 1572 633
+rect 1606 599 1609 633
+rect 1569 530 1609 599
+rect 1673 705 1713 2156
+rect 1673 671 1676 705
+rect 1710 671 1713 705
+rect 1673 633 1713 671
+rect 1673 599 1676 633
+rect 1710 599 1713 633
+rect 1673 583 1713 599
+rect 1777 705 1817 721
+rect 1777 671 1780 705
+rect 1814 671 1817 705
+rect 1777 633 1817 671
+rect 1777 599 1780 633
+rect 1814 599 1817 633
+rect 1777 530 1817 599
+rect 1881 705 1921 2156
+rect 1881 671 1884 705
+rect 1918 671 1921 705
+rect 1881 633 1921 671
+rect 1881 599 1884 633
+rect 1918 599 1921 633
+rect 1881 583 1921 599
+rect 1985 705 2025 721
+rect 1985 671 1988 705
+rect 2022 671 2025 705
+rect 1985 633 2025 671
+rect 1985 599 1988 633
+rect 2022 599 2025 633
+rect 1985 530 2025 599
+rect 2297 530 2337 880
+rect 2983 710 3023 2156
+rect 2983 676 2986 710
+rect 3020 676 3023 710
+rect 2983 638 3023 676
+rect 2983 604 2986 638
+rect 3020 604 3023 638
+rect 2983 574 3023 604
+rect 535 480 3513 530
 rect 309 391 312 425
 rect 346 391 349 425
 rect 309 353 349 391
@@ -715,118 +893,132 @@ rect 1711 353 1751 391
 rect 1711 319 1714 353
 rect 1748 319 1751 353
 rect 1711 303 1751 319
-rect 2113 425 2153 480
-rect 2113 391 2116 425
-rect 2150 391 2153 425
-rect 2113 353 2153 391
-rect 2113 319 2116 353
-rect 2150 319 2153 353
-rect 2113 303 2153 319
-rect 2211 425 2251 441
-rect 2211 391 2214 425
-rect 2248 391 2251 425
-rect 2211 353 2251 391
-rect 2211 319 2214 353
-rect 2248 319 2251 353
-rect 2211 20 2251 319
-rect 2309 425 2349 480
-rect 2309 391 2312 425
-rect 2346 391 2349 425
-rect 2309 353 2349 391
-rect 2309 319 2312 353
-rect 2346 319 2349 353
-rect 2309 303 2349 319
-rect 2407 425 2447 441
-rect 2407 391 2410 425
-rect 2444 391 2447 425
-rect 2407 353 2447 391
-rect 2407 319 2410 353
-rect 2444 319 2447 353
-rect 2407 20 2447 319
-rect 2505 425 2545 480
-rect 2505 391 2508 425
-rect 2542 391 2545 425
-rect 2505 353 2545 391
-rect 2505 319 2508 353
-rect 2542 319 2545 353
-rect 2505 303 2545 319
-rect 2603 425 2643 441
-rect 2603 391 2606 425
-rect 2640 391 2643 425
-rect 2603 353 2643 391
-rect 2603 319 2606 353
-rect 2640 319 2643 353
-rect 2603 20 2643 319
-rect 2701 425 2741 480
-rect 2701 391 2704 425
-rect 2738 391 2741 425
-rect 2701 353 2741 391
-rect 2701 319 2704 353
-rect 2738 319 2741 353
-rect 2701 303 2741 319
-rect 2799 425 2839 441
-rect 2799 391 2802 425
-rect 2836 391 2839 425
-rect 2799 353 2839 391
-rect 2799 319 2802 353
-rect 2836 319 2839 353
-rect 2799 20 2839 319
-rect 2897 425 2937 480
-rect 2897 391 2900 425
-rect 2934 391 2937 425
-rect 2897 353 2937 391
-rect 2897 319 2900 353
-rect 2934 319 2937 353
-rect 2897 303 2937 319
-rect 2995 425 3035 441
-rect 2995 391 2998 425
-rect 3032 391 3035 425
-rect 2995 353 3035 391
-rect 2995 319 2998 353
-rect 3032 319 3035 353
-rect 2995 20 3035 319
-rect 3093 425 3133 480
-rect 3093 391 3096 425
-rect 3130 391 3133 425
-rect 3093 353 3133 391
-rect 3093 319 3096 353
-rect 3130 319 3133 353
-rect 3093 303 3133 319
-rect 3191 425 3231 441
-rect 3191 391 3194 425
-rect 3228 391 3231 425
-rect 3191 353 3231 391
-rect 3191 319 3194 353
-rect 3228 319 3231 353
-rect 3191 20 3231 319
-rect 3289 425 3329 480
-rect 3289 391 3292 425
-rect 3326 391 3329 425
-rect 3289 353 3329 391
-rect 3289 319 3292 353
-rect 3326 319 3329 353
-rect 3289 303 3329 319
-rect 3387 425 3427 441
-rect 3387 391 3390 425
-rect 3424 391 3427 425
-rect 3387 353 3427 391
-rect 3387 319 3390 353
-rect 3424 319 3427 353
-rect 3387 20 3427 319
-rect 3515 425 3555 880
-rect 3515 391 3518 425
-rect 3552 391 3555 425
-rect 3515 353 3555 391
-rect 3515 319 3518 353
-rect 3552 319 3555 353
-rect 3515 227 3555 319
-rect 3515 193 3518 227
-rect 3552 193 3555 227
-rect 3515 155 3555 193
-rect 3515 121 3518 155
-rect 3552 121 3555 155
-rect 3515 105 3555 121
-rect 0 17 3864 20
+rect 1809 425 1849 441
+rect 1809 391 1812 425
+rect 1846 391 1849 425
+rect 1809 353 1849 391
+rect 1809 319 1812 353
+rect 1846 319 1849 353
+rect 1809 20 1849 319
+rect 2199 425 2239 441
+rect 2199 391 2202 425
+rect 2236 391 2239 425
+rect 2199 353 2239 391
+rect 2199 319 2202 353
+rect 2236 319 2239 353
+rect 2199 20 2239 319
+rect 2297 425 2337 480
+rect 2297 391 2300 425
+rect 2334 391 2337 425
+rect 2297 353 2337 391
+rect 2297 319 2300 353
+rect 2334 319 2337 353
+rect 2297 303 2337 319
+rect 2395 425 2435 441
+rect 2395 391 2398 425
+rect 2432 391 2435 425
+rect 2395 353 2435 391
+rect 2395 319 2398 353
+rect 2432 319 2435 353
+rect 2395 20 2435 319
+rect 2493 425 2533 480
+rect 2493 391 2496 425
+rect 2530 391 2533 425
+rect 2493 353 2533 391
+rect 2493 319 2496 353
+rect 2530 319 2533 353
+rect 2493 303 2533 319
+rect 2591 425 2631 441
+rect 2591 391 2594 425
+rect 2628 391 2631 425
+rect 2591 353 2631 391
+rect 2591 319 2594 353
+rect 2628 319 2631 353
+rect 2591 20 2631 319
+rect 2689 425 2729 480
+rect 2689 391 2692 425
+rect 2726 391 2729 425
+rect 2689 353 2729 391
+rect 2689 319 2692 353
+rect 2726 319 2729 353
+rect 2689 303 2729 319
+rect 2787 425 2827 441
+rect 2787 391 2790 425
+rect 2824 391 2827 425
+rect 2787 353 2827 391
+rect 2787 319 2790 353
+rect 2824 319 2827 353
+rect 2787 20 2827 319
+rect 2885 425 2925 480
+rect 2885 391 2888 425
+rect 2922 391 2925 425
+rect 2885 353 2925 391
+rect 2885 319 2888 353
+rect 2922 319 2925 353
+rect 2885 303 2925 319
+rect 2983 425 3023 441
+rect 2983 391 2986 425
+rect 3020 391 3023 425
+rect 2983 353 3023 391
+rect 2983 319 2986 353
+rect 3020 319 3023 353
+rect 2983 20 3023 319
+rect 3081 425 3121 480
+rect 3081 391 3084 425
+rect 3118 391 3121 425
+rect 3081 353 3121 391
+rect 3081 319 3084 353
+rect 3118 319 3121 353
+rect 3081 303 3121 319
+rect 3179 425 3219 441
+rect 3179 391 3182 425
+rect 3216 391 3219 425
+rect 3179 353 3219 391
+rect 3179 319 3182 353
+rect 3216 319 3219 353
+rect 3179 20 3219 319
+rect 3277 425 3317 480
+rect 3277 391 3280 425
+rect 3314 391 3317 425
+rect 3277 353 3317 391
+rect 3277 319 3280 353
+rect 3314 319 3317 353
+rect 3277 303 3317 319
+rect 3375 425 3415 441
+rect 3375 391 3378 425
+rect 3412 391 3415 425
+rect 3375 353 3415 391
+rect 3375 319 3378 353
+rect 3412 319 3415 353
+rect 3375 20 3415 319
+rect 3473 425 3513 480
+rect 3473 391 3476 425
+rect 3510 391 3513 425
+rect 3473 353 3513 391
+rect 3473 319 3476 353
+rect 3510 319 3513 353
+rect 3473 303 3513 319
+rect 3571 425 3611 441
+rect 3571 391 3574 425
+rect 3608 391 3611 425
+rect 3571 353 3611 391
+rect 3571 319 3574 353
+rect 3608 319 3611 353
+rect 3571 20 3611 319
+rect 3699 425 3739 880
+rect 3699 391 3702 425
+rect 3736 391 3739 425
+rect 3699 353 3739 391
+rect 3699 319 3702 353
+rect 3736 319 3739 353
+rect 3699 227 3739 319
+rect 3699 193 3702 227
+rect 3736 193 3739 227
+rect 3699 155 3739 193
+rect 3699 121 3702 155
+rect 3736 121 3739 155
+rect 3699 105 3739 121
+rect 0 17 4048 20
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -869,8 +1061,10 @@ rect 3467 -17 3525 17
 rect 3559 -17 3617 17
 rect 3651 -17 3709 17
 rect 3743 -17 3801 17
-rect 3835 -17 3864 17
-rect 0 -20 3864 -17
+rect 3835 -17 3893 17
+rect 3927 -17 3985 17
+rect 4019 -17 4048 17
+rect 0 -20 4048 -17
 << viali >>
 rect 29 2159 63 2193
 rect 121 2159 155 2193
@@ -914,6 +1108,8 @@ rect 3525 2159 3559 2193
 rect 3617 2159 3651 2193
 rect 3709 2159 3743 2193
 rect 3801 2159 3835 2193
+rect 3893 2159 3927 2193
+rect 3985 2159 4019 2193
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -956,8 +1152,10 @@ rect 3525 -17 3559 17
 rect 3617 -17 3651 17
 rect 3709 -17 3743 17
 rect 3801 -17 3835 17
+rect 3893 -17 3927 17
+rect 3985 -17 4019 17
 << metal1 >>
-rect 0 2193 3864 2224
+rect 0 2193 4048 2224
 rect 0 2159 29 2193
 rect 63 2159 121 2193
 rect 155 2159 213 2193
@@ -1000,9 +1198,11 @@ rect 3467 2159 3525 2193
 rect 3559 2159 3617 2193
 rect 3651 2159 3709 2193
 rect 3743 2159 3801 2193
-rect 3835 2159 3864 2193
-rect 0 2128 3864 2159
-rect 0 17 3864 48
+rect 3835 2159 3893 2193
+rect 3927 2159 3985 2193
+rect 4019 2159 4048 2193
+rect 0 2128 4048 2159
+rect 0 17 4048 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -1045,21 +1245,23 @@ rect 3467 -17 3525 17
 rect 3559 -17 3617 17
 rect 3651 -17 3709 17
 rect 3743 -17 3801 17
-rect 3835 -17 3864 17
-rect 0 -48 3864 -17
+rect 3835 -17 3893 17
+rect 3927 -17 3985 17
+rect 4019 -17 4048 17
+rect 0 -48 4048 -17
 << labels >>
 rlabel locali 309 800 349 880 0 A
 port 1 nsew signal input
-rlabel locali 3515 800 3555 880 0 B
+rlabel locali 3699 800 3739 880 0 B
 port 2 nsew signal input
-rlabel locali 2113 800 2153 880 0 Y
+rlabel locali 2297 800 2337 880 0 Y
 port 3 nsew signal output
-rlabel metal1 0 2128 3864 2224 0 VPWR
+rlabel metal1 0 2128 4048 2224 0 VPWR
 port 4 nsew power bidirectional
-rlabel metal1 0 -48 3864 48 0 VGND
+rlabel metal1 0 -48 4048 48 0 VGND
 port 5 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 3864 2176
+string FIXED_BBOX 0 0 4048 2176
 string generator cells/dt_pnor2_1/dt_pnor2_1.tcl, run by make layout
 string LEFclass CORE
 string LEFsite reed_slice_site

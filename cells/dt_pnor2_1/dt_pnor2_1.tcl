@@ -5,32 +5,38 @@ source [file join [file dirname [info script]] .. .. layout bands.tcl]
 source [file join [file dirname [info script]] .. .. layout pseudo_nmos.tcl]
 
 set cell    dt_pnor2_1
-set width   19.32
-set fingers 13
-set loads   5
+set width   20.24
+set fingers 14
+set loads   13
+set load_length 0.20
 set strip   0.10
 
 start_cell $cell
 draw_rails $width
 draw_dnwell_band $width
 
-# Pull-downs: 13 fingers of 0.84 um for each input, with A's tie at the left edge and B's at the right
+# Pull-downs: 14 fingers of 0.84 um for each input, with A's tie at the left edge and B's at the right
 set a [draw_dt_pulldown $band::hole_inset $fingers left]
 set b [draw_dt_pulldown [expr {$width - $band::hole_inset}] $fingers right]
 set a_drains [pulldown_drains $a]
 set b_drains [pulldown_drains $b]
 draw_drain_bus [lindex $a_drains 0] [lindex $b_drains 0]
 
-# Plain pfet load over A's fingers in the upper ring part: 5 fingers of 0.84 um, body on the ring.
-# It starts at A's third column, so that its p+ implant keeps clear of the implant of A's tie.
+# Plain pfet load over A's fingers in the upper ring part: 13 fingers of 0.84 um by 0.20 um, body on
+# the ring. The gates are longer than the pull-downs' because the longer pfet's current changes less
+# between fs_070C_0v45 and sf_070C_0v45. It starts at A's third column, so that its p+ implant keeps
+# clear of the implant of A's tie.
 set load_low  2.84
 set load_high 3.68
-set columns [lrange [dict get $a columns] 2 [expr {2 + $loads}]]
+set load_pitch [expr {$band::cut + 2 * 0.075 + $load_length}]
+set first [lindex [dict get $a columns] 2]
+set columns {}
+for {set k 0} {$k <= $loads} {incr k} { lappend columns [grid [expr {$first + $k * $load_pitch}]] }
 set reach [expr {$pulldown::reach - $band::cut / 2.0 - 0.075}]
 rect pdiff [expr {[lindex $columns 0] - $reach}] $load_low [expr {[lindex $columns end] + $reach}] $load_high
 for {set k 0} {$k < $loads} {incr k} {
-    set gate_x1 [expr {[lindex $columns $k] + $band::cut / 2.0 + 0.075}]
-    set gate_x2 [expr {$gate_x1 + $band::gate_length}]
+    set gate_x1 [grid [expr {[lindex $columns $k] + $band::cut / 2.0 + 0.075}]]
+    set gate_x2 [grid [expr {$gate_x1 + $load_length}]]
     rect pmos $gate_x1 $load_low $gate_x2 $load_high
     rect poly $gate_x1 [expr {$load_low - 0.15}] $gate_x2 [expr {$load_high + 0.15}]
 }

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797744348
+timestamp 1797844218
 << checkpaint >>
 rect -1044 1261 7024 1788
 rect -1260 -1044 7024 1261
@@ -9,7 +9,7 @@ rect -1260 -1260 1261 -1044
 << dnwell >>
 rect 0 0 5980 744
 << nwell >>
-rect 238 1660 634 1960
+rect 238 1660 756 1960
 rect -90 528 6070 834
 rect -90 216 216 528
 rect 1930 216 2133 528
@@ -21,7 +21,8 @@ rect 216 216 1930 528
 rect 2133 216 3847 528
 rect 4050 216 5764 528
 << pmos >>
-rect 489 1710 523 1810
+rect 489 1710 535 1830
+rect 599 1710 645 1830
 << nmoslvt >>
 rect 489 288 523 456
 rect 587 288 621 456
@@ -382,14 +383,18 @@ rect 5491 319 5506 353
 rect 5540 319 5552 353
 rect 5491 288 5552 319
 << pdiff >>
-rect 428 1777 489 1810
-rect 428 1743 440 1777
-rect 474 1743 489 1777
-rect 428 1710 489 1743
-rect 523 1777 584 1810
-rect 523 1743 538 1777
-rect 572 1743 584 1777
-rect 523 1710 584 1743
+rect 428 1787 489 1830
+rect 428 1753 440 1787
+rect 474 1753 489 1787
+rect 428 1710 489 1753
+rect 535 1787 599 1830
+rect 535 1753 550 1787
+rect 584 1753 599 1787
+rect 535 1710 599 1753
+rect 645 1787 706 1830
+rect 645 1753 660 1787
+rect 694 1753 706 1787
+rect 645 1710 706 1753
 << ndiffc >>
 rect 440 391 474 425
 rect 440 319 474 353
@@ -482,8 +487,9 @@ rect 5408 319 5442 353
 rect 5506 391 5540 425
 rect 5506 319 5540 353
 << pdiffc >>
-rect 440 1743 474 1777
-rect 538 1743 572 1777
+rect 440 1753 474 1787
+rect 550 1753 584 1787
+rect 660 1753 694 1787
 << psubdiff >>
 rect 70 1130 152 1154
 rect 70 1096 94 1130
@@ -543,15 +549,17 @@ rect 312 1757 346 1791
 rect 3141 676 3175 710
 rect 3141 604 3175 638
 << poly >>
-rect 489 1810 523 1840
-rect 489 1648 523 1710
-rect 380 1632 523 1648
+rect 489 1830 535 1860
+rect 599 1830 645 1860
+rect 489 1648 535 1710
+rect 599 1648 645 1710
+rect 380 1632 645 1648
 rect 380 1598 393 1632
-rect 427 1598 523 1632
-rect 380 1560 523 1598
+rect 427 1598 645 1632
+rect 380 1560 645 1598
 rect 380 1526 393 1560
-rect 427 1526 523 1560
-rect 380 1510 523 1526
+rect 427 1526 645 1560
+rect 380 1510 645 1526
 rect 489 456 523 486
 rect 587 456 621 486
 rect 685 456 719 486
@@ -745,13 +753,18 @@ rect 309 1791 349 1829
 rect 309 1757 312 1791
 rect 346 1757 349 1791
 rect 309 1652 349 1757
-rect 437 1777 477 2156
-rect 437 1743 440 1777
-rect 474 1743 477 1777
-rect 437 1727 477 1743
-rect 535 1777 575 1793
-rect 535 1743 538 1777
-rect 572 1743 575 1777
+rect 437 1787 477 2156
+rect 437 1753 440 1787
+rect 474 1753 477 1787
+rect 437 1737 477 1753
+rect 547 1787 587 1803
+rect 547 1753 550 1787
+rect 584 1753 587 1787
+rect 547 1660 587 1753
+rect 657 1787 697 2156
+rect 657 1753 660 1787
+rect 694 1753 697 1787
+rect 657 1737 697 1753
 rect 309 1632 431 1652
 rect 309 1598 393 1632
 rect 427 1598 431 1632
@@ -760,6 +773,7 @@ rect 309 1546 393 1560
 rect 91 1526 393 1546
 rect 427 1526 431 1560
 rect 91 1506 431 1526
+rect 535 1620 587 1660
 rect 91 1130 131 1506
 rect 91 1096 94 1130
 rect 128 1096 131 1130
@@ -768,7 +782,7 @@ rect 91 1024 94 1058
 rect 128 1024 131 1058
 rect 91 20 131 1024
 rect 309 425 349 880
-rect 535 530 575 1743
+rect 535 530 575 1620
 rect 3138 710 3178 2156
 rect 3138 676 3141 710
 rect 3175 676 3178 710

@@ -446,6 +446,9 @@ dict for {cell info} $described {
 # loads its driver with its body current, which capacitance does not show. One real input stands
 # for the copies: a current-controlled source draws its DC current again for each further copy,
 # which in DC is exactly what the copies draw, at a small part of the cost of drawing them all.
+# Each input is driven by a dt_inv_1 whose own input comes from a dt_inv_1 on a rail, as in the
+# level bench, because a DT input's body current pulls its driver off the rail, and a ratioed
+# output follows the driven level.
 set fan_counts {1 2 3 4 5 6 8 10 12 14 16 20 24 32 48 64}
 set fan_lines [list "vfan_vpwr fan_vpwr 0 $vdd"]
 if {![dict exists $described dt_inv_1]} { lappend fan_lines ".include \"$unit_netlist\"" }
@@ -458,6 +461,14 @@ dict for {cell info} $described {
     foreach vector [char::vectors [dict get $description inputs]] {
         set tag [string tolower "f_${cell}_$index"]
         set nodes [char::vector_nodes $ports $vector fan_vpwr $tag]
+        foreach pair $vector {
+            lassign $pair pin level
+            set pin_node [string tolower "${tag}_in_$pin"]
+            set source [expr {$level ? "fan_vpwr" : 0}]
+            lappend fan_lines [unit_line ${pin_node}_first $source ${pin_node}_first fan_vpwr] \
+                [unit_line ${pin_node}_driver ${pin_node}_first $pin_node fan_vpwr]
+            set nodes [lmap port $ports node $nodes { expr {$port eq $pin ? $pin_node : $node} }]
+        }
         lappend fan_lines "x$tag [join $nodes " "] $cell"
         foreach output [dict get $description outputs] {
             set node [string tolower "${tag}_$output"]
