@@ -1,15 +1,16 @@
 * dt_pnor3_1 sizing: output levels under four dt_inv_1 inputs, on the schematic
 * corner.sp, written by make sizing-pnor into the run folder, loads the kit's combined models at one
-* point and sets .temp and the supply. Each device is a number of like fingers, given as m= with the
-* width and junction geometry of one finger, so that it carries the current a micrometre of that
-* finger width and not of one wide device. Source and drain reach 0.305 um past the gate, so
-* AS = AD = 0.305 W and PS = PD = 2 (W + 0.305) for each finger.
+* point and sets .temp and the supply. Every device is written finger by finger as the layout draws
+* it, so that it carries the current of its own finger width and the junctions that extraction gives.
+* A finger owns 0.16 um of a contact column that it shares with the next finger and 0.305 um of one
+* at the end of its strip, so that side of it is 0.16 W with a perimeter of 0.32 + W, or 0.305 W
+* with 0.61 + 2 W.
 
 .include corner.sp
-.param length=0.17 reach=0.305
-.param load_fingers=1 load_width=0.5 down_fingers=14 down_width=0.84
+.param length=0.17 shared=0.16 reach=0.305
+.param load_fingers=2 load_width=0.6 load_length=0.23 down_fingers=14 down_width=0.84
 
-* dt_inv_1 at the sizes of its sizing bench
+* dt_inv_1 at its drawn sizes, each device one finger between two end columns
 .subckt unit_inv a y vpwr vgnd
 xn y a vgnd a sky130_fd_pr__nfet_01v8_lvt w=0.64 l={length} as={0.64*reach} ad={0.64*reach}
 + ps={2*(0.64+reach)} pd={2*(0.64+reach)}
@@ -17,51 +18,66 @@ xp y a vpwr a sky130_fd_pr__pfet_01v8 w=1.0 l={length} as={1.0*reach} ad={1.0*re
 + ps={2*(1.0+reach)} pd={2*(1.0+reach)}
 .ends
 
-* DT pfet load, gate and body on VGND, and a DT nfet pull-down for each input
-.subckt sized_pnor3 a b c y vpwr vgnd load_fingers=1 load_width=0.5 down_fingers=14 down_width=0.84
-xload y vgnd vpwr vgnd sky130_fd_pr__pfet_01v8 m={load_fingers} w={load_width} l={length}
-+ as={load_width*reach} ad={load_width*reach} ps={2*(load_width+reach)} pd={2*(load_width+reach)}
-xa y a vgnd a sky130_fd_pr__nfet_01v8_lvt m={down_fingers} w={down_width} l={length}
-+ as={down_width*reach} ad={down_width*reach} ps={2*(down_width+reach)} pd={2*(down_width+reach)}
-xb y b vgnd b sky130_fd_pr__nfet_01v8_lvt m={down_fingers} w={down_width} l={length}
-+ as={down_width*reach} ad={down_width*reach} ps={2*(down_width+reach)} pd={2*(down_width+reach)}
-xc y c vgnd c sky130_fd_pr__nfet_01v8_lvt m={down_fingers} w={down_width} l={length}
-+ as={down_width*reach} ad={down_width*reach} ps={2*(down_width+reach)} pd={2*(down_width+reach)}
+* A strip of DT nfet fingers between Y and VGND, gate and body on the input. Its columns alternate
+* from a VGND end, so the far end is VGND for an even count and Y for an odd one. The strip needs
+* three fingers at least.
+.subckt down_strip y a vgnd fingers=14 width=0.84
+.param odd={fingers - 2*floor(fingers/2)}
+xinner y a vgnd a sky130_fd_pr__nfet_01v8_lvt m={fingers-2} w={width} l={length}
++ ad={shared*width} pd={2*shared+width} as={shared*width} ps={2*shared+width}
+xfirst y a vgnd a sky130_fd_pr__nfet_01v8_lvt w={width} l={length}
++ ad={shared*width} pd={2*shared+width} as={reach*width} ps={2*(reach+width)}
+xlast y a vgnd a sky130_fd_pr__nfet_01v8_lvt w={width} l={length}
++ ad={odd ? reach*width : shared*width} pd={odd ? 2*(reach+width) : 2*shared+width}
++ as={odd ? shared*width : reach*width} ps={odd ? 2*shared+width : 2*(reach+width)}
+.ends
+
+* The cell at the size of the sweep's point. The DT pfet load, gate and body on VGND, has one or two
+* fingers, each with its VPWR column at an end of the strip. Two fingers share the Y column between
+* them, and a single finger has Y at its other end.
+.subckt sized_pnor3 a b c y vpwr vgnd
+xload y vgnd vpwr vgnd sky130_fd_pr__pfet_01v8 m={load_fingers} w={load_width} l={load_length}
++ as={reach*load_width} ps={2*(reach+load_width)}
++ ad={load_fingers == 1 ? reach*load_width : shared*load_width}
++ pd={load_fingers == 1 ? 2*(reach+load_width) : 2*shared+load_width}
+xa y a vgnd down_strip fingers={down_fingers} width={down_width}
+xb y b vgnd down_strip fingers={down_fingers} width={down_width}
+xc y c vgnd down_strip fingers={down_fingers} width={down_width}
+.ends
+
+* An input driven as on a chip, by a dt_inv_1 whose own input comes from a dt_inv_1 on a rail
+.subckt input_drive rail y vpwr vgnd
+xfirst rail first vpwr vgnd unit_inv
+xdriver first y vpwr vgnd unit_inv
+.ends
+
+* Four dt_inv_1 inputs on an output
+.subckt four_loads y vpwr vgnd
+x1 y load_1 vpwr vgnd unit_inv
+x2 y load_2 vpwr vgnd unit_inv
+x3 y load_3 vpwr vgnd unit_inv
+x4 y load_4 vpwr vgnd unit_inv
 .ends
 
 vsupply vpwr 0 {supply}
 
 * All inputs low: the output should sit at VPWR
-xhigh 0 0 0 high_y vpwr 0 sized_pnor3 load_fingers={load_fingers} load_width={load_width}
-+ down_fingers={down_fingers} down_width={down_width}
-xhigh1 high_y high_1 vpwr 0 unit_inv
-xhigh2 high_y high_2 vpwr 0 unit_inv
-xhigh3 high_y high_3 vpwr 0 unit_inv
-xhigh4 high_y high_4 vpwr 0 unit_inv
+xhigh 0 0 0 high_y vpwr 0 sized_pnor3
+xhigh_load high_y vpwr 0 four_loads
 
 * Input A alone on: the output should sit at VGND. The inputs are alike, so A stands for each.
-xone vpwr 0 0 one_y vpwr 0 sized_pnor3 load_fingers={load_fingers} load_width={load_width}
-+ down_fingers={down_fingers} down_width={down_width}
-xone1 one_y one_1 vpwr 0 unit_inv
-xone2 one_y one_2 vpwr 0 unit_inv
-xone3 one_y one_3 vpwr 0 unit_inv
-xone4 one_y one_4 vpwr 0 unit_inv
+xone vpwr 0 0 one_y vpwr 0 sized_pnor3
+xone_load one_y vpwr 0 four_loads
 
 * All inputs on: the output should sit at VGND
-xall vpwr vpwr vpwr all_y vpwr 0 sized_pnor3 load_fingers={load_fingers} load_width={load_width}
-+ down_fingers={down_fingers} down_width={down_width}
-xall1 all_y all_1 vpwr 0 unit_inv
-xall2 all_y all_2 vpwr 0 unit_inv
-xall3 all_y all_3 vpwr 0 unit_inv
-xall4 all_y all_4 vpwr 0 unit_inv
+xall vpwr vpwr vpwr all_y vpwr 0 sized_pnor3
+xall_load all_y vpwr 0 four_loads
 
 * Body current of input A at each rail, beside that of a dt_inv_1 input, as the characteriser takes it
 vbody_on body_on 0 {supply}
 vbody_off body_off 0 0
-xbody_on body_on 0 0 body_on_y vpwr 0 sized_pnor3 load_fingers={load_fingers} load_width={load_width}
-+ down_fingers={down_fingers} down_width={down_width}
-xbody_off body_off 0 0 body_off_y vpwr 0 sized_pnor3 load_fingers={load_fingers} load_width={load_width}
-+ down_fingers={down_fingers} down_width={down_width}
+xbody_on body_on 0 0 body_on_y vpwr 0 sized_pnor3
+xbody_off body_off 0 0 body_off_y vpwr 0 sized_pnor3
 vunit_on unit_on 0 {supply}
 vunit_off unit_off 0 0
 xunit_on unit_on unit_on_y vpwr 0 unit_inv
@@ -69,31 +85,49 @@ xunit_off unit_off unit_off_y vpwr 0 unit_inv
 
 * A dt_inv_1 holding input A high
 xdriver 0 driven vpwr 0 unit_inv
-xdriven driven 0 0 driven_y vpwr 0 sized_pnor3 load_fingers={load_fingers} load_width={load_width}
-+ down_fingers={down_fingers} down_width={down_width}
+xdriven driven 0 0 driven_y vpwr 0 sized_pnor3
 
-* Sweep the load and the pull-downs, one line for each size. The load stays one finger, because one
-* DT pfet finger of 0.5 um already holds the output high, and more only costs pull-down width.
+* Input A driven high and B and C driven low: the output should sit at VGND
+xdriven_low_a vpwr driven_low_a vpwr 0 input_drive
+xdriven_low_b 0 driven_low_b vpwr 0 input_drive
+xdriven_low_c 0 driven_low_c vpwr 0 input_drive
+xdriven_low driven_low_a driven_low_b driven_low_c driven_low_y vpwr 0 sized_pnor3
+xdriven_low_load driven_low_y vpwr 0 four_loads
+
+* All inputs driven low: the output should sit at VPWR
+xdriven_high_a 0 driven_high_a vpwr 0 input_drive
+xdriven_high_b 0 driven_high_b vpwr 0 input_drive
+xdriven_high_c 0 driven_high_c vpwr 0 input_drive
+xdriven_high driven_high_a driven_high_b driven_high_c driven_high_y vpwr 0 sized_pnor3
+xdriven_high_load driven_high_y vpwr 0 four_loads
+
+* Sweep the load's fingers, width and gate length, one line for each size. The pull-downs stay at 14
+* fingers of 0.84 um, as drawn.
 .control
-foreach load_count 1
-  foreach load_size 0.42 0.48 0.5 0.55
-    foreach down_count 12 13 14 15
-      foreach down_size 0.8 0.84
-        alterparam load_fingers = $load_count
-        alterparam load_width = $load_size
-        alterparam down_fingers = $down_count
-        alterparam down_width = $down_size
-        reset
-        op
-        let supply_volts = v(vpwr)
-        let high_pct = (supply_volts - v(high_y)) / supply_volts * 100
-        let one_low_pct = v(one_y) / supply_volts * 100
-        let all_low_pct = v(all_y) / supply_volts * 100
-        let input_body = max(abs(i(vbody_on)), abs(i(vbody_off)))
-        let unit_body = max(abs(i(vunit_on)), abs(i(vunit_off)))
-        let fanout_load = input_body / unit_body
-        let driver_high_pct = (supply_volts - v(driven)) / supply_volts * 100
-        echo "load_fingers = $load_count load_width = $load_size down_fingers = $down_count down_width = $down_size high_pct = $&high_pct one_low_pct = $&one_low_pct all_low_pct = $&all_low_pct fanout_load = $&fanout_load driver_high_pct = $&driver_high_pct"
+foreach load_count 1 2
+  foreach load_size 0.5 0.6
+    foreach load_gate 0.17 0.23
+      foreach down_count 14
+        foreach down_size 0.84
+          alterparam load_fingers = $load_count
+          alterparam load_width = $load_size
+          alterparam load_length = $load_gate
+          alterparam down_fingers = $down_count
+          alterparam down_width = $down_size
+          reset
+          op
+          let supply_volts = v(vpwr)
+          let high_pct = (supply_volts - v(high_y)) / supply_volts * 100
+          let one_low_pct = v(one_y) / supply_volts * 100
+          let all_low_pct = v(all_y) / supply_volts * 100
+          let input_body = max(abs(i(vbody_on)), abs(i(vbody_off)))
+          let unit_body = max(abs(i(vunit_on)), abs(i(vunit_off)))
+          let fanout_load = input_body / unit_body
+          let driver_high_pct = (supply_volts - v(driven)) / supply_volts * 100
+          let driven_high_pct = (supply_volts - v(driven_high_y)) / supply_volts * 100
+          let driven_low_pct = v(driven_low_y) / supply_volts * 100
+          echo "load_fingers = $load_count load_width = $load_size load_length = $load_gate down_fingers = $down_count down_width = $down_size high_pct = $&high_pct one_low_pct = $&one_low_pct all_low_pct = $&all_low_pct fanout_load = $&fanout_load driver_high_pct = $&driver_high_pct driven_high_pct = $&driven_high_pct driven_low_pct = $&driven_low_pct"
+        end
       end
     end
   end

@@ -52,7 +52,7 @@ test sizing-pnor-1 {every deck at every point comes out in the report, in order}
         foreach point $::pnor_points { lappend expected $cell/$point }
     }
     list $status [llength $lines] [expr {$labels eq $expected}] [lindex $lines 0]
-} -result {0 672 1 {dt_pnor2_1/tt_025C_0v50 load_fingers = 4 load_width = 0.6 down_fingers = 12 down_width = 0.8 high_pct = 1.65184 one_low_pct = 8.21821 all_low_pct = 4.17677 fanout_load = 10.6607 driver_high_pct = 2.60329}}
+} -result {0 308 1 {dt_pnor2_1/tt_025C_0v50 load_fingers = 4 load_width = 0.84 load_length = 0.17 down_fingers = 13 down_width = 0.84 high_pct = 1.56558 one_low_pct = 6.50774 all_low_pct = 3.16 fanout_load = 5.31421 driver_high_pct = 1.56025 driven_high_pct = 1.56566 driven_low_pct = 8.13654}}
 
 test sizing-pnor-2 {the cold points get the kit's skewed models at 0 C and 0.45 V, one thread a run} -body {
     lassign [sizing_pnor cold] status output folder
@@ -89,7 +89,7 @@ test sizing-pnor-4 {a run that stops with an error fails and leaves no report} -
 test sizing-pnor-5 {a line cut short fails and is named} -body {
     lassign [sizing_pnor cut PNOR_SWAP=fs_070C_0v45/dt_pnor2_1 PNOR_SWAP_CASE=[file join $::pnor_cases dt_pnor2_1_cut.txt]] status output folder
     list [expr {$status != 0}] [file exists [file join $folder build sizing_pnor report.txt]] \
-        [string match "*dt_pnor2_1/fs_070C_0v45: line 6 of *names load_fingers, load_width, down_fingers, down_width, high_pct, one_low_pct, not *" $output]
+        [string match "*dt_pnor2_1/fs_070C_0v45: line 6 of *names load_fingers, load_width, load_length, down_fingers, down_width, high_pct, one_low_pct, not *" $output]
 } -result {1 0 1}
 
 test sizing-pnor-6 {a value that is no number fails and is named} -body {
