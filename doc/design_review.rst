@@ -2,7 +2,7 @@
 Design review
 =============
 
-The reed-slice plan and its cells have been through six reviews, and each has a table below. For each finding the table gives the change made and the test or run that covers it. Where that test or run is not built yet, the entry says so. The limits that the findings refer to are stated in the specification.
+The reed-slice plan and its cells have been through six reviews, and each has a table below. A last table holds faults reported in cells after they had passed sign-off. For each finding the table gives the change made and the test or run that covers it. Where that test or run is not built yet, the entry says so. The limits that the findings refer to are stated in the specification.
 
 The first design review took place before any design work started (Design review of the architecture, sections 1 to 8). Every finding came with a failing case from a short ngspice run on the schematic with the kit's combined models, so the figures of the first table are planning figures and not results of the project's cells. The second table answers a second review of the plan, the third the review of the first cells, and the fourth the review of the plan's second-turn changes (sections 9 to 13). The fifth table holds the review of the third turn (sections 14 to 19 and the note on the model header), and the last the fourth review, of the datapath after the carry bench (sections 20 to 24). That review timed the integrator's worst path on stand-ins built from the extracted TG cells, tried the planned latch loop and the comparison inverter on the extracted dt_inv_1, compared the characteriser's pin charge with signoff's, and timed how the kit's models load.
 
@@ -47,8 +47,8 @@ Findings of the first review
      - Register without reset starts at its metastable point
      - medium
      - A DT-inverter latch closed through an on TG has an operating point of 0.285 V on all three nodes at tt and 0.50 V, and it stays there through a 2 us transient. An integrator that powers up this way carries a wrong state forever.
-     - dt_dff_1 and the array get a start state in signoff, the Verilog models start from the same value, and every bench starts with the clock low and the storage nodes set by ``.ic``.
-     - Signoff logic with start states on dt_dff_1 and the array, not yet written.
+     - dt_dff_1 and the array get a start state for signoff's simulations, their Verilog models start unknown, and every bench starts with the clock low and the storage nodes set by ``.ic``.
+     - Signoff logic with the start state on dt_dff_1. The array is not built yet.
    * - 6
      - Unbuffered TG carry misses the worst-path budget
      - high
@@ -444,3 +444,19 @@ This review read the datapath after the carry bench (Design review of the archit
      - The array has no reset. A bench that sets the flops' storage nodes by .ic loses them under a layout fault, because signoff then names only the top cell's labelled nets and ngspice ignores an .ic on a missing node with a warning. Every flop then starts at its metastable point, and a voided run is no catch of carry_bit3_bit4.
      - Every register is a port. The bench ramps the supply, clocks with X at 0 until every port sits within 10 % of a rail, starts the model from what it reads, and fails if a port never settles. The fault is judged by lvs, and by the stream bench as a second entry.
      - The array and its stream bench, under the issue "The integrator slice and the tiled eight-bit array" and the later stream bench. Neither is built yet. signoff/pending holds unbuilt:fault:carry_bit3_bit4 and the stream_integrator8 rows, whose reason now names this start.
+
+Faults found in the signed-off cells
+====================================
+
+Each fault below was reported with a failing case on the extracted cells after the cell had passed sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Fix
+     - Covered by
+   * - dt_dff_1's Verilog model started at 0, but the cell can power up holding 1.
+     - The model starts unknown, and signoff's start state is a simulation's start only.
+     - Row powerup_dt_dff_1 and its stretch rows (benches/powerup.sp).

@@ -168,7 +168,7 @@ Cells
      - Carries the deep nwell band and its ring across gaps in a placed row.
      - none
 
-Every cell also has the power pins VPWR and VGND, and pin names follow sky130_fd_sc_hd. There are no body pins. The deep nwell ring is tied to VPWR and the substrate to VGND inside every cell, and each DTMOS body is tied to its own gate. The inverters and buffers inside tg_xor2_1, tg_mux2_1, dt_dff_1 and fa_1 are DT-CMOS. dt_dff_1 and the array have no reset, so their power-up state is set in signoff, and every bench starts with the clock low and the storage nodes set by ``.ic``. The DT-CMOS and DT-pseudo-NMOS cells follow Robust Ultra-Low Power Sub-threshold DTMOS Logic, sections 3.1 and 3.2. The TG cells and the flip-flop follow A Subthreshold Digital Library Using a Dynamic-Threshold Metal-Oxide Semiconductor (DTMOS) and Transmission Gate Logic, sections 2.1 and 2.2.
+Every cell also has the power pins VPWR and VGND, and pin names follow sky130_fd_sc_hd. There are no body pins. The deep nwell ring is tied to VPWR and the substrate to VGND inside every cell, and each DTMOS body is tied to its own gate. The inverters and buffers inside tg_xor2_1, tg_mux2_1, dt_dff_1 and fa_1 are DT-CMOS. dt_dff_1 and the array have no reset, so their Verilog models start unknown, signoff's checks start from a state set in the configuration, and every bench starts with the clock low and the storage nodes set by ``.ic``. With CLK and D held low while the supply ramps up, dt_dff_1 comes up holding 1 at tt_025C_0v50 and ss_000C_0v45, and at ff_070C_0v55, sf_070C_0v45 and fs_070C_0v45 holding 1 after a 1 us ramp and 0 after a 1 ms ramp (benches/powerup.sp). The DT-CMOS and DT-pseudo-NMOS cells follow Robust Ultra-Low Power Sub-threshold DTMOS Logic, sections 3.1 and 3.2. The TG cells and the flip-flop follow A Subthreshold Digital Library Using a Dynamic-Threshold Metal-Oxide Semiconductor (DTMOS) and Transmission Gate Logic, sections 2.1 and 2.2.
 
 Devices
 =======

@@ -6,8 +6,8 @@ module dt_dff_1 (
     input  wire CLK,
     input  wire D
 );
+    // No reset: the state is unknown until the first rising edge of CLK
     reg IQ;
-    initial IQ = 1'b0;
     always @(posedge CLK) IQ <= D;
     assign Q = IQ;
 

@@ -257,7 +257,9 @@ if {$state ne ""} {
     foreach name [function::names $next_tree] {
         if {$name ni $inputs} { fail "the next state of $cell names $name, which is not an input of $cell" }
     }
-    lappend state_lines "    reg $state;" "    initial $state = 1'b0;" \
+    # Leave the state unknown until the first capture, because the flop has no reset and the state
+    # that it powers up in depends on the corner and on how fast the supply ramps
+    lappend state_lines "    // No reset: the state is unknown until the first rising edge of $clock" "    reg $state;" \
         "    always @(posedge $clock) $state <= [function::verilog $next_tree];"
 }
 
