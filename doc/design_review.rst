@@ -233,8 +233,8 @@ One reviewer read the plan with its second-turn changes and checked each case wi
      - A pseudo-NMOS pull-down sized for the levels overloads its driver
      - high
      - At sf_070C_0v45 four dt_inv_1 inputs held high draw 31.9 nA, so the load of a pseudo-NMOS gate is large, and one pull-down must then beat it at fs_070C_0v45. A sizing of 24 fingers of 0.8 um on each input left a dt_inv_1 driving one such input 17.0 % below VPWR at sf_070C_0v45. The sizing bench repeats both figures (31.86 nA and 16.95 %). A pfet's current a micrometre falls with its finger width, so a sizing made with wide single devices does not carry over to fingered layout.
-     - The pseudo-NMOS cells are sized on the schematic with the finger width that the layout draws, at the five corners and at fs and sf at 0 °C. Wider load fingers (0.84 um) narrow the fs-to-sf spread of the plain pfet, so dt_pnor2_1 needs 13 pull-down fingers of 0.84 um on each input against a load of 5, and dt_pnor3_1 14 against a DT load of one 0.5 um finger. Every input carries a fanout_load from its body current, and the drive check holds a lone dt_inv_1 driving any input within 10 % of its rail, or requires that input's fanout_load to exceed dt_inv_1's max_fanout at that corner so that no block wires it from a dt_inv_1.
-     - ``make sizing-pnor`` (build/sizing_pnor/report.txt, tests/sizing_pnor.test), ``make drive`` (build/drive/report.txt, tests/drive.test) and the rows levels_dt_pnor2_1 (9.62 % at sf_070C_0v45) and levels_dt_pnor3_1 (9.59 %) on the drawn cells. The drawn pull-downs share their diffusions, so their extracted inputs carry a fanout_load of 6.6 to 7.2, not the bench's 16, and a lone dt_inv_1 driving one of them stays within 7.7 % of VPWR at sf_070C_0v45 (make drive).
+     - The pseudo-NMOS cells are sized on the schematic with the finger width that the layout draws, at the five corners and at fs and sf at 0 °C. Wider and longer load fingers narrow the fs-to-sf spread of the load, so dt_pnor2_1 has 14 pull-down fingers of 0.84 um on each input against a load of 13 fingers of 0.84 um by 0.20 um, and dt_pnor3_1 14 against a DT load of two fingers of 0.6 um by 0.23 um, each sized with its inputs driven by a dt_inv_1 fed by a dt_inv_1. Every input carries a fanout_load from its body current, and the drive check holds a lone dt_inv_1 driving any input within 10 % of its rail, or requires that input's fanout_load to exceed dt_inv_1's max_fanout at that corner so that no block wires it from a dt_inv_1.
+     - ``make sizing-pnor`` (build/sizing_pnor/report.txt, tests/sizing_pnor.test), ``make drive`` (build/drive/report.txt, tests/drive.test) and the rows levels_dt_pnor2_1 (8.84 % at sf_070C_0v45) and levels_dt_pnor3_1 (8.02 %) on the drawn cells. The pull-downs share their diffusions, in the sizing bench as in the layout, so their inputs carry a fanout_load of 6.6 to 7.2, and a lone dt_inv_1 driving one of them stays within 8.02 % of VPWR at sf_070C_0v45 (make drive).
    * - 13
      - Datasheets read a report that signoff run empties first
      - high for CI
@@ -457,6 +457,9 @@ Each fault below was reported with a failing case on the extracted cells after t
    * - Fault
      - Fix
      - Covered by
+   * - dt_pnor2_1 and dt_pnor3_1 passed 10 % output low at fs_070C_0v45 behind a driven input.
+     - Longer load fingers, one more pull-down finger in dt_pnor2_1, and driven inputs in the level bench and fan-out.
+     - Rows levels_dt_pnor2_1 and levels_dt_pnor3_1, ``make sizing-pnor``.
    * - dt_dff_1's Verilog model started at 0, but the cell can power up holding 1.
      - The model starts unknown, and signoff's start state is a simulation's start only.
      - Row powerup_dt_dff_1 and its stretch rows (benches/powerup.sp).

@@ -82,32 +82,32 @@ its rise and fall figures.
    * - dt_pnor2_1
      - A
      - tt_025C_0v50
-     - 23.6
-     - 24.4
-     - 17.5
-     - 24.4
-     - 30.3
-     - 30.4
+     - 25.2
+     - 26.3
+     - 19.1
+     - 26.3
+     - 32.4
+     - 32.6
      - 9.6
      - rise
    * - dt_pnor2_1
      - B
      - tt_025C_0v50
-     - 23.5
-     - 24.3
-     - 17.4
-     - 24.3
-     - 30.2
-     - 30.3
+     - 25.1
+     - 26.2
+     - 18.9
+     - 26.2
+     - 32.3
+     - 32.4
      - 9.6
      - rise
    * - dt_pnor3_1
      - A
      - tt_025C_0v50
      - 25.1
-     - 26.9
+     - 26.7
      - 19.2
-     - 26.9
+     - 26.7
      - 32.3
      - 32.4
      - 9.6
@@ -116,10 +116,10 @@ its rise and fall figures.
      - B
      - tt_025C_0v50
      - 25
-     - 26.8
+     - 26.5
      - 19
-     - 26.8
-     - 32.1
+     - 26.5
+     - 32.2
      - 32.3
      - 9.6
      - rise
@@ -127,9 +127,9 @@ its rise and fall figures.
      - C
      - tt_025C_0v50
      - 25.1
-     - 26.9
+     - 26.7
      - 19.2
-     - 26.9
+     - 26.7
      - 32.2
      - 32.4
      - 9.6
@@ -291,32 +291,32 @@ its rise and fall figures.
    * - dt_pnor2_1
      - A
      - ss_000C_0v45
-     - 23.4
-     - 24.9
-     - 17.8
-     - 24.9
-     - 30.1
-     - 30.1
+     - 25.1
+     - 27.1
+     - 19.3
+     - 27.1
+     - 32.2
+     - 32.2
      - 150
      - rise
    * - dt_pnor2_1
      - B
      - ss_000C_0v45
-     - 23.4
-     - 24.8
-     - 17.7
-     - 24.8
-     - 30
-     - 30.1
+     - 24.9
+     - 26.9
+     - 19.1
+     - 26.9
+     - 32.1
+     - 32
      - 150
      - rise
    * - dt_pnor3_1
      - A
      - ss_000C_0v45
      - 25
-     - 27.8
-     - 19.5
-     - 27.8
+     - 28
+     - 19.6
+     - 28
      - 32.1
      - 32.1
      - 150
@@ -325,9 +325,9 @@ its rise and fall figures.
      - B
      - ss_000C_0v45
      - 24.9
-     - 27.6
-     - 19.4
-     - 27.6
+     - 27.8
+     - 19.5
+     - 27.8
      - 32
      - 32
      - 150
@@ -336,9 +336,9 @@ its rise and fall figures.
      - C
      - ss_000C_0v45
      - 24.9
-     - 27.8
-     - 19.5
-     - 27.8
+     - 28
+     - 19.6
+     - 28
      - 32
      - 32.1
      - 150
@@ -500,23 +500,23 @@ its rise and fall figures.
    * - dt_pnor2_1
      - A
      - ff_070C_0v55
-     - 21.4
-     - 25.1
-     - 18.1
-     - 20.9
-     - 27.5
-     - 32.2
+     - 22.9
+     - 26.9
+     - 19.7
+     - 21.3
+     - 29.5
+     - 34.6
      - 2.4
      - rise, fall
    * - dt_pnor2_1
      - B
      - ff_070C_0v55
-     - 21.3
-     - 25
-     - 18
-     - 20.8
-     - 27.4
-     - 32.2
+     - 22.8
+     - 26.8
+     - 19.5
+     - 21.2
+     - 29.3
+     - 34.4
      - 2.4
      - rise, fall
    * - dt_pnor3_1
@@ -524,10 +524,10 @@ its rise and fall figures.
      - ff_070C_0v55
      - 22.8
      - 26.8
-     - 19.2
-     - 21.8
+     - 19.4
+     - 21.2
      - 29.3
-     - 34.4
+     - 34.5
      - 2.4
      - rise, fall
    * - dt_pnor3_1
@@ -535,8 +535,8 @@ its rise and fall figures.
      - ff_070C_0v55
      - 22.7
      - 26.7
-     - 19.1
-     - 21.7
+     - 19.2
+     - 21.1
      - 29.2
      - 34.3
      - 2.4
@@ -545,9 +545,9 @@ its rise and fall figures.
      - C
      - ff_070C_0v55
      - 22.8
-     - 26.7
-     - 19.2
-     - 21.8
+     - 26.8
+     - 19.3
+     - 21.2
      - 29.3
      - 34.4
      - 2.4
@@ -709,23 +709,23 @@ its rise and fall figures.
    * - dt_pnor2_1
      - A
      - sf_070C_0v45
-     - 22.2
-     - 22.5
-     - 17.7
-     - 21.6
-     - 28.5
-     - 28.9
+     - 23.8
+     - 24.1
+     - 19.1
+     - 23.3
+     - 30.6
+     - 31
      - 2.4
      - rise, fall
    * - dt_pnor2_1
      - B
      - sf_070C_0v45
-     - 22.1
-     - 22.4
-     - 17.6
-     - 21.5
-     - 28.4
-     - 28.9
+     - 23.6
+     - 24
+     - 18.9
+     - 23.1
+     - 30.4
+     - 30.8
      - 2.4
      - rise, fall
    * - dt_pnor3_1
@@ -733,10 +733,10 @@ its rise and fall figures.
      - sf_070C_0v45
      - 23.6
      - 24
-     - 18.9
+     - 19
      - 23.2
      - 30.4
-     - 30.8
+     - 30.9
      - 2.4
      - rise, fall
    * - dt_pnor3_1
@@ -744,8 +744,8 @@ its rise and fall figures.
      - sf_070C_0v45
      - 23.5
      - 23.9
-     - 18.7
-     - 23
+     - 18.8
+     - 23.1
      - 30.2
      - 30.7
      - 2.4
@@ -754,7 +754,7 @@ its rise and fall figures.
      - C
      - sf_070C_0v45
      - 23.6
-     - 23.9
+     - 24
      - 18.9
      - 23.2
      - 30.3
@@ -918,56 +918,56 @@ its rise and fall figures.
    * - dt_pnor2_1
      - A
      - fs_070C_0v45
-     - 23.6
-     - 30.2
-     - 20.6
-     - 30.2
-     - 30.4
-     - 31.5
+     - 25.4
+     - 32.3
+     - 22.3
+     - 32.3
+     - 32.7
+     - 34.1
      - 38
      - rise
    * - dt_pnor2_1
      - B
      - fs_070C_0v45
-     - 23.6
-     - 30.1
-     - 20.5
-     - 30.1
-     - 30.3
-     - 31.5
+     - 25.3
+     - 32.2
+     - 22.1
+     - 32.2
+     - 32.5
+     - 33.9
      - 38
      - rise
    * - dt_pnor3_1
      - A
      - fs_070C_0v45
-     - 25
-     - 30.8
+     - 25.3
+     - 34
      - 22
-     - 30.8
-     - 32.2
-     - 33.6
+     - 34
+     - 32.5
+     - 34.2
      - 38
      - rise
    * - dt_pnor3_1
      - B
      - fs_070C_0v45
-     - 24.9
-     - 30.6
+     - 25.2
+     - 33.8
      - 21.8
-     - 30.6
-     - 32
-     - 33.5
+     - 33.8
+     - 32.4
+     - 34.1
      - 38
      - rise
    * - dt_pnor3_1
      - C
      - fs_070C_0v45
-     - 25
-     - 30.7
+     - 25.3
+     - 33.9
      - 22
-     - 30.7
-     - 32.1
-     - 33.5
+     - 33.9
+     - 32.5
+     - 34.2
      - 38
      - rise
    * - tg_mux2_1
@@ -1153,16 +1153,16 @@ is not affected.
      - tt_025C_0v50
      - 84
      - 2
-     - 83
-     - 14
-     - -9.26
+     - 51
+     - 8
+     - -6.71
    * - dt_pnor3_1
      - tt_025C_0v50
      - 126
      - 3
      - 126
-     - 21
-     - -12.5
+     - 15
+     - -9.09
    * - tg_mux2_1
      - tt_025C_0v50
      - 126
@@ -1223,16 +1223,16 @@ is not affected.
      - ss_000C_0v45
      - 84
      - 0
-     - 54
+     - 26
      - 0
-     - 2.03
+     - 3.29
    * - dt_pnor3_1
      - ss_000C_0v45
      - 126
      - 0
      - 126
      - 0
-     - 2.34
+     - 2.1
    * - tg_mux2_1
      - ss_000C_0v45
      - 126
@@ -1292,17 +1292,17 @@ is not affected.
    * - dt_pnor2_1
      - ff_070C_0v55
      - 84
-     - 10
-     - 84
-     - 44
-     - -33.9
+     - 14
+     - 83
+     - 36
+     - -32
    * - dt_pnor3_1
      - ff_070C_0v55
      - 126
-     - 15
+     - 18
      - 126
-     - 60
-     - -33
+     - 51
+     - -31.4
    * - tg_mux2_1
      - ff_070C_0v55
      - 126
@@ -1362,17 +1362,17 @@ is not affected.
    * - dt_pnor2_1
      - sf_070C_0v45
      - 84
-     - 4
-     - 70
-     - 14
-     - -7.36
+     - 2
+     - 46
+     - 8
+     - -5.86
    * - dt_pnor3_1
      - sf_070C_0v45
      - 126
      - 3
      - 126
-     - 18
-     - -7.53
+     - 12
+     - -6.61
    * - tg_mux2_1
      - sf_070C_0v45
      - 126
@@ -1434,15 +1434,15 @@ is not affected.
      - 84
      - 6
      - 84
-     - 42
-     - -18.9
+     - 26
+     - -16.7
    * - dt_pnor3_1
      - fs_070C_0v45
      - 126
      - 3
      - 126
-     - 51
-     - -18.1
+     - 33
+     - -15.2
    * - tg_mux2_1
      - fs_070C_0v45
      - 126
@@ -1536,51 +1536,51 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - tt_025C_0v50
      - !A & !B
-     - 0.0215
+     - 0.0231
    * - dt_pnor2_1
      - tt_025C_0v50
      - !A & B
-     - 114
+     - 109
    * - dt_pnor2_1
      - tt_025C_0v50
      - A & !B
-     - 114
+     - 109
    * - dt_pnor2_1
      - tt_025C_0v50
      - A & B
-     - 146
+     - 144
    * - dt_pnor3_1
      - tt_025C_0v50
      - !A & !B & !C
-     - 1.55
+     - 2.13
    * - dt_pnor3_1
      - tt_025C_0v50
      - !A & !B & C
-     - 205
+     - 165
    * - dt_pnor3_1
      - tt_025C_0v50
      - !A & B & !C
-     - 205
+     - 165
    * - dt_pnor3_1
      - tt_025C_0v50
      - !A & B & C
-     - 239
+     - 200
    * - dt_pnor3_1
      - tt_025C_0v50
      - A & !B & !C
-     - 205
+     - 165
    * - dt_pnor3_1
      - tt_025C_0v50
      - A & !B & C
-     - 239
+     - 200
    * - dt_pnor3_1
      - tt_025C_0v50
      - A & B & !C
-     - 239
+     - 200
    * - dt_pnor3_1
      - tt_025C_0v50
      - A & B & C
-     - 274
+     - 234
    * - tg_mux2_1
      - tt_025C_0v50
      - !A0 & !A1 & !S
@@ -1732,51 +1732,51 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - ss_000C_0v45
      - !A & !B
-     - 0.0119
+     - 0.0129
    * - dt_pnor2_1
      - ss_000C_0v45
      - !A & B
-     - 5.14
+     - 4.68
    * - dt_pnor2_1
      - ss_000C_0v45
      - A & !B
-     - 5.14
+     - 4.68
    * - dt_pnor2_1
      - ss_000C_0v45
      - A & B
-     - 5.96
+     - 5.56
    * - dt_pnor3_1
      - ss_000C_0v45
      - !A & !B & !C
-     - 0.0575
+     - 0.0727
    * - dt_pnor3_1
      - ss_000C_0v45
      - !A & !B & C
-     - 9.12
+     - 10.7
    * - dt_pnor3_1
      - ss_000C_0v45
      - !A & B & !C
-     - 9.12
+     - 10.7
    * - dt_pnor3_1
      - ss_000C_0v45
      - !A & B & C
-     - 10
+     - 11.6
    * - dt_pnor3_1
      - ss_000C_0v45
      - A & !B & !C
-     - 9.12
+     - 10.7
    * - dt_pnor3_1
      - ss_000C_0v45
      - A & !B & C
-     - 10
+     - 11.6
    * - dt_pnor3_1
      - ss_000C_0v45
      - A & B & !C
-     - 10
+     - 11.6
    * - dt_pnor3_1
      - ss_000C_0v45
      - A & B & C
-     - 10.9
+     - 12.5
    * - tg_mux2_1
      - ss_000C_0v45
      - !A0 & !A1 & !S
@@ -1928,51 +1928,51 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - ff_070C_0v55
      - !A & !B
-     - 0.499
+     - 0.537
    * - dt_pnor2_1
      - ff_070C_0v55
      - !A & B
-     - 4.66e+03
+     - 4.3e+03
    * - dt_pnor2_1
      - ff_070C_0v55
      - A & !B
-     - 4.66e+03
+     - 4.3e+03
    * - dt_pnor2_1
      - ff_070C_0v55
      - A & B
-     - 6.98e+03
+     - 6.78e+03
    * - dt_pnor3_1
      - ff_070C_0v55
      - !A & !B & !C
-     - 119
+     - 169
    * - dt_pnor3_1
      - ff_070C_0v55
      - !A & !B & C
-     - 4.82e+03
+     - 4.52e+03
    * - dt_pnor3_1
      - ff_070C_0v55
      - !A & B & !C
-     - 4.82e+03
+     - 4.52e+03
    * - dt_pnor3_1
      - ff_070C_0v55
      - !A & B & C
-     - 7.3e+03
+     - 7e+03
    * - dt_pnor3_1
      - ff_070C_0v55
      - A & !B & !C
-     - 4.82e+03
+     - 4.52e+03
    * - dt_pnor3_1
      - ff_070C_0v55
      - A & !B & C
-     - 7.3e+03
+     - 7e+03
    * - dt_pnor3_1
      - ff_070C_0v55
      - A & B & !C
-     - 7.3e+03
+     - 7e+03
    * - dt_pnor3_1
      - ff_070C_0v55
      - A & B & C
-     - 9.78e+03
+     - 9.48e+03
    * - tg_mux2_1
      - ff_070C_0v55
      - !A0 & !A1 & !S
@@ -2124,51 +2124,51 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - sf_070C_0v45
      - !A & !B
-     - 0.603
+     - 0.649
    * - dt_pnor2_1
      - sf_070C_0v45
      - !A & B
-     - 236
+     - 245
    * - dt_pnor2_1
      - sf_070C_0v45
      - A & !B
-     - 236
+     - 245
    * - dt_pnor2_1
      - sf_070C_0v45
      - A & B
-     - 407
+     - 428
    * - dt_pnor3_1
      - sf_070C_0v45
      - !A & !B & !C
-     - 10.7
+     - 15
    * - dt_pnor3_1
      - sf_070C_0v45
      - !A & !B & C
-     - 250
+     - 264
    * - dt_pnor3_1
      - sf_070C_0v45
      - !A & B & !C
-     - 250
+     - 264
    * - dt_pnor3_1
      - sf_070C_0v45
      - !A & B & C
-     - 433
+     - 447
    * - dt_pnor3_1
      - sf_070C_0v45
      - A & !B & !C
-     - 250
+     - 264
    * - dt_pnor3_1
      - sf_070C_0v45
      - A & !B & C
-     - 433
+     - 447
    * - dt_pnor3_1
      - sf_070C_0v45
      - A & B & !C
-     - 433
+     - 447
    * - dt_pnor3_1
      - sf_070C_0v45
      - A & B & C
-     - 616
+     - 630
    * - tg_mux2_1
      - sf_070C_0v45
      - !A0 & !A1 & !S
@@ -2320,51 +2320,51 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - fs_070C_0v45
      - !A & !B
-     - 0.0365
+     - 0.0392
    * - dt_pnor2_1
      - fs_070C_0v45
      - !A & B
-     - 1.01e+03
+     - 942
    * - dt_pnor2_1
      - fs_070C_0v45
      - A & !B
-     - 1.01e+03
+     - 942
    * - dt_pnor2_1
      - fs_070C_0v45
      - A & B
-     - 1.19e+03
+     - 1.13e+03
    * - dt_pnor3_1
      - fs_070C_0v45
      - !A & !B & !C
-     - 10.3
+     - 14.2
    * - dt_pnor3_1
      - fs_070C_0v45
      - !A & !B & C
-     - 1.11e+03
+     - 810
    * - dt_pnor3_1
      - fs_070C_0v45
      - !A & B & !C
-     - 1.11e+03
+     - 810
    * - dt_pnor3_1
      - fs_070C_0v45
      - !A & B & C
-     - 1.29e+03
+     - 991
    * - dt_pnor3_1
      - fs_070C_0v45
      - A & !B & !C
-     - 1.11e+03
+     - 810
    * - dt_pnor3_1
      - fs_070C_0v45
      - A & !B & C
-     - 1.29e+03
+     - 991
    * - dt_pnor3_1
      - fs_070C_0v45
      - A & B & !C
-     - 1.29e+03
+     - 991
    * - dt_pnor3_1
      - fs_070C_0v45
      - A & B & C
-     - 1.48e+03
+     - 1.17e+03
    * - tg_mux2_1
      - fs_070C_0v45
      - !A0 & !A1 & !S
@@ -2522,15 +2522,15 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - tt_025C_0v50
      - A
-     - 444
-     - 13.3
-     - 457
+     - 427
+     - 14.5
+     - 441
    * - dt_pnor3_1
      - tt_025C_0v50
      - A
-     - 805
-     - 14.8
-     - 820
+     - 653
+     - 15.1
+     - 668
    * - tg_mux2_1
      - tt_025C_0v50
      - A0
@@ -2582,15 +2582,15 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - ss_000C_0v45
      - A
-     - 18.1
-     - 11.7
-     - 29.8
+     - 16.5
+     - 12.7
+     - 29.2
    * - dt_pnor3_1
      - ss_000C_0v45
      - A
-     - 32.3
+     - 38
      - 13.4
-     - 45.7
+     - 51.5
    * - tg_mux2_1
      - ss_000C_0v45
      - A0
@@ -2642,15 +2642,15 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - ff_070C_0v55
      - A
-     - 2e+04
-     - 11
-     - 2.01e+04
+     - 1.85e+04
+     - 13.2
+     - 1.85e+04
    * - dt_pnor3_1
      - ff_070C_0v55
      - A
-     - 2.12e+04
-     - 12.8
-     - 2.12e+04
+     - 2.02e+04
+     - 13.7
+     - 2.02e+04
    * - tg_mux2_1
      - ff_070C_0v55
      - A0
@@ -2702,15 +2702,15 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - sf_070C_0v45
      - A
-     - 832
-     - 10.1
-     - 842
+     - 865
+     - 11.1
+     - 876
    * - dt_pnor3_1
      - sf_070C_0v45
      - A
-     - 917
-     - 10.5
-     - 927
+     - 980
+     - 11.1
+     - 991
    * - tg_mux2_1
      - sf_070C_0v45
      - A0
@@ -2762,15 +2762,15 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - fs_070C_0v45
      - A
-     - 3.54e+03
-     - 7.31
-     - 3.54e+03
+     - 3.31e+03
+     - 9.06
+     - 3.32e+03
    * - dt_pnor3_1
      - fs_070C_0v45
      - A
-     - 3.92e+03
-     - 8.82
-     - 3.93e+03
+     - 2.9e+03
+     - 10.5
+     - 2.91e+03
    * - tg_mux2_1
      - fs_070C_0v45
      - A0
@@ -2922,12 +2922,12 @@ output, which switches later on a steeper part of the input.
      - none
    * - dt_pnor2_1
      - ff_070C_0v55
-     - 14
+     - 6
      - fall_transition
    * - dt_pnor3_1
      - ff_070C_0v55
-     - 12
-     - rise_transition
+     - 0
+     - none
    * - tg_mux2_1
      - ff_070C_0v55
      - 0
@@ -3010,7 +3010,7 @@ output, which switches later on a steeper part of the input.
      - none
    * - dt_pnor2_1
      - fs_070C_0v45
-     - 6
+     - 2
      - fall_transition
    * - dt_pnor3_1
      - fs_070C_0v45
@@ -3116,17 +3116,17 @@ every vector and junction are in build/bipolar/CORNER.tcl.
      - 16 / 11
      - 16 / 11
    * - dt_pnor2_1
-     - 1.9 / 1.1
-     - 0.46 / 0.25
-     - 8.3 / 5.1
-     - 5.7 / 3.9
-     - 1.5 / 0.77
+     - 2.1 / 1.2
+     - 0.53 / 0.29
+     - 9.3 / 5.9
+     - 5.8 / 4
+     - 1.8 / 0.94
    * - dt_pnor3_1
-     - 6.6 / 1.8
-     - 1.7 / 0.44
-     - 19 / 9.3
-     - 7.9 / 5.9
-     - 8.7 / 2.3
+     - 8.2 / 2.2
+     - 2.3 / 0.48
+     - 23 / 10
+     - 10 / 6.1
+     - 11 / 3.1
    * - fa_1
      - 4.8 / 4.5
      - 1.8 / 1.7

@@ -10,8 +10,8 @@ module dt_pnor2_1 (
 
     // Delays at the middle table entry (index_1 3, index_2 3, counted from 0): slew 38 ns, load 29.76 fF
     specify
-        (A => Y) = (201.8, 27.67);
-        (B => Y) = (201.8, 27.66);
+        (A => Y) = (227.0, 27.73);
+        (B => Y) = (226.9, 27.73);
     endspecify
 endmodule
 `endcelldefine

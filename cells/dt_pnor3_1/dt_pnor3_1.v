@@ -11,9 +11,9 @@ module dt_pnor3_1 (
 
     // Delays at the middle table entry (index_1 3, index_2 3, counted from 0): slew 38 ns, load 29.76 fF
     specify
-        (A => Y) = (100.5, 28.30);
-        (B => Y) = (100.5, 28.30);
-        (C => Y) = (100.4, 28.29);
+        (A => Y) = (132.9, 28.26);
+        (B => Y) = (132.9, 28.26);
+        (C => Y) = (132.7, 28.26);
     endspecify
 endmodule
 `endcelldefine

@@ -9,15 +9,15 @@ The specification is doc/spec.rst. It gives the supply, the corners, the bit pit
 | cell | function | state |
 |---|---|---|
 | dt_inv_1 | Y = !A | drawn, LVS and DRC clean, characterised at five corners, levels and lowest supply met |
-| dt_inv_4 | Y = !A | drawn at 13 sites, LVS and DRC clean, characterised at five corners, levels and lowest supply met (2.08 % at fs_070C_0v45 and 0.175 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c) |
-| dt_pnor2_1 | Y = !(A \| B) | drawn at 42 sites (210.2 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (9.62 % at sf_070C_0v45 and 0.205 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c) |
-| dt_pnor3_1 | Y = !(A \| B \| C) | drawn at 65 sites (325.3 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (9.59 % at sf_070C_0v45 and 0.215 V at ss_000C_0v45, same run); the arcs capacitance items at sf_070C_0v45 are pending as a signoff fault (signoff/pending) |
-| tg_mux2_1 | X = S ? A1 : A0 | drawn at 25 sites (125.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.03 % at fs_070C_0v45 and 0.205 V at ss_000C_0v45 in `signoff run signoff/reed_slice.toml` with signoff 1.6c); its pass-gate node stays within 5.91 % of its rail at every corner (`make nodes`) |
-| tg_xor2_1 | X = A ^ B | drawn at 26 sites (130.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.19 % at fs_070C_0v45 and 0.230 V at ss_000C_0v45, same run); its pass-gate node stays within 8.07 % of its rail at every corner (`make nodes`) |
+| dt_inv_4 | Y = !A | drawn at 13 sites, LVS and DRC clean, characterised at five corners, levels and lowest supply met (2.21 % at fs_070C_0v45 and 0.175 V at ss_000C_0v45 in `signoff sim` of the level and lowest-supply benches with signoff 1.6c) |
+| dt_pnor2_1 | Y = !(A \| B) | drawn at 44 sites (220.2 um²) with 14 pull-down fingers on each input and a load of 13 pfet fingers of 0.84 um by 0.20 um, LVS and DRC clean, characterised at five corners, levels and lowest supply met (8.84 % at sf_070C_0v45, 8.75 % at fs_070C_0v45 and 0.240 V at ss_000C_0v45, same run) |
+| dt_pnor3_1 | Y = !(A \| B \| C) | drawn at 65 sites (325.3 um²) with 14 pull-down fingers on each input and a DT load of two fingers of 0.6 um by 0.23 um, LVS and DRC clean, characterised at five corners, levels and lowest supply met (8.02 % at sf_070C_0v45, 6.71 % at fs_070C_0v45 and 0.230 V at ss_000C_0v45, same run); the arcs capacitance items at sf_070C_0v45 are pending as a signoff fault (signoff/pending) |
+| tg_mux2_1 | X = S ? A1 : A0 | drawn at 25 sites (125.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.04 % at fs_070C_0v45 and 0.205 V at ss_000C_0v45, same run); its pass-gate node stays within 5.91 % of its rail at every corner (`make nodes`) |
+| tg_xor2_1 | X = A ^ B | drawn at 26 sites (130.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.28 % at fs_070C_0v45 and 0.230 V at ss_000C_0v45, same run); its pass-gate node stays within 8.07 % of its rail at every corner (`make nodes`) |
 | dt_buf_1 | X = A | as dt_inv_1 |
-| fa_1 | SUM = A ^ B ^ CIN, COUT = majority | drawn at 79 sites (395.4 um²) as the carry bench chose it (own complements of A, B and CIN, one-finger DT pass devices, and an inverter for the select complement so that the XOR node drives one input), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.22 % at fs_070C_0v45 and 0.215 V at ss_000C_0v45 in `signoff sim` with signoff 1.6c); every pass-gate node within 9.52 % of its rail at every corner (`make nodes`) |
-| cmos_inv_1 | Y = !A | drawn at 13 sites (65.06 um²) with body-tied devices sized at the hot skewed corners (six 1.0 um pfet fingers, one 1.89 um nfet; benches/cmos_inv_1/README.md), LVS and DRC clean, characterised at five corners, levels and lowest supply met (7.81 % at sf_070C_0v45 and 0.210 V at ss_000C_0v45 in `signoff sim` with signoff 1.6c) |
-| dt_dff_1 | Q = D at the rising edge of CLK | drawn at 57 sites (285.3 um²), LVS and DRC clean, characterised at five corners with clock-to-Q, setup, hold and pulse-width tables, levels and lowest supply met (6.48 % at fs_070C_0v45 and 0.220 V at ss_000C_0v45 in `signoff sim` of the level and lowest-supply benches with signoff 1.6c); every storage node stays within 7.1 % of its rail in both clock phases with both stored values at every corner (`make nodes`) |
+| fa_1 | SUM = A ^ B ^ CIN, COUT = majority | drawn at 79 sites (395.4 um²) as the carry bench chose it (own complements of A, B and CIN, one-finger DT pass devices, and an inverter for the select complement so that the XOR node drives one input), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.40 % at fs_070C_0v45 and 0.215 V at ss_000C_0v45, same run); every pass-gate node within 9.52 % of its rail at every corner (`make nodes`) |
+| cmos_inv_1 | Y = !A | drawn at 13 sites (65.06 um²) with body-tied devices sized at the hot skewed corners (six 1.0 um pfet fingers, one 1.89 um nfet; benches/cmos_inv_1/README.md), LVS and DRC clean, characterised at five corners, levels and lowest supply met (7.85 % at sf_070C_0v45 and 0.210 V at ss_000C_0v45, same run) |
+| dt_dff_1 | Q = D at the rising edge of CLK | drawn at 57 sites (285.3 um²), LVS and DRC clean, characterised at five corners with clock-to-Q, setup, hold and pulse-width tables, levels and lowest supply met (6.48 % at fs_070C_0v45 and 0.220 V at ss_000C_0v45, same run); every storage node stays within 7.1 % of its rail in both clock phases with both stored values at every corner (`make nodes`) |
 | tie_1 | HI = 1, LO = 0 | drawn, LVS and DRC clean, characterised at five corners |
 | rs_fill_1, rs_fill_2, rs_fill_4 | none | drawn, clean between gate cells |
 
