@@ -104,7 +104,7 @@ The limits below are binding. ``CELL`` stands for each of dt_inv_1, dt_inv_4, dt
 
 The lowest working supply is the lowest supply at which every output stays within 10 % of the supply from its expected rail over every input vector. For dt_dff_1 the flop must also capture both a 0 and a 1, each from the opposite stored state. This definition is tighter than the one in the plan and was adopted after the second review of the plan.
 
-The output level is measured with the output driving four dt_inv_1 inputs, and the worst input vector counts. The pseudo-NMOS output low of dt_pnor2_1 and dt_pnor3_1 is this same measurement taken on the low output.
+The output level is measured with the output driving four dt_inv_1 inputs, and the worst input vector counts. Each input is driven by a dt_inv_1, or by the weakest library cell that Liberty lets drive it where a dt_inv_1 may not. The pseudo-NMOS output low of dt_pnor2_1 and dt_pnor3_1 is this same measurement taken on the low output.
 
 The random stream is a fixed-seed random input run through the extracted array at the reference clock. An error is a cycle in which the array differs from the Verilog model. The worst path is the shortest clock period at which the array still matches the model, and it must fit in half the reference period.
 
@@ -442,7 +442,7 @@ The ``signoff`` command runs DRC, LVS, extraction, LEF, Liberty and arc checks o
 Path bench
 ==========
 
-The path bench checks that stage delays taken from Liberty add up to the delay of a real path. It times one chain of cells in two ways. OpenSTA times a structural netlist of the chain from the corner's Liberty, and ngspice simulates the same chain on the extracted cells with the corner's models, temperature and supply. The chain is described in the bench's chain file, one stage a line, and today holds six stages (dt_inv_1, dt_buf_1, dt_inv_1, dt_inv_1, dt_buf_1 and dt_inv_1). Some stages drive extra dt_inv_1 inputs, and the last stage drives one dt_inv_1, so that every net carries its real fan-out in both tools. The cells of later issues are added to the chain as they are built.
+The path bench checks that stage delays taken from Liberty add up to the delay of a real path. It times one chain of cells in two ways. OpenSTA times a structural netlist of the chain from the corner's Liberty, and ngspice simulates the same chain on the extracted cells with the corner's models, temperature and supply. The chain is described in the bench's chain file, one stage a line, and runs through dt_inv_1, dt_buf_1, tg_mux2_1, tg_xor2_1 and fa_1. Some stages drive extra dt_inv_1 inputs, and the last stage drives one dt_inv_1, so that every net carries its real fan-out in both tools. The cells of later issues are added to the chain as they are built.
 
 In the simulation a dt_inv_1 fed by a ramp drives stage 1, so that stage 1 sees a real edge. OpenSTA is given the 20 % to 80 % slew of that edge as its input transition, and each net's load is the sum of the Liberty pin capacitances on it. Each stage's delay is taken from 50 % of its input to 50 % of its output, for a rising and a falling edge into stage 1. The error of a delay is the OpenSTA figure less the ngspice figure, over the ngspice figure.
 

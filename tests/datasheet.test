@@ -256,11 +256,12 @@ test datasheet-flop-2 {the setup and hold tables are Liberty's, and the largest 
     set found
 } -result {1 1 {{{D setup (largest)} {11.8 / 12.9} {118 / 129}} {{D hold (largest)} {1.3 / 0.4} {13 / 4}}} 1 1 {{{D setup (largest)} {11.8 / 12.9} {118 / 129}} {{D hold (largest)} {1.3 / 0.4} {13 / 4}}}}
 
-test datasheet-flop-3 {the page gives the clock's least pulse widths at each corner} -body {
+test datasheet-flop-3 {the page gives the clock's least pulse widths at each corner, with the clock slew they were found at} -body {
     lassign [flop_libraries flop-widths] paths results
-    lassign [sheet::rst_tables [flop_page $paths $results] Timing] - largest
-    lrange $largest end-1 end
-} -result {{{CLK pulse width high (least)} 19 190} {{CLK pulse width low (least)} 22 220}}
+    set page [flop_page $paths $results]
+    lassign [sheet::rst_tables $page Timing] - largest
+    list [lrange $largest end-1 end] [string match "*least pulse widths of CLK in ns, found at a CLK slew of 4 ns. A slower clock edge needs a*" $page]
+} -result {{{{CLK pulse width high (least, at a 4 ns slew)} 19 190} {{CLK pulse width low (least, at a 4 ns slew)} 22 220}} 1}
 
 test datasheet-flop-4 {a flop library without a check, a constraint table or a pulse width fails and names it} -body {
     lassign [flop_libraries flop-missing] paths

@@ -545,7 +545,9 @@ proc sheet::page {data} {
         lappend rows $row
     }
     lappend rows [list VPWR power - - -] [list VGND ground - - -]
-    lappend lines "Capacitance is Liberty's charge over the swing, in fF. The fanout_load is the largest over the corners." ""
+    lappend lines "Capacitance is Liberty's pin capacitance, the load that a driver's delay sees, in fF. The charge that an" \
+        "input takes over the whole swing is larger, and the library report gives it. The fanout_load is the largest" \
+        "over the corners." ""
     lappend lines {*}[table [list pin direction "capacitance $typical" "capacitance $slow" fanout_load] $rows]
 
     # Layout
@@ -599,11 +601,16 @@ proc sheet::page {data} {
     # Setup, hold and pulse widths of a flop
     if {[llength $flop]} {
         set data [data_pins [dict get $libraries $typical] $cell]
+        # The pulse widths are found at the middle slew of the constraint grid
+        set grid [dict get [check_of [dict get $libraries $typical] $cell [lindex $data 0] setup_rising] rise_constraint index_1]
+        set pulse_slew [figure [lindex $grid [expr {[llength $grid] / 2}]] 1e9]
         lappend lines "Setup is the least time that a data input must be steady before the rising edge of $clock, and hold the" \
             "least time that it must stay steady after it, in ns. A negative setup means that the input may change after" \
             "the edge, and a negative hold that it may change before it. This table gives the largest entry of each" \
             "corner's table over the slews of $clock and of the input, for the input rising and then falling, and the" \
-            "least pulse widths of $clock in ns." ""
+            "least pulse widths of $clock in ns, found at a $clock slew of $pulse_slew ns. A slower clock edge needs a" \
+            "wider pulse. At ss_000C_0v45, with $clock driven by a dt_inv_1, a high pulse somewhat wider than the one" \
+            "given here still fails to capture." ""
         set rows {}
         foreach pin $data {
             foreach type {setup_rising hold_rising} name {setup hold} {
@@ -616,7 +623,7 @@ proc sheet::page {data} {
             }
         }
         foreach key {min_pulse_width_high min_pulse_width_low} level {high low} {
-            set row [list "$clock pulse width $level (least)"]
+            set row [list "$clock pulse width $level (least, at a $pulse_slew ns slew)"]
             foreach corner $corners { lappend row [figure [dict get $libraries $corner cells $cell pins $clock $key] 1e9] }
             lappend rows $row
         }
@@ -692,7 +699,8 @@ proc sheet::page {data} {
     }
     set rows [list $level_row $fanout_row $share_row]
     lappend lines "The FO4 level is the worst output's distance from its expected rail, in % of the supply, driving four" \
-        "dt_inv_1 inputs over every input vector (signoff sim of the levels bench, for a cell that the" \
+        "dt_inv_1 inputs over every input vector. Each input is driven by a dt_inv_1, or by the weakest library" \
+        "cell that Liberty lets drive it where it may not (signoff sim of the levels bench, for a cell that the" \
         "specification gives a levels row). max_fanout is the most dt_inv_1 inputs that keep the output within" \
         "10 % of its rail. The bipolar share is the estimated vertical bipolar power as a share of leakage, for" \
         "the worst vector and the mean, in %." ""

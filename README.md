@@ -21,7 +21,7 @@ The specification is doc/spec.rst. It gives the supply, the corners, the bit pit
 | tie_1 | HI = 1, LO = 0 | drawn, LVS and DRC clean, characterised at five corners |
 | rs_fill_1, rs_fill_2, rs_fill_4 | none | drawn, clean between gate cells |
 
-The six central cells (dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_xor2_1 and tg_mux2_1) pass every check of `signoff run signoff/reed_slice.toml` (signoff 1.6c), apart from the arcs capacitance items of dt_pnor3_1 at sf_070C_0v45, which signoff/pending holds as a signoff fault. The planted fault mux_inputs_swapped is caught by the logic check. On the path bench (`make path`) three of the four whole paths are within 10 %, and the rising launch at ss_000C_0v45 (+11.5 %) is a listed miss in benches/path/misses.txt (see below).
+The six central cells (dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_xor2_1 and tg_mux2_1) pass every check of `signoff run signoff/reed_slice.toml` (signoff 1.6c), apart from the arcs capacitance items of dt_pnor3_1 at sf_070C_0v45, which signoff/pending holds as a signoff fault. The planted fault mux_inputs_swapped is caught by the logic check. On the path bench (`make path`) both falling launches are within 10 %, and both rising launches are listed misses in benches/path/misses.txt (see below).
 
 dt_dff_1 passes drc, lvs, pex, lef, original, logic (from the start state in signoff/reed_slice.toml), liberty, arcs and rebuilt at every corner, and its level and lowest-supply rows. It has no reset, and its Verilog model starts unknown, because the state that it powers up in depends on the corner and on the supply ramp (row powerup_dt_dff_1 and its two stretch rows, benches/powerup.sp).
 
