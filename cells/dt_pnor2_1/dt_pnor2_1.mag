@@ -1,36 +1,37 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797844201
+timestamp 1797854651
 << checkpaint >>
-rect -1044 1261 5092 1788
-rect -1260 -1044 5092 1261
+rect -1044 1261 5368 1788
+rect -1260 -1044 5368 1261
 rect -1260 -1260 1261 -1044
 << dnwell >>
-rect 0 0 4048 744
+rect 0 0 4324 744
 << nwell >>
-rect -90 528 4138 834
+rect -90 528 4414 834
 rect -90 216 216 528
-rect 1930 216 2118 528
-rect 3832 216 4138 528
-rect -90 -90 4138 216
+rect 2028 216 2296 528
+rect 4108 216 4414 528
+rect -90 -90 4414 216
 << pwell >>
-rect 216 216 1930 528
-rect 2118 216 3832 528
+rect 216 216 2028 528
+rect 2296 216 4108 528
 << pmos >>
-rect 685 568 725 736
-rect 789 568 829 736
-rect 893 568 933 736
-rect 997 568 1037 736
-rect 1101 568 1141 736
-rect 1205 568 1245 736
-rect 1309 568 1349 736
-rect 1413 568 1453 736
-rect 1517 568 1557 736
-rect 1621 568 1661 736
-rect 1725 568 1765 736
-rect 1829 568 1869 736
-rect 1933 568 1973 736
+rect 685 608 725 736
+rect 789 608 829 736
+rect 893 608 933 736
+rect 997 608 1037 736
+rect 1101 608 1141 736
+rect 1205 608 1245 736
+rect 1309 608 1349 736
+rect 1413 608 1453 736
+rect 1517 608 1557 736
+rect 1621 608 1661 736
+rect 1725 608 1765 736
+rect 1829 608 1869 736
+rect 1933 608 1973 736
+rect 2037 608 2077 736
 << nmoslvt >>
 rect 489 288 523 456
 rect 587 288 621 456
@@ -46,20 +47,22 @@ rect 1469 288 1503 456
 rect 1567 288 1601 456
 rect 1665 288 1699 456
 rect 1763 288 1797 456
-rect 2251 288 2285 456
-rect 2349 288 2383 456
-rect 2447 288 2481 456
-rect 2545 288 2579 456
-rect 2643 288 2677 456
-rect 2741 288 2775 456
-rect 2839 288 2873 456
-rect 2937 288 2971 456
-rect 3035 288 3069 456
-rect 3133 288 3167 456
-rect 3231 288 3265 456
-rect 3329 288 3363 456
-rect 3427 288 3461 456
-rect 3525 288 3559 456
+rect 1861 288 1895 456
+rect 2429 288 2463 456
+rect 2527 288 2561 456
+rect 2625 288 2659 456
+rect 2723 288 2757 456
+rect 2821 288 2855 456
+rect 2919 288 2953 456
+rect 3017 288 3051 456
+rect 3115 288 3149 456
+rect 3213 288 3247 456
+rect 3311 288 3345 456
+rect 3409 288 3443 456
+rect 3507 288 3541 456
+rect 3605 288 3639 456
+rect 3703 288 3737 456
+rect 3801 288 3835 456
 << ndiff >>
 rect 428 425 489 456
 rect 428 391 440 425
@@ -159,217 +162,238 @@ rect 1699 353 1763 391
 rect 1699 319 1714 353
 rect 1748 319 1763 353
 rect 1699 288 1763 319
-rect 1797 425 1858 456
+rect 1797 425 1861 456
 rect 1797 391 1812 425
-rect 1846 391 1858 425
-rect 1797 353 1858 391
+rect 1846 391 1861 425
+rect 1797 353 1861 391
 rect 1797 319 1812 353
-rect 1846 319 1858 353
-rect 1797 288 1858 319
-rect 2190 425 2251 456
-rect 2190 391 2202 425
-rect 2236 391 2251 425
-rect 2190 353 2251 391
-rect 2190 319 2202 353
-rect 2236 319 2251 353
-rect 2190 288 2251 319
-rect 2285 425 2349 456
-rect 2285 391 2300 425
-rect 2334 391 2349 425
-rect 2285 353 2349 391
-rect 2285 319 2300 353
-rect 2334 319 2349 353
-rect 2285 288 2349 319
-rect 2383 425 2447 456
-rect 2383 391 2398 425
-rect 2432 391 2447 425
-rect 2383 353 2447 391
-rect 2383 319 2398 353
-rect 2432 319 2447 353
-rect 2383 288 2447 319
-rect 2481 425 2545 456
-rect 2481 391 2496 425
-rect 2530 391 2545 425
-rect 2481 353 2545 391
-rect 2481 319 2496 353
-rect 2530 319 2545 353
-rect 2481 288 2545 319
-rect 2579 425 2643 456
-rect 2579 391 2594 425
-rect 2628 391 2643 425
-rect 2579 353 2643 391
-rect 2579 319 2594 353
-rect 2628 319 2643 353
-rect 2579 288 2643 319
-rect 2677 425 2741 456
-rect 2677 391 2692 425
-rect 2726 391 2741 425
-rect 2677 353 2741 391
-rect 2677 319 2692 353
-rect 2726 319 2741 353
-rect 2677 288 2741 319
-rect 2775 425 2839 456
-rect 2775 391 2790 425
-rect 2824 391 2839 425
-rect 2775 353 2839 391
-rect 2775 319 2790 353
-rect 2824 319 2839 353
-rect 2775 288 2839 319
-rect 2873 425 2937 456
-rect 2873 391 2888 425
-rect 2922 391 2937 425
-rect 2873 353 2937 391
-rect 2873 319 2888 353
-rect 2922 319 2937 353
-rect 2873 288 2937 319
-rect 2971 425 3035 456
-rect 2971 391 2986 425
-rect 3020 391 3035 425
-rect 2971 353 3035 391
-rect 2971 319 2986 353
-rect 3020 319 3035 353
-rect 2971 288 3035 319
-rect 3069 425 3133 456
-rect 3069 391 3084 425
-rect 3118 391 3133 425
-rect 3069 353 3133 391
-rect 3069 319 3084 353
-rect 3118 319 3133 353
-rect 3069 288 3133 319
-rect 3167 425 3231 456
-rect 3167 391 3182 425
-rect 3216 391 3231 425
-rect 3167 353 3231 391
-rect 3167 319 3182 353
-rect 3216 319 3231 353
-rect 3167 288 3231 319
-rect 3265 425 3329 456
-rect 3265 391 3280 425
-rect 3314 391 3329 425
-rect 3265 353 3329 391
-rect 3265 319 3280 353
-rect 3314 319 3329 353
-rect 3265 288 3329 319
-rect 3363 425 3427 456
-rect 3363 391 3378 425
-rect 3412 391 3427 425
-rect 3363 353 3427 391
-rect 3363 319 3378 353
-rect 3412 319 3427 353
-rect 3363 288 3427 319
-rect 3461 425 3525 456
-rect 3461 391 3476 425
-rect 3510 391 3525 425
-rect 3461 353 3525 391
-rect 3461 319 3476 353
-rect 3510 319 3525 353
-rect 3461 288 3525 319
-rect 3559 425 3620 456
-rect 3559 391 3574 425
-rect 3608 391 3620 425
-rect 3559 353 3620 391
-rect 3559 319 3574 353
-rect 3608 319 3620 353
-rect 3559 288 3620 319
+rect 1846 319 1861 353
+rect 1797 288 1861 319
+rect 1895 425 1956 456
+rect 1895 391 1910 425
+rect 1944 391 1956 425
+rect 1895 353 1956 391
+rect 1895 319 1910 353
+rect 1944 319 1956 353
+rect 1895 288 1956 319
+rect 2368 425 2429 456
+rect 2368 391 2380 425
+rect 2414 391 2429 425
+rect 2368 353 2429 391
+rect 2368 319 2380 353
+rect 2414 319 2429 353
+rect 2368 288 2429 319
+rect 2463 425 2527 456
+rect 2463 391 2478 425
+rect 2512 391 2527 425
+rect 2463 353 2527 391
+rect 2463 319 2478 353
+rect 2512 319 2527 353
+rect 2463 288 2527 319
+rect 2561 425 2625 456
+rect 2561 391 2576 425
+rect 2610 391 2625 425
+rect 2561 353 2625 391
+rect 2561 319 2576 353
+rect 2610 319 2625 353
+rect 2561 288 2625 319
+rect 2659 425 2723 456
+rect 2659 391 2674 425
+rect 2708 391 2723 425
+rect 2659 353 2723 391
+rect 2659 319 2674 353
+rect 2708 319 2723 353
+rect 2659 288 2723 319
+rect 2757 425 2821 456
+rect 2757 391 2772 425
+rect 2806 391 2821 425
+rect 2757 353 2821 391
+rect 2757 319 2772 353
+rect 2806 319 2821 353
+rect 2757 288 2821 319
+rect 2855 425 2919 456
+rect 2855 391 2870 425
+rect 2904 391 2919 425
+rect 2855 353 2919 391
+rect 2855 319 2870 353
+rect 2904 319 2919 353
+rect 2855 288 2919 319
+rect 2953 425 3017 456
+rect 2953 391 2968 425
+rect 3002 391 3017 425
+rect 2953 353 3017 391
+rect 2953 319 2968 353
+rect 3002 319 3017 353
+rect 2953 288 3017 319
+rect 3051 425 3115 456
+rect 3051 391 3066 425
+rect 3100 391 3115 425
+rect 3051 353 3115 391
+rect 3051 319 3066 353
+rect 3100 319 3115 353
+rect 3051 288 3115 319
+rect 3149 425 3213 456
+rect 3149 391 3164 425
+rect 3198 391 3213 425
+rect 3149 353 3213 391
+rect 3149 319 3164 353
+rect 3198 319 3213 353
+rect 3149 288 3213 319
+rect 3247 425 3311 456
+rect 3247 391 3262 425
+rect 3296 391 3311 425
+rect 3247 353 3311 391
+rect 3247 319 3262 353
+rect 3296 319 3311 353
+rect 3247 288 3311 319
+rect 3345 425 3409 456
+rect 3345 391 3360 425
+rect 3394 391 3409 425
+rect 3345 353 3409 391
+rect 3345 319 3360 353
+rect 3394 319 3409 353
+rect 3345 288 3409 319
+rect 3443 425 3507 456
+rect 3443 391 3458 425
+rect 3492 391 3507 425
+rect 3443 353 3507 391
+rect 3443 319 3458 353
+rect 3492 319 3507 353
+rect 3443 288 3507 319
+rect 3541 425 3605 456
+rect 3541 391 3556 425
+rect 3590 391 3605 425
+rect 3541 353 3605 391
+rect 3541 319 3556 353
+rect 3590 319 3605 353
+rect 3541 288 3605 319
+rect 3639 425 3703 456
+rect 3639 391 3654 425
+rect 3688 391 3703 425
+rect 3639 353 3703 391
+rect 3639 319 3654 353
+rect 3688 319 3703 353
+rect 3639 288 3703 319
+rect 3737 425 3801 456
+rect 3737 391 3752 425
+rect 3786 391 3801 425
+rect 3737 353 3801 391
+rect 3737 319 3752 353
+rect 3786 319 3801 353
+rect 3737 288 3801 319
+rect 3835 425 3896 456
+rect 3835 391 3850 425
+rect 3884 391 3896 425
+rect 3835 353 3896 391
+rect 3835 319 3850 353
+rect 3884 319 3896 353
+rect 3835 288 3896 319
 << pdiff >>
-rect 624 705 685 736
-rect 624 671 636 705
-rect 670 671 685 705
-rect 624 633 685 671
-rect 624 599 636 633
-rect 670 599 685 633
-rect 624 568 685 599
-rect 725 705 789 736
-rect 725 671 740 705
-rect 774 671 789 705
-rect 725 633 789 671
-rect 725 599 740 633
-rect 774 599 789 633
-rect 725 568 789 599
-rect 829 705 893 736
-rect 829 671 844 705
-rect 878 671 893 705
-rect 829 633 893 671
-rect 829 599 844 633
-rect 878 599 893 633
-rect 829 568 893 599
-rect 933 705 997 736
-rect 933 671 948 705
-rect 982 671 997 705
-rect 933 633 997 671
-rect 933 599 948 633
-rect 982 599 997 633
-rect 933 568 997 599
-rect 1037 705 1101 736
-rect 1037 671 1052 705
-rect 1086 671 1101 705
-rect 1037 633 1101 671
-rect 1037 599 1052 633
-rect 1086 599 1101 633
-rect 1037 568 1101 599
-rect 1141 705 1205 736
-rect 1141 671 1156 705
-rect 1190 671 1205 705
-rect 1141 633 1205 671
-rect 1141 599 1156 633
-rect 1190 599 1205 633
-rect 1141 568 1205 599
-rect 1245 705 1309 736
-rect 1245 671 1260 705
-rect 1294 671 1309 705
-rect 1245 633 1309 671
-rect 1245 599 1260 633
-rect 1294 599 1309 633
-rect 1245 568 1309 599
-rect 1349 705 1413 736
-rect 1349 671 1364 705
-rect 1398 671 1413 705
-rect 1349 633 1413 671
-rect 1349 599 1364 633
-rect 1398 599 1413 633
-rect 1349 568 1413 599
-rect 1453 705 1517 736
-rect 1453 671 1468 705
-rect 1502 671 1517 705
-rect 1453 633 1517 671
-rect 1453 599 1468 633
-rect 1502 599 1517 633
-rect 1453 568 1517 599
-rect 1557 705 1621 736
-rect 1557 671 1572 705
-rect 1606 671 1621 705
-rect 1557 633 1621 671
-rect 1557 599 1572 633
-rect 1606 599 1621 633
-rect 1557 568 1621 599
-rect 1661 705 1725 736
-rect 1661 671 1676 705
-rect 1710 671 1725 705
-rect 1661 633 1725 671
-rect 1661 599 1676 633
-rect 1710 599 1725 633
-rect 1661 568 1725 599
-rect 1765 705 1829 736
-rect 1765 671 1780 705
-rect 1814 671 1829 705
-rect 1765 633 1829 671
-rect 1765 599 1780 633
-rect 1814 599 1829 633
-rect 1765 568 1829 599
-rect 1869 705 1933 736
-rect 1869 671 1884 705
-rect 1918 671 1933 705
-rect 1869 633 1933 671
-rect 1869 599 1884 633
-rect 1918 599 1933 633
-rect 1869 568 1933 599
-rect 1973 705 2034 736
-rect 1973 671 1988 705
-rect 2022 671 2034 705
-rect 1973 633 2034 671
-rect 1973 599 1988 633
-rect 2022 599 2034 633
-rect 1973 568 2034 599
+rect 624 725 685 736
+rect 624 691 636 725
+rect 670 691 685 725
+rect 624 653 685 691
+rect 624 619 636 653
+rect 670 619 685 653
+rect 624 608 685 619
+rect 725 725 789 736
+rect 725 691 740 725
+rect 774 691 789 725
+rect 725 653 789 691
+rect 725 619 740 653
+rect 774 619 789 653
+rect 725 608 789 619
+rect 829 725 893 736
+rect 829 691 844 725
+rect 878 691 893 725
+rect 829 653 893 691
+rect 829 619 844 653
+rect 878 619 893 653
+rect 829 608 893 619
+rect 933 725 997 736
+rect 933 691 948 725
+rect 982 691 997 725
+rect 933 653 997 691
+rect 933 619 948 653
+rect 982 619 997 653
+rect 933 608 997 619
+rect 1037 725 1101 736
+rect 1037 691 1052 725
+rect 1086 691 1101 725
+rect 1037 653 1101 691
+rect 1037 619 1052 653
+rect 1086 619 1101 653
+rect 1037 608 1101 619
+rect 1141 725 1205 736
+rect 1141 691 1156 725
+rect 1190 691 1205 725
+rect 1141 653 1205 691
+rect 1141 619 1156 653
+rect 1190 619 1205 653
+rect 1141 608 1205 619
+rect 1245 725 1309 736
+rect 1245 691 1260 725
+rect 1294 691 1309 725
+rect 1245 653 1309 691
+rect 1245 619 1260 653
+rect 1294 619 1309 653
+rect 1245 608 1309 619
+rect 1349 725 1413 736
+rect 1349 691 1364 725
+rect 1398 691 1413 725
+rect 1349 653 1413 691
+rect 1349 619 1364 653
+rect 1398 619 1413 653
+rect 1349 608 1413 619
+rect 1453 725 1517 736
+rect 1453 691 1468 725
+rect 1502 691 1517 725
+rect 1453 653 1517 691
+rect 1453 619 1468 653
+rect 1502 619 1517 653
+rect 1453 608 1517 619
+rect 1557 725 1621 736
+rect 1557 691 1572 725
+rect 1606 691 1621 725
+rect 1557 653 1621 691
+rect 1557 619 1572 653
+rect 1606 619 1621 653
+rect 1557 608 1621 619
+rect 1661 725 1725 736
+rect 1661 691 1676 725
+rect 1710 691 1725 725
+rect 1661 653 1725 691
+rect 1661 619 1676 653
+rect 1710 619 1725 653
+rect 1661 608 1725 619
+rect 1765 725 1829 736
+rect 1765 691 1780 725
+rect 1814 691 1829 725
+rect 1765 653 1829 691
+rect 1765 619 1780 653
+rect 1814 619 1829 653
+rect 1765 608 1829 619
+rect 1869 725 1933 736
+rect 1869 691 1884 725
+rect 1918 691 1933 725
+rect 1869 653 1933 691
+rect 1869 619 1884 653
+rect 1918 619 1933 653
+rect 1869 608 1933 619
+rect 1973 725 2037 736
+rect 1973 691 1988 725
+rect 2022 691 2037 725
+rect 1973 653 2037 691
+rect 1973 619 1988 653
+rect 2022 619 2037 653
+rect 1973 608 2037 619
+rect 2077 725 2138 736
+rect 2077 691 2092 725
+rect 2126 691 2138 725
+rect 2077 653 2138 691
+rect 2077 619 2092 653
+rect 2126 619 2138 653
+rect 2077 608 2138 619
 << ndiffc >>
 rect 440 391 474 425
 rect 440 319 474 353
@@ -401,65 +425,71 @@ rect 1714 391 1748 425
 rect 1714 319 1748 353
 rect 1812 391 1846 425
 rect 1812 319 1846 353
-rect 2202 391 2236 425
-rect 2202 319 2236 353
-rect 2300 391 2334 425
-rect 2300 319 2334 353
-rect 2398 391 2432 425
-rect 2398 319 2432 353
-rect 2496 391 2530 425
-rect 2496 319 2530 353
-rect 2594 391 2628 425
-rect 2594 319 2628 353
-rect 2692 391 2726 425
-rect 2692 319 2726 353
-rect 2790 391 2824 425
-rect 2790 319 2824 353
-rect 2888 391 2922 425
-rect 2888 319 2922 353
-rect 2986 391 3020 425
-rect 2986 319 3020 353
-rect 3084 391 3118 425
-rect 3084 319 3118 353
-rect 3182 391 3216 425
-rect 3182 319 3216 353
-rect 3280 391 3314 425
-rect 3280 319 3314 353
-rect 3378 391 3412 425
-rect 3378 319 3412 353
-rect 3476 391 3510 425
-rect 3476 319 3510 353
-rect 3574 391 3608 425
-rect 3574 319 3608 353
+rect 1910 391 1944 425
+rect 1910 319 1944 353
+rect 2380 391 2414 425
+rect 2380 319 2414 353
+rect 2478 391 2512 425
+rect 2478 319 2512 353
+rect 2576 391 2610 425
+rect 2576 319 2610 353
+rect 2674 391 2708 425
+rect 2674 319 2708 353
+rect 2772 391 2806 425
+rect 2772 319 2806 353
+rect 2870 391 2904 425
+rect 2870 319 2904 353
+rect 2968 391 3002 425
+rect 2968 319 3002 353
+rect 3066 391 3100 425
+rect 3066 319 3100 353
+rect 3164 391 3198 425
+rect 3164 319 3198 353
+rect 3262 391 3296 425
+rect 3262 319 3296 353
+rect 3360 391 3394 425
+rect 3360 319 3394 353
+rect 3458 391 3492 425
+rect 3458 319 3492 353
+rect 3556 391 3590 425
+rect 3556 319 3590 353
+rect 3654 391 3688 425
+rect 3654 319 3688 353
+rect 3752 391 3786 425
+rect 3752 319 3786 353
+rect 3850 391 3884 425
+rect 3850 319 3884 353
 << pdiffc >>
-rect 636 671 670 705
-rect 636 599 670 633
-rect 740 671 774 705
-rect 740 599 774 633
-rect 844 671 878 705
-rect 844 599 878 633
-rect 948 671 982 705
-rect 948 599 982 633
-rect 1052 671 1086 705
-rect 1052 599 1086 633
-rect 1156 671 1190 705
-rect 1156 599 1190 633
-rect 1260 671 1294 705
-rect 1260 599 1294 633
-rect 1364 671 1398 705
-rect 1364 599 1398 633
-rect 1468 671 1502 705
-rect 1468 599 1502 633
-rect 1572 671 1606 705
-rect 1572 599 1606 633
-rect 1676 671 1710 705
-rect 1676 599 1710 633
-rect 1780 671 1814 705
-rect 1780 599 1814 633
-rect 1884 671 1918 705
-rect 1884 599 1918 633
-rect 1988 671 2022 705
-rect 1988 599 2022 633
+rect 636 691 670 725
+rect 636 619 670 653
+rect 740 691 774 725
+rect 740 619 774 653
+rect 844 691 878 725
+rect 844 619 878 653
+rect 948 691 982 725
+rect 948 619 982 653
+rect 1052 691 1086 725
+rect 1052 619 1086 653
+rect 1156 691 1190 725
+rect 1156 619 1190 653
+rect 1260 691 1294 725
+rect 1260 619 1294 653
+rect 1364 691 1398 725
+rect 1364 619 1398 653
+rect 1468 691 1502 725
+rect 1468 619 1502 653
+rect 1572 691 1606 725
+rect 1572 619 1606 653
+rect 1676 691 1710 725
+rect 1676 619 1710 653
+rect 1780 691 1814 725
+rect 1780 619 1814 653
+rect 1884 691 1918 725
+rect 1884 619 1918 653
+rect 1988 691 2022 725
+rect 1988 619 2022 653
+rect 2092 691 2126 725
+rect 2092 619 2126 653
 << psubdiff >>
 rect 70 1130 152 1154
 rect 70 1096 94 1130
@@ -475,36 +505,36 @@ rect 288 353 370 391
 rect 288 319 312 353
 rect 346 319 370 353
 rect 288 288 370 319
-rect 3678 425 3760 456
-rect 3678 391 3702 425
-rect 3736 391 3760 425
-rect 3678 353 3760 391
-rect 3678 319 3702 353
-rect 3736 319 3760 353
-rect 3678 288 3760 319
+rect 3954 425 4036 456
+rect 3954 391 3978 425
+rect 4012 391 4036 425
+rect 3954 353 4036 391
+rect 3954 319 3978 353
+rect 4012 319 4036 353
+rect 3954 288 4036 319
 << nsubdiff >>
-rect 2962 710 3044 734
-rect 2962 676 2986 710
-rect 3020 676 3044 710
-rect 2962 638 3044 676
-rect 2962 604 2986 638
-rect 3020 604 3044 638
-rect 2962 580 3044 604
+rect 3238 710 3320 734
+rect 3238 676 3262 710
+rect 3296 676 3320 710
+rect 3238 638 3320 676
+rect 3238 604 3262 638
+rect 3296 604 3320 638
+rect 3238 580 3320 604
 << psubdiffcont >>
 rect 94 1096 128 1130
 rect 94 1024 128 1058
 rect 312 391 346 425
 rect 312 319 346 353
-rect 3702 391 3736 425
-rect 3702 319 3736 353
+rect 3978 391 4012 425
+rect 3978 319 4012 353
 << nsubdiffcont >>
-rect 2986 676 3020 710
-rect 2986 604 3020 638
+rect 3262 676 3296 710
+rect 3262 604 3296 638
 << poly >>
-rect 78 810 1973 820
+rect 78 810 2077 820
 rect 78 776 94 810
-rect 128 776 1973 810
-rect 78 766 1973 776
+rect 128 776 2077 810
+rect 78 766 2077 776
 rect 78 738 144 766
 rect 78 704 94 738
 rect 128 704 144 738
@@ -521,20 +551,22 @@ rect 1621 736 1661 766
 rect 1725 736 1765 766
 rect 1829 736 1869 766
 rect 1933 736 1973 766
+rect 2037 736 2077 766
 rect 78 694 144 704
-rect 685 538 725 568
-rect 789 538 829 568
-rect 893 538 933 568
-rect 997 538 1037 568
-rect 1101 538 1141 568
-rect 1205 538 1245 568
-rect 1309 538 1349 568
-rect 1413 538 1453 568
-rect 1517 538 1557 568
-rect 1621 538 1661 568
-rect 1725 538 1765 568
-rect 1829 538 1869 568
-rect 1933 538 1973 568
+rect 685 578 725 608
+rect 789 578 829 608
+rect 893 578 933 608
+rect 997 578 1037 608
+rect 1101 578 1141 608
+rect 1205 578 1245 608
+rect 1309 578 1349 608
+rect 1413 578 1453 608
+rect 1517 578 1557 608
+rect 1621 578 1661 608
+rect 1725 578 1765 608
+rect 1829 578 1869 608
+rect 1933 578 1973 608
+rect 2037 578 2077 608
 rect 489 456 523 486
 rect 587 456 621 486
 rect 685 456 719 486
@@ -549,20 +581,22 @@ rect 1469 456 1503 486
 rect 1567 456 1601 486
 rect 1665 456 1699 486
 rect 1763 456 1797 486
-rect 2251 456 2285 486
-rect 2349 456 2383 486
-rect 2447 456 2481 486
-rect 2545 456 2579 486
-rect 2643 456 2677 486
-rect 2741 456 2775 486
-rect 2839 456 2873 486
-rect 2937 456 2971 486
-rect 3035 456 3069 486
-rect 3133 456 3167 486
-rect 3231 456 3265 486
-rect 3329 456 3363 486
-rect 3427 456 3461 486
-rect 3525 456 3559 486
+rect 1861 456 1895 486
+rect 2429 456 2463 486
+rect 2527 456 2561 486
+rect 2625 456 2659 486
+rect 2723 456 2757 486
+rect 2821 456 2855 486
+rect 2919 456 2953 486
+rect 3017 456 3051 486
+rect 3115 456 3149 486
+rect 3213 456 3247 486
+rect 3311 456 3345 486
+rect 3409 456 3443 486
+rect 3507 456 3541 486
+rect 3605 456 3639 486
+rect 3703 456 3737 486
+rect 3801 456 3835 486
 rect 489 258 523 288
 rect 587 258 621 288
 rect 685 258 719 288
@@ -577,45 +611,47 @@ rect 1469 258 1503 288
 rect 1567 258 1601 288
 rect 1665 258 1699 288
 rect 1763 258 1797 288
-rect 296 227 1797 258
+rect 1861 258 1895 288
+rect 296 227 1895 258
 rect 296 193 312 227
-rect 346 204 1797 227
-rect 2251 258 2285 288
-rect 2349 258 2383 288
-rect 2447 258 2481 288
-rect 2545 258 2579 288
-rect 2643 258 2677 288
-rect 2741 258 2775 288
-rect 2839 258 2873 288
-rect 2937 258 2971 288
-rect 3035 258 3069 288
-rect 3133 258 3167 288
-rect 3231 258 3265 288
-rect 3329 258 3363 288
-rect 3427 258 3461 288
-rect 3525 258 3559 288
-rect 2251 227 3752 258
-rect 2251 204 3702 227
+rect 346 204 1895 227
+rect 2429 258 2463 288
+rect 2527 258 2561 288
+rect 2625 258 2659 288
+rect 2723 258 2757 288
+rect 2821 258 2855 288
+rect 2919 258 2953 288
+rect 3017 258 3051 288
+rect 3115 258 3149 288
+rect 3213 258 3247 288
+rect 3311 258 3345 288
+rect 3409 258 3443 288
+rect 3507 258 3541 288
+rect 3605 258 3639 288
+rect 3703 258 3737 288
+rect 3801 258 3835 288
+rect 2429 227 4028 258
+rect 2429 204 3978 227
 rect 346 193 362 204
 rect 296 155 362 193
 rect 296 121 312 155
 rect 346 121 362 155
 rect 296 90 362 121
-rect 3686 193 3702 204
-rect 3736 193 3752 227
-rect 3686 155 3752 193
-rect 3686 121 3702 155
-rect 3736 121 3752 155
-rect 3686 90 3752 121
+rect 3962 193 3978 204
+rect 4012 193 4028 227
+rect 3962 155 4028 193
+rect 3962 121 3978 155
+rect 4012 121 4028 155
+rect 3962 90 4028 121
 << polycont >>
 rect 94 776 128 810
 rect 94 704 128 738
 rect 312 193 346 227
 rect 312 121 346 155
-rect 3702 193 3736 227
-rect 3702 121 3736 155
+rect 3978 193 4012 227
+rect 3978 121 4012 155
 << locali >>
-rect 0 2193 4048 2196
+rect 0 2193 4324 2196
 rect 0 2159 29 2193
 rect 63 2159 121 2193
 rect 155 2159 213 2193
@@ -660,8 +696,11 @@ rect 3651 2159 3709 2193
 rect 3743 2159 3801 2193
 rect 3835 2159 3893 2193
 rect 3927 2159 3985 2193
-rect 4019 2159 4048 2193
-rect 0 2156 4048 2159
+rect 4019 2159 4077 2193
+rect 4111 2159 4169 2193
+rect 4203 2159 4261 2193
+rect 4295 2159 4324 2193
+rect 0 2156 4324 2159
 rect 91 1130 131 1160
 rect 91 1096 94 1130
 rect 128 1096 131 1130
@@ -676,113 +715,120 @@ rect 91 704 94 738
 rect 128 704 131 738
 rect 91 20 131 704
 rect 309 425 349 880
-rect 633 705 673 2156
-rect 633 671 636 705
-rect 670 671 673 705
-rect 633 633 673 671
-rect 633 599 636 633
-rect 670 599 673 633
-rect 633 583 673 599
-rect 737 705 777 721
-rect 737 671 740 705
-rect 774 671 777 705
-rect 737 633 777 671
-rect 737 599 740 633
-rect 774 599 777 633
-rect 737 530 777 599
-rect 841 705 881 2156
-rect 841 671 844 705
-rect 878 671 881 705
-rect 841 633 881 671
-rect 841 599 844 633
-rect 878 599 881 633
-rect 841 583 881 599
-rect 945 705 985 721
-rect 945 671 948 705
-rect 982 671 985 705
-rect 945 633 985 671
-rect 945 599 948 633
-rect 982 599 985 633
-rect 945 530 985 599
-rect 1049 705 1089 2156
-rect 1049 671 1052 705
-rect 1086 671 1089 705
-rect 1049 633 1089 671
-rect 1049 599 1052 633
-rect 1086 599 1089 633
-rect 1049 583 1089 599
-rect 1153 705 1193 721
-rect 1153 671 1156 705
-rect 1190 671 1193 705
-rect 1153 633 1193 671
-rect 1153 599 1156 633
-rect 1190 599 1193 633
-rect 1153 530 1193 599
-rect 1257 705 1297 2156
-rect 1257 671 1260 705
-rect 1294 671 1297 705
-rect 1257 633 1297 671
-rect 1257 599 1260 633
-rect 1294 599 1297 633
-rect 1257 583 1297 599
-rect 1361 705 1401 721
-rect 1361 671 1364 705
-rect 1398 671 1401 705
-rect 1361 633 1401 671
-rect 1361 599 1364 633
-rect 1398 599 1401 633
-rect 1361 530 1401 599
-rect 1465 705 1505 2156
-rect 1465 671 1468 705
-rect 1502 671 1505 705
-rect 1465 633 1505 671
-rect 1465 599 1468 633
-rect 1502 599 1505 633
-rect 1465 583 1505 599
-rect 1569 705 1609 721
-rect 1569 671 1572 705
-rect 1606 671 1609 705
-rect 1569 633 1609 671
-rect 1569 599 1572 633
-rect 1606 599 1609 633
-rect 1569 530 1609 599
-rect 1673 705 1713 2156
-rect 1673 671 1676 705
-rect 1710 671 1713 705
-rect 1673 633 1713 671
-rect 1673 599 1676 633
-rect 1710 599 1713 633
-rect 1673 583 1713 599
-rect 1777 705 1817 721
-rect 1777 671 1780 705
-rect 1814 671 1817 705
-rect 1777 633 1817 671
-rect 1777 599 1780 633
-rect 1814 599 1817 633
-rect 1777 530 1817 599
-rect 1881 705 1921 2156
-rect 1881 671 1884 705
-rect 1918 671 1921 705
-rect 1881 633 1921 671
-rect 1881 599 1884 633
-rect 1918 599 1921 633
-rect 1881 583 1921 599
-rect 1985 705 2025 721
-rect 1985 671 1988 705
-rect 2022 671 2025 705
-rect 1985 633 2025 671
-rect 1985 599 1988 633
-rect 2022 599 2025 633
-rect 1985 530 2025 599
-rect 2297 530 2337 880
-rect 2983 710 3023 2156
-rect 2983 676 2986 710
-rect 3020 676 3023 710
-rect 2983 638 3023 676
-rect 2983 604 2986 638
-rect 3020 604 3023 638
-rect 2983 574 3023 604
-rect 535 480 3513 530
+rect 633 725 673 2156
+rect 633 691 636 725
+rect 670 691 673 725
+rect 633 653 673 691
+rect 633 619 636 653
+rect 670 619 673 653
+rect 633 603 673 619
+rect 737 725 777 741
+rect 737 691 740 725
+rect 774 691 777 725
+rect 737 653 777 691
+rect 737 619 740 653
+rect 774 619 777 653
+rect 737 530 777 619
+rect 841 725 881 2156
+rect 841 691 844 725
+rect 878 691 881 725
+rect 841 653 881 691
+rect 841 619 844 653
+rect 878 619 881 653
+rect 841 603 881 619
+rect 945 725 985 741
+rect 945 691 948 725
+rect 982 691 985 725
+rect 945 653 985 691
+rect 945 619 948 653
+rect 982 619 985 653
+rect 945 530 985 619
+rect 1049 725 1089 2156
+rect 1049 691 1052 725
+rect 1086 691 1089 725
+rect 1049 653 1089 691
+rect 1049 619 1052 653
+rect 1086 619 1089 653
+rect 1049 603 1089 619
+rect 1153 725 1193 741
+rect 1153 691 1156 725
+rect 1190 691 1193 725
+rect 1153 653 1193 691
+rect 1153 619 1156 653
+rect 1190 619 1193 653
+rect 1153 530 1193 619
+rect 1257 725 1297 2156
+rect 1257 691 1260 725
+rect 1294 691 1297 725
+rect 1257 653 1297 691
+rect 1257 619 1260 653
+rect 1294 619 1297 653
+rect 1257 603 1297 619
+rect 1361 725 1401 741
+rect 1361 691 1364 725
+rect 1398 691 1401 725
+rect 1361 653 1401 691
+rect 1361 619 1364 653
+rect 1398 619 1401 653
+rect 1361 530 1401 619
+rect 1465 725 1505 2156
+rect 1465 691 1468 725
+rect 1502 691 1505 725
+rect 1465 653 1505 691
+rect 1465 619 1468 653
+rect 1502 619 1505 653
+rect 1465 603 1505 619
+rect 1569 725 1609 741
+rect 1569 691 1572 725
+rect 1606 691 1609 725
+rect 1569 653 1609 691
+rect 1569 619 1572 653
+rect 1606 619 1609 653
+rect 1569 530 1609 619
+rect 1673 725 1713 2156
+rect 1673 691 1676 725
+rect 1710 691 1713 725
+rect 1673 653 1713 691
+rect 1673 619 1676 653
+rect 1710 619 1713 653
+rect 1673 603 1713 619
+rect 1777 725 1817 741
+rect 1777 691 1780 725
+rect 1814 691 1817 725
+rect 1777 653 1817 691
+rect 1777 619 1780 653
+rect 1814 619 1817 653
+rect 1777 530 1817 619
+rect 1881 725 1921 2156
+rect 1881 691 1884 725
+rect 1918 691 1921 725
+rect 1881 653 1921 691
+rect 1881 619 1884 653
+rect 1918 619 1921 653
+rect 1881 603 1921 619
+rect 1985 725 2025 741
+rect 1985 691 1988 725
+rect 2022 691 2025 725
+rect 1985 653 2025 691
+rect 1985 619 1988 653
+rect 2022 619 2025 653
+rect 1985 530 2025 619
+rect 2089 725 2129 2156
+rect 2089 691 2092 725
+rect 2126 691 2129 725
+rect 2089 653 2129 691
+rect 2089 619 2092 653
+rect 2126 619 2129 653
+rect 2089 603 2129 619
+rect 2377 530 2417 880
+rect 3259 710 3299 2156
+rect 3259 676 3262 710
+rect 3296 676 3299 710
+rect 3259 638 3299 676
+rect 3259 604 3262 638
+rect 3296 604 3299 638
+rect 3259 574 3299 604
+rect 535 480 3789 530
 rect 309 391 312 425
 rect 346 391 349 425
 rect 309 353 349 391
@@ -900,125 +946,139 @@ rect 1809 353 1849 391
 rect 1809 319 1812 353
 rect 1846 319 1849 353
 rect 1809 20 1849 319
-rect 2199 425 2239 441
-rect 2199 391 2202 425
-rect 2236 391 2239 425
-rect 2199 353 2239 391
-rect 2199 319 2202 353
-rect 2236 319 2239 353
-rect 2199 20 2239 319
-rect 2297 425 2337 480
-rect 2297 391 2300 425
-rect 2334 391 2337 425
-rect 2297 353 2337 391
-rect 2297 319 2300 353
-rect 2334 319 2337 353
-rect 2297 303 2337 319
-rect 2395 425 2435 441
-rect 2395 391 2398 425
-rect 2432 391 2435 425
-rect 2395 353 2435 391
-rect 2395 319 2398 353
-rect 2432 319 2435 353
-rect 2395 20 2435 319
-rect 2493 425 2533 480
-rect 2493 391 2496 425
-rect 2530 391 2533 425
-rect 2493 353 2533 391
-rect 2493 319 2496 353
-rect 2530 319 2533 353
-rect 2493 303 2533 319
-rect 2591 425 2631 441
-rect 2591 391 2594 425
-rect 2628 391 2631 425
-rect 2591 353 2631 391
-rect 2591 319 2594 353
-rect 2628 319 2631 353
-rect 2591 20 2631 319
-rect 2689 425 2729 480
-rect 2689 391 2692 425
-rect 2726 391 2729 425
-rect 2689 353 2729 391
-rect 2689 319 2692 353
-rect 2726 319 2729 353
-rect 2689 303 2729 319
-rect 2787 425 2827 441
-rect 2787 391 2790 425
-rect 2824 391 2827 425
-rect 2787 353 2827 391
-rect 2787 319 2790 353
-rect 2824 319 2827 353
-rect 2787 20 2827 319
-rect 2885 425 2925 480
-rect 2885 391 2888 425
-rect 2922 391 2925 425
-rect 2885 353 2925 391
-rect 2885 319 2888 353
-rect 2922 319 2925 353
-rect 2885 303 2925 319
-rect 2983 425 3023 441
-rect 2983 391 2986 425
-rect 3020 391 3023 425
-rect 2983 353 3023 391
-rect 2983 319 2986 353
-rect 3020 319 3023 353
-rect 2983 20 3023 319
-rect 3081 425 3121 480
-rect 3081 391 3084 425
-rect 3118 391 3121 425
-rect 3081 353 3121 391
-rect 3081 319 3084 353
-rect 3118 319 3121 353
-rect 3081 303 3121 319
-rect 3179 425 3219 441
-rect 3179 391 3182 425
-rect 3216 391 3219 425
-rect 3179 353 3219 391
-rect 3179 319 3182 353
-rect 3216 319 3219 353
-rect 3179 20 3219 319
-rect 3277 425 3317 480
-rect 3277 391 3280 425
-rect 3314 391 3317 425
-rect 3277 353 3317 391
-rect 3277 319 3280 353
-rect 3314 319 3317 353
-rect 3277 303 3317 319
-rect 3375 425 3415 441
-rect 3375 391 3378 425
-rect 3412 391 3415 425
-rect 3375 353 3415 391
-rect 3375 319 3378 353
-rect 3412 319 3415 353
-rect 3375 20 3415 319
-rect 3473 425 3513 480
-rect 3473 391 3476 425
-rect 3510 391 3513 425
-rect 3473 353 3513 391
-rect 3473 319 3476 353
-rect 3510 319 3513 353
-rect 3473 303 3513 319
-rect 3571 425 3611 441
-rect 3571 391 3574 425
-rect 3608 391 3611 425
-rect 3571 353 3611 391
-rect 3571 319 3574 353
-rect 3608 319 3611 353
-rect 3571 20 3611 319
-rect 3699 425 3739 880
-rect 3699 391 3702 425
-rect 3736 391 3739 425
-rect 3699 353 3739 391
-rect 3699 319 3702 353
-rect 3736 319 3739 353
-rect 3699 227 3739 319
-rect 3699 193 3702 227
-rect 3736 193 3739 227
-rect 3699 155 3739 193
-rect 3699 121 3702 155
-rect 3736 121 3739 155
-rect 3699 105 3739 121
-rect 0 17 4048 20
+rect 1907 425 1947 480
+rect 1907 391 1910 425
+rect 1944 391 1947 425
+rect 1907 353 1947 391
+rect 1907 319 1910 353
+rect 1944 319 1947 353
+rect 1907 303 1947 319
+rect 2377 425 2417 480
+rect 2377 391 2380 425
+rect 2414 391 2417 425
+rect 2377 353 2417 391
+rect 2377 319 2380 353
+rect 2414 319 2417 353
+rect 2377 303 2417 319
+rect 2475 425 2515 441
+rect 2475 391 2478 425
+rect 2512 391 2515 425
+rect 2475 353 2515 391
+rect 2475 319 2478 353
+rect 2512 319 2515 353
+rect 2475 20 2515 319
+rect 2573 425 2613 480
+rect 2573 391 2576 425
+rect 2610 391 2613 425
+rect 2573 353 2613 391
+rect 2573 319 2576 353
+rect 2610 319 2613 353
+rect 2573 303 2613 319
+rect 2671 425 2711 441
+rect 2671 391 2674 425
+rect 2708 391 2711 425
+rect 2671 353 2711 391
+rect 2671 319 2674 353
+rect 2708 319 2711 353
+rect 2671 20 2711 319
+rect 2769 425 2809 480
+rect 2769 391 2772 425
+rect 2806 391 2809 425
+rect 2769 353 2809 391
+rect 2769 319 2772 353
+rect 2806 319 2809 353
+rect 2769 303 2809 319
+rect 2867 425 2907 441
+rect 2867 391 2870 425
+rect 2904 391 2907 425
+rect 2867 353 2907 391
+rect 2867 319 2870 353
+rect 2904 319 2907 353
+rect 2867 20 2907 319
+rect 2965 425 3005 480
+rect 2965 391 2968 425
+rect 3002 391 3005 425
+rect 2965 353 3005 391
+rect 2965 319 2968 353
+rect 3002 319 3005 353
+rect 2965 303 3005 319
+rect 3063 425 3103 441
+rect 3063 391 3066 425
+rect 3100 391 3103 425
+rect 3063 353 3103 391
+rect 3063 319 3066 353
+rect 3100 319 3103 353
+rect 3063 20 3103 319
+rect 3161 425 3201 480
+rect 3161 391 3164 425
+rect 3198 391 3201 425
+rect 3161 353 3201 391
+rect 3161 319 3164 353
+rect 3198 319 3201 353
+rect 3161 303 3201 319
+rect 3259 425 3299 441
+rect 3259 391 3262 425
+rect 3296 391 3299 425
+rect 3259 353 3299 391
+rect 3259 319 3262 353
+rect 3296 319 3299 353
+rect 3259 20 3299 319
+rect 3357 425 3397 480
+rect 3357 391 3360 425
+rect 3394 391 3397 425
+rect 3357 353 3397 391
+rect 3357 319 3360 353
+rect 3394 319 3397 353
+rect 3357 303 3397 319
+rect 3455 425 3495 441
+rect 3455 391 3458 425
+rect 3492 391 3495 425
+rect 3455 353 3495 391
+rect 3455 319 3458 353
+rect 3492 319 3495 353
+rect 3455 20 3495 319
+rect 3553 425 3593 480
+rect 3553 391 3556 425
+rect 3590 391 3593 425
+rect 3553 353 3593 391
+rect 3553 319 3556 353
+rect 3590 319 3593 353
+rect 3553 303 3593 319
+rect 3651 425 3691 441
+rect 3651 391 3654 425
+rect 3688 391 3691 425
+rect 3651 353 3691 391
+rect 3651 319 3654 353
+rect 3688 319 3691 353
+rect 3651 20 3691 319
+rect 3749 425 3789 480
+rect 3749 391 3752 425
+rect 3786 391 3789 425
+rect 3749 353 3789 391
+rect 3749 319 3752 353
+rect 3786 319 3789 353
+rect 3749 303 3789 319
+rect 3847 425 3887 441
+rect 3847 391 3850 425
+rect 3884 391 3887 425
+rect 3847 353 3887 391
+rect 3847 319 3850 353
+rect 3884 319 3887 353
+rect 3847 20 3887 319
+rect 3975 425 4015 880
+rect 3975 391 3978 425
+rect 4012 391 4015 425
+rect 3975 353 4015 391
+rect 3975 319 3978 353
+rect 4012 319 4015 353
+rect 3975 227 4015 319
+rect 3975 193 3978 227
+rect 4012 193 4015 227
+rect 3975 155 4015 193
+rect 3975 121 3978 155
+rect 4012 121 4015 155
+rect 3975 105 4015 121
+rect 0 17 4324 20
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -1063,8 +1123,11 @@ rect 3651 -17 3709 17
 rect 3743 -17 3801 17
 rect 3835 -17 3893 17
 rect 3927 -17 3985 17
-rect 4019 -17 4048 17
-rect 0 -20 4048 -17
+rect 4019 -17 4077 17
+rect 4111 -17 4169 17
+rect 4203 -17 4261 17
+rect 4295 -17 4324 17
+rect 0 -20 4324 -17
 << viali >>
 rect 29 2159 63 2193
 rect 121 2159 155 2193
@@ -1110,6 +1173,9 @@ rect 3709 2159 3743 2193
 rect 3801 2159 3835 2193
 rect 3893 2159 3927 2193
 rect 3985 2159 4019 2193
+rect 4077 2159 4111 2193
+rect 4169 2159 4203 2193
+rect 4261 2159 4295 2193
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -1154,8 +1220,11 @@ rect 3709 -17 3743 17
 rect 3801 -17 3835 17
 rect 3893 -17 3927 17
 rect 3985 -17 4019 17
+rect 4077 -17 4111 17
+rect 4169 -17 4203 17
+rect 4261 -17 4295 17
 << metal1 >>
-rect 0 2193 4048 2224
+rect 0 2193 4324 2224
 rect 0 2159 29 2193
 rect 63 2159 121 2193
 rect 155 2159 213 2193
@@ -1200,9 +1269,12 @@ rect 3651 2159 3709 2193
 rect 3743 2159 3801 2193
 rect 3835 2159 3893 2193
 rect 3927 2159 3985 2193
-rect 4019 2159 4048 2193
-rect 0 2128 4048 2159
-rect 0 17 4048 48
+rect 4019 2159 4077 2193
+rect 4111 2159 4169 2193
+rect 4203 2159 4261 2193
+rect 4295 2159 4324 2193
+rect 0 2128 4324 2159
+rect 0 17 4324 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -1247,21 +1319,24 @@ rect 3651 -17 3709 17
 rect 3743 -17 3801 17
 rect 3835 -17 3893 17
 rect 3927 -17 3985 17
-rect 4019 -17 4048 17
-rect 0 -48 4048 -17
+rect 4019 -17 4077 17
+rect 4111 -17 4169 17
+rect 4203 -17 4261 17
+rect 4295 -17 4324 17
+rect 0 -48 4324 -17
 << labels >>
 rlabel locali 309 800 349 880 0 A
 port 1 nsew signal input
-rlabel locali 3699 800 3739 880 0 B
+rlabel locali 3975 800 4015 880 0 B
 port 2 nsew signal input
-rlabel locali 2297 800 2337 880 0 Y
+rlabel locali 2377 800 2417 880 0 Y
 port 3 nsew signal output
-rlabel metal1 0 2128 4048 2224 0 VPWR
+rlabel metal1 0 2128 4324 2224 0 VPWR
 port 4 nsew power bidirectional
-rlabel metal1 0 -48 4048 48 0 VGND
+rlabel metal1 0 -48 4324 48 0 VGND
 port 5 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 4048 2176
+string FIXED_BBOX 0 0 4324 2176
 string generator cells/dt_pnor2_1/dt_pnor2_1.tcl, run by make layout
 string LEFclass CORE
 string LEFsite reed_slice_site

@@ -5,9 +5,10 @@ source [file join [file dirname [info script]] .. .. layout bands.tcl]
 source [file join [file dirname [info script]] .. .. layout pseudo_nmos.tcl]
 
 set cell    dt_pnor2_1
-set width   20.24
-set fingers 14
-set loads   13
+set width   21.62
+set fingers 15
+set loads   14
+set load_width  0.64
 set load_length 0.20
 set strip   0.10
 
@@ -15,19 +16,21 @@ start_cell $cell
 draw_rails $width
 draw_dnwell_band $width
 
-# Pull-downs: 14 fingers of 0.84 um for each input, with A's tie at the left edge and B's at the right
+# Pull-downs: 15 fingers of 0.84 um for each input, with A's tie at the left edge and B's at the right
 set a [draw_dt_pulldown $band::hole_inset $fingers left]
 set b [draw_dt_pulldown [expr {$width - $band::hole_inset}] $fingers right]
 set a_drains [pulldown_drains $a]
 set b_drains [pulldown_drains $b]
 draw_drain_bus [lindex $a_drains 0] [lindex $b_drains 0]
 
-# Plain pfet load over A's fingers in the upper ring part: 13 fingers of 0.84 um by 0.20 um, body on
+# Plain pfet load over A's fingers in the upper ring part: 14 fingers of 0.64 um by 0.20 um, body on
 # the ring. The gates are longer than the pull-downs' because the longer pfet's current changes less
-# between fs_070C_0v45 and sf_070C_0v45. It starts at A's third column, so that its p+ implant keeps
-# clear of the implant of A's tie.
-set load_low  2.84
+# between fs_070C_0v45 and sf_070C_0v45, and the fingers narrower than the band so that the output's
+# own capacitance stays small enough for its rise at ss_000C_0v45. It starts at A's third column, so
+# that its p+ implant keeps clear of the implant of A's tie, and sits at the top of its band, so that
+# the source strips start clear of the drain bus.
 set load_high 3.68
+set load_low  [expr {$load_high - $load_width}]
 set load_pitch [expr {$band::cut + 2 * 0.075 + $load_length}]
 set first [lindex [dict get $a columns] 2]
 set columns {}
@@ -40,13 +43,17 @@ for {set k 0} {$k < $loads} {incr k} {
     rect pmos $gate_x1 $load_low $gate_x2 $load_high
     rect poly $gate_x1 [expr {$load_low - 0.15}] $gate_x2 [expr {$load_high + 0.15}]
 }
+# Source strips up to VPWR and drain strips down to the drain bus, each covering its contacts by 0.08 um
+set cuts [cut_starts $load_low $load_high 2]
+set strip_low [expr {[lindex $cuts 0] - 0.08}]
+set strip_high [expr {[lindex $cuts end] + $band::cut + 0.08}]
 set k 0
 foreach x $columns {
     cut_column pdc $x $load_low $load_high 2
     if {$k % 2 == 0} {
-        rect locali [expr {$x - $strip}] [expr {$load_low + 0.075}] [expr {$x + $strip}] $band::pitch
+        rect locali [expr {$x - $strip}] $strip_low [expr {$x + $strip}] $band::pitch
     } else {
-        rect locali [expr {$x - $strip}] $pulldown::drain_low [expr {$x + $strip}] [expr {$load_high - 0.075}]
+        rect locali [expr {$x - $strip}] $pulldown::drain_low [expr {$x + $strip}] $strip_high
     }
     incr k
 }
