@@ -233,8 +233,8 @@ One reviewer read the plan with its second-turn changes and checked each case wi
      - A pseudo-NMOS pull-down sized for the levels overloads its driver
      - high
      - At sf_070C_0v45 four dt_inv_1 inputs held high draw 31.9 nA, so the load of a pseudo-NMOS gate is large, and one pull-down must then beat it at fs_070C_0v45. A sizing of 24 fingers of 0.8 um on each input left a dt_inv_1 driving one such input 17.0 % below VPWR at sf_070C_0v45. The sizing bench repeats both figures (31.86 nA and 16.95 %). A pfet's current a micrometre falls with its finger width, so a sizing made with wide single devices does not carry over to fingered layout.
-     - The pseudo-NMOS cells are sized on the schematic with the finger width that the layout draws, at the five corners and at fs and sf at 0 °C. Wider and longer load fingers narrow the fs-to-sf spread of the load, so dt_pnor2_1 has 14 pull-down fingers of 0.84 um on each input against a load of 13 fingers of 0.84 um by 0.20 um, and dt_pnor3_1 14 against a DT load of two fingers of 0.6 um by 0.23 um, each sized with its inputs driven by a dt_inv_1 fed by a dt_inv_1. Every input carries a fanout_load from its body current, and the drive check holds a lone dt_inv_1 driving any input within 10 % of its rail, or requires that input's fanout_load to exceed dt_inv_1's max_fanout at that corner so that no block wires it from a dt_inv_1.
-     - ``make sizing-pnor`` (build/sizing_pnor/report.txt, tests/sizing_pnor.test), ``make drive`` (build/drive/report.txt, tests/drive.test) and the rows levels_dt_pnor2_1 (8.84 % at sf_070C_0v45) and levels_dt_pnor3_1 (8.02 %) on the drawn cells. The pull-downs share their diffusions, in the sizing bench as in the layout, so their inputs carry a fanout_load of 6.6 to 7.2, and a lone dt_inv_1 driving one of them stays within 8.02 % of VPWR at sf_070C_0v45 (make drive).
+     - The pseudo-NMOS cells are sized on the schematic with the finger width that the layout draws, at the five corners and at fs and sf at 0 °C. Wider and longer load fingers narrow the fs-to-sf spread of the load, so dt_pnor2_1 has 15 pull-down fingers of 0.84 um on each input against a load of 14 fingers of 0.64 um by 0.20 um, and dt_pnor3_1 14 against a DT load of two fingers of 0.6 um by 0.23 um, each sized with its inputs driven by a dt_inv_1 fed by a dt_inv_1. Every input carries a fanout_load from its body current, and the drive check holds a lone dt_inv_1 driving any input within 10 % of its rail, or requires that input's fanout_load to exceed dt_inv_1's max_fanout at that corner so that no block wires it from a dt_inv_1.
+     - ``make sizing-pnor`` (build/sizing_pnor/report.txt, tests/sizing_pnor.test), ``make drive`` (build/drive/report.txt, tests/drive.test) and the rows levels_dt_pnor2_1 (9.23 % at fs_070C_0v45) and levels_dt_pnor3_1 (8.02 % at sf_070C_0v45) on the drawn cells. The pull-downs share their diffusions, in the sizing bench as in the layout, so their inputs carry a fanout_load of 6.6 to 7.6, and a lone dt_inv_1 driving one of them stays within 8.33 % of VPWR at sf_070C_0v45 (make drive).
    * - 13
      - Datasheets read a report that signoff run empties first
      - high for CI
@@ -280,7 +280,7 @@ This review read the work of the plan's third turn (Design review of the archite
      - medium
      - signoff passes a stated capacitance only above its own least charge over the swing divided by 1.35. For the B input of tg_xor2_1 at tt_025C_0v50 the characteriser measured 10.22 fF of charge over the swing and signoff 10.81 fF, so 7.57 fF (10.22 fF over 1.35) would lie below signoff's floor of 8.01 fF.
      - The characteriser writes rise_capacitance and fall_capacitance as the delay-equivalent figures. Where needed, each is raised to the least charge over the swing over every state of the other inputs, divided by 1.35 and increased by a stated margin of 5 %. The capacitance attribute is the larger of the two.
-     - tests/char.test with capacitance-raise-1 (a pin just past the bound is raised), capacitance-inside-1 (a pin just inside it is not) and capacitance-missing-1 (a missing delay-equivalent figure fails). tests/second_opinion.test (equivalent-1) runs dt_inv_1 into a real input and the same driver into Liberty's rise_capacitance and requires delays within 3 %. signoff's arcs check compares every pin's capacitance at every corner, and in the run of ``make signoff`` on this Liberty 1011 of its 1014 items passed. The three that fail are the capacitance items of dt_pnor3_1 at sf_070C_0v45, which stay in signoff/pending as a fault of signoff's baseline. The items of dt_pnor2_1 there now pass, so its row was dropped. equivalent-1 is a listed miss in tests/misses.txt, because dt_inv_1's rise_capacitance sits at the charge floor (5.81 fF at tt_025C_0v50) above its delay-equivalent 5.53 fF, which makes the driver 5.4 % slower than into the real input. Built under the issue "Repairs: CI within the hour on two cores, and input capacitance that a driver's delay sees".
+     - tests/char.test with capacitance-raise-1 (a pin just past the bound is raised), capacitance-inside-1 (a pin just inside it is not) and capacitance-missing-1 (a missing delay-equivalent figure fails). tests/second_opinion.test (equivalent-1) runs dt_inv_1 into a real input and the same driver into Liberty's rise_capacitance and requires delays within 3 %. signoff's arcs check compares every pin's capacitance at every corner, and in ``signoff run signoff/reed_slice.toml --only arcs`` on the current Liberty 1634 of its 1637 items passed. The capacitance items that fail in the last run are those of dt_pnor2_1 at sf_070C_0v45 and of fa_1's B at fs_070C_0v45, which stay in signoff/pending as a fault of signoff's baseline. The items of dt_pnor3_1 there now pass, so its row was dropped. equivalent-1 is a listed miss in tests/misses.txt, because dt_inv_1's rise_capacitance sits at the charge floor (5.81 fF at tt_025C_0v50) above its delay-equivalent 5.53 fF, which makes the driver 5.4 % slower than into the real input. Built under the issue "Repairs: CI within the hour on two cores, and input capacitance that a driver's delay sees".
    * - 18
      - Late pass-gate data makes hold slack look larger than it is
      - medium
@@ -458,7 +458,7 @@ Each fault below was reported with a failing case on the extracted cells after t
      - Fix
      - Covered by
    * - dt_pnor2_1 and dt_pnor3_1 passed 10 % output low at fs_070C_0v45 behind a driven input.
-     - Longer load fingers, one more pull-down finger in dt_pnor2_1, and driven inputs in the level bench and fan-out.
+     - Longer load fingers, two more pull-down fingers in dt_pnor2_1, and driven inputs in the level bench and fan-out.
      - Rows levels_dt_pnor2_1 and levels_dt_pnor3_1, ``make sizing-pnor``.
    * - dt_dff_1's Verilog model started at 0, but the cell can power up holding 1.
      - The model starts unknown, and signoff's start state is a simulation's start only.

@@ -82,23 +82,23 @@ its rise and fall figures.
    * - dt_pnor2_1
      - A
      - tt_025C_0v50
-     - 25.2
-     - 26.3
-     - 19.1
-     - 26.3
-     - 32.4
-     - 32.6
+     - 27.1
+     - 28.1
+     - 20.2
+     - 28.1
+     - 34.8
+     - 34.9
      - 9.6
      - rise
    * - dt_pnor2_1
      - B
      - tt_025C_0v50
-     - 25.1
-     - 26.2
-     - 18.9
-     - 26.2
-     - 32.3
-     - 32.4
+     - 26.9
+     - 27.9
+     - 20.1
+     - 27.9
+     - 34.6
+     - 34.8
      - 9.6
      - rise
    * - dt_pnor3_1
@@ -291,23 +291,23 @@ its rise and fall figures.
    * - dt_pnor2_1
      - A
      - ss_000C_0v45
-     - 25.1
-     - 27.1
-     - 19.3
-     - 27.1
-     - 32.2
-     - 32.2
+     - 26.9
+     - 29.1
+     - 20.5
+     - 29.1
+     - 34.6
+     - 34.6
      - 150
      - rise
    * - dt_pnor2_1
      - B
      - ss_000C_0v45
-     - 24.9
-     - 26.9
-     - 19.1
-     - 26.9
-     - 32.1
-     - 32
+     - 26.8
+     - 29
+     - 20.4
+     - 29
+     - 34.4
+     - 34.4
      - 150
      - rise
    * - dt_pnor3_1
@@ -500,23 +500,23 @@ its rise and fall figures.
    * - dt_pnor2_1
      - A
      - ff_070C_0v55
-     - 22.9
-     - 26.9
-     - 19.7
-     - 21.3
-     - 29.5
-     - 34.6
+     - 24.6
+     - 28.8
+     - 20.9
+     - 22.7
+     - 31.6
+     - 37.1
      - 2.4
      - rise, fall
    * - dt_pnor2_1
      - B
      - ff_070C_0v55
-     - 22.8
-     - 26.8
-     - 19.5
-     - 21.2
-     - 29.3
-     - 34.4
+     - 24.5
+     - 28.7
+     - 20.7
+     - 22.6
+     - 31.5
+     - 36.9
      - 2.4
      - rise, fall
    * - dt_pnor3_1
@@ -709,23 +709,23 @@ its rise and fall figures.
    * - dt_pnor2_1
      - A
      - sf_070C_0v45
-     - 23.8
-     - 24.1
-     - 19.1
-     - 23.3
-     - 30.6
-     - 31
+     - 25.5
+     - 25.9
+     - 20.4
+     - 24.7
+     - 32.7
+     - 33.2
      - 2.4
      - rise, fall
    * - dt_pnor2_1
      - B
      - sf_070C_0v45
-     - 23.6
-     - 24
-     - 18.9
-     - 23.1
-     - 30.4
-     - 30.8
+     - 25.3
+     - 25.7
+     - 20.2
+     - 24.5
+     - 32.6
+     - 33.1
      - 2.4
      - rise, fall
    * - dt_pnor3_1
@@ -918,23 +918,23 @@ its rise and fall figures.
    * - dt_pnor2_1
      - A
      - fs_070C_0v45
-     - 25.4
-     - 32.3
-     - 22.3
-     - 32.3
-     - 32.7
-     - 34.1
+     - 27.2
+     - 35.2
+     - 23.6
+     - 35.2
+     - 35
+     - 36.5
      - 38
      - rise
    * - dt_pnor2_1
      - B
      - fs_070C_0v45
-     - 25.3
-     - 32.2
-     - 22.1
-     - 32.2
-     - 32.5
-     - 33.9
+     - 27.1
+     - 35
+     - 23.5
+     - 35
+     - 34.8
+     - 36.3
      - 38
      - rise
    * - dt_pnor3_1
@@ -1152,10 +1152,10 @@ is not affected.
    * - dt_pnor2_1
      - tt_025C_0v50
      - 84
-     - 2
-     - 51
+     - 0
+     - 56
      - 8
-     - -6.71
+     - -6.9
    * - dt_pnor3_1
      - tt_025C_0v50
      - 126
@@ -1223,9 +1223,9 @@ is not affected.
      - ss_000C_0v45
      - 84
      - 0
-     - 26
+     - 32
      - 0
-     - 3.29
+     - 3.14
    * - dt_pnor3_1
      - ss_000C_0v45
      - 126
@@ -1292,10 +1292,10 @@ is not affected.
    * - dt_pnor2_1
      - ff_070C_0v55
      - 84
-     - 14
-     - 83
+     - 12
+     - 84
      - 36
-     - -32
+     - -32.1
    * - dt_pnor3_1
      - ff_070C_0v55
      - 126
@@ -1363,9 +1363,9 @@ is not affected.
      - sf_070C_0v45
      - 84
      - 2
-     - 46
+     - 48
      - 8
-     - -5.86
+     - -5.88
    * - dt_pnor3_1
      - sf_070C_0v45
      - 126
@@ -1434,8 +1434,8 @@ is not affected.
      - 84
      - 6
      - 84
-     - 26
-     - -16.7
+     - 28
+     - -17.2
    * - dt_pnor3_1
      - fs_070C_0v45
      - 126
@@ -1536,19 +1536,19 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - tt_025C_0v50
      - !A & !B
-     - 0.0231
+     - 0.0248
    * - dt_pnor2_1
      - tt_025C_0v50
      - !A & B
-     - 109
+     - 115
    * - dt_pnor2_1
      - tt_025C_0v50
      - A & !B
-     - 109
+     - 115
    * - dt_pnor2_1
      - tt_025C_0v50
      - A & B
-     - 144
+     - 151
    * - dt_pnor3_1
      - tt_025C_0v50
      - !A & !B & !C
@@ -1732,19 +1732,19 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - ss_000C_0v45
      - !A & !B
-     - 0.0129
+     - 0.0138
    * - dt_pnor2_1
      - ss_000C_0v45
      - !A & B
-     - 4.68
+     - 5.53
    * - dt_pnor2_1
      - ss_000C_0v45
      - A & !B
-     - 4.68
+     - 5.53
    * - dt_pnor2_1
      - ss_000C_0v45
      - A & B
-     - 5.56
+     - 6.47
    * - dt_pnor3_1
      - ss_000C_0v45
      - !A & !B & !C
@@ -1928,19 +1928,19 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - ff_070C_0v55
      - !A & !B
-     - 0.537
+     - 0.576
    * - dt_pnor2_1
      - ff_070C_0v55
      - !A & B
-     - 4.3e+03
+     - 4.47e+03
    * - dt_pnor2_1
      - ff_070C_0v55
      - A & !B
-     - 4.3e+03
+     - 4.47e+03
    * - dt_pnor2_1
      - ff_070C_0v55
      - A & B
-     - 6.78e+03
+     - 7.1e+03
    * - dt_pnor3_1
      - ff_070C_0v55
      - !A & !B & !C
@@ -2124,19 +2124,19 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - sf_070C_0v45
      - !A & !B
-     - 0.649
+     - 0.696
    * - dt_pnor2_1
      - sf_070C_0v45
      - !A & B
-     - 245
+     - 257
    * - dt_pnor2_1
      - sf_070C_0v45
      - A & !B
-     - 245
+     - 257
    * - dt_pnor2_1
      - sf_070C_0v45
      - A & B
-     - 428
+     - 452
    * - dt_pnor3_1
      - sf_070C_0v45
      - !A & !B & !C
@@ -2320,19 +2320,19 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - fs_070C_0v45
      - !A & !B
-     - 0.0392
+     - 0.0421
    * - dt_pnor2_1
      - fs_070C_0v45
      - !A & B
-     - 942
+     - 1.03e+03
    * - dt_pnor2_1
      - fs_070C_0v45
      - A & !B
-     - 942
+     - 1.03e+03
    * - dt_pnor2_1
      - fs_070C_0v45
      - A & B
-     - 1.13e+03
+     - 1.23e+03
    * - dt_pnor3_1
      - fs_070C_0v45
      - !A & !B & !C
@@ -2522,9 +2522,9 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - tt_025C_0v50
      - A
-     - 427
-     - 14.5
-     - 441
+     - 448
+     - 14.8
+     - 463
    * - dt_pnor3_1
      - tt_025C_0v50
      - A
@@ -2582,9 +2582,9 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - ss_000C_0v45
      - A
-     - 16.5
-     - 12.7
-     - 29.2
+     - 19.5
+     - 13
+     - 32.5
    * - dt_pnor3_1
      - ss_000C_0v45
      - A
@@ -2642,9 +2642,9 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - ff_070C_0v55
      - A
-     - 1.85e+04
-     - 13.2
-     - 1.85e+04
+     - 1.92e+04
+     - 13.4
+     - 1.92e+04
    * - dt_pnor3_1
      - ff_070C_0v55
      - A
@@ -2702,9 +2702,9 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - sf_070C_0v45
      - A
-     - 865
-     - 11.1
-     - 876
+     - 907
+     - 11.3
+     - 918
    * - dt_pnor3_1
      - sf_070C_0v45
      - A
@@ -2762,9 +2762,9 @@ of the characteriser's result, so it is left out.
    * - dt_pnor2_1
      - fs_070C_0v45
      - A
-     - 3.31e+03
-     - 9.06
-     - 3.32e+03
+     - 3.63e+03
+     - 9.05
+     - 3.64e+03
    * - dt_pnor3_1
      - fs_070C_0v45
      - A
@@ -3010,8 +3010,8 @@ output, which switches later on a steeper part of the input.
      - none
    * - dt_pnor2_1
      - fs_070C_0v45
-     - 2
-     - fall_transition
+     - 0
+     - none
    * - dt_pnor3_1
      - fs_070C_0v45
      - 0
@@ -3117,10 +3117,10 @@ every vector and junction are in build/bipolar/CORNER.tcl.
      - 16 / 11
    * - dt_pnor2_1
      - 2.1 / 1.2
-     - 0.53 / 0.29
-     - 9.3 / 5.9
+     - 0.49 / 0.26
+     - 9.4 / 6
      - 5.8 / 4
-     - 1.8 / 0.94
+     - 1.8 / 0.89
    * - dt_pnor3_1
      - 8.2 / 2.2
      - 2.3 / 0.48

@@ -10,8 +10,8 @@ module dt_pnor2_1 (
 
     // Delays at the middle table entry (index_1 3, index_2 3, counted from 0): slew 38 ns, load 29.76 fF
     specify
-        (A => Y) = (227.0, 27.73);
-        (B => Y) = (226.9, 27.73);
+        (A => Y) = (224.9, 27.39);
+        (B => Y) = (224.9, 27.38);
     endspecify
 endmodule
 `endcelldefine

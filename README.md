@@ -10,8 +10,8 @@ The specification is doc/spec.rst. It gives the supply, the corners, the bit pit
 |---|---|---|
 | dt_inv_1 | Y = !A | drawn, LVS and DRC clean, characterised at five corners, levels and lowest supply met |
 | dt_inv_4 | Y = !A | drawn at 13 sites, LVS and DRC clean, characterised at five corners, levels and lowest supply met (2.21 % at fs_070C_0v45 and 0.175 V at ss_000C_0v45 in `signoff sim` of the level and lowest-supply benches with signoff 1.6c) |
-| dt_pnor2_1 | Y = !(A \| B) | drawn at 44 sites (220.2 um²) with 14 pull-down fingers on each input and a load of 13 pfet fingers of 0.84 um by 0.20 um, LVS and DRC clean, characterised at five corners, levels and lowest supply met (8.84 % at sf_070C_0v45, 8.75 % at fs_070C_0v45 and 0.240 V at ss_000C_0v45, same run) |
-| dt_pnor3_1 | Y = !(A \| B \| C) | drawn at 65 sites (325.3 um²) with 14 pull-down fingers on each input and a DT load of two fingers of 0.6 um by 0.23 um, LVS and DRC clean, characterised at five corners, levels and lowest supply met (8.02 % at sf_070C_0v45, 6.71 % at fs_070C_0v45 and 0.230 V at ss_000C_0v45, same run); the arcs capacitance items at sf_070C_0v45 are pending as a signoff fault (signoff/pending) |
+| dt_pnor2_1 | Y = !(A \| B) | drawn at 47 sites (235.2 um²) with 15 pull-down fingers on each input and a load of 14 pfet fingers of 0.64 um by 0.20 um, LVS and DRC clean, characterised at five corners, levels and lowest supply met (9.23 % at fs_070C_0v45, 8.94 % at sf_070C_0v45 and 0.210 V at ss_000C_0v45, same run); its output rises in 2252 ns into 7.44 fF at ss_000C_0v45, inside the library's largest slew of 2400 ns; the arcs capacitance items at sf_070C_0v45 are pending as a signoff fault (signoff/pending) |
+| dt_pnor3_1 | Y = !(A \| B \| C) | drawn at 65 sites (325.3 um²) with 14 pull-down fingers on each input and a DT load of two fingers of 0.6 um by 0.23 um, LVS and DRC clean, characterised at five corners, levels and lowest supply met (8.02 % at sf_070C_0v45, 6.71 % at fs_070C_0v45 and 0.230 V at ss_000C_0v45, same run) |
 | tg_mux2_1 | X = S ? A1 : A0 | drawn at 25 sites (125.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.04 % at fs_070C_0v45 and 0.205 V at ss_000C_0v45, same run); its pass-gate node stays within 5.91 % of its rail at every corner (`make nodes`) |
 | tg_xor2_1 | X = A ^ B | drawn at 26 sites (130.1 um²), LVS and DRC clean, characterised at five corners, levels and lowest supply met (6.28 % at fs_070C_0v45 and 0.230 V at ss_000C_0v45, same run); its pass-gate node stays within 8.07 % of its rail at every corner (`make nodes`) |
 | dt_buf_1 | X = A | as dt_inv_1 |
@@ -21,7 +21,7 @@ The specification is doc/spec.rst. It gives the supply, the corners, the bit pit
 | tie_1 | HI = 1, LO = 0 | drawn, LVS and DRC clean, characterised at five corners |
 | rs_fill_1, rs_fill_2, rs_fill_4 | none | drawn, clean between gate cells |
 
-The six central cells (dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_xor2_1 and tg_mux2_1) pass every check of `signoff run signoff/reed_slice.toml` (signoff 1.6c), apart from the arcs capacitance items of dt_pnor3_1 at sf_070C_0v45, which signoff/pending holds as a signoff fault. The planted fault mux_inputs_swapped is caught by the logic check. On the path bench (`make path`) both falling launches are within 10 %, and both rising launches are listed misses in benches/path/misses.txt (see below).
+The six central cells (dt_inv_1, dt_inv_4, dt_pnor2_1, dt_pnor3_1, tg_xor2_1 and tg_mux2_1) pass every check of `signoff run signoff/reed_slice.toml` (signoff 1.6c), apart from the arcs capacitance items of dt_pnor2_1 at sf_070C_0v45, which signoff/pending holds as a signoff fault. The planted fault mux_inputs_swapped is caught by the logic check. On the path bench (`make path`) both falling launches are within 10 %, and both rising launches are listed misses in benches/path/misses.txt (see below).
 
 dt_dff_1 passes drc, lvs, pex, lef, original, logic (from the start state in signoff/reed_slice.toml), liberty, arcs and rebuilt at every corner, and its level and lowest-supply rows. It has no reset, and its Verilog model starts unknown, because the state that it powers up in depends on the corner and on the supply ramp (row powerup_dt_dff_1 and its two stretch rows, benches/powerup.sp).
 
