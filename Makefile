@@ -149,13 +149,14 @@ sizing:
 	tclsh scripts/benches/bench_report.tcl build/sizing/report.txt '^wn = ' $(foreach corner,$(CORNERS),$(corner) build/sizing/$(corner)/run.log 20)
 
 # The ratioed cells are sized at the five corners and also at fs and sf cold, where the ratio must
-# hold as well. Each deck prints one line a size: 6 load finger counts by 3 load gate lengths by 2
-# pull-down counts for dt_pnor2_1, 2 load finger counts by 2 widths by 2 gate lengths for dt_pnor3_1.
+# hold as well. Each deck prints one line a size: 4 load finger counts by 2 widths by 3 gate lengths
+# by 3 pull-down counts for dt_pnor2_1, 2 load finger counts by 2 widths by 2 gate lengths for
+# dt_pnor3_1.
 # The cold points are not signoff corners, so they are written as corners of a limits file of their
 # own, from which corner_header.tcl writes their headers.
 PNOR_COLD := fs_000C_0v45 sf_000C_0v45
 PNOR_POINTS := $(CORNERS) $(PNOR_COLD)
-PNOR_DECKS := dt_pnor2_1:36 dt_pnor3_1:8
+PNOR_DECKS := dt_pnor2_1:72 dt_pnor3_1:8
 PNOR_NAMES := $(foreach item,$(PNOR_DECKS),$(firstword $(subst :, ,$(item))))
 PNOR_LOGS := $(foreach item,$(PNOR_DECKS),$(foreach point,$(PNOR_POINTS),\
   $(firstword $(subst :, ,$(item)))/$(point) build/sizing_pnor/$(point)/$(firstword $(subst :, ,$(item))).log $(lastword $(subst :, ,$(item)))))

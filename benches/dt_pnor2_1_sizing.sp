@@ -107,13 +107,22 @@ xdriven_high_b 0 driven_high_b vpwr 0 input_drive
 xdriven_high driven_high_a driven_high_b driven_high_y vpwr 0 sized_pnor2
 xdriven_high_load driven_high_y vpwr 0 four_loads
 
-* Sweep the load's fingers and gate length and the pull-downs, one line for each size. Every finger
-* stays 0.84 um wide, as drawn.
+* Input A falling from high to low with B low, the output rising into 7.44 fF, the second load of the
+* characteriser's grid, beside the 4.6 fF of wiring that the drawn cell's output carries. A rise past
+* the library's largest slew of 2400 ns at ss_000C_0v45 leaves the cell unable to drive a buffer
+* within its max_transition.
+vfall fall_a 0 pwl(0 {supply} 1u {supply} 1.0006u 0)
+xrise fall_a 0 rise_y vpwr 0 sized_pnor2
+crise rise_y 0 7.44f
+cwire rise_y 0 4.6f
+
+* Sweep the load's fingers, their width and gate length, and the pull-downs, one line for each size.
+* The pull-down fingers stay 0.84 um wide, as drawn.
 .control
-foreach load_count 4 5 6 12 13 14
-  foreach load_size 0.84
-    foreach load_gate 0.17 0.20 0.21
-      foreach down_count 13 14
+foreach load_count 5 7 13 14
+  foreach load_size 0.84 0.64
+    foreach load_gate 0.17 0.18 0.20
+      foreach down_count 13 14 15
         foreach down_size 0.84
           alterparam load_fingers = $load_count
           alterparam load_width = $load_size
@@ -121,6 +130,18 @@ foreach load_count 4 5 6 12 13 14
           alterparam down_fingers = $down_count
           alterparam down_width = $down_size
           reset
+          * Time the rise from 20 % to 80 % of the way from the output's low level to its level at the
+          * end, because the output of a size far from the choice need not come near either rail
+          tran 10n 40u
+          meas tran rise_low find v(rise_y) at=0.99u
+          meas tran rise_high find v(rise_y) at=40u
+          let rise_from = rise_low + 0.2 * (rise_high - rise_low)
+          let rise_to = rise_low + 0.8 * (rise_high - rise_low)
+          meas tran rise_start when v(rise_y)=$&rise_from rise=1
+          meas tran rise_end when v(rise_y)=$&rise_to rise=1
+          let rise_ns = (rise_end - rise_start) * 1e9
+          * Keep the rise in a control variable, because the op below starts a plot of its own
+          set rise_text = "$&rise_ns"
           op
           let supply_volts = v(vpwr)
           let high_pct = (supply_volts - v(high_y)) / supply_volts * 100
@@ -132,7 +153,7 @@ foreach load_count 4 5 6 12 13 14
           let driver_high_pct = (supply_volts - v(driven)) / supply_volts * 100
           let driven_high_pct = (supply_volts - v(driven_high_y)) / supply_volts * 100
           let driven_low_pct = v(driven_low_y) / supply_volts * 100
-          echo "load_fingers = $load_count load_width = $load_size load_length = $load_gate down_fingers = $down_count down_width = $down_size high_pct = $&high_pct one_low_pct = $&one_low_pct all_low_pct = $&all_low_pct fanout_load = $&fanout_load driver_high_pct = $&driver_high_pct driven_high_pct = $&driven_high_pct driven_low_pct = $&driven_low_pct"
+          echo "load_fingers = $load_count load_width = $load_size load_length = $load_gate down_fingers = $down_count down_width = $down_size high_pct = $&high_pct one_low_pct = $&one_low_pct all_low_pct = $&all_low_pct fanout_load = $&fanout_load driver_high_pct = $&driver_high_pct driven_high_pct = $&driven_high_pct driven_low_pct = $&driven_low_pct rise_ns = $rise_text"
         end
       end
     end

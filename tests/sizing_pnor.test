@@ -52,7 +52,7 @@ test sizing-pnor-1 {every deck at every point comes out in the report, in order}
         foreach point $::pnor_points { lappend expected $cell/$point }
     }
     list $status [llength $lines] [expr {$labels eq $expected}] [lindex $lines 0]
-} -result {0 308 1 {dt_pnor2_1/tt_025C_0v50 load_fingers = 4 load_width = 0.84 load_length = 0.17 down_fingers = 13 down_width = 0.84 high_pct = 1.56558 one_low_pct = 6.50774 all_low_pct = 3.16 fanout_load = 5.31421 driver_high_pct = 1.56025 driven_high_pct = 1.56566 driven_low_pct = 8.13654}}
+} -result {0 560 1 {dt_pnor2_1/tt_025C_0v50 load_fingers = 5 load_width = 0.84 load_length = 0.17 down_fingers = 13 down_width = 0.84 high_pct = 1.28181 one_low_pct = 8.62542 all_low_pct = 3.87103 fanout_load = 4.93331 driver_high_pct = 1.45239 driven_high_pct = 1.28187 driven_low_pct = 11.1448 rise_ns = 11.521}}
 
 test sizing-pnor-2 {the cold points get the kit's skewed models at 0 C and 0.45 V, one thread a run} -body {
     lassign [sizing_pnor cold] status output folder
