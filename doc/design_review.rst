@@ -30,7 +30,7 @@ Findings of the first review
      - high
      - At fs the plain pfet load gains current far faster with temperature than the DT nfet pull-downs, so a ratio chosen at room temperature loses its output low when hot. dt_pnor2_1 gave 5.5 % of the supply at fs and 25 °C but 67 % at fs and 125 °C, although it passed every corner that the plan then listed.
      - sf_070C_0v45 and fs_070C_0v45 became signoff corners with Liberty, the output-low limit binds at every corner, and the ratioed cells are sized at fs, 70 °C and 0.45 V.
-     - ``make sizing-pnor`` sizes both cells at the five corners, fs_070C_0v45 among them, and at fs and sf at 0 °C (build/sizing_pnor/report.txt). The rows levels_dt_pnor2_1 and levels_dt_pnor3_1 pass on the drawn cells at every corner, with their worst levels at sf_070C_0v45 (figures in the table of the plan's second-turn review, finding 11).
+     - ``make sizing-pnor`` sizes both cells at the five corners, fs_070C_0v45 among them, and at fs and sf at 0 °C (build/sizing_pnor/report.txt). The rows levels_dt_pnor2_1 and levels_dt_pnor3_1 pass on the drawn cells at every corner, with each input driven by a dt_inv_1, and their worst levels at fs_070C_0v45 for dt_pnor2_1 and sf_070C_0v45 for dt_pnor3_1 (figures in the table of the plan's second-turn review, finding 11).
    * - 3
      - Fill cells narrower than the deep nwell minimum
      - high as reported, partly refuted
