@@ -29,6 +29,23 @@ xhi2 hi_y hi_2 vpwr 0 sized_inv wn={wn} wp={wp}
 xhi3 hi_y hi_3 vpwr 0 sized_inv wn={wn} wp={wp}
 xhi4 hi_y hi_4 vpwr 0 sized_inv wn={wn} wp={wp}
 
+* Input driven low and high by a like inverter whose own input comes from a like inverter on a rail,
+* as the level bench drives it
+xdlo_first 0 dlo_first vpwr 0 sized_inv wn={wn} wp={wp}
+xdlo_driver dlo_first dlo_a vpwr 0 sized_inv wn={wn} wp={wp}
+xdlo0 dlo_a dlo_y vpwr 0 sized_inv wn={wn} wp={wp}
+xdlo1 dlo_y dlo_1 vpwr 0 sized_inv wn={wn} wp={wp}
+xdlo2 dlo_y dlo_2 vpwr 0 sized_inv wn={wn} wp={wp}
+xdlo3 dlo_y dlo_3 vpwr 0 sized_inv wn={wn} wp={wp}
+xdlo4 dlo_y dlo_4 vpwr 0 sized_inv wn={wn} wp={wp}
+xdhi_first vpwr dhi_first vpwr 0 sized_inv wn={wn} wp={wp}
+xdhi_driver dhi_first dhi_a vpwr 0 sized_inv wn={wn} wp={wp}
+xdhi0 dhi_a dhi_y vpwr 0 sized_inv wn={wn} wp={wp}
+xdhi1 dhi_y dhi_1 vpwr 0 sized_inv wn={wn} wp={wp}
+xdhi2 dhi_y dhi_2 vpwr 0 sized_inv wn={wn} wp={wp}
+xdhi3 dhi_y dhi_3 vpwr 0 sized_inv wn={wn} wp={wp}
+xdhi4 dhi_y dhi_4 vpwr 0 sized_inv wn={wn} wp={wp}
+
 .control
 foreach n 0.42 0.55 0.64 0.74 0.84
   foreach p 0.55 0.74 0.84 1.0
@@ -38,7 +55,9 @@ foreach n 0.42 0.55 0.64 0.74 0.84
     op
     let from_high = (v(vpwr) - v(lo_y)) / v(vpwr) * 100
     let from_low = abs(v(hi_y)) / v(vpwr) * 100
-    echo "wn = $n wp = $p high_pct = $&from_high low_pct = $&from_low"
+    let driven_high = (v(vpwr) - v(dlo_y)) / v(vpwr) * 100
+    let driven_low = abs(v(dhi_y)) / v(vpwr) * 100
+    echo "wn = $n wp = $p high_pct = $&from_high low_pct = $&from_low driven_high_pct = $&driven_high driven_low_pct = $&driven_low"
   end
 end
 .endc

@@ -73,8 +73,9 @@ proc sim_value {path row where} {
 
 test layout-levels-1 {the schematic sizing bench and the extracted level bench agree on dt_inv_1 at fs_070C_0v45} -body {
     # The sizing bench is a second simulation of the level figure: a hand-written netlist with
-    # junction geometry, against Magic's extraction run by the signoff bench. signoff's figure is
-    # the worse of the two levels, so it is held to the worse schematic level.
+    # junction geometry, its input driven as the level bench drives it, against Magic's extraction
+    # run by the signoff bench. signoff's figure is the worse of the two levels, so it is held to
+    # the worse schematic level.
     set folder [scratch layout-levels]
     lassign [run tclsh [file join $::root scripts corner_header.tcl] fs_070C_0v45 [file join $folder corner.sp]] status
     set here [pwd]
@@ -100,11 +101,11 @@ test layout-levels-1 {the schematic sizing bench and the extracted level bench a
     if {![regexp -line {^MN0 .* w=(\S+)} $schematic -> wn] || ![regexp -line {^MP0 .* w=(\S+)} $schematic -> wp]} {
         error "no MN0 or MP0 width in cells/dt_inv_1/dt_inv_1.cdl"
     }
-    if {![regexp "wn = $wn wp = $wp high_pct = (\\S+) low_pct = (\\S+)" $sizing -> high low]} {
+    if {![regexp "wn = $wn wp = $wp high_pct = \\S+ low_pct = \\S+ driven_high_pct = (\\S+) driven_low_pct = (\\S+)" $sizing -> high low]} {
         error "the sizing bench printed no line for wn = $wn wp = $wp"
     }
     set worse [expr {max($high, $low)}]
-    puts "schematic high $high % low $low % (worse $worse %); extracted $layout %"
+    puts "schematic with the input driven: high $high % low $low % (worse $worse %); extracted $layout %"
     expr {abs($layout / $worse - 1) < 0.02}
 } -result 1
 

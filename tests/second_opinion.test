@@ -124,11 +124,13 @@ test fanout-1 {dt_inv_1's max_fanout at fs_070C_0v45 sits where the schematic fa
 } -result {1 1}
 
 test fanout-copies-1 {the fan-out session's one input and current source give the level of real copies of the input} -body {
-    # dt_inv_1 with its input high drives ten real copies of its own extracted input at fs_070C_0v45;
-    # the characteriser's DC session log gives the level for ten copies from one input and a source.
+    # dt_inv_1 with its input driven high, by a dt_inv_1 fed by a dt_inv_1 as in the session, drives
+    # ten real copies of its own extracted input at fs_070C_0v45; the characteriser's DC session log
+    # gives the level for ten copies from one input and a source.
     set netlist [file join $::root build extracted dt_inv_1.spice]
     set lines [list "* dt_inv_1 driving ten real inputs" ".include corner.sp" ".include \"$netlist\"" \
-        "vsupply vpwr 0 {supply}" "xdriver vpwr y vpwr 0 dt_inv_1"]
+        "vsupply vpwr 0 {supply}" "xfirst vpwr first vpwr 0 dt_inv_1" "xsecond first a vpwr 0 dt_inv_1" \
+        "xdriver a y vpwr 0 dt_inv_1"]
     for {set k 0} {$k < 10} {incr k} { lappend lines "xload$k y out$k vpwr 0 dt_inv_1" }
     lappend lines ".control" "op" "print v(y)" ".endc" ".end"
     lassign [simulate fanout-copies fs_070C_0v45 $lines] folder log
